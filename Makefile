@@ -1,0 +1,50 @@
+# thaboost: build and check.
+#   make                  netlist the xschem cells and run every bench at the typical corner, then print the table
+#   make sim BENCH=rf CORNER=tt   one bench at one corner
+#   make test             the project's own tests (measurement code, dead-bias cases)
+#   make check            what CI runs: netlist, `signoff run` on each configuration, the tests, the pending list
+# Only SIGNOFF PASS from `signoff run` is signed off.
+
+SHELL   := /bin/bash
+# the kit's xschemrc reads $(PDK)
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS   := lna_core cgm_bias gate_feed
+BENCHES := rf stab gm startup tran
+CONFIG  := signoff/thaboost.toml
+BENCH   ?= rf
+CORNER  ?= tt
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist sim typ test check clean
+
+all: typ
+
+netlist: $(NETLISTS)
+
+# xschem writes each leaf cell as a .subckt with its subcells (lna_core holds gm_mirror and tune_bank).
+# One xschem at a time: several starting together can exit with no netlist.
+.NOTPARALLEL: netlist
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o ../build/xschem $*.sch >../build/xschem/$*.log 2>&1 || { cat ../build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a subcell"; rm -f $@; exit 1; }
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every bench once at the typical corner; signoff leaves the table of figures in spec/table.md
+typ: netlist
+	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+
+test: netlist
+	tclsh tests/run.tcl
+
+check:
+	bash .ci/run
+
+clean:
+	rm -rf build

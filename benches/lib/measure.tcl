@@ -1,0 +1,389 @@
+# thaboost measurement procedures, shared by the benches' post script (benches/lib/post.tcl) and the
+# known-answer tests (tests/run.tcl). Each proc works on plain lists of numbers, so a test can feed it a
+# signal with a known answer without the LNA. Every proc raises an error when its input is missing, garbled
+# or too short to give the figure: a figure that can't be computed is never printed as zero or as a stale value.
+#
+# Data come from ngspice `wrdata` with `set wr_singlescale` and `set wr_vecnames` (one header line of vector
+# names, a complex vector as two columns under the same name), or from `echo "key value" > file`.
+
+namespace eval meas {
+    variable kB 1.380649e-23   ;# Boltzmann constant, J/K
+    variable T0 290.0          ;# noise-figure reference temperature, K
+}
+
+# ------------------------------------------------------------------------------------------------ input
+# a finite double, nothing else (no nan, inf, empty or text)
+proc meas::finite {x} {
+    if {![string is double -strict $x]} { return 0 }
+    if {[string match -nocase *nan* $x] || [string match -nocase *inf* $x]} { return 0 }
+    return 1
+}
+
+# Read a wrdata table. names: the expected header, one entry per column (a complex vector twice).
+# Returns a dict: column index -> list of values. Fails on a missing file, another header, a short or
+# non-numeric row, or fewer than minrows rows.
+proc meas::table {path names {minrows 1}} {
+    if {![file readable $path]} { error "$path: missing" }
+    set fh [open $path r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    if {[llength $lines] < 1 + $minrows} { error "$path: [expr {[llength $lines] - 1}] data rows, need $minrows" }
+    set head [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {$head ne [string tolower $names]} { error "$path: header '$head', expected '$names'" }
+    set n [llength $names]
+    set cols [dict create]
+    for {set c 0} {$c < $n} {incr c} { dict set cols $c {} }
+    set row 0
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != $n} { error "$path: row $row has [llength $f] fields, expected $n" }
+        for {set c 0} {$c < $n} {incr c} {
+            set x [lindex $f $c]
+            if {![finite $x]} { error "$path: row $row, column [lindex $names $c]: '$x' is not a number" }
+            dict lappend cols $c [expr {double($x)}]
+        }
+    }
+    return $cols
+}
+
+# Read "key value" lines (ngspice echo). Every key in keys must be there once with a finite value.
+proc meas::keyval {path keys} {
+    if {![file readable $path]} { error "$path: missing" }
+    set fh [open $path r]
+    set txt [read $fh]
+    close $fh
+    set d [dict create]
+    foreach line [split $txt \n] {
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] == 0} continue
+        if {[llength $f] != 2} { error "$path: garbled line '$line'" }
+        lassign $f k v
+        if {[dict exists $d $k]} { error "$path: $k given twice" }
+        dict set d $k $v
+    }
+    foreach k $keys {
+        if {![dict exists $d $k]} { error "$path: no $k" }
+        if {![finite [dict get $d $k]]} { error "$path: $k = '[dict get $d $k]' is not a number" }
+        dict set d $k [expr {double([dict get $d $k])}]
+    }
+    return $d
+}
+
+# the time (or frequency) scale must rise (equal neighbours are allowed: ngspice repeats breakpoints)
+proc meas::check_scale {x what} {
+    set prev -Inf
+    set i 0
+    foreach v $x {
+        if {$v < $prev} { error "$what: scale falls at sample $i ($prev -> $v)" }
+        set prev $v
+        incr i
+    }
+}
+
+# print a figure as signoff reads it
+proc meas::emit {name value} {
+    if {![finite $value]} { error "$name: '$value' is not a finite number" }
+    puts [format "%s = %.6g" $name $value]
+}
+
+# ------------------------------------------------------------------------------------------------ complex
+proc meas::cmul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+proc meas::cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    if {$d == 0.0} { error "division by a complex zero" }
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+proc meas::csub {a b} { list [expr {[lindex $a 0]-[lindex $b 0]}] [expr {[lindex $a 1]-[lindex $b 1]}] }
+proc meas::cadd {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
+proc meas::conj {a} { list [lindex $a 0] [expr {-[lindex $a 1]}] }
+proc meas::cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+
+# complex value of (re, im) columns at scale point x0, linear in re and im between the bracketing points
+proc meas::cat {x re im x0} {
+    set n [llength $x]
+    if {$n < 1 || $x0 < [lindex $x 0] || $x0 > [lindex $x end]} { error "point $x0 outside the sweep" }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        if {[lindex $x [expr {$i+1}]] >= $x0} break
+    }
+    set xa [lindex $x $i]
+    if {$xa == $x0 || $n == 1} { return [list [lindex $re $i] [lindex $im $i]] }
+    set xb [lindex $x [expr {$i+1}]]
+    set u [expr {($x0 - $xa)/($xb - $xa)}]
+    list [expr {[lindex $re $i] + $u*([lindex $re $i+1] - [lindex $re $i])}] \
+         [expr {[lindex $im $i] + $u*([lindex $im $i+1] - [lindex $im $i])}]
+}
+
+# real value of column y at x0 (linear)
+proc meas::at {x y x0} { lindex [cat $x $y [lrepeat [llength $y] 0.0] $x0] 0 }
+
+# ------------------------------------------------------------------------------------------------ two-port
+# Rollett K, Edwards-Sinsky mu and |Delta| at each point of an S-parameter sweep.
+# s11 .. s22: lists of {re im}. Returns a dict: kmin, f_kmin, mu_min, f_mu_min, delta_max.
+#   Delta = S11 S22 - S12 S21
+#   K     = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|)
+#   mu    = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)
+# A point with S12 S21 = 0 (unilateral) has no finite K and is left out of kmin; if every point is, it fails.
+proc meas::stability {f s11 s12 s21 s22} {
+    set n [llength $f]
+    foreach v [list $s11 $s12 $s21 $s22] {
+        if {[llength $v] != $n} { error "S-parameter lists of unequal length" }
+    }
+    if {$n < 1} { error "no S-parameter points" }
+    set kmin Inf; set fk {}
+    set mumin Inf; set fmu {}
+    set dmax -1.0
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $s11 $i]; set b [lindex $s12 $i]; set c [lindex $s21 $i]; set d [lindex $s22 $i]
+        set delta [csub [cmul $a $d] [cmul $b $c]]
+        set ad [cabs $delta]
+        set a11 [cabs $a]; set a22 [cabs $d]
+        set p [cabs [cmul $b $c]]
+        if {$ad > $dmax} { set dmax $ad }
+        if {$p > 0.0} {
+            set k [expr {(1.0 - $a11*$a11 - $a22*$a22 + $ad*$ad) / (2.0*$p)}]
+            if {$k < $kmin} { set kmin $k; set fk [lindex $f $i] }
+        }
+        set den [expr {[cabs [csub $d [cmul $delta [conj $a]]]] + $p}]
+        if {$den > 0.0} {
+            set mu [expr {(1.0 - $a11*$a11)/$den}]
+            if {$mu < $mumin} { set mumin $mu; set fmu [lindex $f $i] }
+        }
+    }
+    if {$fk eq ""} { error "K is undefined at every point (S12 S21 = 0)" }
+    if {$fmu eq ""} { error "mu is undefined at every point" }
+    dict create kmin $kmin f_kmin $fk mu_min $mumin f_mu_min $fmu delta_max $dmax
+}
+
+# ------------------------------------------------------------------------------------------------ input match
+# S11 in dB from the input impedance Zin = v / i against z0 (v, i as {re im})
+proc meas::s11_db {v i {z0 50.0}} {
+    set zin [cdiv $v $i]
+    set g [cdiv [csub $zin [list $z0 0.0]] [cadd $zin [list $z0 0.0]]]
+    set m [cabs $g]
+    if {$m == 0.0} { error "S11 is exactly zero" }
+    expr {20.0*log10($m)}
+}
+
+# Band of y(x) <= level around x0: the interpolated crossings below and above x0.
+# Returns {lo hi}; an edge not found in the sweep is "". Fails if y(x0) is above the level.
+proc meas::band_edges {x y x0 level} {
+    set y0 [at $x $y $x0]
+    if {$y0 > $level} { error "no band: $y0 > $level at $x0" }
+    set n [llength $x]
+    for {set i0 0} {$i0 < $n - 1 && [lindex $x $i0+1] <= $x0} {incr i0} {}
+    set lo ""; set hi ""
+    for {set i $i0} {$i >= 1} {incr i -1} {
+        set ya [lindex $y $i-1]; set yb [lindex $y $i]
+        if {$ya > $level && $yb <= $level} {
+            set xa [lindex $x $i-1]; set xb [lindex $x $i]
+            set lo [expr {$xa + ($xb - $xa)*($ya - $level)/($ya - $yb)}]
+            break
+        }
+    }
+    for {set i $i0} {$i < $n - 1} {incr i} {
+        set ya [lindex $y $i]; set yb [lindex $y $i+1]
+        if {$ya <= $level && $yb > $level && [lindex $x $i+1] > $x0} {
+            set xa [lindex $x $i]; set xb [lindex $x $i+1]
+            set hi [expr {$xa + ($xb - $xa)*($level - $ya)/($yb - $ya)}]
+            break
+        }
+    }
+    list $lo $hi
+}
+
+# index and scale value of the largest y (the first of equal maxima)
+proc meas::peak {x y} {
+    if {[llength $y] < 1} { error "empty sweep" }
+    set im 0
+    for {set i 1} {$i < [llength $y]} {incr i} {
+        if {[lindex $y $i] > [lindex $y $im]} { set im $i }
+    }
+    if {$im == 0 || $im == [llength $y] - 1} { error "the peak sits at the sweep's edge" }
+    lindex $x $im
+}
+
+# ------------------------------------------------------------------------------------------------ noise
+# Noise figure from ngspice's input-referred noise of a source whose resistor rs is noiseless (noisy=0):
+# inoise^2 = (output noise of everything else) / |v(OUT)/EMF|^2, so F = 1 + inoise^2 / (4 k 290 rs).
+# inoise in V/sqrt(Hz), as ngspice's inoise_spectrum.
+proc meas::nf_db {inoise rs} {
+    variable kB; variable T0
+    if {![finite $inoise] || $inoise <= 0.0} { error "input noise '$inoise' is not a positive number" }
+    if {![finite $rs] || $rs <= 0.0} { error "source resistance '$rs' is not a positive number" }
+    expr {10.0*log10(1.0 + $inoise*$inoise/(4.0*$kB*$T0*$rs))}
+}
+
+# ------------------------------------------------------------------------------------------------ settling
+# Settling time after tend (the end of the supply ramp): the last time at or after tend that y lies outside
+# +-tol of its final value (the last sample), minus tend; 0 only when y lies inside the band from tend on.
+# The exit is interpolated between the last sample outside and the next. The run must reach tend + tmin.
+proc meas::settle {t y tend {tol 0.05} {tmin 20e-6}} {
+    set n [llength $t]
+    if {$n < 3 || [llength $y] != $n} { error "settle: no waveform ($n points)" }
+    check_scale $t settle
+    if {$tend < [lindex $t 0] || $tend > [lindex $t end]} { error "settle: ramp end $tend outside the run" }
+    if {[lindex $t end] - $tend < $tmin*(1.0 - 1e-9)} {
+        error "settle: the run ends [expr {[lindex $t end] - $tend}] s after the ramp, need $tmin"
+    }
+    set fin [lindex $y end]
+    set band [expr {$tol*abs($fin)}]
+    # samples from tend on, with the value at tend itself first
+    set tt [list $tend]; set yy [list [at $t $y $tend]]
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $t $i] > $tend} { lappend tt [lindex $t $i]; lappend yy [lindex $y $i] }
+    }
+    set last -1
+    for {set i 0} {$i < [llength $tt]} {incr i} {
+        if {abs([lindex $yy $i] - $fin) > $band} { set last $i }
+    }
+    if {$last < 0} { return 0.0 }
+    if {$last == [llength $tt] - 1} { error "settle: the last sample is outside the band" }
+    set ea [expr {abs([lindex $yy $last] - $fin)}]
+    set eb [expr {abs([lindex $yy $last+1] - $fin)}]
+    set ta [lindex $tt $last]; set tb [lindex $tt $last+1]
+    set tx [expr {$ta + ($tb - $ta)*($ea - $band)/($ea - $eb)}]
+    expr {$tx - $tend}
+}
+
+# ------------------------------------------------------------------------------------------------ averages
+# time-weighted mean of y over [t1, t2] (trapezoids, the ends interpolated)
+proc meas::mean {t y t1 t2} {
+    if {$t2 <= $t1} { error "mean: empty window" }
+    set tt [list $t1]; set yy [list [at $t $y $t1]]
+    foreach ti $t yi $y {
+        if {$ti > $t1 && $ti < $t2} { lappend tt $ti; lappend yy $yi }
+    }
+    lappend tt $t2; lappend yy [at $t $y $t2]
+    set s 0.0
+    for {set i 0} {$i < [llength $tt] - 1} {incr i} {
+        set s [expr {$s + 0.5*([lindex $yy $i] + [lindex $yy $i+1])*([lindex $tt $i+1] - [lindex $tt $i])}]
+    }
+    expr {$s/($t2 - $t1)}
+}
+
+# ------------------------------------------------------------------------------------------------ gm
+# Central-difference transconductance from a stepped stimulus: stim steps from 0 to +a and -a (either
+# order) and back to 0. Runs of samples at each level are found from stim itself; each level's value is
+# the mean over the last quarter of its run (the shorter of the two step runs sets the window W). The zero
+# level is read before the first step (i0, the bias current) and after the last; a linear baseline between
+# them removes drift. gm = (dI(+a) - dI(-a)) / (dV(+a) - dV(-a)), d = minus the baseline at that time.
+# Returns a dict: gm, i0, drift (|I after - I before| / |I before|), dv (the Vgs span).
+proc meas::gm_central {t stim i v} {
+    set n [llength $t]
+    if {$n < 10 || [llength $stim] != $n || [llength $i] != $n || [llength $v] != $n} {
+        error "gm: no waveform or unequal columns"
+    }
+    check_scale $t gm
+    set hi [tcl::mathfunc::max {*}$stim]
+    set lo [tcl::mathfunc::min {*}$stim]
+    if {!($hi > 0.0 && $lo < 0.0)} { error "gm: the stimulus has no step to both sides of 0" }
+    set tol [expr {1e-3*max($hi, -$lo)}]
+    # runs: {level first last}
+    set runs {}
+    set cur ""; set first 0
+    for {set k 0} {$k < $n} {incr k} {
+        set s [lindex $stim $k]
+        if {abs($s - $hi) <= $tol} { set l hi } elseif {abs($s - $lo) <= $tol} { set l lo } elseif {abs($s) <= $tol} { set l zero } else { set l edge }
+        if {$l ne $cur} {
+            if {$cur ne "" && $cur ne "edge"} { lappend runs [list $cur $first [expr {$k-1}]] }
+            set cur $l; set first $k
+        }
+    }
+    if {$cur ne "edge"} { lappend runs [list $cur $first [expr {$n-1}]] }
+    set rhi {}; set rlo {}; set z1 {}; set z2 {}
+    set seen 0
+    foreach r $runs {
+        lassign $r l a b
+        switch $l {
+            hi { set rhi $r; set seen 1 }
+            lo { set rlo $r; set seen 1 }
+            zero { if {$seen} { set z2 $r } else { set z1 $r } }
+        }
+    }
+    if {$rhi eq "" || $rlo eq ""} { error "gm: a step level is missing" }
+    if {$z1 eq "" || $z2 eq ""} { error "gm: the zero level is missing before or after the steps" }
+    set dur {}
+    foreach r [list $rhi $rlo] {
+        lassign $r l a b
+        lappend dur [expr {[lindex $t $b] - [lindex $t $a]}]
+    }
+    set w [expr {0.25*[tcl::mathfunc::min {*}$dur]}]
+    if {$w <= 0.0} { error "gm: a step has no duration" }
+    foreach name {hi lo z1 z2} r [list $rhi $rlo $z1 $z2] {
+        lassign $r l a b
+        set te [lindex $t $b]
+        if {$te - $w < [lindex $t $a]} { error "gm: the $name level is shorter than the window" }
+        set tm($name) [expr {$te - 0.5*$w}]
+        set I($name) [mean $t $i [expr {$te - $w}] $te]
+        set V($name) [mean $t $v [expr {$te - $w}] $te]
+    }
+    # linear baseline between the two zero windows
+    foreach name {hi lo} {
+        set u [expr {($tm($name) - $tm(z1))/($tm(z2) - $tm(z1))}]
+        set dI($name) [expr {$I($name) - ($I(z1) + $u*($I(z2) - $I(z1)))}]
+        set dV($name) [expr {$V($name) - ($V(z1) + $u*($V(z2) - $V(z1)))}]
+    }
+    set dv [expr {$dV(hi) - $dV(lo)}]
+    # a real step moves Vgs by millivolts; under a microvolt it is rounding
+    if {abs($dv) < 1e-6} { error "gm: the step did not move Vgs ($dv V)" }
+    set gm [expr {($dI(hi) - $dI(lo))/$dv}]
+    if {$I(z1) == 0.0} { error "gm: no bias current" }
+    dict create gm $gm i0 $I(z1) drift [expr {abs($I(z2) - $I(z1))/abs($I(z1))}] dv $dv
+}
+
+# ------------------------------------------------------------------------------------------------ Fourier
+# Complex amplitude of y at frequency f over [t1, t2] (an integer number of periods):
+# X = (2 / (t2 - t1)) * integral (y(t) - mean) exp(-j 2 pi f t) dt, trapezoids on the raw samples (ends
+# interpolated).
+# Fails if a step inside the window exceeds a twentieth of the period.
+proc meas::dft {t y f t1 t2} {
+    if {$t1 < [lindex $t 0] || $t2 > [lindex $t end] || $t2 <= $t1} { error "dft: window outside the run" }
+    set w [expr {6.283185307179586*$f}]
+    set tt [list $t1]; set yy [list [at $t $y $t1]]
+    foreach ti $t yi $y {
+        if {$ti > $t1 && $ti < $t2} { lappend tt $ti; lappend yy $yi }
+    }
+    lappend tt $t2; lappend yy [at $t $y $t2]
+    # remove the window's mean first, so that a large DC level (the drain at the rail) can't leak into the bin
+    set m [mean $tt $yy $t1 $t2]
+    set yy [lmap v $yy {expr {$v - $m}}]
+    set re 0.0; set im 0.0
+    set hmax [expr {1.0/(20.0*$f)}]
+    for {set k 0} {$k < [llength $tt] - 1} {incr k} {
+        set ta [lindex $tt $k]; set tb [lindex $tt $k+1]
+        set h [expr {$tb - $ta}]
+        if {$h > $hmax*(1.0 + 1e-9)} { error "dft: step $h s at $ta exceeds a twentieth of the period" }
+        set ya [lindex $yy $k]; set yb [lindex $yy $k+1]
+        set re [expr {$re + 0.5*$h*($ya*cos($w*$ta) + $yb*cos($w*$tb))}]
+        set im [expr {$im - 0.5*$h*($ya*sin($w*$ta) + $yb*sin($w*$tb))}]
+    }
+    set s [expr {2.0/($t2 - $t1)}]
+    list [expr {$s*$re}] [expr {$s*$im}]
+}
+
+# Voltage gain in dB of vout over vin at f over the last ncyc periods, and over the ncyc periods before
+# (a bias or coupling still moving shows as a difference). Returns a dict: gain_db, gain_prev_db.
+proc meas::fourier_gain {t vout vin f ncyc} {
+    set n [llength $t]
+    if {$n < 10 || [llength $vout] != $n || [llength $vin] != $n} { error "fourier: no waveform or unequal columns" }
+    check_scale $t fourier
+    if {$f <= 0.0 || $ncyc < 1} { error "fourier: bad frequency or cycle count" }
+    set t2 [lindex $t end]
+    set span [expr {double($ncyc)/$f}]
+    set t1 [expr {$t2 - $span}]
+    set t0 [expr {$t1 - $span}]
+    if {$t0 < [lindex $t 0]} { error "fourier: the run holds fewer than [expr {2*$ncyc}] periods" }
+    set g {}
+    foreach {a b} [list $t1 $t2 $t0 $t1] {
+        set ao [cabs [dft $t $vout $f $a $b]]
+        set ai [cabs [dft $t $vin $f $a $b]]
+        if {$ai == 0.0 || $ao == 0.0} { error "fourier: no signal at $f Hz" }
+        lappend g [expr {20.0*log10($ao/$ai)}]
+    }
+    dict create gain_db [lindex $g 0] gain_prev_db [lindex $g 1]
+}

@@ -1,0 +1,161 @@
+# thaboost bench post-processing: tclsh benches/lib/post.tcl BENCH [DIR]
+# Reads what the deck BENCH wrote with wrdata/echo in DIR (default $SIGNOFF_DIR), prints each figure as
+# "name = value", and prints nothing for a figure it can't compute. Exits 1 when a required figure is
+# missing (the reason on a line without an equals sign), 0 otherwise.
+#   rf_nf   nf_db alone (the known-answer test of the noise method)
+#   rf      gain_db, s11_db, nf_db at 2.44 GHz; f0_ghz, s11_lo_ghz, s11_hi_ghz; only with I(VDDC) >= 70 uA
+#   stab    kmin, f_kmin_ghz only with max |Delta| < 1; mu_min, delta_max; all only with I(VDDC) >= 70 uA
+#   gm      gm_ms, id_ua (central difference, drift below 2 % of the bias current, step +-1-10 mV)
+#   startup settle_us, icore_ua, p_total_uw, p_core_uw, idrain_err_pct
+#   tran    gain_db (Fourier over the last 40 periods, within 0.2 dB of the 40 before)
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {
+    variable f0 2.44e9        ;# the band's centre, Hz
+    variable ialive 70e-6     ;# least VDDC current of a live bias (architecture, section 6)
+    variable failed 0
+}
+
+proc post::say {msg} { puts "post [set ::bench]: [string map {= :} $msg]" }
+
+# run body; on error, say why and count a missing figure (required) or just say it (optional)
+proc post::try_fig {required body} {
+    variable failed
+    if {[catch {uplevel 1 $body} msg]} {
+        say $msg
+        if {$required} { incr failed }
+    }
+}
+
+proc post::alive {file} {
+    variable ialive
+    set ic [dict get [meas::keyval $file icore] icore]
+    if {$ic < $ialive} { error "VDDC current [format %.3g [expr {$ic*1e6}]] uA is below [expr {$ialive*1e6}] uA: dead bias, no figure" }
+    return $ic
+}
+
+proc post::rf {} {
+    variable f0
+    try_fig 1 { alive rf_op.txt }
+    if {$::post::failed} return
+    try_fig 1 {
+        set c [meas::table rf_ac.txt {frequency v(out) v(out) v(rfin) v(rfin) i(vs) i(vs)} 3]
+        set f [dict get $c 0]
+        meas::check_scale $f rf
+        set vo [meas::cat $f [dict get $c 1] [dict get $c 2] $f0]
+        set vi [meas::cat $f [dict get $c 3] [dict get $c 4] $f0]
+        set is [meas::cat $f [dict get $c 5] [dict get $c 6] $f0]
+        # current into RFIN is minus the source's branch current
+        set iin [list [expr {-[lindex $is 0]}] [expr {-[lindex $is 1]}]]
+        set g [meas::cabs [meas::cdiv $vo $vi]]
+        set s11 [meas::s11_db $vi $iin]
+        # sweep curves for the peak and the band
+        set gl {}; set sl {}
+        foreach fr $f a [dict get $c 1] b [dict get $c 2] p [dict get $c 3] q [dict get $c 4] \
+                u [dict get $c 5] w [dict get $c 6] {
+            lappend gl [meas::cabs [meas::cdiv [list $a $b] [list $p $q]]]
+            lappend sl [meas::s11_db [list $p $q] [list [expr {-$u}] [expr {-$w}]]]
+        }
+        meas::emit gain_db [expr {20.0*log10($g)}]
+        meas::emit s11_db $s11
+    }
+    try_fig 0 { meas::emit f0_ghz [expr {[meas::peak $f $gl]/1e9}] }
+    try_fig 0 {
+        lassign [meas::band_edges $f $sl $f0 -10.0] lo hi
+        if {$lo ne ""} { meas::emit s11_lo_ghz [expr {$lo/1e9}] } else { say "no lower -10 dB edge in the sweep" }
+        if {$hi ne ""} { meas::emit s11_hi_ghz [expr {$hi/1e9}] } else { say "no upper -10 dB edge in the sweep" }
+    }
+    rf_nf
+}
+
+# the noise figure alone (also run by the tests on a known resistor: tests/cases/nf_r50.spice)
+proc post::rf_nf {} {
+    variable f0
+    try_fig 1 {
+        set c [meas::table rf_noise.txt {frequency inoise_spectrum} 1]
+        set fn [dict get $c 0]
+        set inz [meas::at $fn [dict get $c 1] $f0]
+        meas::emit nf_db [meas::nf_db $inz 50.0]
+    }
+}
+
+proc post::stab {} {
+    try_fig 1 { alive stab_op.txt }
+    if {$::post::failed} return
+    try_fig 1 {
+        set c [meas::table stab_sp.txt {frequency s_1_1 s_1_1 s_1_2 s_1_2 s_2_1 s_2_1 s_2_2 s_2_2} 3]
+        set f [dict get $c 0]
+        meas::check_scale $f stab
+        foreach k {1 3 5 7} nm {s11 s12 s21 s22} {
+            set $nm [lmap re [dict get $c $k] im [dict get $c [expr {$k+1}]] { list $re $im }]
+        }
+        set r [meas::stability $f $s11 $s12 $s21 $s22]
+        meas::emit mu_min [dict get $r mu_min]
+        meas::emit delta_max [dict get $r delta_max]
+        if {[dict get $r delta_max] >= 1.0} { error "max |Delta| [dict get $r delta_max] is not below 1: kmin not printed" }
+        meas::emit kmin [dict get $r kmin]
+        meas::emit f_kmin_ghz [expr {[dict get $r f_kmin]/1e9}]
+    }
+}
+
+proc post::gm {} {
+    try_fig 1 {
+        set c [meas::table gm_tran.txt {time istim icore vgs} 20]
+        set r [meas::gm_central [dict get $c 0] [dict get $c 1] [dict get $c 2] [dict get $c 3]]
+        if {[dict get $r drift] > 0.02} { error "the bias drifts by [format %.2f [expr {100*[dict get $r drift]}]] % across the steps: not settled" }
+        # each side of the step moves Vgs by 1-10 mV: above, the curvature of the drain current errs by more
+        # than ~1.4 % (exponential law, n Vt 35 mV); below, rounding in the solution begins to show
+        set half [expr {abs([dict get $r dv])/2.0}]
+        if {$half < 1e-3 || $half > 10e-3} { error "the step moves Vgs by +-[format %.2f [expr {$half*1e3}]] mV, outside 1-10 mV: resize the bench's step" }
+        meas::emit gm_ms [expr {1e3*[dict get $r gm]}]
+        meas::emit id_ua [expr {1e6*[dict get $r i0]}]
+    }
+}
+
+proc post::startup {} {
+    try_fig 1 {
+        set tr [dict get [meas::keyval startup_par.txt tramp] tramp]
+        set c [meas::table startup_tran.txt {time vddb ibias vddc icore isrc} 20]
+        set t [dict get $c 0]
+        set ic [dict get $c 4]
+        set icore [lindex $ic end]
+        set pc [expr {[lindex [dict get $c 3] end]*$icore}]
+        set pb [expr {[lindex [dict get $c 1] end]*[lindex [dict get $c 2] end]}]
+        meas::emit icore_ua [expr {$icore*1e6}]
+        meas::emit p_total_uw [expr {($pb + $pc)*1e6}]
+        meas::emit p_core_uw [expr {$pc*1e6}]
+    }
+    try_fig 1 {
+        if {abs($icore) < 1e-6} { error "no core current ([format %.3g [expr {$icore*1e6}]] uA): nothing to settle to" }
+        meas::emit settle_us [expr {1e6*[meas::settle $t $ic $tr 0.05 20e-6]}]
+    }
+    try_fig 1 {
+        # DR-6: I(VDDC) against M1's source current, read in the transformer secondary (the only DC path of S)
+        set isrc [lindex [dict get $c 5] end]
+        if {$isrc < 1e-6} { error "M1's source current [format %.3g [expr {$isrc*1e6}]] uA: no bias to compare" }
+        meas::emit idrain_err_pct [expr {100.0*($icore - $isrc)/$isrc}]
+    }
+}
+
+proc post::tran {} {
+    variable f0
+    try_fig 1 {
+        set c [meas::table tran_tran.txt {time v(out) v(rfin)} 100]
+        set r [meas::fourier_gain [dict get $c 0] [dict get $c 1] [dict get $c 2] $f0 40]
+        set d [expr {abs([dict get $r gain_db] - [dict get $r gain_prev_db])}]
+        if {$d > 0.2} { error "gain moves by [format %.2f $d] dB between the last two windows: not settled" }
+        meas::emit gain_db [dict get $r gain_db]
+    }
+}
+
+set bench [lindex $argv 0]
+set dir [lindex $argv 1]
+if {$dir eq ""} {
+    if {![info exists env(SIGNOFF_DIR)]} { puts stderr "usage: post.tcl BENCH \[DIR\] (or set SIGNOFF_DIR)"; exit 2 }
+    set dir $env(SIGNOFF_DIR)
+}
+if {$bench ni {rf rf_nf stab gm startup tran}} { puts stderr "post.tcl: unknown bench '$bench'"; exit 2 }
+cd $dir
+post::$bench
+exit [expr {$post::failed ? 1 : 0}]

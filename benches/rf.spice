@@ -1,0 +1,42 @@
+thaboost rf: gain, S11 and noise figure at 2.44 GHz with the mixer load, tuning code 3
+* Figures (printed by benches/lib/post.tcl rf from the files written here): gain_db = 20 log |v(OUT)/v(RFIN)|,
+* s11_db from Zin = v(RFIN)/i(RFIN) against 50 ohm, nf_db, f0_ghz (gain peak), s11_lo_ghz / s11_hi_ghz
+* (-10 dB edges). No figure unless the operating point carries I(VDDC) >= 70 uA (design review DR-2).
+* Noise figure (DR-3): the source resistor is noiseless (noisy=0), so ngspice's input-referred noise is the
+* output noise of everything else over |v(OUT)/EMF|^2 and F = 1 + inoise^2 / (4 k 290 K 50 ohm), whatever the
+* corner's temperature. tests/cases/nf_r50.spice reads a matched 50 ohm resistor this way (3.09 dB at 27 C).
+.include ../netlist/thaboost.spice
+.include passives.spice
+
+xdut RFIN OUT VDDC VDDB B2 B1 B0 0 thaboost
+* the next stage's input: switch gates behind a DC block
+xmix OUT 0 mixer
+
+* rails (decoupled, as on the board): bias rail VDDB, core rail VDDC
+vvddb VDDB 0 dc {vdd}
+vvddc VDDC 0 dc {vcore}
+* tuning code 3 (B2 B1 B0 = 0 1 1) at VDDB level, through a logic driver's ~1 kohm
+rb2 B2 0 1k
+rb1 VDDB B1 1k
+rb0 VDDB B0 1k
+
+* 50 ohm source: EMF behind a noiseless 50 ohm (see above)
+vs EMF 0 dc 0 ac 1
+rs EMF RFIN 50 noisy=0
+
+.option sparse
+.control
+set wr_singlescale
+set wr_vecnames
+op
+* the bias must be alive (DR-2): post.tcl prints nothing below 70 uA
+let icore = -i(vvddc)
+echo "icore $&icore" > rf_op.txt
+* 1 MHz steps, 2.44 GHz on the grid
+ac lin 3001 1e9 4e9
+wrdata rf_ac.txt v(out) v(rfin) i(vs)
+noise v(out) vs lin 1 2.44e9 2.44e9
+setplot noise1
+wrdata rf_noise.txt inoise_spectrum
+.endc
+.end

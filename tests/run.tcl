@@ -1,0 +1,449 @@
+# thaboost tests of the project's own measurements: tclsh tests/run.tcl
+# Known answers fed to benches/lib/measure.tcl and benches/lib/post.tcl: synthetic signals, and small ngspice
+# decks in tests/cases/ on known circuits (no kit needed). Then the rf and stab benches through
+# `signoff sim` at tt, with a live bias (must print) and a dead one (VDDB at 0: must print nothing, and say
+# why); these need the cells built (make netlist) and fail without them.
+# Ends with one line "N passed, N failed"; exits 1 on a failure not listed in tests/misses.txt.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set post [file join $root benches lib post.tcl]
+source [file join $root benches lib measure.tcl]
+
+set npass 0
+set nfail 0
+set failed_names {}
+
+proc pass {name} { incr ::npass; puts "pass  $name" }
+proc fail {name msg} { incr ::nfail; lappend ::failed_names $name; puts "FAIL  $name: $msg" }
+
+# a value within tol (absolute) of want
+proc near {name got want tol} {
+    if {![meas::finite $got]} { fail $name "got '$got'"; return }
+    if {abs($got - $want) <= $tol} { pass $name } else { fail $name "got $got, want $want +- $tol" }
+}
+# script must raise an error
+proc raises {name script} {
+    if {[catch {uplevel 1 $script} msg]} { pass $name } else { fail $name "no error (returned '$msg')" }
+}
+# script must succeed; returns its result
+proc ok {name script} {
+    if {[catch {uplevel 1 $script} msg]} { fail $name $msg; return "" }
+    return $msg
+}
+
+# scratch folder for this run
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] thaboost-tests-[pid]]
+file delete -force $tmp
+file mkdir $tmp
+proc newdir {name} {
+    set d [file join $::tmp $name]
+    file mkdir $d
+    set fh [open [file join $d .spiceinit] w]; puts $fh "set num_threads=1"; close $fh
+    return $d
+}
+
+# run post.tcl BENCH in dir: returns {rc figures-dict}
+proc runpost {bench dir} {
+    set rc 0
+    if {[catch {exec tclsh $::post $bench $dir 2>@1} out opts]} {
+        set rc [lindex [dict get $opts -errorcode] end]
+        if {![string is integer -strict $rc]} { set rc 99 }
+    }
+    set figs [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> k v]} { dict set figs $k $v }
+    }
+    list $rc $figs
+}
+
+# copy a case deck into dir (extra lines after its title) and run ngspice there
+proc runcase {case dir {extra {}}} {
+    set fh [open [file join $::here cases $case.spice] r]; set lines [split [read $fh] \n]; close $fh
+    set fh [open [file join $dir $case.spice] w]
+    puts $fh [lindex $lines 0]
+    foreach l $extra { puts $fh $l }
+    puts -nonewline $fh [join [lrange $lines 1 end] \n]
+    close $fh
+    set cwd [pwd]; cd $dir
+    set rc [catch {exec ngspice -b $case.spice > ng.log 2>@1} msg]
+    cd $cwd
+    if {$rc} { error "ngspice failed on $case: $msg (see [file join $dir ng.log])" }
+}
+
+# write a wrdata-like table: names (header) and rows
+proc wtable {path names rows} {
+    set fh [open $path w]
+    puts $fh [join $names "  "]
+    foreach r $rows { puts $fh [join [lmap x $r {format %.10e $x}] "  "] }
+    close $fh
+}
+proc wkv {path args} {
+    set fh [open $path w]
+    foreach {k v} $args { puts $fh "$k $v" }
+    close $fh
+}
+proc fig {figs name} { if {[dict exists $figs $name]} { dict get $figs $name } else { return "" } }
+proc absent {name figs args} {
+    set there {}
+    foreach a $args { if {[dict exists $figs $a]} { lappend there $a } }
+    if {$there eq ""} { pass $name } else { fail $name "printed [join $there ,]" }
+}
+
+# ============================================================================================ input readers
+set d [newdir readers]
+raises table_missing { meas::table [file join $d none.txt] {time a} }
+wtable [file join $d t.txt] {time a} {{0 1} {1 2}}
+raises table_header { meas::table [file join $d t.txt] {time b} }
+set fh [open [file join $d g.txt] w]; puts $fh "time a\n0 1\n1 nan\n"; close $fh
+raises table_nan { meas::table [file join $d g.txt] {time a} }
+set fh [open [file join $d s.txt] w]; puts $fh "time a\n0 1\n1\n"; close $fh
+raises table_short_row { meas::table [file join $d s.txt] {time a} }
+set fh [open [file join $d x.txt] w]; puts $fh "time a\n0 1\n1 1.5e-3x\n"; close $fh
+raises table_text { meas::table [file join $d x.txt] {time a} }
+raises table_too_few_rows { meas::table [file join $d t.txt] {time a} 5 }
+wkv [file join $d k.txt] icore 1.7e-4
+near keyval_ok [dict get [meas::keyval [file join $d k.txt] icore] icore] 1.7e-4 1e-12
+raises keyval_missing_key { meas::keyval [file join $d k.txt] tramp }
+wkv [file join $d k2.txt] icore nan
+raises keyval_nan { meas::keyval [file join $d k2.txt] icore }
+raises emit_nan { meas::emit x nan }
+
+# ============================================================================================ K, mu, Delta
+# 3 dB matched pad: S11 = S22 = 0, S21 = S12 = a
+set a 0.7079458
+set pad [meas::stability {1e9} {{0 0}} [list [list $a 0]] [list [list $a 0]] {{0 0}}]
+near k_pad [dict get $pad kmin] [expr {(1 + $a**4)/(2*$a**2)}] 1e-9
+near mu_pad [dict get $pad mu_min] [expr {1/$a**2}] 1e-9
+near delta_pad [dict get $pad delta_max] [expr {$a**2}] 1e-9
+# potentially unstable: S11 = S22 = 0.5, S12 = 0.1, S21 = 5: K 0.5625, mu 2/3, |Delta| 0.25
+set un [meas::stability {2e9} {{0.5 0}} {{0.1 0}} {{5 0}} {{0.5 0}}]
+near k_unstable [dict get $un kmin] 0.5625 1e-12
+near mu_unstable [dict get $un mu_min] [expr {2.0/3}] 1e-12
+near delta_unstable [dict get $un delta_max] 0.25 1e-12
+# the same with phases (S21 = 5 j, S12 = 0.1 j: S12 S21 = -0.5, Delta = 0.75): K = 1.0625, catches a sign slip
+set ph [meas::stability {2e9} {{0.5 0}} {{0 0.1}} {{0 5}} {{0.5 0}}]
+near k_phase [dict get $ph kmin] [expr {(1 - 0.25 - 0.25 + 0.5625)/1.0}] 1e-12
+near delta_phase [dict get $ph delta_max] 0.75 1e-12
+# the worst is picked in both orders, with its frequency
+set s1 [list [list 0 0] [list 0.5 0]]; set s12 [list [list $a 0] [list 0.1 0]]
+set s21 [list [list $a 0] [list 5 0]]; set s2 [list [list 0 0] [list 0.5 0]]
+set w1 [meas::stability {1e9 2e9} $s1 $s12 $s21 $s2]
+set w2 [meas::stability {2e9 1e9} [lreverse $s1] [lreverse $s12] [lreverse $s21] [lreverse $s2]]
+near kmin_order1 [dict get $w1 kmin] 0.5625 1e-12
+near kmin_order2 [dict get $w2 kmin] 0.5625 1e-12
+near fkmin_order1 [dict get $w1 f_kmin] 2e9 0
+near fkmin_order2 [dict get $w2 f_kmin] 2e9 0
+near mumin_order1 [dict get $w1 mu_min] [expr {2.0/3}] 1e-9
+near mumin_order2 [dict get $w2 mu_min] [expr {2.0/3}] 1e-9
+near dmax_order1 [dict get $w1 delta_max] 0.50118 1e-3
+near dmax_order2 [dict get $w2 delta_max] 0.50118 1e-3
+raises stab_unilateral { meas::stability {1e9} {{0 0}} {{0 0}} {{1 0}} {{0 0}} }
+raises stab_unequal { meas::stability {1e9 2e9} {{0 0}} {{0 0}} {{1 0}} {{0 0}} }
+raises stab_empty { meas::stability {} {} {} {} {} }
+
+# ngspice .sp on known two-ports, through post.tcl stab
+set d [newdir stab_pad]
+if {![catch {runcase stab_pad $d} msg]} {
+    lassign [runpost stab $d] rc f
+    near sp_pad_kmin [fig $f kmin] 1.24833 2e-3
+    near sp_pad_mu [fig $f mu_min] 1.99537 2e-3
+    near sp_pad_delta [fig $f delta_max] 0.50115 1e-3
+    if {$rc == 0} { pass sp_pad_rc } else { fail sp_pad_rc "exit $rc" }
+} else { fail sp_pad $msg }
+set d [newdir stab_kless1]
+if {![catch {runcase stab_kless1 $d} msg]} {
+    lassign [runpost stab $d] rc f
+    near sp_kless1_kmin [fig $f kmin] 0.5625 1e-4
+    near sp_kless1_mu [fig $f mu_min] 0.666667 1e-4
+    near sp_kless1_delta [fig $f delta_max] 0.25 1e-4
+} else { fail sp_kless1 $msg }
+set d [newdir stab_negr]
+if {![catch {runcase stab_negr $d} msg]} {
+    lassign [runpost stab $d] rc f
+    absent sp_negr_no_kmin $f kmin f_kmin_ghz
+    if {[fig $f delta_max] ne "" && [fig $f delta_max] > 1} { pass sp_negr_delta } else { fail sp_negr_delta "delta_max '[fig $f delta_max]'" }
+    if {$rc != 0} { pass sp_negr_rc } else { fail sp_negr_rc "exit 0 without kmin" }
+    # the same S-parameters with a dead bias: nothing at all
+    wkv [file join $d stab_op.txt] icore 5e-6
+    lassign [runpost stab $d] rc f
+    absent sp_dead_nothing $f kmin mu_min delta_max f_kmin_ghz
+} else { fail sp_negr $msg }
+# a stab file with a garbled header prints nothing
+set d [newdir stab_garbled]
+wkv [file join $d stab_op.txt] icore 1e-4
+wtable [file join $d stab_sp.txt] {frequency s_1_1 s_1_1 s_1_2 s_1_2 s_2_1 s_2_1} {{1e9 0 0 0.7 0 0.7 0} {2e9 0 0 0.7 0 0.7 0} {3e9 0 0 0.7 0 0.7 0}}
+lassign [runpost stab $d] rc f
+absent stab_garbled_nothing $f kmin mu_min
+if {$rc != 0} { pass stab_garbled_rc } else { fail stab_garbled_rc "exit 0" }
+set d [newdir stab_missing]
+wkv [file join $d stab_op.txt] icore 1e-4
+lassign [runpost stab $d] rc f
+absent stab_missing_nothing $f kmin mu_min
+if {$rc != 0} { pass stab_missing_rc } else { fail stab_missing_rc "exit 0" }
+
+# ============================================================================================ noise figure
+# formula: a 50 ohm device at T read through a noiseless 50 ohm source: inoise^2 = 4 k T 50
+foreach T {300.15 358.15} want {3.0856 3.4928} {
+    set inz [expr {sqrt(4*1.380649e-23*$T*50)}]
+    near nf_formula_$T [meas::nf_db $inz 50] $want 1e-3
+}
+raises nf_zero { meas::nf_db 0 50 }
+raises nf_text { meas::nf_db abc 50 }
+# ngspice .noise on the matched resistor, at 27 C and 85 C (design review DR-3)
+foreach tc {27 85} want {3.09 3.49} exact {3.0856 3.4928} {
+    set d [newdir nf_r50_$tc]
+    if {[catch {runcase nf_r50 $d [list ".temp $tc"]} msg]} { fail nf_r50_$tc $msg; continue }
+    lassign [runpost rf_nf $d] rc f
+    near nf_r50_$tc [fig $f nf_db] $exact 0.005
+}
+set d [newdir nf_missing]
+lassign [runpost rf_nf $d] rc f
+absent nf_missing_nothing $f nf_db
+
+# ============================================================================================ rf figures
+# synthetic network: H = v(OUT)/v(RFIN) = 5 / (1 + ((f - 2.5 GHz)/0.3 GHz)^2) (peak 2.5 GHz, 13.638 dB at
+# 2.44 GHz), Zin = 50 + j 200 (f - 2.44 GHz)/1 GHz (S11 -> -inf at 2.44 GHz, -10 dB edges at 2.44 -+ 0.16667 GHz)
+proc rf_fixture {d icore {zoff 0.0}} {
+    wkv [file join $d rf_op.txt] icore $icore
+    set rows {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set f [expr {1e9 + $k*1e6}]
+        set vin [list 0.5 0.1]
+        set h [expr {5.0/(1 + (($f - 2.5e9)/0.3e9)**2)}]
+        set vo [list [expr {$h*0.5}] [expr {$h*0.1}]]
+        set zin [list [expr {50.0 + $zoff}] [expr {200.0*($f - 2.44e9)/1e9}]]
+        set i [meas::cdiv $vin $zin]
+        # the bench records the source's branch current: minus the current into RFIN
+        lappend rows [list $f {*}$vo {*}$vin [expr {-[lindex $i 0]}] [expr {-[lindex $i 1]}]]
+    }
+    wtable [file join $d rf_ac.txt] {frequency v(out) v(out) v(rfin) v(rfin) i(vs) i(vs)} $rows
+    wtable [file join $d rf_noise.txt] {frequency inoise_spectrum} [list [list 2.44e9 1.5e-9]]
+}
+set d [newdir rf_live]
+rf_fixture $d 1.68e-4 5.0
+lassign [runpost rf $d] rc f
+near rf_gain [fig $f gain_db] [expr {20*log10(5.0/(1 + (0.06/0.3)**2))}] 1e-4
+# Zin = 55 ohm at 2.44 GHz: S11 = 5/105
+near rf_s11 [fig $f s11_db] [expr {20*log10(5.0/105)}] 1e-3
+near rf_f0 [fig $f f0_ghz] 2.5 1e-3
+# edges with Zin = 55 + jX: |(5 + jX)/(105 + jX)|^2 = 0.1 -> X^2 = (0.1 105^2 - 25)/0.9
+set xe [expr {sqrt((0.1*105**2 - 25)/0.9)/200.0}]
+near rf_s11_lo [fig $f s11_lo_ghz] [expr {2.44 - $xe}] 2e-4
+near rf_s11_hi [fig $f s11_hi_ghz] [expr {2.44 + $xe}] 2e-4
+near rf_nf [fig $f nf_db] [expr {10*log10(1 + 1.5e-9**2/(4*1.380649e-23*290*50))}] 1e-4
+if {$rc == 0} { pass rf_live_rc } else { fail rf_live_rc "exit $rc" }
+# dead bias: the same data with 50 uA on VDDC prints nothing
+set d [newdir rf_dead]
+rf_fixture $d 5.0e-5 5.0
+lassign [runpost rf $d] rc f
+absent rf_dead_nothing $f gain_db s11_db nf_db f0_ghz s11_lo_ghz s11_hi_ghz
+if {$rc != 0} { pass rf_dead_rc } else { fail rf_dead_rc "exit 0" }
+# a garbled ac file: no gain or s11
+set d [newdir rf_garbled]
+rf_fixture $d 1.68e-4 5.0
+set fh [open [file join $d rf_ac.txt] a]; puts $fh "2.0e9 1 2 3"; close $fh
+lassign [runpost rf $d] rc f
+absent rf_garbled_nothing $f gain_db s11_db f0_ghz
+if {$rc != 0} { pass rf_garbled_rc } else { fail rf_garbled_rc "exit 0" }
+
+# ============================================================================================ settling
+# waveforms sampled every 10 ns, 0 .. 31 us, ramp end 1 us
+proc wave {script} {
+    set t {}; set y {}
+    for {set k 0} {$k <= 3100} {incr k} {
+        set tt [expr {$k*1e-8}]
+        lappend t $tt
+        lappend y [apply [list {t} $script] $tt]
+    }
+    list $t $y
+}
+# known: 168 uA (1 + 0.5 exp(-(t - 1u)/2u)) from 1 us: leaves the 5 % band at 2u ln 10 = 4.6052 us
+lassign [wave {expr {$t < 1e-6 ? 0.0 : 168e-6*(1 + 0.5*exp(-($t - 1e-6)/2e-6))}}] t y
+near settle_known [expr {1e6*[meas::settle $t $y 1e-6]}] 4.6052 0.01
+# undershoot from below instead (a sign slip in the band would show): 168 uA (1 - 0.5 exp(...))
+lassign [wave {expr {$t < 1e-6 ? 0.0 : 168e-6*(1 - 0.5*exp(-($t - 1e-6)/2e-6))}}] t y
+near settle_known_below [expr {1e6*[meas::settle $t $y 1e-6]}] 4.6052 0.01
+# never leaves the band from the ramp's end (it may be anywhere before): 0
+lassign [wave {expr {$t < 0.9e-6 ? 0.0 : 168e-6*(1 + 0.01*sin($t*1e6))}}] t y
+near settle_never [meas::settle $t $y 1e-6] 0.0 0
+# late starter: 0 until 16 us, then full within 10 ns: enters at 16 us, reads 15 us
+lassign [wave {expr {$t < 15.99e-6 ? 0.0 : ($t < 16e-6 ? 168e-6*($t - 15.99e-6)/1e-8 : 168e-6)}}] t y
+near settle_late [expr {1e6*[meas::settle $t $y 1e-6]}] 15.0 0.01
+# two excursions: the later one counts (inside 2-3 us, out again at 7 us for 1 us)
+lassign [wave {expr {$t < 2e-6 ? 0.0 : (($t > 7e-6 && $t < 8e-6) ? 150e-6 : 168e-6)}}] t y
+near settle_last_exit [expr {1e6*[meas::settle $t $y 1e-6]}] 7.0 0.02
+raises settle_none { meas::settle {} {} 1e-6 }
+raises settle_short_run { meas::settle {0 1e-6 5e-6 10e-6} {0 1 1 1} 1e-6 }
+raises settle_falling_time { meas::settle {0 2e-6 1e-6 30e-6} {0 1 1 1} 1e-6 }
+
+# through post.tcl startup: the late starter with power and the DR-6 check
+set d [newdir startup_late]
+wkv [file join $d startup_par.txt] tramp 1e-6
+set rows {}
+for {set k 0} {$k <= 2600} {incr k} {
+    set tt [expr {$k*1e-8}]
+    set ic [expr {$tt < 15.99e-6 ? 0.0 : ($tt < 16e-6 ? 168e-6*($tt - 15.99e-6)/1e-8 : 168e-6)}]
+    set vb [expr {$tt < 1e-6 ? 1.2*$tt/1e-6 : 1.2}]
+    set vc [expr {$tt < 1e-6 ? 0.3*$tt/1e-6 : 0.3}]
+    lappend rows [list $tt $vb 100e-6 $vc $ic [expr {$ic/1.02}]]
+}
+wtable [file join $d startup_tran.txt] {time vddb ibias vddc icore isrc} $rows
+lassign [runpost startup $d] rc f
+near startup_late_settle [fig $f settle_us] 15.0 0.01
+near startup_late_icore [fig $f icore_ua] 168.0 1e-3
+near startup_late_ptotal [fig $f p_total_uw] [expr {1.2*100 + 0.3*168}] 1e-3
+near startup_late_pcore [fig $f p_core_uw] [expr {0.3*168}] 1e-3
+near startup_idrain_err [fig $f idrain_err_pct] 2.0 1e-3
+if {$rc == 0} { pass startup_late_rc } else { fail startup_late_rc "exit $rc" }
+# a dead bias: the level and power are printed (and fail their rows), the settling time is not
+set d [newdir startup_dead]
+wkv [file join $d startup_par.txt] tramp 1e-6
+set rows {}
+for {set k 0} {$k <= 2600} {incr k} { lappend rows [list [expr {$k*1e-8}] 1.2 1e-9 0.3 3e-11 3e-11] }
+wtable [file join $d startup_tran.txt] {time vddb ibias vddc icore isrc} $rows
+lassign [runpost startup $d] rc f
+near startup_dead_icore [fig $f icore_ua] 3e-5 1e-9
+absent startup_dead_no_settle $f settle_us idrain_err_pct
+if {$rc != 0} { pass startup_dead_rc } else { fail startup_dead_rc "exit 0" }
+set d [newdir startup_none]
+wkv [file join $d startup_par.txt] tramp 1e-6
+lassign [runpost startup $d] rc f
+absent startup_none_nothing $f settle_us icore_ua p_total_uw
+if {$rc != 0} { pass startup_none_rc } else { fail startup_none_rc "exit 0" }
+
+# ============================================================================================ gm
+# synthetic: I = 168 uA + 3.33 mS dVgs + drift 1 uA/us; steps +-5 mV; in both orders
+proc gmwave {order} {
+    set t {}; set s {}; set i {}; set v {}
+    for {set k 0} {$k <= 1700} {incr k} {
+        set tt [expr {$k*1e-8}]
+        set lvl 0.0
+        if {$tt >= 11e-6 && $tt < 13e-6} { set lvl [expr {$order eq "up" ? 1.0 : -1.0}] }
+        if {$tt >= 13e-6 && $tt < 15e-6} { set lvl [expr {$order eq "up" ? -1.0 : 1.0}] }
+        set dv [expr {5e-3*$lvl}]
+        lappend t $tt; lappend s [expr {0.25e-6*$lvl}]
+        lappend v [expr {0.377 + $dv + 0.02e-3*$tt/1e-6}]
+        lappend i [expr {168e-6 + 3.33e-3*$dv + 1e-6*$tt/1e-6 + 3.33e-3*0.02e-3*$tt/1e-6}]
+    }
+    list $t $s $i $v
+}
+foreach order {up down} {
+    lassign [gmwave $order] t s i v
+    set r [ok gm_synth_$order { meas::gm_central $t $s $i $v }]
+    if {$r ne ""} {
+        near gm_synth_$order [expr {1e3*[dict get $r gm]}] 3.33 1e-6
+        # rest window 10.49-10.99 us (the last quarter of a 2 us level): 168 uA + 10.74 us of drift
+        near gm_i0_$order [expr {1e6*[dict get $r i0]}] [expr {168 + 10.74*(1 + 3.33e-3*0.02e-3*1e6)}] 0.01
+    }
+}
+lassign [gmwave up] t s i v
+raises gm_one_sided { meas::gm_central $t [lmap x $s {expr {abs($x)}}] $i $v }
+raises gm_no_vgs_move { meas::gm_central $t $s $i [lrepeat [llength $t] 0.38] }
+raises gm_none { meas::gm_central {} {} {} {} }
+# through post.tcl gm: the synthetic waveform passes; with a +-20 mV step (curvature) it is refused, and with
+# the full 1 uA/us drift (3.6 % across the steps) too
+foreach {name scale ok} {gm_post_5mv 1.0 1 gm_post_20mv 4.0 0} {
+    set d [newdir $name]
+    lassign [gmwave up] t s i v
+    set rows {}
+    foreach a $t b $s c $i e $v {
+        set lvl [expr {$b/0.25e-6}]
+        # drift cut to 0.1 uA/us (0.4 % over the steps: under the post's 2 % limit)
+        lappend rows [list $a $b [expr {$c - 0.9e-6*$a/1e-6 + 3.33e-3*5e-3*$lvl*($scale - 1)}] [expr {$e + 5e-3*$lvl*($scale - 1)}]]
+    }
+    wtable [file join $d gm_tran.txt] {time istim icore vgs} $rows
+    lassign [runpost gm $d] rc f
+    if {$ok} { near $name [fig $f gm_ms] 3.33 1e-4 } else { absent $name $f gm_ms id_ua }
+}
+set d [newdir gm_post_drift]
+lassign [gmwave up] t s i v
+wtable [file join $d gm_tran.txt] {time istim icore vgs} [lmap a $t b $s c $i e $v {list $a $b $c $e}]
+lassign [runpost gm $d] rc f
+absent gm_post_drift $f gm_ms id_ua
+# ngspice: a 3.33 mS VCCS behind the gm bench's stimulus, through post.tcl gm
+set d [newdir gm_vccs]
+if {![catch {runcase gm_vccs $d} msg]} {
+    lassign [runpost gm $d] rc f
+    near gm_vccs_gm [fig $f gm_ms] 3.33 0.005
+    near gm_vccs_id [fig $f id_ua] 141.92 0.05
+} else { fail gm_vccs $msg }
+set d [newdir gm_missing]
+lassign [runpost gm $d] rc f
+absent gm_missing_nothing $f gm_ms id_ua
+
+# ============================================================================================ Fourier gain
+# synthetic: vin 3.6 mV at 2.44 GHz, vout 5x with a phase, a DC level and a 2nd harmonic; uneven steps
+proc fwave {g} {
+    set f 2.44e9; set w [expr {6.283185307179586*$f}]
+    set t {}; set vo {}; set vi {}
+    set tt 0.0; set k 0
+    while {$tt < 100e-9} {
+        lappend t $tt
+        lappend vi [expr {3.6e-3*sin($w*$tt)}]
+        lappend vo [expr {0.3 + $g*3.6e-3*sin($w*$tt + 1.0) + 1e-3*sin(2*$w*$tt)}]
+        set tt [expr {$tt + ($k % 2 ? 6e-12 : 14e-12)}]
+        incr k
+    }
+    list $t $vo $vi
+}
+lassign [fwave 5.0] t vo vi
+set r [ok fourier_synth { meas::fourier_gain $t $vo $vi 2.44e9 40 }]
+if {$r ne ""} { near fourier_synth [dict get $r gain_db] [expr {20*log10(5.0)}] 2e-3 }
+lassign [fwave 0.2] t vo vi
+set r [ok fourier_loss { meas::fourier_gain $t $vo $vi 2.44e9 40 }]
+if {$r ne ""} { near fourier_loss [dict get $r gain_db] [expr {20*log10(0.2)}] 2e-3 }
+raises fourier_too_short { meas::fourier_gain [lrange $t 0 2000] [lrange $vo 0 2000] [lrange $vi 0 2000] 2.44e9 40 }
+# every 8th sample (80 ps steps, 1/5 period) is too coarse and must fail
+set tc {}; set voc {}; set vic {}; set k 0
+foreach a $t b $vo c $vi { if {$k % 8 == 0} { lappend tc $a; lappend voc $b; lappend vic $c }; incr k }
+raises fourier_coarse { meas::fourier_gain $tc $voc $vic 2.44e9 40 }
+raises fourier_no_input { meas::fourier_gain $t $vo [lrepeat [llength $t] 0.0] 2.44e9 40 }
+# ngspice: gain 4 through a 100 ohm / 0.5 pF low-pass, through post.tcl tran
+set d [newdir fourier_rc]
+if {![catch {runcase fourier_rc $d} msg]} {
+    lassign [runpost tran $d] rc f
+    set wrc [expr {6.283185307179586*2.44e9*100*0.5e-12}]
+    near fourier_rc [fig $f gain_db] [expr {20*log10(4/sqrt(1 + $wrc**2))}] 0.02
+} else { fail fourier_rc $msg }
+set d [newdir fourier_missing]
+lassign [runpost tran $d] rc f
+absent fourier_missing_nothing $f gain_db
+
+# ============================================================================================ benches (cells needed)
+# THABOOST_CONFIG names another configuration (e.g. one whose cells are stand-ins) for trying this part
+set config [expr {[info exists env(THABOOST_CONFIG)] ? $env(THABOOST_CONFIG) : "signoff/thaboost.toml"}]
+if {1} {
+    set cells [glob -nocomplain [file join $root build xschem *.spice]]
+    if {$config ne "signoff/thaboost.toml"} { set cells $config }
+    foreach b {rf stab} must {gain_db kmin} {
+        if {$cells eq ""} { fail signoff_${b}_live "no cells in build/xschem (run make netlist)"; fail signoff_${b}_dead "no cells"; continue }
+        set cwd [pwd]; cd $root
+        set live [catch {exec signoff sim $config $b --corner tt 2>@1} out1]
+        set dead [catch {exec signoff sim $config $b --corner tt --at vdd=0 2>@1} out2]
+        cd $cwd
+        if {[regexp "\\m$must\\s*=\\s*\\S+" $out1]} { pass signoff_${b}_live } else { fail signoff_${b}_live "no $must at tt:\n$out1" }
+        set names [expr {$b eq "rf" ? {gain_db s11_db nf_db f0_ghz} : {kmin mu_min delta_max f_kmin_ghz}}]
+        set there {}
+        foreach n $names { if {[regexp "\\m$n\\s*=\\s*\[-0-9.\]" $out2]} { lappend there $n } }
+        # the post script must have run and said why (else an unrun bench would pass)
+        if {$there eq "" && [regexp {dead bias} $out2]} { pass signoff_${b}_dead } else { fail signoff_${b}_dead "printed '$there' with VDDB at 0, or no dead-bias message:\n$out2" }
+    }
+}
+
+# ============================================================================================ verdict
+set misses {}
+set mf [file join $here misses.txt]
+if {[file readable $mf]} {
+    set fh [open $mf r]
+    foreach line [split [read $fh] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match #* $line]} { lappend misses [lindex $line 0] }
+    }
+    close $fh
+}
+set unlisted [lmap n $failed_names { expr {$n in $misses ? [continue] : $n} }]
+foreach n $misses { if {$n ni $failed_names} { puts "note  listed miss '$n' did not fail: remove it from tests/misses.txt" } }
+file delete -force $tmp
+puts "$npass passed, $nfail failed"
+exit [expr {[llength $unlisted] ? 1 : 0}]

@@ -1,0 +1,70 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cgm_bias: R_B and start-up of the constant-gm loop (schematic only, not drawn with the core).} -700 -1000 0 0 0.30 0.30 {}
+T {Ports: VDDB VSS NR PB NN. VDDB 1.08-1.32 V.} -700 -970 0 0 0.22 0.22 {}
+T {R_B = RB1 (rppd) = 7.9 kohm at tt: gm of M1 ~ 1/R_B, so the rppd spread (+-10% at bcs/wcs) moves gm by about -7%/+8%} -700 -940 0 0 0.22 0.22 {}
+T {Start-up: MS2 holds Z low while the loop is off, so MS3 injects into NN; once PB drops, MS1 (copy of MP2, 8 uA)} -700 -850 0 0 0.22 0.22 {}
+T {pulls Z to within 15 mV of VDDB and MS3 is off (6 pA at tt, 0.5 nA at fast, against an 8 uA loop).} -700 -820 0 0 0.22 0.22 {}
+T {Operating point at tt (transient after a 1 us ramp, with R_B part rsil): NR 0.063 V, PB 0.664 V, NN 0.213 V, Z 1.186 V.} -700 -790 0 0 0.22 0.22 {}
+T {Currents at tt: R_B 8.1 uA (from MN2), MS1/MS2 1.2 uA (the only static start-up current), MS3 6 pA (off).} -700 -760 0 0 0.22 0.22 {}
+T {Without MS3 the loop stays in its zero state at slow after a 1 us ramp (0.1 uA in M1): the start-up is needed there.} -700 -730 0 0 0.22 0.22 {}
+C {iopin.sym} -700 -700 0 0 {name=p1 lab=VDDB}
+C {iopin.sym} -700 -660 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -700 -620 0 0 {name=p3 lab=NR}
+C {iopin.sym} -700 -580 0 0 {name=p4 lab=PB}
+C {iopin.sym} -700 -540 0 0 {name=p5 lab=NN}
+C {sg13g2_pr/rppd.sym} -300 -500 0 0 {name=RB1
+w=2u
+l=60.5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -300 -530 0 1 {name=l6 sig_type=std_logic lab=NR}
+C {lab_pin.sym} -300 -470 0 1 {name=l7 sig_type=std_logic lab=VSS}
+T {R_B rppd W 2u L 60.5u: 7.9 kohm (8 uA loop, gm(M1) 3.33 mS at tt), 121 um2 (low mismatch), TC +170e-6/K, +-10% at bcs/wcs} -360 -455 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -550 0 0 {name=MS1
+l=2u
+w=10u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -520 0 1 {name=l10 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 220 -580 0 1 {name=l11 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} 180 -550 0 0 {name=l12 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 220 -550 0 1 {name=l13 sig_type=std_logic lab=VDDB}
+T {MS1 pmos W 10u L 2u ng 2: copy of MP2: 8 uA into Z once the loop runs} 140 -505 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MS2
+l=20u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -330 0 1 {name=l14 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 220 -270 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 -300 0 0 {name=l16 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} 220 -300 0 1 {name=l17 sig_type=std_logic lab=VSS}
+T {MS2 nmos W 0.15u L 20u ng 1: weak pull-down, 1.2 uA: Z low while the loop is off} 140 -255 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -550 0 0 {name=MS3
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -520 0 1 {name=l18 sig_type=std_logic lab=NN}
+C {lab_pin.sym} 620 -580 0 1 {name=l19 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} 580 -550 0 0 {name=l20 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 620 -550 0 1 {name=l21 sig_type=std_logic lab=VDDB}
+T {MS3 pmos W 1u L 0.5u ng 1: injects into NN while Z is low; off (Vgs ~ 0) once running} 540 -505 0 0 0.20 0.20 {}

@@ -1,0 +1,82 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_core: the drawn core of the gm-boosted common-gate LNA (2.44 GHz)
+Ports: OUT (drain, load tank), G (M1 gate), S (M1 source, transformer secondary), VG (gate bias line out of
+gm_mirror), VDDC (core rail), VDDB (bias rail), NR PB NN (bias loop nets to cgm_bias), B2 B1 B0 (tuning code,
+VDDB levels, design code 3 at tt), VSS.
+Contents: M1 (common gate, gate and source both driven), gm_mirror (constant-gm loop devices and replica MR),
+tune_bank at S (secondary tank) and 4 tune_bank in parallel at OUT (load tank), fixed cap_cmim at OUT,
+wire estimates at OUT, S and G (removed once the core is extracted).
+Supplies: VDDC 0.27 / 0.30 / 0.33 V, VDDB 1.08 / 1.20 / 1.32 V.
+Currents: M1 168 uA at tt from VDDC through the load coil (50 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica
+MR ~80 uA: its own budget); banks none (static code, gate leakage only).
+Hand-deck figures (ideal VG 0.380 V standing in for the bias, bench passives, code 3, tt): S11 -17.8 dB,
+gain 13.97 dB, NF 5.46 dB at 2.44 GHz; load tank f0 2.440 GHz.} -600 -1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=0.2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=G}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=S}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {M1 W 80u L 0.2u ng 16: gm 3.34 mS at 168 uA (gm/Id 20, moderate inversion)
+for Zin = 1/(gm T(1+T)) ~ 50 ohm with T = 2; L 0.2u for matching to MR;
+16 fingers of 5u keep the gate resistance low} 90 -340 0 0 0.22 0.22 {layer=4}
+C {gm_mirror.sym} -200 -650 0 0 {name=xbias }
+C {lab_pin.sym} -350 -700 0 1 {name=l5 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} -350 -680 0 1 {name=l6 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} -350 -580 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -50 -700 0 0 {name=l8 sig_type=std_logic lab=VG}
+C {lab_pin.sym} -50 -650 0 0 {name=l9 sig_type=std_logic lab=NR}
+C {lab_pin.sym} -50 -620 0 0 {name=l10 sig_type=std_logic lab=PB}
+C {lab_pin.sym} -50 -590 0 0 {name=l11 sig_type=std_logic lab=NN}
+T {gm_mirror: constant-gm loop and replica of M1; sets VG so that gm(M1) = 3.33 mS} -350 -760 0 0 0.22 0.22 {layer=4}
+C {tune_bank.sym} 500 -650 0 0 {name=xbs }
+C {lab_pin.sym} 400 -650 0 1 {name=l12 sig_type=std_logic lab=S}
+C {lab_pin.sym} 400 -630 0 1 {name=l13 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 400 -610 0 1 {name=l14 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 400 -590 0 1 {name=l15 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 600 -650 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {tune bank at S (one bank, LSB step 13.8 fF): trims the input match centre by ~0.5 % a step;
+a larger bank here over-matches (S11 -9.6 dB at code 3 with four banks)} 400 -720 0 0 0.22 0.22 {layer=4}
+C {tune_bank.sym} 500 -400 0 0 {name=xbl[3:0] }
+C {lab_pin.sym} 400 -400 0 1 {name=l17 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 400 -380 0 1 {name=l18 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 400 -360 0 1 {name=l19 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 400 -340 0 1 {name=l20 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 600 -400 0 0 {name=l21 sig_type=std_logic lab=VSS}
+T {tune bank of the load tank: four banks in parallel (vector instance, no m),
+LSB step 55 fF (2.2 % of f0), code 3 at tt; codes 0-7: 2.73-2.35 GHz at cap_bcs,
+2.54-2.16 GHz at cap_wcs} 400 -470 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CLF model=cap_cmim w=22.45e-6 l=22.45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -330 0 1 {name=l22 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1000 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
+T {C_LF cap_cmim 22.45e-6 x 22.45e-6 (0.76 pF): fixed part of the load tank: 3.5 nH resonates at 2.44 GHz
+with ~1.2 pF in all at code 3 (with the coil's 32 fF, the mixer's 100 fF, M1's drain, the banks)} 1090 -340 0 0 0.22 0.22 {layer=4}
+C {capa.sym} 1400 -300 0 0 {name=CW1 m=1 value=20f}
+C {lab_pin.sym} 1400 -330 0 1 {name=l24 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1400 -270 0 1 {name=l25 sig_type=std_logic lab=VSS}
+T {wire estimate 20f at OUT: M1 drain strap, route to the load coil, banks and mixer} 1440 -320 0 0 0.22 0.22 {layer=4}
+C {capa.sym} 1400 -150 0 0 {name=CW2 m=1 value=20f}
+C {lab_pin.sym} 1400 -180 0 1 {name=l26 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1400 -120 0 1 {name=l27 sig_type=std_logic lab=VSS}
+T {wire estimate 20f at S: M1 source strap, route to the secondary and the bank} 1440 -170 0 0 0.22 0.22 {layer=4}
+C {capa.sym} 1400 0 0 0 {name=CW3 m=1 value=10f}
+C {lab_pin.sym} 1400 -30 0 1 {name=l28 sig_type=std_logic lab=G}
+C {lab_pin.sym} 1400 30 0 1 {name=l29 sig_type=std_logic lab=VSS}
+T {wire estimate 10f at G: gate strap of 16 fingers, route to C_C} 1440 -20 0 0 0.22 0.22 {layer=4}
+C {iopin.sym} -600 -800 0 0 {name=p30 lab=OUT}
+C {iopin.sym} -600 -775 0 0 {name=p31 lab=G}
+C {iopin.sym} -600 -750 0 0 {name=p32 lab=S}
+C {opin.sym} -600 -725 0 0 {name=p33 lab=VG}
+C {iopin.sym} -600 -700 0 0 {name=p34 lab=VDDC}
+C {iopin.sym} -600 -675 0 0 {name=p35 lab=VDDB}
+C {iopin.sym} -600 -650 0 0 {name=p36 lab=NR}
+C {iopin.sym} -600 -625 0 0 {name=p37 lab=PB}
+C {iopin.sym} -600 -600 0 0 {name=p38 lab=NN}
+C {ipin.sym} -600 -575 0 0 {name=p39 lab=B2}
+C {ipin.sym} -600 -550 0 0 {name=p40 lab=B1}
+C {ipin.sym} -600 -525 0 0 {name=p41 lab=B0}
+C {iopin.sym} -600 -500 0 0 {name=p42 lab=VSS}
