@@ -17,7 +17,7 @@ CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim typ test check clean
+.PHONY: all netlist sim typ test check clean technique
 
 all: typ
 
@@ -48,3 +48,10 @@ check:
 
 clean:
 	rm -rf build
+
+# the technique against its equations (hand deck, typical corner, schematic); doc/design.md quotes its output
+technique: netlist
+	@mkdir -p build/technique
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/technique/.spiceinit
+	echo 'set num_threads=1' >> build/technique/.spiceinit
+	cd build/technique && ngspice -b ../../runs/technique.spice 2>&1 | tee technique.log | grep -E '^[a-z_]+ = |technique'

@@ -305,7 +305,8 @@ wtable [file join $d startup_tran.txt] {time vddb ibias vddc icore isrc} $rows
 lassign [runpost startup $d] rc f
 near startup_dead_icore [fig $f icore_ua] 3e-5 1e-9
 absent startup_dead_no_settle $f settle_us idrain_err_pct
-if {$rc != 0} { pass startup_dead_rc } else { fail startup_dead_rc "exit 0" }
+# exit 0: the printed level is a measured result that signoff must judge (a non-zero exit voids the run)
+if {$rc == 0} { pass startup_dead_rc } else { fail startup_dead_rc "exit $rc" }
 set d [newdir startup_none]
 wkv [file join $d startup_par.txt] tramp 1e-6
 lassign [runpost startup $d] rc f

@@ -126,15 +126,23 @@ proc post::startup {} {
         meas::emit p_total_uw [expr {($pb + $pc)*1e6}]
         meas::emit p_core_uw [expr {$pc*1e6}]
     }
-    try_fig 1 {
-        if {abs($icore) < 1e-6} { error "no core current ([format %.3g [expr {$icore*1e6}]] uA): nothing to settle to" }
-        meas::emit settle_us [expr {1e6*[meas::settle $t $ic $tr 0.05 20e-6]}]
-    }
-    try_fig 1 {
-        # DR-6: I(VDDC) against M1's source current, read in the transformer secondary (the only DC path of S)
-        set isrc [lindex [dict get $c 5] end]
-        if {$isrc < 1e-6} { error "M1's source current [format %.3g [expr {$isrc*1e6}]] uA: no bias to compare" }
-        meas::emit idrain_err_pct [expr {100.0*($icore - $isrc)/$isrc}]
+    # A dead bias (under 1 uA in the core) is a measured result, not a failed measurement: icore_ua and the
+    # powers above are printed and fail their rows, settle_us and idrain_err_pct have nothing to refer to and
+    # are not printed (their rows then fail as unmeasured), and the script exits 0 so that signoff judges the
+    # printed level instead of voiding the run.
+    set dead [expr {abs($icore) < 1e-6}]
+    if {$dead} {
+        say "dead bias: I(VDDC) [format %.3g [expr {$icore*1e6}]] uA at the end; no settling time or drain check"
+    } else {
+        try_fig 1 {
+            meas::emit settle_us [expr {1e6*[meas::settle $t $ic $tr 0.05 20e-6]}]
+        }
+        try_fig 1 {
+            # DR-6: I(VDDC) against M1's source current, read in the transformer secondary (the only DC path of S)
+            set isrc [lindex [dict get $c 5] end]
+            if {$isrc < 1e-6} { error "M1's source current [format %.3g [expr {$isrc*1e6}]] uA: no bias to compare" }
+            meas::emit idrain_err_pct [expr {100.0*($icore - $isrc)/$isrc}]
+        }
     }
 }
 

@@ -1,0 +1,62 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Figures name the run that showed them; all come
+from the schematic (no layout exists yet) unless marked otherwise.
+
+## Match and core (2.44 GHz)
+
+1. **Over-match: S11 -12.5 dB at tt with an ideal bias.** Cause: with gm = 3.33 mS the input read 33.6 + j11.5
+   ohm (hand .ac sweep at tt, ideal elements), as the plan's review expected (DR-7): the primary's loss and the
+   secondary's reactance lower Re(Zin) below 1/(6 gm) and leave it inductive. Lp (2 to 3.5 nH) and C_C
+   (0.5 to 2 pF) moved it only to 28-34 ohm. Fix: a shunt C_M (cap_cmim, 0.5 pF) at RFIN in gate_feed cancels
+   the inductive part; the same sweep then gave -17.6 dB, 14.5 dB gain and 5.3 dB NF.
+2. **A bank given `m` on its X line held the wrong capacitance.** Cause: in ngspice-45, once an X line of a
+   subcircuit carries `m`, every kit device inside every instance of it takes that instance's `m` in place of
+   its own (a bank with m=4 held 12 units, not 28; hand decks). Fix: no `m` > 1 on any project instance: the
+   bank's bits are vector instances of one unit, and the load has four bank instances in parallel.
+3. **Load code 7 at cap_bcs reached only 2.355 GHz.** Cause: the LSB (3.2 um unit cap, 4.5 um switch) was
+   too small (DR-12). Fix: a 3.3 um unit (LSB 2.2% of f0) and a 5 um switch: 2.345 GHz at cap_bcs code 7 and
+   2.535 GHz at cap_wcs code 0, R_on of the load MSB <= 10 ohm at slow (hand decks, ideal VG).
+4. **The secondary tank cannot be centred by its own bank.** Cause: the peak of |Z(S)| follows the load tank
+   through M1; a 4x bank at S over-matched (S11 -9.6 dB at code 3). Fix: one bank at S; the input is judged by
+   its S11 minimum, which covers 2.33-2.525 GHz over the codes at both MIM extremes.
+5. **R_G read 44 kohm instead of the symbol's 40 kohm.** Cause: the symbol's value formula reads about 9% low
+   against the model. Fix: L 11.5 um, 37.6 kohm as simulated.
+
+## Bias (constant-gm loop, replica)
+
+6. **Plain cascoded replica: gm -17% / +20% at slow / fast.** Cause: with L 0.5-1 um the K-times loop device's
+   drain sat 0.45 V above the 1x device's, and DIBL moved the effective K by up to 57%. Fix: level diodes
+   MNC1/MNC2 hold the K-times device's drain at NN (equal Vds in the pair).
+7. **The replica's cascode cannot hold MR's drain at VDDC at the fast corner.** Cause: VG (0.30 V) falls below
+   VDDC (0.33 V) there, so MR's drain sits 60 mV under VDDC (+2% on the fast centre). Fix: none in one stage;
+   a follower loop helped 0.5% and would need a phase-margin row, so it was left out.
+8. **The kit's L spread is drawn once per instance: one replica instance gave sigma(gm) 2.7%.** Fix: the
+   replica is eight separate 5 um instances (1.9%).
+9. **The first start-up kept injecting 18.7 uA.** Cause: its pull-down was stronger than the sense device.
+   Fix: the sense device is a copy of MP2 and the pull-down is 0.15u/20u; once running the injector leaks 6 pA
+   at tt and 0.45 nA at fast (hand transients).
+10. **gm spread with R_B on rppd alone: centres -10.5% / +11.8% at slow / fast, worst of 30 mismatch samples
+    -15.7% / +17.0% (hand decks).** Cause: gm of a constant-gm loop goes as 1/R_B, and rppd spreads +-10% at
+    wcs/bcs in the direction that adds to the process corner; the inversion level offsets only about 3% of it.
+    A trial with 60% of R_B in rsil (TC +3.1e-3/K, offsetting the spread through temperature at slow-cold and
+    fast-hot) met the row at both corners (worst -12.8% / +12.7%) but reads +15.7% at the ss / bcs / -20 C /
+    1.32 V crossing and departs from the specification's "beta multiplier on rppd". Status: R_B stays on rppd;
+    the gm_mismatch row stands where signoff/pending says, with its figures; attempt 1 of 3 (the rsil mix) is
+    recorded here.
+11. **I(VDDC) reads 2.4% under M1's drain current (startup bench, idrain_err_pct -2.37 at tt).** Cause: the
+    diode MD that sets the replica's cascode gate returns its 4 uA into VDDC. Fix: open; it stands in
+    signoff/pending as a DR-6 item (icore_ua and p_core_uw read M1's current less 4 uA).
+
+## Benches and build
+
+12. **xschem exited 10 on gm_mirror with a good-looking netlist.** Causes: the kit's xschemrc reads $PDK, which
+    named another kit in this shell, and the symbol's VG pin was `out` while the schematic's was `iopin`. Fix:
+    the Makefile exports PDK=ihp-sg13g2, VG is an opin, and `make netlist` fails on any non-zero exit or a
+    missing subcell.
+13. **tran gain 0.5 dB high at 1/40 of a period a step** (gear, on a stand-in). Fix: 1/100 of a period and a
+    2 us run (the same gain as a 3 us run).
+14. **Fourier gain off by 0.01 dB.** Cause: the DC level leaked into the 2.44 GHz bin with uneven time steps.
+    Fix: subtract the window's mean first.
+15. **gm step of +-0.25 uA moved Vgs by +-10.9 mV** and curvature crept into the central difference. Fix:
+    +-0.15 uA; the post script refuses a step outside +-1 to +-10 mV.
