@@ -8,15 +8,15 @@ run that covers it and its status. "Owed" names the milestone in which it lands 
 
 | DR | finding | covered by | status |
 |---|---|---|---|
-| 1 | gm under mismatch | `gm_mismatch` row: 30 fixed-seed samples at tt, slow and fast (`signoff run`) | see signoff/pending; contribution table owed (2) |
-| 2 | stability passes on a dead amplifier | `stab` port 2 at dc {vcore}; `rf` and `stab` print nothing under 70 uA of VDDC current, `stab` nothing where max abs(Delta) >= 1; test cases: VDDB at 0 | covered (make test) |
-| 3 | NF not referred to 290 K | `rf` deck's NF method; test case: a matched 50 ohm resistor reads 3.09 dB at 27 C, 3.49 dB at 85 C | covered (make test) |
-| 4 | gm bench dies after layout | `gm` deck measures dI(VDDC)/d(V(G)-V(S)) electrically, no device name; test case with a known transconductance | partly: the electrical method runs; the extracted run is owed (2) |
-| 5 | settle_us negative or failed at 1 ms | `settle_us` from the last time outside +-5% (stricter than the plan, see doc/design_review.rst case 1); test cases: known settling, never leaves, late starter, missing waveform | covered (make test); `startup` row at 1 us and 1 ms |
-| 6 | mixer draws DC from OUT | mixer model's 10 pF DC block (benches/passives.spice) | partly: see the startup bench's check |
-| 7 | over-match, fast corner on the limit | `s11` and `nf` rows at all corners; match/NF trade in doc/design.md | partly: rows run at all corners; trade at fast owed (2) |
-| 8 | NF at the hot corner | `nf` row at fast; noise contributions at tt and fast in doc/ | owed (2): contributions |
+| 1 | gm under mismatch | `gm_mismatch` row: 30 fixed-seed samples at tt, slow and fast (`signoff run`) | unmet at slow and fast (worst 2.80 / 3.96 mS; signoff/pending); the contribution table is owed (2) |
+| 2 | stability passes on a dead amplifier | `stab` port 2 at dc {vcore}; `rf` and `stab` print nothing under 70 uA of VDDC current, `stab` no kmin where max abs(Delta) >= 1; tests/run.tcl: `signoff_rf_dead`, `signoff_stab_dead` (VDDB at 0 through `signoff sim`), `stab_negr` (abs(Delta) > 1) | covered (make test) |
+| 3 | NF not referred to 290 K | `rf` deck: noiseless source resistor, F = 1 + inoise^2/(4 k 290 K 50 ohm); tests/cases/nf_r50.spice: a matched 50 ohm resistor reads 3.09 dB at 27 C and 3.49 dB at 85 C | covered (make test) |
+| 4 | gm bench dies after layout | `gm` deck: +-0.15 uA steps into the top's gate net, gm = dI(VDDC)/d(V(G)-V(S)) as a central difference, no device name; tests/cases/gm_vccs.spice (3.33 mS VCCS) and synthetic steps in both orders | partly: runs on the schematic at every corner and sample; the extracted run is owed (2) |
+| 5 | settle_us negative or failed at 1 ms | `settle_us` = last time outside +-5% minus the ramp's end (stricter than the plan, doc/design_review.rst case 1); tests: known settling, never leaves (0), late starter (15 us), overshoot, missing waveform (fails) | covered (make test); `startup` row met at 1 us and 1 ms, every corner |
+| 6 | mixer draws DC from OUT | the mixer model's 10 pF DC block (benches/passives.spice); `startup` prints idrain_err_pct, I(VDDC) against M1's source current | unmet: -2.4% at tt (the replica's diode MD returns 4 uA into VDDC; signoff/pending, key DR-6) |
+| 7 | over-match, fast corner on the limit | `s11` and `nf` rows at all corners; match against the equation in doc/design.md section 1 (C_M 0.5 pF) | partly: S11 -13.96 dB at fast, -17.7 dB at tt, NF 5.90 dB at fast (schematic); the match/NF trade at fast is owed (2) |
+| 8 | NF at the hot corner | `nf` row at fast; noise contributions at tt and fast in doc/ | partly: 5.90 dB at fast (schematic); contributions owed (2) |
 | 9 | model cannot fail IIP3 | `make two-tone` at slow beside the model's figure; model fit with vsb (doc/design_review.rst case 2) | owed (3) |
-| 10 | planted fault in a drawn cell escapes | [[fault]] entries in cgm_bias (schematic) and the layout script | owed (2, 3) |
+| 10 | planted fault in a drawn cell escapes | [[fault]] startup_cut (tests/faults/startup_cut.patch: the start-up's injection cut, caught by `startup_level` at slow); the model-moving fault in cgm_bias and the layout fault | partly: startup_cut runs in `signoff run`; the other two are owed (2, 3) |
 | 11 | crossings miss fast-hot-low-supply | runs/crossings.md | owed (2) |
-| 12 | banks cannot reach MBAN at bcs | recorded code sweep: f0 of both tanks at codes 0 and 7, MIM bcs and wcs | see runs/ |
+| 12 | banks cannot reach MBAN at bcs | recorded code sweep: f0 of both tanks at codes 0 and 7, MIM bcs and wcs | partly: hand runs with an ideal VG (doc/design.md section 3) reach 2.345 GHz at bcs code 7 and 2.535 GHz at wcs code 0; the record on the final cells is owed (2) |
