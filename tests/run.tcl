@@ -296,7 +296,7 @@ near startup_late_ptotal [fig $f p_total_uw] [expr {1.2*100 + 0.3*168}] 1e-3
 near startup_late_pcore [fig $f p_core_uw] [expr {0.3*168}] 1e-3
 near startup_idrain_err [fig $f idrain_err_pct] 2.0 1e-3
 if {$rc == 0} { pass startup_late_rc } else { fail startup_late_rc "exit $rc" }
-# a dead bias: the level and power are printed (and fail their rows), the settling time is not
+# a dead bias: the level is printed (and fails its row); power, settling time and drain check are not
 set d [newdir startup_dead]
 wkv [file join $d startup_par.txt] tramp 1e-6
 set rows {}
@@ -304,7 +304,7 @@ for {set k 0} {$k <= 2600} {incr k} { lappend rows [list [expr {$k*1e-8}] 1.2 1e
 wtable [file join $d startup_tran.txt] {time vddb ibias vddc icore isrc} $rows
 lassign [runpost startup $d] rc f
 near startup_dead_icore [fig $f icore_ua] 3e-5 1e-9
-absent startup_dead_no_settle $f settle_us idrain_err_pct
+absent startup_dead_no_settle $f settle_us idrain_err_pct p_total_uw p_core_uw
 # exit 0: the printed level is a measured result that signoff must judge (a non-zero exit voids the run)
 if {$rc == 0} { pass startup_dead_rc } else { fail startup_dead_rc "exit $rc" }
 set d [newdir startup_none]

@@ -123,17 +123,17 @@ proc post::startup {} {
         set pc [expr {[lindex [dict get $c 3] end]*$icore}]
         set pb [expr {[lindex [dict get $c 1] end]*[lindex [dict get $c 2] end]}]
         meas::emit icore_ua [expr {$icore*1e6}]
-        meas::emit p_total_uw [expr {($pb + $pc)*1e6}]
-        meas::emit p_core_uw [expr {$pc*1e6}]
     }
-    # A dead bias (under 1 uA in the core) is a measured result, not a failed measurement: icore_ua and the
-    # powers above are printed and fail their rows, settle_us and idrain_err_pct have nothing to refer to and
-    # are not printed (their rows then fail as unmeasured), and the script exits 0 so that signoff judges the
-    # printed level instead of voiding the run.
+    # A dead bias (under 1 uA in the core) is a measured result, not a failed measurement: icore_ua above is
+    # printed and fails its row; the powers are not printed (a dead circuit's near-zero power would pass the
+    # "at most" power rows), nor settle_us and idrain_err_pct, which have nothing to refer to; their rows then
+    # fail as unmeasured. The script exits 0 so that signoff judges the printed level instead of voiding the run.
     set dead [expr {abs($icore) < 1e-6}]
     if {$dead} {
-        say "dead bias: I(VDDC) [format %.3g [expr {$icore*1e6}]] uA at the end; no settling time or drain check"
+        say "dead bias: I(VDDC) [format %.3g [expr {$icore*1e6}]] uA at the end; no power, settling time or drain check"
     } else {
+        meas::emit p_total_uw [expr {($pb + $pc)*1e6}]
+        meas::emit p_core_uw [expr {$pc*1e6}]
         try_fig 1 {
             meas::emit settle_us [expr {1e6*[meas::settle $t $ic $tr 0.05 20e-6]}]
         }

@@ -23,8 +23,8 @@ corners; two matched 3-bit cap_cmim banks, set by one static pin code, tune the 
 
 ## Results
 
-The table below is signoff's spec/table.md from `signoff run signoff/thaboost.toml` on the commit that added
-it (CI runs the same command). Every figure comes from the **schematic** (xschem cells with kit devices and
+The table below is signoff's spec/table.md from `signoff run signoff/thaboost.toml` in the CI run of a clean
+clone of commit c6d3b79 (`.ci/run`, 2026-12-23; a later CI run re-makes it in build/signoff/thaboost/spec/). Every figure comes from the **schematic** (xschem cells with kit devices and
 estimated wire loads, the bench models of benches/passives.spice); nothing is drawn or extracted yet, although
 the specification's rows are to hold extracted. Corners: tt (1.20 / 0.30 V, 27 C), slow (ss, wcs passives,
 1.08 / 0.27 V, -20 C), fast (ff, bcs passives, 1.32 / 0.33 V, 85 C). What is not met or not built stands in

@@ -60,3 +60,7 @@ from the schematic (no layout exists yet) unless marked otherwise.
     Fix: subtract the window's mean first.
 15. **gm step of +-0.25 uA moved Vgs by +-10.9 mV** and curvature crept into the central difference. Fix:
     +-0.15 uA; the post script refuses a step outside +-1 to +-10 mV.
+16. **A dead bias would have printed a passing power.** Cause: the startup post script printed p_total_uw and
+    p_core_uw whatever the core current, and a dead circuit's near-zero power meets the "at most" power rows
+    (read in the script; no run showed it, since no corner's bias was dead). Fix: under 1 uA of core current
+    only icore_ua is printed; tests/run.tcl `startup_dead_no_settle` checks that the powers are absent.
