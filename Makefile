@@ -17,7 +17,7 @@ CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim typ test check clean technique
+.PHONY: all netlist sim typ test check clean technique $(BENCHES:%=typ-%)
 
 all: typ
 
@@ -36,9 +36,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# every bench once at the typical corner; signoff leaves the table of figures in spec/table.md
+# every bench once at the typical corner, side by side (one ngspice thread each) and without mismatch samples
+# (CI's `signoff run` keeps the 30 samples a corner); each bench leaves its table in
+# build/signoff/thaboost.sim.BENCH/spec/table.md, printed at the end
 typ: netlist
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+	@$(MAKE) --no-print-directory -j$(words $(BENCHES)) $(BENCHES:%=typ-%)
+	@for b in $(BENCHES); do cat build/signoff/thaboost.sim.$$b/spec/table.md || exit 1; done
+
+$(BENCHES:%=typ-%): typ-%: netlist
+	@signoff sim $(CONFIG) $* --corner tt --samples 0 >build/typ-$*.log 2>&1 || { cat build/typ-$*.log; exit 1; }
+	@head -n 1 build/typ-$*.log
 
 test: netlist
 	tclsh tests/run.tcl

@@ -14,9 +14,13 @@ entry. With an overshoot the rule reports the exit from the band, not the final 
 
 *Fix, in the measurement:* ``settle_us`` is the last time the current is *outside* the band, minus the ramp's
 end; it is 0 only when the current is inside the band at every point from the ramp's end onward. The
-known-answer cases of the settle measurement include this late starter (ramp ends at 1 us, the current enters
-the band at 16 us and stays: 15 us), a waveform that never leaves the band (0), one with an overshoot, and a
-missing waveform (must fail): ``tests/cases/settle_*``, run by ``make test``.
+known-answer cases of the settle measurement are synthetic waveforms written in ``tests/run.tcl`` itself (no
+files in tests/cases/): an exponential settling from above and from below (``settle_known``,
+``settle_known_below``: 4.605 us), one that never leaves the band from the ramp's end (``settle_never``: 0), this
+late starter (ramp ends at 1 us, the current enters the band at 16 us and stays: ``settle_late``, 15 us), two
+excursions of which the later counts (``settle_last_exit``: 7 us), and an empty, a short and a garbled time axis
+(``settle_none``, ``settle_short_run``, ``settle_falling_time``: must fail); the late starter also runs through
+the startup post script (``startup_late_settle``). All run by ``make test``.
 
 2. The IIP3 model leaves out M1's body effect
 ---------------------------------------------

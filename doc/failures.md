@@ -45,8 +45,9 @@ from the schematic (no layout exists yet) unless marked otherwise.
     the gm_mismatch row stands where signoff/pending says, with its figures; attempt 1 of 3 (the rsil mix) is
     recorded here.
 11. **I(VDDC) reads 2.4% under M1's drain current (startup bench, idrain_err_pct -2.37 at tt).** Cause: the
-    diode MD that sets the replica's cascode gate returns its 4 uA into VDDC. Fix: open; it stands in
-    signoff/pending as a DR-6 item (icore_ua and p_core_uw read M1's current less 4 uA).
+    diode MD that sets the replica's cascode gate returns its 4 uA into VDDC. Not a bench fault: the mixer
+    draws no DC; MD's current is constant, so gm (a difference) is unaffected and icore_ua errs low (the safe
+    side of the 70 uA floor). Closed in doc/review.md (DR-6) with the figures at all three corners.
 
 ## Benches and build
 
