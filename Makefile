@@ -3,6 +3,7 @@
 #   make sim BENCH=rf CORNER=tt   one bench at one corner
 #   make test             the project's own tests (measurement code, dead-bias cases)
 #   make check            what CI runs: netlist, `signoff run` on each configuration, the tests, the pending list
+#   make contributions    recorded runs outside CI: gm mismatch and corner contributions, noise shares (runs/)
 # Only SIGNOFF PASS from `signoff run` is signed off.
 
 SHELL   := /bin/bash
@@ -17,7 +18,7 @@ CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim typ test check clean technique
+.PHONY: all netlist sim typ test check clean technique contributions
 
 all: typ
 
@@ -55,3 +56,13 @@ technique: netlist
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/technique/.spiceinit
 	echo 'set num_threads=1' >> build/technique/.spiceinit
 	cd build/technique && ngspice -b ../../runs/technique.spice 2>&1 | tee technique.log | grep -E '^[a-z_]+ = |technique'
+
+# DR-1 and DR-8 contribution tables (recorded runs outside CI, schematic, about 10 minutes on three jobs):
+# gm mismatch by device group at tt / slow / fast, the corner centres split into their causes, what an ideal
+# trim at 27 C leaves, and the noise sources' shares of F-1 at tt and fast; doc/design.md sections 4 and 5
+# quote runs/contributions.txt
+contributions: netlist
+	@set -o pipefail; { echo "# make contributions: runs/contrib.tcl on the schematic (build/xschem), untrimmed R_B; doc/design.md sections 4-5"; \
+	  tclsh runs/contrib.tcl selftest && for c in tt slow fast; do tclsh runs/contrib.tcl gm-groups $$c 30 || exit 1; done; \
+	  tclsh runs/contrib.tcl gm-centres && tclsh runs/contrib.tcl gm-sens && tclsh runs/contrib.tcl gm-trim slow 30 && tclsh runs/contrib.tcl gm-trim fast 30 && \
+	  tclsh runs/contrib.tcl noise tt && tclsh runs/contrib.tcl noise fast; } | tee runs/contributions.txt

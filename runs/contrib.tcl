@@ -1,0 +1,509 @@
+# thaboost contribution runs (recorded runs outside CI, schematic): design review DR-1 and DR-8.
+#
+#   tclsh runs/contrib.tcl gm-groups CORNER [N]   sigma(gm)/gm from each device group's mismatch alone, N seeds
+#   tclsh runs/contrib.tcl gm-centres             gm's corner centres (slow, fast) split into their causes
+#   tclsh runs/contrib.tcl gm-sens                the M1 and replica shares by sensitivity (cross-check), tt
+#   tclsh runs/contrib.tcl gm-trim slow|fast [N]  what an ideal trim at 27 C and nominal rails leaves, N seeds
+#   tclsh runs/contrib.tcl noise CORNER           each noise source's share of F-1 at 2.44 GHz
+#   tclsh runs/contrib.tcl selftest               known answers for the script's spread and noise reader
+#   (`make contributions` runs them all at tt, slow and fast; `make netlist` first.)
+#
+# Method, gm mismatch: the kit draws mismatch per instance inside its device wrappers (agauss on delvto,
+# factuo, w and l of each MOS; gauss on rsh, w and l of rppd and rhigh; cap_carea of cap_cmim), only with the
+# *_mismatch corner libraries, and each instance switches its own draw off with mm_ok=0. A group's share is
+# taken with the mismatch libraries loaded, seeds 1..N (`.option seed`, as signoff's samples), and mm_ok=0
+# appended to every kit instance outside the group in a copy of the xschem netlists; the "all" group leaves
+# every instance drawn and must reproduce signoff's own samples. gm itself is the gm bench's: the deck is
+# benches/gm.spice with its .include lines replaced, and the figure is benches/lib/post.tcl gm's.
+# Method, corner centres: the gm bench without mismatch at tt, slow and fast, and at tt with one of the
+# corner's parts moved at a time (resistor corner, temperature, rails, MOS/MIM/HBT process), and along a
+# path that adds them one after the other (res, temperature, rails, MOS, then MIM/HBT/diode), so that the
+# steps sum to the corner's centre; and each corner's process and passives at 27 C and nominal rails, where
+# the production trim (architecture, section 5a) reads the part.
+# Method, noise: the rf bench's circuit (code 3, mixer load, noiseless 50 ohm source, F = 1 +
+# inoise^2/(4 k 290 K 50 ohm)) with `.noise ... lin 1 2.44g 2.44g 1`, whose summary point leaves every
+# device's output noise density in the noise1 plot; each share of F-1 is its part of onoise^2 times F-1.
+#
+# Each run is a plain ngspice deck in its own folder under build/contrib/ with the kit's .spiceinit and
+# `set num_threads=1`; at most three run at a time. Any failed run stops the script (exit 1): no table is
+# printed from a partial set.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set kit  [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+set models [file join $kit models]
+set out  [file join $root build contrib]
+set jobs [expr {[info exists ::env(CONTRIB_JOBS)] ? $::env(CONTRIB_JOBS) : 3}]
+
+# corners of signoff/thaboost.limits.toml (dio follows the MOS process)
+set corners {
+    tt   {mos tt res typ cap typ hbt typ dio tt temp 27  vdd 1.20 vcore 0.30}
+    slow {mos ss res wcs cap wcs hbt wcs dio ss temp -20 vdd 1.08 vcore 0.27}
+    fast {mos ff res bcs cap bcs hbt bcs dio ff temp 85  vdd 1.32 vcore 0.33}
+}
+
+# device groups of DR-1, by cell and instance name (xschem's netlists)
+proc group_of {cell inst} {
+    set i [string toupper $inst]
+    switch -glob -- "$cell/$i" {
+        lna_core/XM1        { return m1 }
+        gm_mirror/XMR[1-8]  { return replica }
+        gm_mirror/XMN1 - gm_mirror/XMN2 - gm_mirror/XMNC1 - gm_mirror/XMNC2 { return loop }
+        gm_mirror/XMP[1-4]  { return pmirror }
+        cgm_bias/XRB*       { return rb }
+        default             { return rest }
+    }
+}
+set groups {m1 replica loop pmirror rb rest}
+
+# the kit devices that carry an mm_ok switch
+set mmdevs {sg13_lv_nmos sg13_lv_pmos rppd rhigh rsil cap_cmim}
+
+# copy of the three leaf netlists with mm_ok=0 on every kit instance whose group is not in $on ("all": none)
+proc write_cells {file on {edits {}} {extra {}}} {
+    global root mmdevs
+    set f [open $file w]
+    set seen 0
+    foreach cell {lna_core cgm_bias gate_feed} {
+        set src [file join $root build xschem $cell.spice]
+        if {![file exists $src]} { error "$src is missing: run make netlist" }
+        set in [open $src]
+        set sub ""
+        foreach line [split [read $in] \n] {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> sub]} {
+            } elseif {[regexp -nocase {^\.ends} $line]} {
+                if {[dict exists $extra $sub]} { puts $f [dict get $extra $sub] }
+                set sub ""
+            } elseif {[regexp -nocase {^(x\S+)\s} $line -> inst] && $sub ne ""} {
+                set words [regexp -all -inline {\S+} $line]
+                set dev ""
+                foreach w $words { if {$w in $mmdevs} { set dev $w; break } }
+                set key "$sub/[string toupper $inst]"
+                if {[dict exists $edits $key]} {
+                    lassign [dict get $edits $key] re sub2
+                    if {[regsub $re $line $sub2 line] != 1} { error "edit of $key did not apply" }
+                }
+                if {$dev ne ""} {
+                    incr seen
+                    if {$on ne "all" && [group_of $sub $inst] ni $on} { append line " mm_ok=0" }
+                }
+            }
+            puts $f $line
+        }
+        close $in
+    }
+    close $f
+    if {$seen == 0} { error "no kit device found in the leaf netlists" }
+}
+
+# the bench's own lines without its title and .include lines
+proc bench_body {bench} {
+    global root
+    set in [open [file join $root benches $bench.spice]]
+    set lines [lrange [split [read $in] \n] 1 end]
+    close $in
+    set body {}
+    foreach l $lines { if {![regexp -nocase {^\.include} $l]} { lappend body $l } }
+    if {[llength $body] < 5} { error "benches/$bench.spice has no body" }
+    return [join $body \n]
+}
+
+# one run folder: deck, cells and .spiceinit; c is a corner dict, mm 1 loads the mismatch libraries
+proc make_run {dir bench c mm seed on {body ""} {edits {}} {extra {}}} {
+    global root kit models
+    # a fresh folder: no figure may come from an earlier run's files
+    file delete -force $dir
+    file mkdir $dir
+    set sfx [expr {$mm ? "_mismatch" : ""}]
+    set rsfx $sfx
+    set d [dict create {*}$c]
+    set f [open [file join $dir run.sp] w]
+    puts $f "thaboost contribution run: $bench, [dict get $d mos]/res [dict get $d res]/cap [dict get $d cap], [dict get $d temp] C, [dict get $d vdd]/[dict get $d vcore] V, seed $seed, mismatch on: $on"
+    puts $f ".lib $models/cornerMOSlv.lib mos_[dict get $d mos]$sfx"
+    puts $f ".lib $models/cornerMOShv.lib mos_[dict get $d mos]$sfx"
+    puts $f ".lib $models/cornerRES.lib res_[dict get $d res]$rsfx"
+    puts $f ".lib $models/cornerCAP.lib cap_[dict get $d cap]$sfx"
+    puts $f ".lib $models/cornerHBT.lib hbt_[dict get $d hbt]$sfx"
+    puts $f ".lib $models/cornerDIO.lib dio_[dict get $d dio]"
+    puts $f ".include $models/sg13g2_bondpad.lib"
+    puts $f ".option seed=$seed reltol=1e-4 method=gear"
+    puts $f ".temp [dict get $d temp]"
+    puts $f ".param vdd=[dict get $d vdd]"
+    puts $f ".param vcore=[dict get $d vcore]"
+    puts $f ".include cells.spice"
+    puts $f ".include $root/netlist/thaboost.spice"
+    puts $f ".include $root/benches/passives.spice"
+    if {$body eq ""} { set body [bench_body $bench] }
+    puts $f $body
+    close $f
+    write_cells [file join $dir cells.spice] $on $edits $extra
+    file copy -force [file join $kit .spiceinit] [file join $dir .spiceinit]
+    set s [open [file join $dir .spiceinit] a]
+    puts $s "set num_threads=1"
+    close $s
+}
+
+# run every folder in $dirs, $jobs at a time; each must end with its figures from post.tcl BENCH
+proc run_all {dirs bench} {
+    global jobs root
+    set sh [file join [file dirname [lindex $dirs 0]] run.sh]
+    set f [open $sh w]
+    puts $f {cd "$1" && ngspice -b run.sp > run.log 2>&1; echo "rc $?" >> run.log}
+    close $f
+    set lst [join $dirs \n]
+    exec xargs -P $jobs -n 1 bash $sh << $lst
+    set res {}
+    foreach d $dirs {
+        set f [open [file join $d run.log]]
+        set log [read $f]
+        close $f
+        if {![regexp {\nrc 0\n$} $log]} { error "ngspice failed in $d (see its run.log)" }
+        if {[catch {exec tclsh [file join $root benches lib post.tcl] $bench $d} txt]} {
+            error "run $d failed: $txt"
+        }
+        set fig {}
+        foreach l [split $txt \n] {
+            if {[regexp {^(\w+) = (\S+)$} $l -> k v]} { dict set fig $k $v }
+        }
+        lappend res $d $fig
+    }
+    return $res
+}
+
+proc stats {xs} {
+    set n [llength $xs]
+    if {$n < 2} { error "fewer than two values" }
+    set m [expr {[::tcl::mathop::+ {*}$xs]/double($n)}]
+    set s 0.0
+    foreach x $xs { set s [expr {$s + ($x-$m)**2}] }
+    return [list $m [expr {sqrt($s/($n-1))}]]
+}
+
+proc gm_groups {corner n} {
+    global corners groups out
+    if {![dict exists $corners $corner]} { error "unknown corner '$corner' (tt slow fast)" }
+    set c [dict get $corners $corner]
+    set dirs {}
+    foreach g [concat all $groups] {
+        for {set s 1} {$s <= $n} {incr s} {
+            set d [file join $out gm $corner $g s$s]
+            make_run $d gm $c 1 $s [expr {$g eq "all" ? "all" : [list $g]}]
+            lappend dirs $d
+        }
+    }
+    # the centre: no mismatch library at all
+    set d0 [file join $out gm $corner nominal]
+    make_run $d0 gm $c 0 1 all
+    lappend dirs $d0
+    # the mismatch libraries with every instance's draw switched off: must read the centre
+    set dn [file join $out gm $corner none]
+    make_run $dn gm $c 1 1 none
+    lappend dirs $dn
+    set r [run_all $dirs gm]
+    set g0 [dict get [dict get $r $d0] gm_ms]
+    set gn [dict get [dict get $r $dn] gm_ms]
+    puts "corner $corner: nominal gm [format %.4f $g0] mS; mismatch libraries, every draw off: [format %.4f $gn] mS; $n seeds"
+    if {abs($gn/$g0 - 1) > 1e-3} { error "mm_ok=0 on every instance does not give the centre" }
+    puts [format "%-8s %9s %9s %9s" group mean_ms sigma_ms sigma_pct]
+    set sumsq 0.0
+    foreach g [concat all $groups] {
+        set xs {}
+        for {set s 1} {$s <= $n} {incr s} {
+            lappend xs [dict get [dict get $r [file join $out gm $corner $g s$s]] gm_ms]
+        }
+        lassign [stats $xs] m sd
+        set pct [expr {100*$sd/$m}]
+        if {$g eq "all"} { set pall $pct } else { set sumsq [expr {$sumsq + $pct**2}] }
+        dict set dev $g $xs
+        puts [format "%-8s %9.4f %9.4f %9.2f" $g $m $sd $pct]
+    }
+    # the groups' draws are not the whole sample's draws (an instance with mm_ok=0 leaves the seed's random
+    # stream at another place), so the check is on the spreads: the groups' root sum of squares against "all"
+    puts [format "rss of the groups %.2f %% against all drawn together %.2f %%" [expr {sqrt($sumsq)}] $pall]
+}
+
+proc gm_centres {} {
+    global corners out
+    set tt [dict get $corners tt]
+    set runs {}
+    foreach corner {slow fast} {
+        set c [dict get $corners $corner]
+        # one part of the corner at a time, on tt
+        dict set runs $corner/res    [dict merge $tt [dict filter $c key res]]
+        dict set runs $corner/temp   [dict merge $tt [dict filter $c key temp]]
+        dict set runs $corner/rails  [dict merge $tt [dict filter $c key vdd vcore]]
+        dict set runs $corner/proc   [dict merge $tt [dict filter $c key mos cap hbt dio]]
+        # cumulative path: res, then temperature, then rails, then process (= the corner)
+        dict set runs $corner/p1     [dict merge $tt [dict filter $c key res]]
+        dict set runs $corner/p2     [dict merge $tt [dict filter $c key res temp]]
+        dict set runs $corner/p3     [dict merge $tt [dict filter $c key res temp vdd vcore]]
+        dict set runs $corner/p4     [dict merge $tt [dict filter $c key res temp vdd vcore mos]]
+        dict set runs $corner/full   $c
+        # the part of that corner as the production trim sees it: its process and passives at 27 C and 1.20 /
+        # 0.30 V; what an ideal trim leaves at the corner is full minus this
+        dict set runs $corner/trimpoint [dict merge $c [dict filter $tt key temp vdd vcore]]
+    }
+    dict set runs tt $tt
+    set dirs {}
+    dict for {k c} $runs {
+        set d [file join $out centres $k]
+        make_run $d gm $c 0 1 none
+        lappend dirs $d
+    }
+    set r [run_all $dirs gm]
+    set g0 [dict get [dict get $r [file join $out centres tt]] gm_ms]
+    puts [format "tt: gm %.4f mS, id %.2f uA" $g0 [dict get [dict get $r [file join $out centres tt]] id_ua]]
+    dict for {k c} $runs {
+        if {$k eq "tt"} continue
+        set fig [dict get $r [file join $out centres $k]]
+        set g [dict get $fig gm_ms]
+        puts [format "%-12s gm %.4f mS (%+.2f %% against tt), id %.2f uA   (%s)" $k $g [expr {100*($g/$g0-1)}] \
+            [dict get $fig id_ua] [join [lmap {a b} $c {string cat $a=$b}] " "]]
+    }
+}
+
+# sensitivity cross-check at tt for the two largest groups: gm's central differences to a gate offset of
+# +-1 mV (a series source at the gate, i.e. Vt lowered or raised by 1 mV) and to L +-2 nm, on M1 and on the
+# eight replica devices together, combined with the kit's per-instance sigmas (delvto 3.9 mV um / sqrt(W L),
+# dl 2 nm; the replica's eight draws average, so its sigmas are over sqrt 8); and gm against R_B's length
+# +-5 % (the trim's lever)
+proc gm_sens {} {
+    global corners out
+    set tt [dict get $corners tt]
+    set runs [dict create base {{} {}}]
+    foreach sg {+ -} sn {p m} {
+        dict set runs m1_vt$sn [list [dict create lna_core/XM1 [list {^XM1 OUT G S} "XM1 OUT GM1 S"]] \
+            [dict create lna_core "vdvt_m1 GM1 G dc ${sg}1m"]]
+        dict set runs m1_l$sn [list [dict create lna_core/XM1 [list {l=0.2u} "l=[expr {0.2 + ($sg == "+" ? 0.002 : -0.002)}]u"]] {}]
+        set ev {}; set el {}
+        for {set k 1} {$k <= 8} {incr k} {
+            dict set ev gm_mirror/XMR$k [list {^(XMR\d) X VG SR} "\\1 X VGR SR"]
+            dict set el gm_mirror/XMR$k [list {l=0.2u} "l=[expr {0.2 + ($sg == "+" ? 0.002 : -0.002)}]u"]
+        }
+        dict set runs mr_vt$sn [list $ev [dict create gm_mirror "vdvt_mr VGR VG dc ${sg}1m"]]
+        dict set runs mr_l$sn [list $el {}]
+        # R_B's length +-5 % (R_B about +-5 %): the trim's step in gm per step in R_B
+        dict set runs rb$sn [list [dict create cgm_bias/XRB1 [list {l=60.5u} "l=[expr {60.5*($sg == "+" ? 1.05 : 0.95)}]u"]] {}]
+    }
+    set dirs {}
+    dict for {k e} $runs {
+        set d [file join $out sens $k]
+        make_run $d gm $tt 0 1 none "" {*}$e
+        lappend dirs $d
+    }
+    set r [run_all $dirs gm]
+    foreach k [dict keys $runs] { set g($k) [dict get [dict get $r [file join $out sens $k]] gm_ms] }
+    set g0 $g(base)
+    # percent of gm per mV of gate offset and per nm of L
+    set s_m1_vt [expr {100*($g(m1_vtp) - $g(m1_vtm))/(2.0*$g0)}]
+    set s_m1_l  [expr {100*($g(m1_lp) - $g(m1_lm))/(4.0*$g0)}]
+    set s_mr_vt [expr {100*($g(mr_vtp) - $g(mr_vtm))/(2.0*$g0)}]
+    set s_mr_l  [expr {100*($g(mr_lp) - $g(mr_lm))/(4.0*$g0)}]
+    set e_rb [expr {log($g(rbp)/$g(rbm))/log(1.05/0.95)}]
+    set sv_m1 [expr {3.9/sqrt(80*0.2)}]
+    set sv_mr [expr {3.9/sqrt(5*0.2)/sqrt(8)}]
+    set sl_m1 2.0
+    set sl_mr [expr {2.0/sqrt(8)}]
+    puts [format "tt: gm %.4f mS; dgm/gm per mV at the gate: M1 %+.3f %%, replica %+.3f %%; per nm of L: M1 %+.3f %%, replica %+.3f %%" \
+        $g0 $s_m1_vt $s_mr_vt $s_m1_l $s_mr_l]
+    foreach who {M1 replica} sv [list $sv_m1 $sv_mr] sl [list $sl_m1 $sl_mr] svt [list $s_m1_vt $s_mr_vt] sL [list $s_m1_l $s_mr_l] {
+        set a [expr {abs($svt)*$sv}]
+        set b [expr {abs($sL)*$sl}]
+        puts [format "%-8s sigma(Vt) %.3f mV -> %.2f %%; sigma(L) %.2f nm -> %.2f %%; together %.2f %% of gm" \
+            $who $sv $a $sl $b [expr {hypot($a, $b)}]]
+    }
+    puts [format "R_B length -5 %% / +5 %%: gm %.4f / %.4f mS, d ln gm / d ln L(R_B) = %.3f" $g(rbm) $g(rbp) $e_rb]
+}
+
+# an ideal (unquantised) production trim: each sample (seed) read at 27 C and nominal rails on its corner's
+# process and passives, then at the corner; the ratio is what a trim at 27 C cannot take out
+proc gm_trim {corner n} {
+    global corners out
+    if {$corner ni {slow fast}} { error "gm-trim takes slow or fast" }
+    set c [dict get $corners $corner]
+    set tp [dict merge $c [dict filter [dict get $corners tt] key temp vdd vcore]]
+    set dirs {}
+    for {set s 1} {$s <= $n} {incr s} {
+        foreach {k cc} [list corner $c trimpoint $tp] {
+            set d [file join $out trim $corner $k s$s]
+            make_run $d gm $cc 1 $s all
+            lappend dirs $d
+        }
+    }
+    set r [run_all $dirs gm]
+    set at {}; set tr {}; set res {}
+    for {set s 1} {$s <= $n} {incr s} {
+        set g  [dict get [dict get $r [file join $out trim $corner corner s$s]] gm_ms]
+        set gt [dict get [dict get $r [file join $out trim $corner trimpoint s$s]] gm_ms]
+        lappend at $g
+        lappend tr $gt
+        lappend res [expr {100*($g/$gt - 1)}]
+    }
+    lassign [stats $at] m1 s1
+    lassign [stats $tr] m2 s2
+    lassign [stats $res] m3 s3
+    puts [format "corner %s, %d seeds: at the corner %.4f mS sigma %.2f %%; at 27 C / nominal rails %.4f mS sigma %.2f %%" \
+        $corner $n $m1 [expr {100*$s1/$m1}] $m2 [expr {100*$s2/$m2}]]
+    puts [format "after an ideal trim at 27 C: mean %+.2f %%, sigma %.2f %%, from %+.2f to %+.2f %%" \
+        $m3 $s3 [::tcl::mathfunc::min {*}$res] [::tcl::mathfunc::max {*}$res]]
+}
+
+# one noise point's densities from an ascii raw file of the noise1 plot: returns onoise_spectrum^2, each
+# device's total density squared (V^2/Hz, keyed onoise_<device>) and every vector as read
+proc noise_parts {file} {
+    # ascii raw file: "Variables:" then one "index<TAB>name<TAB>type" line each (names may hold spaces),
+    # then "Values:" and one value a line, the first after the point's index
+    set f [open $file]
+    set txt [read $f]
+    close $f
+    if {![regexp {No\. Variables:\s+(\d+)} $txt -> nv]} { error "$file has no variable count" }
+    set vi [string first "\nVariables:" $txt]
+    set va [string first "\nValues:" $txt]
+    if {$vi < 0 || $va < 0} { error "$file is garbled" }
+    set names {}
+    foreach l [lrange [split [string range $txt $vi $va] \n] 2 end] {
+        set t [split [string trimleft $l] \t]
+        if {[llength $t] >= 3} { lappend names [lindex $t 1] }
+    }
+    set vals [regexp -all -inline {\S+} [string range $txt [expr {$va + 8}] end]]
+    set vals [lrange $vals 1 end]
+    if {[llength $names] != $nv || [llength $vals] != $nv} { error "$file: $nv variables, [llength $names] names, [llength $vals] values" }
+    set tot ""
+    set parts {}
+    set every {}
+    foreach k $names v $vals {
+        dict set every $k $v
+        if {$k eq "onoise_spectrum"} { set tot [expr {$v*$v}] }
+        # a device's total is onoise_<device>; its parts carry a suffix after the device's name
+        if {[string match onoise_* $k] && $k ne "onoise_spectrum"} { dict set parts $k $v }
+    }
+    # ngspice's densities are in V/sqrt(Hz): the shares add as squares
+    set keys [dict keys $parts]
+    foreach k $keys {
+        foreach k2 $keys {
+            set n2 [string length $k2]
+            if {$k2 ne $k && [string equal -length $n2 $k2 $k] && [string index $k $n2] in {_ " "}} {
+                dict unset parts $k
+                break
+            }
+        }
+    }
+    dict for {k v} $parts { dict set parts $k [expr {$v*$v}] }
+    if {$tot eq "" || [dict size $parts] == 0} { error "no per-device noise in noise1" }
+    return [list $tot $parts $every]
+}
+
+proc noise {corner} {
+    global corners out root
+    if {![dict exists $corners $corner]} { error "unknown corner '$corner' (tt slow fast)" }
+    set body [bench_body rf]
+    # one point at 2.44 GHz with its summary: per-device densities in noise1
+    set n [regsub {noise v\(out\) vs lin 1 2.44e9 2.44e9\n} $body \
+        "noise v(out) vs lin 1 2.44e9 2.44e9 1\nsetplot noise1\nset filetype=ascii\nwrite rf_noise_dev.raw all\nsetplot noise2\n" body]
+    if {$n != 1} { error "benches/rf.spice: its noise line was not found" }
+    set d [file join $out noise $corner]
+    make_run $d rf [dict get $corners $corner] 0 1 none $body
+    set r [run_all [list $d] rf]
+    set fig [dict get $r $d]
+    set nf [dict get $fig nf_db]
+    puts "corner $corner: [join [lmap {k v} $fig {string cat $k=$v}] { }]"
+    lassign [noise_parts [file join $d rf_noise_dev.raw]] tot parts every
+    set sum 0.0
+    dict for {k v} $parts { set sum [expr {$sum + $v}] }
+    set fm1 [expr {10**($nf/10.0) - 1}]
+    puts [format "sum of device densities / onoise_spectrum^2 = %.4f ; F-1 = %.4f" [expr {$sum/$tot}] $fm1]
+    # the sources of DR-8, by instance path (first match wins)
+    set classes {
+        "load coil R"               {^onoise_r\.xdut\.xll\.}
+        "M1"                        {^onoise_n\.xdut\.xcore\.xm1\.}
+        "transformer primary R"     {^onoise_r\.xdut\.xtr\.rpri}
+        "transformer secondary R"   {^onoise_r\.xdut\.xtr\.rsec}
+        "mixer's 10 k"              {^onoise_r\.xmix\.}
+        "R_G (rhigh)"               {^onoise_n\.xdut\.xfeed\.xrg\.}
+        "C_C, C_M (MIM series R)"   {^onoise_r\.xdut\.xfeed\.}
+        "bank switches"             {^onoise_n\.xdut\.xcore\.xb[ls][^.]*\.xm}
+        "bank and C_LF MIMs (series R)" {^onoise_r\.xdut\.xcore\.(xb[ls]|xclf)}
+        "bias devices (cgm_bias, gm_mirror)" {^onoise_[nr]\.xdut\.(xbias|xcore\.xbias)\.}
+        "code-line drivers 1 k (bench)" {^onoise_rb[0-2]$}
+    }
+    set share {}
+    dict for {k v} $parts {
+        set cls "other"
+        foreach {name re} $classes { if {[regexp $re $k]} { set cls $name; break } }
+        if {![dict exists $share $cls]} { dict set share $cls 0.0 }
+        dict set share $cls [expr {[dict get $share $cls] + $v}]
+    }
+    puts [format "%-38s %8s %7s" source "of F-1" "share"]
+    foreach {name re} [concat $classes {other {}}] {
+        if {![dict exists $share $name]} { puts [format "%-38s %8s" $name "none"]; continue }
+        set v [dict get $share $name]
+        puts [format "%-38s %8.4f %6.1f %%" $name [expr {$fm1*$v/$sum}] [expr {100*$v/$sum}]]
+    }
+    # M1's own parts (channel idid, gate resistance, induced gate noise, junctions ...)
+    set m1 [dict get $parts onoise_n.xdut.xcore.xm1.nsg13_lv_nmos]
+    dict for {k v} $every {
+        if {[regexp {^onoise_n\.xdut\.xcore\.xm1\.nsg13_lv_nmos_(\S+)$} $k -> part] && $v*$v > 0.005*$m1} {
+            puts [format "  M1 %-12s %8.4f of F-1 (%5.1f %% of M1's)" $part [expr {$fm1*$v*$v/$sum}] [expr {100*$v*$v/$m1}]]
+        }
+    }
+    puts "largest single devices:"
+    set rows {}
+    dict for {k v} $parts { lappend rows [list $k $v] }
+    foreach row [lrange [lsort -real -decreasing -index 1 $rows] 0 7] {
+        lassign $row k v
+        puts [format "  %-56s %8.4f of F-1 (%5.1f %%)" $k [expr {$fm1*$v/$sum}] [expr {100*$v/$sum}]]
+    }
+    if {abs($sum/$tot - 1) > 0.01} { error "the devices' densities do not add up to onoise_spectrum" }
+}
+
+# known answers for this script's own arithmetic: the spread, and the noise reader on two resistors in
+# series whose shares are known (1 k and 3 k, both orders: the 1 k's share at the top node is 75 %); a
+# truncated raw file and a missing one must fail
+proc selftest {} {
+    global out
+    set bad 0
+    lassign [stats {1 2 3 4}] m sd
+    if {abs($m - 2.5) > 1e-12 || abs($sd - 1.2909944487) > 1e-9} { puts "FAIL stats {1 2 3 4}: $m $sd"; incr bad }
+    if {![catch {stats {1}}]} { puts "FAIL stats of one value did not fail"; incr bad }
+    foreach {r1 r2} {1k 3k 3k 1k} {
+        set d [file join $out selftest r$r1]
+        file mkdir $d
+        set f [open [file join $d run.sp] w]
+        puts $f "noise reader known answer: $r1 over $r2"
+        puts $f "vin in 0 dc 0 ac 1\nr1 in top $r1\nr2 top 0 $r2\n.temp 27"
+        puts $f ".control\nnoise v(top) vin lin 1 1e6 1e6 1\nsetplot noise1\nset filetype=ascii\nwrite n.raw all\n.endc\n.end"
+        close $f
+        file delete -force [file join $d n.raw]
+        if {[catch {exec bash -c "cd '$d' && ngspice -b run.sp > run.log 2>&1"} msg] || ![file exists [file join $d n.raw]]} {
+            puts "FAIL ngspice: $msg"; incr bad; continue
+        }
+        lassign [noise_parts [file join $d n.raw]] tot parts
+        set want [expr {4*1.380649e-23*300.15*750.0}]
+        if {abs($tot/$want - 1) > 1e-3} { puts "FAIL $r1/$r2: onoise^2 $tot, want $want"; incr bad }
+        set k1 [expr {$r1 eq "1k" ? "onoise_r1" : "onoise_r2"}]
+        if {[dict size $parts] != 2 || abs([dict get $parts $k1]/$tot - 0.75) > 1e-3} {
+            puts "FAIL $r1/$r2: parts $parts"; incr bad
+        }
+        set g [open [file join $d n.raw]]; set txt [read $g]; close $g
+        set g [open [file join $d cut.raw] w]; puts -nonewline $g [string range $txt 0 end-30]; close $g
+        if {![catch {noise_parts [file join $d cut.raw]}]} { puts "FAIL $r1/$r2: a truncated raw file was read"; incr bad }
+        if {![catch {noise_parts [file join $d none.raw]}]} { puts "FAIL a missing raw file was read"; incr bad }
+    }
+    if {$bad} { error "selftest: $bad failed" }
+    puts "selftest: stats, noise reader (both orders), truncated and missing raw files: pass"
+}
+
+set cmd [lindex $argv 0]
+if {[catch {
+    switch -- $cmd {
+        gm-groups  { gm_groups [lindex $argv 1] [expr {[llength $argv] > 2 ? [lindex $argv 2] : 30}] }
+        gm-centres { gm_centres }
+        gm-sens    { gm_sens }
+        gm-trim    { gm_trim [lindex $argv 1] [expr {[llength $argv] > 2 ? [lindex $argv 2] : 30}] }
+        noise      { noise [lindex $argv 1] }
+        selftest   { selftest }
+        default    { error "usage: tclsh runs/contrib.tcl gm-groups CORNER \[N\] | gm-centres | gm-sens | gm-trim slow|fast \[N\] | noise CORNER | selftest" }
+    }
+} msg]} {
+    puts stderr "contrib.tcl: $msg"
+    exit 1
+}
