@@ -56,8 +56,8 @@ central difference dI(VDDC)/d(V(G) - V(S)) on the gate line), made and run by ru
 **How the kit draws mismatch.** Only the `*_mismatch` sections of the corner libraries load it. Each kit device
 wrapper then draws its own values per instance: sg13_lv_nmos/pmos take `agauss` on delvto (3.9 mV um /
 sqrt(W L) nMOS, 2.2 mV um pMOS), factuo (0.5 % um nMOS, 0.33 % um pMOS), W (4 nm) and L (2 nm, once per
-instance, not per finger); rppd and rhigh take `gauss` on rsh, W and L (r3_cmc's smm parameters, rppd 1.5 % on rsh); cap_cmim on its area.
-Every wrapper has an instance switch `mm_ok`: with mm_ok=0 that instance draws nothing. The seed is
+instance, not per finger); rppd and rhigh take `gauss` on rsh, W and L (r3_cmc's smm parameters, rppd
+1.5 % on rsh); cap_cmim on its area. Every wrapper has an instance switch `mm_ok`: with mm_ok=0 that instance draws nothing. The seed is
 `.option seed=N`, as in signoff's samples.
 
 **Method.** For each device group, seeds 1 to 30 with the mismatch libraries loaded and `mm_ok=0` on every kit
@@ -103,8 +103,8 @@ same part moved alone on tt.
 | centre (= `signoff sim ... gm --corner slow / fast`) | 2.9848 mS, -9.52 % | 3.7227 mS, +12.86 % |
 
 The resistor corner is 70 % of the slow centre and 61 % of the fast one, and nearly all of it is R_B's: the
-kit's rppd sheet moves +-10 % at wcs / bcs, and -6.67 % at the exponent below is R_B +9.5 %. gm follows R_B with an exponent of -0.76, not
--1 (`gm-sens`: R_B's length -5 % / +5 % gives 3.4297 / 3.1782 mS), so a trim step in R_B moves gm by 0.76 of it.
+kit's rppd sheet moves +-10 % at wcs / bcs, and -6.67 % at the exponent below is R_B +9.5 %. gm follows R_B
+with an exponent of -0.76, not -1 (`gm-sens`: R_B's length -5 % / +5 % gives 3.4297 / 3.1782 mS), so a trim step in R_B moves gm by 0.76 of it.
 
 **What an ideal trim at 27 C leaves** (`tclsh runs/contrib.tcl gm-trim slow|fast 30`: each seed read on its
 corner's process and passives at 27 C and 1.20 / 0.30 V, where production trims, then at the corner):
@@ -118,16 +118,16 @@ corner's process and passives at 27 C and 1.20 / 0.30 V, where production trims,
 
 **For the trim.** At every corner M1 and the replica carry 85-90 % of gm's variance, in nearly equal parts; the
 loop pair 7-8 %, the mirrors 3-4 %, R_B's own matching 0.1 %. So the trim's segments need no matching care, and
-the range is set by R_B's corner spread plus the process part at 27 C (-7.0 % / +9.8 %) and 2.5 to 3 sigma of
-M1 and the replica at 27 C (3.1-3.6 %): parts read -15.9 % to +17.6 % at 2.5 sigma (-17.7 % to +19.2 % at
-3 sigma). Correcting them takes gm +18.9 % / -15.0 % (+21.5 % / -16.1 %), that is R_B -20 % / +24 % (-23 % /
-+26 %) with the exponent -0.76. The side that raises gm (slow parts, R_B shorter) needs the four steps below
-code 4; -18 % to +18 % of gm falls short there by about 1 % at 2.5 sigma. What the trim cannot take out is the
-temperature and rail drift of the centre, -2.7 % cold and +2.7 % hot, with 0.6-0.7 % sigma: the post-trim
-worst is about 3.9 % plus half an LSB, so an LSB of 5-6 % of gm (6.6-7.9 % of R_B) leaves the row's 15 % with
-margin, and 4 steps x 5.5 % = 22 % reach the slow side, 3 x 5.5 % = 16.5 % the fast side. Halving the replica's area to save power raises its
-term by sqrt 2 (1.89 -> 2.7 % at tt) and the 27 C sigma from 3.3 % to about 3.8 %, which widens the range
-needed by about 1.3-1.5 % each side; the trim then still holds it.
+the range is set by R_B's corner spread and the process at 27 C together (-7.0 % / +9.8 %) and 2.5 to 3 sigma of
+M1 and the replica at 27 C (3.1-3.6 %): parts read -15.9 % to +17.6 % at 2.5 sigma (-17.7 % to +19.2 % at 3
+sigma). Correcting them takes gm +18.9 % / -15.0 % (+21.5 % / -16.1 %), that is R_B -20 % / +24 % (-23 % / +26
+%) with the exponent -0.76. The side that raises gm (slow parts, R_B shorter) needs the four steps below code 4;
+-18 % to +18 % of gm falls short there by about 1 % at 2.5 sigma. What the trim cannot take out is the
+temperature and rail drift of the centre, -2.7 % cold and +2.7 % hot, with 0.6-0.7 % sigma: the post-trim worst
+is about 3.9 % plus half an LSB, so an LSB of 5-6 % of gm (6.6-7.9 % of R_B) leaves the row's 15 % with margin,
+and 4 steps x 5.5 % = 22 % reach the slow side, 3 x 5.5 % = 16.5 % the fast side. Halving the replica's area to
+save power raises its term by sqrt 2 (1.89 -> 2.7 % at tt) and the 27 C sigma from 3.3 % to about 3.8 %, which
+widens the range needed by about 1.3-1.5 % each side; the trim then still holds it.
 
 ## 5. Noise contributions at 2.44 GHz (DR-8)
 
