@@ -1,4 +1,4 @@
-thaboost rf: gain, S11 and noise figure at 2.44 GHz with the mixer load, tuning code 3
+thaboost rf: gain, S11 and noise figure at 2.44 GHz with the mixer load, tuning code 3, trim code {trim} (4)
 * Figures (printed by benches/lib/post.tcl rf from the files written here): gain_db = 20 log |v(OUT)/v(RFIN)|,
 * s11_db from Zin = v(RFIN)/i(RFIN) against 50 ohm, nf_db, f0_ghz (gain peak), s11_lo_ghz / s11_hi_ghz
 * (-10 dB edges). No figure unless the operating point carries I(VDDC) >= 70 uA (design review DR-2).
@@ -8,7 +8,7 @@ thaboost rf: gain, S11 and noise figure at 2.44 GHz with the mixer load, tuning 
 .include ../netlist/thaboost.spice
 .include passives.spice
 
-xdut RFIN OUT VDDC VDDB B2 B1 B0 0 thaboost
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
 * the next stage's input: switch gates behind a DC block
 xmix OUT 0 mixer
 
@@ -19,6 +19,15 @@ vvddc VDDC 0 dc {vcore}
 rb2 B2 0 1k
 rb1 VDDB B1 1k
 rb0 VDDB B0 1k
+* bias trim code {trim} (T2 T1 T0, code 4 = untrimmed R_B) at VDDB level, each bit through a logic
+* driver's ~1 kohm; a run may set trim = 0..7 (e.g. signoff's --at trim=0); bit k is floor(trim/2^k) mod 2
+.param trim=4
+et2 nt2 0 VDDB 0 {floor(trim/4)}
+et1 nt1 0 VDDB 0 {floor(trim/2) - 2*floor(trim/4)}
+et0 nt0 0 VDDB 0 {trim - 2*floor(trim/2)}
+rt2 nt2 T2 1k
+rt1 nt1 T1 1k
+rt0 nt0 T0 1k
 
 * 50 ohm source: EMF behind a noiseless 50 ohm (see above)
 vs EMF 0 dc 0 ac 1

@@ -1,4 +1,4 @@
-thaboost startup: rails ramp from 0 in {tramp}, no RF; settling, level and power of the bias, tuning code 3
+thaboost startup: rails ramp from 0 in {tramp}, no RF; settling, level and power of the bias, tuning code 3, trim code {trim} (4)
 * Figures (benches/lib/post.tcl startup): settle_us = the last time from the ramp's end on that I(VDDC)
 * lies outside +-5 % of its final value, minus the ramp's end (0 only when it stays inside from the ramp's end
 * on: a bias that starts late reads its late entry); icore_ua = I(VDDC) at the end; p_total_uw (both rails)
@@ -9,7 +9,7 @@ thaboost startup: rails ramp from 0 in {tramp}, no RF; settling, level and power
 .include ../netlist/thaboost.spice
 .include passives.spice
 
-xdut RFIN OUT VDDC VDDB B2 B1 B0 0 thaboost
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
 xmix OUT 0 mixer
 
 * rails ramp from 0 to full in tramp
@@ -19,6 +19,15 @@ vvddc VDDC 0 pwl(0 0 {tramp} {vcore})
 rb2 B2 0 1k
 rb1 VDDB B1 1k
 rb0 VDDB B0 1k
+* bias trim code {trim} (T2 T1 T0, code 4 = untrimmed R_B) at VDDB level, each bit through a logic
+* driver's ~1 kohm; a run may set trim = 0..7 (e.g. signoff's --at trim=0); bit k is floor(trim/2^k) mod 2
+.param trim=4
+et2 nt2 0 VDDB 0 {floor(trim/4)}
+et1 nt1 0 VDDB 0 {floor(trim/2) - 2*floor(trim/4)}
+et0 nt0 0 VDDB 0 {trim - 2*floor(trim/2)}
+rt2 nt2 T2 1k
+rt1 nt1 T1 1k
+rt0 nt0 T0 1k
 * the input at rest: 50 ohm source, no signal
 rs RFIN 0 50
 
