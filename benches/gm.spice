@@ -1,17 +1,44 @@
-thaboost gm: M1's transconductance by a central difference on the gate line, tuning code 3
-* Figures (benches/lib/post.tcl gm): gm_ms = dI(VDDC) / d(V(G) - V(S)), id_ua = I(VDDC) at rest.
-* Electrical, with no device name, so it runs on the extracted core too (design review DR-4): the rails ramp
-* in 1 us and the bias settles until 11 us (the start-up row's 10 us); then a +-0.15 uA current step is
-* injected into the gate net G of the top (through R_G ~20 kohm and VG's own impedance it moves G by about
-* +-3 to +-7 mV; the post script refuses a step outside +-1 to +-10 mV), 2 us a level:
-* +step 11-13 us, -step 13-15 us, 0 from 15 us. V(G) and V(S) are read on the top's nets xdut.G and xdut.S,
-* the current at the VDDC source (the mixer is DC-blocked, so I(VDDC) is M1's, DR-6). The post script
-* averages the last quarter of each level, removes a linear drift seen between the rest levels before and
-* after, and refuses a bias that drifts by more than 2 %. tests/cases/gm_vccs.spice reads a known VCCS.
+thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconductance at the corner, tuning code 3
+* Figures (benches/lib/post.tcl gm): trim_code, the code whose gm at 27 C and nominal rails is nearest 3.33 mS
+* (architecture section 5a: chosen once at production test, then held); gm_ms, gm at the corner's own
+* temperature and rails with that code; gm_untrimmed_ms, the same at code 4; id_ua, I(VDDC) at rest with the
+* chosen code; gm27_cK_ms, the search's gm at code K.
+* One ngspice run, so one mismatch sample (alterparam and reset keep it): two transients of the same shape.
+*   search: vdd = 1.20, vcore = 0.30 (alterparam), temperature 27 C (option temp, set after the reset);
+*   corner: the corner's own rails (saved before any alterparam) and temperature (the netlist's, restored by reset).
+* Each transient ramps the rails in 1 us and rests at code 0 (the first steps at 11 us: the start-up row's 10 us
+* after the ramp); then the trim code steps 0, 1 .. 7 (pulses on T2 T1 T0 at VDDB level, behind 1 kohm as a
+* logic driver), one window of tw = 2.5 us a code: the code changes, the bias settles for tset = 1 us, then
+* +step, -step and 0 on the gate line, tlev = 0.5 us a level. After a code step I(VDDC) settles with a time
+* constant of about 60 ns at tt (within 0.01 % after 0.4 us; hand read of this bench's waveform at code 4 to 5).
+* gm, electrical and with no device name, so it runs on the extracted core too (design review DR-4): a
+* +-0.15 uA current step injected into the top's gate net G (through R_G ~38 kohm and VG's own impedance it
+* moves G by about +-3 to +-7 mV; the post script refuses a step outside +-1 to +-10 mV); gm = dI(VDDC) /
+* d(V(G) - V(S)), central difference (meas::gm_central, the last quarter of each level, a linear drift removed
+* between the rest levels before and after; the post refuses a bias that drifts by more than 2 % in a window).
+* The current is read at the VDDC source (the mixer is DC-blocked, so I(VDDC) is M1's, DR-6).
+* The post script finds each code's window from the code read back on the pins (not from this schedule), and
+* checks from the recorded rails and a bench thermometer (a 1 kohm resistor, TC1 1e-3/K, fed 1 mA: outside
+* the IP) that the search ran at 1.20 / 0.30 V and 27 C and the corner at its own rails and temperature.
+* Measuring every code at the corner (seven windows more than the chosen code alone) gives the same figure as a
+* run at the chosen code alone: the code is static and each window settles before it is read (the drift check).
+* Cost: two transients of 30 us; one run takes about 6 s on one core (signoff sim, schematic).
+* tests/run.tcl runs this deck (its .include lines left out) on the stand-in of tests/cases/gm_vccs.spice, a known
+* VCCS whose gm depends on the code, VDDB and the temperature.
 .include ../netlist/thaboost.spice
 .include passives.spice
 
-xdut RFIN OUT VDDC VDDB B2 B1 B0 0 thaboost
+* the schedule (seconds): settling after a code change, level length, window, first window's start
+.param tset=1u tlev=0.5u
+.param tw={tset + 3*tlev}
+.param tc0={11u - tset}
+.param tstop={tc0 + 8*tw}
+.csparam tstop_c={tstop}
+* the corner's rails, copied before any alterparam (a .csparam is evaluated again at each reset)
+.csparam vdd_c={vdd}
+.csparam vcore_c={vcore}
+
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
 xmix OUT 0 mixer
 
 * rails ramp from 0 in 1 us
@@ -21,21 +48,64 @@ vvddc VDDC 0 pwl(0 0 1u {vcore})
 rb2 B2 0 1k
 rb1 VDDB B1 1k
 rb0 VDDB B0 1k
+* trim code: bit k is 1 in windows whose index has bit k set (0, 1 .. 7), 20 ns edges, VDDB level through 1 kohm
+vc0 c0 0 pulse(0 1 {tc0 + tw} 20n 20n {tw - 20n} {2*tw})
+vc1 c1 0 pulse(0 1 {tc0 + 2*tw} 20n 20n {2*tw - 20n} {4*tw})
+vc2 c2 0 pulse(0 1 {tc0 + 4*tw} 20n 20n {4*tw - 20n} {8*tw})
+bt2 nt2 0 v = v(VDDB)*v(c2)
+bt1 nt1 0 v = v(VDDB)*v(c1)
+bt0 nt0 0 v = v(VDDB)*v(c0)
+rt2 nt2 T2 1k
+rt1 nt1 T1 1k
+rt0 nt0 T0 1k
 * the input at rest: 50 ohm source, no signal
 rs RFIN 0 50
 
-* gate-line stimulus: an ideal current source (no load on G at rest) and an ammeter that records it
-iinj 0 inj pwl(0 0 11u 0 11.02u 0.15u 13u 0.15u 13.02u -0.15u 15u -0.15u 15.02u 0)
+* gate-line stimulus in every window from tc0: rest for tset, +0.15 uA, -0.15 uA, rest (20 ns edges), as two
+* pulse trains of period tw: ideal current sources (no load on G at rest) and an ammeter that records their sum
+iinp 0 inj pulse(0 0.15u {tc0 + tset} 20n 20n {tlev - 20n} {tw})
+iinm 0 inj pulse(0 -0.15u {tc0 + tset + tlev} 20n 20n {tlev - 20n} {tw})
 vam inj xdut.G dc 0
+
+* bench thermometer (not part of the IP): 1 mA into 1 kohm with TC1 1e-3/K about tnom 27 C, so
+* V(th) = 1 V + 1 mV/K (T - 27 C)
+ith 0 th dc 1m
+rth th 0 1k tc1=1e-3
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vvddc) i(vam) xdut.G xdut.S
-tran 2n 17u 0 10n
+let vdd_save = vdd_c
+let vcore_save = vcore_c
+echo "vdd $&vdd_save" > gm_par.txt
+echo "vcore $&vcore_save" >> gm_par.txt
+save i(vvddc) i(vam) xdut.G xdut.S VDDB VDDC T2 T1 T0 th
+* the trim search: production test at 27 C and nominal rails
+alterparam vdd=1.2
+alterparam vcore=0.3
+reset
+option temp=27
+tran 5n $&tstop_c 0 25n
 let istim = i(vam)
 let icore = -i(vvddc)
 let vgs = v(xdut.G) - v(xdut.S)
-wrdata gm_tran.txt istim icore vgs
+let code = 4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB))
+let vddb = v(VDDB)
+let vddc = v(VDDC)
+let tempc = 27 + (v(th) - 1)/1e-3
+wrdata gm_search.txt istim icore vgs code vddb vddc tempc
+* the corner: its own rails again, its own temperature (reset restores the netlist's)
+alterparam vdd=$&vdd_save
+alterparam vcore=$&vcore_save
+reset
+tran 5n $&tstop_c 0 25n
+let istim = i(vam)
+let icore = -i(vvddc)
+let vgs = v(xdut.G) - v(xdut.S)
+let code = 4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB))
+let vddb = v(VDDB)
+let vddc = v(VDDC)
+let tempc = 27 + (v(th) - 1)/1e-3
+wrdata gm_corner.txt istim icore vgs code vddb vddc tempc
 .endc
 .end

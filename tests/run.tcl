@@ -8,6 +8,9 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set post [file join $root benches lib post.tcl]
+# post.tcl's procs without its main part, for tests that call one proc
+set bench test
+source $post
 source [file join $root benches lib measure.tcl]
 
 set npass 0
@@ -342,36 +345,163 @@ lassign [gmwave up] t s i v
 raises gm_one_sided { meas::gm_central $t [lmap x $s {expr {abs($x)}}] $i $v }
 raises gm_no_vgs_move { meas::gm_central $t $s $i [lrepeat [llength $t] 0.38] }
 raises gm_none { meas::gm_central {} {} {} {} }
-# through post.tcl gm: the synthetic waveform passes; with a +-20 mV step (curvature) it is refused, and with
-# the full 1 uA/us drift (3.6 % across the steps) too
-foreach {name scale ok} {gm_post_5mv 1.0 1 gm_post_20mv 4.0 0} {
-    set d [newdir $name]
+# post::gm_window: the synthetic window passes; a +-20 mV step (curvature) is refused, and so is the full
+# 1 uA/us drift (3.6 % across the steps)
+foreach {name scale ok} {gm_window_5mv 1.0 1 gm_window_20mv 4.0 0} {
     lassign [gmwave up] t s i v
-    set rows {}
+    set i2 {}; set v2 {}
     foreach a $t b $s c $i e $v {
         set lvl [expr {$b/0.25e-6}]
         # drift cut to 0.1 uA/us (0.4 % over the steps: under the post's 2 % limit)
-        lappend rows [list $a $b [expr {$c - 0.9e-6*$a/1e-6 + 3.33e-3*5e-3*$lvl*($scale - 1)}] [expr {$e + 5e-3*$lvl*($scale - 1)}]]
+        lappend i2 [expr {$c - 0.9e-6*$a/1e-6 + 3.33e-3*5e-3*$lvl*($scale - 1)}]
+        lappend v2 [expr {$e + 5e-3*$lvl*($scale - 1)}]
     }
-    wtable [file join $d gm_tran.txt] {time istim icore vgs} $rows
-    lassign [runpost gm $d] rc f
-    if {$ok} { near $name [fig $f gm_ms] 3.33 1e-4 } else { absent $name $f gm_ms id_ua }
+    set rc [catch {dict get [post::gm_window $t $s $i2 $v2] gm} out]
+    if {$ok} { if {$rc == 0} { near $name [expr {1e3*$out}] 3.33 1e-4 } else { fail $name $out } } else {
+        if {$rc != 0} { pass $name } else { fail $name "accepted: $out" } }
 }
-set d [newdir gm_post_drift]
 lassign [gmwave up] t s i v
-wtable [file join $d gm_tran.txt] {time istim icore vgs} [lmap a $t b $s c $i e $v {list $a $b $c $e}]
+raises gm_window_drift { post::gm_window $t $s $i $v }
+
+# ============================================================================================ trim
+# code runs read back on the pins
+set r [ok code_runs_known { meas::code_runs {0 0 0 1 1 2 2 2 7} }]
+if {$r eq "0 {0 2} 1 {3 4} 2 {5 7} 7 {8 8}"} { pass code_runs_known } else { fail code_runs_known "got '$r'" }
+raises code_runs_twice { meas::code_runs {0 0 1 1 0 0} }
+raises code_runs_fraction { meas::code_runs {0 0 0.5 1} }
+raises code_runs_range { meas::code_runs {0 8} }
+raises code_runs_text { meas::code_runs {0 x} }
+raises code_runs_empty { meas::code_runs {} }
+# the pick: a known best inside the range (code 5: 3.34 mS, 0.01 from 3.33)
+near trim_pick_known [meas::trim_pick {2.80 2.95 3.05 3.15 3.25 3.34 3.45 3.60} 3.33] 5 0
+# the nearer of two unequal neighbours, in both orders (3.30 is 0.03 off, 3.37 is 0.04 off)
+near trim_pick_lower_nearer [meas::trim_pick {3.30 3.37} 3.33 2] 0 0
+near trim_pick_upper_nearer [meas::trim_pick {3.37 3.30} 3.33 2] 1 0
+# a tie (0.10 either side) goes to the lower code, in both orders
+near trim_pick_tie_rising [meas::trim_pick {3.00 3.23 3.43 3.60} 3.33 4] 1 0
+near trim_pick_tie_falling [meas::trim_pick {3.60 3.43 3.23 3.00} 3.33 4] 1 0
+# the best at either end of the range
+near trim_pick_end0 [meas::trim_pick {3.40 3.55 3.70 3.85 4.00 4.15 4.30 4.45} 3.33] 0 0
+near trim_pick_end7 [meas::trim_pick {2.10 2.25 2.40 2.55 2.70 2.85 3.00 3.15} 3.33] 7 0
+# missing, garbled or short tables: no pick
+raises trim_pick_missing { meas::trim_pick {2.80 2.95 3.05 {} 3.25 3.34 3.45 3.60} 3.33 }
+raises trim_pick_nan { meas::trim_pick {2.80 2.95 3.05 nan 3.25 3.34 3.45 3.60} 3.33 }
+raises trim_pick_text { meas::trim_pick {2.80 2.95 3.05 3.1x 3.25 3.34 3.45 3.60} 3.33 }
+raises trim_pick_negative { meas::trim_pick {2.80 2.95 3.05 -3.15 3.25 3.34 3.45 3.60} 3.33 }
+raises trim_pick_short { meas::trim_pick {2.80 2.95 3.05 3.15 3.25 3.34 3.45} 3.33 }
+raises trim_pick_empty { meas::trim_pick {} 3.33 }
+
+# through post.tcl gm: a synthetic search and corner run in the bench's format (per code window: 1 us rest,
+# +5 mV, -5 mV, rest, 0.5 us a level), I = i0 + gm dVgs. gms: the gm of codes 0..7 in mS; skip: a code left out.
+proc gmfile {path gms tempc vddb vddc {skip -1}} {
+    set rows {}
+    set dt 10e-9
+    set tt 0.0
+    for {set k 0} {$k < 8} {incr k} {
+        if {$k == $skip} continue
+        set g [expr {1e-3*[lindex $gms $k]}]
+        set i0 [expr {100e-6 + 10e-6*$k}]
+        for {set n 0} {$n < 250} {incr n} {
+            set u [expr {$n*$dt}]
+            set lvl 0.0
+            if {$u >= 1e-6 && $u < 1.5e-6} { set lvl 1.0 } elseif {$u >= 1.5e-6 && $u < 2e-6} { set lvl -1.0 }
+            set dv [expr {5e-3*$lvl}]
+            lappend rows [list $tt [expr {0.15e-6*$lvl}] [expr {$i0 + $g*$dv}] [expr {0.37 + $dv}] $k $vddb $vddc $tempc]
+            set tt [expr {$tt + $dt}]
+        }
+    }
+    wtable $path {time istim icore vgs code vddb vddc tempc} $rows
+}
+set gms27 {2.80 2.95 3.05 3.15 3.25 3.34 3.45 3.60}
+set gmsc  {2.70 2.84 2.94 3.04 3.14 3.22 3.33 3.47}
+proc gmcase {name {search {}} {corner {}} {par {vdd 1.08 vcore 0.27}}} {
+    set d [newdir $name]
+    wkv [file join $d gm_par.txt] {*}$par
+    if {$search ne ""} { gmfile [file join $d gm_search.txt] {*}$search }
+    if {$corner ne ""} { gmfile [file join $d gm_corner.txt] {*}$corner }
+    return $d
+}
+set env(SIGNOFF_TEMP) -20
+set d [gmcase gm_post_known [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
 lassign [runpost gm $d] rc f
-absent gm_post_drift $f gm_ms id_ua
-# ngspice: a 3.33 mS VCCS behind the gm bench's stimulus, through post.tcl gm
-set d [newdir gm_vccs]
-if {![catch {runcase gm_vccs $d} msg]} {
+near gm_post_code [fig $f trim_code] 5 0
+near gm_post_gm [fig $f gm_ms] 3.22 1e-6
+near gm_post_untrimmed [fig $f gm_untrimmed_ms] 3.14 1e-6
+near gm_post_id [fig $f id_ua] 150.0 1e-6
+near gm_post_table0 [fig $f gm27_c0_ms] 2.80 1e-6
+near gm_post_table7 [fig $f gm27_c7_ms] 3.60 1e-6
+if {$rc == 0} { pass gm_post_rc } else { fail gm_post_rc "exit $rc" }
+# the trim at code 0 prints "trim_code = 0" (a true zero)
+set d [gmcase gm_post_code0 [list {3.40 3.55 3.70 3.85 4.00 4.15 4.30 4.45} 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
+lassign [runpost gm $d] rc f
+near gm_post_code0 [fig $f trim_code] 0 0
+near gm_post_code0_gm [fig $f gm_ms] 2.70 1e-6
+# a search that can't decide prints no figure at all: a code missing, the search at the corner's temperature
+# or rails, a garbled file, no corner run, no SIGNOFF_TEMP
+set all {trim_code gm_ms gm_untrimmed_ms id_ua gm27_c0_ms gm27_c3_ms}
+foreach {name search corner} [list \
+        gm_post_code_missing [list $gms27 27.0 1.2 0.3 3] [list $gmsc -20.0 1.08 0.27] \
+        gm_post_search_hot [list $gms27 -20.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27] \
+        gm_post_search_rail [list $gms27 27.0 1.08 0.3] [list $gmsc -20.0 1.08 0.27] \
+        gm_post_corner_temp [list $gms27 27.0 1.2 0.3] [list $gmsc 27.0 1.08 0.27] \
+        gm_post_corner_rail [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.2 0.3] \
+        gm_post_no_corner [list $gms27 27.0 1.2 0.3] {} \
+        gm_post_no_search {} [list $gmsc -20.0 1.08 0.27]] {
+    set d [gmcase $name $search $corner]
     lassign [runpost gm $d] rc f
-    near gm_vccs_gm [fig $f gm_ms] 3.33 0.005
-    near gm_vccs_id [fig $f id_ua] 141.92 0.05
-} else { fail gm_vccs $msg }
+    absent $name $f {*}$all
+    if {$rc != 0} { pass ${name}_rc } else { fail ${name}_rc "exit 0" }
+}
+set d [gmcase gm_post_garbled [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
+set fh [open [file join $d gm_search.txt] a]; puts $fh "1.0e-5 0 1e-4 0.37 4.5 1.2 0.3 27"; close $fh
+lassign [runpost gm $d] rc f
+absent gm_post_garbled $f {*}$all
+set d [gmcase gm_post_no_temp [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
+unset env(SIGNOFF_TEMP)
+lassign [runpost gm $d] rc f
+absent gm_post_no_temp $f {*}$all
+# the corner's window at the chosen code broken (a 25 mV step): no gm_ms, and a failed exit
+set env(SIGNOFF_TEMP) -20
+set d [newdir gm_post_corner_bad]
+wkv [file join $d gm_par.txt] vdd 1.08 vcore 0.27
+gmfile [file join $d gm_search.txt] $gms27 27.0 1.2 0.3
+gmfile [file join $d gm_corner.txt] $gmsc -20.0 1.08 0.27
+set fh [open [file join $d gm_corner.txt] r]; set lines [split [string trim [read $fh]] \n]; close $fh
+set out [list [lindex $lines 0]]
+foreach l [lrange $lines 1 end] {
+    lassign $l a b c e k vb vc tc
+    if {$k == 5 && $b != 0} { set e [expr {0.37 + 5*($e - 0.37)}] }
+    lappend out [join [list $a $b $c $e $k $vb $vc $tc] "  "]
+}
+set fh [open [file join $d gm_corner.txt] w]; puts $fh [join $out \n]; close $fh
+lassign [runpost gm $d] rc f
+absent gm_post_corner_bad $f gm_ms id_ua
+if {$rc != 0} { pass gm_post_corner_bad_rc } else { fail gm_post_corner_bad_rc "exit 0" }
+
+# ngspice: the gm bench's own deck on a known stand-in (tests/cases/gm_vccs.spice), through post.tcl gm
+set d [newdir gm_vccs]
+set fh [open [file join $here cases gm_vccs.spice] r]; set head [read $fh]; close $fh
+set fh [open [file join $root benches gm.spice] r]; set bench [split [read $fh] \n]; close $fh
+set body [lmap l [lrange $bench 1 end] { expr {[string match .include* $l] ? [continue] : $l} }]
+set fh [open [file join $d gm_vccs.spice] w]; puts $fh $head; puts $fh [join $body \n]; close $fh
+set cwd [pwd]; cd $d
+set rc [catch {exec ngspice -b gm_vccs.spice > ng.log 2>@1} msg]
+cd $cwd
+if {$rc} { fail gm_vccs "ngspice failed: $msg (see [file join $d ng.log])" } else {
+    set env(SIGNOFF_TEMP) 85
+    lassign [runpost gm $d] rc f
+    near gm_vccs_code [fig $f trim_code] 3 0
+    near gm_vccs_gm [fig $f gm_ms] 3.84054 0.005
+    near gm_vccs_untrimmed [fig $f gm_untrimmed_ms] 3.95692 0.005
+    near gm_vccs_id [fig $f id_ua] 140.76 0.05
+    near gm_vccs_search3 [fig $f gm27_c3_ms] 3.30 0.005
+    if {$rc == 0} { pass gm_vccs_rc } else { fail gm_vccs_rc "exit $rc" }
+}
+set env(SIGNOFF_TEMP) 27
 set d [newdir gm_missing]
 lassign [runpost gm $d] rc f
-absent gm_missing_nothing $f gm_ms id_ua
+absent gm_missing_nothing $f gm_ms id_ua trim_code gm_untrimmed_ms
+if {$rc != 0} { pass gm_missing_rc } else { fail gm_missing_rc "exit 0" }
 
 # ============================================================================================ Fourier gain
 # synthetic: vin 3.6 mV at 2.44 GHz, vout 5x with a phase, a DC level and a 2nd harmonic; uneven steps

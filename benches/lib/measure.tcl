@@ -336,6 +336,53 @@ proc meas::gm_central {t stim i v} {
     dict create gm $gm i0 $I(z1) drift [expr {abs($I(z2) - $I(z1))/abs($I(z1))}] dv $dv
 }
 
+# ------------------------------------------------------------------------------------------------ trim
+# Runs of a stepped code read back on the pins: a dict code -> {first last} (sample indices). Each code must
+# be a whole number 0..7 and appear as one run only (a code seen twice, or a fractional one, is an error).
+proc meas::code_runs {code} {
+    set n [llength $code]
+    if {$n < 1} { error "trim: no code column" }
+    set runs [dict create]
+    set cur ""; set first 0
+    for {set k 0} {$k <= $n} {incr k} {
+        set c [expr {$k < $n ? [lindex $code $k] : "end"}]
+        if {$c ne "end"} {
+            if {![finite $c] || $c != round($c) || $c < 0 || $c > 7} { error "trim: code '$c' at sample $k is not a whole number 0..7" }
+            set c [expr {int(round($c))}]
+        }
+        if {$k == 0} { set cur $c; continue }
+        if {$c ne $cur} {
+            if {[dict exists $runs $cur]} { error "trim: code $cur appears twice" }
+            dict set runs $cur [list $first [expr {$k - 1}]]
+            set cur $c; set first $k
+        }
+    }
+    return $runs
+}
+
+# The trim pick of production test: the code whose gm is nearest the target (3.33 mS for thaboost).
+# gms: the gm of code 0, 1 .. ncodes-1 in code order (one entry a code, every code measured). Tie rule: two codes
+# whose distances to the target agree within 1e-9 of the target are a tie, and the lower code wins (the
+# larger R_B, the lower bias current). An empty list, or an entry that is not a positive finite number, is an
+# error, as is a table of another length: a search that can't weigh every code does not decide.
+proc meas::trim_pick {gms target {ncodes 8}} {
+    if {![finite $target] || $target <= 0.0} { error "trim: target '$target' is not a positive number" }
+    if {[llength $gms] != $ncodes} { error "trim: [llength $gms] gm values for $ncodes codes" }
+    set k 0
+    foreach g $gms {
+        if {![finite $g] || $g <= 0.0} { error "trim: gm of code $k is '$g', not a positive number" }
+        incr k
+    }
+    set best 0
+    set dbest [expr {abs([lindex $gms 0] - $target)}]
+    set tie [expr {1e-9*$target}]
+    for {set k 1} {$k < [llength $gms]} {incr k} {
+        set d [expr {abs([lindex $gms $k] - $target)}]
+        if {$d < $dbest - $tie} { set best $k; set dbest $d }
+    }
+    return $best
+}
+
 # ------------------------------------------------------------------------------------------------ Fourier
 # Complex amplitude of y at frequency f over [t1, t2] (an integer number of periods):
 # X = (2 / (t2 - t1)) * integral (y(t) - mean) exp(-j 2 pi f t) dt, trapezoids on the raw samples (ends

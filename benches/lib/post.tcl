@@ -5,7 +5,9 @@
 #   rf_nf   nf_db alone (the known-answer test of the noise method)
 #   rf      gain_db, s11_db, nf_db at 2.44 GHz; f0_ghz, s11_lo_ghz, s11_hi_ghz; only with I(VDDC) >= 70 uA
 #   stab    kmin, f_kmin_ghz only with max |Delta| < 1; mu_min, delta_max; all only with I(VDDC) >= 70 uA
-#   gm      gm_ms, id_ua (central difference, drift below 2 % of the bias current, step +-1-10 mV)
+#   gm      trim_code (nearest 3.33 mS at 27 C / 1.20 / 0.30 V), gm_ms and id_ua at the corner with that code,
+#           gm_untrimmed_ms (code 4 at the corner), gm27_cK_ms (the search's table); each gm by central
+#           difference, drift below 2 % of the bias current, step +-1-10 mV; nothing if the search can't decide
 #   startup settle_us, icore_ua, p_total_uw, p_core_uw, idrain_err_pct
 #   tran    gain_db (Fourier over the last 40 periods, within 0.2 dB of the 40 before)
 
@@ -14,6 +16,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval post {
     variable f0 2.44e9        ;# the band's centre, Hz
     variable ialive 70e-6     ;# least VDDC current of a live bias (architecture, section 6)
+    variable gm_target 3.33e-3 ;# the trim's aim: gm of M1 for the match, S (architecture, section 5a)
     variable failed 0
 }
 
@@ -99,17 +102,75 @@ proc post::stab {} {
     }
 }
 
+# one window of the gm steps: gm and i0, with the bench's checks (drift under 2 %, step 1-10 mV each side)
+proc post::gm_window {t s i v} {
+    set r [meas::gm_central $t $s $i $v]
+    if {[dict get $r drift] > 0.02} { error "the bias drifts by [format %.2f [expr {100*[dict get $r drift]}]] % across the steps: not settled" }
+    # each side of the step moves Vgs by 1-10 mV: above, the curvature of the drain current errs by more
+    # than ~1.4 % (exponential law, n Vt 35 mV); below, rounding in the solution begins to show
+    set half [expr {abs([dict get $r dv])/2.0}]
+    if {$half < 1e-3 || $half > 10e-3} { error "the step moves Vgs by +-[format %.2f [expr {$half*1e3}]] mV, outside 1-10 mV: resize the bench's step" }
+    return $r
+}
+
+# One transient of the gm bench (file): every code's window found from the code read back on the pins.
+# Returns a dict: gm (code -> gm, S), i0 (code -> A), err (code -> why it has no gm), vddb, vddc, tempc (the
+# rails and the bench thermometer at the run's end). A code missing from the run is an error of its own.
+proc post::gm_phase {file} {
+    set c [meas::table $file {time istim icore vgs code vddb vddc tempc} 20]
+    set t [dict get $c 0]
+    meas::check_scale $t $file
+    set runs [meas::code_runs [dict get $c 4]]
+    set out [dict create gm {} i0 {} err {}]
+    for {set k 0} {$k < 8} {incr k} {
+        if {![dict exists $runs $k]} { dict set out err $k "code $k is not in $file"; continue }
+        lassign [dict get $runs $k] a b
+        set sl {}
+        foreach col {0 1 2 3} { lappend sl [lrange [dict get $c $col] $a $b] }
+        if {[catch {post::gm_window {*}$sl} r]} { dict set out err $k "code $k: $r"; continue }
+        dict set out gm $k [dict get $r gm]
+        dict set out i0 $k [dict get $r i0]
+    }
+    foreach name {vddb vddc tempc} col {5 6 7} { dict set out $name [lindex [dict get $c $col] end] }
+    return $out
+}
+
+# the rails and temperature a transient ran at, against what it had to run at
+proc post::gm_conditions {what ph vddb vddc tempc} {
+    foreach name {vddb vddc} want [list $vddb $vddc] {
+        if {abs([dict get $ph $name] - $want) > 1e-3} { error "$what ran with $name [dict get $ph $name] V, not $want V" }
+    }
+    if {abs([dict get $ph tempc] - $tempc) > 0.1} { error "$what ran at [format %.2f [dict get $ph tempc]] C, not $tempc C" }
+}
+
+# gm with the bias trim (architecture section 5a): search at 27 C / 1.20 / 0.30 V, the code nearest 3.33 mS,
+# then gm at the corner with that code. A search that can't weigh every code prints no figure at all.
 proc post::gm {} {
+    variable failed
+    variable gm_target
     try_fig 1 {
-        set c [meas::table gm_tran.txt {time istim icore vgs} 20]
-        set r [meas::gm_central [dict get $c 0] [dict get $c 1] [dict get $c 2] [dict get $c 3]]
-        if {[dict get $r drift] > 0.02} { error "the bias drifts by [format %.2f [expr {100*[dict get $r drift]}]] % across the steps: not settled" }
-        # each side of the step moves Vgs by 1-10 mV: above, the curvature of the drain current errs by more
-        # than ~1.4 % (exponential law, n Vt 35 mV); below, rounding in the solution begins to show
-        set half [expr {abs([dict get $r dv])/2.0}]
-        if {$half < 1e-3 || $half > 10e-3} { error "the step moves Vgs by +-[format %.2f [expr {$half*1e3}]] mV, outside 1-10 mV: resize the bench's step" }
-        meas::emit gm_ms [expr {1e3*[dict get $r gm]}]
-        meas::emit id_ua [expr {1e6*[dict get $r i0]}]
+        if {![info exists ::env(SIGNOFF_TEMP)] || ![meas::finite $::env(SIGNOFF_TEMP)]} { error "SIGNOFF_TEMP is not set: the corner's temperature can't be checked" }
+        set par [meas::keyval gm_par.txt {vdd vcore}]
+        set srch [gm_phase gm_search.txt]
+        gm_conditions "the trim search" $srch 1.2 0.3 27.0
+        set corn [gm_phase gm_corner.txt]
+        gm_conditions "the corner run" $corn [dict get $par vdd] [dict get $par vcore] $::env(SIGNOFF_TEMP)
+        dict for {k why} [dict get $srch err] { error "trim search: $why: no code chosen" }
+        set table {}
+        for {set k 0} {$k < 8} {incr k} { lappend table [dict get $srch gm $k] }
+        set code [meas::trim_pick $table $gm_target]
+    }
+    if {$failed} return
+    foreach k {0 1 2 3 4 5 6 7} { meas::emit gm27_c${k}_ms [expr {1e3*[lindex $table $k]}] }
+    puts "trim_code = $code"
+    try_fig 1 {
+        if {[dict exists $corn err $code]} { error "corner: [dict get $corn err $code]" }
+        meas::emit gm_ms [expr {1e3*[dict get $corn gm $code]}]
+        meas::emit id_ua [expr {1e6*[dict get $corn i0 $code]}]
+    }
+    try_fig 1 {
+        if {[dict exists $corn err 4]} { error "corner: [dict get $corn err 4]" }
+        meas::emit gm_untrimmed_ms [expr {1e3*[dict get $corn gm 4]}]
     }
 }
 
@@ -157,6 +218,8 @@ proc post::tran {} {
     }
 }
 
+# the main part runs only when this file is the script (tests/run.tcl sources it for its procs)
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 set bench [lindex $argv 0]
 set dir [lindex $argv 1]
 if {$dir eq ""} {
