@@ -65,3 +65,42 @@ from the schematic (no layout exists yet) unless marked otherwise.
     p_core_uw whatever the core current, and a dead circuit's near-zero power meets the "at most" power rows
     (read in the script; no run showed it, since no corner's bias was dead). Fix: under 1 uA of core current
     only icore_ua is printed; tests/run.tcl `startup_dead_no_settle` checks that the powers are absent.
+
+## Bias trim (milestone 2)
+
+17. **gm over corners and mismatch, attempt 2: a 3-bit R_B trim (closes the `gm_mismatch` miss of item 10).**
+    R_B is now an rppd chain whose three lower segments (6.56 k fixed, then 1.78 k, 870 and 430 ohm) are
+    shorted by nMOS switches (W 40u L 0.13u, R_on 17.5 ohm at ss / -20 C, 0.2% of R_B: runs/trim_switch_ron.spice);
+    code 4 is the former 7.88 kohm. The `gm` bench searches the code at 27 C and 1.20 / 0.30 V and then measures
+    at the corner (`signoff sim signoff/thaboost.toml gm --corner C --samples 30`, schematic: trimmed gm
+    3.261-3.396 mS at tt, 3.160-3.336 at slow, 3.349-3.501 at fast, against 2.833-3.829).
+18. **The trim reaches -14.4% / +14.3% of gm around code 4, not the planned -18% / +18%.** Cause: the switches
+    short binary segments, so R_B moves in equal ohms while gm goes as R_B^-0.76 (doc/design.md section 4): the
+    gm step is largest at the top code, and the 5% LSB there fixes the smallest segment; below code 4 the same
+    ohms give only 3.5-3.8% steps (tt steps 3.5, 3.8, 3.8, 4.8, 4.2, 4.7, 4.7%, trim search at 27 C). Fix not
+    made: equal 5% steps need a thermometer decode of series and parallel switches (about 17 devices). At 27 C a
+    part needs about +18.9% / -15.0% at 2.5 sigma (doc/design.md section 4), so the shorter range leaves the
+    far tails of a large population partly uncorrected; in the 93 runs of the `gm` bench (30 samples and the
+    nominal part at each corner) 7 chose an end code (0 or 7) and still landed within +-5.1% of 3.33 mS, so the
+    `gm` and `gm_mismatch` rows hold with wide margin. Listed in signoff/pending as `trim-range`.
+19. **A PWL with a repeat (`r=`) was refused by ngspice** ("Error on line 74 ... Simulation interrupted") in
+    the gm bench's code-stepping stimulus. Fix: two pulse trains.
+
+## Recorded runs (contributions)
+
+20. **Noise vectors written with `wrdata` came out in the wrong columns.** Cause: the kit's noise vector names
+    hold spaces ("nr1_body 1/f noise"). Fix: an ASCII raw file, whose names sit in their own fields.
+21. **The first noise shares were off by about 1e9.** Cause: ngspice gives each device's noise in V/sqrt(Hz).
+    Fix: square each figure; runs/contrib.tcl fails unless the devices add up to the total within 1%.
+22. **A bank switch's noise was counted twice.** Cause: the `[0]` of a vector instance name acts as a glob
+    pattern. Fix: match the exact name prefix.
+23. **A per-seed check of the group split could not work.** Cause: switching a device's mismatch off with
+    `mm_ok=0` moves where each seed's random stream falls, so a group's draws are not those of the full
+    sample. Fix: compare spreads (root sum of squares against all groups together), not seeds.
+24. **A rerun could have printed a stale figure.** Cause: run folders were not cleared. Fix: a fresh folder a
+    run and a check of each run's exit code.
+25. **The bench's 1 kohm code-line drivers add to the noise and loss of the load tank** (0.107 of F-1 at tt
+    from the B2 driver alone; a scratch run with 10 pF on B2 gave NF 5.46 dB, gain 13.97 dB, S11 -18.0 dB
+    against 5.61 dB, 13.56 dB, -17.7 dB; doc/design.md section 5). Cause: the on switches' gate capacitance ties
+    the tank to the code line, whose driver resistance is then a lossy, noisy path. Fix: open (see
+    signoff/pending `code-lines`).
