@@ -55,3 +55,16 @@ technique: netlist
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/technique/.spiceinit
 	echo 'set num_threads=1' >> build/technique/.spiceinit
 	cd build/technique && ngspice -b ../../runs/technique.spice 2>&1 | tee technique.log | grep -E '^[a-z_]+ = |technique'
+
+# the drawn core: layout/lna_core.tcl run by Magic in batch with the kit's generators; writes
+# build/layout/lna_core.gds (and the device .mag files beside it)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl >magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@grep -q '^lna_core bbox' build/layout/magic.log || { grep -v '^Moving label' build/layout/magic.log | tail -20; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }

@@ -9,12 +9,13 @@ Ports: OUT (drain, load tank), G (M1 gate), S (M1 source, transformer secondary)
 gm_mirror), VDDC (core rail), VDDB (bias rail), NR PB NN (bias loop nets to cgm_bias), B2 B1 B0 (tuning code,
 VDDB levels, design code 3 at tt), VSS.
 Contents: M1 (common gate, gate and source both driven), gm_mirror (constant-gm loop devices and replica MR),
-tune_bank at S (secondary tank) and 4 tune_bank in parallel at OUT (load tank), fixed cap_cmim at OUT,
-wire estimates at OUT, S and G (removed once the core is extracted).
+tune_bank at S (secondary tank) and 4 tune_bank in parallel at OUT (load tank), fixed cap_cmim at OUT.
+Drawn by layout/lna_core.tcl: the schematic carries no wire loads; the wiring capacitance comes from the
+extracted layout (parasitics "c"). The wire estimates once drawn here (20f at OUT, 20f at S, 10f at G) are gone.
 Supplies: VDDC 0.27 / 0.30 / 0.33 V, VDDB 1.08 / 1.20 / 1.32 V.
 Currents: M1 168 uA at tt from VDDC through the load coil (50 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica
 MR ~80 uA: its own budget); banks none (static code, gate leakage only).
-Hand-deck figures (ideal VG 0.380 V standing in for the bias, bench passives, code 3, tt): S11 -17.8 dB,
+Hand-deck figures (ideal VG 0.380 V standing in for the bias, bench passives, code 3, tt, with the former wire estimates): S11 -17.8 dB,
 gain 13.97 dB, NF 5.46 dB at 2.44 GHz; load tank f0 2.440 GHz.} -600 -1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=0.2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=OUT}
@@ -55,18 +56,6 @@ C {lab_pin.sym} 1000 -330 0 1 {name=l22 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1000 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {C_LF cap_cmim 22.45e-6 x 22.45e-6 (0.76 pF): fixed part of the load tank: 3.5 nH resonates at 2.44 GHz
 with ~1.2 pF in all at code 3 (with the coil's 32 fF, the mixer's 100 fF, M1's drain, the banks)} 1090 -340 0 0 0.22 0.22 {layer=4}
-C {capa.sym} 1400 -300 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 1400 -330 0 1 {name=l24 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1400 -270 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {wire estimate 20f at OUT: M1 drain strap, route to the load coil, banks and mixer} 1440 -320 0 0 0.22 0.22 {layer=4}
-C {capa.sym} 1400 -150 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} 1400 -180 0 1 {name=l26 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1400 -120 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {wire estimate 20f at S: M1 source strap, route to the secondary and the bank} 1440 -170 0 0 0.22 0.22 {layer=4}
-C {capa.sym} 1400 0 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 1400 -30 0 1 {name=l28 sig_type=std_logic lab=G}
-C {lab_pin.sym} 1400 30 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {wire estimate 10f at G: gate strap of 16 fingers, route to C_C} 1440 -20 0 0 0.22 0.22 {layer=4}
 C {iopin.sym} -600 -800 0 0 {name=p30 lab=OUT}
 C {iopin.sym} -600 -775 0 0 {name=p31 lab=G}
 C {iopin.sym} -600 -750 0 0 {name=p32 lab=S}

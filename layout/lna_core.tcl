@@ -1,0 +1,453 @@
+# lna_core.tcl: the drawn core of thaboost (M1, gm_mirror, five tune_bank, C_LF) on IHP SG13G2.
+# Run in batch from build/layout (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/lna_core.tcl
+# Writes lna_core.gds (and the device .mag files) in the current folder.
+#
+# Every device comes from the kit's generators (magic::gencell sg13g2::...); the wiring is straight
+# rectangles drawn by the procedures below, hand-placed, no router.
+# Layer use:  Metal1/Metal2 inside the devices (the generator's contacts and vias);
+#             Metal3 horizontal straps: one band per net across each transistor row, and the bank lines;
+#             Metal4 vertical trunks, one per net, right of the rows, where every strap ends on its net;
+#             Metal5 the MIM bottom plates (tank node T), TopMetal1 the MIM top plates (switch side).
+# Ports are labelled on their Metal4 trunk in this top cell.
+
+# ---------------------------------------------------------------------------------------------------
+# Parameters (um)
+set FW     5.0    ;# finger width of M1, MR, MC, MD, MNC1/2 and the pMOS mirror (5u fingers, as in the schematic)
+set FWLOOP 10.0   ;# finger width of the loop pair MN1/MN2 (10u fingers, L 0.5u)
+set SWW    2.5    ;# bank switch finger width: W 5u as ng 2 (shared centre drain)
+set SWL    0.13   ;# bank switch length
+set CAPU   3.3    ;# unit cap_cmim side (16.9 fF)
+set CLFS   22.45  ;# fixed load cap C_LF side
+set UP     5.0    ;# bank unit pitch: 2.9u top-plate pads leave the 1.64u TopMetal1 spacing
+set GAP    0.6    ;# gap between device outlines in a row
+set TP     1.2    ;# trunk pitch (Metal4 0.8u wide)
+set TW     0.8    ;# trunk width
+set CLFGAP 1.0    ;# C_LF's top-plate lead to the secondary's bank
+set ROWSP  0.8    ;# clearance between a row's gate pads and the next row's tap strip
+
+# strap and trunk registry: each strap runs from its x0 to the end of the trunk area, where a via
+# lands it on its net's trunk
+set ::straps {}
+set ::xmax 0.0
+set ::cnt 0
+
+proc g {v} { return [format %.3f [expr {round($v*200.0)/200.0}]] }
+proc R {layer x0 y0 x1 y1} {
+    box values [g $x0] [g $y0] [g $x1] [g $y1]
+    paint $layer
+}
+proc xmax {x} { if {$x > $::xmax} {set ::xmax $x} }
+proc strap {net layer x0 y0 y1} { lappend ::straps [list $net $layer $x0 $y0 $y1] }
+
+# Place a generated device with its outline centred at (xc, yc); returns the outline {x0 y0 x1 y1}.
+proc place {gen params xc yc} {
+    incr ::cnt
+    set name "I$::cnt"
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    lassign [box values] bx0 by0 bx1 by1
+    set w [expr {$bx1 - $bx0}]
+    set h [expr {$by1 - $by0}]
+    move to [g [expr {$xc - $w/2.0}]] [g [expr {$yc - $h/2.0}]]
+    select cell $name
+    set bb [box values]
+    select clear
+    return $bb
+}
+
+proc mosparams {type w l nf} {
+    set p [sg13g2::sg13_lv_${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    return $p
+}
+
+# A substrate (or n-well) tap strip: diffusion contact with Metal1, Via1, Metal2, Via2 and Metal3 stacked,
+# so that the strip's Metal3 can run to the VSS (or VDDB) trunk.
+proc tapstrip {kind x0 y0 x1 y1} {
+    box values [g $x0] [g $y0] [g $x1] [g $y1]
+    if {$kind eq "p"} {
+        paint psc
+        box grow c 0.07um
+        paint psd
+    } else {
+        paint nsc
+        box grow c 0.07um
+        paint nsd
+    }
+    R m1 [expr {$x0-0.05}] $y0 [expr {$x1+0.05}] $y1
+    R via1 [expr {$x0+0.1}] [expr {$y0+0.1}] [expr {$x1-0.1}] [expr {$y1-0.1}]
+    R m2 $x0 $y0 $x1 $y1
+    R via2 [expr {$x0+0.1}] [expr {$y0+0.1}] [expr {$x1-0.1}] [expr {$y1-0.1}]
+    R m3 $x0 $y0 $x1 $y1
+}
+
+# ---------------------------------------------------------------------------------------------------
+# One transistor row: devices of one width and length side by side, each with its own diffusion.
+#   insts: list of {nf netEven netOdd gate}; stripe j of a device (j = 0..nf, left to right) is netEven
+#          for even j and netOdd for odd j, so each finger has one of each. "DUMMY" marks a dummy:
+#          its stripes and gate are joined on Metal2 and tied to the tap strip (VSS), so LVS drops it.
+#   Each source/drain net of the row gets one Metal3 band across the stripes (Via2 on its own stripes);
+#   gate nets use Metal3 straps over the gate pads: gtop above the row, gbot below.
+#   A tap strip below the row: p (VSS) for nMOS, n (VDDB, in an n-well over the row) for pMOS.
+# Returns the row's top y.
+proc mos_row {type w l base insts gtop gbot tapnet} {
+    set pitch [expr {$l + 0.38}]
+    set yc [expr {$base + 1.6 + $w/2.0}]
+    set tb0 [expr {$yc - $w/2.0 - 1.6}]
+    set tb1 [expr {$tb0 + 0.4}]
+    # bands, top to bottom, in the order the nets first appear
+    set nets {}
+    foreach inst $insts {
+        lassign $inst nf ne no gn
+        foreach n [list $ne $no] {
+            if {$n ne "DUMMY" && [lsearch -exact $nets $n] < 0} { lappend nets $n }
+        }
+    }
+    set nb [llength $nets]
+    set top [expr {$w/2.0 - 0.25}]
+    set bh [expr {(2.0*$top - 0.3*($nb-1))/$nb}]
+    set k 0
+    foreach n $nets {
+        set y1 [expr {$yc + $top - $k*($bh + 0.3)}]
+        set band($n) [list [expr {$y1 - $bh}] $y1]
+        incr k
+    }
+    set gt0 [expr {$yc + $w/2.0 + 0.075}]
+    set gt1 [expr {$yc + $w/2.0 + 0.365}]
+    set gb0 [expr {$yc - $w/2.0 - 0.365}]
+    set gb1 [expr {$yc - $w/2.0 - 0.075}]
+    set x $::X0
+    array unset first
+    foreach inst $insts {
+        lassign $inst nf ne no gn
+        # gate contacts only on the side whose strap the gate uses (a dummy has both); a lone pad
+        # would be a Metal2 island under the minimum area (M2.d)
+        set topc [expr {$ne eq "DUMMY" || $gn eq $gtop}]
+        set botc [expr {$ne eq "DUMMY" || $gn eq $gbot}]
+        set pp [mosparams $type $w $l $nf]
+        dict set pp topc $topc
+        dict set pp botc $botc
+        # below L 0.42u the pads of neighbouring fingers sit 0.15u apart (M1.b): the generator joins them
+        if {$l < 0.42} { dict set pp conn_gates 1 }
+        # the generator centres the outline: the device sits off centre by half the difference of
+        # its two ends (gate pad 0.37u, bare poly 0.18u, or the pMOS n-well's 0.31u)
+        set ebare [expr {$type eq "pmos" ? 0.31 : 0.18}]
+        set et [expr {$topc ? 0.37 : $ebare}]
+        set eb [expr {$botc ? 0.37 : $ebare}]
+        set yoff [expr {($eb - $et)/2.0}]
+        # place with the left outline at x
+        set bb [place sg13_lv_$type $pp 0 [expr {$yc - $yoff}]]
+        set bw [expr {[lindex $bb 2] - [lindex $bb 0]}]
+        set bb [place_move $bb [expr {$x + $bw/2.0}] [expr {$yc - $yoff}]]
+        set xc [expr {$x + $bw/2.0}]
+        set xs0 [expr {$xc - $nf*$pitch/2.0}]
+        if {$ne eq "DUMMY"} {
+            # dummy: stripes and gate pads under one Metal2 plate, down to the tap strip's Metal2
+            R m2 [expr {$xs0 - 0.1}] $tb0 [expr {$xs0 + $nf*$pitch + 0.1}] $gt1
+        } else {
+            for {set j 0} {$j <= $nf} {incr j} {
+                set n [expr {$j % 2 == 0 ? $ne : $no}]
+                set xs [expr {$xs0 + $j*$pitch}]
+                lassign $band($n) y0 y1
+                R via2 [expr {$xs - 0.1}] $y0 [expr {$xs + 0.1}] $y1
+                if {![info exists first($n)]} { set first($n) [expr {$xs - 0.3}] }
+            }
+            for {set i 0} {$i < $nf} {incr i} {
+                set xf [expr {$xs0 + ($i + 0.5)*$pitch}]
+                # Via2 on the pad, and the pad's Metal2 drawn 0.8u long away from the device (M2.d)
+                if {$gn eq $gtop} {
+                    R via2 [expr {$xf - 0.1}] [expr {$gt0 + 0.045}] [expr {$xf + 0.1}] [expr {$gt1 - 0.045}]
+                    R m2 [expr {$xf - 0.1}] $gt0 [expr {$xf + 0.1}] [expr {$gt0 + 0.8}]
+                } elseif {$gn eq $gbot} {
+                    R via2 [expr {$xf - 0.1}] [expr {$gb0 + 0.045}] [expr {$xf + 0.1}] [expr {$gb1 - 0.045}]
+                    R m2 [expr {$xf - 0.1}] [expr {$gb1 - 0.8}] [expr {$xf + 0.1}] $gb1
+                } else {
+                    error "gate net $gn of a device in a row with gates $gtop $gbot"
+                }
+                if {![info exists first(g$gn)]} { set first(g$gn) [expr {$xf - 0.3}] }
+            }
+        }
+        set x [expr {$x + $bw + $::GAP}]
+    }
+    set xend [expr {$x - $::GAP}]
+    xmax $xend
+    foreach n $nets {
+        lassign $band($n) y0 y1
+        strap $n m3 $first($n) $y0 $y1
+    }
+    strap $gtop m3 $first(g$gtop) $gt0 $gt1
+    if {$gbot ne ""} { strap $gbot m3 $first(g$gbot) $gb0 $gb1 }
+    # tap strip under the whole row
+    if {$type eq "nmos"} {
+        tapstrip p $::X0 $tb0 $xend $tb1
+    } else {
+        tapstrip n $::X0 $tb0 $xend $tb1
+        R nwell [expr {$::X0 - 1.0}] [expr {$tb0 - 0.8}] [expr {$xend + 1.0}] [expr {$gt1 + 1.0}]
+    }
+    strap $tapnet m3 $::X0 $tb0 $tb1
+    return [expr {$gt0 + 0.85}]
+}
+
+proc place_move {bb xc yc} {
+    # move the cell last placed (I$::cnt) so that its outline is centred at (xc, yc)
+    set name "I$::cnt"
+    select cell $name
+    lassign [box values] bx0 by0 bx1 by1
+    move to [g [expr {$xc - ($bx1-$bx0)/2.0}]] [g [expr {$yc - ($by1-$by0)/2.0}]]
+    select cell $name
+    set bb [box values]
+    select clear
+    return $bb
+}
+
+# ---------------------------------------------------------------------------------------------------
+# A row of tune banks (each 7 units: bit i has 2^i unit caps and 2^i unit switches). Per unit, bottom to
+# top: bit-line stub, switch (W 5u L 0.13u ng 2), Metal4 drop from the switch's centre drain, landing
+# (Metal5 island, Via4, TopVia1), unit cap_cmim whose top plate (PLUS, node Xi) comes down on TopMetal1.
+# Unit order in a bank: bits 2 1 2 0 2 1 2: the LSB in the middle, bit 1 and bit 2 symmetric about it
+# (common centroid of each bit along the row). Units of one bit join on a Metal3 line Xi of their bank.
+# The bottom plates (Metal5) of all units in the row join on one Metal5 strip: the tank node T.
+#   banks: number of banks in the row, all on tank node tnet.  Returns the row's top y.
+set ::order {2 1 2 0 2 1 2}
+proc bank_row {by x0 banks tnet} {
+    set ys [expr {$by + 5.0}]
+    set hsw [expr {$::SWW/2.0}]
+    set pitch [expr {$::SWL + 0.38}]
+    # lines below the switches: VSS tap strip, B0, B1, B2
+    set bl(0) [list [expr {$by + 0.9}] [expr {$by + 1.3}]]
+    set bl(1) [list [expr {$by + 1.7}] [expr {$by + 2.1}]]
+    set bl(2) [list [expr {$by + 2.5}] [expr {$by + 2.9}]]
+    # bank-local lines X1, X2 between switches and landings
+    set xl(1) [list [expr {$ys + 2.0}] [expr {$ys + 2.4}]]
+    set xl(2) [list [expr {$ys + 2.8}] [expr {$ys + 3.2}]]
+    set capy [expr {$ys + 6.0}]
+    set capc [expr {$capy + 2.25}]
+    set cp [sg13g2::cap_cmim_defaults]
+    dict set cp w $::CAPU
+    dict set cp l $::CAPU
+    # switch: gate contacts below only, joined by the generator's Metal1/Metal2 (at L 0.13u two
+    # separate pads sit 0.08u apart, under M1.b)
+    set sp [mosparams nmos $::SWW $::SWL 2]
+    dict set sp topc 0
+    dict set sp conn_gates 1
+    for {set b 0} {$b < $banks} {incr b} {
+        set xlo(1) 1e9; set xhi(1) -1e9; set xlo(2) 1e9; set xhi(2) -1e9
+        for {set k 0} {$k < 7} {incr k} {
+            set bit [lindex $::order $k]
+            set ux [expr {$x0 + ($b*7 + $k + 0.5)*$::UP}]
+            # switch, centred under its cap
+            place sg13_lv_nmos $sp $ux [expr {$ys - 0.095}]
+            # gate: bottom pads joined, stub down to bit line Bi
+            R m2 [expr {$ux - 0.355}] [expr {$ys - $hsw - 0.365}] [expr {$ux + 0.355}] [expr {$ys - $hsw - 0.075}]
+            lassign $bl($bit) l0 l1
+            R m2 [expr {$ux - 0.15}] [expr {$l0 - 0.05}] [expr {$ux + 0.15}] [expr {$ys - $hsw - 0.075}]
+            R via2 [expr {$ux - 0.1}] [expr {$l0 + 0.05}] [expr {$ux + 0.1}] [expr {$l1 - 0.05}]
+            # sources (outer stripes) to the VSS band, drain (centre stripe) to the drop
+            foreach s {-1 1} {
+                set xs [expr {$ux + $s*$pitch}]
+                R via2 [expr {$xs - 0.1}] [expr {$ys - 0.95}] [expr {$xs + 0.1}] [expr {$ys - 0.2}]
+            }
+            R via2 [expr {$ux - 0.1}] [expr {$ys + 0.2}] [expr {$ux + 0.1}] [expr {$ys + 0.95}]
+            R m3 [expr {$ux - 0.3}] [expr {$ys + 0.15}] [expr {$ux + 0.3}] [expr {$ys + 1.0}]
+            R via3 [expr {$ux - 0.2}] [expr {$ys + 0.25}] [expr {$ux + 0.2}] [expr {$ys + 0.9}]
+            R m4 [expr {$ux - 0.3}] [expr {$ys + 0.15}] [expr {$ux + 0.3}] [expr {$ys + 4.2}]
+            if {$bit > 0} {
+                lassign $xl($bit) l0 l1
+                R via3 [expr {$ux - 0.2}] [expr {$l0 + 0.05}] [expr {$ux + 0.2}] [expr {$l1 - 0.05}]
+                if {$ux < $xlo($bit)} {set xlo($bit) $ux}
+                if {$ux > $xhi($bit)} {set xhi($bit) $ux}
+            }
+            # landing: Metal5 island, Via4 from the drop, TopVia1 up to the top-plate lead
+            R m5 [expr {$ux - 0.6}] [expr {$ys + 3.6}] [expr {$ux + 0.6}] [expr {$ys + 5.4}]
+            R via4 [expr {$ux - 0.2}] [expr {$ys + 3.7}] [expr {$ux + 0.2}] [expr {$ys + 4.1}]
+            R via5 [expr {$ux - 0.31}] [expr {$ys + 4.6}] [expr {$ux + 0.31}] [expr {$ys + 5.22}]
+            R m6 [expr {$ux - 0.9}] [expr {$ys + 4.2}] [expr {$ux + 0.9}] $capc
+            # unit cap: bottom plate T (Metal5), top plate Xi (TopMetal1)
+            set bb [place cap_cmim $cp $ux $capc]
+        }
+        foreach bit {1 2} {
+            lassign $xl($bit) l0 l1
+            R m3 [expr {$xlo($bit) - 0.5}] $l0 [expr {$xhi($bit) + 0.5}] $l1
+        }
+    }
+    set xend [expr {$x0 + $banks*7*$::UP}]
+    xmax $xend
+    set xs [expr {$x0 + 0.5*$::UP - 0.6}]
+    tapstrip p $x0 $by $xend [expr {$by + 0.4}]
+    strap VSS m3 $x0 $by [expr {$by + 0.4}]
+    foreach bit {0 1 2} {
+        lassign $bl($bit) l0 l1
+        strap B$bit m3 [expr {$xs - 0.2}] $l0 $l1
+    }
+    strap VSS m3 [expr {$xs - 0.2}] [expr {$ys - 1.0}] [expr {$ys - 0.15}]
+    strap $tnet m5 [expr {$x0 + 0.5*$::UP - 2.25}] $capy [expr {$capy + 4.5}]
+    return [expr {$capy + 4.5}]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# C_LF: 22.45u x 22.45u cap_cmim at OUT (top plate OUT, bottom plate VSS), left of the secondary's bank.
+# Top plate: a TopMetal1 lead right of the plate to a landing, then Metal4/Metal3 to the OUT line that
+# runs under the bank's plates to the trunk. Bottom plate: a Metal5 tab below the plate (Via4 kept
+# 0.81u from the MIM), Metal4 down to the row's VSS tap strip.
+proc clf {x0 by} {
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w $::CLFS
+    dict set p l $::CLFS
+    set hp [expr {$::CLFS/2.0 + 0.6}]
+    set xc [expr {$x0 + $hp}]
+    set yc [expr {$by + 3.5 + $hp}]
+    place cap_cmim $p $xc $yc
+    set xr [expr {$xc + $hp}]
+    # OUT: landing right of the plate, level with the OUT line under the bank's plates
+    set ly [expr {$by + 12.0}]
+    R m6 [expr {$xc}] [expr {$ly + 0.68}] [expr {$xr + 3.0}] [expr {$ly + 2.5}]
+    R via5 [expr {$xr + 1.79}] [expr {$ly + 1.0}] [expr {$xr + 2.41}] [expr {$ly + 1.62}]
+    R m5 [expr {$xr + 1.5}] $ly [expr {$xr + 2.7}] [expr {$ly + 1.9}]
+    R via4 [expr {$xr + 1.9}] [expr {$ly + 0.1}] [expr {$xr + 2.3}] [expr {$ly + 0.5}]
+    R m4 [expr {$xr + 1.5}] $ly [expr {$xr + 2.7}] [expr {$ly + 0.6}]
+    R via3 [expr {$xr + 1.6}] [expr {$ly + 0.1}] [expr {$xr + 2.6}] [expr {$ly + 0.5}]
+    strap OUT m3 [expr {$xr + 1.5}] $ly [expr {$ly + 0.6}]
+    # VSS: tab under the plate's lower left corner, down to a tap strip that runs on into the bank's
+    set tx [expr {$x0 + 1.0}]
+    tapstrip p $tx $by [expr {$xr + 3.0 + $::CLFGAP + 0.1}] [expr {$by + 0.4}]
+    R m5 $tx [expr {$by + 1.5}] [expr {$tx + 2.0}] [expr {$yc - $hp + 1.0}]
+    R via4 [expr {$tx + 0.5}] [expr {$by + 1.7}] [expr {$tx + 1.5}] [expr {$by + 2.5}]
+    R m4 $tx $by [expr {$tx + 2.0}] [expr {$by + 2.7}]
+    R via3 [expr {$tx + 0.2}] $by [expr {$tx + 1.8}] [expr {$by + 0.4}]
+    return [list [expr {$xr + 3.0}] [expr {$yc + $hp}]]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# RD: rppd W 10u L 1.05u, bar 0 (contact rows, CntB.h1), in its own lane: R1 (top) to SR, R2 (bottom)
+# and its substrate guard ring to VSS.
+proc rd_row {base} {
+    set p [sg13g2::rppd_defaults]
+    dict set p w 10
+    dict set p l 1.05
+    dict set p bar 0
+    set yc [expr {$base + 1.9}]
+    set xc [expr {$::X0 + 5.56}]
+    place rppd $p $xc $yc
+    # Magic's GDS of an rppd lacks EXTBlock (111/0), without which the kit's rules see no resistor:
+    # a mask hint on this cell (in um) writes it, over the resistor's poly grown by 0.18u (as the kit's PCell)
+    set eb {}
+    foreach v [list [expr {$xc - 5.18}] [expr {$yc - 1.135}] [expr {$xc + 5.18}] [expr {$yc + 1.135}]] {
+        lappend eb [g $v]
+    }
+    property MASKHINTS_EXTBLOCK [join $eb " "]
+    R via2 [expr {$xc - 4.8}] [expr {$yc + 0.625}] [expr {$xc + 4.8}] [expr {$yc + 0.905}]
+    strap SR m3 [expr {$xc - 4.93}] [expr {$yc + 0.58}] [expr {$yc + 0.95}]
+    R via2 [expr {$xc - 4.8}] [expr {$yc - 0.905}] [expr {$xc + 4.8}] [expr {$yc - 0.625}]
+    # guard ring's lower side up to Metal3
+    R m1 [expr {$xc - 5.0}] [expr {$yc - 1.9}] [expr {$xc + 5.0}] [expr {$yc - 1.44}]
+    R via1 [expr {$xc - 4.9}] [expr {$yc - 1.85}] [expr {$xc + 4.9}] [expr {$yc - 1.55}]
+    R m2 [expr {$xc - 5.0}] [expr {$yc - 1.9}] [expr {$xc + 5.0}] [expr {$yc - 1.5}]
+    R via2 [expr {$xc - 4.9}] [expr {$yc - 1.85}] [expr {$xc + 4.9}] [expr {$yc - 1.55}]
+    strap VSS m3 [expr {$xc - 5.0}] [expr {$yc - 1.9}] [expr {$yc - 0.58}]
+    xmax [expr {$xc + 5.6}]
+    return [expr {$yc + 1.6}]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# Trunks: one Metal4 line per net right of everything; each strap is drawn out to the end of the trunk
+# area and lands on its own trunk through Via3 (Metal3) or Via4 (Metal5). Ports get a label on metal4.
+proc trunks {ports} {
+    set xt0 [expr {$::xmax + 2.0}]
+    set nets {}
+    foreach s $::straps {
+        set n [lindex $s 0]
+        if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+    }
+    set ordered $ports
+    foreach n $nets { if {[lsearch -exact $ordered $n] < 0} { lappend ordered $n } }
+    set i 0
+    foreach n $ordered { set tx($n) [expr {$xt0 + $i*$::TP}]; incr i }
+    set xend [expr {$xt0 + $i*$::TP}]
+    foreach s $::straps {
+        lassign $s n layer x0 y0 y1
+        R $layer $x0 $y0 $xend $y1
+        set t $tx($n)
+        if {$layer eq "m3"} {
+            R via3 [expr {$t + 0.1}] $y0 [expr {$t + $::TW - 0.1}] $y1
+        } else {
+            R via4 [expr {$t + 0.1}] [expr {$y0 + 0.3}] [expr {$t + $::TW - 0.1}] [expr {$y1 - 0.3}]
+        }
+        if {![info exists lo($n)] || $y0 < $lo($n)} { set lo($n) $y0 }
+        if {![info exists hi($n)] || $y1 > $hi($n)} { set hi($n) $y1 }
+    }
+    foreach n $ordered {
+        if {![info exists lo($n)]} { error "port $n has no strap" }
+        set t $tx($n)
+        R m4 $t $lo($n) [expr {$t + $::TW}] [expr {$hi($n) + 1.0}]
+        if {[lsearch -exact $ports $n] >= 0} {
+            box values [g $t] [g $hi($n)] [g [expr {$t + $::TW}]] [g [expr {$hi($n) + 1.0}]]
+            label $n c metal4
+            port make
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------------------------------
+cellname rename (UNNAMED) lna_core
+set ::X0 0.0
+
+# Bank rows at the bottom: the load's four banks (tank node OUT) two per row, then C_LF and the
+# secondary's bank (tank node S).
+set y [bank_row 0.0 0.0 2 OUT]
+set y [bank_row [expr {$y + 1.5}] 0.0 2 OUT]
+set by3 [expr {$y + 1.5}]
+lassign [clf 0.0 $by3] xclf yclf
+set y [bank_row $by3 [expr {$xclf + $CLFGAP}] 1 S]
+if {$yclf > $y} { set y $yclf }
+
+# Row A: M1 (4 devices of 4 fingers, 5u/0.2u) interleaved with the replica MR (4 devices of 2 fingers,
+# the same 5u/0.2u fingers), so that M1 and MR see the same gradients along the row; 2-finger dummies
+# at both ends (all terminals on VSS) give the outer fingers the same neighbours as the inner ones.
+# Stripes: M1 drain OUT / source S, MR drain X / source SR. Gates: M1 (G) joined above, MR (VG) below.
+set y [mos_row nmos $FW 0.2 [expr {$y + 2.0}] {
+    {2 DUMMY DUMMY DUMMY}
+    {4 OUT S G} {2 X SR VG} {4 OUT S G} {2 X SR VG}
+    {2 X SR VG} {4 OUT S G} {2 X SR VG} {4 OUT S G}
+    {2 DUMMY DUMMY DUMMY}
+} G VG VSS]
+
+# Row B: the replica's cascode MC (16 fingers 5u/0.2u, as two halves) around its gate diode MD (one finger):
+# MC drain VG / source X, gate Y; MD drain Y / source VDDC, gate Y.
+set y [mos_row nmos $FW 0.2 [expr {$y + $ROWSP}] {
+    {8 VG X Y} {1 Y VDDC Y} {8 VG X Y}
+} Y "" VSS]
+
+# RD in its own lane
+set y [rd_row [expr {$y + $ROWSP}]]
+
+# Row C: level diodes, MNC2 (8x, two halves of 8 fingers 5u/0.5u) around MNC1 (2 fingers): 1-D common
+# centroid, so the 8:1 Vgs match does not see a linear gradient. MNC2 drain PB / source D2, MNC1 drain N2 /
+# source NN; both gates N2.
+set y [mos_row nmos $FW 0.5 [expr {$y + $ROWSP}] {
+    {8 PB D2 N2} {2 N2 NN N2} {8 PB D2 N2}
+} N2 "" VSS]
+
+# Row D: the loop pair, MN2 (K = 8: two halves of 16 fingers 10u/0.5u) around MN1 (4 fingers): common
+# centroid along the row. MN2 drain D2 / source NR, MN1 drain NN / source VSS; both gates NN.
+set y [mos_row nmos $FWLOOP 0.5 [expr {$y + $ROWSP}] {
+    {16 D2 NR NN} {4 NN VSS NN} {16 D2 NR NN}
+} NN "" VSS]
+
+# Row E: the pMOS mirror (all 5u/2u fingers, sources VDDB, gates PB) in one n-well: MP3 (10x, two halves
+# of 10 fingers) around the loop mirror MP1 / MP2 / MP1 (MP1's two fingers on both sides of the diode MP2:
+# common centroid of the 1:1 loop mirror), MP4 (one finger) at the end.
+set y [mos_row pmos $FW 2.0 [expr {$y + 2.0}] {
+    {1 Y VDDB PB} {10 VG VDDB PB} {1 N2 VDDB PB} {2 PB VDDB PB} {1 N2 VDDB PB} {10 VG VDDB PB}
+} PB "" VDDB]
+
+trunks {OUT G S VG VDDC VDDB NR PB NN B2 B1 B0 VSS}
+
+select top cell
+puts "lna_core bbox (um): [box values]"
+writeall force
+gds write lna_core
+quit -noprompt
