@@ -23,7 +23,7 @@ set UP     5.0    ;# bank unit pitch: 2.9u top-plate pads leave the 1.64u TopMet
 set GAP    0.6    ;# gap between device outlines in a row
 set TP     1.2    ;# trunk pitch (Metal4 0.8u wide)
 set TW     0.8    ;# trunk width
-set CLFGAP 1.0    ;# C_LF's top-plate lead to the secondary's bank
+set CLFGAP 1.0    ;# C_LF's plate to the secondary's bank
 set ROWSP  0.8    ;# clearance between a row's gate pads and the next row's tap strip
 
 # strap and trunk registry: each strap runs from its x0 to the end of the trunk area, where a via
@@ -94,33 +94,64 @@ proc tapstrip {kind x0 y0 x1 y1} {
 #   gate nets use Metal3 straps over the gate pads: gtop above the row, gbot below.
 #   A tap strip below the row: p (VSS) for nMOS, n (VDDB, in an n-well over the row) for pMOS.
 # Returns the row's top y.
-proc mos_row {type w l base insts gtop gbot tapnet} {
+proc mos_row {type w l base insts gtop gbot tapnet {order {}} {split 0}} {
     set pitch [expr {$l + 0.38}]
     set yc [expr {$base + 1.6 + $w/2.0}]
     set tb0 [expr {$yc - $w/2.0 - 1.6}]
     set tb1 [expr {$tb0 + 0.4}]
-    # bands, top to bottom, in the order the nets first appear
-    set nets {}
+    # bands, top to bottom: the nets of order first, then the others in the order they first appear
+    set nets $order
     foreach inst $insts {
         lassign $inst nf ne no gn
         foreach n [list $ne $no] {
             if {$n ne "DUMMY" && [lsearch -exact $nets $n] < 0} { lappend nets $n }
         }
     }
-    set nb [llength $nets]
-    set top [expr {$w/2.0 - 0.25}]
-    set bh [expr {(2.0*$top - 0.3*($nb-1))/$nb}]
-    set k 0
-    foreach n $nets {
-        set y1 [expr {$yc + $top - $k*($bh + 0.3)}]
-        set band($n) [list [expr {$y1 - $bh}] $y1]
-        incr k
+    if {!$split} {
+        # every stripe has Via1/Metal2 over its whole length; the bands share it
+        set groups [list $nets [expr {$yc - $w/2.0 + 0.25}] [expr {$yc + $w/2.0 - 0.25}]]
+    } else {
+        # split: drain stripes (even) carry Via1/Metal2 on their upper 45 % only, source stripes (odd) on
+        # their lower 45 %, so the Metal2 of neighbouring stripes never face each other (drain-source
+        # coupling of M1 falls by a third); the even nets' bands lie in the upper part, the odd nets' below.
+        # Via region from the generator's anchored vias (0.095u lower than its box, as drawn), 0.1u inside.
+        set cvw [expr {$w - 0.14 - ($l < 0.42 ? 0.22 : 0.01)}]
+        set vhi [expr {($cvw - 0.2)/2.0}]
+        set vlo [expr {$vhi - 0.45*$cvw}]
+        set ev {}; set od {}
+        foreach inst $insts {
+            lassign $inst nf ne no gn
+            if {$ne eq "DUMMY"} continue
+            if {[lsearch -exact $od $ne] >= 0 || [lsearch -exact $ev $no] >= 0} { error "net on even and odd stripes" }
+            if {[lsearch -exact $ev $ne] < 0} { lappend ev $ne }
+            if {[lsearch -exact $od $no] < 0} { lappend od $no }
+        }
+        set ev [lsort -command [list netorder $nets] $ev]
+        set od [lsort -command [list netorder $nets] $od]
+        set groups [list $ev [expr {$yc + $vlo - 0.095 + 0.1}] [expr {$yc + $vhi - 0.095 - 0.1}] \
+                         $od [expr {$yc - $vhi - 0.095 + 0.1}] [expr {$yc - $vlo - 0.095 - 0.1}]]
+    }
+    foreach {grp g0 g1} $groups {
+        set nb [llength $grp]
+        set bh [expr {($g1 - $g0 - 0.3*($nb-1))/$nb}]
+        set k 0
+        foreach n $grp {
+            set y1 [expr {$g1 - $k*($bh + 0.3)}]
+            set band($n) [list [expr {$y1 - $bh}] $y1]
+            incr k
+        }
     }
     set gt0 [expr {$yc + $w/2.0 + 0.075}]
     set gt1 [expr {$yc + $w/2.0 + 0.365}]
     set gb0 [expr {$yc - $w/2.0 - 0.365}]
     set gb1 [expr {$yc - $w/2.0 - 0.075}]
-    set x $::X0
+    # rows end at ::XR, next to the trunks: straps run along their row, not out to the trunks
+    set rw [expr {-$::GAP}]
+    foreach inst $insts {
+        set rw [expr {$rw + [lindex $inst 0]*$pitch + ($type eq "pmos" ? 0.92 : 0.3) + $::GAP}]
+    }
+    set x0 [expr {$::XR - $rw}]
+    set x $x0
     array unset first
     foreach inst $insts {
         lassign $inst nf ne no gn
@@ -131,6 +162,10 @@ proc mos_row {type w l base insts gtop gbot tapnet} {
         set pp [mosparams $type $w $l $nf]
         dict set pp topc $topc
         dict set pp botc $botc
+        if {$split} {
+            dict set pp viadrn -45
+            dict set pp viasrc +45
+        }
         # below L 0.42u the pads of neighbouring fingers sit 0.15u apart (M1.b): the generator joins them
         if {$l < 0.42} { dict set pp conn_gates 1 }
         # the generator centres the outline: the device sits off centre by half the difference of
@@ -144,6 +179,9 @@ proc mos_row {type w l base insts gtop gbot tapnet} {
         set bw [expr {[lindex $bb 2] - [lindex $bb 0]}]
         set bb [place_move $bb [expr {$x + $bw/2.0}] [expr {$yc - $yoff}]]
         set xc [expr {$x + $bw/2.0}]
+        if {abs($bw - ($nf*$pitch + ($type eq "pmos" ? 0.92 : 0.3))) > 0.004} {
+            error "device outline $bw wide, not the row's estimate"
+        }
         set xs0 [expr {$xc - $nf*$pitch/2.0}]
         if {$ne eq "DUMMY"} {
             # dummy: stripes and gate pads under one Metal2 plate, down to the tap strip's Metal2
@@ -183,14 +221,17 @@ proc mos_row {type w l base insts gtop gbot tapnet} {
     if {$gbot ne ""} { strap $gbot m3 $first(g$gbot) $gb0 $gb1 }
     # tap strip under the whole row
     if {$type eq "nmos"} {
-        tapstrip p $::X0 $tb0 $xend $tb1
+        tapstrip p $x0 $tb0 $xend $tb1
     } else {
-        tapstrip n $::X0 $tb0 $xend $tb1
-        R nwell [expr {$::X0 - 1.0}] [expr {$tb0 - 0.8}] [expr {$xend + 1.0}] [expr {$gt1 + 1.0}]
+        tapstrip n $x0 $tb0 $xend $tb1
+        R nwell [expr {$x0 - 1.0}] [expr {$tb0 - 0.8}] [expr {$xend + 1.0}] [expr {$gt1 + 1.0}]
     }
-    strap $tapnet m3 $::X0 $tb0 $tb1
+    strap $tapnet m3 $x0 $tb0 $tb1
     return [expr {$gt0 + 0.85}]
 }
+
+# sort by the position in a reference list
+proc netorder {ref a b} { expr {[lsearch -exact $ref $a] - [lsearch -exact $ref $b]} }
 
 proc place_move {bb xc yc} {
     # move the cell last placed (I$::cnt) so that its outline is centred at (xc, yc)
@@ -213,7 +254,7 @@ proc place_move {bb xc yc} {
 # The bottom plates (Metal5) of all units in the row join on one Metal5 strip: the tank node T.
 #   banks: number of banks in the row, all on tank node tnet.  Returns the row's top y.
 set ::order {2 1 2 0 2 1 2}
-proc bank_row {by x0 banks tnet} {
+proc bank_row {by x0 banks tnet {tx0 ""}} {
     set ys [expr {$by + 5.0}]
     set hsw [expr {$::SWW/2.0}]
     set pitch [expr {$::SWL + 0.38}]
@@ -221,9 +262,10 @@ proc bank_row {by x0 banks tnet} {
     set bl(0) [list [expr {$by + 0.9}] [expr {$by + 1.3}]]
     set bl(1) [list [expr {$by + 1.7}] [expr {$by + 2.1}]]
     set bl(2) [list [expr {$by + 2.5}] [expr {$by + 2.9}]]
-    # bank-local lines X1, X2 between switches and landings
-    set xl(1) [list [expr {$ys + 2.0}] [expr {$ys + 2.4}]]
-    set xl(2) [list [expr {$ys + 2.8}] [expr {$ys + 3.2}]]
+    # bank-local lines X1, X2 between switches and landings, 1.1u apart (at code 3 X1 is held and X2
+    # floats: what couples X2 adds to the off bank's capacitance)
+    set xl(1) [list [expr {$ys + 1.6}] [expr {$ys + 1.9}]]
+    set xl(2) [list [expr {$ys + 3.0}] [expr {$ys + 3.3}]]
     set capy [expr {$ys + 6.0}]
     set capc [expr {$capy + 2.25}]
     set cp [sg13g2::cap_cmim_defaults]
@@ -284,16 +326,20 @@ proc bank_row {by x0 banks tnet} {
         strap B$bit m3 [expr {$xs - 0.2}] $l0 $l1
     }
     strap VSS m3 [expr {$xs - 0.2}] [expr {$ys - 1.0}] [expr {$ys - 0.15}]
-    strap $tnet m5 [expr {$x0 + 0.5*$::UP - 2.25}] $capy [expr {$capy + 4.5}]
+    if {$tx0 eq ""} { set tx0 [expr {$x0 + 0.5*$::UP - 2.25}] }
+    strap $tnet m5 $tx0 $capy [expr {$capy + 4.5}]
+    set ::outstrip [list $capy [expr {$capy + 4.5}]]
     return [expr {$capy + 4.5}]
 }
 
 # ---------------------------------------------------------------------------------------------------
-# C_LF: 22.45u x 22.45u cap_cmim at OUT (top plate OUT, bottom plate VSS), left of the secondary's bank.
-# Top plate: a TopMetal1 lead right of the plate to a landing, then Metal4/Metal3 to the OUT line that
-# runs under the bank's plates to the trunk. Bottom plate: a Metal5 tab below the plate (Via4 kept
-# 0.81u from the MIM), Metal4 down to the row's VSS tap strip.
-proc clf {x0 by} {
+# C_LF: 22.45u x 22.45u cap_cmim at OUT (top plate OUT, bottom plate VSS), at the left of the row of the
+# secondary's bank, right above the second load row. Top plate: a TopMetal1 lead out of the plate's lower
+# left corner and down to a TopVia1 on the load row's Metal5 strip (OUT), drawn out 4.5u to the left of that
+# row for it, so that no OUT wire runs under the secondary's bank. Bottom plate: a Metal5 tab below the plate
+# (Via4 kept 0.81u from the MIM), Metal4 down to the row's VSS tap strip.
+# Returns the right edge and the top of C_LF.
+proc clf {x0 by xbank} {
     set p [sg13g2::cap_cmim_defaults]
     dict set p w $::CLFS
     dict set p l $::CLFS
@@ -302,23 +348,20 @@ proc clf {x0 by} {
     set yc [expr {$by + 3.5 + $hp}]
     place cap_cmim $p $xc $yc
     set xr [expr {$xc + $hp}]
-    # OUT: landing right of the plate, level with the OUT line under the bank's plates
-    set ly [expr {$by + 12.0}]
-    R m6 [expr {$xc}] [expr {$ly + 0.68}] [expr {$xr + 3.0}] [expr {$ly + 2.5}]
-    R via5 [expr {$xr + 1.79}] [expr {$ly + 1.0}] [expr {$xr + 2.41}] [expr {$ly + 1.62}]
-    R m5 [expr {$xr + 1.5}] $ly [expr {$xr + 2.7}] [expr {$ly + 1.9}]
-    R via4 [expr {$xr + 1.9}] [expr {$ly + 0.1}] [expr {$xr + 2.3}] [expr {$ly + 0.5}]
-    R m4 [expr {$xr + 1.5}] $ly [expr {$xr + 2.7}] [expr {$ly + 0.6}]
-    R via3 [expr {$xr + 1.6}] [expr {$ly + 0.1}] [expr {$xr + 2.6}] [expr {$ly + 0.5}]
-    strap OUT m3 [expr {$xr + 1.5}] $ly [expr {$ly + 0.6}]
+    set yb [expr {$yc - $hp}]
+    # OUT: lead from the top plate to the load row's strip (its y range in ::outstrip)
+    lassign $::outstrip s0 s1
+    R m6 [expr {$x0 - 4.0}] [expr {$yb + 1.1}] [expr {$x0 + 3.0}] [expr {$yb + 2.9}]
+    R m6 [expr {$x0 - 4.0}] [expr {$s0 + 1.0}] [expr {$x0 - 2.2}] [expr {$yb + 2.9}]
+    R via5 [expr {$x0 - 3.41}] [expr {$s0 + 1.5}] [expr {$x0 - 2.79}] [expr {$s0 + 2.12}]
     # VSS: tab under the plate's lower left corner, down to a tap strip that runs on into the bank's
     set tx [expr {$x0 + 1.0}]
-    tapstrip p $tx $by [expr {$xr + 3.0 + $::CLFGAP + 0.1}] [expr {$by + 0.4}]
-    R m5 $tx [expr {$by + 1.5}] [expr {$tx + 2.0}] [expr {$yc - $hp + 1.0}]
+    tapstrip p $tx $by [expr {$xbank + 0.1}] [expr {$by + 0.4}]
+    R m5 $tx [expr {$by + 1.5}] [expr {$tx + 2.0}] [expr {$yb + 1.0}]
     R via4 [expr {$tx + 0.5}] [expr {$by + 1.7}] [expr {$tx + 1.5}] [expr {$by + 2.5}]
     R m4 $tx $by [expr {$tx + 2.0}] [expr {$by + 2.7}]
     R via3 [expr {$tx + 0.2}] $by [expr {$tx + 1.8}] [expr {$by + 0.4}]
-    return [list [expr {$xr + 3.0}] [expr {$yc + $hp}]]
+    return [list $xr [expr {$yc + $hp}]]
 }
 
 # ---------------------------------------------------------------------------------------------------
@@ -330,7 +373,7 @@ proc rd_row {base} {
     dict set p l 1.05
     dict set p bar 0
     set yc [expr {$base + 1.9}]
-    set xc [expr {$::X0 + 5.56}]
+    set xc [expr {$::XR - 5.56}]
     place rppd $p $xc $yc
     # Magic's GDS of an rppd lacks EXTBlock (111/0), without which the kit's rules see no resistor:
     # a mask hint on this cell (in um) writes it, over the resistor's poly grown by 0.18u (as the kit's PCell)
@@ -353,8 +396,9 @@ proc rd_row {base} {
 }
 
 # ---------------------------------------------------------------------------------------------------
-# Trunks: one Metal4 line per net right of everything; each strap is drawn out to the end of the trunk
-# area and lands on its own trunk through Via3 (Metal3) or Via4 (Metal5). Ports get a label on metal4.
+# Trunks: one Metal4 line per net right of everything, the ports first in the order given (OUT, S and G
+# nearest the core: the shortest straps on the nets whose capacitance matters); each strap is drawn out to
+# its own trunk and lands there through Via3 (Metal3) or Via4 (Metal5). Ports get a label on metal4.
 proc trunks {ports} {
     set xt0 [expr {$::xmax + 2.0}]
     set nets {}
@@ -366,11 +410,11 @@ proc trunks {ports} {
     foreach n $nets { if {[lsearch -exact $ordered $n] < 0} { lappend ordered $n } }
     set i 0
     foreach n $ordered { set tx($n) [expr {$xt0 + $i*$::TP}]; incr i }
-    set xend [expr {$xt0 + $i*$::TP}]
     foreach s $::straps {
         lassign $s n layer x0 y0 y1
-        R $layer $x0 $y0 $xend $y1
         set t $tx($n)
+        # each strap stops just past its own trunk: no strap runs over the trunks beyond its own
+        R $layer $x0 $y0 [expr {$t + $::TW + 0.2}] $y1
         if {$layer eq "m3"} {
             R via3 [expr {$t + 0.1}] $y0 [expr {$t + $::TW - 0.1}] $y1
         } else {
@@ -393,33 +437,36 @@ proc trunks {ports} {
 
 # ---------------------------------------------------------------------------------------------------
 cellname rename (UNNAMED) lna_core
-set ::X0 0.0
+# transistor rows are right-aligned at XR, the bank rows' right edge (two banks of 7 units)
+set ::XR [expr {14*$UP}]
 
 # Bank rows at the bottom: the load's four banks (tank node OUT) two per row, then C_LF and the
-# secondary's bank (tank node S).
+# secondary's bank (tank node S); C_LF's top plate comes down onto the second row's OUT strip.
 set y [bank_row 0.0 0.0 2 OUT]
-set y [bank_row [expr {$y + 1.5}] 0.0 2 OUT]
+set y [bank_row [expr {$y + 1.5}] 0.0 2 OUT -4.5]
 set by3 [expr {$y + 1.5}]
-lassign [clf 0.0 $by3] xclf yclf
-set y [bank_row $by3 [expr {$xclf + $CLFGAP}] 1 S]
+set xbank [expr {$CLFS + 1.2 + $CLFGAP}]
+lassign [clf 0.0 $by3 $xbank] xclf yclf
+set y [bank_row $by3 $xbank 1 S]
 if {$yclf > $y} { set y $yclf }
 
 # Row A: M1 (4 devices of 4 fingers, 5u/0.2u) interleaved with the replica MR (4 devices of 2 fingers,
 # the same 5u/0.2u fingers), so that M1 and MR see the same gradients along the row; 2-finger dummies
 # at both ends (all terminals on VSS) give the outer fingers the same neighbours as the inner ones.
 # Stripes: M1 drain OUT / source S, MR drain X / source SR. Gates: M1 (G) joined above, MR (VG) below.
+# Bands top to bottom X, OUT, SR, S: the output's strap lies beside neither the input's (S) nor M1's gate (G).
 set y [mos_row nmos $FW 0.2 [expr {$y + 2.0}] {
     {2 DUMMY DUMMY DUMMY}
     {4 OUT S G} {2 X SR VG} {4 OUT S G} {2 X SR VG}
     {2 X SR VG} {4 OUT S G} {2 X SR VG} {4 OUT S G}
     {2 DUMMY DUMMY DUMMY}
-} G VG VSS]
+} G VG VSS {X OUT SR S} 1]
 
 # Row B: the replica's cascode MC (16 fingers 5u/0.2u, as two halves) around its gate diode MD (one finger):
 # MC drain VG / source X, gate Y; MD drain Y / source VDDC, gate Y.
 set y [mos_row nmos $FW 0.2 [expr {$y + $ROWSP}] {
     {8 VG X Y} {1 Y VDDC Y} {8 VG X Y}
-} Y "" VSS]
+} Y "" VSS {} 1]
 
 # RD in its own lane
 set y [rd_row [expr {$y + $ROWSP}]]
@@ -429,13 +476,13 @@ set y [rd_row [expr {$y + $ROWSP}]]
 # source NN; both gates N2.
 set y [mos_row nmos $FW 0.5 [expr {$y + $ROWSP}] {
     {8 PB D2 N2} {2 N2 NN N2} {8 PB D2 N2}
-} N2 "" VSS]
+} N2 "" VSS {} 1]
 
 # Row D: the loop pair, MN2 (K = 8: two halves of 16 fingers 10u/0.5u) around MN1 (4 fingers): common
 # centroid along the row. MN2 drain D2 / source NR, MN1 drain NN / source VSS; both gates NN.
 set y [mos_row nmos $FWLOOP 0.5 [expr {$y + $ROWSP}] {
     {16 D2 NR NN} {4 NN VSS NN} {16 D2 NR NN}
-} NN "" VSS]
+} NN "" VSS {} 1]
 
 # Row E: the pMOS mirror (all 5u/2u fingers, sources VDDB, gates PB) in one n-well: MP3 (10x, two halves
 # of 10 fingers) around the loop mirror MP1 / MP2 / MP1 (MP1's two fingers on both sides of the diode MP2:
