@@ -1,5 +1,5 @@
 # thaboost tests of the project's own measurements: tclsh tests/run.tcl
-# Known answers fed to benches/lib/measure.tcl and benches/lib/post.tcl: synthetic signals, and small ngspice
+# Known answers fed to benches/lib/measure.tcl, benches/lib/post.tcl and benches/lib/core_f0.tcl: synthetic signals, and small ngspice
 # decks in tests/cases/ on known circuits (no kit needed). Then the rf and stab benches through
 # `signoff sim` at tt, with a live bias (must print) and a dead one (VDDB at 0: must print nothing, and say
 # why); these need the cells built (make netlist) and fail without them.
@@ -410,6 +410,98 @@ if {![catch {runcase fourier_rc $d} msg]} {
 set d [newdir fourier_missing]
 lassign [runpost tran $d] rc f
 absent fourier_missing_nothing $f gain_db
+
+# ============================================================================================ load-tank f0
+# benches/lib/core_f0.tcl: the peak of |v(OUT)| for 1 A into OUT. A parallel R, L, C on the deck's sweep
+# (1.8-3.2 GHz, 1 MHz steps): |Z| peaks at 1/(2 pi sqrt(LC)).
+set f0post [file join $root benches lib core_f0.tcl]
+proc runf0 {dir} {
+    set rc 0
+    if {[catch {exec tclsh $::f0post $dir 2>@1} out opts]} { set rc 1 }
+    set figs [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> k v]} { dict set figs $k $v }
+    }
+    list $rc $figs $out
+}
+# zfun: a script of f (Hz) giving {re im} of the impedance
+proc f0_fixture {d icore zfun} {
+    wkv [file join $d core_f0_op.txt] icore $icore
+    set rows {}
+    for {set k 0} {$k <= 1400} {incr k} {
+        set f [expr {1.8e9 + $k*1e6}]
+        lappend rows [list $f {*}[apply $zfun $f]]
+    }
+    wtable [file join $d core_f0_ac.txt] {frequency v(out) v(out)} $rows
+}
+# parallel R, L, C
+proc zrlc {r l c} {
+    list f [string map [list @R $r @L $l @C $c] {
+        set w [expr {2*acos(-1)*$f}]
+        meas::cdiv {1.0 0.0} [list [expr {1.0/@R}] [expr {$w*@C - 1.0/($w*@L)}]]
+    }]
+}
+set d [newdir f0_live]
+f0_fixture $d 1.68e-4 [zrlc 600 3.5e-9 1.2e-12]
+lassign [runf0 $d] rc f
+near f0_rlc [fig $f f0_ghz] [expr {1.0/(2*acos(-1)*sqrt(3.5e-9*1.2e-12))/1e9}] 1e-3
+if {$rc == 0} { pass f0_live_rc } else { fail f0_live_rc "exit $rc" }
+# C x 0.5: f0 x sqrt(2) would leave the sweep; C x 0.7 moves it to 2.9356 GHz (a factor 2 in C is caught)
+set d [newdir f0_c07]
+f0_fixture $d 1.68e-4 [zrlc 600 3.5e-9 0.84e-12]
+lassign [runf0 $d] rc f
+near f0_rlc_c07 [fig $f f0_ghz] [expr {1.0/(2*acos(-1)*sqrt(3.5e-9*0.84e-12))/1e9}] 1e-3
+# C x 2: f0 at 1.737 GHz, below the sweep: the peak sits at the edge and no figure is printed
+set d [newdir f0_edge]
+f0_fixture $d 1.68e-4 [zrlc 600 3.5e-9 2.4e-12]
+lassign [runf0 $d] rc f
+absent f0_edge_nothing $f f0_ghz
+if {$rc != 0} { pass f0_edge_rc } else { fail f0_edge_rc "exit 0" }
+# two resonances of unequal height, in both orders: the higher one is f0
+proc ztwo {fa ra fb rb} {
+    list f [string map [list @FA $fa @RA $ra @FB $fb @RB $rb] {
+        set za [expr {@RA/(1 + (($f - @FA)/30e6)**2)}]
+        set zb [expr {@RB/(1 + (($f - @FB)/30e6)**2)}]
+        list [expr {$za + $zb}] 0.0
+    }]
+}
+set d [newdir f0_two_lo]
+f0_fixture $d 1.68e-4 [ztwo 2.2e9 600 2.7e9 400]
+lassign [runf0 $d] rc f
+near f0_two_low_higher [fig $f f0_ghz] 2.2 1e-3
+set d [newdir f0_two_hi]
+f0_fixture $d 1.68e-4 [ztwo 2.2e9 400 2.7e9 600]
+lassign [runf0 $d] rc f
+near f0_two_high_higher [fig $f f0_ghz] 2.7 1e-3
+# dead bias: 50 uA on VDDC prints nothing and says why
+set d [newdir f0_dead]
+f0_fixture $d 5.0e-5 [zrlc 600 3.5e-9 1.2e-12]
+lassign [runf0 $d] rc f out
+absent f0_dead_nothing $f f0_ghz
+if {$rc != 0 && [regexp {dead bias} $out]} { pass f0_dead_rc } else { fail f0_dead_rc "exit $rc: $out" }
+# missing sweep, garbled sweep, missing operating point: no figure, non-zero exit
+set d [newdir f0_missing]
+wkv [file join $d core_f0_op.txt] icore 1.68e-4
+lassign [runf0 $d] rc f
+absent f0_missing_nothing $f f0_ghz
+if {$rc != 0} { pass f0_missing_rc } else { fail f0_missing_rc "exit 0" }
+set d [newdir f0_garbled]
+f0_fixture $d 1.68e-4 [zrlc 600 3.5e-9 1.2e-12]
+set fh [open [file join $d core_f0_ac.txt] a]; puts $fh "3.3e9 1"; close $fh
+lassign [runf0 $d] rc f
+absent f0_garbled_nothing $f f0_ghz
+if {$rc != 0} { pass f0_garbled_rc } else { fail f0_garbled_rc "exit 0" }
+set d [newdir f0_noop]
+f0_fixture $d 1.68e-4 [zrlc 600 3.5e-9 1.2e-12]
+file delete [file join $d core_f0_op.txt]
+lassign [runf0 $d] rc f
+absent f0_noop_nothing $f f0_ghz
+# the same through ngspice: the deck's wrdata format, on a real RLC
+set d [newdir f0_rlc_deck]
+if {![catch {runcase f0_rlc $d} msg]} {
+    lassign [runf0 $d] rc f
+    near f0_rlc_ngspice [fig $f f0_ghz] [expr {1.0/(2*acos(-1)*sqrt(3.5e-9*1.2e-12))/1e9}] 1e-3
+} else { fail f0_rlc_ngspice $msg }
 
 # ============================================================================================ benches (cells needed)
 # THABOOST_CONFIG names another configuration (e.g. one whose cells are stand-ins) for trying this part
