@@ -113,8 +113,8 @@ proc mos_row {type w l base insts gtop gbot tapnet {order {}} {split 0}} {
     } else {
         # split: drain stripes (even) carry Via1/Metal2 on their upper 45 % only, source stripes (odd) on
         # their lower 45 %, so the Metal2 of neighbouring stripes never face each other (drain-source
-        # coupling of M1 falls by a third); the even nets' bands lie in the upper part, the odd nets' below.
-        # Via region from the generator's anchored vias (0.095u lower than its box, as drawn), 0.1u inside.
+        # coupling of M1 falls by a third); the even nets' bands lie in the upper part, the odd nets' below,
+        # 0.1u inside the generator's anchored via regions.
         set cvw [expr {$w - 0.14 - ($l < 0.42 ? 0.22 : 0.01)}]
         set vhi [expr {($cvw - 0.2)/2.0}]
         set vlo [expr {$vhi - 0.45*$cvw}]
@@ -128,15 +128,18 @@ proc mos_row {type w l base insts gtop gbot tapnet {order {}} {split 0}} {
         }
         set ev [lsort -command [list netorder $nets] $ev]
         set od [lsort -command [list netorder $nets] $od]
-        set groups [list $ev [expr {$yc + $vlo - 0.095 + 0.1}] [expr {$yc + $vhi - 0.095 - 0.1}] \
-                         $od [expr {$yc - $vhi - 0.095 + 0.1}] [expr {$yc - $vlo - 0.095 - 0.1}]]
+        set groups [list $ev [expr {$yc + $vlo + 0.1}] [expr {$yc + $vhi - 0.1}] \
+                         $od [expr {$yc - $vhi + 0.1}] [expr {$yc - $vlo - 0.1}]]
     }
     foreach {grp g0 g1} $groups {
         set nb [llength $grp]
-        set bh [expr {($g1 - $g0 - 0.3*($nb-1))/$nb}]
+        # bands 0.3u apart, or 0.8u where each band keeps 0.5u (less coupling between neighbouring nets)
+        set bg 0.8
+        if {$nb > 1 && ($g1 - $g0 - $bg*($nb-1))/$nb < 0.5} { set bg 0.3 }
+        set bh [expr {($g1 - $g0 - $bg*($nb-1))/$nb}]
         set k 0
         foreach n $grp {
-            set y1 [expr {$g1 - $k*($bh + 0.3)}]
+            set y1 [expr {$g1 - $k*($bh + $bg)}]
             set band($n) [list [expr {$y1 - $bh}] $y1]
             incr k
         }
@@ -272,10 +275,14 @@ proc bank_row {by x0 banks tnet {tx0 ""}} {
     dict set cp w $::CAPU
     dict set cp l $::CAPU
     # switch: gate contacts below only, joined by the generator's Metal1/Metal2 (at L 0.13u two
-    # separate pads sit 0.08u apart, under M1.b)
+    # separate pads sit 0.08u apart, under M1.b). Via1/Metal2 on the outer stripes (VSS) in their upper
+    # 45 %, on the centre stripe (Xi) in its lower 45 %: the Metal2 of Xi faces no VSS stripe, which takes
+    # 0.6 fF off each unit's off-state node (0.68 to 0.38 fF a side, Magic's extraction of one switch)
     set sp [mosparams nmos $::SWW $::SWL 2]
     dict set sp topc 0
     dict set sp conn_gates 1
+    dict set sp viadrn -45
+    dict set sp viasrc +45
     for {set b 0} {$b < $banks} {incr b} {
         set xlo(1) 1e9; set xhi(1) -1e9; set xlo(2) 1e9; set xhi(2) -1e9
         for {set k 0} {$k < 7} {incr k} {
@@ -288,15 +295,16 @@ proc bank_row {by x0 banks tnet {tx0 ""}} {
             lassign $bl($bit) l0 l1
             R m2 [expr {$ux - 0.15}] [expr {$l0 - 0.05}] [expr {$ux + 0.15}] [expr {$ys - $hsw - 0.075}]
             R via2 [expr {$ux - 0.1}] [expr {$l0 + 0.05}] [expr {$ux + 0.1}] [expr {$l1 - 0.05}]
-            # sources (outer stripes) to the VSS band, drain (centre stripe) to the drop
+            # sources (outer stripes, upper part) to the VSS band, drain (centre stripe, lower part) to
+            # the drop
             foreach s {-1 1} {
                 set xs [expr {$ux + $s*$pitch}]
-                R via2 [expr {$xs - 0.1}] [expr {$ys - 0.95}] [expr {$xs + 0.1}] [expr {$ys - 0.2}]
+                R via2 [expr {$xs - 0.1}] [expr {$ys + 0.2}] [expr {$xs + 0.1}] [expr {$ys + 0.87}]
             }
-            R via2 [expr {$ux - 0.1}] [expr {$ys + 0.2}] [expr {$ux + 0.1}] [expr {$ys + 0.95}]
-            R m3 [expr {$ux - 0.3}] [expr {$ys + 0.15}] [expr {$ux + 0.3}] [expr {$ys + 1.0}]
-            R via3 [expr {$ux - 0.2}] [expr {$ys + 0.25}] [expr {$ux + 0.2}] [expr {$ys + 0.9}]
-            R m4 [expr {$ux - 0.3}] [expr {$ys + 0.15}] [expr {$ux + 0.3}] [expr {$ys + 4.2}]
+            R via2 [expr {$ux - 0.1}] [expr {$ys - 0.87}] [expr {$ux + 0.1}] [expr {$ys - 0.2}]
+            R m3 [expr {$ux - 0.3}] [expr {$ys - 0.92}] [expr {$ux + 0.3}] [expr {$ys - 0.15}]
+            R via3 [expr {$ux - 0.2}] [expr {$ys - 0.82}] [expr {$ux + 0.2}] [expr {$ys - 0.25}]
+            R m4 [expr {$ux - 0.3}] [expr {$ys - 0.92}] [expr {$ux + 0.3}] [expr {$ys + 4.2}]
             if {$bit > 0} {
                 lassign $xl($bit) l0 l1
                 R via3 [expr {$ux - 0.2}] [expr {$l0 + 0.05}] [expr {$ux + 0.2}] [expr {$l1 - 0.05}]
@@ -325,7 +333,7 @@ proc bank_row {by x0 banks tnet {tx0 ""}} {
         lassign $bl($bit) l0 l1
         strap B$bit m3 [expr {$xs - 0.2}] $l0 $l1
     }
-    strap VSS m3 [expr {$xs - 0.2}] [expr {$ys - 1.0}] [expr {$ys - 0.15}]
+    strap VSS m3 [expr {$xs - 0.2}] [expr {$ys + 0.15}] [expr {$ys + 0.92}]
     if {$tx0 eq ""} { set tx0 [expr {$x0 + 0.5*$::UP - 2.25}] }
     strap $tnet m5 $tx0 $capy [expr {$capy + 4.5}]
     set ::outstrip [list $capy [expr {$capy + 4.5}]]
