@@ -23,7 +23,6 @@ set UP     5.0    ;# bank unit pitch: 2.9u top-plate pads leave the 1.64u TopMet
 set GAP    0.6    ;# gap between device outlines in a row
 set TP     1.2    ;# trunk pitch (Metal4 0.8u wide)
 set TW     0.8    ;# trunk width
-set CLFGAP 1.0    ;# C_LF's plate to the secondary's bank
 set ROWSP  0.8    ;# clearance between a row's gate pads and the next row's tap strip
 
 # strap and trunk registry: each strap runs from its x0 to the end of the trunk area, where a via
@@ -154,6 +153,9 @@ proc mos_row {type w l base insts gtop gbot tapnet {order {}} {split 0}} {
         set rw [expr {$rw + [lindex $inst 0]*$pitch + ($type eq "pmos" ? 0.92 : 0.3) + $::GAP}]
     }
     set x0 [expr {$::XR - $rw}]
+    # clear of C_LF's corner
+    lassign $::keepout kx ky
+    if {$x0 < $kx && $base < $ky} { error "row at x $x0, y $base runs into C_LF" }
     set x $x0
     array unset first
     foreach inst $insts {
@@ -382,6 +384,8 @@ proc rd_row {base} {
     dict set p bar 0
     set yc [expr {$base + 1.9}]
     set xc [expr {$::XR - 5.56}]
+    lassign $::keepout kx ky
+    if {$xc - 5.6 < $kx && $base < $ky} { error "RD runs into C_LF" }
     place rppd $p $xc $yc
     # Magic's GDS of an rppd lacks EXTBlock (111/0), without which the kit's rules see no resistor:
     # a mask hint on this cell (in um) writes it, over the resistor's poly grown by 0.18u (as the kit's PCell)
@@ -453,10 +457,12 @@ set ::XR [expr {14*$UP}]
 set y [bank_row 0.0 0.0 2 OUT]
 set y [bank_row [expr {$y + 1.5}] 0.0 2 OUT -4.5]
 set by3 [expr {$y + 1.5}]
-set xbank [expr {$CLFS + 1.2 + $CLFGAP}]
+# the secondary's bank right-aligned with the others; C_LF in the corner left of it, which the transistor
+# rows (right-aligned, narrower than the banks) leave free: the rows start right above the bank
+set xbank [expr {$XR - 7*$UP}]
 lassign [clf 0.0 $by3 $xbank] xclf yclf
 set y [bank_row $by3 $xbank 1 S]
-if {$yclf > $y} { set y $yclf }
+set ::keepout [list [expr {$xclf + 1.5}] [expr {$yclf + 1.0}]]
 
 # Row A: M1 (4 devices of 4 fingers, 5u/0.2u) interleaved with the replica MR (4 devices of 2 fingers,
 # the same 5u/0.2u fingers), so that M1 and MR see the same gradients along the row; 2-finger dummies
