@@ -42,20 +42,20 @@ plates. Substrate taps: a p+ tap strip under each nMOS row and each bank row, al
 an n+ tap strip in the pMOS row's n-well on VDDB. Magic writes the rppd without EXTBlock (111/0): the script
 adds it over the resistor as a mask hint.
 
-## Sign-off (signoff run signoff/lna_core.toml; layout/lna_core.tcl as of commit 4e6e7a1)
+## Sign-off (signoff run signoff/lna_core.toml; layout/lna_core.tcl as of commit 2edf776)
 
 | check | result |
 |---|---|
 | drc | no violation of the kit's KLayout deck (density and antenna rules not run) |
 | lvs | 91 devices and 13 ports match |
-| pex | 612 fF of wiring capacitance (lna_core.wiring_fF), capacitance only |
-| area | 11265 um2 (lna_core.area_um2), outline about 98 um x 115 um |
-| load_f0 | 2.297 GHz at slow (least), 2.384 at tt, 2.481 at fast: within 2.291-2.573 GHz |
+| pex | 607 fF of wiring capacitance (lna_core.wiring_fF), capacitance only |
+| area | 10124 um2 (lna_core.area_um2), outline about 98 um x 103 um |
+| load_f0 | 2.298 GHz at slow (least), 2.384 at tt, 2.482 at fast: within 2.291-2.573 GHz |
 | fault replica_drain_on_out | caught by lvs |
 
-Wiring capacitance on the nets that matter (build/extracted/lna_core.spice, `signoff extract`): OUT 63 fF
+Wiring capacitance on the nets that matter (build/extracted/lna_core.spice, `signoff extract`): OUT 62 fF
 (26 fF to VSS, mostly the bank bottom plates' fringe to the substrate; 11 fF to S, mostly between M1's
-interleaved drain and source stripes), S 28 fF, G 11 fF; each off unit's switch-side node gains about 2 fF
+interleaved drain and source stripes), S 26 fF, G 11 fF; each off unit's switch-side node gains about 2 fF
 (its TopMetal1 lead, landing, drop and the switch's own stripes), which adds to the off-state capacitance of
 the bank. The schematic carried 20, 20 and 10 fF of wire estimates on OUT, S and G; they are removed.
 
@@ -66,21 +66,22 @@ same commit; f0 in GHz:
 
 | code | slow, schematic | slow, extracted | tt, schematic | tt, extracted | fast, schematic | fast, extracted |
 |---|---|---|---|---|---|---|
-| 0 | 2.573 | 2.473 | 2.670 | 2.560 | 2.779 | 2.657 |
-| 3 | 2.377 | 2.297 | 2.471 | 2.384 | 2.579 | 2.481 |
-| 7 | 2.170 | 2.124 | 2.261 | 2.209 | 2.365 | 2.306 |
+| 0 | 2.573 | 2.474 | 2.670 | 2.561 | 2.779 | 2.658 |
+| 3 | 2.377 | 2.298 | 2.471 | 2.384 | 2.579 | 2.482 |
+| 7 | 2.170 | 2.124 | 2.261 | 2.210 | 2.365 | 2.306 |
 
 The drawn core pulls the load tank down by 3.5 % at code 3, and narrows its code range (code 0 over code 7 is
-1.164 at slow against 1.186 on the schematic): code 0 reaches 2.473 GHz at slow, short of the 2.48 GHz that
+1.165 at slow against 1.186 on the schematic): code 0 reaches 2.474 GHz at slow, short of the 2.48 GHz that
 architecture section 5 asks for at the wcs MIM; code 7 reaches 2.306 GHz at fast (at most 2.36 asked: met).
 The load_f0 row (code 3 at every corner within 2.291-2.573 GHz, the band in which the schematic's own code
-steps keep 2.36-2.48 GHz reachable) passes with 6 MHz to spare at slow.
+steps keep 2.36-2.48 GHz reachable) passes with 7 MHz to spare at slow.
 
 The whole LNA with the extracted core (signoff/thaboost.toml with a layout key for lna_core, `signoff sim
-signoff/thaboost.toml rf --corner C` and `stab --corner tt`; not part of CI yet): at tt gain 12.84 dB,
-S11 -16.96 dB, NF 5.56 dB, gain peak at 2.394 GHz, least K 2.65; at slow gain 9.39 dB, S11 -17.1 dB,
-NF 5.36 dB (gain peak 2.305 GHz); at fast gain 13.86 dB, S11 -15.3 dB, NF 5.84 dB. The gain at slow is under
+signoff/thaboost.toml rf --corner C` and `stab --corner tt`, same commit; not part of CI yet): at tt gain
+12.85 dB, S11 -16.97 dB, NF 5.56 dB, gain peak at 2.395 GHz, least K 2.69; at slow gain 9.40 dB, S11
+-17.1 dB, NF 5.36 dB (gain peak 2.306 GHz); at fast gain 13.84 dB, S11 -15.3 dB, NF 5.84 dB. `gm` at tt
+with the extracted core: 3.30 mS (30 samples 3.16-3.46 mS), so the electrical gm bench survives extraction. The gain at slow is under
 the 11 dB budget of architecture section 5 because the tank sits low, not for lack of gm.
 
-What was not run: mismatch samples on the extracted core, the start-up, gm and tran benches with the extracted
-core, and resistance extraction ("c" only).
+What was not run: gm over mismatch at slow and fast, the start-up and tran benches at slow and fast, and the
+model bench with the extracted core; resistance extraction ("c" only).
