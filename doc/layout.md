@@ -80,8 +80,9 @@ The whole LNA with the extracted core (signoff/thaboost.toml with a layout key f
 signoff/thaboost.toml rf --corner C` and `stab --corner tt`, same commit; not part of CI yet): at tt gain
 12.85 dB, S11 -16.97 dB, NF 5.56 dB, gain peak at 2.395 GHz, least K 2.69; at slow gain 9.40 dB, S11
 -17.1 dB, NF 5.36 dB (gain peak 2.306 GHz); at fast gain 13.84 dB, S11 -15.3 dB, NF 5.84 dB. `gm` at tt
-with the extracted core: 3.30 mS (30 samples 3.16-3.46 mS), so the electrical gm bench survives extraction. The gain at slow is under
-the 11 dB budget of architecture section 5 because the tank sits low, not for lack of gm.
+with the extracted core: 3.30 mS (30 samples 3.16-3.46 mS), so the electrical gm bench survives
+extraction. The gain at slow is under the 11 dB budget of architecture section 5 because the tank sits low,
+not for lack of gm.
 
 What was not run: gm over mismatch at slow and fast, the start-up and tran benches at slow and fast, and the
 model bench with the extracted core; resistance extraction ("c" only).
