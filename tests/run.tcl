@@ -1,8 +1,8 @@
 # thaboost tests of the project's own measurements: tclsh tests/run.tcl
 # Known answers fed to benches/lib/measure.tcl, benches/lib/post.tcl and benches/lib/core_f0.tcl: synthetic
-# signals, and small ngspice decks in tests/cases/ on known circuits (no kit needed). Then the rf and stab benches through
-# `signoff sim` at tt, with a live bias (must print) and a dead one (VDDB at 0: must print nothing, and say
-# why); these need the cells built (make netlist) and fail without them.
+# signals, and small ngspice decks in tests/cases/ on known circuits (no kit needed). Then the rf and stab
+# benches through `signoff sim` at tt, with a live bias (must print) and a dead one (VDDB at 0: must print
+# nothing, and say why); these need the cells built (make netlist) and fail without them.
 # Ends with one line "N passed, N failed"; exits 1 on a failure not listed in tests/misses.txt.
 
 set here [file dirname [file normalize [info script]]]
