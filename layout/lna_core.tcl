@@ -25,8 +25,7 @@ set TP     1.2    ;# trunk pitch (Metal4 0.8u wide)
 set TW     0.8    ;# trunk width
 set ROWSP  0.8    ;# clearance between a row's gate pads and the next row's tap strip
 
-# strap and trunk registry: each strap runs from its x0 to the end of the trunk area, where a via
-# lands it on its net's trunk
+# strap and trunk registry: each strap runs from its x0 to its own net's trunk, where a via lands it
 set ::straps {}
 set ::xmax 0.0
 set ::cnt 0
