@@ -1,6 +1,7 @@
-thaboost rf: gain, S11 and noise figure at 2.44 GHz with the mixer load, tuning code 3, trim code {trim} (4)
+thaboost rf: gain, S11 and noise figure at 2.44 GHz with the mixer load, tuning code {code} (3), trim code {trim} (4)
 * Figures (printed by benches/lib/post.tcl rf from the files written here): gain_db = 20 log |v(OUT)/v(RFIN)|,
-* s11_db from Zin = v(RFIN)/i(RFIN) against 50 ohm, nf_db, f0_ghz (gain peak), s11_lo_ghz / s11_hi_ghz
+* s11_db from Zin = v(RFIN)/i(RFIN) against 50 ohm, nf_db, f0_ghz (gain peak: the load tank), s11_min_ghz
+* (the S11 minimum: the input's tuned centre, which the secondary's bank moves), s11_lo_ghz / s11_hi_ghz
 * (-10 dB edges). No figure unless the operating point carries I(VDDC) >= 70 uA (design review DR-2).
 * Noise figure (DR-3): the source resistor is noiseless (noisy=0), so ngspice's input-referred noise is the
 * output noise of everything else over |v(OUT)/EMF|^2 and F = 1 + inoise^2 / (4 k 290 K 50 ohm), whatever the
@@ -15,10 +16,15 @@ xmix OUT 0 mixer
 * rails (decoupled, as on the board): bias rail VDDB, core rail VDDC
 vvddb VDDB 0 dc {vdd}
 vvddc VDDC 0 dc {vcore}
-* tuning code 3 (B2 B1 B0 = 0 1 1) at VDDB level, through a logic driver's ~1 kohm
-rb2 B2 0 1k
-rb1 VDDB B1 1k
-rb0 VDDB B0 1k
+* tuning code {code} (B2 B1 B0; design code 3 = 0 1 1, the default, CI's) at VDDB level, each bit through a
+* logic driver's ~1 kohm; a run may set code = 0..7 (e.g. signoff's --at code=7); bit k is floor(code/2^k) mod 2
+.param code=3
+eb2 nb2 0 VDDB 0 {floor(code/4)}
+eb1 nb1 0 VDDB 0 {floor(code/2) - 2*floor(code/4)}
+eb0 nb0 0 VDDB 0 {code - 2*floor(code/2)}
+rb2 nb2 B2 1k
+rb1 nb1 B1 1k
+rb0 nb0 B0 1k
 * bias trim code {trim} (T2 T1 T0, code 4 = untrimmed R_B) at VDDB level, each bit through a logic
 * driver's ~1 kohm; a run may set trim = 0..7 (e.g. signoff's --at trim=0); bit k is floor(trim/2^k) mod 2
 .param trim=4

@@ -1,20 +1,26 @@
-thaboost startup: rails ramp from 0 in {tramp}, no RF; settling, level and power of the bias, tuning code 3, trim code {trim} (4)
-* Figures (benches/lib/post.tcl startup): settle_us = the last time from the ramp's end on that I(VDDC)
-* lies outside +-5 % of its final value, minus the ramp's end (0 only when it stays inside from the ramp's end
-* on: a bias that starts late reads its late entry); icore_ua = I(VDDC) at the end; p_total_uw (both rails)
+thaboost startup: rails ramp from 0 in {tramp} (VDDB from {tdb}, VDDC from {tdc}), no RF; settling, level and power of the bias, tuning code 3, trim code {trim} (4)
+* Figures (benches/lib/post.tcl startup): settle_us = the last time from the end of the last ramp on that
+* I(VDDC) lies outside +-5 % of its final value, minus that end (0 only when it stays inside from then on: a
+* bias that starts late reads its late entry); icore_ua = I(VDDC) at the end; p_total_uw (both rails)
 * and p_core_uw (VDDC) at the end; idrain_err_pct = I(VDDC) against M1's source current, read in the bench
-* transformer's secondary (the only DC path of S), design review DR-6. The run goes 25 us past the ramp.
-.param tramp=1u
+* transformer's secondary (the only DC path of S), design review DR-6. The run goes 25 us past the last ramp.
+* Rail order: VDDB's ramp starts at tdb, VDDC's at tdc (both 0 by default: the rails ramp together); each
+* ramps 0 to full in tramp. The trim bits follow VDDB. The last ramp ends at tend = max(tdb, tdc) + tramp,
+* which the deck writes to startup_par.txt beside tramp for the post script.
+.param tramp=1u tdb=0 tdc=0
+.param tend={max(tdb, tdc) + tramp}
 .csparam tramp_c={tramp}
+.csparam tend_c={tend}
 .include ../netlist/thaboost.spice
 .include passives.spice
 
 xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
 xmix OUT 0 mixer
 
-* rails ramp from 0 to full in tramp
-vvddb VDDB 0 pwl(0 0 {tramp} {vdd})
-vvddc VDDC 0 pwl(0 0 {tramp} {vcore})
+* rails ramp from 0 to full in tramp, VDDB from tdb and VDDC from tdc (the pwl's td shifts the whole ramp; a
+* rail is 0 V before its delay)
+vvddb VDDB 0 pwl(0 0 {tramp} {vdd}) td={tdb}
+vvddc VDDC 0 pwl(0 0 {tramp} {vcore}) td={tdc}
 * tuning code 3 (B2 B1 B0 = 0 1 1) at VDDB level, through a logic driver's ~1 kohm
 rb2 B2 0 1k
 rb1 VDDB B1 1k
@@ -35,7 +41,8 @@ rs RFIN 0 50
 set wr_singlescale
 set wr_vecnames
 echo "tramp $&tramp_c" > startup_par.txt
-let tstop = tramp_c + 25u
+echo "tend $&tend_c" >> startup_par.txt
+let tstop = tend_c + 25u
 save v(vddb) v(vddc) i(vvddb) i(vvddc) l.xdut.xtr.lsec#branch
 tran 10n $&tstop 0 20n
 let vddb = v(vddb)

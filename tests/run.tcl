@@ -206,8 +206,9 @@ absent nf_missing_nothing $f nf_db
 
 # ============================================================================================ rf figures
 # synthetic network: H = v(OUT)/v(RFIN) = 5 / (1 + ((f - 2.5 GHz)/0.3 GHz)^2) (peak 2.5 GHz, 13.638 dB at
-# 2.44 GHz), Zin = 50 + j 200 (f - 2.44 GHz)/1 GHz (S11 -> -inf at 2.44 GHz, -10 dB edges at 2.44 -+ 0.16667 GHz)
-proc rf_fixture {d icore {zoff 0.0}} {
+# 2.44 GHz), Zin = 50 + zoff + j 200 (f - fz)/1 GHz (S11 least at fz, by default 2.44 GHz; with zoff 0 it goes
+# to -inf there, -10 dB edges at fz -+ 0.16667 GHz)
+proc rf_fixture {d icore {zoff 0.0} {fz 2.44e9}} {
     wkv [file join $d rf_op.txt] icore $icore
     set rows {}
     for {set k 0} {$k <= 3000} {incr k} {
@@ -215,7 +216,7 @@ proc rf_fixture {d icore {zoff 0.0}} {
         set vin [list 0.5 0.1]
         set h [expr {5.0/(1 + (($f - 2.5e9)/0.3e9)**2)}]
         set vo [list [expr {$h*0.5}] [expr {$h*0.1}]]
-        set zin [list [expr {50.0 + $zoff}] [expr {200.0*($f - 2.44e9)/1e9}]]
+        set zin [list [expr {50.0 + $zoff}] [expr {200.0*($f - $fz)/1e9}]]
         set i [meas::cdiv $vin $zin]
         # the bench records the source's branch current: minus the current into RFIN
         lappend rows [list $f {*}$vo {*}$vin [expr {-[lindex $i 0]}] [expr {-[lindex $i 1]}]]
@@ -230,6 +231,7 @@ near rf_gain [fig $f gain_db] [expr {20*log10(5.0/(1 + (0.06/0.3)**2))}] 1e-4
 # Zin = 55 ohm at 2.44 GHz: S11 = 5/105
 near rf_s11 [fig $f s11_db] [expr {20*log10(5.0/105)}] 1e-3
 near rf_f0 [fig $f f0_ghz] 2.5 1e-3
+near rf_s11_min [fig $f s11_min_ghz] 2.44 1e-6
 # edges with Zin = 55 + jX: |(5 + jX)/(105 + jX)|^2 = 0.1 -> X^2 = (0.1 105^2 - 25)/0.9
 set xe [expr {sqrt((0.1*105**2 - 25)/0.9)/200.0}]
 near rf_s11_lo [fig $f s11_lo_ghz] [expr {2.44 - $xe}] 2e-4
@@ -247,8 +249,44 @@ set d [newdir rf_garbled]
 rf_fixture $d 1.68e-4 5.0
 set fh [open [file join $d rf_ac.txt] a]; puts $fh "2.0e9 1 2 3"; close $fh
 lassign [runpost rf $d] rc f
-absent rf_garbled_nothing $f gain_db s11_db f0_ghz
+absent rf_garbled_nothing $f gain_db s11_db f0_ghz s11_min_ghz
 if {$rc != 0} { pass rf_garbled_rc } else { fail rf_garbled_rc "exit 0" }
+# no ac file at all: nothing but the noise figure, and a failed exit
+set d [newdir rf_no_ac]
+rf_fixture $d 1.68e-4 5.0
+file delete [file join $d rf_ac.txt]
+lassign [runpost rf $d] rc f
+absent rf_no_ac_nothing $f gain_db s11_db f0_ghz s11_min_ghz s11_lo_ghz s11_hi_ghz
+if {$rc != 0} { pass rf_no_ac_rc } else { fail rf_no_ac_rc "exit 0" }
+
+# the S11 minimum (s11_min_ghz): the input's centre, apart from the gain peak (2.5 GHz), below and above 2.44 GHz
+foreach {name fz} {rf_s11_min_low 2.31e9 rf_s11_min_high 2.533e9} {
+    set d [newdir $name]
+    rf_fixture $d 1.68e-4 5.0 $fz
+    lassign [runpost rf $d] rc f
+    near $name [fig $f s11_min_ghz] [expr {$fz/1e9}] 1e-6
+    near ${name}_f0 [fig $f f0_ghz] 2.5 1e-3
+}
+# a minimum at either end of the sweep (1 and 4 GHz; the true one at 0.9 or 4.5 GHz, outside it): s11_min_ghz
+# is not printed, a line says why, and the figures at 2.44 GHz still are (exit 0)
+foreach {name fz} {rf_s11_min_edge_lo 0.9e9 rf_s11_min_edge_hi 4.5e9} {
+    set d [newdir $name]
+    rf_fixture $d 1.68e-4 5.0 $fz
+    set rc [catch {exec tclsh $post rf $d 2>@1} out]
+    lassign [runpost rf $d] rc2 f
+    absent ${name}_absent $f s11_min_ghz
+    if {[string match "*minimum sits at the sweep's edge*" $out]} { pass ${name}_says } else { fail ${name}_says "no reason printed:\n$out" }
+    if {[fig $f gain_db] ne "" && [fig $f s11_db] ne "" && $rc2 == 0} { pass ${name}_rest } else { fail ${name}_rest "gain/s11 missing or exit $rc2" }
+}
+# meas::valley: the deeper of two unequal dips, in both orders; either end; garbled or empty
+near valley_order1 [meas::valley {1 2 3 4 5} {0 -20 -5 -25 0}] 4 0
+near valley_order2 [meas::valley {1 2 3 4 5} {0 -25 -5 -20 0}] 2 0
+raises valley_edge_lo { meas::valley {1 2 3} {-9 -5 -1} }
+raises valley_edge_hi { meas::valley {1 2 3} {-1 -5 -9} }
+raises valley_nan { meas::valley {1 2 3} {-1 nan -1} }
+raises valley_text { meas::valley {1 2 3} {-1 -5x -1} }
+raises valley_unequal { meas::valley {1 2 3} {-1 -5} }
+raises valley_empty { meas::valley {} {} }
 
 # ============================================================================================ settling
 # waveforms sampled every 10 ns, 0 .. 31 us, ramp end 1 us
@@ -282,7 +320,7 @@ raises settle_falling_time { meas::settle {0 2e-6 1e-6 30e-6} {0 1 1 1} 1e-6 }
 
 # through post.tcl startup: the late starter with power and the DR-6 check
 set d [newdir startup_late]
-wkv [file join $d startup_par.txt] tramp 1e-6
+wkv [file join $d startup_par.txt] tramp 1e-6 tend 1e-6
 set rows {}
 for {set k 0} {$k <= 2600} {incr k} {
     set tt [expr {$k*1e-8}]
@@ -301,7 +339,7 @@ near startup_idrain_err [fig $f idrain_err_pct] 2.0 1e-3
 if {$rc == 0} { pass startup_late_rc } else { fail startup_late_rc "exit $rc" }
 # a dead bias: the level is printed (and fails its row); power, settling time and drain check are not
 set d [newdir startup_dead]
-wkv [file join $d startup_par.txt] tramp 1e-6
+wkv [file join $d startup_par.txt] tramp 1e-6 tend 1e-6
 set rows {}
 for {set k 0} {$k <= 2600} {incr k} { lappend rows [list [expr {$k*1e-8}] 1.2 1e-9 0.3 3e-11 3e-11] }
 wtable [file join $d startup_tran.txt] {time vddb ibias vddc icore isrc} $rows
@@ -311,10 +349,62 @@ absent startup_dead_no_settle $f settle_us idrain_err_pct p_total_uw p_core_uw
 # exit 0: the printed level is a measured result that signoff must judge (a non-zero exit voids the run)
 if {$rc == 0} { pass startup_dead_rc } else { fail startup_dead_rc "exit $rc" }
 set d [newdir startup_none]
-wkv [file join $d startup_par.txt] tramp 1e-6
+wkv [file join $d startup_par.txt] tramp 1e-6 tend 1e-6
 lassign [runpost startup $d] rc f
 absent startup_none_nothing $f settle_us icore_ua p_total_uw
 if {$rc != 0} { pass startup_none_rc } else { fail startup_none_rc "exit 0" }
+
+# one rail 10 us after the other (tramp 1 us): the settling counts from the last ramp's end, tend = 11 us.
+# VDDC (delayed) or VDDB (delayed) ramps at 10-11 us; I(VDDC) is out of band before 11 us (a glitch at 5 us
+# and the wrong level to 11 us), then 168 uA (1 + 0.5 exp(-(t - 11 us)/2 us)): 2 us ln 10 = 4.6052 us after
+# tend, in either order. Counted from tramp (1 us) it would read 14.6 us.
+proc startup_delayed {d order tend {tstop 36e-6}} {
+    wkv [file join $d startup_par.txt] tramp 1e-6 tend $tend
+    set rows {}
+    for {set k 0} {$k <= round($tstop/1e-8)} {incr k} {
+        set tt [expr {$k*1e-8}]
+        set early [expr {$tt < 1e-6 ? $tt/1e-6 : 1.0}]
+        set late [expr {$tt < 10e-6 ? 0.0 : ($tt < 11e-6 ? ($tt - 10e-6)/1e-6 : 1.0)}]
+        if {$order eq "vddb_first"} { set vb [expr {1.2*$early}]; set vc [expr {0.3*$late}] } else { set vb [expr {1.2*$late}]; set vc [expr {0.3*$early}] }
+        if {$tt < 11e-6} {
+            set ic [expr {($tt > 5e-6 && $tt < 5.5e-6) ? 200e-6 : 20e-6}]
+        } else {
+            set ic [expr {168e-6*(1 + 0.5*exp(-($tt - 11e-6)/2e-6))}]
+        }
+        lappend rows [list $tt $vb 100e-6 $vc $ic [expr {$ic/1.02}]]
+    }
+    wtable [file join $d startup_tran.txt] {time vddb ibias vddc icore isrc} $rows
+}
+foreach order {vddb_first vddc_first} {
+    set d [newdir startup_$order]
+    startup_delayed $d $order 11e-6
+    lassign [runpost startup $d] rc f
+    near startup_${order}_settle [fig $f settle_us] 4.6052 0.01
+    near startup_${order}_icore [fig $f icore_ua] [expr {168*(1 + 0.5*exp(-12.5))}] 1e-3
+    if {$rc == 0} { pass startup_${order}_rc } else { fail startup_${order}_rc "exit $rc" }
+    # the same waveform with tend at the first ramp's end (1 us): a rail is not at full there, nothing printed
+    set d [newdir startup_${order}_wrong_tend]
+    startup_delayed $d $order 1e-6
+    lassign [runpost startup $d] rc f
+    absent startup_${order}_wrong_tend $f settle_us icore_ua p_total_uw
+    if {$rc != 0} { pass startup_${order}_wrong_tend_rc } else { fail startup_${order}_wrong_tend_rc "exit 0" }
+}
+# a run that ends 15 us after the last ramp (less than 20 us): no settle_us, a failed exit
+set d [newdir startup_delayed_short]
+startup_delayed $d vddb_first 11e-6 26e-6
+lassign [runpost startup $d] rc f
+absent startup_delayed_short $f settle_us
+if {$rc != 0} { pass startup_delayed_short_rc } else { fail startup_delayed_short_rc "exit 0" }
+# startup_par.txt without tend, with tend garbled, or with tend before tramp: nothing printed, a failed exit
+foreach {name par} {startup_par_no_tend {tramp 1e-6} startup_par_tend_text {tramp 1e-6 tend 1.1e-5x} \
+        startup_par_tend_early {tramp 1e-6 tend 0.5e-6}} {
+    set d [newdir $name]
+    startup_delayed $d vddb_first 11e-6
+    wkv [file join $d startup_par.txt] {*}$par
+    lassign [runpost startup $d] rc f
+    absent $name $f settle_us icore_ua p_total_uw
+    if {$rc != 0} { pass ${name}_rc } else { fail ${name}_rc "exit 0" }
+}
 
 # ============================================================================================ gm
 # synthetic: I = 168 uA + 3.33 mS dVgs + drift 1 uA/us; steps +-5 mV; in both orders

@@ -207,6 +207,20 @@ proc meas::peak {x y} {
     lindex $x $im
 }
 
+# scale value of the smallest y (the first of equal minima), e.g. the S11 minimum; fails when it sits at either
+# end of the sweep (the true minimum may lie outside it)
+proc meas::valley {x y} {
+    if {[llength $y] < 1} { error "empty sweep" }
+    if {[llength $x] != [llength $y]} { error "valley: scale and values of unequal length" }
+    foreach v $y { if {![finite $v]} { error "valley: '$v' is not a number" } }
+    set im 0
+    for {set i 1} {$i < [llength $y]} {incr i} {
+        if {[lindex $y $i] < [lindex $y $im]} { set im $i }
+    }
+    if {$im == 0 || $im == [llength $y] - 1} { error "the minimum sits at the sweep's edge" }
+    lindex $x $im
+}
+
 # ------------------------------------------------------------------------------------------------ noise
 # Noise figure from ngspice's input-referred noise of a source whose resistor rs is noiseless (noisy=0):
 # inoise^2 = (output noise of everything else) / |v(OUT)/EMF|^2, so F = 1 + inoise^2 / (4 k 290 rs).

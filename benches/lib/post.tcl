@@ -3,12 +3,13 @@
 # "name = value", and prints nothing for a figure it can't compute. Exits 1 when a required figure is
 # missing (the reason on a line without an equals sign), 0 otherwise.
 #   rf_nf   nf_db alone (the known-answer test of the noise method)
-#   rf      gain_db, s11_db, nf_db at 2.44 GHz; f0_ghz, s11_lo_ghz, s11_hi_ghz; only with I(VDDC) >= 70 uA
+#   rf      gain_db, s11_db, nf_db at 2.44 GHz; f0_ghz (gain peak), s11_min_ghz (S11 minimum; neither when it
+#           sits at the sweep's edge), s11_lo_ghz, s11_hi_ghz; only with I(VDDC) >= 70 uA
 #   stab    kmin, f_kmin_ghz only with max |Delta| < 1; mu_min, delta_max; all only with I(VDDC) >= 70 uA
 #   gm      trim_code (nearest 3.33 mS at 27 C / 1.20 / 0.30 V), gm_ms and id_ua at the corner with that code,
 #           gm_untrimmed_ms (code 4 at the corner), gm27_cK_ms (the search's table); each gm by central
 #           difference, drift below 2 % of the bias current, step +-1-10 mV; nothing if the search can't decide
-#   startup settle_us, icore_ua, p_total_uw, p_core_uw, idrain_err_pct
+#   startup settle_us (from tend, the last rail's ramp end), icore_ua, p_total_uw, p_core_uw, idrain_err_pct
 #   tran    gain_db (Fourier over the last 40 periods, within 0.2 dB of the 40 before)
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
@@ -64,6 +65,8 @@ proc post::rf {} {
         meas::emit s11_db $s11
     }
     try_fig 0 { meas::emit f0_ghz [expr {[meas::peak $f $gl]/1e9}] }
+    # the input's tuned centre: nothing (and a line saying why) when the minimum sits at either end of the sweep
+    try_fig 0 { meas::emit s11_min_ghz [expr {[meas::valley $f $sl]/1e9}] }
     try_fig 0 {
         lassign [meas::band_edges $f $sl $f0 -10.0] lo hi
         if {$lo ne ""} { meas::emit s11_lo_ghz [expr {$lo/1e9}] } else { say "no lower -10 dB edge in the sweep" }
@@ -176,15 +179,29 @@ proc post::gm {} {
 
 proc post::startup {} {
     try_fig 1 {
-        set tr [dict get [meas::keyval startup_par.txt tramp] tramp]
+        # tend: the end of the last rail's ramp (max(tdb, tdc) + tramp), the time the settling counts from
+        set par [meas::keyval startup_par.txt {tramp tend}]
+        set tend [dict get $par tend]
+        if {$tend < [dict get $par tramp]} { error "startup_par.txt: tend $tend is before the end of a ramp that starts at 0 ([dict get $par tramp])" }
         set c [meas::table startup_tran.txt {time vddb ibias vddc icore isrc} 20]
         set t [dict get $c 0]
+        meas::check_scale $t startup_tran.txt
+        # both rails must be at full from tend on (within 1 % of their last value): a tend that is not the
+        # last ramp's end would count the settling from the wrong time
+        foreach col {1 3} name {VDDB VDDC} {
+            set v [dict get $c $col]
+            set vt [meas::at $t $v $tend]
+            if {abs($vt - [lindex $v end]) > 0.01*abs([lindex $v end])} {
+                error "$name is [format %.4g $vt] V at the last ramp's end [format %.4g $tend] s, not its final [format %.4g [lindex $v end]] V"
+            }
+        }
         set ic [dict get $c 4]
         set icore [lindex $ic end]
         set pc [expr {[lindex [dict get $c 3] end]*$icore}]
         set pb [expr {[lindex [dict get $c 1] end]*[lindex [dict get $c 2] end]}]
         meas::emit icore_ua [expr {$icore*1e6}]
     }
+    if {$::post::failed} return
     # A dead bias (under 1 uA in the core) is a measured result, not a failed measurement: icore_ua above is
     # printed and fails its row; the powers are not printed (a dead circuit's near-zero power would pass the
     # "at most" power rows), nor settle_us and idrain_err_pct, which have nothing to refer to; their rows then
@@ -196,7 +213,7 @@ proc post::startup {} {
         meas::emit p_total_uw [expr {($pb + $pc)*1e6}]
         meas::emit p_core_uw [expr {$pc*1e6}]
         try_fig 1 {
-            meas::emit settle_us [expr {1e6*[meas::settle $t $ic $tr 0.05 20e-6]}]
+            meas::emit settle_us [expr {1e6*[meas::settle $t $ic $tend 0.05 20e-6]}]
         }
         try_fig 1 {
             # DR-6: I(VDDC) against M1's source current, read in the transformer secondary (the only DC path of S)
