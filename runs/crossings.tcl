@@ -25,13 +25,15 @@ foreach c {ff_hot_low ss_bcs ff_wcs} {
     case crossing $c-gm      gm      $c {} 0
     case crossing $c-startup startup $c {tramp=1u}
 }
-# 2. start-up with one rail 10 us after the other, both ramps, slow and fast, trim codes 0 and 7
+# 2. start-up with one rail after the other, both ramps, slow and fast, trim codes 0 and 7: the second rail
+# 10 us after the first; at the 1 ms ramp also 1 ms after it (it starts once the first is up: e.g. VDDB
+# after 1 ms with VDDC up, the first landing's review R-4)
 foreach c {slow fast} {
-    foreach tr {1u 1m} {
+    foreach {tr dl} {1u 10u 1m 10u 1m 1m} {
         foreach order {vddb_first vddc_first} {
-            set d [expr {$order eq "vddb_first" ? "tdb=0 tdc=10u" : "tdb=10u tdc=0"}]
+            set d [expr {$order eq "vddb_first" ? "tdb=0 tdc=$dl" : "tdb=$dl tdc=0"}]
             foreach t {0 7} {
-                case order $c-$order-$tr-trim$t startup $c [list tramp=$tr {*}$d trim=$t]
+                case order $c-$order-$tr-d$dl-trim$t startup $c [list tramp=$tr {*}$d trim=$t]
             }
         }
     }
@@ -54,7 +56,8 @@ foreach c {mim_bcs mim_wcs} {
 proc command_of {cs} {
     lassign $cs part id bench corner at samples
     set cmd [list signoff sim $::cfg $bench --corner $corner --out $::out/$id]
-    if {[llength $at]} { lappend cmd --at [join $at ,] }
+    # one --at a parameter: within one --at, commas make a sweep of that parameter's values
+    foreach a $at { lappend cmd --at $a }
     if {$samples ne ""} { lappend cmd --samples $samples }
     return $cmd
 }
@@ -98,7 +101,7 @@ set secs [expr {[clock seconds] - $t0}]
 # ---------------------------------------------------------------------------------------------------- report
 set titles {
     crossing {1. Each block's shortest bench at the crossings (trim code 4, tuning code 3)}
-    order    {2. Start-up with one rail 10 us after the other (tdb, tdc: delay of VDDB's, VDDC's ramp)}
+    order    {2. Start-up with one rail after the other (tdb, tdc: delay of VDDB's, VDDC's ramp; settle_us from the last ramp's end)}
     trim     {3. rf and startup at trim codes 0 and 7}
     codes    {4. Code sweep: f0_ghz is the load tank's gain peak, s11_min_ghz the input's S11 minimum}
 }
