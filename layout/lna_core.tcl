@@ -18,7 +18,9 @@ set FWLOOP 10.0   ;# finger width of the loop pair MN1/MN2 (10u fingers, L 0.5u)
 set SWW    2.5    ;# bank switch finger width: W 5u as ng 2 (shared centre drain)
 set SWL    0.13   ;# bank switch length
 set CAPU   3.3    ;# unit cap_cmim side (16.9 fF)
-set CLFS   22.45  ;# fixed load cap C_LF side
+set CLFS   21.7   ;# fixed load cap C_LF side (the load tank at 2.44 GHz at tt, extracted)
+set DECW   21.0   ;# code-line decoupling cap_cmim, width (x) ...
+set DECL   15.9   ;# ... and length (y): 21u x 15.9u, 0.50 pF each
 set UP     5.0    ;# bank unit pitch: 2.9u top-plate pads leave the 1.64u TopMetal1 spacing
 set GAP    0.6    ;# gap between device outlines in a row
 set TP     1.2    ;# trunk pitch (Metal4 0.8u wide)
@@ -342,7 +344,50 @@ proc bank_row {by x0 banks tnet {tx0 ""}} {
 }
 
 # ---------------------------------------------------------------------------------------------------
-# C_LF: 22.45u x 22.45u cap_cmim at OUT (top plate OUT, bottom plate VSS), at the left of the row of the
+# Code-line decoupling: one cap_cmim from each of B0, B1, B2 to VSS, side by side under the first load
+# row, whose code lines run right above them (its tap strip between). Top plate (PLUS) on the code line,
+# bottom plate (Metal5) on VSS: the bottom plate lies between the code line's plate and the substrate, so
+# the code line sees no substrate coupling of its own. Per cap: the top plate comes up on TopMetal1 to a
+# landing (Metal5 island, TopVia1, Via4; the bank unit's landing, mirrored in y), a Metal4 stub up across
+# the tap strip to its code line (Via3); the bottom plate's Metal5 tab goes up to a Via4, Metal4 to the
+# row's VSS tap strip (Via3). x0: left edge; by: the load row's base (its tap strip at by..by+0.4).
+proc decaps {x0 by} {
+    set cp [sg13g2::cap_cmim_defaults]
+    dict set cp w $::DECW
+    dict set cp l $::DECL
+    set ow [expr {$::DECW + 1.2}]
+    set oh [expr {$::DECL + 1.2}]
+    # landing reference yr: island yr-5.4..yr-3.6, the cap outline's top at yr-6.0
+    set yr [expr {$by + 3.0}]
+    set yt [expr {$yr - 6.0}]
+    set k 0
+    foreach bit {0 1 2} {
+        set xl [expr {$x0 + $k*($ow + 1.6)}]
+        set xc [expr {$xl + $ow/2.0}]
+        place cap_cmim $cp $xc [expr {$yt - $oh/2.0}]
+        # top plate to the code line Bbit (the bank row's lines: B0 by+0.9..1.3, B1 +1.7..2.1, B2 +2.5..2.9)
+        # the stub between two bank units (their gate stubs sit at the unit centres, 2.5u off)
+        set ux [expr {5.0*round(($xl + 4.5)/5.0)}]
+        set l0 [expr {$by + 0.9 + 0.8*$bit}]
+        set l1 [expr {$l0 + 0.4}]
+        R m6 [expr {$ux - 0.9}] [expr {$yt - $oh/2.0}] [expr {$ux + 0.9}] [expr {$yr - 4.2}]
+        R m5 [expr {$ux - 0.6}] [expr {$yr - 5.4}] [expr {$ux + 0.6}] [expr {$yr - 3.6}]
+        R via5 [expr {$ux - 0.31}] [expr {$yr - 5.22}] [expr {$ux + 0.31}] [expr {$yr - 4.6}]
+        R via4 [expr {$ux - 0.2}] [expr {$yr - 4.1}] [expr {$ux + 0.2}] [expr {$yr - 3.7}]
+        R m4 [expr {$ux - 0.3}] [expr {$yr - 4.2}] [expr {$ux + 0.3}] [expr {$l1 + 0.05}]
+        R via3 [expr {$ux - 0.2}] [expr {$l0 + 0.05}] [expr {$ux + 0.2}] [expr {$l1 - 0.05}]
+        # bottom plate to VSS: Metal5 tab out of the plate's top edge, Via4, Metal4 to the tap strip
+        set tx [expr {$xl + $ow - 4.0}]
+        R m5 $tx [expr {$yt - 1.0}] [expr {$tx + 2.0}] [expr {$by - 0.6}]
+        R via4 [expr {$tx + 0.5}] [expr {$by - 1.6}] [expr {$tx + 1.5}] [expr {$by - 0.8}]
+        R m4 $tx [expr {$by - 1.7}] [expr {$tx + 2.0}] [expr {$by + 0.4}]
+        R via3 [expr {$tx + 0.2}] $by [expr {$tx + 1.8}] [expr {$by + 0.4}]
+        incr k
+    }
+}
+
+# ---------------------------------------------------------------------------------------------------
+# C_LF: cap_cmim (CLFS square) at OUT (top plate OUT, bottom plate VSS), at the left of the row of the
 # secondary's bank, right above the second load row. Top plate: a TopMetal1 lead out of the plate's lower
 # left corner and down to a TopVia1 on the load row's Metal5 strip (OUT), drawn out 4.5u to the left of that
 # row for it, so that no OUT wire runs under the secondary's bank. Bottom plate: a Metal5 tab below the plate
@@ -454,6 +499,7 @@ set ::XR [expr {14*$UP}]
 # Bank rows at the bottom: the load's four banks (tank node OUT) two per row, then C_LF and the
 # secondary's bank (tank node S); C_LF's top plate comes down onto the second row's OUT strip.
 set y [bank_row 0.0 0.0 2 OUT]
+decaps 0.1 0.0
 set y [bank_row [expr {$y + 1.5}] 0.0 2 OUT -4.5]
 set by3 [expr {$y + 1.5}]
 # the secondary's bank right-aligned with the others; C_LF in the corner left of it, which the transistor

@@ -49,13 +49,30 @@ C {lab_pin.sym} 400 -360 0 1 {name=l19 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 400 -340 0 1 {name=l20 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 600 -400 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {tune bank of the load tank: four banks in parallel (vector instance, no m),
-LSB step 55 fF (2.2 % of f0), code 3 at tt; codes 0-7: 2.73-2.35 GHz at cap_bcs,
-2.54-2.16 GHz at cap_wcs} 400 -470 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CLF model=cap_cmim w=22.45e-6 l=22.45e-6 m=1 spiceprefix=X}
+LSB step 55 fF (2.2 % of f0), code 3 at tt; codes 0-7 (core_f0, extracted): 2.71-2.35 GHz at fast
+(cap_bcs), 2.52-2.16 GHz at slow (cap_wcs)} 400 -470 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CLF model=cap_cmim w=21.7e-6 l=21.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 1 {name=l22 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1000 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {C_LF cap_cmim 22.45e-6 x 22.45e-6 (0.76 pF): fixed part of the load tank: 3.5 nH resonates at 2.44 GHz
-with ~1.2 pF in all at code 3 (with the coil's 32 fF, the mixer's 100 fF, M1's drain, the banks)} 1090 -340 0 0 0.22 0.22 {layer=4}
+T {C_LF cap_cmim 21.7e-6 x 21.7e-6 (0.71 pF): fixed part of the load tank: 3.5 nH resonates at 2.44 GHz
+with ~1.2 pF in all at code 3 (with the coil's 32 fF, the mixer's 100 fF, M1's drain, the banks, the wiring);
+side chosen on the extracted core (rf bench, tt, code 3): 22.45u put the gain peak at 2.391 GHz,
+21.75u at 2.437, 21.7u at 2.439, 21.65u at 2.443 GHz} 1090 -340 0 0 0.22 0.22 {layer=4}
+T {CB2 CB1 CB0 cap_cmim 21e-6 x 15.9e-6 (0.50 pF each): code lines to VSS. The on switches tie the tanks to
+B2 B1 B0, whose drivers (~1 kohm) then load the tank and add their noise; 0.5 pF (130 ohm at 2.44 GHz)
+shunts them. rf at tt, extracted, C_LF 21.7u: NF 5.562 / 5.491 / 5.483 / 5.480 dB and gain 13.51 / 13.67 /
+13.68 / 13.69 dB with none / 0.25 / 0.50 / 0.95 pF (21u x 7.95u, 15.9u, 30u) a line.
+Top plate on the code line, bottom plate (the larger, substrate side) on VSS: the code line is shielded
+from the substrate by it. One cap a line also keeps the secondary's bank and the load's apart.} 1000 -780 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=CB2 model=cap_cmim w=21.0e-6 l=15.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -630 0 1 {name=l24 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1000 -570 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1150 -600 0 0 {name=CB1 model=cap_cmim w=21.0e-6 l=15.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1150 -630 0 1 {name=l26 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1150 -570 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1300 -600 0 0 {name=CB0 model=cap_cmim w=21.0e-6 l=15.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -630 0 1 {name=l28 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 1300 -570 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {iopin.sym} -600 -800 0 0 {name=p30 lab=OUT}
 C {iopin.sym} -600 -775 0 0 {name=p31 lab=G}
 C {iopin.sym} -600 -750 0 0 {name=p32 lab=S}
