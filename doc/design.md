@@ -29,8 +29,9 @@ RFIN takes out the inductive part, so S11 reads -17.7 dB at 2.44 GHz (`rf` bench
   166 uA; W 120 um, 147 uA for 3.33 mS; 80 um keeps the core near 50 uW with Vgs about 0.38 V.
 - **Transformer** Lp 2.5 nH (Ls 15.6 nH), C_C 1 pF, C_M 0.5 pF: from an ideal-bias sweep at tt (Lp 2 to 3.5 nH,
   C_C 0.5 to 2 pF, C_M 0 to 0.6 pF), the best S11 with NF below 5.5 dB and gain near 14.5 dB.
-- **Load tank**: 3.5 nH with C_LF 0.76 pF fixed, four bank instances (LSB 55 fF, 2.2% of f0), mixer 100 fF,
-  M1's drain and wires; centred at 2.44 GHz at code 3.
+- **Load tank**: 3.5 nH with C_LF 0.71 pF fixed (21.7 um square, set on the extracted core: doc/layout.md),
+  four bank instances (LSB 55 fF, 2.2% of f0), mixer 100 fF, M1's drain and wires; centred at 2.44 GHz at
+  code 3. The code lines B2 B1 B0 carry 0.5 pF each to VSS inside the core (doc/layout.md).
 - **Banks**: one unit cap_cmim 3.3 x 3.3 um (16.9 fF), binary bits as vector instances of the unit, unit switch
   sg13_lv_nmos 5 um / 0.13 um (R_on 131 ohm at tt, off 3.65 fF).
 - **Bias**: beta multiplier MN1 40u/0.5u : MN2 320u/0.5u (K = 8) in weak inversion, pMOS mirror 10u/2u,
