@@ -102,5 +102,33 @@ from the schematic (no layout exists yet) unless marked otherwise.
 25. **The bench's 1 kohm code-line drivers add to the noise and loss of the load tank** (0.107 of F-1 at tt
     from the B2 driver alone; a scratch run with 10 pF on B2 gave NF 5.46 dB, gain 13.97 dB, S11 -18.0 dB
     against 5.61 dB, 13.56 dB, -17.7 dB; doc/design.md section 5). Cause: the on switches' gate capacitance ties
-    the tank to the code line, whose driver resistance is then a lossy, noisy path. Fix: open (see
-    signoff/pending `code-lines`).
+    the tank to the code line, whose driver resistance is then a lossy, noisy path. Fix: a 0.5 pF cap_cmim from
+    each code line to VSS in lna_core (CB2 CB1 CB0): on the extracted core at tt NF 5.48 dB, gain 13.68 dB,
+    S11 -18.3 dB against 5.56 dB, 13.51 dB, -18.2 dB without them (0.95 pF gained 0.003 dB more; doc/layout.md).
+
+## The drawn core (milestone 2)
+
+26. **rppd was no device in LVS.** Cause: Magic writes rppd without EXTBlock (111/0). Fix: the layout script
+    adds it over the resistor as a mask hint (in um: a first try in internal units wrote nothing).
+27. **LVS refused the schematic's wire estimates** (CW1-CW3, ideal capacitors in lna_core). Fix: removed, as
+    planned: the extracted parasitics replace them.
+28. **DRC M2.d (Metal2 area) on 260 unused gate-contact pads.** Fix: gate contacts only on the strapped side,
+    with 0.8 um of Metal2 on the used pads.
+29. **DRC M1.b (Metal1 spacing) between the generator's separate gate pads** at L 0.13 and 0.2 um. Fix: the
+    generator joins the gates (`conn_gates 1`) below L 0.42 um.
+30. **The first drawing put 112 fF of wiring on OUT and pulled the load tank 4.6% low.** Causes: an OUT line
+    under the secondary's bank (36 fF to S) and long parallel strap tails. Fix: C_LF lands on the load row's
+    Metal5 strip, rows right-aligned to the trunks, each strap ends at its own trunk, drain and source Metal2 on
+    opposite halves of the fingers: OUT 62 fF.
+31. **C_LF sized on the schematic left the drawn core's tank 3.5% low** (code 3 at 2.384 GHz at tt, gain
+    9.40 dB at slow; extracted, `signoff sim signoff/thaboost.toml rf`). Fix: C_LF 21.7 um square (0.71 pF),
+    chosen on the extracted core: gain peak 2.439 GHz at tt, gain 11.03 dB at slow (doc/layout.md).
+32. **The load_f0 row's band taken from the schematic's code steps was looser than the drawn core's own.**
+    Fix: the band comes from the extracted core's code steps (2.302-2.540 GHz, inside the schematic's
+    2.287-2.572), so a code 3 inside it keeps the reach of codes 0-7 on the drawn core.
+33. **A 2 pF trial of the code-line cap (21 x 63.5 um) read worse.** Cause: Magic's cap_cmim generator draws
+    at most 30 um a side, the script's bottom-plate tabs missed the plate and it floated; `signoff extract`'s
+    LVS caught it, while a `signoff sim` on that layout still gave figures. Fix: the point was dropped; the
+    drawn cap is 0.5 pF.
+34. **The f0 bench gave no figure at slow with a fixed VG of 0.38 V** (M1 at 15 uA). Fix: a DC-only bench servo
+    holds M1 at 168 uA at every corner behind a 160 Hz filter that does not act on the sweep.
