@@ -132,3 +132,9 @@ from the schematic (no layout exists yet) unless marked otherwise.
     drawn cap is 0.5 pF.
 34. **The f0 bench gave no figure at slow with a fixed VG of 0.38 V** (M1 at 15 uA). Fix: a DC-only bench servo
     holds M1 at 168 uA at every corner behind a 160 Hz filter that does not act on the sweep.
+35. **The core-alone f0 bench stood ideal parts in for blocks.** Cause: its first form held the loop off and
+    set VG with a behavioural servo, with ideal capacitors and a resistor for gate_feed's C_C, C_M and R_G;
+    the specification allows no ideal amplifier or stand-in between the IP's blocks. Fix: the deck places the
+    drawn core in the whole LNA (netlist/thaboost.spice with cgm_bias and gate_feed from their xschem
+    netlists); f0 at code 3 read 2.340 / 2.427 / 2.525 GHz at slow / tt / fast against 2.340 / 2.427 / 2.524
+    with the servo (`signoff sim signoff/lna_core.toml core_f0 --corner C`, extracted core).
