@@ -65,14 +65,16 @@ technique: netlist
 	echo 'set num_threads=1' >> build/technique/.spiceinit
 	cd build/technique && ngspice -b ../../runs/technique.spice 2>&1 | tee technique.log | grep -E '^[a-z_]+ = |technique'
 
-# DR-1 and DR-8 contribution tables (recorded runs outside CI, schematic, about 10 minutes on three jobs):
-# gm mismatch by device group at tt / slow / fast, the corner centres split into their causes, what an ideal
-# trim at 27 C leaves, and the noise sources' shares of F-1 at tt and fast; doc/design.md sections 4 and 5
-# quote runs/contributions.txt
+# DR-1 and DR-8 contribution tables (recorded runs outside CI, schematic, about 30 minutes on three jobs):
+# untrimmed gm (trim code 4) under mismatch by device group at tt / slow / fast, the corner centres split into
+# their causes, the trim's gm against code at 27 C, the trim as built and an ideal trim over 30 seeds, and the
+# noise sources' shares of F-1 at tt and fast (trim code 4); doc/design.md sections 4 and 5 quote
+# runs/contributions.txt
 contributions: netlist
-	@set -o pipefail; { echo "# make contributions: runs/contrib.tcl on the schematic (build/xschem), untrimmed R_B; doc/design.md sections 4-5"; \
+	@set -o pipefail; { echo "# make contributions: runs/contrib.tcl on the schematic (build/xschem), gm bench with its trim search (contributions of gm at code 4); doc/design.md sections 4-5"; \
 	  tclsh runs/contrib.tcl selftest && for c in tt slow fast; do tclsh runs/contrib.tcl gm-groups $$c 30 || exit 1; done; \
-	  tclsh runs/contrib.tcl gm-centres && tclsh runs/contrib.tcl gm-sens && tclsh runs/contrib.tcl gm-trim slow 30 && tclsh runs/contrib.tcl gm-trim fast 30 && \
+	  tclsh runs/contrib.tcl gm-centres && tclsh runs/contrib.tcl gm-sens && \
+	  for c in tt slow fast; do tclsh runs/contrib.tcl gm-trim $$c 30 || exit 1; done; \
 	  tclsh runs/contrib.tcl noise tt && tclsh runs/contrib.tcl noise fast; } | tee runs/contributions.txt
 
 # the crossings (DR-11, DR-12, start-up rail orders, trim codes 0 and 7): recorded runs outside CI, three at a

@@ -1,9 +1,10 @@
 # thaboost contribution runs (recorded runs outside CI, schematic): design review DR-1 and DR-8.
 #
 #   tclsh runs/contrib.tcl gm-groups CORNER [N]   sigma(gm)/gm from each device group's mismatch alone, N seeds
-#   tclsh runs/contrib.tcl gm-centres             gm's corner centres (slow, fast) split into their causes
+#   tclsh runs/contrib.tcl gm-centres             gm's corner centres (slow, fast) split into their causes, and
+#                                                 the trim's gm against code at 27 C on tt / slow / fast
 #   tclsh runs/contrib.tcl gm-sens                the M1 and replica shares by sensitivity (cross-check), tt
-#   tclsh runs/contrib.tcl gm-trim slow|fast [N]  what an ideal trim at 27 C and nominal rails leaves, N seeds
+#   tclsh runs/contrib.tcl gm-trim CORNER [N]     the 3-bit trim as built and an ideal trim at 27 C, N seeds
 #   tclsh runs/contrib.tcl noise CORNER           each noise source's share of F-1 at 2.44 GHz
 #   tclsh runs/contrib.tcl selftest               known answers for the script's spread and noise reader
 #   (`make contributions` runs them all at tt, slow and fast; `make netlist` first.)
@@ -14,12 +15,18 @@
 # taken with the mismatch libraries loaded, seeds 1..N (`.option seed`, as signoff's samples), and mm_ok=0
 # appended to every kit instance outside the group in a copy of the xschem netlists; the "all" group leaves
 # every instance drawn and must reproduce signoff's own samples. gm itself is the gm bench's: the deck is
-# benches/gm.spice with its .include lines replaced, and the figure is benches/lib/post.tcl gm's.
+# benches/gm.spice with its .include lines replaced, and the figures are benches/lib/post.tcl gm's.
+# Which gm: the bench runs a trim search at 27 C / nominal rails (codes 0-7), then every code at the corner.
+# The contributions (gm-groups, gm-centres, gm-sens) are of gm_untrimmed_ms, the corner's gm at code 4 (the
+# untrimmed R_B), which is the spread the trim has to take out: it is a smooth function of each draw, so the
+# groups' variances add. The trimmed gm_ms is a quantised pick of the code and its spread does not split by
+# groups; gm-trim reports it, with the code histogram, beside what an ideal (unquantised) trim would leave.
 # Method, corner centres: the gm bench without mismatch at tt, slow and fast, and at tt with one of the
 # corner's parts moved at a time (resistor corner, temperature, rails, MOS/MIM/HBT process), and along a
 # path that adds them one after the other (res, temperature, rails, MOS, then MIM/HBT/diode), so that the
 # steps sum to the corner's centre; and each corner's process and passives at 27 C and nominal rails, where
-# the production trim (architecture, section 5a) reads the part.
+# the production trim (architecture, section 5a) reads the part: that is the bench's own search (gm27_cK_ms of
+# the corner's run, code 4 for the untrimmed figure).
 # Method, noise: the rf bench's circuit (code 3, mixer load, noiseless 50 ohm source, F = 1 +
 # inoise^2/(4 k 290 K 50 ohm)) with `.noise ... lin 1 2.44g 2.44g 1`, whose summary point leaves every
 # device's output noise density in the noise1 plot; each share of F-1 is its part of onoise^2 times F-1.
@@ -29,10 +36,16 @@
 # printed from a partial set.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+# the kit's .spiceinit finds its OSDI models through $PDK: this script is for ihp-sg13g2 whatever the shell holds
+set ::env(PDK) ihp-sg13g2
 set kit  [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 set models [file join $kit models]
 set out  [file join $root build contrib]
 set jobs [expr {[info exists ::env(CONTRIB_JOBS)] ? $::env(CONTRIB_JOBS) : 3}]
+# each run folder's temperature (C), for the post script's check of the corner run
+set runtemp {}
+# the figure the contributions are of: the corner's gm at trim code 4 (see the method above)
+set gmfig gm_untrimmed_ms
 
 # corners of signoff/thaboost.limits.toml (dio follows the MOS process)
 set corners {
@@ -49,7 +62,7 @@ proc group_of {cell inst} {
         gm_mirror/XMR[1-8]  { return replica }
         gm_mirror/XMN1 - gm_mirror/XMN2 - gm_mirror/XMNC1 - gm_mirror/XMNC2 { return loop }
         gm_mirror/XMP[1-4]  { return pmirror }
-        cgm_bias/XRB*       { return rb }
+        cgm_bias/XRB* - cgm_bias/XMT[0-2] { return rb }
         default             { return rest }
     }
 }
@@ -58,11 +71,15 @@ set groups {m1 replica loop pmirror rb rest}
 # the kit devices that carry an mm_ok switch
 set mmdevs {sg13_lv_nmos sg13_lv_pmos rppd rhigh rsil cap_cmim}
 
-# copy of the three leaf netlists with mm_ok=0 on every kit instance whose group is not in $on ("all": none)
+# copy of the three leaf netlists with mm_ok=0 on every kit instance whose group is not in $on ("all": none);
+# returns how many kit instances each group holds (a group with none is a renamed or missing cell: an error
+# in gm_groups, not a silent zero)
 proc write_cells {file on {edits {}} {extra {}}} {
-    global root mmdevs
+    global root mmdevs groups
     set f [open $file w]
     set seen 0
+    set count {}
+    foreach g $groups { dict set count $g 0 }
     foreach cell {lna_core cgm_bias gate_feed} {
         set src [file join $root build xschem $cell.spice]
         if {![file exists $src]} { error "$src is missing: run make netlist" }
@@ -84,6 +101,7 @@ proc write_cells {file on {edits {}} {extra {}}} {
                 }
                 if {$dev ne ""} {
                     incr seen
+                    dict incr count [group_of $sub $inst]
                     if {$on ne "all" && [group_of $sub $inst] ni $on} { append line " mm_ok=0" }
                 }
             }
@@ -93,6 +111,7 @@ proc write_cells {file on {edits {}} {extra {}}} {
     }
     close $f
     if {$seen == 0} { error "no kit device found in the leaf netlists" }
+    return $count
 }
 
 # the bench's own lines without its title and .include lines
@@ -109,7 +128,7 @@ proc bench_body {bench} {
 
 # one run folder: deck, cells and .spiceinit; c is a corner dict, mm 1 loads the mismatch libraries
 proc make_run {dir bench c mm seed on {body ""} {edits {}} {extra {}}} {
-    global root kit models
+    global root kit models runtemp
     # a fresh folder: no figure may come from an earlier run's files
     file delete -force $dir
     file mkdir $dir
@@ -135,16 +154,19 @@ proc make_run {dir bench c mm seed on {body ""} {edits {}} {extra {}}} {
     if {$body eq ""} { set body [bench_body $bench] }
     puts $f $body
     close $f
-    write_cells [file join $dir cells.spice] $on $edits $extra
+    set count [write_cells [file join $dir cells.spice] $on $edits $extra]
     file copy -force [file join $kit .spiceinit] [file join $dir .spiceinit]
     set s [open [file join $dir .spiceinit] a]
     puts $s "set num_threads=1"
     close $s
+    # the post script checks the corner run's temperature against SIGNOFF_TEMP (as under signoff)
+    dict set runtemp $dir [dict get $d temp]
+    return $count
 }
 
 # run every folder in $dirs, $jobs at a time; each must end with its figures from post.tcl BENCH
 proc run_all {dirs bench} {
-    global jobs root
+    global jobs root runtemp
     set sh [file join [file dirname [lindex $dirs 0]] run.sh]
     set f [open $sh w]
     puts $f {cd "$1" && ngspice -b run.sp > run.log 2>&1; echo "rc $?" >> run.log}
@@ -157,6 +179,7 @@ proc run_all {dirs bench} {
         set log [read $f]
         close $f
         if {![regexp {\nrc 0\n$} $log]} { error "ngspice failed in $d (see its run.log)" }
+        set ::env(SIGNOFF_TEMP) [dict get $runtemp $d]
         if {[catch {exec tclsh [file join $root benches lib post.tcl] $bench $d} txt]} {
             error "run $d failed: $txt"
         }
@@ -179,17 +202,20 @@ proc stats {xs} {
 }
 
 proc gm_groups {corner n} {
-    global corners groups out
+    global corners groups out gmfig
     if {![dict exists $corners $corner]} { error "unknown corner '$corner' (tt slow fast)" }
     set c [dict get $corners $corner]
     set dirs {}
     foreach g [concat all $groups] {
         for {set s 1} {$s <= $n} {incr s} {
             set d [file join $out gm $corner $g s$s]
-            make_run $d gm $c 1 $s [expr {$g eq "all" ? "all" : [list $g]}]
+            set count [make_run $d gm $c 1 $s [expr {$g eq "all" ? "all" : [list $g]}]]
             lappend dirs $d
         }
     }
+    # every group must hold kit instances (a renamed cell would leave its group empty and its share in "rest")
+    dict for {g k} $count { if {$k == 0} { error "group $g holds no kit instance in the netlists" } }
+    puts "kit instances by group: [join [lmap {g k} $count {string cat $g=$k}] { }]"
     # the centre: no mismatch library at all
     set d0 [file join $out gm $corner nominal]
     make_run $d0 gm $c 0 1 all
@@ -199,16 +225,16 @@ proc gm_groups {corner n} {
     make_run $dn gm $c 1 1 none
     lappend dirs $dn
     set r [run_all $dirs gm]
-    set g0 [dict get [dict get $r $d0] gm_ms]
-    set gn [dict get [dict get $r $dn] gm_ms]
-    puts "corner $corner: nominal gm [format %.4f $g0] mS; mismatch libraries, every draw off: [format %.4f $gn] mS; $n seeds"
+    set g0 [dict get [dict get $r $d0] $gmfig]
+    set gn [dict get [dict get $r $dn] $gmfig]
+    puts "corner $corner: $gmfig (trim code 4); nominal gm [format %.4f $g0] mS; mismatch libraries, every draw off: [format %.4f $gn] mS; $n seeds"
     if {abs($gn/$g0 - 1) > 1e-3} { error "mm_ok=0 on every instance does not give the centre" }
     puts [format "%-8s %9s %9s %9s" group mean_ms sigma_ms sigma_pct]
     set sumsq 0.0
     foreach g [concat all $groups] {
         set xs {}
         for {set s 1} {$s <= $n} {incr s} {
-            lappend xs [dict get [dict get $r [file join $out gm $corner $g s$s]] gm_ms]
+            lappend xs [dict get [dict get $r [file join $out gm $corner $g s$s]] $gmfig]
         }
         lassign [stats $xs] m sd
         set pct [expr {100*$sd/$m}]
@@ -222,7 +248,7 @@ proc gm_groups {corner n} {
 }
 
 proc gm_centres {} {
-    global corners out
+    global corners out gmfig
     set tt [dict get $corners tt]
     set runs {}
     foreach corner {slow fast} {
@@ -238,9 +264,6 @@ proc gm_centres {} {
         dict set runs $corner/p3     [dict merge $tt [dict filter $c key res temp vdd vcore]]
         dict set runs $corner/p4     [dict merge $tt [dict filter $c key res temp vdd vcore mos]]
         dict set runs $corner/full   $c
-        # the part of that corner as the production trim sees it: its process and passives at 27 C and 1.20 /
-        # 0.30 V; what an ideal trim leaves at the corner is full minus this
-        dict set runs $corner/trimpoint [dict merge $c [dict filter $tt key temp vdd vcore]]
     }
     dict set runs tt $tt
     set dirs {}
@@ -250,39 +273,77 @@ proc gm_centres {} {
         lappend dirs $d
     }
     set r [run_all $dirs gm]
-    set g0 [dict get [dict get $r [file join $out centres tt]] gm_ms]
-    puts [format "tt: gm %.4f mS, id %.2f uA" $g0 [dict get [dict get $r [file join $out centres tt]] id_ua]]
+    set ftt [dict get $r [file join $out centres tt]]
+    set g0 [dict get $ftt $gmfig]
+    puts [format "tt: gm %.4f mS (code 4), id %.2f uA at code %d" $g0 [dict get $ftt id_ua] [dict get $ftt trim_code]]
     dict for {k c} $runs {
         if {$k eq "tt"} continue
         set fig [dict get $r [file join $out centres $k]]
-        set g [dict get $fig gm_ms]
-        puts [format "%-12s gm %.4f mS (%+.2f %% against tt), id %.2f uA   (%s)" $k $g [expr {100*($g/$g0-1)}] \
-            [dict get $fig id_ua] [join [lmap {a b} $c {string cat $a=$b}] " "]]
+        set g [dict get $fig $gmfig]
+        puts [format "%-12s gm %.4f mS (%+.2f %% against tt)   (%s)" $k $g [expr {100*($g/$g0-1)}] \
+            [join [lmap {a b} $c {string cat $a=$b}] " "]]
+    }
+    # the trim as built, from each centre's own search at 27 C and 1.20 / 0.30 V (the corner's process and
+    # passives): gm against code, the steps, the range about code 4, the chosen code and gm at the corner
+    foreach k {tt slow/full fast/full} {
+        set fig [dict get $r [file join $out centres $k]]
+        set t {}
+        for {set i 0} {$i < 8} {incr i} { lappend t [dict get $fig gm27_c${i}_ms] }
+        set steps {}
+        for {set i 1} {$i < 8} {incr i} { lappend steps [format %.2f [expr {100*([lindex $t $i]/[lindex $t [expr {$i-1}]] - 1)}]] }
+        set c4 [lindex $t 4]
+        set name [lindex [split $k /] 0]
+        puts [format "trim %-4s at 27 C / 1.20 / 0.30 V, codes 0..7: %s mS" $name [join [lmap x $t {format %.4f $x}] " "]]
+        puts [format "trim %-4s code 4 against tt's %+.2f %%; range %+.2f %% (code 0) to %+.2f %% (code 7) of code 4; steps %s %%; largest %.2f %%" \
+            $name [expr {100*($c4/[dict get $ftt gm27_c4_ms] - 1)}] [expr {100*([lindex $t 0]/$c4 - 1)}] \
+            [expr {100*([lindex $t 7]/$c4 - 1)}] [join $steps " "] [::tcl::mathfunc::max {*}$steps]]
+        puts [format "trim %-4s chosen code %d: gm at 27 C %.4f mS (%+.2f %% against 3.33 mS); at the corner %.4f mS trimmed, %.4f mS untrimmed" \
+            $name [dict get $fig trim_code] [lindex $t [dict get $fig trim_code]] \
+            [expr {100*([lindex $t [dict get $fig trim_code]]/3.33 - 1)}] [dict get $fig gm_ms] [dict get $fig $gmfig]]
     }
 }
 
 # sensitivity cross-check at tt for the two largest groups: gm's central differences to a gate offset of
-# +-1 mV (a series source at the gate, i.e. Vt lowered or raised by 1 mV) and to L +-2 nm, on M1 and on the
+# +-1 mV (a series source at the gate, i.e. Vt lowered or raised by 1 mV; it ramps with the rails over the
+# first 1 us, so the circuit at t = 0, rails at 0 V, is the bench's own: with a DC offset there the bench's
+# code read-back, v(T) against half of VDDB = 0 V, reads a stray code and the run is void) and to L +-2 nm, on M1 and on the
 # eight replica devices together, combined with the kit's per-instance sigmas (delvto 3.9 mV um / sqrt(W L),
-# dl 2 nm; the replica's eight draws average, so its sigmas are over sqrt 8); and gm against R_B's length
-# +-5 % (the trim's lever)
+# dl 2 nm; the replica's eight draws average, so its sigmas are over sqrt 8); and gm against R_B: the length
+# of every rppd segment of the chain +-5 % (at code 4 RBT + RB1 + RB0 in series, RB2 shorted by MT2), which
+# moves R_B by about +-5 % less the segments' fixed heads
+proc rb_segments {} {
+    global root
+    set f [open [file join $root build xschem cgm_bias.spice]]
+    set txt [read $f]
+    close $f
+    set segs {}
+    foreach {- inst l} [regexp -all -inline -line {^(XRB\S*)\s.*\srppd\s.*\sl=([0-9.]+)u} $txt] { dict set segs $inst $l }
+    if {[dict size $segs] < 2} { error "cgm_bias: the R_B chain's rppd segments were not found" }
+    return $segs
+}
+
 proc gm_sens {} {
-    global corners out
+    global corners out gmfig
     set tt [dict get $corners tt]
     set runs [dict create base {{} {}}]
+    set segs [rb_segments]
     foreach sg {+ -} sn {p m} {
         dict set runs m1_vt$sn [list [dict create lna_core/XM1 [list {^XM1 OUT G S} "XM1 OUT GM1 S"]] \
-            [dict create lna_core "vdvt_m1 GM1 G dc ${sg}1m"]]
+            [dict create lna_core "vdvt_m1 GM1 G pwl(0 0 1u ${sg}1m)"]]
         dict set runs m1_l$sn [list [dict create lna_core/XM1 [list {l=0.2u} "l=[expr {0.2 + ($sg == "+" ? 0.002 : -0.002)}]u"]] {}]
         set ev {}; set el {}
         for {set k 1} {$k <= 8} {incr k} {
             dict set ev gm_mirror/XMR$k [list {^(XMR\d) X VG SR} "\\1 X VGR SR"]
             dict set el gm_mirror/XMR$k [list {l=0.2u} "l=[expr {0.2 + ($sg == "+" ? 0.002 : -0.002)}]u"]
         }
-        dict set runs mr_vt$sn [list $ev [dict create gm_mirror "vdvt_mr VGR VG dc ${sg}1m"]]
+        dict set runs mr_vt$sn [list $ev [dict create gm_mirror "vdvt_mr VGR VG pwl(0 0 1u ${sg}1m)"]]
         dict set runs mr_l$sn [list $el {}]
-        # R_B's length +-5 % (R_B about +-5 %): the trim's step in gm per step in R_B
-        dict set runs rb$sn [list [dict create cgm_bias/XRB1 [list {l=60.5u} "l=[expr {60.5*($sg == "+" ? 1.05 : 0.95)}]u"]] {}]
+        # the chain's lengths +-5 % (R_B about +-5 %): the trim's step in gm per step in R_B
+        set er {}
+        dict for {inst l} $segs {
+            dict set er cgm_bias/$inst [list "l=${l}u" "l=[format %.4f [expr {$l*($sg == "+" ? 1.05 : 0.95)}]]u"]
+        }
+        dict set runs rb$sn [list $er {}]
     }
     set dirs {}
     dict for {k e} $runs {
@@ -291,7 +352,7 @@ proc gm_sens {} {
         lappend dirs $d
     }
     set r [run_all $dirs gm]
-    foreach k [dict keys $runs] { set g($k) [dict get [dict get $r [file join $out sens $k]] gm_ms] }
+    foreach k [dict keys $runs] { set g($k) [dict get [dict get $r [file join $out sens $k]] $gmfig] }
     set g0 $g(base)
     # percent of gm per mV of gate offset and per nm of L
     set s_m1_vt [expr {100*($g(m1_vtp) - $g(m1_vtm))/(2.0*$g0)}]
@@ -311,40 +372,63 @@ proc gm_sens {} {
         puts [format "%-8s sigma(Vt) %.3f mV -> %.2f %%; sigma(L) %.2f nm -> %.2f %%; together %.2f %% of gm" \
             $who $sv $a $sl $b [expr {hypot($a, $b)}]]
     }
-    puts [format "R_B length -5 %% / +5 %%: gm %.4f / %.4f mS, d ln gm / d ln L(R_B) = %.3f" $g(rbm) $g(rbp) $e_rb]
+    puts [format "R_B chain's lengths (%s) -5 %% / +5 %%: gm %.4f / %.4f mS, d ln gm / d ln L(R_B) = %.3f" \
+        [join [dict keys $segs] " "] $g(rbm) $g(rbp) $e_rb]
 }
 
-# an ideal (unquantised) production trim: each sample (seed) read at 27 C and nominal rails on its corner's
-# process and passives, then at the corner; the ratio is what a trim at 27 C cannot take out
+# how often each of the codes 0..7 occurs in a list of codes ("code:count" for each code 0..7); a value that
+# is not a whole code 0..7 is an error
+proc code_hist {codes} {
+    set h {}
+    for {set k 0} {$k < 8} {incr k} { dict set h $k 0 }
+    foreach c $codes {
+        if {![string is integer -strict $c] || $c < 0 || $c > 7} { error "trim code '$c' is not 0..7" }
+        dict incr h $c
+    }
+    return [join [lmap {k v} $h {string cat $k:$v}] " "]
+}
+
+# the trim over mismatch, N seeds with every draw on (the same decks as signoff's samples): each run holds the
+# bench's search at 27 C / nominal rails on the corner's process and passives and the corner itself, so
+#   as built: trim_code and gm_ms (the chosen code at the corner), against gm_untrimmed_ms (code 4);
+#   ideal (unquantised) trim at 27 C: gm at the corner over gm at 27 C, both at code 4 (gm_untrimmed_ms /
+#   gm27_c4_ms), i.e. the drift of temperature and rails that no trim at 27 C can take out
 proc gm_trim {corner n} {
-    global corners out
-    if {$corner ni {slow fast}} { error "gm-trim takes slow or fast" }
+    global corners out gmfig
+    if {![dict exists $corners $corner]} { error "unknown corner '$corner' (tt slow fast)" }
     set c [dict get $corners $corner]
-    set tp [dict merge $c [dict filter [dict get $corners tt] key temp vdd vcore]]
     set dirs {}
     for {set s 1} {$s <= $n} {incr s} {
-        foreach {k cc} [list corner $c trimpoint $tp] {
-            set d [file join $out trim $corner $k s$s]
-            make_run $d gm $cc 1 $s all
-            lappend dirs $d
-        }
+        set d [file join $out trim $corner s$s]
+        make_run $d gm $c 1 $s all
+        lappend dirs $d
     }
     set r [run_all $dirs gm]
-    set at {}; set tr {}; set res {}
-    for {set s 1} {$s <= $n} {incr s} {
-        set g  [dict get [dict get $r [file join $out trim $corner corner s$s]] gm_ms]
-        set gt [dict get [dict get $r [file join $out trim $corner trimpoint s$s]] gm_ms]
-        lappend at $g
-        lappend tr $gt
-        lappend res [expr {100*($g/$gt - 1)}]
+    foreach v {un at27 tr codes res at27c} { set $v {} }
+    foreach d $dirs {
+        set fig [dict get $r $d]
+        set k [dict get $fig trim_code]
+        lappend un    [dict get $fig $gmfig]
+        lappend at27  [dict get $fig gm27_c4_ms]
+        lappend tr    [dict get $fig gm_ms]
+        lappend codes $k
+        lappend at27c [expr {100*([dict get $fig gm27_c${k}_ms]/3.33 - 1)}]
+        lappend res   [expr {100*([dict get $fig $gmfig]/[dict get $fig gm27_c4_ms] - 1)}]
     }
-    lassign [stats $at] m1 s1
-    lassign [stats $tr] m2 s2
+    set mn ::tcl::mathfunc::min
+    set mx ::tcl::mathfunc::max
+    foreach {name xs} [list "untrimmed (code 4) at the corner" $un "code 4 at 27 C / nominal rails" $at27 \
+            "trimmed (chosen code) at the corner" $tr] {
+        lassign [stats $xs] m sd
+        puts [format "corner %s, %d seeds, %-36s mean %.4f mS, sigma %.2f %%, least %.4f, greatest %.4f mS" \
+            $corner $n $name $m [expr {100*$sd/$m}] [$mn {*}$xs] [$mx {*}$xs]]
+    }
+    puts "corner $corner: trim codes chosen (code:seeds) [code_hist $codes]"
+    puts [format "corner %s: gm at 27 C with the chosen code against 3.33 mS: from %+.2f to %+.2f %%" \
+        $corner [$mn {*}$at27c] [$mx {*}$at27c]]
     lassign [stats $res] m3 s3
-    puts [format "corner %s, %d seeds: at the corner %.4f mS sigma %.2f %%; at 27 C / nominal rails %.4f mS sigma %.2f %%" \
-        $corner $n $m1 [expr {100*$s1/$m1}] $m2 [expr {100*$s2/$m2}]]
-    puts [format "after an ideal trim at 27 C: mean %+.2f %%, sigma %.2f %%, from %+.2f to %+.2f %%" \
-        $m3 $s3 [::tcl::mathfunc::min {*}$res] [::tcl::mathfunc::max {*}$res]]
+    puts [format "corner %s: after an ideal trim at 27 C: mean %+.2f %%, sigma %.2f %%, from %+.2f to %+.2f %%" \
+        $corner $m3 $s3 [$mn {*}$res] [$mx {*}$res]]
 }
 
 # one noise point's densities from an ascii raw file of the noise1 plot: returns onoise_spectrum^2, each
@@ -424,6 +508,7 @@ proc noise {corner} {
         "bank and C_LF MIMs (series R)" {^onoise_r\.xdut\.xcore\.(xb[ls]|xclf)}
         "bias devices (cgm_bias, gm_mirror)" {^onoise_[nr]\.xdut\.(xbias|xcore\.xbias)\.}
         "code-line drivers 1 k (bench)" {^onoise_rb[0-2]$}
+        "trim-line drivers 1 k (bench)" {^onoise_rt[0-2]$}
     }
     set share {}
     dict for {k v} $parts {
@@ -464,6 +549,12 @@ proc selftest {} {
     lassign [stats {1 2 3 4}] m sd
     if {abs($m - 2.5) > 1e-12 || abs($sd - 1.2909944487) > 1e-9} { puts "FAIL stats {1 2 3 4}: $m $sd"; incr bad }
     if {![catch {stats {1}}]} { puts "FAIL stats of one value did not fail"; incr bad }
+    foreach {codes want} {{4 5 4 3 7} "0:0 1:0 2:0 3:1 4:2 5:1 6:0 7:1" {0 7 7} "0:1 1:0 2:0 3:0 4:0 5:0 6:0 7:2"} {
+        if {[code_hist $codes] ne $want} { puts "FAIL code_hist {$codes}: [code_hist $codes]"; incr bad }
+    }
+    foreach codes {{4 8} {4 -1} {4 {}} {4 x} {4 4.5}} {
+        if {![catch {code_hist $codes}]} { puts "FAIL code_hist {$codes} did not fail"; incr bad }
+    }
     foreach {r1 r2} {1k 3k 3k 1k} {
         set d [file join $out selftest r$r1]
         file mkdir $d
@@ -489,7 +580,7 @@ proc selftest {} {
         if {![catch {noise_parts [file join $d none.raw]}]} { puts "FAIL a missing raw file was read"; incr bad }
     }
     if {$bad} { error "selftest: $bad failed" }
-    puts "selftest: stats, noise reader (both orders), truncated and missing raw files: pass"
+    puts "selftest: stats, code histogram (and codes outside 0..7), noise reader (both orders), truncated and missing raw files: pass"
 }
 
 set cmd [lindex $argv 0]
@@ -501,7 +592,7 @@ if {[catch {
         gm-trim    { gm_trim [lindex $argv 1] [expr {[llength $argv] > 2 ? [lindex $argv 2] : 30}] }
         noise      { noise [lindex $argv 1] }
         selftest   { selftest }
-        default    { error "usage: tclsh runs/contrib.tcl gm-groups CORNER \[N\] | gm-centres | gm-sens | gm-trim slow|fast \[N\] | noise CORNER | selftest" }
+        default    { error "usage: tclsh runs/contrib.tcl gm-groups CORNER \[N\] | gm-centres | gm-sens | gm-trim CORNER \[N\] | noise CORNER | selftest" }
     }
 } msg]} {
     puts stderr "contrib.tcl: $msg"
