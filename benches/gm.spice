@@ -17,7 +17,9 @@ thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconducta
 * d(V(G) - V(S)), central difference (meas::gm_central, the last quarter of each level, a linear drift removed
 * between the rest levels before and after; the post refuses a bias that drifts by more than 2 % in a window).
 * The current is read at the VDDC source (the mixer is DC-blocked, so I(VDDC) is M1's, DR-6).
-* The post script finds each code's window from the code read back on the pins (not from this schedule), and
+* The post script finds each code's window from the code read back on the pins (not from this schedule; a bit
+* reads 1 above half of VDDB, and every bit reads 0 while VDDB is under 0.1 V, so that a pin's leakage at the
+* ramp's start is not read as a code), and
 * checks from the recorded rails and a bench thermometer (a 1 kohm resistor, TC1 1e-3/K, fed 1 mA: outside
 * the IP) that the search ran at 1.20 / 0.30 V and 27 C and the corner at its own rails and temperature.
 * Measuring every code at the corner (seven windows more than the chosen code alone) gives the same figure as a
@@ -89,7 +91,7 @@ tran 5n $&tstop_c 0 25n
 let istim = i(vam)
 let icore = -i(vvddc)
 let vgs = v(xdut.G) - v(xdut.S)
-let code = 4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB))
+let code = (v(VDDB) gt 0.1)*(4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB)))
 let vddb = v(VDDB)
 let vddc = v(VDDC)
 let tempc = 27 + (v(th) - 1)/1e-3
@@ -102,7 +104,7 @@ tran 5n $&tstop_c 0 25n
 let istim = i(vam)
 let icore = -i(vvddc)
 let vgs = v(xdut.G) - v(xdut.S)
-let code = 4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB))
+let code = (v(VDDB) gt 0.1)*(4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB)))
 let vddb = v(VDDB)
 let vddc = v(VDDC)
 let tempc = 27 + (v(th) - 1)/1e-3
