@@ -138,3 +138,10 @@ from the schematic (no layout exists yet) unless marked otherwise.
     drawn core in the whole LNA (netlist/thaboost.spice with cgm_bias and gate_feed from their xschem
     netlists); f0 at code 3 read 2.340 / 2.427 / 2.525 GHz at slow / tt / fast against 2.340 / 2.427 / 2.524
     with the servo (`signoff sim signoff/lna_core.toml core_f0 --corner C`, extracted core).
+36. **The gm bench could void a run by reading a code before the rail was up.** Cause: its code read-back
+    compared each trim pin with half of V(VDDB), and at t = 0 both are 0 V, so a pin's leakage of a few aV
+    read as a 1 and code 7 "appeared twice" (met in a contribution run with a 1 mV offset source at M1's
+    gate). A first fix with a 0.1 V margin on the threshold made rising and falling bits cross at different
+    times, and code 0 appeared twice at the 3-to-4 step. Fix: every bit reads 0 while V(VDDB) is under 0.1 V;
+    the threshold stays at half of VDDB (`signoff sim signoff/thaboost.toml gm --corner tt --samples 0`:
+    trim code 4, 3.2982 mS, as before).
