@@ -8,15 +8,15 @@ T {gm_mirror: matched half of the constant-gm bias (drawn beside M1 in lna_core)
 T {Ports: VDDB VDDC VSS VG NR PB NN. VDDB 1.08-1.32 V, VDDC 0.27-0.33 V (drain rail of M1, reference only).} -1000 -1370 0 0 0.22 0.22 {}
 T {Function: beta-multiplier loop MN1 (1x) / MN2 (8x, source NR to R_B in cgm_bias), pMOS mirror MP1/MP2,} -1000 -1340 0 0 0.22 0.22 {}
 T {MNC1/MNC2 level diodes that hold MN2's drain at NN (equal Vds in the pair, so DIBL does not move K).} -1000 -1310 0 0 0.22 0.22 {}
-T {Loop in weak inversion: I ~ Vt ln(8)/R_B (63 mV on R_B at tt, body effect included). MP3 copies 10x into the replica MR (8 x 5u/0.2u = M1/2),} -1000 -1280 0 0 0.22 0.22 {}
+T {Loop in weak inversion: I ~ Vt ln(8)/R_B (63 mV on R_B at tt, body effect included). MP3 copies 2.5x into the replica MR (2 x 5u/0.2u = M1/8),} -1000 -1280 0 0 0.22 0.22 {}
 T {cascoded by MC whose gate Y = VDDC + Vgs(MD): MR's drain X sits 20-60 mV under VDDC, as M1's drain sits at VDDC.} -1000 -1250 0 0 0.22 0.22 {}
 T {VG = MR's gate = MC's drain (cascoded diode, single stage, no amplifier). RD copies the secondary's DC drop.} -1000 -1220 0 0 0.22 0.22 {}
-T {Operating point at tt (1.20 V / 0.30 V, 27 C, from a transient after a 1 us ramp):} -1000 -1190 0 0 0.22 0.22 {}
-T {  VG 0.381 V  NN 0.213 V  PB 0.664 V  NR 0.063 V  N2 0.519 V  D2 0.287 V  X 0.271 V  Y 0.664 V  SR 2.8 mV} -1000 -1160 0 0 0.22 0.22 {}
-T {  loop 8.1 uA + 8.1 uA, MR 82 uA (MP3), MD 4.1 uA (MP4, returned into VDDC, so I(VDDC) = I(M1) - 4.1 uA);} -1000 -1130 0 0 0.22 0.22 {}
-T {  M1 (80u/0.2u, 4.67 ohm drain, 17.1 ohm source) then carries 170 uA with gm 3.33 mS (electrical, dI/d(VG-VS)).} -1000 -1100 0 0 0.22 0.22 {}
-T {Current budget from VDDB: 103 uA at tt with cgm_bias (its 1.2 uA start-up sense included), 124 uW.} -1000 -1070 0 0 0.22 0.22 {}
-T {Slow (ss, wcs, 1.08 V, -20 C): PB 0.509 V, D2 0.340 V, NR 0.051 V: MNC2 Vds 0.17 V, MN2 Vds 0.29 V; gm moves -1.7% at VDDB 0.94 V.} -1000 -1040 0 0 0.22 0.22 {}
+T {Operating point at tt (1.20 V / 0.30 V, 27 C, schematic: the startup bench's deck at tramp 1 us, read at its end by hand):} -1000 -1190 0 0 0.22 0.22 {}
+T {  VG 0.380 V  NN 0.213 V  PB 0.665 V  NR 0.063 V  N2 0.518 V  D2 0.287 V  X 0.271 V  Y 0.663 V  SR 2.75 mV} -1000 -1160 0 0 0.22 0.22 {}
+T {  loop 8.0 uA + 8.0 uA, MR 2 x 10.1 uA (MP3), MD 4.0 uA (MP4, returned into VDDC, so I(VDDC) = I(M1) - 4.0 uA);} -1000 -1130 0 0 0.22 0.22 {}
+T {  M1 (80u/0.2u, 4.67 ohm drain, 17.1 ohm source) then carries 168 uA, gm 3.298 mS at code 4 (gm bench, tt, schematic).} -1000 -1100 0 0 0.22 0.22 {}
+T {Current budget from VDDB: 41.4 uA at tt with cgm_bias (its 1.2 uA start-up sense included), 49.7 uW; total with the core 98.9 uW (startup bench).} -1000 -1070 0 0 0.22 0.22 {}
+T {Slow (ss, wcs, 1.08 V, -20 C, same hand read): PB 0.516 V, D2 0.337 V, NR 0.051 V: MNC2 Vds 0.18 V, MN2 Vds 0.29 V. Fast (1.32 / 0.33 V, 85 C): X 0.269 V, 61 mV under VDDC.} -1000 -1040 0 0 0.22 0.22 {}
 C {iopin.sym} -1100 -600 0 0 {name=p1 lab=VDDB}
 C {iopin.sym} -1100 -560 0 0 {name=p2 lab=VDDC}
 C {iopin.sym} -1100 -520 0 0 {name=p3 lab=VSS}
@@ -52,8 +52,8 @@ C {lab_pin.sym} -80 -700 0 1 {name=l15 sig_type=std_logic lab=VDDB}
 T {MP2 pmos W 10u L 2u ng 2: diode of the loop mirror (1:1 with MP1)} -160 -655 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -700 0 0 {name=MP3
 l=2u
-w=100u
-ng=20
+w=25u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -62,7 +62,7 @@ C {lab_pin.sym} 520 -670 0 1 {name=l16 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 520 -730 0 1 {name=l17 sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} 480 -700 0 0 {name=l18 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 520 -700 0 1 {name=l19 sig_type=std_logic lab=VDDB}
-T {MP3 pmos W 100u L 2u ng 20: 10 MP2 fingers: 80 uA into the replica} 440 -655 0 0 0.20 0.20 {}
+T {MP3 pmos W 25u L 2u ng 5: 2.5 MP2 (5 of its 5u fingers): 20 uA, 10.1 uA an MR instance as the eight-instance replica had, so VG and gm hold} 440 -655 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=MP4
 l=2u
 w=5u
@@ -140,11 +140,11 @@ C {lab_pin.sym} 1120 -480 0 1 {name=l40 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1120 -420 0 1 {name=l41 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1080 -450 0 0 {name=l42 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1120 -450 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {MD nmos W 5u L 0.2u ng 1: one MC finger at 0.8x its current: Y = VDDC + Vgs} 1040 -405 0 0 0.20 0.20 {}
+T {MD nmos W 5u L 0.2u ng 1: one MC finger at 0.8x its current (4.0 against 5.05 uA): Y = VDDC + Vgs; kept as it was} 1040 -405 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -450 0 0 {name=MC
 l=0.2u
-w=80u
-ng=16
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -153,7 +153,7 @@ C {lab_pin.sym} 520 -480 0 1 {name=l44 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 520 -420 0 1 {name=l45 sig_type=std_logic lab=X}
 C {lab_pin.sym} 480 -450 0 0 {name=l46 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 520 -450 0 1 {name=l47 sig_type=std_logic lab=VSS}
-T {MC nmos W 80u L 0.2u ng 16: replica cascode, 5u fingers as MD; wide for low Vdsat (VG - VDDC 0.08 V at tt)} 440 -405 0 0 0.20 0.20 {}
+T {MC nmos W 20u L 0.2u ng 4: replica cascode, 5u fingers as MD, two a replica instance (5.05 uA a finger, as before); low Vdsat (VG - VDDC 0.08 V at tt)} 440 -405 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 100 0 0 {name=MR1
 l=0.2u
 w=5u
@@ -166,7 +166,7 @@ C {lab_pin.sym} -680 70 0 1 {name=l48 sig_type=std_logic lab=X}
 C {lab_pin.sym} -680 130 0 1 {name=l49 sig_type=std_logic lab=SR}
 C {lab_pin.sym} -720 100 0 0 {name=l50 sig_type=std_logic lab=VG}
 C {lab_pin.sym} -680 100 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {MR1 nmos W 5u L 0.2u ng 1: replica of one M1 finger (M1 = 16 x 5u/0.2u); 8 instances: M1/2 area, L spread averaged} -760 145 0 0 0.20 0.20 {}
+T {MR1 nmos W 5u L 0.2u ng 1: replica of one M1 finger (M1 = 16 x 5u/0.2u); 2 separate instances (M1/8): the trim takes out their spread, L drawn per instance} -760 145 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -350 160 0 0 {name=MR2
 l=0.2u
 w=5u
@@ -180,93 +180,15 @@ C {lab_pin.sym} -330 190 0 1 {name=l53 sig_type=std_logic lab=SR}
 C {lab_pin.sym} -370 160 0 0 {name=l54 sig_type=std_logic lab=VG}
 C {lab_pin.sym} -330 160 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {MR2 nmos W 5u L 0.2u ng 1: copy of an M1 finger} -410 205 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MR3
-l=0.2u
+C {sg13g2_pr/rppd.sym} 350 100 0 0 {name=RD
 w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 70 0 1 {name=l56 sig_type=std_logic lab=X}
-C {lab_pin.sym} 20 130 0 1 {name=l57 sig_type=std_logic lab=SR}
-C {lab_pin.sym} -20 100 0 0 {name=l58 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 20 100 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {MR3 nmos W 5u L 0.2u ng 1: copy of an M1 finger} -60 145 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 160 0 0 {name=MR4
-l=0.2u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 370 130 0 1 {name=l60 sig_type=std_logic lab=X}
-C {lab_pin.sym} 370 190 0 1 {name=l61 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 330 160 0 0 {name=l62 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 370 160 0 1 {name=l63 sig_type=std_logic lab=VSS}
-T {MR4 nmos W 5u L 0.2u ng 1: copy of an M1 finger} 290 205 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MR5
-l=0.2u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 70 0 1 {name=l64 sig_type=std_logic lab=X}
-C {lab_pin.sym} 720 130 0 1 {name=l65 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 680 100 0 0 {name=l66 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 720 100 0 1 {name=l67 sig_type=std_logic lab=VSS}
-T {MR5 nmos W 5u L 0.2u ng 1: copy of an M1 finger} 640 145 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 160 0 0 {name=MR6
-l=0.2u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1070 130 0 1 {name=l68 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1070 190 0 1 {name=l69 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 1030 160 0 0 {name=l70 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1070 160 0 1 {name=l71 sig_type=std_logic lab=VSS}
-T {MR6 nmos W 5u L 0.2u ng 1: copy of an M1 finger} 990 205 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MR7
-l=0.2u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 70 0 1 {name=l72 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1420 130 0 1 {name=l73 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 1380 100 0 0 {name=l74 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1420 100 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {MR7 nmos W 5u L 0.2u ng 1: copy of an M1 finger} 1340 145 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 160 0 0 {name=MR8
-l=0.2u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1770 130 0 1 {name=l76 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1770 190 0 1 {name=l77 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 1730 160 0 0 {name=l78 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1770 160 0 1 {name=l79 sig_type=std_logic lab=VSS}
-T {MR8 nmos W 5u L 0.2u ng 1: copy of an M1 finger} 1690 205 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 2200 100 0 0 {name=RD
-w=10u
-l=1.05u
+l=2.36u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2200 70 0 1 {name=l80 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 2200 130 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {RD rppd W 10u L 1.05u: 34 ohm = 2 x 17.1: the secondary's DC drop at half current} 2140 145 0 0 0.20 0.20 {}
+C {lab_pin.sym} 350 70 0 1 {name=l80 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 350 130 0 1 {name=l81 sig_type=std_logic lab=VSS}
+T {RD rppd W 5u L 2.36u: 136 ohm = 8 x 17.1: the secondary's DC drop at an eighth of the current (SR 2.75 mV, S 2.88 mV)} 290 145 0 0 0.20 0.20 {}
