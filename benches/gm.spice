@@ -7,8 +7,9 @@ thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconducta
 *   search: vdd = 1.20, vcore = 0.30 (alterparam), temperature 27 C (option temp, set after the reset);
 *   corner: the corner's own rails (saved before any alterparam) and temperature (the netlist's, restored by reset).
 * Each transient ramps the rails in 1 us and rests at code 0 (the first steps at 11 us: the start-up row's 10 us
-* after the ramp); then the trim code steps 0, 1 .. 7 (pulses on T2 T1 T0 at VDDB level, behind 1 kohm as a
-* logic driver), one window of tw = 2.5 us a code: the code changes, the bias settles for tset = 1 us, then
+* after the ramp); then the trim code steps through all eight codes in Gray order 0 1 3 2 6 7 5 4, one bit at a
+* step, so no code is read in passing on an edge (pulses on T2 T1 T0 at VDDB level, behind 1 kohm as a logic
+* driver), one window of tw = 2.5 us a code: the code changes, the bias settles for tset = 1 us, then
 * +step, -step and 0 on the gate line, tlev = 0.5 us a level. After a code step I(VDDC) settles with a time
 * constant of about 60 ns at tt (within 0.01 % after 0.4 us; hand read of this bench's waveform at code 4 to 5).
 * gm, electrical and with no device name, so it runs on the extracted core too (design review DR-4): a
@@ -48,9 +49,12 @@ vvddc VDDC 0 pwl(0 0 1u {vcore})
 rb2 B2 0 1k
 rb1 VDDB B1 1k
 rb0 VDDB B0 1k
-* trim code: bit k is 1 in windows whose index has bit k set (0, 1 .. 7), 20 ns edges, VDDB level through 1 kohm
-vc0 c0 0 pulse(0 1 {tc0 + tw} 20n 20n {tw - 20n} {2*tw})
-vc1 c1 0 pulse(0 1 {tc0 + 2*tw} 20n 20n {2*tw - 20n} {4*tw})
+* trim code: windows 0..7 hold codes 0 1 3 2 6 7 5 4 (Gray: bit k of window w is bit k of w xor w/2), 20 ns
+* edges, VDDB level through 1 kohm. With binary order (0, 1 .. 7) two or three bits cross at once at some steps,
+* and a time point between their crossings reads another code (3 -> 4 read 6 for one point in a sample at fast,
+* schematic, two-instance replica): the post refuses a code seen twice, and that sample had no figure.
+vc0 c0 0 pulse(0 1 {tc0 + tw} 20n 20n {2*tw - 20n} {4*tw})
+vc1 c1 0 pulse(0 1 {tc0 + 2*tw} 20n 20n {4*tw - 20n} {8*tw})
 vc2 c2 0 pulse(0 1 {tc0 + 4*tw} 20n 20n {4*tw - 20n} {8*tw})
 bt2 nt2 0 v = v(VDDB)*v(c2)
 bt1 nt1 0 v = v(VDDB)*v(c1)
