@@ -145,3 +145,20 @@ from the schematic (no layout exists yet) unless marked otherwise.
     times, and code 0 appeared twice at the 3-to-4 step. Fix: every bit reads 0 while V(VDDB) is under 0.1 V;
     the threshold stays at half of VDDB (`signoff sim signoff/thaboost.toml gm --corner tt --samples 0`:
     trim code 4, 3.2982 mS, as before).
+
+## The smaller replica (milestone 2)
+
+37. **Bias power 171.6 uW at tt, 98 uW of it in the replica MR (82 uA from VDDB); a typical part forced to
+    trim code 7 drew 205.7 uW against the 200 uW row** (runs/crossings.md before the change). Cause: the replica
+    was sized for matching (M1/2 in area) before the trim existed. Fix: with the trim in, MR is two 5u/0.2u
+    instances (M1/8), MP3 5 fingers, MC 4 fingers, RD 136 ohm (8 x the secondary's 17.1 ohm): 98.9 uW at tt,
+    118.4 uW at forced code 7; trimmed gm 3.255-3.401 / 3.070-3.327 / 3.354-3.497 mS at tt / slow / fast over
+    30 samples each (`signoff sim signoff/thaboost.toml gm --corner C --samples 30 --schematic`, commit b42bd22).
+38. **A three-instance replica moved gm by one trim step.** Cause: MP3 is built from whole 4.1 uA fingers of
+    MP2, and three instances need 7.5 fingers to hold M1's current density; 8 or 7 fingers moved gm at code 4
+    by +5.1% / -5.2%, and 8 fingers put the core rail at 52.7 uW. Fix: an instance count that the fingers
+    divide (2 instances with 5 fingers; 4 with 10 would also do).
+39. **The gm bench read a code in passing.** Cause: the trim code stepped in binary order, so at 3 to 4 three
+    pins crossed together and one time point between the crossings read code 6 (fast, sample 11); the post
+    refused the run as "code 6 appears twice". Fix: the codes step in Gray order (0 1 3 2 6 7 5 4), one pin a
+    step; over 90 samples the figures agree with binary order within 1e-4 mS.
