@@ -1,8 +1,10 @@
 # thaboost: build and check.
-#   make                  netlist the xschem cells and run every bench at the typical corner, then print the table
+#   make                  netlist the xschem cells, draw the core, run every bench at the typical corner (side by side,
+#                         no mismatch samples) and print the tables
 #   make sim BENCH=rf CORNER=tt   one bench at one corner
 #   make test             the project's own tests (measurement code, dead-bias cases)
-#   make check            what CI runs: netlist, `signoff run` on each configuration, the tests, the pending list
+#   make layout           draw lna_core (layout/lna_core.tcl, Magic in batch): build/layout/lna_core.gds
+#   make check            what CI runs: netlist, layout, `signoff run` on each configuration, the tests, the pending list
 #   make contributions    recorded runs outside CI: gm mismatch and corner contributions, noise shares (runs/)
 #   make crossings        recorded runs outside CI: the crossing corners, rail orders, trim and tuning codes (runs/crossings.md)
 # Only SIGNOFF PASS from `signoff run` is signed off.
@@ -35,21 +37,21 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a subcell"; rm -f $@; exit 1; }
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every bench once at the typical corner, side by side (one ngspice thread each) and without mismatch samples
 # (CI's `signoff run` keeps the 30 samples a corner); each bench leaves its table in
 # build/signoff/thaboost.sim.BENCH/spec/table.md, printed at the end
-typ: netlist
+typ: netlist layout
 	@$(MAKE) --no-print-directory -j$(words $(BENCHES)) $(BENCHES:%=typ-%)
 	@for b in $(BENCHES); do cat build/signoff/thaboost.sim.$$b/spec/table.md || exit 1; done
 
-$(BENCHES:%=typ-%): typ-%: netlist
+$(BENCHES:%=typ-%): typ-%: netlist layout
 	@signoff sim $(CONFIG) $* --corner tt --samples 0 >build/typ-$*.log 2>&1 || { cat build/typ-$*.log; exit 1; }
 	@head -n 1 build/typ-$*.log
 
-test: netlist
+test: netlist layout
 	tclsh tests/run.tcl
 
 check:
@@ -79,7 +81,7 @@ contributions: netlist
 
 # the crossings (DR-11, DR-12, start-up rail orders, trim codes 0 and 7): recorded runs outside CI, three at a
 # time; runs/crossings.tcl writes runs/crossings.md (generated, committed with its generator)
-crossings: netlist
+crossings: netlist layout
 	tclsh runs/crossings.tcl 3
 
 # the drawn core: layout/lna_core.tcl run by Magic in batch with the kit's generators; writes
