@@ -17,6 +17,8 @@ set FW     5.0    ;# finger width of M1, MR, MC, MD, MNC1/2 and the pMOS mirror 
 set FWLOOP 10.0   ;# finger width of the loop pair MN1/MN2 (10u fingers, L 0.5u)
 set SWW    2.5    ;# bank switch finger width: W 5u as ng 2 (shared centre drain)
 set SWL    0.13   ;# bank switch length
+set RDW    5.0    ;# RD (rppd, bar 0) width ...
+set RDL    2.36   ;# ... and length: 5u x 2.36u, 136 ohm
 set CAPU   3.3    ;# unit cap_cmim side (16.9 fF)
 set CLFS   21.7   ;# fixed load cap C_LF side (the load tank at 2.44 GHz at tt, extracted)
 set DECW   21.0   ;# code-line decoupling cap_cmim, width (x) ...
@@ -419,36 +421,41 @@ proc clf {x0 by xbank} {
 }
 
 # ---------------------------------------------------------------------------------------------------
-# RD: rppd W 10u L 1.05u, bar 0 (contact rows, CntB.h1), in its own lane: R1 (top) to SR, R2 (bottom)
-# and its substrate guard ring to VSS.
+# RD: rppd W 5u L 2.36u (136 ohm), bar 0 (contact rows, CntB.h1), in its own lane: R1 (top) to SR, R2
+# (bottom) and its substrate guard ring to VSS. The offsets below are the generator's, read from its cell
+# (bar 0): poly heads 0.43u beyond L at each end, contact Metal2 from 0.055u to 0.425u beyond L/2, the guard
+# ring's Metal1 from 0.91u to 1.07u beyond L/2 and 0.64u beyond W/2, the outline 0.74u / 1.17u beyond.
 proc rd_row {base} {
+    set hw [expr {$::RDW/2.0}]
+    set hl [expr {$::RDL/2.0}]
     set p [sg13g2::rppd_defaults]
-    dict set p w 10
-    dict set p l 1.05
+    dict set p w $::RDW
+    dict set p l $::RDL
     dict set p bar 0
-    set yc [expr {$base + 1.9}]
-    set xc [expr {$::XR - 5.56}]
+    set yc [expr {$base + $hl + 1.375}]
+    set xc [expr {$::XR - $hw - 0.56}]
     lassign $::keepout kx ky
-    if {$xc - 5.6 < $kx && $base < $ky} { error "RD runs into C_LF" }
+    if {$xc - $hw - 0.6 < $kx && $base < $ky} { error "RD runs into C_LF" }
     place rppd $p $xc $yc
     # Magic's GDS of an rppd lacks EXTBlock (111/0), without which the kit's rules see no resistor:
     # a mask hint on this cell (in um) writes it, over the resistor's poly grown by 0.18u (as the kit's PCell)
     set eb {}
-    foreach v [list [expr {$xc - 5.18}] [expr {$yc - 1.135}] [expr {$xc + 5.18}] [expr {$yc + 1.135}]] {
+    foreach v [list [expr {$xc - $hw - 0.18}] [expr {$yc - $hl - 0.61}] \
+                    [expr {$xc + $hw + 0.18}] [expr {$yc + $hl + 0.61}]] {
         lappend eb [g $v]
     }
     property MASKHINTS_EXTBLOCK [join $eb " "]
-    R via2 [expr {$xc - 4.8}] [expr {$yc + 0.625}] [expr {$xc + 4.8}] [expr {$yc + 0.905}]
-    strap SR m3 [expr {$xc - 4.93}] [expr {$yc + 0.58}] [expr {$yc + 0.95}]
-    R via2 [expr {$xc - 4.8}] [expr {$yc - 0.905}] [expr {$xc + 4.8}] [expr {$yc - 0.625}]
+    R via2 [expr {$xc - $hw + 0.2}] [expr {$yc + $hl + 0.1}] [expr {$xc + $hw - 0.2}] [expr {$yc + $hl + 0.38}]
+    strap SR m3 [expr {$xc - $hw + 0.07}] [expr {$yc + $hl + 0.055}] [expr {$yc + $hl + 0.425}]
+    R via2 [expr {$xc - $hw + 0.2}] [expr {$yc - $hl - 0.38}] [expr {$xc + $hw - 0.2}] [expr {$yc - $hl - 0.1}]
     # guard ring's lower side up to Metal3
-    R m1 [expr {$xc - 5.0}] [expr {$yc - 1.9}] [expr {$xc + 5.0}] [expr {$yc - 1.44}]
-    R via1 [expr {$xc - 4.9}] [expr {$yc - 1.85}] [expr {$xc + 4.9}] [expr {$yc - 1.55}]
-    R m2 [expr {$xc - 5.0}] [expr {$yc - 1.9}] [expr {$xc + 5.0}] [expr {$yc - 1.5}]
-    R via2 [expr {$xc - 4.9}] [expr {$yc - 1.85}] [expr {$xc + 4.9}] [expr {$yc - 1.55}]
-    strap VSS m3 [expr {$xc - 5.0}] [expr {$yc - 1.9}] [expr {$yc - 0.58}]
-    xmax [expr {$xc + 5.6}]
-    return [expr {$yc + 1.6}]
+    R m1 [expr {$xc - $hw}] [expr {$yc - $hl - 1.375}] [expr {$xc + $hw}] [expr {$yc - $hl - 0.915}]
+    R via1 [expr {$xc - $hw + 0.1}] [expr {$yc - $hl - 1.325}] [expr {$xc + $hw - 0.1}] [expr {$yc - $hl - 1.025}]
+    R m2 [expr {$xc - $hw}] [expr {$yc - $hl - 1.375}] [expr {$xc + $hw}] [expr {$yc - $hl - 0.975}]
+    R via2 [expr {$xc - $hw + 0.1}] [expr {$yc - $hl - 1.325}] [expr {$xc + $hw - 0.1}] [expr {$yc - $hl - 1.025}]
+    strap VSS m3 [expr {$xc - $hw}] [expr {$yc - $hl - 1.375}] [expr {$yc - $hl - 0.055}]
+    xmax [expr {$xc + $hw + 0.6}]
+    return [expr {$yc + $hl + 1.075}]
 }
 
 # ---------------------------------------------------------------------------------------------------
@@ -509,22 +516,23 @@ lassign [clf 0.0 $by3 $xbank] xclf yclf
 set y [bank_row $by3 $xbank 1 S]
 set ::keepout [list [expr {$xclf + 1.5}] [expr {$yclf + 1.0}]]
 
-# Row A: M1 (4 devices of 4 fingers, 5u/0.2u) interleaved with the replica MR (4 devices of 2 fingers,
-# the same 5u/0.2u fingers), so that M1 and MR see the same gradients along the row; 2-finger dummies
-# at both ends (all terminals on VSS) give the outer fingers the same neighbours as the inner ones.
+# Row A: M1 (16 fingers 5u/0.2u as 4 | 8 | 4) with the replica's two single-finger devices MR1 and MR2 (the
+# same 5u/0.2u finger, each its own instance: the kit draws L spread and Vt per instance) between the M1
+# groups at mirror positions about the row's middle: M1 and the replica share one centroid, so a linear
+# gradient along the row moves both alike. 2-finger dummies at both ends (all terminals on VSS) give M1's
+# outer fingers the same neighbours as the inner ones.
 # Stripes: M1 drain OUT / source S, MR drain X / source SR. Gates: M1 (G) joined above, MR (VG) below.
 # Bands top to bottom X, OUT, SR, S: the output's strap lies beside neither the input's (S) nor M1's gate (G).
 set y [mos_row nmos $FW 0.2 [expr {$y + 2.0}] {
     {2 DUMMY DUMMY DUMMY}
-    {4 OUT S G} {2 X SR VG} {4 OUT S G} {2 X SR VG}
-    {2 X SR VG} {4 OUT S G} {2 X SR VG} {4 OUT S G}
+    {4 OUT S G} {1 X SR VG} {8 OUT S G} {1 X SR VG} {4 OUT S G}
     {2 DUMMY DUMMY DUMMY}
 } G VG VSS {X OUT SR S} 1]
 
-# Row B: the replica's cascode MC (16 fingers 5u/0.2u, as two halves) around its gate diode MD (one finger):
-# MC drain VG / source X, gate Y; MD drain Y / source VDDC, gate Y.
+# Row B: the replica's cascode MC (4 fingers 5u/0.2u, as two halves of 2) around its gate diode MD (one
+# finger): MC's centroid on MD. MC drain VG / source X, gate Y; MD drain Y / source VDDC, gate Y.
 set y [mos_row nmos $FW 0.2 [expr {$y + $ROWSP}] {
-    {8 VG X Y} {1 Y VDDC Y} {8 VG X Y}
+    {2 VG X Y} {1 Y VDDC Y} {2 VG X Y}
 } Y "" VSS {} 1]
 
 # RD in its own lane
@@ -543,11 +551,13 @@ set y [mos_row nmos $FWLOOP 0.5 [expr {$y + $ROWSP}] {
     {16 D2 NR NN} {4 NN VSS NN} {16 D2 NR NN}
 } NN "" VSS {} 1]
 
-# Row E: the pMOS mirror (all 5u/2u fingers, sources VDDB, gates PB) in one n-well: MP3 (10x, two halves
-# of 10 fingers) around the loop mirror MP1 / MP2 / MP1 (MP1's two fingers on both sides of the diode MP2:
-# common centroid of the 1:1 loop mirror), MP4 (one finger) at the end.
+# Row E: the pMOS mirror (all 5u/2u fingers, sources VDDB, gates PB) in one n-well, MP4 (one finger) at the
+# end, then MP3 (5 fingers, 2.5 x MP2: it sets the replica's current) as 2 | 1 | 2 around the loop mirror:
+# MP3 (2) | MP1 | MP2 | MP3 (1) | MP2 | MP1 | MP3 (2). MP1, MP2 and MP3 each sit symmetric about MP3's middle
+# finger: the 1:1 loop mirror and the 2.5:1 copy into the replica share one centroid along the row.
 set y [mos_row pmos $FW 2.0 [expr {$y + 2.0}] {
-    {1 Y VDDB PB} {10 VG VDDB PB} {1 N2 VDDB PB} {2 PB VDDB PB} {1 N2 VDDB PB} {10 VG VDDB PB}
+    {1 Y VDDB PB} {2 VG VDDB PB} {1 N2 VDDB PB} {1 PB VDDB PB} {1 VG VDDB PB} {1 PB VDDB PB} {1 N2 VDDB PB}
+    {2 VG VDDB PB}
 } PB "" VDDB]
 
 trunks {OUT G S VG VDDC VDDB NR PB NN B2 B1 B0 VSS}
