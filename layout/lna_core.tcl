@@ -20,7 +20,7 @@ set SWL    0.13   ;# bank switch length
 set RDW    5.0    ;# RD (rppd, bar 0) width ...
 set RDL    2.36   ;# ... and length: 5u x 2.36u, 136 ohm
 set CAPU   3.3    ;# unit cap_cmim side (16.9 fF)
-set CLFS   21.7   ;# fixed load cap C_LF side (the load tank at 2.44 GHz at tt, extracted)
+set CLFS   21.75  ;# fixed load cap C_LF side (the load tank at 2.44 GHz at tt, extracted)
 set DECW   21.0   ;# code-line decoupling cap_cmim, width (x) ...
 set DECL   15.9   ;# ... and length (y): 21u x 15.9u, 0.50 pF each
 set UP     5.0    ;# bank unit pitch: 2.9u top-plate pads leave the 1.64u TopMetal1 spacing
