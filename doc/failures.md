@@ -78,8 +78,9 @@ from the schematic (no layout exists yet) unless marked otherwise.
     short binary segments, so R_B moves in equal ohms while gm goes as R_B^-0.76 (doc/design.md section 4): the
     gm step is largest at the top code, and the 5% LSB there fixes the smallest segment; below code 4 the same
     ohms give only 3.5-3.8% steps (tt steps 3.5, 3.8, 3.8, 4.8, 4.2, 4.7, 4.7%, trim search at 27 C). Fix not
-    made: equal 5% steps need a thermometer decode of series and parallel switches (about 17 devices). At 27 C a
-    part needs about +18.9% / -15.0% at 2.5 sigma (doc/design.md section 4), so the shorter range leaves the
+    made: no 8-code trim can hold both limits (seven steps of at most 5% span at most 1.05^7 = 1.41, while
+    -18% to +18% spans 1.18/0.82 = 1.44; a fourth bit would), and equal 5% steps would need a thermometer
+    decode of series and parallel switches (about 17 devices). At 27 C a part needs about +18.9% / -15.0% at 2.5 sigma (doc/design.md section 4), so the shorter range leaves the
     far tails of a large population partly uncorrected; in the 93 runs of the `gm` bench (30 samples and the
     nominal part at each corner) 7 chose an end code (0 or 7) and still landed within +-5.1% of 3.33 mS, so the
     `gm` and `gm_mismatch` rows hold with wide margin. Listed in signoff/pending as `trim-range`.
