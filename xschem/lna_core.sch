@@ -9,14 +9,15 @@ Ports: OUT (drain, load tank), G (M1 gate), S (M1 source, transformer secondary)
 gm_mirror), VDDC (core rail), VDDB (bias rail), NR PB NN (bias loop nets to cgm_bias), B2 B1 B0 (tuning code,
 VDDB levels, design code 3 at tt), VSS.
 Contents: M1 (common gate, gate and source both driven), gm_mirror (constant-gm loop devices and replica MR),
-tune_bank at S (secondary tank) and 4 tune_bank in parallel at OUT (load tank), fixed cap_cmim at OUT.
+tune_bank at S (secondary tank) and 4 tune_bank in parallel at OUT (load tank), fixed cap_cmim C_LF at OUT,
+decoupling cap_cmim CB2 CB1 CB0 on the code lines.
 Drawn by layout/lna_core.tcl: the schematic carries no wire loads; the wiring capacitance comes from the
 extracted layout (parasitics "c"). The wire estimates once drawn here (20f at OUT, 20f at S, 10f at G) are gone.
 Supplies: VDDC 0.27 / 0.30 / 0.33 V, VDDB 1.08 / 1.20 / 1.32 V.
-Currents: M1 168 uA at tt from VDDC through the load coil (50 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica
-MR ~80 uA: its own budget); banks none (static code, gate leakage only).
-Hand-deck figures (ideal VG 0.380 V standing in for the bias, bench passives, code 3, tt, with the former wire estimates): S11 -17.8 dB,
-gain 13.97 dB, NF 5.46 dB at 2.44 GHz; load tank f0 2.440 GHz.} -600 -1000 0 0 0.25 0.25 {}
+Currents: M1 168 uA at tt from VDDC through the load coil (49 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica
+MR 2 x 10 uA, its cascode diode MD 4 uA); banks and code-line caps none (static code, gate leakage only).
+Extracted core in the whole LNA (signoff sim signoff/thaboost.toml rf --corner tt, trim code 4, tuning code 3,
+commit 43ee018): S11 -18.4 dB, gain 13.68 dB, NF 5.48 dB at 2.44 GHz, gain peak 2.440 GHz (doc/layout.md).} -600 -1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=0.2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=G}
