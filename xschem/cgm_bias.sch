@@ -13,7 +13,7 @@ T {range -14.4 % (code 0) to +14.3 % (code 7) of code 4. Both ends fall short of
 T {(code 6 to 7, where the 5 % LSB sets RB0), and the same ohms give only 3.5-3.8 % below code 4. The 4-step side lowers gm: at 27 C and nominal rails fast reads +8.7 %, slow -7.9 % untrimmed.} -700 -990 0 0 0.22 0.22 {}
 T {Start-up: MS2 holds Z low while the loop is off, so MS3 injects into NN; once PB drops, MS1 (copy of MP2, 8 uA)} -700 -850 0 0 0.22 0.22 {}
 T {pulls Z to within 15 mV of VDDB and MS3 is off (6 pA at tt, 0.5 nA at fast, against an 8 uA loop).} -700 -820 0 0 0.22 0.22 {}
-T {Operating point at tt (hand transient, 12 us after a 1 us ramp): NR 0.063 V, PB 0.665 V, NN 0.213 V, Z 1.186 V, VG 0.380 V; I(VDDB) 102 uA.} -700 -790 0 0 0.22 0.22 {}
+T {Operating point at tt (hand transient, 12 us after a 1 us ramp, with the eight-instance replica of that time): NR 0.063 V, PB 0.665 V, NN 0.213 V, Z 1.186 V, VG 0.380 V. I(VDDB) with the present two-instance replica: 41.4 uA (gm_mirror.sch).} -700 -790 0 0 0.22 0.22 {}
 T {Currents at tt: R_B 8.1 uA (from MN2), MS1/MS2 1.2 uA (the only static start-up current), MS3 6 pA (off).} -700 -760 0 0 0.22 0.22 {}
 T {Without MS3 the loop stays in its zero state at slow after a 1 us ramp (0.1 uA in M1): the start-up is needed there.} -700 -730 0 0 0.22 0.22 {}
 C {iopin.sym} -700 -700 0 0 {name=p1 lab=VDDB}
