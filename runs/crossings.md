@@ -2,7 +2,7 @@
 
 Recorded runs outside CI, made by `make crossings` (runs/crossings.tcl with runs/crossings.toml, which
 includes signoff/thaboost.toml and adds the crossing corners), on the cells as committed together with this
-file, 3 runs at a time, 2026-12-23, 525 s in all. Each line gives the command, the
+file, 3 runs at a time, 2026-12-23, 1221 s in all. Each line gives the command, the
 figures the bench printed and signoff's verdict on each locked row it feeds (the schematic or extracted
 core as signoff/thaboost.toml says; signoff's own line says which). `signoff sim --corner` judges every row at
 the corner asked for: a row line marked [...] lies outside what the row holds (its own corners, a stretch row,
@@ -16,381 +16,381 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
 ## 1. Each block's shortest bench at the crossings (trim code 4, tuning code 3)
 
 - `signoff sim runs/crossings.toml rf --corner ff_hot_low`
-  rf ff_hot_low: gain_db=11.998, s11_db=-14.461, f0_ghz=2.573, s11_min_ghz=2.531, s11_lo_ghz=2.1175, nf_db=5.9925
-  row gain, met on the schematic: 11.9975 dB (at least 8) at ff_hot_low
-  row nf, met on the schematic: 5.99253 dB (at most 7.5) at ff_hot_low
-  row s11, met on the schematic: -14.4607 dB (at most -10) at ff_hot_low
-  row nf_typ, missed on the schematic: 5.99253 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
+  rf ff_hot_low: gain_db=12.814, s11_db=-14.895, f0_ghz=2.542, s11_min_ghz=2.52, s11_lo_ghz=2.1142, s11_hi_ghz=3.9426, nf_db=5.8612
+  row gain, met on the schematic: 12.814 dB (at least 8) at ff_hot_low
+  row nf, met on the schematic: 5.86122 dB (at most 7.5) at ff_hot_low
+  row s11, met on the schematic: -14.8954 dB (at most -10) at ff_hot_low
+  row nf_typ, missed on the schematic: 5.86122 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml stab --corner ff_hot_low`
-  stab ff_hot_low: mu_min=1.0237, delta_max=0.71257, kmin=3.8469, f_kmin_ghz=10
-  row stability, met on the schematic: 3.84693 (at least 1) at ff_hot_low
+  stab ff_hot_low: mu_min=1.0228, delta_max=0.72596, kmin=2.691, f_kmin_ghz=10
+  row stability, met on the schematic: 2.69099 (at least 1) at ff_hot_low
 - `signoff sim runs/crossings.toml gm --corner ff_hot_low --samples 0`
-  gm ff_hot_low: gm27_c0_ms=3.1036, gm27_c1_ms=3.2101, gm27_c2_ms=3.331, gm27_c3_ms=3.4563, gm27_c4_ms=3.6174, gm27_c5_ms=3.7691, gm27_c6_ms=3.9445, gm27_c7_ms=4.1303, trim_code=2, gm_ms=3.3162, id_ua=194.78, gm_untrimmed_ms=3.5993
-  row gm, met on the schematic: 3.31616 mS (at least 2.833, at most 3.829) at ff_hot_low
+  gm ff_hot_low: gm27_c0_ms=3.1019, gm27_c1_ms=3.2083, gm27_c2_ms=3.329, gm27_c3_ms=3.4542, gm27_c4_ms=3.6151, gm27_c5_ms=3.7665, gm27_c6_ms=3.9418, gm27_c7_ms=4.1272, trim_code=2, gm_ms=3.3152, id_ua=194.7, gm_untrimmed_ms=3.5982
+  row gm, met on the schematic: 3.31524 mS (at least 2.833, at most 3.829) at ff_hot_low
 - `signoff sim runs/crossings.toml startup --corner ff_hot_low --at tramp=1u`
-  startup ff_hot_low tramp=1u: icore_ua=217.33, p_total_uw=203.72, p_core_uw=58.679, settle_us=0, idrain_err_pct=-2.3781
-  row power, missed on the schematic: 203.722 uW (at most 200) at ff_hot_low tramp=1u [the row holds at tt only: for information]
+  startup ff_hot_low tramp=1u: icore_ua=217.23, p_total_uw=117.16, p_core_uw=58.653, settle_us=0, idrain_err_pct=-2.3793
+  row power, met on the schematic: 117.162 uW (at most 200) at ff_hot_low tramp=1u [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at ff_hot_low tramp=1u
-  row startup_level, met on the schematic: 217.329 uA (at least 70) at ff_hot_low tramp=1u
-  row power_core, missed on the schematic: 58.679 uW (at most 50) at ff_hot_low tramp=1u [stretch row: gates nothing]
+  row startup_level, met on the schematic: 217.233 uA (at least 70) at ff_hot_low tramp=1u
+  row power_core, missed on the schematic: 58.653 uW (at most 50) at ff_hot_low tramp=1u [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner ss_bcs`
-  rf ss_bcs: gain_db=11.803, s11_db=-15.293, f0_ghz=2.569, s11_min_ghz=2.528, s11_lo_ghz=2.0616, nf_db=5.0456
-  row gain, met on the schematic: 11.8031 dB (at least 8) at ss_bcs
-  row nf, met on the schematic: 5.04558 dB (at most 7.5) at ss_bcs
-  row s11, met on the schematic: -15.2934 dB (at most -10) at ss_bcs
-  row nf_typ, met on the schematic: 5.04558 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
+  rf ss_bcs: gain_db=12.666, s11_db=-15.728, f0_ghz=2.538, s11_min_ghz=2.518, s11_lo_ghz=2.052, s11_hi_ghz=3.8656, nf_db=4.9261
+  row gain, met on the schematic: 12.6665 dB (at least 8) at ss_bcs
+  row nf, met on the schematic: 4.92605 dB (at most 7.5) at ss_bcs
+  row s11, met on the schematic: -15.7282 dB (at most -10) at ss_bcs
+  row nf_typ, met on the schematic: 4.92605 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml stab --corner ss_bcs`
-  stab ss_bcs: mu_min=1.0224, delta_max=0.71793, kmin=3.9636, f_kmin_ghz=10
-  row stability, met on the schematic: 3.96362 (at least 1) at ss_bcs
+  stab ss_bcs: mu_min=1.0214, delta_max=0.73176, kmin=2.6574, f_kmin_ghz=10
+  row stability, met on the schematic: 2.65736 (at least 1) at ss_bcs
 - `signoff sim runs/crossings.toml gm --corner ss_bcs --samples 0`
-  gm ss_bcs: gm27_c0_ms=3.0379, gm27_c1_ms=3.1418, gm27_c2_ms=3.2599, gm27_c3_ms=3.3821, gm27_c4_ms=3.5396, gm27_c5_ms=3.6873, gm27_c6_ms=3.8583, gm27_c7_ms=4.0388, trim_code=3, gm_ms=3.2869, id_ua=138.07, gm_untrimmed_ms=3.4392
-  row gm, met on the schematic: 3.28692 mS (at least 2.833, at most 3.829) at ss_bcs
+  gm ss_bcs: gm27_c0_ms=3.0361, gm27_c1_ms=3.1399, gm27_c2_ms=3.258, gm27_c3_ms=3.3799, gm27_c4_ms=3.5372, gm27_c5_ms=3.6847, gm27_c6_ms=3.8555, gm27_c7_ms=4.0358, trim_code=3, gm_ms=3.2841, id_ua=137.9, gm_untrimmed_ms=3.4362
+  row gm, met on the schematic: 3.28413 mS (at least 2.833, at most 3.829) at ss_bcs
 - `signoff sim runs/crossings.toml startup --corner ss_bcs --at tramp=1u`
-  startup ss_bcs tramp=1u: icore_ua=146.88, p_total_uw=139.56, p_core_uw=39.656, settle_us=0.25252, idrain_err_pct=-2.399
-  row power, met on the schematic: 139.561 uW (at most 200) at ss_bcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.252517 us (at most 10) at ss_bcs tramp=1u
-  row startup_level, met on the schematic: 146.876 uA (at least 70) at ss_bcs tramp=1u
-  row power_core, met on the schematic: 39.6564 uW (at most 50) at ss_bcs tramp=1u [stretch row: gates nothing]
+  startup ss_bcs tramp=1u: icore_ua=146.69, p_total_uw=80.062, p_core_uw=39.606, settle_us=0.075267, idrain_err_pct=-2.402
+  row power, met on the schematic: 80.062 uW (at most 200) at ss_bcs tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.0752667 us (at most 10) at ss_bcs tramp=1u
+  row startup_level, met on the schematic: 146.689 uA (at least 70) at ss_bcs tramp=1u
+  row power_core, met on the schematic: 39.606 uW (at most 50) at ss_bcs tramp=1u [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner ff_wcs`
-  rf ff_wcs: gain_db=12.202, s11_db=-15.585, f0_ghz=2.372, s11_min_ghz=2.356, s11_lo_ghz=1.9706, nf_db=6.2338
-  row gain, met on the schematic: 12.2019 dB (at least 8) at ff_wcs
-  row nf, met on the schematic: 6.23384 dB (at most 7.5) at ff_wcs
-  row s11, met on the schematic: -15.5849 dB (at most -10) at ff_wcs
-  row nf_typ, missed on the schematic: 6.23384 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
+  rf ff_wcs: gain_db=11.784, s11_db=-15.895, f0_ghz=2.354, s11_min_ghz=2.352, s11_lo_ghz=1.9595, s11_hi_ghz=3.7281, nf_db=6.0937
+  row gain, met on the schematic: 11.7836 dB (at least 8) at ff_wcs
+  row nf, met on the schematic: 6.09369 dB (at most 7.5) at ff_wcs
+  row s11, met on the schematic: -15.8952 dB (at most -10) at ff_wcs
+  row nf_typ, missed on the schematic: 6.09369 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml stab --corner ff_wcs`
-  stab ff_wcs: mu_min=1.0196, delta_max=0.79676, kmin=4.4468, f_kmin_ghz=10
-  row stability, met on the schematic: 4.44681 (at least 1) at ff_wcs
+  stab ff_wcs: mu_min=1.0192, delta_max=0.80648, kmin=2.9828, f_kmin_ghz=10
+  row stability, met on the schematic: 2.98276 (at least 1) at ff_wcs
 - `signoff sim runs/crossings.toml gm --corner ff_wcs --samples 0`
-  gm ff_wcs: gm27_c0_ms=2.6844, gm27_c1_ms=2.7773, gm27_c2_ms=2.884, gm27_c3_ms=2.9934, gm27_c4_ms=3.1368, gm27_c5_ms=3.2695, gm27_c6_ms=3.4246, gm27_c7_ms=3.5871, trim_code=5, gm_ms=3.377, id_ua=199.33, gm_untrimmed_ms=3.2472
-  row gm, met on the schematic: 3.37704 mS (at least 2.833, at most 3.829) at ff_wcs
+  gm ff_wcs: gm27_c0_ms=2.6853, gm27_c1_ms=2.7783, gm27_c2_ms=2.8849, gm27_c3_ms=2.9944, gm27_c4_ms=3.1379, gm27_c5_ms=3.2706, gm27_c6_ms=3.4257, gm27_c7_ms=3.5884, trim_code=5, gm_ms=3.3791, id_ua=199.49, gm_untrimmed_ms=3.2491
+  row gm, met on the schematic: 3.37907 mS (at least 2.833, at most 3.829) at ff_wcs
 - `signoff sim runs/crossings.toml startup --corner ff_wcs --at tramp=1u`
-  startup ff_wcs tramp=1u: icore_ua=189.18, p_total_uw=209.86, p_core_uw=62.428, settle_us=0.0093743, idrain_err_pct=-2.2656
-  row power, missed on the schematic: 209.86 uW (at most 200) at ff_wcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00937428 us (at most 10) at ff_wcs tramp=1u
-  row startup_level, met on the schematic: 189.175 uA (at least 70) at ff_wcs tramp=1u
-  row power_core, missed on the schematic: 62.4278 uW (at most 50) at ff_wcs tramp=1u [stretch row: gates nothing]
+  startup ff_wcs tramp=1u: icore_ua=189.32, p_total_uw=122.36, p_core_uw=62.475, settle_us=0.022672, idrain_err_pct=-2.2641
+  row power, met on the schematic: 122.363 uW (at most 200) at ff_wcs tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.0226716 us (at most 10) at ff_wcs tramp=1u
+  row startup_level, met on the schematic: 189.319 uA (at least 70) at ff_wcs tramp=1u
+  row power_core, missed on the schematic: 62.4752 uW (at most 50) at ff_wcs tramp=1u [stretch row: gates nothing]
 
 ## 2. Start-up with one rail after the other (tdb, tdc: delay of VDDB's, VDDC's ramp; settle_us from the last ramp's end)
 
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=98.54, p_total_uw=93.112, p_core_uw=26.606, settle_us=0.023012, idrain_err_pct=-2.3688
-  row power, met on the schematic: 93.1116 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0230122 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row startup_level, met on the schematic: 98.5404 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row power_core, met on the schematic: 26.6059 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0.027998, idrain_err_pct=-2.3688
+  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.027998 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=7`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=7.0: icore_ua=145.07, p_total_uw=136.84, p_core_uw=39.17, settle_us=0.0063339, idrain_err_pct=-2.3745
-  row power, met on the schematic: 136.841 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00633394 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0.01122, idrain_err_pct=-2.3746
+  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.0112198 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0
   row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0
   row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=98.54, p_total_uw=93.112, p_core_uw=26.606, settle_us=0.39452, idrain_err_pct=-2.3688
-  row power, met on the schematic: 93.1116 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.39452 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row startup_level, met on the schematic: 98.5404 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row power_core, met on the schematic: 26.6059 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0.25791, idrain_err_pct=-2.3688
+  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.257913 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=7`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=7.0: icore_ua=145.07, p_total_uw=136.84, p_core_uw=39.17, settle_us=0.3826, idrain_err_pct=-2.3745
-  row power, met on the schematic: 136.841 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.382602 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0.24696, idrain_err_pct=-2.3746
+  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.246957 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0
   row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0
   row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=0`
-  startup slow tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=98.54, p_total_uw=93.112, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
-  row power, met on the schematic: 93.1116 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
+  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row startup_level, met on the schematic: 98.5404 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row power_core, met on the schematic: 26.6059 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
+  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=7`
-  startup slow tdb=0.0 tdc=10u tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=136.84, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3745
-  row power, met on the schematic: 136.841 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=7.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=10u tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3746
+  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1m trim=7.0
   row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=7.0
   row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=10u --at tdc=0 --at trim=0`
-  startup slow tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=98.54, p_total_uw=93.112, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
-  row power, met on the schematic: 93.1116 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
+  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 98.5404 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row power_core, met on the schematic: 26.6059 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
+  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=10u --at tdc=0 --at trim=7`
-  startup slow tdb=10u tdc=0.0 tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=136.84, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3745
-  row power, met on the schematic: 136.841 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
+  startup slow tdb=10u tdc=0.0 tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3746
+  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1m trim=7.0
   row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=7.0
   row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=1m --at trim=0`
-  startup slow tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=98.54, p_total_uw=93.112, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
-  row power, met on the schematic: 93.1116 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
+  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row startup_level, met on the schematic: 98.5404 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row power_core, met on the schematic: 26.6059 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
+  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=1m --at trim=7`
-  startup slow tdb=0.0 tdc=1m tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=136.84, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3745
-  row power, met on the schematic: 136.841 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=7.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=1m tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3746
+  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=1m tramp=1m trim=7.0
   row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=7.0
   row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=1m --at tdc=0 --at trim=0`
-  startup slow tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=98.54, p_total_uw=93.112, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
-  row power, met on the schematic: 93.1116 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
+  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 98.5404 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row power_core, met on the schematic: 26.6059 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
+  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=1m --at tdc=0 --at trim=7`
-  startup slow tdb=1m tdc=0.0 tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=136.84, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3745
-  row power, met on the schematic: 136.841 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
+  startup slow tdb=1m tdc=0.0 tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3746
+  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=1m tdc=0.0 tramp=1m trim=7.0
   row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=7.0
   row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=186.77, p_total_uw=208.51, p_core_uw=61.635, settle_us=0, idrain_err_pct=-2.2854
-  row power, missed on the schematic: 208.508 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
+  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row startup_level, met on the schematic: 186.771 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row power_core, missed on the schematic: 61.6345 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=7`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=7.0: icore_ua=270.07, p_total_uw=305.99, p_core_uw=89.125, settle_us=0, idrain_err_pct=-2.3417
-  row power, missed on the schematic: 305.992 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
+  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0
-  row startup_level, met on the schematic: 270.075 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0
-  row power_core, missed on the schematic: 89.1249 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0
+  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
-  startup fast tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=186.77, p_total_uw=208.51, p_core_uw=61.635, settle_us=0, idrain_err_pct=-2.2854
-  row power, missed on the schematic: 208.508 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
+  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row startup_level, met on the schematic: 186.771 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row power_core, missed on the schematic: 61.6345 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=7`
-  startup fast tdb=10u tdc=0.0 tramp=1u trim=7.0: icore_ua=270.07, p_total_uw=305.99, p_core_uw=89.125, settle_us=0, idrain_err_pct=-2.3417
-  row power, missed on the schematic: 305.992 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1u trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
+  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0
-  row startup_level, met on the schematic: 270.075 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0
-  row power_core, missed on the schematic: 89.1249 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0
+  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=10u --at trim=0`
-  startup fast tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=186.77, p_total_uw=208.51, p_core_uw=61.635, settle_us=0, idrain_err_pct=-2.2854
-  row power, missed on the schematic: 208.508 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
+  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row startup_level, met on the schematic: 186.771 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row power_core, missed on the schematic: 61.6345 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
+  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=10u --at trim=7`
-  startup fast tdb=0.0 tdc=10u tramp=1m trim=7.0: icore_ua=270.07, p_total_uw=305.99, p_core_uw=89.125, settle_us=0, idrain_err_pct=-2.3417
-  row power, missed on the schematic: 305.992 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1m trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
+  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0
-  row startup_level, met on the schematic: 270.075 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0
-  row power_core, missed on the schematic: 89.1249 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0
+  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=10u --at tdc=0 --at trim=0`
-  startup fast tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=186.77, p_total_uw=208.51, p_core_uw=61.635, settle_us=0, idrain_err_pct=-2.2854
-  row power, missed on the schematic: 208.508 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
+  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 186.771 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row power_core, missed on the schematic: 61.6345 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
+  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=10u --at tdc=0 --at trim=7`
-  startup fast tdb=10u tdc=0.0 tramp=1m trim=7.0: icore_ua=270.07, p_total_uw=305.99, p_core_uw=89.125, settle_us=0, idrain_err_pct=-2.3417
-  row power, missed on the schematic: 305.992 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1m trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
+  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0
-  row startup_level, met on the schematic: 270.075 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0
-  row power_core, missed on the schematic: 89.1249 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0
+  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=1m --at trim=0`
-  startup fast tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=186.77, p_total_uw=208.51, p_core_uw=61.635, settle_us=0, idrain_err_pct=-2.2854
-  row power, missed on the schematic: 208.508 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
+  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row startup_level, met on the schematic: 186.771 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row power_core, missed on the schematic: 61.6345 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
+  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=1m --at trim=7`
-  startup fast tdb=0.0 tdc=1m tramp=1m trim=7.0: icore_ua=270.07, p_total_uw=305.99, p_core_uw=89.125, settle_us=0, idrain_err_pct=-2.3417
-  row power, missed on the schematic: 305.992 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=1m tramp=1m trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
+  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0
-  row startup_level, met on the schematic: 270.075 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0
-  row power_core, missed on the schematic: 89.1249 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0
+  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=1m --at tdc=0 --at trim=0`
-  startup fast tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=186.77, p_total_uw=208.51, p_core_uw=61.635, settle_us=0, idrain_err_pct=-2.2854
-  row power, missed on the schematic: 208.508 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
+  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 186.771 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row power_core, missed on the schematic: 61.6345 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
+  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=1m --at tdc=0 --at trim=7`
-  startup fast tdb=1m tdc=0.0 tramp=1m trim=7.0: icore_ua=270.07, p_total_uw=305.99, p_core_uw=89.125, settle_us=0, idrain_err_pct=-2.3417
-  row power, missed on the schematic: 305.992 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
+  startup fast tdb=1m tdc=0.0 tramp=1m trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
+  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0
-  row startup_level, met on the schematic: 270.075 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0
-  row power_core, missed on the schematic: 89.1249 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0
+  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
 
 ## 3. rf and startup at trim codes 0 and 7
 
 - `signoff sim runs/crossings.toml rf --corner tt --at trim=0`
-  rf tt trim=0.0: gain_db=12.638, s11_db=-21.671, f0_ghz=2.463, s11_min_ghz=2.447, s11_lo_ghz=1.9714, s11_hi_ghz=3.9751, nf_db=5.9662
-  row gain, met on the schematic: 12.6377 dB (at least 8) at tt trim=0.0
-  row nf, met on the schematic: 5.9662 dB (at most 7.5) at tt trim=0.0
-  row s11, met on the schematic: -21.6712 dB (at most -10) at tt trim=0.0
-  row nf_typ, missed on the schematic: 5.9662 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
+  rf tt trim=0.0: gain_db=12.766, s11_db=-22.94, f0_ghz=2.439, s11_min_ghz=2.44, s11_lo_ghz=1.952, s11_hi_ghz=3.7424, nf_db=5.8277
+  row gain, met on the schematic: 12.7661 dB (at least 8) at tt trim=0.0
+  row nf, met on the schematic: 5.82774 dB (at most 7.5) at tt trim=0.0
+  row s11, met on the schematic: -22.9396 dB (at most -10) at tt trim=0.0
+  row nf_typ, missed on the schematic: 5.82774 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=0`
-  startup tt tramp=1u trim=0.0: icore_ua=133.61, p_total_uw=139.63, p_core_uw=40.082, settle_us=0.01991, idrain_err_pct=-2.3671
-  row power, met on the schematic: 139.628 uW (at most 200) at tt tramp=1u trim=0.0
-  row startup, met on the schematic: 0.0199096 us (at most 10) at tt tramp=1u trim=0.0
-  row startup_level, met on the schematic: 133.607 uA (at least 70) at tt tramp=1u trim=0.0
-  row power_core, met on the schematic: 40.082 uW (at most 50) at tt tramp=1u trim=0.0 [stretch row: gates nothing]
+  startup tt tramp=1u trim=0.0: icore_ua=133.58, p_total_uw=80.637, p_core_uw=40.073, settle_us=0.044167, idrain_err_pct=-2.3678
+  row power, met on the schematic: 80.6374 uW (at most 200) at tt tramp=1u trim=0.0
+  row startup, met on the schematic: 0.0441669 us (at most 10) at tt tramp=1u trim=0.0
+  row startup_level, met on the schematic: 133.578 uA (at least 70) at tt tramp=1u trim=0.0
+  row power_core, met on the schematic: 40.0734 uW (at most 50) at tt tramp=1u trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner tt --at trim=7`
-  rf tt trim=7.0: gain_db=14.311, s11_db=-15.357, f0_ghz=2.466, s11_min_ghz=2.434, s11_lo_ghz=2.0885, nf_db=5.3449
-  row gain, met on the schematic: 14.311 dB (at least 8) at tt trim=7.0
-  row nf, met on the schematic: 5.34492 dB (at most 7.5) at tt trim=7.0
-  row s11, met on the schematic: -15.3567 dB (at most -10) at tt trim=7.0
-  row nf_typ, met on the schematic: 5.34492 dB (at most 5.5) at tt trim=7.0 [stretch row: gates nothing]
+  rf tt trim=7.0: gain_db=14.429, s11_db=-15.84, f0_ghz=2.442, s11_min_ghz=2.427, s11_lo_ghz=2.0865, s11_hi_ghz=3.8079, nf_db=5.2149
+  row gain, met on the schematic: 14.4291 dB (at least 8) at tt trim=7.0
+  row nf, met on the schematic: 5.21495 dB (at most 7.5) at tt trim=7.0
+  row s11, met on the schematic: -15.8401 dB (at most -10) at tt trim=7.0
+  row nf_typ, met on the schematic: 5.21495 dB (at most 5.5) at tt trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=7`
-  startup tt tramp=1u trim=7.0: icore_ua=196.65, p_total_uw=205.69, p_core_uw=58.995, settle_us=0, idrain_err_pct=-2.3811
-  row power, missed on the schematic: 205.69 uW (at most 200) at tt tramp=1u trim=7.0
-  row startup, met on the schematic: 0 us (at most 10) at tt tramp=1u trim=7.0
-  row startup_level, met on the schematic: 196.648 uA (at least 70) at tt tramp=1u trim=7.0
-  row power_core, missed on the schematic: 58.9945 uW (at most 50) at tt tramp=1u trim=7.0 [stretch row: gates nothing]
+  startup tt tramp=1u trim=7.0: icore_ua=196.59, p_total_uw=118.37, p_core_uw=58.977, settle_us=0.019465, idrain_err_pct=-2.3819
+  row power, met on the schematic: 118.371 uW (at most 200) at tt tramp=1u trim=7.0
+  row startup, met on the schematic: 0.0194647 us (at most 10) at tt tramp=1u trim=7.0
+  row startup_level, met on the schematic: 196.59 uA (at least 70) at tt tramp=1u trim=7.0
+  row power_core, missed on the schematic: 58.9769 uW (at most 50) at tt tramp=1u trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner slow --at trim=0`
-  rf slow trim=0.0: gain_db=10.495, s11_db=-21.995, f0_ghz=2.368, s11_min_ghz=2.374, s11_lo_ghz=1.912, s11_hi_ghz=3.6763, nf_db=5.7617
-  row gain, met on the schematic: 10.4951 dB (at least 8) at slow trim=0.0
-  row nf, met on the schematic: 5.76165 dB (at most 7.5) at slow trim=0.0
-  row s11, met on the schematic: -21.9953 dB (at most -10) at slow trim=0.0
-  row nf_typ, missed on the schematic: 5.76165 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
+  rf slow trim=0.0: gain_db=10.02, s11_db=-22.614, f0_ghz=2.349, s11_min_ghz=2.37, s11_lo_ghz=1.8908, s11_hi_ghz=3.5088, nf_db=5.6383
+  row gain, met on the schematic: 10.0203 dB (at least 8) at slow trim=0.0
+  row nf, met on the schematic: 5.63828 dB (at most 7.5) at slow trim=0.0
+  row s11, met on the schematic: -22.6145 dB (at most -10) at slow trim=0.0
+  row nf_typ, missed on the schematic: 5.63828 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=0`
-  startup slow tramp=1u trim=0.0: icore_ua=98.54, p_total_uw=93.112, p_core_uw=26.606, settle_us=0.39415, idrain_err_pct=-2.3688
-  row power, met on the schematic: 93.1116 uW (at most 200) at slow tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.39415 us (at most 10) at slow tramp=1u trim=0.0
-  row startup_level, met on the schematic: 98.5404 uA (at least 70) at slow tramp=1u trim=0.0
-  row power_core, met on the schematic: 26.6059 uW (at most 50) at slow tramp=1u trim=0.0 [stretch row: gates nothing]
+  startup slow tramp=1u trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0.25485, idrain_err_pct=-2.3688
+  row power, met on the schematic: 53.7326 uW (at most 200) at slow tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.25485 us (at most 10) at slow tramp=1u trim=0.0
+  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tramp=1u trim=0.0
+  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tramp=1u trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner slow --at trim=7`
-  rf slow trim=7.0: gain_db=12.36, s11_db=-14.809, f0_ghz=2.37, s11_min_ghz=2.349, s11_lo_ghz=1.9679, s11_hi_ghz=3.8992, nf_db=5.1147
-  row gain, met on the schematic: 12.3604 dB (at least 8) at slow trim=7.0
-  row nf, met on the schematic: 5.11474 dB (at most 7.5) at slow trim=7.0
-  row s11, met on the schematic: -14.8095 dB (at most -10) at slow trim=7.0
-  row nf_typ, met on the schematic: 5.11474 dB (at most 5.5) at slow trim=7.0 [stretch row: gates nothing]
+  rf slow trim=7.0: gain_db=11.901, s11_db=-15.122, f0_ghz=2.351, s11_min_ghz=2.347, s11_lo_ghz=1.9589, s11_hi_ghz=3.6471, nf_db=4.9982
+  row gain, met on the schematic: 11.9011 dB (at least 8) at slow trim=7.0
+  row nf, met on the schematic: 4.99825 dB (at most 7.5) at slow trim=7.0
+  row s11, met on the schematic: -15.1219 dB (at most -10) at slow trim=7.0
+  row nf_typ, met on the schematic: 4.99825 dB (at most 5.5) at slow trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=7`
-  startup slow tramp=1u trim=7.0: icore_ua=145.07, p_total_uw=136.84, p_core_uw=39.17, settle_us=0.38261, idrain_err_pct=-2.3745
-  row power, met on the schematic: 136.841 uW (at most 200) at slow tramp=1u trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.382612 us (at most 10) at slow tramp=1u trim=7.0
+  startup slow tramp=1u trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0.24493, idrain_err_pct=-2.3746
+  row power, met on the schematic: 78.7348 uW (at most 200) at slow tramp=1u trim=7.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.244931 us (at most 10) at slow tramp=1u trim=7.0
   row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tramp=1u trim=7.0
   row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tramp=1u trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner fast --at trim=0`
-  rf fast trim=0.0: gain_db=11.415, s11_db=-15.803, f0_ghz=2.571, s11_min_ghz=2.536, s11_lo_ghz=2.0569, nf_db=6.2157
-  row gain, met on the schematic: 11.4146 dB (at least 8) at fast trim=0.0
-  row nf, met on the schematic: 6.21571 dB (at most 7.5) at fast trim=0.0
-  row s11, met on the schematic: -15.8029 dB (at most -10) at fast trim=0.0
-  row nf_typ, missed on the schematic: 6.21571 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
+  rf fast trim=0.0: gain_db=12.299, s11_db=-16.255, f0_ghz=2.541, s11_min_ghz=2.525, s11_lo_ghz=2.0436, s11_hi_ghz=3.9696, nf_db=6.0723
+  row gain, met on the schematic: 12.299 dB (at least 8) at fast trim=0.0
+  row nf, met on the schematic: 6.07231 dB (at most 7.5) at fast trim=0.0
+  row s11, met on the schematic: -16.2545 dB (at most -10) at fast trim=0.0
+  row nf_typ, missed on the schematic: 6.07231 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=0`
-  startup fast tramp=1u trim=0.0: icore_ua=186.77, p_total_uw=208.51, p_core_uw=61.635, settle_us=0.0007744, idrain_err_pct=-2.2854
-  row power, missed on the schematic: 208.508 uW (at most 200) at fast tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.000774396 us (at most 10) at fast tramp=1u trim=0.0
-  row startup_level, met on the schematic: 186.771 uA (at least 70) at fast tramp=1u trim=0.0
-  row power_core, missed on the schematic: 61.6345 uW (at most 50) at fast tramp=1u trim=0.0 [stretch row: gates nothing]
+  startup fast tramp=1u trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0.010782, idrain_err_pct=-2.2864
+  row power, met on the schematic: 121.276 uW (at most 200) at fast tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.0107824 us (at most 10) at fast tramp=1u trim=0.0
+  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tramp=1u trim=0.0
+  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tramp=1u trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner fast --at trim=7`
-  rf fast trim=7.0: gain_db=12.905, s11_db=-12.59, f0_ghz=2.574, s11_min_ghz=2.531, s11_lo_ghz=2.2487, nf_db=5.6607
-  row gain, met on the schematic: 12.9046 dB (at least 8) at fast trim=7.0
-  row nf, met on the schematic: 5.66071 dB (at most 7.5) at fast trim=7.0
-  row s11, met on the schematic: -12.5903 dB (at most -10) at fast trim=7.0
-  row nf_typ, missed on the schematic: 5.66071 dB (at most 5.5) at fast trim=7.0 [stretch row: gates nothing]
+  rf fast trim=7.0: gain_db=13.713, s11_db=-12.999, f0_ghz=2.545, s11_min_ghz=2.519, s11_lo_ghz=2.2545, s11_hi_ghz=3.658, nf_db=5.5248
+  row gain, met on the schematic: 13.7132 dB (at least 8) at fast trim=7.0
+  row nf, met on the schematic: 5.52481 dB (at most 7.5) at fast trim=7.0
+  row s11, met on the schematic: -12.9992 dB (at most -10) at fast trim=7.0
+  row nf_typ, missed on the schematic: 5.52481 dB (at most 5.5) at fast trim=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=7`
-  startup fast tramp=1u trim=7.0: icore_ua=270.07, p_total_uw=305.99, p_core_uw=89.125, settle_us=0, idrain_err_pct=-2.3417
-  row power, missed on the schematic: 305.992 uW (at most 200) at fast tramp=1u trim=7.0 [the row holds at tt only: for information]
+  startup fast tramp=1u trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
+  row power, met on the schematic: 176.701 uW (at most 200) at fast tramp=1u trim=7.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tramp=1u trim=7.0
-  row startup_level, met on the schematic: 270.075 uA (at least 70) at fast tramp=1u trim=7.0
-  row power_core, missed on the schematic: 89.1249 uW (at most 50) at fast tramp=1u trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tramp=1u trim=7.0
+  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tramp=1u trim=7.0 [stretch row: gates nothing]
 
 ## 4. Code sweep: f0_ghz is the load tank's gain peak, s11_min_ghz the input's S11 minimum (f0 at 2.44 GHz: code 3)
 
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=0`
-  rf mim_bcs code=0.0: gain_db=6.9846, s11_db=-12.925, f0_ghz=2.766, s11_min_ghz=2.724, s11_lo_ghz=2.1463, nf_db=5.5928
-  row gain, missed on the schematic: 6.98461 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.59276 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.925 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.59276 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
+  rf mim_bcs code=0.0: gain_db=8.0077, s11_db=-12.95, f0_ghz=2.723, s11_min_ghz=2.701, s11_lo_ghz=2.13, nf_db=5.3125
+  row gain, met on the schematic: 8.0077 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.31253 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.9496 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.31253 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=1`
-  rf mim_bcs code=1.0: gain_db=8.4036, s11_db=-13.518, f0_ghz=2.697, s11_min_ghz=2.657, s11_lo_ghz=2.1167, nf_db=5.5963
-  row gain, met on the schematic: 8.4036 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.59625 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.5183 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.59625 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
+  rf mim_bcs code=1.0: gain_db=9.5049, s11_db=-13.573, f0_ghz=2.657, s11_min_ghz=2.637, s11_lo_ghz=2.1013, nf_db=5.3556
+  row gain, met on the schematic: 9.50494 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.35558 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.5734 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.35558 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=2`
-  rf mim_bcs code=2.0: gain_db=10.005, s11_db=-14.384, f0_ghz=2.63, s11_min_ghz=2.592, s11_lo_ghz=2.088, nf_db=5.5826
-  row gain, met on the schematic: 10.0051 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.5826 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.3843 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.5826 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
+  rf mim_bcs code=2.0: gain_db=11.015, s11_db=-14.513, f0_ghz=2.597, s11_min_ghz=2.578, s11_lo_ghz=2.0746, nf_db=5.4091
+  row gain, met on the schematic: 11.0149 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.40908 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.5132 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.40908 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=3`
-  rf mim_bcs code=3.0: gain_db=11.573, s11_db=-15.61, f0_ghz=2.57, s11_min_ghz=2.534, s11_lo_ghz=2.0606, nf_db=5.6008
-  row gain, met on the schematic: 11.5735 dB (at least 8) at mim_bcs code=3.0
-  row nf, met on the schematic: 5.60078 dB (at most 7.5) at mim_bcs code=3.0
-  row s11, met on the schematic: -15.6098 dB (at most -10) at mim_bcs code=3.0
-  row nf_typ, missed on the schematic: 5.60078 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
+  rf mim_bcs code=3.0: gain_db=12.458, s11_db=-16.066, f0_ghz=2.539, s11_min_ghz=2.523, s11_lo_ghz=2.0483, s11_hi_ghz=3.9417, nf_db=5.4657
+  row gain, met on the schematic: 12.4582 dB (at least 8) at mim_bcs code=3.0
+  row nf, met on the schematic: 5.46565 dB (at most 7.5) at mim_bcs code=3.0
+  row s11, met on the schematic: -16.0661 dB (at most -10) at mim_bcs code=3.0
+  row nf_typ, met on the schematic: 5.46565 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=4`
-  rf mim_bcs code=4.0: gain_db=13.066, s11_db=-17.31, f0_ghz=2.509, s11_min_ghz=2.471, s11_lo_ghz=2.0323, s11_hi_ghz=3.9521, nf_db=5.6159
-  row gain, met on the schematic: 13.0658 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.61587 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.3096 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.61587 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
+  rf mim_bcs code=4.0: gain_db=13.432, s11_db=-17.872, f0_ghz=2.486, s11_min_ghz=2.47, s11_lo_ghz=2.0237, s11_hi_ghz=3.7212, nf_db=5.5241
+  row gain, met on the schematic: 13.4316 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.52414 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -17.8715 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.52414 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=5`
-  rf mim_bcs code=5.0: gain_db=13.663, s11_db=-17.022, f0_ghz=2.457, s11_min_ghz=2.421, s11_lo_ghz=2.007, s11_hi_ghz=3.7056, nf_db=5.6499
-  row gain, met on the schematic: 13.6628 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.6499 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.0216 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.6499 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
+  rf mim_bcs code=5.0: gain_db=13.565, s11_db=-17.636, f0_ghz=2.44, s11_min_ghz=2.424, s11_lo_ghz=2.001, s11_hi_ghz=3.5435, nf_db=5.5859
+  row gain, met on the schematic: 13.5647 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.58591 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -17.6361 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.58591 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=6`
-  rf mim_bcs code=6.0: gain_db=13.284, s11_db=-15.15, f0_ghz=2.406, s11_min_ghz=2.371, s11_lo_ghz=1.9823, s11_hi_ghz=3.5067, nf_db=5.668
-  row gain, met on the schematic: 13.2835 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.66795 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -15.1501 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.66795 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
+  rf mim_bcs code=6.0: gain_db=12.995, s11_db=-16.048, f0_ghz=2.4, s11_min_ghz=2.385, s11_lo_ghz=1.9812, s11_hi_ghz=3.4063, nf_db=5.6473
+  row gain, met on the schematic: 12.9951 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.64727 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -16.048 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.64727 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=7`
-  rf mim_bcs code=7.0: gain_db=12.109, s11_db=-13.752, f0_ghz=2.36, s11_min_ghz=2.327, s11_lo_ghz=1.9587, s11_hi_ghz=3.3413, nf_db=5.7177
-  row gain, met on the schematic: 12.109 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.71766 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.7521 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.71766 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
+  rf mim_bcs code=7.0: gain_db=11.881, s11_db=-14.563, f0_ghz=2.358, s11_min_ghz=2.344, s11_lo_ghz=1.9599, s11_hi_ghz=3.2725, nf_db=5.7205
+  row gain, met on the schematic: 11.8806 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.72053 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.5626 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.72053 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=0`
-  rf mim_wcs code=0.0: gain_db=11.649, s11_db=-15.81, f0_ghz=2.565, s11_min_ghz=2.544, s11_lo_ghz=2.0642, nf_db=5.542
-  row gain, met on the schematic: 11.6489 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.54196 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -15.8096 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.54196 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
+  rf mim_wcs code=0.0: gain_db=12.747, s11_db=-16.356, f0_ghz=2.537, s11_min_ghz=2.531, s11_lo_ghz=2.0486, nf_db=5.249
+  row gain, met on the schematic: 12.7472 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.24898 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -16.3564 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.24898 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=1`
-  rf mim_wcs code=1.0: gain_db=13.187, s11_db=-17.866, f0_ghz=2.496, s11_min_ghz=2.477, s11_lo_ghz=2.0316, nf_db=5.5719
-  row gain, met on the schematic: 13.1871 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.57192 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.8656 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.57192 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
+  rf mim_wcs code=1.0: gain_db=13.873, s11_db=-19.229, f0_ghz=2.47, s11_min_ghz=2.466, s11_lo_ghz=2.0171, nf_db=5.3243
+  row gain, met on the schematic: 13.8725 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.32427 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -19.2289 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.32427 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=2`
-  rf mim_wcs code=2.0: gain_db=13.477, s11_db=-17.397, f0_ghz=2.43, s11_min_ghz=2.412, s11_lo_ghz=2.0001, nf_db=5.5881
-  row gain, met on the schematic: 13.4769 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.58806 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.3969 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.58806 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
+  rf mim_wcs code=2.0: gain_db=13.411, s11_db=-17.98, f0_ghz=2.41, s11_min_ghz=2.407, s11_lo_ghz=1.9877, s11_hi_ghz=3.9933, nf_db=5.4144
+  row gain, met on the schematic: 13.4106 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.41444 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -17.9805 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.41444 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=3`
-  rf mim_wcs code=3.0: gain_db=12.261, s11_db=-15.359, f0_ghz=2.371, s11_min_ghz=2.354, s11_lo_ghz=1.9703, s11_hi_ghz=3.9808, nf_db=5.6406
-  row gain, met on the schematic: 12.2613 dB (at least 8) at mim_wcs code=3.0
-  row nf, met on the schematic: 5.6406 dB (at most 7.5) at mim_wcs code=3.0
-  row s11, met on the schematic: -15.3586 dB (at most -10) at mim_wcs code=3.0
-  row nf_typ, missed on the schematic: 5.6406 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
+  rf mim_wcs code=3.0: gain_db=11.822, s11_db=-15.682, f0_ghz=2.352, s11_min_ghz=2.35, s11_lo_ghz=1.9591, s11_hi_ghz=3.7026, nf_db=5.51
+  row gain, met on the schematic: 11.8215 dB (at least 8) at mim_wcs code=3.0
+  row nf, met on the schematic: 5.50996 dB (at most 7.5) at mim_wcs code=3.0
+  row s11, met on the schematic: -15.6817 dB (at most -10) at mim_wcs code=3.0
+  row nf_typ, missed on the schematic: 5.50996 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=4`
-  rf mim_wcs code=4.0: gain_db=10.335, s11_db=-14.017, f0_ghz=2.311, s11_min_ghz=2.293, s11_lo_ghz=1.9397, s11_hi_ghz=3.6722, nf_db=5.6962
-  row gain, met on the schematic: 10.3351 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.69617 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.0171 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.69617 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
+  rf mim_wcs code=4.0: gain_db=9.9967, s11_db=-14.404, f0_ghz=2.3, s11_min_ghz=2.298, s11_lo_ghz=1.9323, s11_hi_ghz=3.484, nf_db=5.6101
+  row gain, met on the schematic: 9.99672 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.61008 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.4042 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.61008 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=5`
-  rf mim_wcs code=5.0: gain_db=8.572, s11_db=-13.375, f0_ghz=2.26, s11_min_ghz=2.243, s11_lo_ghz=1.9123, s11_hi_ghz=3.4389, nf_db=5.7725
-  row gain, met on the schematic: 8.572 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.77245 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.3753 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.77245 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
+  rf mim_wcs code=5.0: gain_db=8.3736, s11_db=-13.658, f0_ghz=2.253, s11_min_ghz=2.252, s11_lo_ghz=1.9074, s11_hi_ghz=3.306, nf_db=5.7143
+  row gain, met on the schematic: 8.37357 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.71435 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.6581 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.71435 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=6`
-  rf mim_wcs code=6.0: gain_db=6.9887, s11_db=-12.882, f0_ghz=2.212, s11_min_ghz=2.195, s11_lo_ghz=1.8857, s11_hi_ghz=3.2477, nf_db=5.8365
-  row gain, missed on the schematic: 6.98872 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.83649 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.8821 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.83649 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
+  rf mim_wcs code=6.0: gain_db=7.0602, s11_db=-13.14, f0_ghz=2.213, s11_min_ghz=2.213, s11_lo_ghz=1.8856, s11_hi_ghz=3.1667, nf_db=5.8182
+  row gain, missed on the schematic: 7.06017 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.81816 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.1399 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.81816 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=7`
-  rf mim_wcs code=7.0: gain_db=5.6277, s11_db=-12.47, f0_ghz=2.167, s11_min_ghz=2.151, s11_lo_ghz=1.8604, s11_hi_ghz=3.0878, nf_db=5.9357
-  row gain, missed on the schematic: 5.62768 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.93575 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.4696 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.93575 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
+  rf mim_wcs code=7.0: gain_db=5.79, s11_db=-12.653, f0_ghz=2.171, s11_min_ghz=2.172, s11_lo_ghz=1.8625, s11_hi_ghz=3.0329, nf_db=5.9392
+  row gain, missed on the schematic: 5.78997 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.93922 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.6527 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.93922 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
 
 ## Missed rows inside their scope
 
-- tt-startup-trim7: row power, missed on the schematic: 205.69 uW (at most 200) at tt tramp=1u trim=7.0
+None.
