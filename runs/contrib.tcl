@@ -59,7 +59,7 @@ proc group_of {cell inst} {
     set i [string toupper $inst]
     switch -glob -- "$cell/$i" {
         lna_core/XM1        { return m1 }
-        gm_mirror/XMR[1-8]  { return replica }
+        gm_mirror/XMR[0-9]* { return replica }
         gm_mirror/XMN1 - gm_mirror/XMN2 - gm_mirror/XMNC1 - gm_mirror/XMNC2 { return loop }
         gm_mirror/XMP[1-4]  { return pmirror }
         cgm_bias/XRB* - cgm_bias/XMT[0-2] { return rb }
@@ -75,9 +75,11 @@ set mmdevs {sg13_lv_nmos sg13_lv_pmos rppd rhigh rsil cap_cmim}
 # returns how many kit instances each group holds (a group with none is a renamed or missing cell: an error
 # in gm_groups, not a silent zero)
 proc write_cells {file on {edits {}} {extra {}}} {
-    global root mmdevs groups
+    global root mmdevs groups members
     set f [open $file w]
+    set members {}
     set seen 0
+    set applied {}
     set count {}
     foreach g $groups { dict set count $g 0 }
     foreach cell {lna_core cgm_bias gate_feed} {
@@ -88,7 +90,7 @@ proc write_cells {file on {edits {}} {extra {}}} {
         foreach line [split [read $in] \n] {
             if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> sub]} {
             } elseif {[regexp -nocase {^\.ends} $line]} {
-                if {[dict exists $extra $sub]} { puts $f [dict get $extra $sub] }
+                if {[dict exists $extra $sub]} { puts $f [dict get $extra $sub]; lappend applied $sub }
                 set sub ""
             } elseif {[regexp -nocase {^(x\S+)\s} $line -> inst] && $sub ne ""} {
                 set words [regexp -all -inline {\S+} $line]
@@ -98,10 +100,12 @@ proc write_cells {file on {edits {}} {extra {}}} {
                 if {[dict exists $edits $key]} {
                     lassign [dict get $edits $key] re sub2
                     if {[regsub $re $line $sub2 line] != 1} { error "edit of $key did not apply" }
+                    lappend applied $key
                 }
                 if {$dev ne ""} {
                     incr seen
                     dict incr count [group_of $sub $inst]
+                    dict lappend members [group_of $sub $inst] $key
                     if {$on ne "all" && [group_of $sub $inst] ni $on} { append line " mm_ok=0" }
                 }
             }
@@ -111,6 +115,13 @@ proc write_cells {file on {edits {}} {extra {}}} {
     }
     close $f
     if {$seen == 0} { error "no kit device found in the leaf netlists" }
+    # an edit whose instance is not in the netlists (a renamed or removed device) must not drop silently
+    foreach key [dict keys $edits] {
+        if {$key ni $applied} { error "edit of $key: no such instance in the netlists" }
+    }
+    foreach sub [dict keys $extra] {
+        if {$sub ni $applied} { error "extra lines for $sub: no such subcircuit in the netlists" }
+    }
     return $count
 }
 
@@ -216,6 +227,8 @@ proc gm_groups {corner n} {
     # every group must hold kit instances (a renamed cell would leave its group empty and its share in "rest")
     dict for {g k} $count { if {$k == 0} { error "group $g holds no kit instance in the netlists" } }
     puts "kit instances by group: [join [lmap {g k} $count {string cat $g=$k}] { }]"
+    global members
+    foreach g $groups { if {$g ne "rest"} { puts "  $g: [join [dict get $members $g] { }]" } }
     # the centre: no mismatch library at all
     set d0 [file join $out gm $corner nominal]
     make_run $d0 gm $c 0 1 all
@@ -306,9 +319,10 @@ proc gm_centres {} {
 # sensitivity cross-check at tt for the two largest groups: gm's central differences to a gate offset of
 # +-1 mV (a series source at the gate, i.e. Vt lowered or raised by 1 mV; it ramps with the rails over the
 # first 1 us, so the circuit at t = 0, rails at 0 V, is the bench's own: with a DC offset there the bench's
-# code read-back, v(T) against half of VDDB = 0 V, reads a stray code and the run is void) and to L +-2 nm, on M1 and on the
-# eight replica devices together, combined with the kit's per-instance sigmas (delvto 3.9 mV um / sqrt(W L),
-# dl 2 nm; the replica's eight draws average, so its sigmas are over sqrt 8); and gm against R_B: the length
+# code read-back, v(T) against half of VDDB = 0 V, reads a stray code and the run is void) and to L +-2 nm, on M1 and on
+# every replica instance of the netlist (gm_mirror's XMR*) together, combined with the kit's per-instance sigmas
+# (delvto 3.9 mV um / sqrt(W L), dl 2 nm; the replica's n draws average, so its sigmas are over sqrt n; the
+# sizes and n are read from build/xschem, and an edit that finds no instance is an error); and gm against R_B: the length
 # of every rppd segment of the chain +-5 % (at code 4 RBT + RB1 + RB0 in series, RB2 shorted by MT2), which
 # moves R_B by about +-5 % less the segments' fixed heads
 proc rb_segments {} {
@@ -322,19 +336,51 @@ proc rb_segments {} {
     return $segs
 }
 
+# W and L (um) of the nMOS instances of a subcircuit of build/xschem/lna_core.spice whose names match pattern
+# (M1 in lna_core, the replica MR* in gm_mirror): the sensitivity runs follow the schematic, and none found
+# is an error
+proc mos_sizes {sub pattern} {
+    global root
+    set f [open [file join $root build xschem lna_core.spice]]
+    set txt [read $f]
+    close $f
+    set res {}
+    set in ""
+    set found 0
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> in]} {
+            if {$in eq $sub} { set found 1 }
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set in ""
+        } elseif {$in eq $sub && [regexp -nocase {^(\S+)\s.*\ssg13_lv_nmos\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> inst w l]
+                && [string match -nocase $pattern $inst]} {
+            dict set res [string toupper $inst] [list $w $l]
+        }
+    }
+    if {!$found} { error "lna_core.spice: no subcircuit $sub" }
+    if {[dict size $res] == 0} { error "lna_core.spice: no sg13_lv_nmos $pattern in $sub" }
+    return $res
+}
+
 proc gm_sens {} {
     global corners out gmfig
     set tt [dict get $corners tt]
     set runs [dict create base {{} {}}]
     set segs [rb_segments]
+    set m1 [mos_sizes lna_core XM1]
+    lassign [dict get $m1 XM1] w_m1 l_m1
+    set mr [mos_sizes gm_mirror XMR*]
+    set n_mr [dict size $mr]
+    lassign [lindex [dict values $mr] 0] w_mr l_mr
+    dict for {inst wl} $mr { if {$wl ne [list $w_mr $l_mr]} { error "replica instances of unequal sizes ($inst $wl)" } }
     foreach sg {+ -} sn {p m} {
         dict set runs m1_vt$sn [list [dict create lna_core/XM1 [list {^XM1 OUT G S} "XM1 OUT GM1 S"]] \
             [dict create lna_core "vdvt_m1 GM1 G pwl(0 0 1u ${sg}1m)"]]
-        dict set runs m1_l$sn [list [dict create lna_core/XM1 [list {l=0.2u} "l=[expr {0.2 + ($sg == "+" ? 0.002 : -0.002)}]u"]] {}]
+        dict set runs m1_l$sn [list [dict create lna_core/XM1 [list "l=${l_m1}u" "l=[expr {$l_m1 + ($sg == "+" ? 0.002 : -0.002)}]u"]] {}]
         set ev {}; set el {}
-        for {set k 1} {$k <= 8} {incr k} {
-            dict set ev gm_mirror/XMR$k [list {^(XMR\d) X VG SR} "\\1 X VGR SR"]
-            dict set el gm_mirror/XMR$k [list {l=0.2u} "l=[expr {0.2 + ($sg == "+" ? 0.002 : -0.002)}]u"]
+        foreach inst [dict keys $mr] {
+            dict set ev gm_mirror/$inst [list {^(XMR\S*) X VG SR} "\\1 X VGR SR"]
+            dict set el gm_mirror/$inst [list "l=${l_mr}u" "l=[expr {$l_mr + ($sg == "+" ? 0.002 : -0.002)}]u"]
         }
         dict set runs mr_vt$sn [list $ev [dict create gm_mirror "vdvt_mr VGR VG pwl(0 0 1u ${sg}1m)"]]
         dict set runs mr_l$sn [list $el {}]
@@ -360,10 +406,12 @@ proc gm_sens {} {
     set s_mr_vt [expr {100*($g(mr_vtp) - $g(mr_vtm))/(2.0*$g0)}]
     set s_mr_l  [expr {100*($g(mr_lp) - $g(mr_lm))/(4.0*$g0)}]
     set e_rb [expr {log($g(rbp)/$g(rbm))/log(1.05/0.95)}]
-    set sv_m1 [expr {3.9/sqrt(80*0.2)}]
-    set sv_mr [expr {3.9/sqrt(5*0.2)/sqrt(8)}]
+    # the kit's per-instance sigmas (nMOS delvto 3.9 mV um / sqrt(W L), L 2 nm); the replica's n draws average
+    set sv_m1 [expr {3.9/sqrt($w_m1*$l_m1)}]
+    set sv_mr [expr {3.9/sqrt($w_mr*$l_mr)/sqrt($n_mr)}]
     set sl_m1 2.0
-    set sl_mr [expr {2.0/sqrt(8)}]
+    set sl_mr [expr {2.0/sqrt($n_mr)}]
+    puts "replica: $n_mr instances ([join [dict keys $mr] { }]) of ${w_mr}u/${l_mr}u; M1 ${w_m1}u/${l_m1}u"
     puts [format "tt: gm %.4f mS; dgm/gm per mV at the gate: M1 %+.3f %%, replica %+.3f %%; per nm of L: M1 %+.3f %%, replica %+.3f %%" \
         $g0 $s_m1_vt $s_mr_vt $s_m1_l $s_mr_l]
     foreach who {M1 replica} sv [list $sv_m1 $sv_mr] sl [list $sl_m1 $sl_mr] svt [list $s_m1_vt $s_mr_vt] sL [list $s_m1_l $s_mr_l] {
@@ -506,6 +554,7 @@ proc noise {corner} {
         "C_C, C_M (MIM series R)"   {^onoise_r\.xdut\.xfeed\.}
         "bank switches"             {^onoise_n\.xdut\.xcore\.xb[ls][^.]*\.xm}
         "bank and C_LF MIMs (series R)" {^onoise_r\.xdut\.xcore\.(xb[ls]|xclf)}
+        "code-line caps CB2 CB1 CB0 (series R)" {^onoise_r\.xdut\.xcore\.xcb[0-2]\.}
         "bias devices (cgm_bias, gm_mirror)" {^onoise_[nr]\.xdut\.(xbias|xcore\.xbias)\.}
         "code-line drivers 1 k (bench)" {^onoise_rb[0-2]$}
         "trim-line drivers 1 k (bench)" {^onoise_rt[0-2]$}
