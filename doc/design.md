@@ -8,21 +8,26 @@ it signoff simulates the extracted core), and runs/contrib.tcl builds its decks 
 ## 1. The technique, against its equations
 
 `make technique` (runs/technique.spice: a hand deck at the typical corner, tt / 1.20 V / 0.30 V / 27 C,
-code 3, mixer load; it reads M1's gm by device name, which only the schematic has) printed:
+tuning code 3, trim code 4, mixer load; it reads M1's gm by device name, which only the schematic has), on the
+cells of this landing (schematic: the core's wiring is not in it, so its load tank peaks near 2.53 GHz rather
+than at the extracted core's 2.44 GHz), printed:
 
 | quantity | equation (reference, section 3.1) | run |
 |---|---|---|
-| secondary's voltage per volt at the pin, T | k n = 0.8 x 2.5 = 2 | 2.02, at 156 deg (antiphase less the secondary's loss and tank phase) |
-| gate-source drive per volt at the pin | 1 + T = 3 | 2.60 (C_C against Cgs, and the 24 deg off antiphase) |
+| secondary's voltage per volt at the pin, T | k n = 0.8 x 2.5 = 2 | 1.94, at 158 deg (antiphase less the secondary's loss and tank phase) |
+| gate-source drive per volt at the pin | 1 + T = 3 | 2.55 (C_C against Cgs, and the 22 deg off antiphase) |
 | M1's gm at the bias the loop sets | 3.33 mS | 3.34 mS at 164 uA |
-| Zin | 1/(gm T (1 + T)) = 49.0 ohm with the run's T and gm | 39.5 + j5.2 ohm (with C_M) |
-| voltage gain, pin to mixer load | Gm R_L ~ 14 dB (architecture, section 5) | 13.6 dB |
+| Zin | 1/(gm T (1 + T)) = 52.7 ohm with the run's T and gm | 41.3 + j9.7 ohm (with C_M) |
+| voltage gain, pin to mixer load | Gm R_L ~ 14 dB (architecture, section 5) | 12.8 dB (schematic, tank off centre) |
 
-So the secondary does drive the source in antiphase with the designed ratio, and the drive at the gate-source is
-boosted 2.6 times over a plain common gate's; a plain common-gate stage would need gm = 20 mS (about 1 mA) for
-the same match. The input over-matches (39.5 ohm against the equation's 49 ohm), as the plan's review found
-(DR-7): the primary's loss and the source tank's reactance are not in the equation. The shunt C_M = 0.5 pF at
-RFIN takes out the inductive part, so S11 reads -17.7 dB at 2.44 GHz (`rf` bench, tt).
+So the secondary does drive the source in antiphase with about the designed ratio, and the drive at the
+gate-source is boosted 2.55 times over a plain common gate's; a plain common-gate stage would need gm = 20 mS
+(about 1 mA) for the same match. The input over-matches (41 ohm against the equation's 53 ohm), as the plan's
+review found (DR-7): the primary's loss and the source tank's reactance are not in the equation. The shunt
+C_M = 0.5 pF at RFIN takes out most of the inductive part; with the drawn core extracted and its tank at
+2.44 GHz, S11 reads -18.4 dB, gain 13.68 dB at tt (`signoff sim signoff/thaboost.toml rf --corner tt`,
+doc/layout.md). The first landing's run of this deck (eight-instance replica, wire estimates, C_LF 0.76 pF)
+read T 2.02, drive 2.60, Zin 39.5 + j5.2 ohm and 13.6 dB.
 
 ## 2. Sizes and why
 
@@ -31,7 +36,7 @@ RFIN takes out the inductive part, so S11 reads -17.7 dB at 2.44 GHz (`rf` bench
   166 uA; W 120 um, 147 uA for 3.33 mS; 80 um keeps the core near 50 uW with Vgs about 0.38 V.
 - **Transformer** Lp 2.5 nH (Ls 15.6 nH), C_C 1 pF, C_M 0.5 pF: from an ideal-bias sweep at tt (Lp 2 to 3.5 nH,
   C_C 0.5 to 2 pF, C_M 0 to 0.6 pF), the best S11 with NF below 5.5 dB and gain near 14.5 dB.
-- **Load tank**: 3.5 nH with C_LF 0.71 pF fixed (cap_cmim 21.7 um square, set so that the extracted core's
+- **Load tank**: 3.5 nH with C_LF 0.71 pF fixed (cap_cmim 21.75 um square, set so that the extracted core's
   tank sits at 2.44 GHz at code 3: doc/layout.md), four bank instances (LSB 55 fF, 2.2% of f0), mixer 100 fF,
   M1's drain and wires. The schematic lacks the drawn wiring's capacitance, so its load tank peaks higher than
   the extracted one (section 5 gives the schematic's f0). Each code line B2 B1 B0 carries a 0.5 pF cap_cmim to
@@ -61,11 +66,23 @@ RFIN takes out the inductive part, so S11 reads -17.7 dB at 2.44 GHz (`rf` bench
 
 ## 3. Tuning (DR-12)
 
-Hand runs with an ideal VG (tt devices) gave f0 of the load tank at codes 0 / 3 / 7: 2.628 / 2.440 / 2.245 GHz
-(cap typ), 2.730 / 2.545 / 2.345 GHz (cap_bcs), 2.535 / 2.350 / 2.155 GHz (cap_wcs): the band 2.36-2.48 GHz is
-reached at both MIM extremes. The S11 minimum follows: 2.610 / 2.425 / 2.235 GHz (typ), 2.705 / 2.520 /
-2.330 GHz (bcs), 2.525 / 2.345 / 2.155 GHz (wcs). The recorded code sweep on the final cells (runs/) is owed
-with milestone 2.
+The code sweep on the final cells with the drawn core extracted (`make crossings`, runs/crossings.md part 4:
+the `rf` bench at tt devices, 27 C, MIM at bcs or wcs, every tuning code) gave the load tank's gain peak
+f0_ghz and the input's S11 minimum s11_min_ghz at codes 0 / 3 / 7:
+
+| MIM | f0, GHz | S11 minimum, GHz |
+|---|---|---|
+| bcs (low C) | 2.723 / 2.539 / 2.358 | 2.701 / 2.523 / 2.344 |
+| wcs (high C) | 2.537 / 2.352 / 2.171 | 2.531 / 2.350 / 2.172 |
+
+So codes 0-7 cover 2.36-2.48 GHz at both MIM extremes: code 7 at bcs reaches 2.358 GHz (2 MHz to spare) and
+code 0 at wcs 2.537 GHz. The core alone (signoff/lna_core.toml, `core_f0`, extracted) gives the same reach
+at the slow and fast corners (doc/layout.md: code 0 at slow 2.523 GHz, code 7 at fast 2.346 GHz), and the
+row load_f0 holds code 3 inside the band where it stays so. Off the design code the gain at 2.44 GHz falls as
+the tank leaves the carrier (down to 8.0 dB at bcs code 0 and 5.8 dB at wcs code 7, runs/crossings.md),
+which is what the code is for: the design code at a part's own MIM value brings the tank back.
+The first landing's hand runs (ideal VG, schematic with wire estimates) had given 2.345 GHz at bcs code 7 and
+2.535 GHz at wcs code 0.
 
 ## 4. gm under mismatch and over corners: the contribution table (DR-1)
 
