@@ -80,7 +80,7 @@ code 0 at wcs 2.537 GHz. The core alone (signoff/lna_core.toml, `core_f0`, extra
 at the slow and fast corners (doc/layout.md: code 0 at slow 2.523 GHz, code 7 at fast 2.346 GHz), and the
 row load_f0 holds code 3 inside the band where it stays so. Off the design code the gain at 2.44 GHz falls as
 the tank leaves the carrier (down to 8.0 dB at bcs code 0 and 5.8 dB at wcs code 7, runs/crossings.md),
-which is what the code is for: the design code at a part's own MIM value brings the tank back.
+which is what the code is for: a code chosen for the part's own MIM value brings the tank back to the carrier.
 The first landing's hand runs (ideal VG, schematic with wire estimates) had given 2.345 GHz at bcs code 7 and
 2.535 GHz at wcs code 0.
 
