@@ -332,3 +332,24 @@ fast (`signoff sim ... rf --corner fast` in the copy) read NF 6.39 dB, gain 11.9
 1 dB better for a device of 16 fingers of 5 um; the margins of the nf row at fast (1.1 dB) and of the s11 row
 at fast (2.9 dB) should be judged with the RF variant, and its gate resistance counts against the drawn
 core's gate strap. Stability is not worse with it.
+
+## 7. The match against the noise at the fast corner (DR-7)
+
+The plan's review feared that the match sits on its limit at the fast corner and that recentring it with
+less gate coupling costs NF at 85 C. With the drawn core extracted it does not: one `rf` run a point
+(`signoff sim signoff/thaboost.toml rf --corner C` in a scratch copy of commit a6cdd24 with gate_feed's C_C or
+C_M resized, lna_core extracted, trim code 4, tuning code 3):
+
+| gate_feed | S11 tt, dB | NF tt, dB | S11 fast, dB | NF fast, dB | gain fast, dB |
+|---|---|---|---|---|---|
+| C_C 0.67 pF (21.1 um), C_M 0.50 pF | -19.83 | 5.563 | -14.55 | 5.855 | 12.64 |
+| **C_C 1.00 pF (25.8 um), C_M 0.50 pF (as drawn)** | -18.39 | 5.481 | -14.38 | 5.765 | 13.08 |
+| C_C 1.34 pF (29.9 um), C_M 0.50 pF | -17.63 | 5.438 | -14.23 | 5.717 | 13.33 |
+| C_C 1.00 pF, C_M 0.40 pF (16.3 um) | -17.10 | 5.496 | -13.31 | 5.787 | 13.08 |
+| C_C 1.00 pF, C_M 0.60 pF (20.0 um) | -19.35 | 5.477 | -15.62 | 5.751 | 13.08 |
+
+C_C trades match at tt for NF (0.12 dB of NF across the three values) and barely moves S11 at fast, where the
+input's centre sits high (S11 minimum 2.52 GHz: the fast MIM and the lower M1 capacitance); C_M moves the
+centre down and helps both. The drawn values leave 4.4 dB of S11 and 1.7 dB of NF to the rows at fast; C_M
+0.6 pF would add 1.2 dB of S11 at fast for nothing lost, and is the first change to make if a later core
+moves the match. Not run: the slow corner, and mismatch, for these variants.
