@@ -81,9 +81,13 @@ from the schematic (no layout exists yet) unless marked otherwise.
     made: no 8-code trim can hold both limits (seven steps of at most 5% span at most 1.05^7 = 1.41, while
     -18% to +18% spans 1.18/0.82 = 1.44; a fourth bit would), and equal 5% steps would need a thermometer
     decode of series and parallel switches (about 17 devices). At 27 C a part needs about +18.9% / -15.0% at 2.5 sigma (doc/design.md section 4), so the shorter range leaves the
-    far tails of a large population partly uncorrected; in the 93 runs of the `gm` bench (30 samples and the
-    nominal part at each corner) 7 chose an end code (0 or 7) and still landed within +-5.1% of 3.33 mS, so the
-    `gm` and `gm_mismatch` rows hold with wide margin. Listed in signoff/pending as `trim-range`.
+    far tails of a large population partly uncorrected. With the eight-instance replica 7 of the `gm` bench's
+    93 runs (30 samples and the nominal part at each corner) chose an end code and still landed within +-5.1%
+    of 3.33 mS; with the two-instance replica (item 37) the untrimmed spread grew (sigma 3.9 / 4.9 / 2.9% at
+    tt / slow / fast, doc/design.md section 4) and 10 of 90 samples chose an end code (6 at code 7 at slow, 4
+    at code 0 at fast; `--samples 30 --schematic`), of which one slow sample ran past the top code and read
+    3.070 mS (-7.8%): inside the row, but the range now reaches only about 1.8 sigma of slow parts. Listed in
+    signoff/pending as `trim-range`.
 19. **A PWL with a repeat (`r=`) was refused by ngspice** ("Error on line 74 ... Simulation interrupted") in
     the gm bench's code-stepping stimulus. Fix: two pulse trains.
 
