@@ -167,3 +167,15 @@ from the schematic (no layout exists yet) unless marked otherwise.
     pins crossed together and one time point between the crossings read code 6 (fast, sample 11); the post
     refused the run as "code 6 appears twice". Fix: the codes step in Gray order (0 1 3 2 6 7 5 4), one pin a
     step; over 90 samples the figures agree with binary order within 1e-4 mS.
+
+## Faults with the core drawn (milestone 2)
+
+40. **The planted start-up cut was no longer caught by the level row.** In the first CI run with the drawn
+    core and the two-instance replica, `startup_cut` left every `startup_level` item passing (121-227 uA):
+    with the injector cut the loop still leaves its zero state through leakage, only late: settle_us 11.5 us
+    after a 1 us ramp at slow on the extracted core (5.1 us on the schematic), 0.011 us at tt, 0 at fast and
+    0 after a 1 ms ramp (`signoff sim signoff/thaboost.toml startup --corner C --at tramp=T` on a patched
+    copy), against 0.25 us at slow with the injector. Before the replica was shrunk the same cut left the loop
+    dead at slow (0.0005 uA, schematic). Fix: the fault's target is the settling row `startup` (at most 10 us),
+    which the late start misses; the design is unchanged. The start-up is now needed for speed at the cold
+    corner rather than for starting at all; its margin there is the 10 us row against 11.5 us.
