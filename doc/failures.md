@@ -170,12 +170,14 @@ from the schematic (no layout exists yet) unless marked otherwise.
 
 ## Faults with the core drawn (milestone 2)
 
-40. **The planted start-up cut was no longer caught by the level row.** In the first CI run with the drawn
-    core and the two-instance replica, `startup_cut` left every `startup_level` item passing (121-227 uA):
-    with the injector cut the loop still leaves its zero state through leakage, only late: settle_us 11.5 us
-    after a 1 us ramp at slow on the extracted core (5.1 us on the schematic), 0.011 us at tt, 0 at fast and
-    0 after a 1 ms ramp (`signoff sim signoff/thaboost.toml startup --corner C --at tramp=T` on a patched
-    copy), against 0.25 us at slow with the injector. Before the replica was shrunk the same cut left the loop
-    dead at slow (0.0005 uA, schematic). Fix: the fault's target is the settling row `startup` (at most 10 us),
-    which the late start misses; the design is unchanged. The start-up is now needed for speed at the cold
-    corner rather than for starting at all; its margin there is the 10 us row against 11.5 us.
+40. **The planted start-up cut was no longer caught by the locked start-up rows.** In the first CI run with
+    the drawn core and the two-instance replica, `startup_cut` left every `startup_level` item passing
+    (121-227 uA): with the injector cut the loop still leaves its zero state through leakage, only late:
+    settle_us 5.10 us after a 1 us ramp at slow on the extracted core (the fault run of the second CI run;
+    11.5 us on the schematic), 0.011 us at tt, 0 at fast and 0 after a 1 ms ramp, against 0.25 us at slow
+    with the injector. Before the replica was shrunk the same cut left the loop dead at slow (0.0005 uA,
+    schematic). A first retarget to the locked settling row (10 us) rested on a hand run whose two results
+    were read in the wrong order (the 11.5 us was the schematic's) and was not caught in the second CI run.
+    Fix: a row of the project's own, `startup_budget`, holds the plan's 2 us start-up budget (architecture
+    section 5) after a 1 us ramp at every corner; the fault targets it. The design is unchanged: the start-up
+    now buys speed at the cold corner rather than starting the loop at all.
