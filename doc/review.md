@@ -18,7 +18,7 @@ covers it and its status. "Owed" names the milestone in which it lands (architec
 | 7 | over-match, fast corner on the limit | `s11` and `nf` rows at all corners; match against the equation in doc/design.md section 1; the match/NF trade at fast in doc/design.md section 7 (recorded runs, C_C and C_M varied) | covered: S11 -14.38 dB at fast, -18.39 dB at tt, NF 5.77 dB at fast (extracted core, CI of this landing); C_M 0.6 pF would add 1.2 dB of S11 at fast for nothing lost (section 7) |
 | 8 | NF at the hot corner | `nf` row at fast; noise contributions at tt and fast in doc/design.md section 5 | covered: 5.77 dB at fast (extracted core, CI); the load coil is 69% of F-1 at both corners (schematic) |
 | 9 | model cannot fail IIP3 | `make two-tone` at slow beside the model's figure; model fit with vsb (doc/design_review.rst case 2) | owed (3) |
-| 10 | planted fault in a drawn cell escapes | [[fault]] startup_cut in cgm_bias (schematic; tests/faults/startup_cut.patch, caught by the settling row `startup` at slow since the drawn core: doc/failures.md item 40); [[fault]] replica_drain_on_out in signoff/lna_core.toml (a patch to layout/lna_core.tcl, caught by lvs); the model-moving fault in cgm_bias | partly: both faults run in `signoff run`; the model-moving one is owed (3) |
+| 10 | planted fault in a drawn cell escapes | [[fault]] startup_cut in cgm_bias (schematic; tests/faults/startup_cut.patch, caught at slow by the project's row `startup_budget`, the plan's 2 us start-up budget, since the drawn core: doc/failures.md item 40); [[fault]] replica_drain_on_out in signoff/lna_core.toml (a patch to layout/lna_core.tcl, caught by lvs); the model-moving fault in cgm_bias | partly: both faults run in `signoff run`; the model-moving one is owed (3) |
 | 11 | crossings miss fast-hot-low-supply | runs/crossings.md (`make crossings`): rf, stab, gm and startup at ff / bcs / 85 C / 1.08 / 0.27 V, ss with bcs passives, ff with wcs passives, on the final cells with the core extracted | covered (recorded): no locked row missed in scope; the worst figures there are NF 6.09 dB and gain 11.8 dB (ff_wcs), S11 -14.9 dB (ff_hot_low) |
 | 12 | banks cannot reach MBAN at bcs | recorded code sweep (runs/crossings.md part 4, extracted core): f0 of the load tank and the input's S11 minimum at codes 0-7, MIM bcs and wcs; the load_f0 row of signoff/lna_core.toml | covered: code 7 at bcs 2.358 GHz, code 0 at wcs 2.537 GHz (doc/design.md section 3) |
 
