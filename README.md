@@ -26,13 +26,14 @@ banks) is drawn in Magic from the kit's generators and every sign-off row simula
 ## Results
 
 The table below is signoff's spec/table.md from `signoff run signoff/thaboost.toml` in the CI run of a clean
-clone of commit a6cdd24 (`.ci/run` with an empty HOME, 2026-12-23; a later CI run re-makes it in
+clone of commit d9a5a19 (`.ci/run` with an empty HOME, 2026-12-23; a later CI run re-makes it in
 build/signoff/thaboost/spec/). Every row simulates **lna_core extracted** from its layout (build/layout, Magic,
 capacitance only) inside the whole LNA; cgm_bias and gate_feed are schematic, which is why signoff's status
 reads "on the schematic" (it names any schematic block in the bench). Corners: tt (1.20 / 0.30 V, 27 C), slow
 (ss, wcs passives, 1.08 / 0.27 V, -20 C), fast (ff, bcs passives, 1.32 / 0.33 V, 85 C). `gm` and `gm_mismatch`
 are gm with the trim code that the `gm` bench's search chose (the other rows run at trim code 4, untrimmed).
-What is not met or not built stands in signoff/pending.
+What is not met or not built stands in signoff/pending. The last row, `startup_budget`, is the project's own:
+the plan's 2 us start-up budget, tighter than the specification's 10 us, which catches the planted start-up cut.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,6 +52,7 @@ What is not met or not built stands in signoff/pending.
 | absolute difference of the model's and the transistors' voltage gain at 2.44 GHz | at most 1 |  | dB |  |  |  | not measured |
 | noise figure at 2.44 GHz at the typical corner | at most 5.5 | 5.4812 | dB | tt | 5.4812 | 5.4812 | met on the schematic (stretch) |
 | quiescent power of the core rail at the typical corner | at most 50 | 49.228 | uW | tt tramp=1u | 49.228 | 49.228 | met on the schematic (stretch) |
+| settling after a 1 us supply ramp, against the plan's 2 us budget (the specification's row allows 10 us) | at most 2 | 0.24976 | us | slow tramp=1u | 0 | 0.24976 | met on the schematic |
 
 At the typical corner (same run): S11 -18.4 dB, voltage gain 13.7 dB (13.7 dB in transient from the supply
 ramp), NF 5.48 dB (the stretch row's 5.5 dB is met at tt), least Rollett K 2.68 from 0.1 to 10 GHz (mu at least
