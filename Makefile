@@ -4,6 +4,8 @@
 #   make sim BENCH=rf CORNER=tt   one bench at one corner
 #   make test             the project's own tests (measurement code, dead-bias cases)
 #   make layout           draw lna_core (layout/lna_core.tcl, Magic in batch): build/layout/lna_core.gds
+#   make model            compile the Verilog-A model (model/thaboost_lna.va, OpenVAF): build/model/thaboost_lna.osdi;
+#                         the `model` bench (model/fit.tcl) fits it at a corner: make sim BENCH=model CORNER=slow
 #   make check            what CI runs: netlist, layout, `signoff run` on each configuration, the tests, the pending list
 #   make contributions    recorded runs outside CI: gm mismatch and corner contributions, noise shares (runs/)
 #   make crossings        recorded runs outside CI: the crossing corners, rail orders, trim and tuning codes (runs/crossings.md)
@@ -14,14 +16,14 @@ SHELL   := /bin/bash
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS   := lna_core cgm_bias gate_feed
-BENCHES := rf stab gm startup tran
+BENCHES := rf stab gm startup tran model
 CONFIG  := signoff/thaboost.toml
 BENCH   ?= rf
 CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim typ test check clean technique contributions crossings $(BENCHES:%=typ-%)
+.PHONY: all netlist model sim typ test check clean technique contributions crossings $(BENCHES:%=typ-%)
 
 all: typ
 
@@ -37,21 +39,21 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a subcell"; rm -f $@; exit 1; }
 
-sim: netlist layout
+sim: netlist layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every bench once at the typical corner, side by side (one ngspice thread each) and without mismatch samples
 # (CI's `signoff run` keeps the 30 samples a corner); each bench leaves its table in
 # build/signoff/thaboost.sim.BENCH/spec/table.md, printed at the end
-typ: netlist layout
+typ: netlist layout model
 	@$(MAKE) --no-print-directory -j$(words $(BENCHES)) $(BENCHES:%=typ-%)
 	@for b in $(BENCHES); do cat build/signoff/thaboost.sim.$$b/spec/table.md || exit 1; done
 
-$(BENCHES:%=typ-%): typ-%: netlist layout
+$(BENCHES:%=typ-%): typ-%: netlist layout model
 	@signoff sim $(CONFIG) $* --corner tt --samples 0 >build/typ-$*.log 2>&1 || { cat build/typ-$*.log; exit 1; }
 	@head -n 1 build/typ-$*.log
 
-test: netlist layout
+test: netlist layout model
 	tclsh tests/run.tcl
 
 check:
@@ -66,6 +68,13 @@ technique: netlist
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/technique/.spiceinit
 	echo 'set num_threads=1' >> build/technique/.spiceinit
 	cd build/technique && ngspice -b ../../runs/technique.spice 2>&1 | tee technique.log | grep -E '^[a-z_]+ = |technique'
+
+# the Verilog-A model, compiled from source (the .osdi is never committed)
+model: build/model/thaboost_lna.osdi
+build/model/thaboost_lna.osdi: model/thaboost_lna.va
+	@mkdir -p build/model
+	openvaf model/thaboost_lna.va -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "OpenVAF wrote no $@"; exit 1; }
 
 # DR-1 and DR-8 contribution tables (recorded runs outside CI, schematic, about 30 minutes on three jobs):
 # untrimmed gm (trim code 4) under mismatch by device group at tt / slow / fast, the corner centres split into

@@ -1,0 +1,376 @@
+# thaboost `model` bench (a command bench of signoff/thaboost.toml): fit the Verilog-A model at one corner from
+# simulations of the blocks (lna_core as drawn and extracted where signoff gives it, cgm_bias, gate_feed), run
+# the model, and print its figures. Run by signoff in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER,
+# SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VCORE set; by hand: `signoff sim signoff/thaboost.toml model
+# --corner tt`. Needs build/model/thaboost_lna.osdi (`make model`). Exits 1 when a simulation or the fit fails.
+#
+# At the rf bench's conditions (tuning code 3, trim code 4, the mixer's input at OUT, 50 ohm source), decks
+# written into the run folder:
+#   1. tr.spice   the whole LNA on the transistors: operating point (alive: I(VDDC) >= 70 uA, else no figure),
+#                 and .ac from 2.40 to 2.48 GHz: gain v(OUT)/v(RFIN) and Zin, the figures the model must meet;
+#   2. core.spice the core device in place (lna_core with its bias block): gate and source moved in antiphase
+#                 in the transformer's ratio T = k n about the bias (gate +u, source -T u), a common shift c of
+#                 both (it moves vsb at a fixed vgs), against the drain voltage, bulk at VSS: a DC sweep, to
+#                 which the model's polynomial is fitted by least squares (model/fitlib.tcl); and the core's
+#                 admittance matrix at 2.44 GHz at gate, source and drain, nodes held at the bias;
+#   3. feed.spice the gate feed (C_C, C_M, R_G) alone at 2.44 GHz, its bias pin VG held, with the top's
+#                 wiring estimate on the input pin. The core's and the feed's matrices, less the polynomial's
+#                 own conductances, give the model's linear network (fit::network);
+#   4. m.spice    the model with the fitted parameters (model_params.spice): .ac from 2.40 to 2.48 GHz, and
+#                 two tones at 2.43 and 2.45 GHz at -40 and -30 dBm available per tone, a transient read over
+#                 100 ns (the 10 MHz grid that holds both tones and both third-order products).
+# The model is fitted from the blocks, the transistors' gain is the whole LNA's: gain_err_db shows what the
+# assembly misses (the bias line VG is taken as an AC ground behind R_G, the coils are the bench models).
+# Prints: gain_err_db (|model - transistors| voltage gain at 2.44 GHz), iip3_dbm (model, -40 dBm per tone),
+# gain_db, s11_db (model), gain_tr_db, s11_tr_db (transistors), gain_err_band_db (the largest difference over
+# 2.40-2.48 GHz), residual_pct (rms error of the polynomial over the sweep, % of the bias current), id_ua,
+# iip3_m30_dbm, im3_slope (dB/dB between the two levels), and at each level L (m40, m30) pfund_L_dbv,
+# pim3lo_L_dbv, pim3hi_L_dbv (output amplitudes at OUT in dB re 1 V peak: f1, 2f1-f2, 2f2-f1).
+
+set root [pwd]
+source [file join $root benches lib measure.tcl]
+source [file join $root model fitlib.tcl]
+
+namespace eval mfit {
+    variable f0    2.44e9
+    variable T     2.0          ;# the transformer's k n (benches/passives.spice: 0.8 x 2.5)
+    # the DC sweep: u (antiphase) in steps of du, drain in steps of dw, common shift c
+    variable urange 0.020
+    variable nu     10
+    variable wrange 0.100
+    variable nw     10
+    variable cvals  {-0.020 -0.010 0.0 0.010 0.020}
+    # two-tone levels, dBm available per tone; the first is the row's
+    variable levels {-40 -30}
+    variable f1 2.43e9
+    variable f2 2.45e9
+    # the rf bench's codes
+    variable code 3
+    variable trim 4
+}
+
+proc mfit::die {msg} { puts "model: [string map {= :} $msg]"; exit 1 }
+proc mfit::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { die "$name is not set (run by signoff)" }
+    return $::env($name)
+}
+
+# run one deck in the run folder; its log must show no error and the files it writes must be there
+proc mfit::spice {deck files} {
+    variable dir
+    foreach f $files { file delete -force [file join $dir $f] }
+    set log [file rootname $deck].log
+    set rc [catch {exec ngspice -b $deck >& $log} msg]
+    set fh [open $log r]; set text [read $fh]; close $fh
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|\merror:|singular matrix|timestep too small|no convergence} $line]} {
+            die "$deck: $line"
+        }
+    }
+    if {$rc} { die "$deck: ngspice failed ($msg)" }
+    foreach f $files {
+        if {![file exists [file join $dir $f]]} { die "$deck wrote no $f" }
+    }
+}
+
+proc mfit::write {name text} {
+    variable dir
+    set fh [open [file join $dir $name] w]; puts -nonewline $fh $text; close $fh
+}
+
+# the code and trim drivers of the rf bench: each bit at VDDB level through 1 kohm
+proc mfit::drivers {} {
+    variable code; variable trim
+    set s ""
+    foreach {pin val} [list B2 [expr {($code>>2)&1}] B1 [expr {($code>>1)&1}] B0 [expr {$code&1}] \
+                            T2 [expr {($trim>>2)&1}] T1 [expr {($trim>>1)&1}] T0 [expr {$trim&1}]] {
+        append s "e[string tolower $pin] n[string tolower $pin] 0 VDDB 0 $val\nr[string tolower $pin] n[string tolower $pin] $pin 1k\n"
+    }
+    return $s
+}
+
+# the top's own elements on the input pin (netlist/thaboost.spice: the wiring estimate from the pad to the
+# primary and C_C), as lines on node P; there must be at least one
+proc mfit::wiring_rfin {node} {
+    global root
+    set fh [open [file join $root netlist thaboost.spice] r]; set text [read $fh]; close $fh
+    set out {}; set in 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt thaboost } $line]} { set in 1; continue }
+        if {[regexp -nocase {^\.ends} $line]} { set in 0 }
+        if {$in && [regexp -nocase {^(c\S*)\s+RFIN\s+VSS\s+(\S+)\s*$} $line -> name val]} {
+            lappend out "$name $node 0 $val"
+        }
+    }
+    if {![llength $out]} { die "netlist/thaboost.spice: no capacitor from RFIN to VSS in the top" }
+    join $out \n
+}
+
+proc mfit::spiceinit {} {
+    global env
+    set pdk [file join [env PDK_ROOT] ihp-sg13g2]
+    set fh [open [file join $pdk libs.tech ngspice .spiceinit] r]; set text [read $fh]; close $fh
+    set text [string map [list {$PDK_ROOT/$PDK} $pdk {$PDK_ROOT/ihp-sg13g2} $pdk] $text]
+    write .spiceinit "$text\nset num_threads=1\n"
+}
+
+proc mfit::main {} {
+    variable dir; variable f0; variable T; variable levels; variable f1; variable f2
+    global root
+    set dir [env SIGNOFF_DIR]
+    set header [env SIGNOFF_HEADER]
+    set netlist [env SIGNOFF_NETLIST]
+    set vdd [env SIGNOFF_VDD]
+    set vcore [env SIGNOFF_VCORE]
+    set osdi [file join $root build model thaboost_lna.osdi]
+    if {![file exists $osdi]} { die "$osdi is missing: run make model" }
+    set passives [file join $root benches passives.spice]
+    cd $dir
+    spiceinit
+    set common ".include $header\n.include $netlist\n.include $passives\n"
+    set rails "vvddb VDDB 0 dc $vdd\nvvddc VDDC 0 dc $vcore\n[drivers]"
+
+    # ---- 1. the whole LNA on the transistors
+    write tr.spice "thaboost model fit 1: the LNA on the transistors at the rf bench's conditions
+$common.include [file join $root netlist thaboost.spice]
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
+xmix OUT 0 mixer
+$rails
+vs EMF 0 dc 0 ac 1
+rs EMF RFIN 50
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let icore = -i(vvddc)
+let ibias = -i(vvddb)
+let vg = v(xdut.g)
+let vs = v(xdut.s)
+let vd = v(out)
+echo \"icore \$&icore\" > tr_op.txt
+echo \"ibias \$&ibias\" >> tr_op.txt
+echo \"vg \$&vg\" >> tr_op.txt
+echo \"vs \$&vs\" >> tr_op.txt
+echo \"vd \$&vd\" >> tr_op.txt
+ac lin 9 2.40e9 2.48e9
+wrdata tr_ac.txt v(out) v(rfin) i(vs)
+.endc
+.end
+"
+    spice tr.spice {tr_op.txt tr_ac.txt}
+    set op [meas::keyval tr_op.txt {icore ibias vg vs vd}]
+    dict with op {}
+    if {$icore < 70e-6} { die "I(VDDC) is [format %.1f [expr {$icore*1e6}]] uA at the operating point: the bias is not alive" }
+    lassign [ac_figs tr_ac.txt {v(out) v(rfin) i(vs)}] gtr str gband_tr
+
+    # ---- 2. the core device in place: DC sweep, and its admittance matrix at 2.44 GHz at the bias
+    variable urange; variable nu; variable wrange; variable nw; variable cvals
+    set du [expr {2.0*$urange/$nu}]; set dw [expr {2.0*$wrange/$nw}]
+    set ctl ""
+    set k 0
+    foreach c $cvals {
+        append ctl "alter vc dc = $c\ndc vu [expr {-$urange}] $urange $du vw [expr {-$wrange}] $wrange $dw\nwrdata dc_$k.txt v(g) v(s) v(d) i(vda)\n"
+        incr k
+    }
+    append ctl "alter vc dc = 0\n"
+    foreach k {g s d} {
+        foreach j {g s d} { append ctl "alter @v${j}a\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n" }
+        append ctl "ac lin 1 $f0 $f0\nwrdata core_$k.txt i(vga) i(vsa) i(vda)\n"
+    }
+    write core.spice "thaboost model fit 2: M1 in place (lna_core with its bias block), gate and source in antiphase (ratio T = $T), bulk at VSS
+$common
+xbias VDDB 0 NR PB NN T2 T1 T0 cgm_bias
+xcore D G S VG VDDC VDDB NR PB NN B2 B1 B0 0 lna_core
+$rails
+vu u 0 dc 0
+vw w 0 dc 0
+vc c 0 dc 0
+bg g1 0 v = $vg + v(u) + v(c)
+bs s1 0 v = $vs - $T*v(u) + v(c)
+bd d1 0 v = $vd + v(w)
+* the small-signal drive of each node, in series with its bias (+ at the core's node)
+vga G g1 dc 0 ac 0
+vsa S s1 dc 0 ac 0
+vda D d1 dc 0 ac 0
+.control
+set wr_singlescale
+set wr_vecnames
+$ctl.endc
+.end
+"
+    set files {}
+    for {set i 0} {$i < [llength $cvals]} {incr i} { lappend files dc_$i.txt }
+    spice core.spice [concat $files {core_g.txt core_s.txt core_d.txt}]
+    set vgs0 [expr {$vg - $vs}]; set vds0 [expr {$vd - $vs}]; set vsb0 $vs
+    set X {}; set Y {}; set Z {}; set I {}
+    foreach f $files {
+        set t [meas::table $f {v-sweep v(g) v(s) v(d) i(vda)} [expr {($nu+1)*($nw+1)}]]
+        foreach g [dict get $t 1] s [dict get $t 2] d [dict get $t 3] i [dict get $t 4] {
+            lappend X [expr {$g - $s - $vgs0}]; lappend Y [expr {$d - $s - $vds0}]; lappend Z [expr {$s - $vsb0}]
+            # the current into the core's drain is minus the branch current of vda
+            lappend I [expr {-$i}]
+        }
+    }
+    if {[catch {fit::poly_fit $X $Y $Z $I} pf]} { die "fit: $pf" }
+    set coef [dict get $pf coef]
+    set id0 [lindex $coef 0]
+    if {$id0 <= 0} { die "fit: drain current at the bias is $id0 A" }
+    set residual [expr {100.0*[dict get $pf rms]/$id0}]
+    lassign [lrange $coef 1 3] gx gy gz
+    # the core's admittances at G, S, D: the current into the core at node a is minus vXa's branch current
+    set ym [dict create]
+    foreach a {P G S D} { foreach b {P G S D} { dict set ym $a,$b {0.0 0.0} } }
+    foreach k {g s d} K {G S D} {
+        set t [meas::table core_$k.txt {frequency i(vga) i(vga) i(vsa) i(vsa) i(vda) i(vda)} 1]
+        foreach a {G S D} c {1 3 5} {
+            dict set ym $a,$K [list [expr {-[lindex [dict get $t $c] 0]}] [expr {-[lindex [dict get $t [expr {$c+1}]] 0]}]]
+        }
+    }
+
+    # ---- 3. the gate feed alone (C_C, C_M, R_G) at 2.44 GHz, its bias pin VG held (the replica loop's node
+    # behind R_G), with the top's wiring on the input pin
+    set ctl ""
+    foreach k {p g} {
+        foreach j {p g} { append ctl "alter @v${j}p\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n" }
+        append ctl "ac lin 1 $f0 $f0\nwrdata feed_$k.txt i(vpp) i(vgp)\n"
+    }
+    write feed.spice "thaboost model fit 3: the gate feed alone at 2.44 GHz, and the top's wiring on RFIN
+$common
+xfeed P G VG 0 gate_feed
+[wiring_rfin P]
+vvg VG 0 dc $vg
+vpp P 0 dc 0 ac 0
+vgp G 0 dc $vg ac 0
+.control
+set wr_singlescale
+set wr_vecnames
+$ctl.endc
+.end
+"
+    spice feed.spice {feed_p.txt feed_g.txt}
+    foreach k {p g} K {P G} {
+        set t [meas::table feed_$k.txt {frequency i(vpp) i(vpp) i(vgp) i(vgp)} 1]
+        foreach a {P G} c {1 3} {
+            set old [dict get $ym $a,$K]
+            dict set ym $a,$K [list [expr {[lindex $old 0] - [lindex [dict get $t $c] 0]}] \
+                                    [expr {[lindex $old 1] - [lindex [dict get $t [expr {$c+1}]] 0]}]]
+        }
+    }
+    if {[catch {fit::network $ym $f0 $gx $gy $gz} net]} { die "fit: $net" }
+
+    # ---- 4. the model
+    set par [list vg0 $vg vgs0 $vgs0 vds0 $vds0 vsb0 $vsb0 ivddc [expr {$icore - $id0}] ivddb $ibias]
+    foreach n [dict get $pf names] c $coef { lappend par $n $c }
+    dict for {k v} $net { if {$k ne "asym_p"} { lappend par $k $v } }
+    set model ".model lna thaboost_lna"
+    foreach {k v} $par { append model " $k=[format %.10g $v]" }
+    write model_params.spice "* the fitted model at corner [env SIGNOFF_CORNER] (model/fit.tcl)\n$model\n"
+    set inst ""
+    set n 0
+    foreach p $levels {
+        incr n
+        # EMF peak of each tone for p dBm available from 50 ohm: 2 sqrt(2 x 50 ohm x P)
+        set a [expr {2.0*sqrt(100.0*10**(($p-30.0)/10.0))}]
+        set ac [expr {$n == 1 ? "ac 1" : ""}]
+        append inst "nm$n RFIN$n OUT$n VDDC$n VDDB 0 lna\nxmix$n OUT$n 0 mixer\nvvddc$n VDDC$n 0 dc $vcore\n"
+        append inst "vt${n}a EMF$n e$n dc 0 $ac sin(0 $a $f1)\nvt${n}b e$n 0 dc 0 sin(0 $a $f2)\nrs$n EMF$n RFIN$n 50\n"
+    }
+    write m.spice "thaboost model fit 4: the Verilog-A model with the fitted parameters
+.include $passives
+.include model_params.spice
+vvddb VDDB 0 dc $vdd
+$inst* trapezoidal integration: gear's numerical damping lowers a resonator's gain and adds intermodulation
+.option method=trap
+.control
+pre_osdi $osdi
+set wr_singlescale
+set wr_vecnames
+op
+let icore = -i(vvddc1)
+echo \"icore \$&icore\" > m_op.txt
+ac lin 9 2.40e9 2.48e9
+wrdata m_ac.txt v(out1) v(rfin1) i(vt1a)
+tran 12.5p 130n 30n 12.5p
+linearize v(out1) v(out2)
+wrdata m_tran.txt v(out1) v(out2)
+.endc
+.end
+"
+    spice m.spice {m_op.txt m_ac.txt m_tran.txt}
+    set mop [meas::keyval m_op.txt {icore}]
+    lassign [ac_figs m_ac.txt {v(out1) v(rfin1) i(vt1a)}] gm_ sm gband_m
+    set band 0.0
+    foreach a $gband_tr b $gband_m {
+        if {abs($a - $b) > $band} { set band [expr {abs($a - $b)}] }
+    }
+    # two tones
+    set t [meas::table m_tran.txt {time v(out1) v(out2)} 1000]
+    set time [dict get $t 0]
+    set res {}
+    set n 0
+    foreach p $levels {
+        incr n
+        set v [dict get $t $n]
+        set amp {}
+        foreach f [list $f1 $f2 [expr {2*$f1 - $f2}] [expr {2*$f2 - $f1}]] {
+            lappend amp [meas::cabs [meas::dft $time $v $f 30e-9 130e-9]]
+        }
+        lappend res $p $amp
+    }
+    # figures
+    meas::emit gain_err_db [expr {abs($gm_ - $gtr)}]
+    set figs {}
+    foreach {p amp} $res {
+        lassign $amp a1 a2 alo ahi
+        set lo [expr {$p + 10.0*log10($a1/$alo)}]
+        set hi [expr {$p + 10.0*log10($a2/$ahi)}]
+        dict set figs $p iip3 [expr {min($lo, $hi)}]
+        dict set figs $p pim3 [expr {20.0*log10(max($alo, $ahi))}]
+        dict set figs $p amp $amp
+    }
+    lassign $levels p1 p2
+    meas::emit iip3_dbm [dict get $figs $p1 iip3]
+    meas::emit gain_db $gm_
+    meas::emit s11_db $sm
+    meas::emit gain_tr_db $gtr
+    meas::emit s11_tr_db $str
+    meas::emit gain_err_band_db $band
+    meas::emit residual_pct $residual
+    meas::emit id_ua [expr {$id0*1e6}]
+    meas::emit icore_model_ua [expr {[dict get $mop icore]*1e6}]
+    meas::emit icore_tr_ua [expr {$icore*1e6}]
+    meas::emit iip3_m30_dbm [dict get $figs $p2 iip3]
+    meas::emit im3_slope [expr {([dict get $figs $p2 pim3] - [dict get $figs $p1 pim3])/($p2 - $p1)}]
+    foreach p $levels {
+        set L m[expr {abs($p)}]
+        lassign [dict get $figs $p amp] a1 a2 alo ahi
+        meas::emit pfund_${L}_dbv [expr {20.0*log10($a1)}]
+        meas::emit pim3lo_${L}_dbv [expr {20.0*log10($alo)}]
+        meas::emit pim3hi_${L}_dbv [expr {20.0*log10($ahi)}]
+    }
+    meas::emit asym_p_us [expr {[dict get $net asym_p]*1e6}]
+}
+
+# gain (dB) and S11 (dB) at 2.44 GHz, and the gain at each point of the sweep, from an .ac file (vout vin isrc)
+proc mfit::ac_figs {file names} {
+    variable f0
+    set cols [list frequency]
+    foreach n $names { lappend cols $n $n }
+    set c [meas::table $file $cols 9]
+    set f [dict get $c 0]
+    set vo [meas::cat $f [dict get $c 1] [dict get $c 2] $f0]
+    set vi [meas::cat $f [dict get $c 3] [dict get $c 4] $f0]
+    set is [meas::cat $f [dict get $c 5] [dict get $c 6] $f0]
+    set iin [list [expr {-[lindex $is 0]}] [expr {-[lindex $is 1]}]]
+    set g [expr {20.0*log10([meas::cabs [meas::cdiv $vo $vi]])}]
+    set s [meas::s11_db $vi $iin]
+    set gl {}
+    foreach a [dict get $c 1] b [dict get $c 2] p [dict get $c 3] q [dict get $c 4] {
+        lappend gl [expr {20.0*log10([meas::cabs [meas::cdiv [list $a $b] [list $p $q]]])}]
+    }
+    list $g $s $gl
+}
+
+if {[catch {mfit::main} msg opts]} {
+    if {[dict get $opts -code] == 1} { puts "model: [string map {= :} $msg]"; exit 1 }
+}
