@@ -24,6 +24,7 @@
 # Prints: gain_err_db (|model - transistors| voltage gain at 2.44 GHz), iip3_dbm (model, -40 dBm per tone),
 # gain_db, s11_db (model), gain_tr_db, s11_tr_db (transistors), gain_err_band_db (the largest difference over
 # 2.40-2.48 GHz), residual_pct (rms error of the polynomial over the sweep, % of the bias current), id_ua,
+# gm_fit_ms, gmb_fit_ms, gds_fit_ms (the polynomial's first-order terms),
 # iip3_m30_dbm, im3_slope (dB/dB between the two levels), and at each level L (m40, m30) pfund_L_dbv,
 # pim3lo_L_dbv, pim3hi_L_dbv (output amplitudes at OUT in dB re 1 V peak: f1, 2f1-f2, 2f2-f1).
 
@@ -337,6 +338,10 @@ wrdata m_tran.txt v(out1) v(out2)
     meas::emit gain_err_band_db $band
     meas::emit residual_pct $residual
     meas::emit id_ua [expr {$id0*1e6}]
+    # M1's small-signal figures from the fit: gm = dI/dvgs, gmb = dI/dvbs = -dI/dvsb, gds = dI/dvds
+    meas::emit gm_fit_ms [expr {$gx*1e3}]
+    meas::emit gmb_fit_ms [expr {-$gz*1e3}]
+    meas::emit gds_fit_ms [expr {$gy*1e3}]
     meas::emit icore_model_ua [expr {[dict get $mop icore]*1e6}]
     meas::emit icore_tr_ua [expr {$icore*1e6}]
     meas::emit iip3_m30_dbm [dict get $figs $p2 iip3]
@@ -348,7 +353,6 @@ wrdata m_tran.txt v(out1) v(out2)
         meas::emit pim3lo_${L}_dbv [expr {20.0*log10($alo)}]
         meas::emit pim3hi_${L}_dbv [expr {20.0*log10($ahi)}]
     }
-    meas::emit asym_p_us [expr {[dict get $net asym_p]*1e6}]
 }
 
 # gain (dB) and S11 (dB) at 2.44 GHz, and the gain at each point of the sweep, from an .ac file (vout vin isrc)
