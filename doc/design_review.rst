@@ -32,8 +32,15 @@ V(D) 0.30 V; a hand run at the typical corner) gives gm = 3.34 mS and gmb = 0.43
 drive is (3 + 2 x 0.13) vin = 3.26 vin: 0.7 dB more than the model's 3 vin, and the same excess in the cubic
 terms that set IIP3.
 
-*Rule for the model (not built yet; it stands in signoff/pending under the key ``model``):* M1's current is
+*Rule for the model:* M1's current is
 fitted as a polynomial in vgs, vds *and vsb* (or swept with gate and source moved in antiphase in the
 circuit's ratio T, bulk at VSS, against drain voltage), so that the body effect enters both the linear gain
 and the third-order terms; the model's IIP3 is then compared with the two-tone run on the transistors at the
 slow corner.
+
+*Built (milestone 3):* model/thaboost_lna.va carries M1's current as a third-order polynomial in vgs, vds and
+vsb with all cross terms; model/fit.tcl fits it to a DC sweep of the core device in place with gate and source
+in antiphase in the ratio T = 2, a common shift of both (so that vsb is told apart from vgs) and the drain,
+bulk at VSS. The fit gives gmb/gm = 0.128 at tt (gm 3.340 mS, gmb 0.428 mS, the `model` bench, extracted
+core), 0.120 at slow and 0.136 at fast, as the hand run above. The model's IIP3 against the transistors'
+two-tone runs at tt, slow and fast: doc/design.md section 8 and runs/two-tone.md.

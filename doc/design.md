@@ -353,3 +353,76 @@ input's centre sits high (S11 minimum 2.52 GHz: the fast MIM and the lower M1 ca
 centre down and helps both. The drawn values leave 4.4 dB of S11 and 1.7 dB of NF to the rows at fast; C_M
 0.6 pF would add 1.2 dB of S11 at fast for nothing lost, and is the first change to make if a later core
 moves the match. Not run: the slow corner, and mismatch, for these variants.
+
+## 8. The Verilog-A model and its fit (architecture section 9; DR-9, DR-10, R-5)
+
+**The model** (model/thaboost_lna.va, compiled by `make model` with OpenVAF; continuous time only) holds the
+circuit's parts as their equations, at one corner, tuning code and trim code: the 1:2.5 transformer as two
+coupled inductors (k 0.8, their Q losses and winding capacitances, the values of benches/passives.spice); the
+load coil; M1's drain current as a third-order polynomial in x = vgs - vgs0, y = vds - vds0, z = vsb - vsb0
+with all 20 terms (bulk at VSS, so the source's swing also moves vsb: the body effect is in the drive and the
+third-order terms, doc/design_review.rst case 2); the linear network about M1 as named branches, each a
+capacitance and a loss fitted at 2.44 GHz (C_C, C_M with the input's wiring, R_G, M1's gs/gd/ds with the
+layout's, the source bank, the load tank's capacitance and bank loss) plus M1's non-reciprocal part; and the
+bias block as its rail currents and the gate bias vg0 behind R_G. Every fitted branch is linear about the bias
+point, so the DC point is the polynomial's with the coils' series losses. The next stage's input (the mixer
+model) is the bench's load at OUT, as for the transistors. tests/cases/model_equiv.spice checks the compiled
+model against the same equations in ngspice's own elements with every parameter set (operating point, .ac and
+a two-tone transient within 1e-6; a swapped sign of one third-order term changes the transient): `make test`.
+
+**The fit** (model/fit.tcl, the command bench `model`; decks in its run folder) works on the blocks at the
+corner, lna_core extracted: (1) the whole LNA at the rf bench's conditions for its bias point and its gain and
+Zin, the figures to meet; (2) the core device in place, lna_core with its bias block, gate and source driven
+in antiphase in the ratio T = 2 about the bias (gate +u, source -2u, u within +-20 mV, so vgs +-60 mV), a
+common shift of both (+-20 mV: vsb at a fixed vgs), the drain +-100 mV: 605 DC points, least squares of the
+polynomial (model/fitlib.tcl), and the core's admittance matrix at 2.44 GHz; (3) the gate feed alone at 2.44
+GHz with its bias pin held, and the top's wiring on RFIN. The matrices less the polynomial's own conductances
+give the branches (fit::network). The sweep's ranges are the signal's at -30 dBm per tone (gate +-20 mV, drain
+about +-100 mV at 13.7 dB of gain), the upper of the two tone levels. Known answers in tests/model.tcl: a
+polynomial with 20 known coefficients recovered to 1e-6, a known network's branches and non-reciprocal part
+recovered, a known residual read, missing, garbled, short and degenerate sweeps refused.
+
+Hand runs of the bench (`signoff sim signoff/thaboost.toml model --corner C`, lna_core extracted, cgm_bias and
+gate_feed schematic, trim code 4, tuning code 3; the model's tones -40 and -30 dBm available per tone):
+
+| corner | Id, uA | gm, gmb (fit), mS | fit residual | gain: transistors / model, dB | error at 2.44 / worst 2.40-2.48 GHz, dB | S11: transistors / model, dB | model IIP3 at -40 / -30 dBm | IM3 slope |
+|---|---|---|---|---|---|---|---|---|
+| tt | 168.3 | 3.340, 0.428 | 0.11 % | 13.682 / 13.681 | 0.001 / 0.018 | -18.39 / -18.40 | -0.94 / -1.04 dBm | 3.02 |
+| slow | 124.4 | 3.017, 0.364 | 0.19 % | 11.053 / 11.051 | 0.001 / 0.021 | -17.78 / -17.79 | -4.74 / -4.53 dBm | 2.96 |
+| fast | 232.5 | 3.777, 0.514 | 0.06 % | 13.079 / 13.078 | 0.0005 / 0.013 | -14.38 / -14.38 | +1.65 / +1.73 dBm | 2.98 |
+
+The gain error at 2.44 GHz is small because the linear network is fitted there from the same blocks; what it
+checks is the assembly: the polynomial's first-order terms come from the DC sweep and the branches from the
+.ac of the core and the feed, and a slip in the fit, the decomposition or the model's equations would show
+(the rg_strap fault below shows a circuit the blocks' model does not describe). Off 2.44 GHz the fitted
+branches act as plain capacitances and conductances; the worst difference over 2.40-2.48 GHz is 0.02 dB.
+gmb/gm is 0.12-0.14 at the three corners, as the hand run of the second review found (0.13).
+
+**Why IIP3 sits far above the row (-18 dBm).** M1 runs at gm/Id = 19.9 /V at tt (3.34 mS at 168 uA), in
+moderate inversion, near the bias where the third derivative of the drain current passes through zero: c300 is
+0.068 A/V^3, against Id / (6 (n Vt)^3) = 0.74 A/V^3 for an exponential device at n = 1.3. DR-9's estimate of
+-10 to -14 dBm was a paper figure for a cubic in vgs alone. The slow corner keeps the least margin (-4.7 dBm, with the least current,
+124 uA). The transistors agree: two tones on the extracted LNA at tt (a hand run of the two-tone deck,
+trapezoidal integration, 12.5 ps step) read IIP3 -2.0 dBm at -40 dBm per tone and -2.0 dBm at -30 dBm (IM3
+slope 3.03), against the model's -0.94 and -1.04 dBm; runs/two-tone.md (`make two-tone`) records the three
+corners at both levels.
+
+**Two tones need trapezoidal integration.** signoff's [spice] options put `method=gear` in every deck; with
+gear at a 12.5 ps step (32 points a period) the same tt run read gain 13.40 dB against the .ac's 13.68 dB and
+IIP3 -11.6 dBm at -40 dBm with an IM3 slope of 1.8 (doc/failures.md item 42). The model deck and the two-tone
+decks set `method=trap` (the model's tones run in a deck of their own, which carries no header options).
+
+**The model-moving fault (DR-10).** The plan's example, R_B drawn at a third of its width in cgm_bias, lowers
+M1's current to 62 / 45 / 91 uA at tt / slow / fast, under the benches' 70 uA floor at tt and slow (the bench
+then prints nothing and exits non-zero: no catch); with that floor lifted in a scratch copy the model reads
+-11.8 / -14.7 / -8.4 dBm, still above -18 dBm. Other widths of R_B's fixed segment RBT (drawn 2 um): 1 um
+gives -7.9 dBm at tt (89 uA), 1.33 um -5.1 dBm (115 uA), 1.2 um -9.5 dBm at slow (78 uA; 1 um leaves 66 uA
+there), 6 um and 12 um +2.1 and +1.5 dBm at tt (hand runs of the model bench on patched copies). No slip tried in cgm_bias or gate_feed that
+leaves the bias alive crosses the iip3 row (doc/failures.md item 41). The planted fault is therefore aimed at
+model_gain: `rg_strap` (tests/faults/rg_strap.patch) draws R_G as a 17 ohm rppd strap (11.5 um wide, 0.5 um
+long) in place of the 37.6 kohm rhigh bar, so M1's gate sits on the replica's bias line VG at RF. The
+transistors hardly notice (gain 13.58 dB at tt), while the model, whose gate is biased through R_G from a quiet
+node, loses its gate drive: model gain 11.97 / 9.16 / 11.51 dB against 13.58 / 10.95 / 12.95 dB, gain_err
+1.61 / 1.79 / 1.44 dB at tt / slow / fast (hand runs of the model bench on a patched copy). R_G with W and L
+swapped in rhigh (73 ohm) gives 0.50 / 0.30 / 0.69 dB and is not caught; the gate tied straight to VG (a netlist
+edit) gives 1.88 / 2.20 / 1.69 dB.

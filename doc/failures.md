@@ -181,3 +181,20 @@ from the schematic (no layout exists yet) unless marked otherwise.
     Fix: a row of the project's own, `startup_budget`, holds the plan's 2 us start-up budget (architecture
     section 5) after a 1 us ramp at every corner; the fault targets it. The design is unchanged: the start-up
     now buys speed at the cold corner rather than starting the loop at all.
+
+## The model (milestone 3)
+
+41. **The plan's model-moving fault does not fail the iip3 row.** R_B drawn at a third of its width in
+    cgm_bias (architecture section 11) drops M1's current under the benches' 70 uA floor at tt and slow, so
+    the model bench prints nothing there (a run that fails is no catch); with the floor lifted in a scratch
+    copy the model reads -11.8 / -14.7 / -8.4 dBm at tt / slow / fast, above the row's -18 dBm. Cause: M1 sits
+    in moderate inversion near the null of its third-order term, and the design's own IIP3 (-0.9 / -4.7 /
+    +1.7 dBm, the model bench) is 13 dB or more above the row; no slip tried in cgm_bias or gate_feed with the
+    bias alive crosses it (doc/design.md section 8). Fix: the planted fault is aimed at model_gain instead
+    (`rg_strap`: R_G drawn as a 17 ohm rppd strap, caught at every corner, 1.44-1.79 dB against 1 dB). The
+    design is unchanged.
+42. **Two tones on the transistors read an IM3 floor of the integrator.** With signoff's `method=gear` at a
+    12.5 ps step the extracted LNA at tt read gain 13.40 dB (the .ac: 13.68 dB) and IIP3 -11.6 dBm at -40 dBm
+    per tone, -5.7 dBm at -30 dBm (slope 1.8): gear's numerical damping and step-to-step error, not the
+    circuit. Fix: the two-tone decks set `method=trap`: 13.68 dB, IIP3 -2.0 / -2.0 dBm, slope 3.03 (hand runs,
+    same deck and step). At a 6.25 ps step gear still read -2.5 / -1.5 dBm for the two sidebands at -40 dBm.
