@@ -50,7 +50,9 @@ echo "icore $&icore" > rf_op.txt
 * 1 MHz steps, 2.44 GHz on the grid
 ac lin 3001 1e9 4e9
 wrdata rf_ac.txt v(out) v(rfin) i(vs)
-noise v(out) vs lin 1 2.44e9 2.44e9
+* noise over the band and around it (2.14-2.74 GHz, 10 MHz steps, 2.44 GHz on the grid: post.tcl reads nf_db
+* at that point exactly, and fails if it is missing); the sweep is the datasheet's NF curve
+noise v(out) vs lin 61 2.14e9 2.74e9
 setplot noise1
 wrdata rf_noise.txt inoise_spectrum
 .endc

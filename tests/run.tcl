@@ -141,6 +141,17 @@ near mumin_order1 [dict get $w1 mu_min] [expr {2.0/3}] 1e-9
 near mumin_order2 [dict get $w2 mu_min] [expr {2.0/3}] 1e-9
 near dmax_order1 [dict get $w1 delta_max] 0.50118 1e-3
 near dmax_order2 [dict get $w2 delta_max] 0.50118 1e-3
+# the curves (the datasheet's K and mu plot): each point's own K, mu and |Delta|, in the sweep's order, "" for
+# a unilateral point's K
+set cv [meas::stability_curves {1e9 2e9 3e9} [concat $s1 {{0 0}}] [concat $s12 {{0 0}}] [concat $s21 {{1 0}}] [concat $s2 {{0 0}}]]
+near curve_k0 [lindex [dict get $cv k] 0] [expr {(1 + $a**4)/(2*$a**2)}] 1e-9
+near curve_k1 [lindex [dict get $cv k] 1] 0.5625 1e-12
+if {[lindex [dict get $cv k] 2] eq ""} { pass curve_k_unilateral } else { fail curve_k_unilateral "got '[lindex [dict get $cv k] 2]'" }
+near curve_mu0 [lindex [dict get $cv mu] 0] [expr {1/$a**2}] 1e-9
+near curve_mu1 [lindex [dict get $cv mu] 1] [expr {2.0/3}] 1e-12
+near curve_delta0 [lindex [dict get $cv delta] 0] [expr {$a**2}] 1e-9
+near curve_delta1 [lindex [dict get $cv delta] 1] 0.25 1e-12
+raises curve_unequal { meas::stability_curves {1e9 2e9} {{0 0}} {{0 0}} {{1 0}} {{0 0}} }
 raises stab_unilateral { meas::stability {1e9} {{0 0}} {{0 0}} {{1 0}} {{0 0}} }
 raises stab_unequal { meas::stability {1e9 2e9} {{0 0}} {{0 0}} {{1 0}} {{0 0}} }
 raises stab_empty { meas::stability {} {} {} {} {} }
@@ -203,6 +214,37 @@ foreach tc {27 85} want {3.09 3.49} exact {3.0856 3.4928} {
 set d [newdir nf_missing]
 lassign [runpost rf_nf $d] rc f
 absent nf_missing_nothing $f nf_db
+# the ngspice sweep holds 61 points (the rf bench's grid), so the test reads a sweep, not a single point
+if {[file readable [file join $::tmp nf_r50_27 rf_noise.txt]]} {
+    set c [meas::table [file join $::tmp nf_r50_27 rf_noise.txt] {frequency inoise_spectrum}]
+    near nf_r50_sweep_rows [llength [dict get $c 0]] 61 0
+} else { fail nf_r50_sweep_rows "no rf_noise.txt from the nf_r50 case" }
+# meas::at_point: the sample at the point itself, no interpolation; none there, or two, fails
+near at_point_mid [meas::at_point {2.43e9 2.44e9 2.45e9} {1 2 7} 2.44e9] 2 0
+near at_point_round [meas::at_point {2.43e9 2.4400000001e9 2.45e9} {1 2 7} 2.44e9] 2 0
+raises at_point_missing { meas::at_point {2.435e9 2.445e9} {1 3} 2.44e9 }
+raises at_point_twice { meas::at_point {2.44e9 2.44e9} {1 3} 2.44e9 }
+raises at_point_unequal { meas::at_point {2.44e9 2.45e9} {1} 2.44e9 }
+# rf_nf on a sweep whose input noise rises with frequency: nf_db is the 2.44 GHz sample's (1.3 nV/rtHz), not an
+# interpolation or an end point; on a grid 5 MHz off (no 2.44 GHz sample) nothing is printed and the exit fails
+proc nf_sweep {d off} {
+    set rows {}
+    for {set k 0} {$k <= 60} {incr k} {
+        set f [expr {2.14e9 + $off + $k*1e7}]
+        lappend rows [list $f [expr {1e-9*(1.0 + ($f - 2.14e9)/1e9)}]]
+    }
+    wtable [file join $d rf_noise.txt] {frequency inoise_spectrum} $rows
+}
+set d [newdir nf_sweep]
+nf_sweep $d 0.0
+lassign [runpost rf_nf $d] rc f
+near nf_sweep_at_244 [fig $f nf_db] [meas::nf_db 1.3e-9 50] 1e-4
+if {$rc == 0} { pass nf_sweep_rc } else { fail nf_sweep_rc "exit $rc" }
+set d [newdir nf_sweep_off]
+nf_sweep $d 5e6
+lassign [runpost rf_nf $d] rc f
+absent nf_sweep_off_nothing $f nf_db
+if {$rc != 0} { pass nf_sweep_off_rc } else { fail nf_sweep_off_rc "exit 0" }
 
 # ============================================================================================ rf figures
 # synthetic network: H = v(OUT)/v(RFIN) = 5 / (1 + ((f - 2.5 GHz)/0.3 GHz)^2) (peak 2.5 GHz, 13.638 dB at

@@ -121,38 +121,61 @@ proc meas::cat {x re im x0} {
 # real value of column y at x0 (linear)
 proc meas::at {x y x0} { lindex [cat $x $y [lrepeat [llength $y] 0.0] $x0] 0 }
 
+# real value of column y at a sample whose scale is x0 itself (within a relative 1e-9, the rounding of a swept
+# scale), with no interpolation; fails when no sample sits there or two do
+proc meas::at_point {x y x0} {
+    if {[llength $x] != [llength $y]} { error "scale and values of unequal length" }
+    if {![finite $x0] || $x0 == 0.0} { error "point '$x0' is not a non-zero number" }
+    set hit {}
+    foreach xi $x yi $y {
+        if {abs($xi - $x0) <= 1e-9*abs($x0)} { lappend hit $yi }
+    }
+    if {[llength $hit] == 0} { error "no sample at $x0 (the sweep must hold that point)" }
+    if {[llength $hit] > 1} { error "[llength $hit] samples at $x0" }
+    lindex $hit 0
+}
+
 # ------------------------------------------------------------------------------------------------ two-port
 # Rollett K, Edwards-Sinsky mu and |Delta| at each point of an S-parameter sweep.
-# s11 .. s22: lists of {re im}. Returns a dict: kmin, f_kmin, mu_min, f_mu_min, delta_max.
+# s11 .. s22: lists of {re im}. Returns a dict of lists, one entry a point: k, mu, delta.
 #   Delta = S11 S22 - S12 S21
 #   K     = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|)
 #   mu    = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)
-# A point with S12 S21 = 0 (unilateral) has no finite K and is left out of kmin; if every point is, it fails.
-proc meas::stability {f s11 s12 s21 s22} {
+# A point with S12 S21 = 0 (unilateral) has no finite K: its entry is "" (likewise mu with a zero denominator).
+proc meas::stability_curves {f s11 s12 s21 s22} {
     set n [llength $f]
     foreach v [list $s11 $s12 $s21 $s22] {
         if {[llength $v] != $n} { error "S-parameter lists of unequal length" }
     }
     if {$n < 1} { error "no S-parameter points" }
-    set kmin Inf; set fk {}
-    set mumin Inf; set fmu {}
-    set dmax -1.0
+    set kl {}; set ml {}; set dl {}
     for {set i 0} {$i < $n} {incr i} {
         set a [lindex $s11 $i]; set b [lindex $s12 $i]; set c [lindex $s21 $i]; set d [lindex $s22 $i]
         set delta [csub [cmul $a $d] [cmul $b $c]]
         set ad [cabs $delta]
         set a11 [cabs $a]; set a22 [cabs $d]
         set p [cabs [cmul $b $c]]
-        if {$ad > $dmax} { set dmax $ad }
+        lappend dl $ad
         if {$p > 0.0} {
-            set k [expr {(1.0 - $a11*$a11 - $a22*$a22 + $ad*$ad) / (2.0*$p)}]
-            if {$k < $kmin} { set kmin $k; set fk [lindex $f $i] }
-        }
+            lappend kl [expr {(1.0 - $a11*$a11 - $a22*$a22 + $ad*$ad) / (2.0*$p)}]
+        } else { lappend kl "" }
         set den [expr {[cabs [csub $d [cmul $delta [conj $a]]]] + $p}]
-        if {$den > 0.0} {
-            set mu [expr {(1.0 - $a11*$a11)/$den}]
-            if {$mu < $mumin} { set mumin $mu; set fmu [lindex $f $i] }
-        }
+        if {$den > 0.0} { lappend ml [expr {(1.0 - $a11*$a11)/$den}] } else { lappend ml "" }
+    }
+    dict create k $kl mu $ml delta $dl
+}
+
+# The worst of those curves. Returns a dict: kmin, f_kmin, mu_min, f_mu_min, delta_max (the first of equal
+# worsts). Fails if K (or mu) is undefined at every point.
+proc meas::stability {f s11 s12 s21 s22} {
+    set c [stability_curves $f $s11 $s12 $s21 $s22]
+    set kmin Inf; set fk {}
+    set mumin Inf; set fmu {}
+    set dmax -1.0
+    foreach fi $f k [dict get $c k] mu [dict get $c mu] ad [dict get $c delta] {
+        if {$ad > $dmax} { set dmax $ad }
+        if {$k ne "" && $k < $kmin} { set kmin $k; set fk $fi }
+        if {$mu ne "" && $mu < $mumin} { set mumin $mu; set fmu $fi }
     }
     if {$fk eq ""} { error "K is undefined at every point (S12 S21 = 0)" }
     if {$fmu eq ""} { error "mu is undefined at every point" }

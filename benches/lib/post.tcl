@@ -3,7 +3,7 @@
 # "name = value", and prints nothing for a figure it can't compute. Exits 1 when a required figure is
 # missing (the reason on a line without an equals sign), 0 otherwise.
 #   rf_nf   nf_db alone (the known-answer test of the noise method)
-#   rf      gain_db, s11_db, nf_db at 2.44 GHz; f0_ghz (gain peak), s11_min_ghz (S11 minimum; neither when it
+#   rf      gain_db, s11_db, nf_db at 2.44 GHz (nf_db at the noise sweep's 2.44 GHz point itself); f0_ghz (gain peak), s11_min_ghz (S11 minimum; neither when it
 #           sits at the sweep's edge), s11_lo_ghz, s11_hi_ghz; only with I(VDDC) >= 70 uA
 #   stab    kmin, f_kmin_ghz only with max |Delta| < 1; mu_min, delta_max; all only with I(VDDC) >= 70 uA
 #   gm      trim_code (nearest 3.33 mS at 27 C / 1.20 / 0.30 V), gm_ms and id_ua at the corner with that code,
@@ -81,7 +81,9 @@ proc post::rf_nf {} {
     try_fig 1 {
         set c [meas::table rf_noise.txt {frequency inoise_spectrum} 1]
         set fn [dict get $c 0]
-        set inz [meas::at $fn [dict get $c 1] $f0]
+        meas::check_scale $fn rf_noise.txt
+        # the point itself, not an interpolation: the sweep must hold 2.44 GHz
+        set inz [meas::at_point $fn [dict get $c 1] $f0]
         meas::emit nf_db [meas::nf_db $inz 50.0]
     }
 }
