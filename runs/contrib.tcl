@@ -528,8 +528,8 @@ proc noise {corner} {
     global corners out root
     if {![dict exists $corners $corner]} { error "unknown corner '$corner' (tt slow fast)" }
     set body [bench_body rf]
-    # one point at 2.44 GHz with its summary: per-device densities in noise1
-    set n [regsub {noise v\(out\) vs lin 1 2.44e9 2.44e9\n} $body \
+    # the bench's noise sweep replaced by one point at 2.44 GHz with its summary: per-device densities in noise1
+    set n [regsub {noise v\(out\) vs lin [^\n]*\n} $body \
         "noise v(out) vs lin 1 2.44e9 2.44e9 1\nsetplot noise1\nset filetype=ascii\nwrite rf_noise_dev.raw all\nsetplot noise2\n" body]
     if {$n != 1} { error "benches/rf.spice: its noise line was not found" }
     set d [file join $out noise $corner]
