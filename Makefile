@@ -7,6 +7,8 @@
 #   make check            what CI runs: netlist, layout, `signoff run` on each configuration, the tests, the pending list
 #   make contributions    recorded runs outside CI: gm mismatch and corner contributions, noise shares (runs/)
 #   make crossings        recorded runs outside CI: the crossing corners, rail orders, trim and tuning codes (runs/crossings.md)
+#   make datasheet RUN=build/signoff/thaboost [COMMIT=abc1234]   doc/datasheet.md and its curves doc/ds_*.png from a
+#                         finished `signoff run signoff/thaboost.toml` folder (doc/datasheet.tcl, gnuplot)
 # Only SIGNOFF PASS from `signoff run` is signed off.
 
 SHELL   := /bin/bash
@@ -21,7 +23,7 @@ CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim typ test check clean technique contributions crossings $(BENCHES:%=typ-%)
+.PHONY: all netlist sim typ test check clean technique contributions crossings datasheet $(BENCHES:%=typ-%)
 
 all: typ
 
@@ -102,3 +104,19 @@ PYTHON_EXE ?= python3
 .PHONY: layout-picture
 layout-picture: build/layout/lna_core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/lna_core.gds doc/layout.png
+
+# the datasheet: doc/datasheet.tcl reads a finished `signoff run signoff/thaboost.toml` folder RUN (its figures,
+# report and the benches' run folders) and writes doc/datasheet.md and the curves doc/ds_*.png with gnuplot. The
+# commit that made RUN: COMMIT=..., else RUN/commit (.ci/run writes it), else the datasheet says it is not recorded.
+# gnuplot (Debian's gnuplot-nox) and tcllib are installed with apt-get where missing, as .ci/run installs tcllib.
+RUN    ?= build/signoff/thaboost
+COMMIT ?=
+datasheet:
+	@command -v gnuplot >/dev/null || { echo "make datasheet: installing gnuplot-nox"; mkdir -p build; \
+	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox) >build/apt-gnuplot.log 2>&1 \
+	    || { cat build/apt-gnuplot.log; echo "make datasheet: gnuplot is missing and apt-get could not install gnuplot-nox"; exit 1; }; }
+	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is still missing after installing gnuplot-nox"; exit 1; }
+	@echo 'package require csv; package require json' | tclsh >/dev/null 2>&1 || { mkdir -p build; \
+	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcllib) >build/apt-tcllib.log 2>&1 \
+	    || { cat build/apt-tcllib.log; echo "make datasheet: tcllib (csv, json) is missing and apt-get could not install it"; exit 1; }; }
+	tclsh doc/datasheet.tcl $(RUN) $(COMMIT)

@@ -765,6 +765,135 @@ if {![catch {runcase f0_rlc $d} msg]} {
     near f0_rlc_ngspice [fig $f f0_ghz] [expr {1.0/(2*acos(-1)*sqrt(3.5e-9*1.2e-12))/1e9}] 1e-3
 } else { fail f0_rlc_ngspice $msg }
 
+# ============================================================================================ datasheet
+# doc/datasheet.tcl: the figures it computes (min / typ / max, the worst and its margin) and the inputs it reads
+source [file join $root doc datasheet.tcl]
+proc fv {corner value {at {}} {sample ""}} {
+    set w "$corner[join [lmap {k x} $at {string cat " " $k = $x}] {}][expr {$sample ne "" ? " sample $sample" : ""}]"
+    dict create corner $corner at $at sample $sample value $value where $w
+}
+# an "at least" row: the worst is the least, in both orders; typ is the tt figure
+set v1 [list [fv tt 13.7] [fv slow 11.1] [fv fast 13.1]]
+foreach {name vals} [list order1 $v1 order2 [lreverse $v1]] {
+    set sm [ds::summary $vals 8 ""]
+    near ds_min_${name}_margin [dict get $sm margin] 3.1 1e-9
+    if {[dict get $sm worst_where] eq "slow"} { pass ds_min_${name}_where } else { fail ds_min_${name}_where "worst at '[dict get $sm worst_where]'" }
+    near ds_min_${name}_least [dict get $sm least] 11.1 1e-12
+    near ds_min_${name}_greatest [dict get $sm greatest] 13.7 1e-12
+    near ds_min_${name}_typ [dict get $sm typ] 13.7 1e-12
+}
+# an "at most" row: the worst is the greatest, in both orders
+set v2 [list [fv tt 5.48] [fv slow 5.28] [fv fast 5.77]]
+foreach {name vals} [list order1 $v2 order2 [lreverse $v2]] {
+    set sm [ds::summary $vals "" 7.5]
+    near ds_max_${name}_margin [dict get $sm margin] 1.73 1e-9
+    if {[dict get $sm worst_where] eq "fast"} { pass ds_max_${name}_where } else { fail ds_max_${name}_where "worst at '[dict get $sm worst_where]'" }
+}
+# a row with both limits: the figure nearer its limit is the worst, either side, in both orders
+foreach {name vals want wh} [list \
+        lo1 [list [fv tt 3.3] [fv slow 2.9] [fv fast 3.6]] 0.067 slow \
+        lo2 [list [fv fast 3.6] [fv slow 2.9] [fv tt 3.3]] 0.067 slow \
+        hi1 [list [fv tt 3.3] [fv slow 3.0] [fv fast 3.8]] 0.029 fast \
+        hi2 [list [fv fast 3.8] [fv slow 3.0] [fv tt 3.3]] 0.029 fast] {
+    set sm [ds::summary $vals 2.833 3.829]
+    near ds_both_${name}_margin [dict get $sm margin] $want 1e-9
+    if {[dict get $sm worst_where] eq $wh} { pass ds_both_${name}_where } else { fail ds_both_${name}_where "worst at '[dict get $sm worst_where]'" }
+}
+# unmet: a negative margin, not its size
+near ds_unmet_margin [dict get [ds::summary [list [fv tt -9.0] [fv fast -8.0]] "" -10] margin] -2.0 1e-12
+# mismatch samples: typ is the mean of the tt samples (not of every corner's); slow's 3.0 (0.167 above 2.833) is
+# nearer its limit than fast's 3.6 (0.229 below 3.829)
+set sm [ds::summary [list [fv tt 3.2 {} 1] [fv tt 3.4 {} 2] [fv slow 3.0 {} 1] [fv fast 3.6 {} 1]] 2.833 3.829]
+near ds_typ_mean_tt [dict get $sm typ] 3.3 1e-12
+if {[dict get $sm worst_where] eq "slow sample 1"} { pass ds_samples_where } else { fail ds_samples_where "worst at '[dict get $sm worst_where]'" }
+if {[dict get [ds::summary [list [fv slow 1.0]] 0 ""] typ] eq ""} { pass ds_typ_no_tt } else { fail ds_typ_no_tt "a typ without a tt figure" }
+raises ds_summary_empty { ds::summary {} 1 "" }
+raises ds_summary_nolimit { ds::summary [list [fv tt 1.0]] "" "" }
+# the run folder of a figure, from values.csv's where
+set cs {tt slow fast}
+foreach {where bench want} {"slow tramp=1u" startup spec/startup/slow_tramp_1u "tt sample 15" gm spec/gm/tt_sample_15 "fast" rf spec/rf/fast} {
+    set got [ds::run_folder $bench [ds::where_parse $where $cs]]
+    if {$got eq $want} { pass "ds_folder_$bench" } else { fail "ds_folder_$bench" "got $got, want $want" }
+}
+raises ds_where_corner { ds::where_parse "nokit" $cs }
+raises ds_where_garbled { ds::where_parse "tt tramp" $cs }
+raises ds_where_sample { ds::where_parse "tt sample x" $cs }
+# values.csv: a good file, then garbled ones (header, field count, number, row, corner) and a missing one
+set d [newdir ds_values]
+proc wfile {path txt} { set fh [open $path w]; puts -nonewline $fh $txt; close $fh }
+wfile [file join $d ok.csv] "row,where,value,unit,netlist\ngain,tt,13.68,dB,schematic\ngain,slow tramp=1u,11.05,dB,schematic\n"
+set vv [ok ds_values_ok { ds::values_read [file join $d ok.csv] {gain nf} $cs }]
+if {[llength $vv] == 2 && [dict get [lindex $vv 1] corner] eq "slow" && [dict get [lindex $vv 1] at] eq {tramp 1u}} { pass ds_values_fields } else { fail ds_values_fields "read '$vv'" }
+foreach {name txt} {
+    header "row,where,value,unit\ngain,tt,13.68,dB\n"
+    fields "row,where,value,unit,netlist\ngain,tt,13.68,dB\n"
+    number "row,where,value,unit,netlist\ngain,tt,13.6x,dB,schematic\n"
+    nan    "row,where,value,unit,netlist\ngain,tt,nan,dB,schematic\n"
+    row    "row,where,value,unit,netlist\ngainz,tt,13.68,dB,schematic\n"
+    corner "row,where,value,unit,netlist\ngain,nokit,13.68,dB,schematic\n"
+    empty  "row,where,value,unit,netlist\n"
+} {
+    wfile [file join $d $name.csv] [subst -nocommands -novariables $txt]
+    raises ds_values_$name [list ds::values_read [file join $d $name.csv] {gain nf} $cs]
+}
+raises ds_values_missing { ds::values_read [file join $d none.csv] {gain} $cs }
+# the TOML subset: an include, inline tables and arrays; a line it can't read fails
+wfile [file join $d inc.toml] "kind = \"models\"\n\[\[corner\]\]\nname = \"tt\"   # typical\nparams = {vcore = 0.30}\n"
+wfile [file join $d top.toml] "include = \"inc.toml\"\n\[\[spec\]\]\nname = \"s\"\nmin = -10\nat = {tramp = \[\"1u\", \"1m\"\]}\nstretch = true\n"
+set tb [ok ds_toml_read { ds::toml_read top.toml $d }]
+set sp [lindex [ds::tables $tb spec] 0]
+set cr [lindex [ds::tables $tb corner] 0]
+if {[dict get $sp at] eq {tramp {1u 1m}} && [dict get $sp min] == -10 && [dict get $cr params] eq {vcore 0.30} && [dict get $sp stretch]} { pass ds_toml_values } else { fail ds_toml_values "read '$sp' '$cr'" }
+wfile [file join $d bad.toml] "\[\[spec\]\]\nname = \"s\nmin = 3\n"
+raises ds_toml_garbled { ds::toml_read bad.toml $d }
+wfile [file join $d bad2.toml] "\[\[spec\]\]\nmin 3\n"
+raises ds_toml_noequals { ds::toml_read bad2.toml $d }
+# signoff's status of a row, from report.json's dict
+set rep [dict create checks [dict create spec [dict create items [list [dict create name gain status pass text x] [dict create name iip3 status fail text "no bench"]] notes [list "stretch row nf_typ, missed on the schematic: 5.9 dB"]]]]
+foreach {name row st want} {pass gain 0 met fail iip3 0 "failed: no bench" stretch nf_typ 1 "stretch, missed"} {
+    set got [ds::row_status $rep $row $st]
+    if {$got eq $want} { pass ds_status_$name } else { fail ds_status_$name "got '$got'" }
+}
+raises ds_status_missing { ds::row_status $rep nf 0 }
+raises ds_status_stretch_missing { ds::row_status $rep power_core 1 }
+# the recorded CSVs: absent is "", a wrong header or field count fails
+if {[ds::csv_read [file join $d none.csv] {a b}] eq ""} { pass ds_csv_absent } else { fail ds_csv_absent "not empty" }
+wfile [file join $d r.csv] "a,b\n1,2\n"
+if {[ds::csv_read [file join $d r.csv] {a b}] eq {{1 2}}} { pass ds_csv_ok } else { fail ds_csv_ok "read wrong" }
+raises ds_csv_header { ds::csv_read [file join $d r.csv] {a c} }
+wfile [file join $d r2.csv] "a,b\n1\n"
+raises ds_csv_fields { ds::csv_read [file join $d r2.csv] {a b} }
+# the NF curve: a single point draws nothing; a sweep gives each point's NF (1 nV/rtHz rising 1 nV/rtHz per GHz)
+wtable [file join $d rf_noise.txt] {frequency inoise_spectrum} {{2.44e9 1.4e-9}}
+if {[ds::nf_curve $d] eq ""} { pass ds_nf_single } else { fail ds_nf_single "a curve from one point" }
+nf_sweep $d 0.0
+set nc [ds::nf_curve $d]
+near ds_nf_points [llength $nc] 61 0
+near ds_nf_f [lindex $nc 30 0] 2.44 1e-9
+near ds_nf_value [lindex $nc 30 1] [meas::nf_db 1.3e-9 50] 1e-9
+# the K curve from a stab file: the 3 dB pad (K = (1 + a^4)/(2 a^2)) and the potentially unstable point
+set a 0.7079458
+wtable [file join $d stab_sp.txt] {frequency s_1_1 s_1_1 s_1_2 s_1_2 s_2_1 s_2_1 s_2_2 s_2_2} \
+    [list [list 1e9 0 0 $a 0 $a 0 0 0] [list 2e9 0.5 0 0.1 0 5 0 0.5 0] [list 3e9 0.5 0 0.1 0 5 0 0.5 0]]
+set kc [ok ds_stab_curve { ds::stab_curve $d }]
+near ds_stab_k0 [lindex $kc 0 1] [expr {(1 + $a**4)/(2*$a**2)}] 1e-9
+near ds_stab_k1 [lindex $kc 1 1] 0.5625 1e-12
+near ds_stab_mu1 [lindex $kc 1 2] [expr {2.0/3}] 1e-12
+file delete [file join $d stab_sp.txt]
+raises ds_stab_missing { ds::stab_curve $d }
+# the generator itself: a missing run folder, and a run whose values.csv is garbled, fail with a message and
+# write nothing
+set gen [file join $root doc datasheet.tcl]
+set rc [catch {exec tclsh $gen [file join $d norun] 2>@1} out]
+if {$rc && [string match "*missing*" $out]} { pass ds_gen_norun } else { fail ds_gen_norun "exit $rc: $out" }
+set rd [file join $d run]
+file mkdir [file join $rd spec]
+wfile [file join $rd spec values.csv] "row,where,value,unit,netlist\ngain,tt,13.6x,dB,schematic\n"
+set before [expr {[file exists [file join $root doc datasheet.md]] ? [file mtime [file join $root doc datasheet.md]] : 0}]
+set rc [catch {exec tclsh $gen $rd 2>@1} out]
+set after [expr {[file exists [file join $root doc datasheet.md]] ? [file mtime [file join $root doc datasheet.md]] : 0}]
+if {$rc && [string match "*values.csv*not a number*" $out] && $before == $after} { pass ds_gen_garbled } else { fail ds_gen_garbled "exit $rc: $out" }
+
 # ============================================================================================ benches (cells needed)
 # THABOOST_CONFIG names another configuration (e.g. one whose cells are stand-ins) for trying this part
 set config [expr {[info exists env(THABOOST_CONFIG)] ? $env(THABOOST_CONFIG) : "signoff/thaboost.toml"}]
