@@ -898,6 +898,9 @@ set rc [catch {exec tclsh $gen $rd 2>@1} out]
 set after [expr {[file exists [file join $root doc datasheet.md]] ? [file mtime [file join $root doc datasheet.md]] : 0}]
 if {$rc && [string match "*values.csv*not a number*" $out] && $before == $after} { pass ds_gen_garbled } else { fail ds_gen_garbled "exit $rc: $out" }
 
+# ============================================================================================ two tones
+source [file join $here twotone.tcl]
+
 # ============================================================================================ benches (cells needed)
 # THABOOST_CONFIG names another configuration (e.g. one whose cells are stand-ins) for trying this part
 set config [expr {[info exists env(THABOOST_CONFIG)] ? $env(THABOOST_CONFIG) : "signoff/thaboost.toml"}]
