@@ -25,8 +25,8 @@
 # gain_db, s11_db (model), gain_tr_db, s11_tr_db (transistors), gain_err_band_db (the largest difference over
 # 2.40-2.48 GHz), residual_pct (rms error of the polynomial over the sweep, % of the bias current), id_ua,
 # gm_fit_ms, gmb_fit_ms, gds_fit_ms (the polynomial's first-order terms),
-# iip3_m30_dbm, im3_slope (dB/dB between the two levels), and at each level L (m40, m30) pfund_L_dbv,
-# pim3lo_L_dbv, pim3hi_L_dbv (output amplitudes at OUT in dB re 1 V peak: f1, 2f1-f2, 2f2-f1).
+# iip3_m30_dbm, im3_slope (dB/dB of the worse IM3 product between the two levels), and at each level L (m40,
+# m30) pfund_L_dbm, pim3lo_L_dbm, pim3hi_L_dbm (v(OUT) at f1, 2f1-f2 and 2f2-f1 as dBm into 50 ohm, meas::dbm).
 
 set root [pwd]
 source [file join $root benches lib measure.tcl]
@@ -304,31 +304,20 @@ wrdata m_tran.txt v(out1) v(out2)
     foreach a $gband_tr b $gband_m {
         if {abs($a - $b) > $band} { set band [expr {abs($a - $b)}] }
     }
-    # two tones
+    # two tones: the amplitudes at f1, f2, 2f1-f2, 2f2-f1 over the 100 ns window on the uniform grid
     set t [meas::table m_tran.txt {time v(out1) v(out2)} 1000]
     set time [dict get $t 0]
-    set res {}
+    set figs {}
     set n 0
     foreach p $levels {
         incr n
-        set v [dict get $t $n]
-        set amp {}
-        foreach f [list $f1 $f2 [expr {2*$f1 - $f2}] [expr {2*$f2 - $f1}]] {
-            lappend amp [meas::cabs [meas::dft $time $v $f 30e-9 130e-9]]
-        }
-        lappend res $p $amp
-    }
-    # figures
-    meas::emit gain_err_db [expr {abs($gm_ - $gtr)}]
-    set figs {}
-    foreach {p amp} $res {
+        set amp [meas::tones $time [dict get $t $n] [list $f1 $f2 [expr {2*$f1 - $f2}] [expr {2*$f2 - $f1}]] 30e-9 130e-9]
         lassign $amp a1 a2 alo ahi
-        set lo [expr {$p + 10.0*log10($a1/$alo)}]
-        set hi [expr {$p + 10.0*log10($a2/$ahi)}]
-        dict set figs $p iip3 [expr {min($lo, $hi)}]
-        dict set figs $p pim3 [expr {20.0*log10(max($alo, $ahi))}]
+        dict set figs $p iip3 [dict get [meas::iip3 $p $a1 $a2 $alo $ahi] iip3_dbm]
+        dict set figs $p pim3 [meas::dbm [expr {max($alo, $ahi)}]]
         dict set figs $p amp $amp
     }
+    meas::emit gain_err_db [expr {abs($gm_ - $gtr)}]
     lassign $levels p1 p2
     meas::emit iip3_dbm [dict get $figs $p1 iip3]
     meas::emit gain_db $gm_
@@ -345,13 +334,13 @@ wrdata m_tran.txt v(out1) v(out2)
     meas::emit icore_model_ua [expr {[dict get $mop icore]*1e6}]
     meas::emit icore_tr_ua [expr {$icore*1e6}]
     meas::emit iip3_m30_dbm [dict get $figs $p2 iip3]
-    meas::emit im3_slope [expr {([dict get $figs $p2 pim3] - [dict get $figs $p1 pim3])/($p2 - $p1)}]
+    meas::emit im3_slope [meas::im3_slope $p1 [dict get $figs $p1 pim3] $p2 [dict get $figs $p2 pim3]]
     foreach p $levels {
         set L m[expr {abs($p)}]
         lassign [dict get $figs $p amp] a1 a2 alo ahi
-        meas::emit pfund_${L}_dbv [expr {20.0*log10($a1)}]
-        meas::emit pim3lo_${L}_dbv [expr {20.0*log10($alo)}]
-        meas::emit pim3hi_${L}_dbv [expr {20.0*log10($ahi)}]
+        meas::emit pfund_${L}_dbm [meas::dbm $a1]
+        meas::emit pim3lo_${L}_dbm [meas::dbm $alo]
+        meas::emit pim3hi_${L}_dbm [meas::dbm $ahi]
     }
 }
 
