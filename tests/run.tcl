@@ -723,6 +723,9 @@ if {![catch {runcase f0_rlc $d} msg]} {
     near f0_rlc_ngspice [fig $f f0_ghz] [expr {1.0/(2*acos(-1)*sqrt(3.5e-9*1.2e-12))/1e9}] 1e-3
 } else { fail f0_rlc_ngspice $msg }
 
+# ============================================================================================ two tones
+source [file join $here twotone.tcl]
+
 # ============================================================================================ benches (cells needed)
 # THABOOST_CONFIG names another configuration (e.g. one whose cells are stand-ins) for trying this part
 set config [expr {[info exists env(THABOOST_CONFIG)] ? $env(THABOOST_CONFIG) : "signoff/thaboost.toml"}]

@@ -448,3 +448,130 @@ proc meas::fourier_gain {t vout vin f ncyc} {
     }
     dict create gain_db [lindex $g 0] gain_prev_db [lindex $g 1]
 }
+
+# ------------------------------------------------------------------------------------------------ two tones
+# Amplitude (peak, in y's unit) of y at each frequency of freqs over the window [t1, t2), from a uniform grid.
+# The window must hold a whole number of periods of every frequency (f (t2 - t1) within 1e-6 of an integer,
+# relative to that integer) and the samples inside it must lie on one uniform grid t1 + n h (each within 1e-6
+# of a step; ngspice's `linearize` makes such a grid): the sum over the N samples in [t1, t2) is then the
+# exact DFT, with no leakage from the other tones or from DC. The window's mean is taken out first.
+#   X(f) = (2 / N) sum_n (y_n - mean) exp(-j 2 pi f (t_n - t1)),  amplitude = |X(f)|
+# Returns one amplitude per frequency, in the order of freqs. A frequency at or above half the sampling rate
+# is refused (it would alias).
+proc meas::tones {t y freqs t1 t2} {
+    set n [llength $t]
+    if {$n < 4 || [llength $y] != $n} { error "tones: no waveform or unequal columns ($n times, [llength $y] values)" }
+    if {[llength $freqs] < 1} { error "tones: no frequency asked for" }
+    foreach v [list $t1 $t2 {*}$freqs] { if {![finite $v]} { error "tones: '$v' is not a number" } }
+    if {!($t2 > $t1)} { error "tones: empty window \[$t1, $t2\]" }
+    foreach ti $t yi $y {
+        if {![finite $ti] || ![finite $yi]} { error "tones: sample '$ti' '$yi' is not a number" }
+    }
+    set span [expr {$t2 - $t1}]
+    foreach f $freqs {
+        if {$f <= 0.0} { error "tones: frequency $f is not positive" }
+        set k [expr {$f*$span}]
+        set kr [expr {round($k)}]
+        if {$kr < 1 || abs($k - $kr) > 1e-6*$kr} { error "tones: the window [format %.6g $span] s holds [format %.9g $k] periods of $f Hz, not a whole number" }
+    }
+    # the samples in [t1, t2): the first must be t1 itself, the rest on t1 + m h with h = span / N
+    set i0 -1
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $t $i] >= $t1 - 1e-9*$span} { set i0 $i; break }
+    }
+    if {$i0 < 0 || $i0 >= $n - 1} { error "tones: the window starts after the run" }
+    set h0 [expr {[lindex $t $i0+1] - [lindex $t $i0]}]
+    if {!($h0 > 0.0)} { error "tones: no step at the window's start" }
+    if {abs([lindex $t $i0] - $t1) > 1e-6*$h0} { error "tones: no sample at the window's start $t1 s (first [lindex $t $i0] s)" }
+    set N [expr {round($span/$h0)}]
+    if {$N < 4} { error "tones: fewer than 4 samples in the window" }
+    set h [expr {$span/double($N)}]
+    if {$i0 + $N > $n} { error "tones: the run ends before the window does" }
+    for {set m 0} {$m < $N} {incr m} {
+        set tm [lindex $t $i0+$m]
+        if {abs($tm - ($t1 + $m*$h)) > 1e-6*$h} {
+            error "tones: sample $m of the window at $tm s is off the uniform grid t1 + m x [format %.6g $h] s"
+        }
+    }
+    if {$i0 + $N < $n && [lindex $t $i0+$N] < $t2 - 1e-6*$h} { error "tones: a sample at [lindex $t $i0+$N] s inside the window, off the grid" }
+    set ys [lrange $y $i0 [expr {$i0 + $N - 1}]]
+    set m 0.0
+    foreach v $ys { set m [expr {$m + $v}] }
+    set m [expr {$m/$N}]
+    set out {}
+    foreach f $freqs {
+        if {2.0*$f*$h >= 1.0} { error "tones: $f Hz is at or above half the sampling rate [expr {0.5/$h}] Hz" }
+        set re 0.0; set im 0.0
+        set k 0
+        foreach v $ys {
+            # phase from the sample index on the checked grid: 2 pi f (t_k - t1) = 2 pi (f span) k / N
+            set p [expr {6.283185307179586*$f*$h*$k}]
+            set re [expr {$re + ($v - $m)*cos($p)}]
+            set im [expr {$im - ($v - $m)*sin($p)}]
+            incr k
+        }
+        lappend out [expr {2.0*hypot($re, $im)/$N}]
+    }
+    return $out
+}
+
+# Power in dBm of a sine of peak amplitude vpeak across r ohm: P = vpeak^2 / (2 r), 10 log10(P / 1 mW).
+# With the default r = 50 a voltage anywhere (e.g. v(OUT) at the mixer's input, which is not 50 ohm) reads as
+# the power that sine would deliver into 50 ohm. Fundamentals and IM3 products are compared as ratios, so the
+# convention cancels in IIP3. vpeak must be a positive number (a zero amplitude has no dBm).
+proc meas::dbm {vpeak {r 50}} {
+    if {![finite $vpeak] || $vpeak <= 0.0} { error "dbm: amplitude '$vpeak' is not a positive number" }
+    if {![finite $r] || $r <= 0.0} { error "dbm: resistance '$r' is not a positive number" }
+    expr {10.0*log10($vpeak*$vpeak/(2.0*$r)/1e-3)}
+}
+
+# Input-referred third-order intercept from one two-tone level. pin_dbm: the available input power of each
+# tone; a1, a2: output amplitudes at f1 and f2; a_lo, a_hi: at 2f1-f2 and 2f2-f1 (any one unit, positive).
+#   IIP3 from each side = pin + (20 log10(a_fund / a_im3)) / 2: the lower side pairs f1 with 2f1-f2, the upper
+#   f2 with 2f2-f1. Returns a dict: iip3_dbm (the worse, lower one), iip3_lo_dbm, iip3_hi_dbm, worse (lo|hi;
+#   lo on a tie).
+proc meas::iip3 {pin_dbm a1 a2 a_lo a_hi} {
+    if {![finite $pin_dbm]} { error "iip3: input power '$pin_dbm' is not a number" }
+    foreach v [list $a1 $a2 $a_lo $a_hi] nm {a1 a2 a_lo a_hi} {
+        if {![finite $v] || $v <= 0.0} { error "iip3: amplitude $nm '$v' is not a positive number" }
+    }
+    set lo [expr {$pin_dbm + 10.0*log10($a1/$a_lo)}]
+    set hi [expr {$pin_dbm + 10.0*log10($a2/$a_hi)}]
+    set worse [expr {$hi < $lo ? "hi" : "lo"}]
+    dict create iip3_dbm [expr {min($lo, $hi)}] iip3_lo_dbm $lo iip3_hi_dbm $hi worse $worse
+}
+
+# Slope in dB/dB of an IM3 power between two input levels: (pim3_2 - pim3_1) / (pin2 - pin1), either order.
+# 3.00 for a pure third-order product. Equal levels have no slope.
+proc meas::im3_slope {pin1 pim3_1 pin2 pim3_2} {
+    foreach v [list $pin1 $pim3_1 $pin2 $pim3_2] {
+        if {![finite $v]} { error "im3_slope: '$v' is not a number" }
+    }
+    if {$pin1 == $pin2} { error "im3_slope: both levels are $pin1 dBm: no slope" }
+    expr {double($pim3_2 - $pim3_1)/double($pin2 - $pin1)}
+}
+
+# Input 1 dB compression point: pins (rising strictly) and the gain in dB at each. The reference is the gain
+# at the lowest level; the result is the input level where the gain first falls to 1 dB below it,
+# interpolated linearly between the two levels around that crossing. Fails when the gain never falls 1 dB in
+# the sweep, or on fewer than two points, unequal lists, a level that does not rise, or a non-number.
+proc meas::p1db {pins gains_db} {
+    set n [llength $pins]
+    if {$n < 2 || [llength $gains_db] != $n} { error "p1db: [llength $pins] levels and [llength $gains_db] gains (need two or more, equal)" }
+    foreach p $pins g $gains_db {
+        if {![finite $p] || ![finite $g]} { error "p1db: '$p' '$g' is not a number" }
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        if {!([lindex $pins $i] > [lindex $pins $i-1])} { error "p1db: the levels do not rise at [lindex $pins $i]" }
+    }
+    set target [expr {[lindex $gains_db 0] - 1.0}]
+    for {set i 1} {$i < $n} {incr i} {
+        set gb [lindex $gains_db $i]
+        if {$gb <= $target} {
+            set ga [lindex $gains_db $i-1]
+            set pa [lindex $pins $i-1]; set pb [lindex $pins $i]
+            return [expr {$pa + ($pb - $pa)*($ga - $target)/($ga - $gb)}]
+        }
+    }
+    error "p1db: the gain never falls 1 dB below [format %.3f [lindex $gains_db 0]] dB up to [lindex $pins end] dBm"
+}
