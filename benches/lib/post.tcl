@@ -11,6 +11,13 @@
 #           difference, drift below 2 % of the bias current, step +-1-10 mV; nothing if the search can't decide
 #   startup settle_us (from tend, the last rail's ramp end), icore_ua, p_total_uw, p_core_uw, idrain_err_pct
 #   tran    gain_db (Fourier over the last 40 periods, within 0.2 dB of the 40 before)
+#   twotone pin_dbm, a1_mv, a2_mv, alo_uv, ahi_uv (v(OUT) at f1, f2, 2f1-f2, 2f2-f1), pfund_dbm (f1), pf2_dbm,
+#           pim3lo_dbm, pim3hi_dbm (v(OUT) referred to 50 ohm), iip3_lo_dbm, iip3_hi_dbm, iip3_dbm (the worse),
+#           gain_db (v(OUT)/v(RFIN) at f1), icore_ua (the window's mean), and p_MMMM_dbm for the 10 MHz bins
+#           2390..2490 MHz of v(OUT); only with I(VDDC) >= 70 uA at the operating point and over the window
+#   p1db    one tone at 2.44 GHz: pin_dbm, pout_dbm (v(OUT) referred to 50 ohm), gav_db = pout - pin (against
+#           the available power), gain_db (v(OUT)/v(RFIN)), icore_ua, gav_half_db (second half of the window
+#           against the first: no gain beyond +-0.2 dB); the same bias check
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -235,6 +242,83 @@ proc post::tran {} {
     }
 }
 
+# ------------------------------------------------------------------------------------------------ two tones
+# What a tone bench (twotone, p1db) wrote: the bias check at the operating point, the level and the window
+# from FILE_par.txt, the linearized transient. Returns a dict: pin, t, out, rfin, t1, t2, icore (the window's
+# mean of I(VDDC), which must be >= 70 uA too: the bias must hold while the tones run).
+proc post::tone_run {name} {
+    variable ialive
+    alive ${name}_op.txt
+    set par [meas::keyval ${name}_par.txt {pin t1 t2}]
+    set c [meas::table ${name}_tran.txt {time v(out) v(rfin) icore_t} 1000]
+    set t [dict get $c 0]
+    meas::check_scale $t ${name}_tran.txt
+    set t1 [dict get $par t1]; set t2 [dict get $par t2]
+    # within 1e-9 of the window: linearize's last point carries the rounding of its many steps
+    set tol [expr {1e-9*($t2 - $t1)}]
+    if {[lindex $t 0] > $t1 + $tol || [lindex $t end] < $t2 - $tol} { error "${name}_tran.txt covers [lindex $t 0] to [lindex $t end] s, not the window $t1 to $t2 s" }
+    set ic [meas::mean $t [dict get $c 3] [expr {max($t1, [lindex $t 0])}] [expr {min($t2, [lindex $t end])}]]
+    if {$ic < $ialive} { error "VDDC current [format %.3g [expr {$ic*1e6}]] uA over the window is below [expr {$ialive*1e6}] uA: dead bias, no figure" }
+    dict create pin [dict get $par pin] t $t out [dict get $c 1] rfin [dict get $c 2] t1 $t1 t2 $t2 icore $ic
+}
+
+# two tones f1 = 2.43 GHz, f2 = 2.45 GHz: products, IIP3 at this level and the 10 MHz bins 2.39-2.49 GHz
+proc post::twotone {} {
+    try_fig 1 {
+        set r [tone_run twotone]
+        set t [dict get $r t]; set t1 [dict get $r t1]; set t2 [dict get $r t2]
+        set bins {}
+        for {set k 239} {$k <= 249} {incr k} { lappend bins [expr {$k*1e7}] }
+        set amp [meas::tones $t [dict get $r out] $bins $t1 $t2]
+        # 2.41, 2.43, 2.45, 2.47 GHz are bins 2, 4, 6, 8
+        lassign [list [lindex $amp 4] [lindex $amp 6] [lindex $amp 2] [lindex $amp 8]] a1 a2 alo ahi
+        set ain [lindex [meas::tones $t [dict get $r rfin] {2.43e9} $t1 $t2] 0]
+        set pin [dict get $r pin]
+        set ip [meas::iip3 $pin $a1 $a2 $alo $ahi]
+        meas::emit pin_dbm $pin
+        meas::emit icore_ua [expr {1e6*[dict get $r icore]}]
+        meas::emit gain_db [expr {20.0*log10($a1/$ain)}]
+        meas::emit a1_mv [expr {1e3*$a1}]
+        meas::emit a2_mv [expr {1e3*$a2}]
+        meas::emit alo_uv [expr {1e6*$alo}]
+        meas::emit ahi_uv [expr {1e6*$ahi}]
+        meas::emit pfund_dbm [meas::dbm $a1]
+        meas::emit pf2_dbm [meas::dbm $a2]
+        meas::emit pim3lo_dbm [meas::dbm $alo]
+        meas::emit pim3hi_dbm [meas::dbm $ahi]
+        meas::emit iip3_lo_dbm [dict get $ip iip3_lo_dbm]
+        meas::emit iip3_hi_dbm [dict get $ip iip3_hi_dbm]
+        meas::emit iip3_dbm [dict get $ip iip3_dbm]
+        foreach f $bins a $amp {
+            meas::emit [format p_%d_dbm [expr {round($f/1e6)}]] [meas::dbm $a]
+        }
+    }
+}
+
+# one tone at 2.44 GHz: the output and gain at this level, for the compression sweep. gav over the window's
+# two halves (122 periods each) must agree within 0.2 dB: a bias still moving under the tone voids the figure.
+proc post::p1db {} {
+    try_fig 1 {
+        set r [tone_run p1db]
+        set t [dict get $r t]; set t1 [dict get $r t1]; set t2 [dict get $r t2]
+        set tm [expr {0.5*($t1 + $t2)}]
+        set ao [lindex [meas::tones $t [dict get $r out] {2.44e9} $t1 $t2] 0]
+        set ai [lindex [meas::tones $t [dict get $r rfin] {2.44e9} $t1 $t2] 0]
+        set a_first [lindex [meas::tones $t [dict get $r out] {2.44e9} $t1 $tm] 0]
+        set a_second [lindex [meas::tones $t [dict get $r out] {2.44e9} $tm $t2] 0]
+        set half [expr {20.0*log10($a_second/$a_first)}]
+        set pin [dict get $r pin]
+        set pout [meas::dbm $ao]
+        meas::emit pin_dbm $pin
+        meas::emit icore_ua [expr {1e6*[dict get $r icore]}]
+        meas::emit gav_half_db $half
+        if {abs($half) > 0.2} { error "the output moves by [format %.2f $half] dB between the window's halves: not settled, no gain" }
+        meas::emit pout_dbm $pout
+        meas::emit gav_db [expr {$pout - $pin}]
+        meas::emit gain_db [expr {20.0*log10($ao/$ai)}]
+    }
+}
+
 # the main part runs only when this file is the script (tests/run.tcl sources it for its procs)
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 set bench [lindex $argv 0]
@@ -243,7 +327,7 @@ if {$dir eq ""} {
     if {![info exists env(SIGNOFF_DIR)]} { puts stderr "usage: post.tcl BENCH \[DIR\] (or set SIGNOFF_DIR)"; exit 2 }
     set dir $env(SIGNOFF_DIR)
 }
-if {$bench ni {rf rf_nf stab gm startup tran}} { puts stderr "post.tcl: unknown bench '$bench'"; exit 2 }
+if {$bench ni {rf rf_nf stab gm startup tran twotone p1db}} { puts stderr "post.tcl: unknown bench '$bench'"; exit 2 }
 cd $dir
 post::$bench
 exit [expr {$post::failed ? 1 : 0}]
