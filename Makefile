@@ -7,6 +7,10 @@
 #   make check            what CI runs: netlist, layout, `signoff run` on each configuration, the tests, the pending list
 #   make contributions    recorded runs outside CI: gm mismatch and corner contributions, noise shares (runs/)
 #   make crossings        recorded runs outside CI: the crossing corners, rail orders, trim and tuning codes (runs/crossings.md)
+#   make two-tone         recorded runs outside CI on the extracted core: two tones at -40 and -30 dBm per tone at tt, slow
+#                         and fast, IM3 slope, P1dB at tt and slow, the model beside them (runs/two-tone.md, runs/two-tone.csv)
+#   make sweeps           recorded runs outside CI: gain, NF and S11 at 2.44 GHz against temperature and supply
+#                         (runs/sweeps.md, runs/sweeps.csv)
 # Only SIGNOFF PASS from `signoff run` is signed off.
 
 SHELL   := /bin/bash
@@ -21,7 +25,7 @@ CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim typ test check clean technique contributions crossings $(BENCHES:%=typ-%)
+.PHONY: all netlist sim typ test check clean technique contributions crossings two-tone sweeps $(BENCHES:%=typ-%)
 
 all: typ
 
@@ -83,6 +87,17 @@ contributions: netlist
 # time; runs/crossings.tcl writes runs/crossings.md (generated, committed with its generator)
 crossings: netlist layout
 	tclsh runs/crossings.tcl 3
+
+# two tones and compression on the transistors (design review DR-9, R-5): recorded runs outside CI, three at a
+# time (about 15 minutes); runs/twotone.tcl writes runs/two-tone.md and runs/two-tone.csv (generated, committed with
+# their generator); the model's figures stand beside them once signoff/thaboost.toml has the bench model
+two-tone: netlist layout
+	tclsh runs/twotone.tcl 3
+
+# gain, NF and S11 against temperature and supply (tt; the rf bench): recorded runs outside CI, three at a time;
+# runs/sweeps.tcl writes runs/sweeps.md and runs/sweeps.csv (generated, committed with their generator)
+sweeps: netlist layout
+	tclsh runs/sweeps.tcl 3
 
 # the drawn core: layout/lna_core.tcl run by Magic in batch with the kit's generators; writes
 # build/layout/lna_core.gds (and the device .mag files beside it)
