@@ -102,7 +102,7 @@ crossings: netlist layout
 # two tones and compression on the transistors (design review DR-9, R-5): recorded runs outside CI, three at a
 # time (about 15 minutes); runs/twotone.tcl writes runs/two-tone.md and runs/two-tone.csv (generated, committed with
 # their generator); the model's figures stand beside them once signoff/thaboost.toml has the bench model
-two-tone: netlist layout
+two-tone: netlist layout model
 	tclsh runs/twotone.tcl 3
 
 # gain, NF and S11 against temperature and supply (tt; the rf bench): recorded runs outside CI, three at a time;

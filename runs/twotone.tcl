@@ -24,8 +24,9 @@ file mkdir $out
 set tone_corners {tt slow fast}
 set tone_levels {-40 -30}
 set p1db_corners {tt slow}
-# coarse at low levels (the gain's reference at -40 dBm), 2 dB steps where the gain bends
-set p1db_levels {-40 -34 -28 -24 -20 -18 -16 -14 -12 -10 -8 -6}
+# coarse at low levels (the gain's reference at -40 dBm), 2 dB steps where the gain bends, up to +4 dBm (the slow
+# corner expands before it compresses)
+set p1db_levels {-40 -34 -28 -24 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4}
 set bins {2390 2400 2410 2420 2430 2440 2450 2460 2470 2480 2490}
 # bins where no product of any order of 2.43 and 2.45 GHz lands: each run's own floor
 set floor_bins {2400 2420 2440 2460 2480}

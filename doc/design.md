@@ -402,15 +402,26 @@ gmb/gm is 0.12-0.14 at the three corners, as the hand run of the second review f
 moderate inversion, near the bias where the third derivative of the drain current passes through zero: c300 is
 0.068 A/V^3, against Id / (6 (n Vt)^3) = 0.74 A/V^3 for an exponential device at n = 1.3. DR-9's estimate of
 -10 to -14 dBm was a paper figure for a cubic in vgs alone. The slow corner keeps the least margin (-4.7 dBm, with the least current,
-124 uA). The transistors agree: two tones on the extracted LNA at tt (a hand run of the two-tone deck,
-trapezoidal integration, 12.5 ps step) read IIP3 -2.0 dBm at -40 dBm per tone and -2.0 dBm at -30 dBm (IM3
-slope 3.03), against the model's -0.94 and -1.04 dBm; runs/two-tone.md (`make two-tone`) records the three
-corners at both levels.
+124 uA). The transistors agree (runs/two-tone.md, `make two-tone`: two tones on the extracted LNA, gear at a
+5 ps step, the worse sideband):
 
-**Two tones need trapezoidal integration.** signoff's [spice] options put `method=gear` in every deck; with
-gear at a 12.5 ps step (32 points a period) the same tt run read gain 13.40 dB against the .ac's 13.68 dB and
-IIP3 -11.6 dBm at -40 dBm with an IM3 slope of 1.8 (doc/failures.md item 42). The model deck and the two-tone
-decks set `method=trap` (the model's tones run in a deck of their own, which carries no header options).
+| corner | transistors: IIP3 at -40 / -30 dBm, slope | model: IIP3 at -40 / -30 dBm, slope | model - transistors at -40 dBm |
+|---|---|---|---|
+| tt | -2.18 / -1.87 dBm, 2.94 | -0.94 / -1.04 dBm, 3.02 | +1.24 dB |
+| slow | -5.67 / -5.27 dBm, 2.92 | -4.74 / -4.53 dBm, 2.96 | +0.93 dB |
+| fast | +0.43 / +0.89 dBm, 2.94 | +1.66 / +1.73 dBm, 2.99 | +1.23 dB |
+
+The model reads 0.9-1.2 dB high at every corner, inside the 2 dB budget; what it leaves out is nonlinear
+capacitance (M1's, the banks' switches) and everything above third order. The slopes hold 3 +- 0.3 dB/dB at
+both levels, so IIP3 is quoted at -40 dBm. One tone at 2.44 GHz (same file): the gain first expands as the
+rectified drain current grows (I(VDDC) 165 uA at -40 dBm, 462 uA at -12 dBm at tt), then compresses: input
+P1dB -6.4 dBm at tt and +0.8 dBm at slow, where the expansion (+0.5 dB at -10 dBm) carries it further.
+
+**Two tones need care with the integrator.** signoff's [spice] options put `method=gear` in every deck; with
+gear at a 12.5 ps step (32 points a period) a hand run at tt read gain 13.40 dB against the .ac's 13.68 dB and
+IIP3 -11.6 dBm at -40 dBm with an IM3 slope of 1.8 (doc/failures.md item 42). The model's deck sets
+`method=trap` (it carries no header options); the transistor decks hold a 5 ps step, checked at 2.5 ps and with
+trapezoidal integration (within 0.05 dB).
 
 **The model-moving fault (DR-10).** The plan's example, R_B drawn at a third of its width in cgm_bias, lowers
 M1's current to 62 / 45 / 91 uA at tt / slow / fast, under the benches' 70 uA floor at tt and slow (the bench

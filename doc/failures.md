@@ -195,6 +195,12 @@ from the schematic (no layout exists yet) unless marked otherwise.
     design is unchanged.
 42. **Two tones on the transistors read an IM3 floor of the integrator.** With signoff's `method=gear` at a
     12.5 ps step the extracted LNA at tt read gain 13.40 dB (the .ac: 13.68 dB) and IIP3 -11.6 dBm at -40 dBm
-    per tone, -5.7 dBm at -30 dBm (slope 1.8): gear's numerical damping and step-to-step error, not the
-    circuit. Fix: the two-tone decks set `method=trap`: 13.68 dB, IIP3 -2.0 / -2.0 dBm, slope 3.03 (hand runs,
-    same deck and step). At a 6.25 ps step gear still read -2.5 / -1.5 dBm for the two sidebands at -40 dBm.
+    per tone, -5.7 dBm at -30 dBm (slope 1.8); at 10 ps a linear RC case read IM3 at -81 dBc and the LNA -4.26
+    dBm, and a tighter reltol (1e-5) made it worse (-12.0 dBm, fifth-order bins up to -80 dBm): gear's uneven
+    steps, not the circuit. Fix: the model's deck sets `method=trap`; benches/twotone.spice and p1db.spice hold
+    a 5 ps step, which reads -2.18 dBm at tt, -40 dBm, against -2.19 dBm at 2.5 ps and -2.16 dBm with trapezoidal
+    integration (single runs), and the linear case's floor at 5 ps is about -163 dBc (tests/twotone.tcl).
+43. **The two-tone arithmetic met two slips of its own, both caught by its tests:** the IM3 slope divided
+    whole numbers in Tcl (levels -40 and -30 with -100 and -71 dBm gave 2 instead of 2.9; fix: double()), and
+    `linearize` at 2.5 ps ended 5e-20 s short of the window, which the post refused (fix: a window tolerance of
+    1e-9 of its length).

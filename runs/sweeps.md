@@ -2,7 +2,7 @@
 
 Recorded runs outside CI, made by `make sweeps` (`tclsh runs/sweeps.tcl 3`: `signoff sim runs/sweeps.toml rf
 --corner C`, 3 runs at a time), on the cells as committed together with this file,
-2026-12-23, 18 s in all. The rf bench as CI runs it: 2.44 GHz, tuning code 3, trim
+2026-12-23, 21 s in all. The rf bench as CI runs it: 2.44 GHz, tuning code 3, trim
 code 4, the mixer load, 50 ohm source; NF referred to 290 K. Typical devices and passives; runs/sweeps.toml
 includes signoff/thaboost.toml whole, so lna_core is simulated extracted from its layout (capacitance only).
 signoff's own line for the first run: "Schematic of gate_feed, cgm_bias"; its row lines below say "on the schematic" because they name
@@ -32,12 +32,12 @@ gates nothing; the locked rows hold at tt, slow and fast only.
 
 ## Runs
 
-- `signoff sim runs/sweeps.toml rf --corner t_m20 --out build/sweeps/t_m20`: exit 0, 7 s
+- `signoff sim runs/sweeps.toml rf --corner t_m20 --out build/sweeps/t_m20`: exit 0, 8 s
   row gain, met on the schematic: 13.6276 dB (at least 8) at t_m20
   row nf, met on the schematic: 5.00665 dB (at most 7.5) at t_m20
   row s11, met on the schematic: -18.8666 dB (at most -10) at t_m20
   row nf_typ, met on the schematic: 5.00665 dB (at most 5.5) at t_m20
-- `signoff sim runs/sweeps.toml rf --corner t_0 --out build/sweeps/t_0`: exit 0, 5 s
+- `signoff sim runs/sweeps.toml rf --corner t_0 --out build/sweeps/t_0`: exit 0, 7 s
   row gain, met on the schematic: 13.664 dB (at least 8) at t_0
   row nf, met on the schematic: 5.21097 dB (at most 7.5) at t_0
   row s11, met on the schematic: -18.6098 dB (at most -10) at t_0
@@ -47,7 +47,7 @@ gates nothing; the locked rows hold at tt, slow and fast only.
   row nf, met on the schematic: 5.48119 dB (at most 7.5) at t_27
   row s11, met on the schematic: -18.3889 dB (at most -10) at t_27
   row nf_typ, met on the schematic: 5.48119 dB (at most 5.5) at t_27
-- `signoff sim runs/sweeps.toml rf --corner t_50 --out build/sweeps/t_50`: exit 0, 4 s
+- `signoff sim runs/sweeps.toml rf --corner t_50 --out build/sweeps/t_50`: exit 0, 5 s
   row gain, met on the schematic: 13.6758 dB (at least 8) at t_50
   row nf, met on the schematic: 5.70651 dB (at most 7.5) at t_50
   row s11, met on the schematic: -18.2848 dB (at most -10) at t_50
@@ -57,17 +57,17 @@ gates nothing; the locked rows hold at tt, slow and fast only.
   row nf, met on the schematic: 6.04039 dB (at most 7.5) at t_85
   row s11, met on the schematic: -18.2227 dB (at most -10) at t_85
   row nf_typ, missed on the schematic: 6.04039 dB (at most 5.5) at t_85
-- `signoff sim runs/sweeps.toml rf --corner s_108 --out build/sweeps/s_108`: exit 0, 5 s
+- `signoff sim runs/sweeps.toml rf --corner s_108 --out build/sweeps/s_108`: exit 0, 8 s
   row gain, met on the schematic: 13.523 dB (at least 8) at s_108
   row nf, met on the schematic: 5.53396 dB (at most 7.5) at s_108
   row s11, met on the schematic: -18.6109 dB (at most -10) at s_108
   row nf_typ, missed on the schematic: 5.53396 dB (at most 5.5) at s_108
-- `signoff sim runs/sweeps.toml rf --corner s_114 --out build/sweeps/s_114`: exit 0, 3 s
+- `signoff sim runs/sweeps.toml rf --corner s_114 --out build/sweeps/s_114`: exit 0, 5 s
   row gain, met on the schematic: 13.6084 dB (at least 8) at s_114
   row nf, met on the schematic: 5.50511 dB (at most 7.5) at s_114
   row s11, met on the schematic: -18.5006 dB (at most -10) at s_114
   row nf_typ, missed on the schematic: 5.50511 dB (at most 5.5) at s_114
-- `signoff sim runs/sweeps.toml rf --corner s_120 --out build/sweeps/s_120`: exit 0, 5 s
+- `signoff sim runs/sweeps.toml rf --corner s_120 --out build/sweeps/s_120`: exit 0, 6 s
   row gain, met on the schematic: 13.6822 dB (at least 8) at s_120
   row nf, met on the schematic: 5.48119 dB (at most 7.5) at s_120
   row s11, met on the schematic: -18.3889 dB (at most -10) at s_120
@@ -77,7 +77,7 @@ gates nothing; the locked rows hold at tt, slow and fast only.
   row nf, met on the schematic: 5.46078 dB (at most 7.5) at s_126
   row s11, met on the schematic: -18.2749 dB (at most -10) at s_126
   row nf_typ, met on the schematic: 5.46078 dB (at most 5.5) at s_126
-- `signoff sim runs/sweeps.toml rf --corner s_132 --out build/sweeps/s_132`: exit 0, 6 s
+- `signoff sim runs/sweeps.toml rf --corner s_132 --out build/sweeps/s_132`: exit 0, 5 s
   row gain, met on the schematic: 13.8081 dB (at least 8) at s_132
   row nf, met on the schematic: 5.44275 dB (at most 7.5) at s_132
   row s11, met on the schematic: -18.1564 dB (at most -10) at s_132
