@@ -42,43 +42,12 @@ foreach {sw c tc vb vc} $cases {
 
 # ---------------------------------------------------------------------------------------------------- runner
 array set log {}; array set rc {}; array set secs {}
-set queue {}
-foreach {sw c tc vb vc} $cases { lappend queue $c }
-set running 0
 proc command_of {c} { list signoff sim $::cfg rf --corner $c --out $::out/$c }
-proc start_next {} {
-    while {$::running < $::jobs && [llength $::queue]} {
-        set c [lindex $::queue 0]
-        set ::queue [lrange $::queue 1 end]
-        set ::log($c) ""
-        set ::secs($c) [clock seconds]
-        set ch [open "|[command_of $c] 2>@1" r]
-        fconfigure $ch -blocking 0
-        fileevent $ch readable [list collect $ch $c]
-        incr ::running
-    }
-    if {$::running == 0} { set ::done 1 }
-}
-proc collect {ch c} {
-    append ::log($c) [read $ch]
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        if {[catch {close $ch} err opts]} {
-            set ::rc($c) [lindex [dict get $opts -errorcode] end]
-            if {![string is integer -strict $::rc($c)]} { set ::rc($c) 1 }
-        } else {
-            set ::rc($c) 0
-        }
-        set ::secs($c) [expr {[clock seconds] - $::secs($c)}]
-        incr ::running -1
-        puts "sweeps: $c exit $::rc($c) ($::secs($c) s)"
-        start_next
-    }
-}
+set queue {}
+foreach {sw c tc vb vc} $cases { lappend queue [list $c [command_of $c]] }
+source [file join [file dirname [info script]] jobs.tcl]
 set t0 [clock seconds]
-start_next
-if {![info exists done]} { vwait done }
-set total [expr {[clock seconds] - $t0}]
+set total [jobs::run sweeps $jobs $queue]
 
 # ---------------------------------------------------------------------------------------------------- report
 # the post script's figures, full precision, from its log in the run folder (exactly one)

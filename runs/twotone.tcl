@@ -66,41 +66,9 @@ if {$model} {
 # ---------------------------------------------------------------------------------------------------- runner
 array set log {}; array set rc {}; array set secs {}; array set cmd {}
 foreach cs $cases { set cmd([lindex $cs 0]) [lindex $cs 1] }
-set queue $cases
-set running 0
-proc start_next {} {
-    while {$::running < $::jobs && [llength $::queue]} {
-        lassign [lindex $::queue 0] id command
-        set ::queue [lrange $::queue 1 end]
-        set ::log($id) ""
-        set ::secs($id) [clock seconds]
-        set ch [open "|$command 2>@1" r]
-        fconfigure $ch -blocking 0
-        fileevent $ch readable [list collect $ch $id]
-        incr ::running
-    }
-    if {$::running == 0} { set ::done 1 }
-}
-proc collect {ch id} {
-    append ::log($id) [read $ch]
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        if {[catch {close $ch} err opts]} {
-            set ::rc($id) [lindex [dict get $opts -errorcode] end]
-            if {![string is integer -strict $::rc($id)]} { set ::rc($id) 1 }
-        } else {
-            set ::rc($id) 0
-        }
-        set ::secs($id) [expr {[clock seconds] - $::secs($id)}]
-        incr ::running -1
-        puts "two-tone: $id exit $::rc($id) ($::secs($id) s)"
-        start_next
-    }
-}
+source [file join [file dirname [info script]] jobs.tcl]
 set t0 [clock seconds]
-start_next
-if {![info exists done]} { vwait done }
-set total [expr {[clock seconds] - $t0}]
+set total [jobs::run two-tone $jobs $cases]
 
 # ---------------------------------------------------------------------------------------------------- figures
 # the figures of a bench run, full precision, from the post script's log in its run folder (exactly one);

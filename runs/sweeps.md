@@ -32,32 +32,32 @@ gates nothing; the locked rows hold at tt, slow and fast only.
 
 ## Runs
 
-- `signoff sim runs/sweeps.toml rf --corner t_m20 --out build/sweeps/t_m20`: exit 0, 8 s
+- `signoff sim runs/sweeps.toml rf --corner t_m20 --out build/sweeps/t_m20`: exit 0, 7 s
   row gain, met on the schematic: 13.6276 dB (at least 8) at t_m20
   row nf, met on the schematic: 5.00665 dB (at most 7.5) at t_m20
   row s11, met on the schematic: -18.8666 dB (at most -10) at t_m20
   row nf_typ, met on the schematic: 5.00665 dB (at most 5.5) at t_m20
-- `signoff sim runs/sweeps.toml rf --corner t_0 --out build/sweeps/t_0`: exit 0, 7 s
+- `signoff sim runs/sweeps.toml rf --corner t_0 --out build/sweeps/t_0`: exit 0, 6 s
   row gain, met on the schematic: 13.664 dB (at least 8) at t_0
   row nf, met on the schematic: 5.21097 dB (at most 7.5) at t_0
   row s11, met on the schematic: -18.6098 dB (at most -10) at t_0
   row nf_typ, met on the schematic: 5.21097 dB (at most 5.5) at t_0
-- `signoff sim runs/sweeps.toml rf --corner t_27 --out build/sweeps/t_27`: exit 0, 5 s
+- `signoff sim runs/sweeps.toml rf --corner t_27 --out build/sweeps/t_27`: exit 0, 6 s
   row gain, met on the schematic: 13.6822 dB (at least 8) at t_27
   row nf, met on the schematic: 5.48119 dB (at most 7.5) at t_27
   row s11, met on the schematic: -18.3889 dB (at most -10) at t_27
   row nf_typ, met on the schematic: 5.48119 dB (at most 5.5) at t_27
-- `signoff sim runs/sweeps.toml rf --corner t_50 --out build/sweeps/t_50`: exit 0, 5 s
+- `signoff sim runs/sweeps.toml rf --corner t_50 --out build/sweeps/t_50`: exit 0, 4 s
   row gain, met on the schematic: 13.6758 dB (at least 8) at t_50
   row nf, met on the schematic: 5.70651 dB (at most 7.5) at t_50
   row s11, met on the schematic: -18.2848 dB (at most -10) at t_50
   row nf_typ, missed on the schematic: 5.70651 dB (at most 5.5) at t_50
-- `signoff sim runs/sweeps.toml rf --corner t_85 --out build/sweeps/t_85`: exit 0, 5 s
+- `signoff sim runs/sweeps.toml rf --corner t_85 --out build/sweeps/t_85`: exit 0, 6 s
   row gain, met on the schematic: 13.639 dB (at least 8) at t_85
   row nf, met on the schematic: 6.04039 dB (at most 7.5) at t_85
   row s11, met on the schematic: -18.2227 dB (at most -10) at t_85
   row nf_typ, missed on the schematic: 6.04039 dB (at most 5.5) at t_85
-- `signoff sim runs/sweeps.toml rf --corner s_108 --out build/sweeps/s_108`: exit 0, 8 s
+- `signoff sim runs/sweeps.toml rf --corner s_108 --out build/sweeps/s_108`: exit 0, 7 s
   row gain, met on the schematic: 13.523 dB (at least 8) at s_108
   row nf, met on the schematic: 5.53396 dB (at most 7.5) at s_108
   row s11, met on the schematic: -18.6109 dB (at most -10) at s_108
@@ -72,12 +72,12 @@ gates nothing; the locked rows hold at tt, slow and fast only.
   row nf, met on the schematic: 5.48119 dB (at most 7.5) at s_120
   row s11, met on the schematic: -18.3889 dB (at most -10) at s_120
   row nf_typ, met on the schematic: 5.48119 dB (at most 5.5) at s_120
-- `signoff sim runs/sweeps.toml rf --corner s_126 --out build/sweeps/s_126`: exit 0, 5 s
+- `signoff sim runs/sweeps.toml rf --corner s_126 --out build/sweeps/s_126`: exit 0, 6 s
   row gain, met on the schematic: 13.7479 dB (at least 8) at s_126
   row nf, met on the schematic: 5.46078 dB (at most 7.5) at s_126
   row s11, met on the schematic: -18.2749 dB (at most -10) at s_126
   row nf_typ, met on the schematic: 5.46078 dB (at most 5.5) at s_126
-- `signoff sim runs/sweeps.toml rf --corner s_132 --out build/sweeps/s_132`: exit 0, 5 s
+- `signoff sim runs/sweeps.toml rf --corner s_132 --out build/sweeps/s_132`: exit 0, 6 s
   row gain, met on the schematic: 13.8081 dB (at least 8) at s_132
   row nf, met on the schematic: 5.44275 dB (at most 7.5) at s_132
   row s11, met on the schematic: -18.1564 dB (at most -10) at s_132

@@ -2,7 +2,7 @@
 
 Recorded runs outside CI, made by `make two-tone` (`tclsh runs/twotone.tcl 8`: `signoff sim runs/two-tone.toml
 BENCH --corner C --at pin=P`, 8 runs at a time), on the cells as committed together with this file,
-2026-12-23, 728 s in all. runs/two-tone.toml includes signoff/thaboost.toml whole: the
+2026-12-23, 775 s in all. runs/two-tone.toml includes signoff/thaboost.toml whole: the
 corners are CI's, lna_core is simulated extracted from its layout (capacitance only). signoff's own line for
 the first run: "Schematic of gate_feed, cgm_bias".
 
@@ -98,48 +98,48 @@ from the tables above: IIP3 the worse side, IM3 slope of the worse product, gain
 
 ## Runs
 
-- `signoff sim runs/two-tone.toml twotone --corner tt --at pin=-40 --out build/two-tone/twotone-tt--40`: exit 0, 154 s
-- `signoff sim runs/two-tone.toml twotone --corner tt --at pin=-30 --out build/two-tone/twotone-tt--30`: exit 0, 148 s
-- `signoff sim runs/two-tone.toml twotone --corner slow --at pin=-40 --out build/two-tone/twotone-slow--40`: exit 0, 152 s
-- `signoff sim runs/two-tone.toml twotone --corner slow --at pin=-30 --out build/two-tone/twotone-slow--30`: exit 0, 164 s
-- `signoff sim runs/two-tone.toml twotone --corner fast --at pin=-40 --out build/two-tone/twotone-fast--40`: exit 0, 123 s
-- `signoff sim runs/two-tone.toml twotone --corner fast --at pin=-30 --out build/two-tone/twotone-fast--30`: exit 0, 128 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-40 --out build/two-tone/p1db-tt--40`: exit 0, 143 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-34 --out build/two-tone/p1db-tt--34`: exit 0, 131 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-28 --out build/two-tone/p1db-tt--28`: exit 0, 126 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-24 --out build/two-tone/p1db-tt--24`: exit 0, 124 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-20 --out build/two-tone/p1db-tt--20`: exit 0, 116 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-18 --out build/two-tone/p1db-tt--18`: exit 0, 114 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-16 --out build/two-tone/p1db-tt--16`: exit 0, 132 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-14 --out build/two-tone/p1db-tt--14`: exit 0, 132 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-12 --out build/two-tone/p1db-tt--12`: exit 0, 115 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-10 --out build/two-tone/p1db-tt--10`: exit 0, 131 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-8 --out build/two-tone/p1db-tt--8`: exit 0, 148 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-6 --out build/two-tone/p1db-tt--6`: exit 0, 133 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-4 --out build/two-tone/p1db-tt--4`: exit 0, 115 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-2 --out build/two-tone/p1db-tt--2`: exit 0, 122 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=0 --out build/two-tone/p1db-tt-0`: exit 0, 142 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=2 --out build/two-tone/p1db-tt-2`: exit 0, 127 s
-- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=4 --out build/two-tone/p1db-tt-4`: exit 0, 161 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-40 --out build/two-tone/p1db-slow--40`: exit 0, 116 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-34 --out build/two-tone/p1db-slow--34`: exit 0, 147 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-28 --out build/two-tone/p1db-slow--28`: exit 0, 138 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-24 --out build/two-tone/p1db-slow--24`: exit 0, 147 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-20 --out build/two-tone/p1db-slow--20`: exit 0, 122 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-18 --out build/two-tone/p1db-slow--18`: exit 0, 151 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-16 --out build/two-tone/p1db-slow--16`: exit 0, 152 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-14 --out build/two-tone/p1db-slow--14`: exit 0, 126 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-12 --out build/two-tone/p1db-slow--12`: exit 0, 138 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-10 --out build/two-tone/p1db-slow--10`: exit 0, 137 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-8 --out build/two-tone/p1db-slow--8`: exit 0, 135 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-6 --out build/two-tone/p1db-slow--6`: exit 0, 151 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-4 --out build/two-tone/p1db-slow--4`: exit 0, 141 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-2 --out build/two-tone/p1db-slow--2`: exit 0, 149 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=0 --out build/two-tone/p1db-slow-0`: exit 0, 142 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=2 --out build/two-tone/p1db-slow-2`: exit 0, 137 s
-- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=4 --out build/two-tone/p1db-slow-4`: exit 0, 145 s
-- `signoff sim signoff/thaboost.toml model --corner tt --out build/two-tone/model-tt`: exit 0, 11 s
-- `signoff sim signoff/thaboost.toml model --corner slow --out build/two-tone/model-slow`: exit 0, 14 s
+- `signoff sim runs/two-tone.toml twotone --corner tt --at pin=-40 --out build/two-tone/twotone-tt--40`: exit 0, 131 s
+- `signoff sim runs/two-tone.toml twotone --corner tt --at pin=-30 --out build/two-tone/twotone-tt--30`: exit 0, 151 s
+- `signoff sim runs/two-tone.toml twotone --corner slow --at pin=-40 --out build/two-tone/twotone-slow--40`: exit 0, 123 s
+- `signoff sim runs/two-tone.toml twotone --corner slow --at pin=-30 --out build/two-tone/twotone-slow--30`: exit 0, 155 s
+- `signoff sim runs/two-tone.toml twotone --corner fast --at pin=-40 --out build/two-tone/twotone-fast--40`: exit 0, 126 s
+- `signoff sim runs/two-tone.toml twotone --corner fast --at pin=-30 --out build/two-tone/twotone-fast--30`: exit 0, 151 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-40 --out build/two-tone/p1db-tt--40`: exit 0, 155 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-34 --out build/two-tone/p1db-tt--34`: exit 0, 146 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-28 --out build/two-tone/p1db-tt--28`: exit 0, 154 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-24 --out build/two-tone/p1db-tt--24`: exit 0, 162 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-20 --out build/two-tone/p1db-tt--20`: exit 0, 163 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-18 --out build/two-tone/p1db-tt--18`: exit 0, 152 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-16 --out build/two-tone/p1db-tt--16`: exit 0, 143 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-14 --out build/two-tone/p1db-tt--14`: exit 0, 157 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-12 --out build/two-tone/p1db-tt--12`: exit 0, 145 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-10 --out build/two-tone/p1db-tt--10`: exit 0, 142 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-8 --out build/two-tone/p1db-tt--8`: exit 0, 158 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-6 --out build/two-tone/p1db-tt--6`: exit 0, 181 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-4 --out build/two-tone/p1db-tt--4`: exit 0, 165 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=-2 --out build/two-tone/p1db-tt--2`: exit 0, 155 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=0 --out build/two-tone/p1db-tt-0`: exit 0, 166 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=2 --out build/two-tone/p1db-tt-2`: exit 0, 153 s
+- `signoff sim runs/two-tone.toml p1db --corner tt --at pin=4 --out build/two-tone/p1db-tt-4`: exit 0, 190 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-40 --out build/two-tone/p1db-slow--40`: exit 0, 154 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-34 --out build/two-tone/p1db-slow--34`: exit 0, 126 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-28 --out build/two-tone/p1db-slow--28`: exit 0, 151 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-24 --out build/two-tone/p1db-slow--24`: exit 0, 145 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-20 --out build/two-tone/p1db-slow--20`: exit 0, 127 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-18 --out build/two-tone/p1db-slow--18`: exit 0, 116 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-16 --out build/two-tone/p1db-slow--16`: exit 0, 137 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-14 --out build/two-tone/p1db-slow--14`: exit 0, 155 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-12 --out build/two-tone/p1db-slow--12`: exit 0, 127 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-10 --out build/two-tone/p1db-slow--10`: exit 0, 161 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-8 --out build/two-tone/p1db-slow--8`: exit 0, 154 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-6 --out build/two-tone/p1db-slow--6`: exit 0, 150 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-4 --out build/two-tone/p1db-slow--4`: exit 0, 143 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=-2 --out build/two-tone/p1db-slow--2`: exit 0, 147 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=0 --out build/two-tone/p1db-slow-0`: exit 0, 153 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=2 --out build/two-tone/p1db-slow-2`: exit 0, 145 s
+- `signoff sim runs/two-tone.toml p1db --corner slow --at pin=4 --out build/two-tone/p1db-slow-4`: exit 0, 151 s
+- `signoff sim signoff/thaboost.toml model --corner tt --out build/two-tone/model-tt`: exit 0, 16 s
+- `signoff sim signoff/thaboost.toml model --corner slow --out build/two-tone/model-slow`: exit 0, 13 s
 - `signoff sim signoff/thaboost.toml model --corner fast --out build/two-tone/model-fast`: exit 0, 10 s
 
 ## Failures
