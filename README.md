@@ -26,7 +26,7 @@ banks) is drawn in Magic from the kit's generators and every sign-off row simula
 ## Results
 
 The table below is signoff's spec/table.md from `signoff run signoff/thaboost.toml` in the CI run of a clean
-clone of commit d9a5a19 (`.ci/run` with an empty HOME, 2026-12-23; a later CI run re-makes it in
+clone of commit 074c965 (`.ci/run` with an empty HOME, 2026-12-23; a later CI run re-makes it in
 build/signoff/thaboost/spec/). Every row simulates **lna_core extracted** from its layout (build/layout, Magic,
 capacitance only) inside the whole LNA; cgm_bias and gate_feed are schematic, which is why signoff's status
 reads "on the schematic" (it names any schematic block in the bench). Corners: tt (1.20 / 0.30 V, 27 C), slow
@@ -34,6 +34,11 @@ reads "on the schematic" (it names any schematic block in the bench). Corners: t
 are gm with the trim code that the `gm` bench's search chose (the other rows run at trim code 4, untrimmed).
 What is not met or not built stands in signoff/pending. The last row, `startup_budget`, is the project's own:
 the plan's 2 us start-up budget, tighter than the specification's 10 us, which catches the planted start-up cut.
+That run's verdict: **SIGNOFF PASS** (spec 14 of 14, faults 2 of 2; signoff/lna_core.toml SIGNOFF PASS);
+signoff/pending holds only `trim-range`, a plan item of the bias trim.
+`iip3` and `model_gain` judge the Verilog-A model (model/thaboost_lna.va) fitted at each corner from the blocks,
+the core extracted, by the `model` bench (model/fit.tcl; doc/design.md section 8). The datasheet, with min /
+typ / max over the corners and its curves, is [doc/datasheet.md](doc/datasheet.md), generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,8 +53,8 @@ the plan's 2 us start-up budget, tighter than the specification's 10 us, which c
 | core current at the end of the start-up run; no bias that holds gm can carry less | at least 70 | 121.12 | uA | slow tramp=1u | 121.12 | 226.97 | met on the schematic |
 | whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 13.682 | dB | tt | 13.682 | 13.682 | met on the schematic |
 | whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 10.999 | dB | slow | 10.999 | 13.682 | met on the schematic |
-| two tones 20 MHz apart around 2.44 GHz, on the Verilog-A model fitted at that corner | at least -18 |  | dBm |  |  |  | not measured |
-| absolute difference of the model's and the transistors' voltage gain at 2.44 GHz | at most 1 |  | dB |  |  |  | not measured |
+| two tones 20 MHz apart around 2.44 GHz, on the Verilog-A model fitted at that corner | at least -18 | -4.7383 | dBm | slow | -4.7383 | 1.6635 | met on the schematic |
+| absolute difference of the model's and the transistors' voltage gain at 2.44 GHz | at most 1 | 0.0012882 | dB | tt | 0.00047871 | 0.0012882 | met on the schematic |
 | noise figure at 2.44 GHz at the typical corner | at most 5.5 | 5.4812 | dB | tt | 5.4812 | 5.4812 | met on the schematic (stretch) |
 | quiescent power of the core rail at the typical corner | at most 50 | 49.228 | uW | tt tramp=1u | 49.228 | 49.228 | met on the schematic (stretch) |
 | settling after a 1 us supply ramp, against the plan's 2 us budget (the specification's row allows 10 us) | at most 2 | 0.24976 | us | slow tramp=1u | 0 | 0.24976 | met on the schematic |
@@ -65,6 +70,14 @@ LVS match, 12211 um2, the load tank at code 3 at 2.341 / 2.428 / 2.527 GHz at sl
 load_f0), the layout fault caught; doc/layout.md. Recorded runs outside CI: runs/crossings.md (no locked row
 missed at the crossings, with either rail first, at trim codes 0 and 7; the code sweep reaches 2.36-2.48 GHz
 at both MIM extremes), doc/design.md (contribution tables, noise shares, the match against NF).
+
+The model (`model` bench, same run) meets the transistors' voltage gain at 2.44 GHz within 0.002 dB at every
+corner (0.02 dB over 2.40-2.48 GHz) and reads IIP3 -0.94 / -4.74 / +1.66 dBm at tt / slow / fast with two tones
+of -40 dBm each at 2.43 and 2.45 GHz (IM3 slope 2.96-3.02 against -30 dBm). Two tones on the extracted
+transistors (`make two-tone`, runs/two-tone.md) read -2.18 / -5.67 / +0.43 dBm at the same level (slopes
+2.92-2.94), so the model is 0.9-1.2 dB optimistic; input P1dB -6.4 dBm at tt and +0.8 dBm at slow. Gain and NF
+against temperature and supply: runs/sweeps.md (`make sweeps`; NF 5.0 dB at -20 C to 6.0 dB at 85 C, tt).
+The planted fault `rg_strap` (R_G drawn as a 17 ohm strap in gate_feed) is caught by `model_gain`.
 
 ## Pins and codes
 
