@@ -5,7 +5,7 @@ thaboost core_f0: the load tank's resonance on lna_core alone, tuning code 3 (pa
 * (lcoil, VDDC to OUT) and the mixer input (mixer) on OUT, as in the rf bench. No figure unless M1 carries
 * I(VDDC) >= 70 uA (the LNA's own floor, design review DR-2): a dead M1 would show another drain capacitance.
 * Bias: the core sits in the whole LNA as the rf bench has it (netlist/thaboost.spice): the constant-gm loop
-* with cgm_bias (R_B at trim code 4, its start-up) sets VG, gate_feed's C_C, R_G and C_M and the bench
+* with cgm_bias (R_B at trim code 8, its start-up) sets VG, gate_feed's C_C, R_G and C_M and the bench
 * transformer drive G and S, and RFIN is terminated in the 50 ohm source. This configuration lists lna_core
 * alone (drawn and extracted); the two schematic blocks around it come from their xschem netlists, made by
 * `make netlist`, included here. So M1 sits at the LNA's own operating point at each corner and its drain
@@ -15,28 +15,14 @@ thaboost core_f0: the load tank's resonance on lna_core alone, tuning code 3 (pa
 .include ../netlist/thaboost.spice
 .include passives.spice
 
-xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN 0 thaboost
 xmix OUT 0 mixer
 
-* rails: bias rail VDDB, core rail VDDC
-vvddb VDDB 0 dc {vdd}
-vvddc VDDC 0 dc {vcore}
+* rails, tuning code {code} (3), trim code 8 (the untrimmed R_B), EN tied to VDDB (benches/drive.spice);
+* `signoff sim ... --at code=N` runs another code while designing (the row runs code 3)
+.include drive.spice
 * the input at rest: the 50 ohm source
 rs RFIN 0 50
-* bias trim code 4 (T2 T1 T0 = 1 0 0, the untrimmed R_B) at VDDB level through a logic driver's ~1 kohm
-rt2 VDDB T2 1k
-rt1 T1 0 1k
-rt0 T0 0 1k
-* tuning code (design code 3: B2 B1 B0 = 0 1 1) at VDDB level, through a logic driver's ~1 kohm;
-* `signoff sim ... --at code=N` runs another code while designing (the row runs code 3)
-.param code=3
-.param b2={floor(code/4)} b1={floor(code/2) - 2*floor(code/4)} b0={code - 2*floor(code/2)}
-vb2 DB2 0 dc {b2*vdd}
-vb1 DB1 0 dc {b1*vdd}
-vb0 DB0 0 dc {b0*vdd}
-rb2 DB2 B2 1k
-rb1 DB1 B1 1k
-rb0 DB0 B0 1k
 
 * the probe: 1 A AC into OUT (no DC)
 iprobe 0 OUT dc 0 ac 1

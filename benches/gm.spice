@@ -33,37 +33,23 @@ thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconducta
 
 * the schedule (seconds): settling after a code change, level length, window, first window's start
 .param tset=1u tlev=0.5u
-.param tw={tset + 3*tlev}
 .param tc0={11u - tset}
-.param tstop={tc0 + 8*tw}
+.param tstop={tc0 + 16*tw}
 .csparam tstop_c={tstop}
 * the corner's rails, copied before any alterparam (a .csparam is evaluated again at each reset)
 .csparam vdd_c={vdd}
 .csparam vcore_c={vcore}
 
-xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN 0 thaboost
 xmix OUT 0 mixer
 
-* rails ramp from 0 in 1 us
-vvddb VDDB 0 pwl(0 0 1u {vdd})
-vvddc VDDC 0 pwl(0 0 1u {vcore})
-* tuning code 3 (B2 B1 B0 = 0 1 1) at VDDB level, through a logic driver's ~1 kohm
-rb2 B2 0 1k
-rb1 VDDB B1 1k
-rb0 VDDB B0 1k
-* trim code: windows 0..7 hold codes 0 1 3 2 6 7 5 4 (Gray: bit k of window w is bit k of w xor w/2), 20 ns
-* edges, VDDB level through 1 kohm. With binary order (0, 1 .. 7) two or three bits cross at once at some steps,
-* and a time point between their crossings reads another code (3 -> 4 read 6 for one point in a sample at fast,
-* schematic, two-instance replica): the post refuses a code seen twice, and that sample had no figure.
-vc0 c0 0 pulse(0 1 {tc0 + tw} 20n 20n {2*tw - 20n} {4*tw})
-vc1 c1 0 pulse(0 1 {tc0 + 2*tw} 20n 20n {4*tw - 20n} {8*tw})
-vc2 c2 0 pulse(0 1 {tc0 + 4*tw} 20n 20n {4*tw - 20n} {8*tw})
-bt2 nt2 0 v = v(VDDB)*v(c2)
-bt1 nt1 0 v = v(VDDB)*v(c1)
-bt0 nt0 0 v = v(VDDB)*v(c0)
-rt2 nt2 T2 1k
-rt1 nt1 T1 1k
-rt0 nt0 T0 1k
+* rails ramp from 0 in 1 us, tuning code 3, EN tied to VDDB; the trim code steps through its 16 codes in Gray
+* order 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 (benches/drive.spice, tsearch = 1: bit k of window w is bit k of
+* w xor w/2, one bit at a step, 20 ns edges, VDDB level through 1 kohm). With binary order two or more bits
+* cross at once at some steps, and a time point between their crossings reads another code (3 -> 4 read 6
+* for one point in a sample at fast, schematic, two-instance replica): the post refuses a code seen twice.
+.include drive.spice
+.param ramp=1 tsearch=1 tw={tset + 3*tlev} tcode0={tc0}
 * the input at rest: 50 ohm source, no signal
 rs RFIN 0 50
 
@@ -85,7 +71,7 @@ let vdd_save = vdd_c
 let vcore_save = vcore_c
 echo "vdd $&vdd_save" > gm_par.txt
 echo "vcore $&vcore_save" >> gm_par.txt
-save i(vvddc) i(vam) xdut.G xdut.S VDDB VDDC T2 T1 T0 th
+save i(vvddc) i(vam) xdut.G xdut.S VDDB VDDC T3 T2 T1 T0 th
 * the trim search: production test at 27 C and nominal rails
 alterparam vdd=1.2
 alterparam vcore=0.3
@@ -95,7 +81,7 @@ tran 5n $&tstop_c 0 25n
 let istim = i(vam)
 let icore = -i(vvddc)
 let vgs = v(xdut.G) - v(xdut.S)
-let code = (v(VDDB) gt 0.1)*(4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB)))
+let code = (v(VDDB) gt 0.1)*(8*(v(T3) gt 0.5*v(VDDB)) + 4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB)))
 let vddb = v(VDDB)
 let vddc = v(VDDC)
 let tempc = 27 + (v(th) - 1)/1e-3
@@ -108,7 +94,7 @@ tran 5n $&tstop_c 0 25n
 let istim = i(vam)
 let icore = -i(vvddc)
 let vgs = v(xdut.G) - v(xdut.S)
-let code = (v(VDDB) gt 0.1)*(4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB)))
+let code = (v(VDDB) gt 0.1)*(8*(v(T3) gt 0.5*v(VDDB)) + 4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB)))
 let vddb = v(VDDB)
 let vddc = v(VDDC)
 let tempc = 27 + (v(th) - 1)/1e-3

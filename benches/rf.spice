@@ -1,4 +1,4 @@
-thaboost rf: gain, S11 and noise figure at 2.44 GHz with the mixer load, tuning code {code} (3), trim code {trim} (4)
+thaboost rf: gain, S11 and noise figure at 2.44 GHz with the mixer load, tuning code {code} (3), trim code {trim} (8)
 * Figures (printed by benches/lib/post.tcl rf from the files written here): gain_db = 20 log |v(OUT)/v(RFIN)|,
 * s11_db from Zin = v(RFIN)/i(RFIN) against 50 ohm, nf_db, f0_ghz (gain peak: the load tank), s11_min_ghz
 * (the S11 minimum: the input's tuned centre, which the secondary's bank moves), s11_lo_ghz / s11_hi_ghz
@@ -9,31 +9,12 @@ thaboost rf: gain, S11 and noise figure at 2.44 GHz with the mixer load, tuning 
 .include ../netlist/thaboost.spice
 .include passives.spice
 
-xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN 0 thaboost
 * the next stage's input: switch gates behind a DC block
 xmix OUT 0 mixer
 
-* rails (decoupled, as on the board): bias rail VDDB, core rail VDDC
-vvddb VDDB 0 dc {vdd}
-vvddc VDDC 0 dc {vcore}
-* tuning code {code} (B2 B1 B0; design code 3 = 0 1 1, the default, CI's) at VDDB level, each bit through a
-* logic driver's ~1 kohm; a run may set code = 0..7 (e.g. signoff's --at code=7); bit k is floor(code/2^k) mod 2
-.param code=3
-eb2 nb2 0 VDDB 0 {floor(code/4)}
-eb1 nb1 0 VDDB 0 {floor(code/2) - 2*floor(code/4)}
-eb0 nb0 0 VDDB 0 {code - 2*floor(code/2)}
-rb2 nb2 B2 1k
-rb1 nb1 B1 1k
-rb0 nb0 B0 1k
-* bias trim code {trim} (T2 T1 T0, code 4 = untrimmed R_B) at VDDB level, each bit through a logic
-* driver's ~1 kohm; a run may set trim = 0..7 (e.g. signoff's --at trim=0); bit k is floor(trim/2^k) mod 2
-.param trim=4
-et2 nt2 0 VDDB 0 {floor(trim/4)}
-et1 nt1 0 VDDB 0 {floor(trim/2) - 2*floor(trim/4)}
-et0 nt0 0 VDDB 0 {trim - 2*floor(trim/2)}
-rt2 nt2 T2 1k
-rt1 nt1 T1 1k
-rt0 nt0 T0 1k
+* rails, tuning code, trim code and EN (benches/drive.spice: code 3, trim code 8, EN tied to VDDB)
+.include drive.spice
 
 * 50 ohm source: EMF behind a noiseless 50 ohm (see above)
 vs EMF 0 dc 0 ac 1

@@ -1,11 +1,11 @@
-thaboost startup: rails ramp from 0 in {tramp} (VDDB from {tdb}, VDDC from {tdc}), no RF; settling, level and power of the bias, tuning code 3, trim code {trim} (4)
+thaboost startup: rails ramp from 0 in {tramp} (VDDB from {tdb}, VDDC from {tdc}), no RF; settling, level and power of the bias, tuning code 3, trim code {trim} (8)
 * Figures (benches/lib/post.tcl startup): settle_us = the last time from the end of the last ramp on that
 * I(VDDC) lies outside +-5 % of its final value, minus that end (0 only when it stays inside from then on: a
 * bias that starts late reads its late entry); icore_ua = I(VDDC) at the end; p_total_uw (both rails)
 * and p_core_uw (VDDC) at the end; idrain_err_pct = I(VDDC) against M1's source current, read in the bench
 * transformer's secondary (the only DC path of S), design review DR-6. The run goes 25 us past the last ramp.
 * Rail order: VDDB's ramp starts at tdb, VDDC's at tdc (both 0 by default: the rails ramp together); each
-* ramps 0 to full in tramp. The trim bits follow VDDB. The last ramp ends at tend = max(tdb, tdc) + tramp,
+* ramps 0 to full in tramp. The trim bits and EN follow VDDB. The last ramp ends at tend = max(tdb, tdc) + tramp,
 * which the deck writes to startup_par.txt beside tramp for the post script.
 .param tramp=1u tdb=0 tdc=0
 .param tend={max(tdb, tdc) + tramp}
@@ -14,26 +14,13 @@ thaboost startup: rails ramp from 0 in {tramp} (VDDB from {tdb}, VDDC from {tdc}
 .include ../netlist/thaboost.spice
 .include passives.spice
 
-xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN 0 thaboost
 xmix OUT 0 mixer
 
-* rails ramp from 0 to full in tramp, VDDB from tdb and VDDC from tdc (the pwl's td shifts the whole ramp; a
-* rail is 0 V before its delay)
-vvddb VDDB 0 pwl(0 0 {tramp} {vdd}) td={tdb}
-vvddc VDDC 0 pwl(0 0 {tramp} {vcore}) td={tdc}
-* tuning code 3 (B2 B1 B0 = 0 1 1) at VDDB level, through a logic driver's ~1 kohm
-rb2 B2 0 1k
-rb1 VDDB B1 1k
-rb0 VDDB B0 1k
-* bias trim code {trim} (T2 T1 T0, code 4 = untrimmed R_B) at VDDB level, each bit through a logic
-* driver's ~1 kohm; a run may set trim = 0..7 (e.g. signoff's --at trim=0); bit k is floor(trim/2^k) mod 2
-.param trim=4
-et2 nt2 0 VDDB 0 {floor(trim/4)}
-et1 nt1 0 VDDB 0 {floor(trim/2) - 2*floor(trim/4)}
-et0 nt0 0 VDDB 0 {trim - 2*floor(trim/2)}
-rt2 nt2 T2 1k
-rt1 nt1 T1 1k
-rt0 nt0 T0 1k
+* rails ramp from 0 to full in tramp, VDDB from tdb and VDDC from tdc, tuning code 3, trim code {trim} (8),
+* EN tied to VDDB (benches/drive.spice; a run may set trim = 0..15, e.g. signoff's --at trim=0)
+.include drive.spice
+.param ramp=1
 * the input at rest: 50 ohm source, no signal
 rs RFIN 0 50
 

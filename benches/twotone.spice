@@ -1,4 +1,4 @@
-thaboost twotone: two tones 2.43 and 2.45 GHz at {pin} dBm available each, tuning code {code} (3), trim code {trim} (4)
+thaboost twotone: two tones 2.43 and 2.45 GHz at {pin} dBm available each, tuning code {code} (3), trim code {trim} (8)
 * Third-order intermodulation on the transistors (design review DR-9, R-5): the rf bench's circuit and
 * conditions (mixer load, 50 ohm source, codes), with two equal tones behind the 50 ohm source in place of
 * the ac source. Figures (benches/lib/post.tcl twotone, from the files written here): at f1 = 2.43 GHz,
@@ -20,30 +20,12 @@ thaboost twotone: two tones 2.43 and 2.45 GHz at {pin} dBm available each, tunin
 .include ../netlist/thaboost.spice
 .include passives.spice
 
-xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN 0 thaboost
 * the next stage's input: switch gates behind a DC block
 xmix OUT 0 mixer
 
-* rails (decoupled, as on the board): bias rail VDDB, core rail VDDC
-vvddb VDDB 0 dc {vdd}
-vvddc VDDC 0 dc {vcore}
-* tuning code {code} (B2 B1 B0; design code 3 = 0 1 1) at VDDB level, each bit through a logic driver's
-* ~1 kohm; bit k is floor(code/2^k) mod 2
-.param code=3
-eb2 nb2 0 VDDB 0 {floor(code/4)}
-eb1 nb1 0 VDDB 0 {floor(code/2) - 2*floor(code/4)}
-eb0 nb0 0 VDDB 0 {code - 2*floor(code/2)}
-rb2 nb2 B2 1k
-rb1 nb1 B1 1k
-rb0 nb0 B0 1k
-* bias trim code {trim} (T2 T1 T0, code 4 = untrimmed R_B) at VDDB level, each bit through ~1 kohm
-.param trim=4
-et2 nt2 0 VDDB 0 {floor(trim/4)}
-et1 nt1 0 VDDB 0 {floor(trim/2) - 2*floor(trim/4)}
-et0 nt0 0 VDDB 0 {trim - 2*floor(trim/2)}
-rt2 nt2 T2 1k
-rt1 nt1 T1 1k
-rt0 nt0 T0 1k
+* rails, tuning code, trim code and EN (benches/drive.spice: code 3, trim code 8, EN tied to VDDB)
+.include drive.spice
 
 * two tones, each {pin} dBm available from 50 ohm: EMF peak = 2 sqrt(2 x 50 ohm x P) (6.32 mV at -40 dBm),
 * in series behind a 50 ohm source resistor; both start at phase 0 at t = 0

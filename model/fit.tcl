@@ -4,7 +4,7 @@
 # SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VCORE set; by hand: `signoff sim signoff/thaboost.toml model
 # --corner tt`. Needs build/model/thaboost_lna.osdi (`make model`). Exits 1 when a simulation or the fit fails.
 #
-# At the rf bench's conditions (tuning code 3, trim code 4, the mixer's input at OUT, 50 ohm source), decks
+# At the rf bench's conditions (tuning code 3, trim code 8, the mixer's input at OUT, 50 ohm source), decks
 # written into the run folder:
 #   1. tr.spice   the whole LNA on the transistors: operating point (alive: I(VDDC) >= 70 uA, else no figure),
 #                 and .ac from 2.40 to 2.48 GHz: gain v(OUT)/v(RFIN) and Zin, the figures the model must meet;
@@ -47,7 +47,7 @@ namespace eval mfit {
     variable f2 2.45e9
     # the rf bench's codes
     variable code 3
-    variable trim 4
+    variable trim 8
 }
 
 proc mfit::die {msg} { puts "model: [string map {= :} $msg]"; exit 1 }
@@ -79,15 +79,12 @@ proc mfit::write {name text} {
     set fh [open [file join $dir $name] w]; puts -nonewline $fh $text; close $fh
 }
 
-# the code and trim drivers of the rf bench: each bit at VDDB level through 1 kohm
-proc mfit::drivers {} {
+# the rails, tuning code, trim code and EN as every deck has them (benches/drive.spice: rails held, EN tied to
+# VDDB), at the corner's rails
+proc mfit::drive {vdd vcore} {
     variable code; variable trim
-    set s ""
-    foreach {pin val} [list B2 [expr {($code>>2)&1}] B1 [expr {($code>>1)&1}] B0 [expr {$code&1}] \
-                            T2 [expr {($trim>>2)&1}] T1 [expr {($trim>>1)&1}] T0 [expr {$trim&1}]] {
-        append s "e[string tolower $pin] n[string tolower $pin] 0 VDDB 0 $val\nr[string tolower $pin] n[string tolower $pin] $pin 1k\n"
-    }
-    return $s
+    global root
+    return ".include [file join $root benches drive.spice]\n.param vdd=$vdd vcore=$vcore code=$code trim=$trim\n"
 }
 
 # the top's own elements on the input pin (netlist/thaboost.spice: the wiring estimate from the pad to the
@@ -129,12 +126,12 @@ proc mfit::main {} {
     cd $dir
     spiceinit
     set common ".include $header\n.include $netlist\n.include $passives\n"
-    set rails "vvddb VDDB 0 dc $vdd\nvvddc VDDC 0 dc $vcore\n[drivers]"
+    set rails [drive $vdd $vcore]
 
     # ---- 1. the whole LNA on the transistors
     write tr.spice "thaboost model fit 1: the LNA on the transistors at the rf bench's conditions
 $common.include [file join $root netlist thaboost.spice]
-xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN 0 thaboost
 xmix OUT 0 mixer
 $rails
 vs EMF 0 dc 0 ac 1
@@ -180,7 +177,7 @@ wrdata tr_ac.txt v(out) v(rfin) i(vs)
     }
     write core.spice "thaboost model fit 2: M1 in place (lna_core with its bias block), gate and source in antiphase (ratio T = $T), bulk at VSS
 $common
-xbias VDDB 0 NR PB NN T2 T1 T0 cgm_bias
+xbias VDDB 0 NR PB NN VG EN T3 T2 T1 T0 cgm_bias
 xcore D G S VG VDDC VDDB NR PB NN B2 B1 B0 0 lna_core
 $rails
 vu u 0 dc 0

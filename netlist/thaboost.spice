@@ -1,32 +1,33 @@
 * thaboost: 2.4 GHz gm-boosted common-gate LNA, the hand-written top.
-* Ports: RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 VSS
+* Ports: RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS
 *   RFIN  input pin = transformer primary, hot end (50 ohm source)
 *   OUT   drain node: load coil and load bank, to the mixer input
 *   VDDC  core rail 0.27/0.30/0.33 V: only M1's current, through the load coil
 *   VDDB  bias rail 1.08/1.20/1.32 V: bias block and code logic level
 *   B2 B1 B0  static tuning code at VDDB levels, sets both banks (design code 3 at tt)
-*   T2 T1 T0  static bias trim code at VDDB levels, sets R_B in cgm_bias (code 4 untrimmed; higher code, higher gm)
+*   T3 T2 T1 T0  static bias trim code at VDDB levels, sets R_B in cgm_bias (code 8 untrimmed; higher code, higher gm)
+*   EN    power-down at VDDB level: 1 = on; 0 = the bias loop off, VG at VSS, no current in M1 (cgm_bias)
 *   VSS   ground
 * The leaf cells lna_core, cgm_bias and gate_feed are xschem schematics (netlisted into build/xschem/); the
 * transformer and load coil are the bench models of benches/passives.spice, which each deck includes too.
 * Technique: the primary drives the gate through C_C, the secondary drives the source in antiphase, so
 * Vgs = (1 + T) Vin with T = k n = 2: Gm = 3 gm and Zin = 1/(gm T (1+T)) = 1/(6 gm), 50 ohm at gm = 3.33 mS.
-.subckt thaboost RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 VSS
+.subckt thaboost RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS
 * input transformer 1:2.5, k 0.8, secondary in antiphase; Lp 2.5 nH is the match's main knob
 xtr   RFIN S VSS xfmr lp=2.5n
 * load coil 3.5 nH, Q 11.5, from the core rail to the drain
 xll   VDDC OUT lcoil
 * C_C RFIN to gate, R_G bias line to gate, C_M input shunt
 xfeed RFIN G VG VSS gate_feed
-* R_B (trimmed by T2 T1 T0) and the start-up of the constant-gm loop
-xbias VDDB VSS NR PB NN T2 T1 T0 cgm_bias
+* R_B (trimmed by T3 T2 T1 T0), the start-up and the power-down of the constant-gm loop
+xbias VDDB VSS NR PB NN VG EN T3 T2 T1 T0 cgm_bias
 * M1, the loop's matched devices and replica, both tuning banks
 xcore OUT G S VG VDDC VDDB NR PB NN B2 B1 B0 VSS lna_core
 * estimated wires between the blocks (wire estimate: ~0.1 fF/um of metal 3-5, lengths from the floor plan)
 * RFIN pad to primary and C_C: 150 um
 cw_rfin RFIN VSS 15f
-* VG from the core's replica to R_G: 100 um
-cw_vg VG VSS 10f
+* VG from the core's replica to R_G: 100 um, and on to cgm_bias's power-down pull-down: 50 um
+cw_vg VG VSS 15f
 * NR, PB, NN between the core's matched devices and cgm_bias: 50 um each
 cw_nr NR VSS 5f
 cw_pb PB VSS 5f

@@ -16,22 +16,10 @@ thaboost technique check: the antiphase secondary and the gate drive against Gm 
 .include ../netlist/thaboost.spice
 .include ../benches/passives.spice
 
-xdut RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 0 thaboost
+xdut RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN 0 thaboost
 xmix OUT 0 mixer
-vvddb VDDB 0 dc {vdd}
-vvddc VDDC 0 dc {vcore}
-rb2 B2 0 1k
-rb1 VDDB B1 1k
-rb0 VDDB B0 1k
-* bias trim code {trim} (T2 T1 T0, code 4 = untrimmed R_B) at VDDB level, each bit through a logic
-* driver's ~1 kohm; a run may set trim = 0..7 (e.g. signoff's --at trim=0); bit k is floor(trim/2^k) mod 2
-.param trim=4
-et2 nt2 0 VDDB 0 {floor(trim/4)}
-et1 nt1 0 VDDB 0 {floor(trim/2) - 2*floor(trim/4)}
-et0 nt0 0 VDDB 0 {trim - 2*floor(trim/2)}
-rt2 nt2 T2 1k
-rt1 nt1 T1 1k
-rt0 nt0 T0 1k
+* rails, tuning code 3, trim code 8, EN tied to VDDB
+.include ../benches/drive.spice
 vs EMF 0 dc 0 ac 1
 rs EMF RFIN 50
 

@@ -13,13 +13,13 @@ gm bench on a known answer: a stand-in thaboost whose transconductance depends o
 .temp 85
 .param vdd=1.32
 .param vcore=0.33
-.subckt thaboost RFIN OUT VDDC VDDB B2 B1 B0 T2 T1 T0 VSS
+.subckt thaboost RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS
 vvg VG VSS dc 0.38
 rg VG G 20k
 cg G VSS 1p
 rs S VSS 17.1
 rd VDDC D 4.67
-bm D S i = 150u + (3.0m + 0.1m*((v(T2) > 0.5*v(VDDB) ? 4 : 0) + (v(T1) > 0.5*v(VDDB) ? 2 : 0) + (v(T0) > 0.5*v(VDDB) ? 1 : 0)))
+bm D S i = 150u + (3.0m + 0.1m*((v(T3) > 0.5*v(VDDB) ? 8 : 0) + (v(T2) > 0.5*v(VDDB) ? 4 : 0) + (v(T1) > 0.5*v(VDDB) ? 2 : 0) + (v(T0) > 0.5*v(VDDB) ? 1 : 0)))
 + * (1 + 1e-3*(temper - 27)) * v(VDDB)/1.2 * (v(G,S) - 0.38)
 rout OUT VSS 1k
 rin RFIN VSS 1k

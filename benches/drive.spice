@@ -1,0 +1,52 @@
+* thaboost drive: the IP's rails, tuning code, trim code and EN as on the board, written once; every deck and
+* model/fit.tcl include it after netlist/thaboost.spice and instantiate
+*   xdut RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN 0 thaboost
+* A deck changes a default by a .param line after this include (the last .param of a name wins, as signoff's
+* own --at lines do).
+*
+* Rails: VDDB = {vdd}, VDDC = {vcore} (the corner's). ramp = 0 holds both at full from t = 0 (.op, .ac, .noise,
+* .sp and transients from the operating point); ramp = 1 ramps each from 0 to full in {tramp}, VDDB from {tdb}
+* and VDDC from {tdc} (a rail is 0 V before its delay). The rail currents are i(vvddb) and i(vvddc).
+.param ramp=0 tramp=1u tdb=0 tdc=0
+vvddb VDDB 0 pwl(0 {(1-ramp)*vdd} {tramp} {vdd}) td={tdb}
+vvddc VDDC 0 pwl(0 {(1-ramp)*vcore} {tramp} {vcore}) td={tdc}
+*
+* Static pins at VDDB level, each through a logic driver's ~1 kohm (bench sources outside the IP): a pin's
+* control node (0 or 1) times V(VDDB), so a pin tied high follows its rail up.
+* Tuning code {code} (B2 B1 B0; design code 3 = 0 1 1): bit k is floor(code/2^k) mod 2.
+.param code=3
+bb2 nb2 0 v = v(VDDB)*{floor(code/4) - 2*floor(code/8)}
+bb1 nb1 0 v = v(VDDB)*{floor(code/2) - 2*floor(code/4)}
+bb0 nb0 0 v = v(VDDB)*{code - 2*floor(code/2)}
+rb2 nb2 B2 1k
+rb1 nb1 B1 1k
+rb0 nb0 B0 1k
+*
+* Bias trim code {trim} (T3 T2 T1 T0; code 8 = the untrimmed R_B): bit k is floor(trim/2^k) mod 2.
+* tsearch = 1 steps the code instead through all 16 codes in Gray order (0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8),
+* one window of {tw} a code from {tcode0}, one bit at a step with 20 ns edges: bit k of window w is bit k of
+* w xor w/2, a pulse from tcode0 + 2^k tw, 2^(k+1) tw long, every 2^(k+2) tw (the gm bench's search).
+.param trim=8 tsearch=0 tw=2.5u tcode0=10u
+* (the bit's expressions stand in each line, not in .params of their own: a .param is evaluated where it
+* stands, so one derived from trim would miss a later .param trim=..., such as signoff's --at)
+vct3 ct3 0 pulse({(floor(trim/8) - 2*floor(trim/16))*(1-tsearch)} {(floor(trim/8) - 2*floor(trim/16))*(1-tsearch) + tsearch} {tcode0 + 8*tw} 20n 20n {16*tw - 20n} {32*tw})
+vct2 ct2 0 pulse({(floor(trim/4) - 2*floor(trim/8))*(1-tsearch)} {(floor(trim/4) - 2*floor(trim/8))*(1-tsearch) + tsearch} {tcode0 + 4*tw} 20n 20n {8*tw - 20n} {16*tw})
+vct1 ct1 0 pulse({(floor(trim/2) - 2*floor(trim/4))*(1-tsearch)} {(floor(trim/2) - 2*floor(trim/4))*(1-tsearch) + tsearch} {tcode0 + 2*tw} 20n 20n {4*tw - 20n} {8*tw})
+vct0 ct0 0 pulse({(trim - 2*floor(trim/2))*(1-tsearch)} {(trim - 2*floor(trim/2))*(1-tsearch) + tsearch} {tcode0 + tw} 20n 20n {2*tw - 20n} {4*tw})
+bt3 nt3 0 v = v(VDDB)*v(ct3)
+bt2 nt2 0 v = v(VDDB)*v(ct2)
+bt1 nt1 0 v = v(VDDB)*v(ct1)
+bt0 nt0 0 v = v(VDDB)*v(ct0)
+rt3 nt3 T3 1k
+rt2 nt2 T2 1k
+rt1 nt1 T1 1k
+rt0 nt0 T0 1k
+*
+* EN (1 = on): held at {en} (default 1: tied to VDDB, as every bench that does not test it). A deck that
+* switches it sets en (the level before the first edge), en_on (the level after it), ten (the first edge),
+* ton (how long it stays there) and tper (the period), 1 ns edges, a pulse train. en_abs = 1 takes EN's high
+* level from a rail of its own at {vdd} instead of VDDB (EN driven high before VDDB is up).
+.param en=1 en_on=1 ten=1 ton=1 tper=2 en_abs=0
+ven cen 0 pulse({en} {en_on} {ten} 1n 1n {ton} {tper})
+ben nen 0 v = v(cen)*({en_abs}*{vdd} + (1 - {en_abs})*v(VDDB))
+ren nen EN 1k
