@@ -24,9 +24,15 @@ file mkdir $out
 set tone_corners {tt slow fast}
 set tone_levels {-40 -30}
 set p1db_corners {tt slow}
-# coarse at low levels (the gain's reference at -40 dBm), 2 dB steps where the gain bends, up to +4 dBm (the slow
-# corner expands before it compresses)
-set p1db_levels {-40 -34 -28 -24 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4}
+# coarse at low levels (the gain's reference at -40 dBm), 2 dB steps where the gain bends, up to +2 dBm (the slow
+# corner expands before it compresses; the rating below ends the sweep first)
+set p1db_levels {-40 -34 -28 -24 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2}
+# the devices' rating at OUT (design review R-10): the sg13_lv devices take at most their 1.2 V supply plus 10 %
+# (1.32 V) across any two terminals, and M1's and the banks' drain junctions on OUT must not forward-bias beyond
+# 0.3 V (their diode current is still negligible there). The compression sweep stops at the first level whose
+# OUT leaves -0.30 .. 1.32 V over the window; that level and those above it are listed and not used.
+set vout_min_rating -0.30
+set vout_max_rating 1.32
 set bins {2390 2400 2410 2420 2430 2440 2450 2460 2470 2480 2490}
 # bins where no product of any order of 2.43 and 2.45 GHz lands: each run's own floor
 set floor_bins {2400 2420 2440 2460 2480}
@@ -140,7 +146,9 @@ lappend md "The slope is that of the worse (larger) IM3 product between the two 
 lappend md "than 0.3, the IIP3 to quote is the one at the lower level. Floor: the largest of the bins where no product"
 lappend md "lands (2.40, 2.42, 2.44, 2.46, 2.48 GHz) in the same run; margin: the smaller IM3 product above it."
 lappend md "P1dB: the input level where gav = Pout - P (against the available power) first falls 1 dB under its value"
-lappend md "at -40 dBm, interpolated (meas::p1db)."
+lappend md "at -40 dBm, interpolated (meas::p1db), from the levels at which OUT stays within -0.30 .. 1.32 V (the"
+lappend md "sg13_lv devices' 1.2 V plus 10 %, no drain junction forward-biased beyond 0.3 V); the sweep stops at the first"
+lappend md "level outside. Beside it: the gain expansion before it and OUT's excursion at the last level used."
 
 lappend md "" "## Two tones (transistors, extracted core)" ""
 lappend md "| corner | P per tone dBm | Pfund dBm (f1 / f2) | IM3 lo dBm | IM3 hi dBm | IIP3 lo dBm | IIP3 hi dBm | IIP3 dBm (worse) | gain dB | I(VDDC) uA | floor dBm | margin dB |"
@@ -186,24 +194,37 @@ foreach c $tone_corners {
 
 lappend md "" "## Compression, one tone at 2.44 GHz (transistors, extracted core)" ""
 foreach c $p1db_corners {
-    set pins {}; set gavs {}; set rows {}; set lost {}
+    set pins {}; set gavs {}; set rows {}; set lost {}; set over {}; set swing {}
     foreach p $p1db_levels {
         set f $fig(p1db-$c-$p)
         if {$f eq ""} { lappend lost $p; continue }
-        lappend pins $p; lappend gavs [dict get $f gav_db]
-        lappend rows "| $p | [f2 [dict get $f pout_dbm]] | [f2 [dict get $f gav_db]] | [f2 [dict get $f gain_db]] | [format %.1f [dict get $f icore_ua]] | [format %.3f [dict get $f gav_half_db]] |"
+        set vlo [dict get $f vout_min_v]; set vhi [dict get $f vout_max_v]
+        set inside [expr {$vhi <= $vout_max_rating && $vlo >= $vout_min_rating}]
+        # the sweep stops at the first level whose OUT leaves the rating: it and the levels above are listed, unused
+        if {!$inside || [llength $over]} { lappend over $p }
+        set mark [expr {[llength $over] ? " (outside the rating: not used)" : ""}]
+        if {![llength $over]} { lappend pins $p; lappend gavs [dict get $f gav_db]; dict set swing $p [list $vlo $vhi] }
+        lappend rows "| $p$mark | [f2 [dict get $f pout_dbm]] | [f2 [dict get $f gav_db]] | [f2 [dict get $f gain_db]] | [format %.1f [dict get $f icore_ua]] | [format %.3f [dict get $f gav_half_db]] | [format %.3f $vlo] / [format %.3f $vhi] |"
     }
-    if {[catch {meas::p1db $pins $gavs} p1]} {
-        set p1line "no P1dB: $p1"
-    } elseif {[lindex $pins 0] != [lindex $p1db_levels 0]} {
-        set p1line "no P1dB: the reference level [lindex $p1db_levels 0] dBm FAILED"
+    if {[lindex $pins 0] != [lindex $p1db_levels 0]} {
+        set p1line "no P1dB: the reference level [lindex $p1db_levels 0] dBm FAILED or outside the rating"
+    } elseif {[catch {meas::p1db $pins $gavs} p1]} {
+        set p1line "no P1dB inside the rating ($p1); highest level inside it [lindex $pins end] dBm"
     } else {
         set p1line "input P1dB [f2 $p1] dBm"
     }
+    if {[llength $pins]} {
+        # gain expansion: the largest gav up to the last level used, against gav at the reference level
+        set g0 [lindex $gavs 0]; set gmax $g0
+        foreach g $gavs { set gmax [expr {max($gmax, $g)}] }
+        lassign [dict get $swing [lindex $pins end]] slo shi
+        append p1line " (expansion [f2 [expr {$gmax - $g0}]] dB before it; OUT [format %.2f $slo] to [format %.2f $shi] V at [lindex $pins end] dBm)"
+    }
+    if {[llength $over]} { append p1line "; levels [join $over {, }] dBm take OUT outside the rating, not used" }
     if {[llength $lost]} { append p1line " (levels [join $lost {, }] dBm FAILED, left out)" }
     lappend md "### $c: $p1line" ""
-    lappend md "| P dBm | Pout dBm | gav dB | gain v(OUT)/v(RFIN) dB | I(VDDC) uA (window mean) | gav, second half against first, dB |"
-    lappend md "|---|---|---|---|---|---|"
+    lappend md "| P dBm | Pout dBm | gav dB | gain v(OUT)/v(RFIN) dB | I(VDDC) uA (window mean) | gav, second half against first, dB | OUT min / max V |"
+    lappend md "|---|---|---|---|---|---|---|"
     lappend md {*}$rows ""
 }
 

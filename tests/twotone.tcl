@@ -211,6 +211,9 @@ if {$rc == 0} { pass twotone_post_p1db_rc } else { fail twotone_post_p1db_rc "ex
 near twotone_post_p1db_pout [fig $f pout_dbm] -10.0 1e-3
 near twotone_post_p1db_gav [fig $f gav_db] 20.0 1e-3
 near twotone_post_p1db_gain [fig $f gain_db] 20.0 1e-3
+# OUT = 0.3 V + 0.1 V cos: from 0.2 to 0.4 V (a sign or scale slip reads -0.4, 0.5 or 0.3 ...)
+near twotone_post_p1db_vmin [fig $f vout_min_v] 0.2 1e-4
+near twotone_post_p1db_vmax [fig $f vout_max_v] 0.4 1e-4
 set d [newdir p1db_moving]
 tt_p1db_fixture $d 1.6e-4 0.05
 lassign [runpost p1db $d] rc f
@@ -220,7 +223,16 @@ absent twotone_post_p1db_moving $f gav_db pout_dbm gain_db
 set d [newdir p1db_dead]
 tt_p1db_fixture $d 20e-6
 lassign [runpost p1db $d] rc f
-absent twotone_post_p1db_dead $f gav_db pout_dbm gain_db
+absent twotone_post_p1db_dead $f gav_db pout_dbm gain_db vout_min_v vout_max_v
+
+# meas::extremes: a known ramp and a peak inside the window; both orders of a falling and rising signal;
+# an empty window fails
+set et {0 1 2 3 4}
+near twotone_extremes_rise_lo [lindex [meas::extremes $et {0 1 5 2 3} 0.5 3.5] 0] 0.5 1e-12
+near twotone_extremes_rise_hi [lindex [meas::extremes $et {0 1 5 2 3} 0.5 3.5] 1] 5.0 1e-12
+near twotone_extremes_fall_lo [lindex [meas::extremes $et {3 2 -5 1 0} 0.5 3.5] 0] -5.0 1e-12
+near twotone_extremes_fall_hi [lindex [meas::extremes $et {3 2 -5 1 0} 0.5 3.5] 1] 2.5 1e-12
+raises twotone_extremes_empty { meas::extremes {0 1 2} {0 1 2} 1.5 1.5 }
 
 # ============================================================================================ linear ngspice case
 # tests/cases/twotone_linear.spice: -40 dBm tones into a matched linear stand-in through the bench's transient

@@ -289,6 +289,17 @@ proc meas::settle {t y tend {tol 0.05} {tmin 20e-6}} {
 
 # ------------------------------------------------------------------------------------------------ averages
 # time-weighted mean of y over [t1, t2] (trapezoids, the ends interpolated)
+# the least and greatest sample of y over t1 <= t <= t2 (the window's ends interpolated): {min max}
+proc meas::extremes {t y t1 t2} {
+    if {$t2 <= $t1} { error "extremes: empty window" }
+    set lo [at $t $y $t1]; set hi $lo
+    foreach v [list [at $t $y $t2]] { set lo [expr {min($lo, $v)}]; set hi [expr {max($hi, $v)}] }
+    foreach ti $t yi $y {
+        if {$ti > $t1 && $ti < $t2} { set lo [expr {min($lo, $yi)}]; set hi [expr {max($hi, $yi)}] }
+    }
+    list $lo $hi
+}
+
 proc meas::mean {t y t1 t2} {
     if {$t2 <= $t1} { error "mean: empty window" }
     set tt [list $t1]; set yy [list [at $t $y $t1]]

@@ -297,7 +297,8 @@ proc post::twotone {} {
     }
 }
 
-# one tone at 2.44 GHz: the output and gain at this level, for the compression sweep. gav over the window's
+# one tone at 2.44 GHz: the output and gain at this level, for the compression sweep, and OUT's least and
+# greatest value over the window (vout_min_v, vout_max_v: the swing against the devices' rating). gav over the window's
 # two halves (122 periods each) must agree within 0.2 dB: a bias still moving under the tone voids the figure.
 proc post::p1db {} {
     try_fig 1 {
@@ -314,6 +315,10 @@ proc post::p1db {} {
         meas::emit pin_dbm $pin
         meas::emit icore_ua [expr {1e6*[dict get $r icore]}]
         meas::emit gav_half_db $half
+        # OUT's excursion over the window, against the devices' rating (runs/twotone.tcl stops the sweep there)
+        lassign [meas::extremes $t [dict get $r out] $t1 $t2] vlo vhi
+        meas::emit vout_min_v $vlo
+        meas::emit vout_max_v $vhi
         if {abs($half) > 0.2} { error "the output moves by [format %.2f $half] dB between the window's halves: not settled, no gain" }
         meas::emit pout_dbm $pout
         meas::emit gav_db [expr {$pout - $pin}]
