@@ -16,7 +16,15 @@ Unit cap bottom plate (c1) on T: its plate parasitic is a fixed tank cap, not pa
 Off node Xi: held at VSS by the off switch's own channel and drain junction (no pull-down resistor:
 a practical rhigh of 200 kohm would add 1/(w^2 Coff^2 R) ~ 6 ohm in series at the load's MSB, as much as R_on).
 After a 1 us VDDC ramp the load MSB's off node (code 3) steps to 0.25 V through C2 and leaks back to VSS in ~100 us
-(0.19 V at 20 us, 0.1 mV at 200 us, hand transient at tt); the reverse bias only lowers C_off a little meanwhile.} -220 -760 0 0 0.25 0.25 {}
+(0.19 V at 20 us, 0.1 mV at 200 us, hand transient at tt); the reverse bias only lowers C_off a little meanwhile.
+This holds for small signals only. Under a large swing at OUT the off node is pumped up: each time X dips under VSS
+the off switch's drain junction conducts, and nothing but leakage takes the charge back, so X self-biases positive
+(load MSB off node at code 3, mean over 350-400 ns of a 2.44 GHz tone from the operating point, schematic, tt,
+build/scratch deck from benches/p1db.spice: +2 mV at 0.13 V peak on OUT (-20 dBm in), +40 mV at 0.26 V peak
+(-14 dBm), +0.20 V at 0.5 V peak (-8 dBm), +0.47 V at 0.87 V peak (-2 dBm), still rising at 400 ns). The switch stays
+off (its gate at 0 V, its drain higher), C_off falls a little and the tank's f0 rises with it; once the swing
+ends, X leaks back to VSS over about 100 us as after the ramp. A receiver that saw a blocker of -14 dBm or more
+at its input should allow that recovery before it trusts the band edges.} -220 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C0 model=cap_cmim w=3.3e-6 l=3.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l1 sig_type=std_logic lab=X0}
 C {lab_pin.sym} 0 -270 0 1 {name=l2 sig_type=std_logic lab=T}
