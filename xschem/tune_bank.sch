@@ -20,7 +20,7 @@ After a 1 us VDDC ramp the load MSB's off node (code 3) steps to 0.25 V through 
 This holds for small signals only. Under a large swing at OUT the off node is pumped up: each time X dips under VSS
 the off switch's drain junction conducts, and nothing but leakage takes the charge back, so X self-biases positive
 (load MSB off node at code 3, mean over 350-400 ns of a 2.44 GHz tone from the operating point, schematic, tt,
-build/scratch deck from benches/p1db.spice: +2 mV at 0.13 V peak on OUT (-20 dBm in), +40 mV at 0.26 V peak
+a hand copy of benches/p1db.spice that saves the node and runs 400 ns: +2 mV at 0.13 V peak on OUT (-20 dBm in), +40 mV at 0.26 V peak
 (-14 dBm), +0.20 V at 0.5 V peak (-8 dBm), +0.47 V at 0.87 V peak (-2 dBm), still rising at 400 ns). The switch stays
 off (its gate at 0 V, its drain higher), C_off falls a little and the tank's f0 rises with it; once the swing
 ends, X leaks back to VSS over about 100 us as after the ramp. A receiver that saw a blocker of -14 dBm or more
