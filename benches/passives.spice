@@ -7,6 +7,10 @@
 * xfmr: the 1:2.5 input transformer, secondary in antiphase.
 * ports: P (primary hot end = RFIN), S (secondary hot end = M1's source), G0 (both cold ends, ground)
 * A positive step at P drives S negative: T = k n = 0.8 x 2.5 = 2, so Vs = -2 Vp and Vgs = 3 Vp (Gm = 3 gm).
+* xfmr_rsec_scale scales the secondary's series R (1: the Q 14 value). Only a recorded run sets it: the gm bench
+* at DC sees it as the secondary's DC resistance, whose Id x R lifts M1's source (design review R-11: the trim
+* relies on it, so production trims with the real transformer attached; runs/crossings.md part 7).
+.param xfmr_rsec_scale=1
 .subckt xfmr P S G0 lp=2.5n
 * Lp 2.5 nH: the match's main knob (architecture 5: 2-3.5 nH); with C_C 1 pF and C_M 0.5 pF it puts
 *   Zin near 40 ohm at 2.44 GHz with gm 3.33 mS (ideal-bias sweep, doc/design.md).
@@ -14,7 +18,7 @@
 * series R for Q 9 at 2.44 GHz: R = 2 pi f L / 9 (4.26 ohm at 2.5 nH)
 .param rpri={6.2831853*2.44e9*lp/9}
 * series R for Q 14 at 2.44 GHz: R = 2 pi f Ls / 14 (17.1 ohm at 15.6 nH); it also drops Id x R at DC (DR-1)
-.param rsec={6.2831853*2.44e9*lsec/14}
+.param rsec={xfmr_rsec_scale*6.2831853*2.44e9*lsec/14}
 * winding capacitance: each winding alone resonates at 10 GHz, C = 1/((2 pi 10 GHz)^2 L)
 .param cpri={1/(6.2831853e10*6.2831853e10*lp)}
 .param csec={1/(6.2831853e10*6.2831853e10*lsec)}

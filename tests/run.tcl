@@ -152,6 +152,17 @@ near curve_mu1 [lindex [dict get $cv mu] 1] [expr {2.0/3}] 1e-12
 near curve_delta0 [lindex [dict get $cv delta] 0] [expr {$a**2}] 1e-9
 near curve_delta1 [lindex [dict get $cv delta] 1] 0.25 1e-12
 raises curve_unequal { meas::stability_curves {1e9 2e9} {{0 0}} {{0 0}} {{1 0}} {{0 0}} }
+# how far up K holds: known falls in both orders of the neighbouring values, a skipped unilateral point, the
+# sweep's end when it never falls, and bad inputs
+near kholds_fall [meas::k_holds_to {1 2 3 4} {1.5 1.2 0.9 1.1} 1.0] 2 0
+near kholds_fall_rev [meas::k_holds_to {1 2 3 4} {1.2 1.5 1.1 0.9} 1.0] 3 0
+near kholds_skip [meas::k_holds_to {1 2 3 4} {1.5 {} 1.2 0.5} 1.0] 3 0
+near kholds_never [meas::k_holds_to {1 2 3} {1.5 1.2 1.0} 1.0] 3 0
+raises kholds_first { meas::k_holds_to {1 2} {0.9 1.5} 1.0 }
+raises kholds_unequal { meas::k_holds_to {1 2} {1.5} 1.0 }
+raises kholds_empty { meas::k_holds_to {} {} 1.0 }
+raises kholds_text { meas::k_holds_to {1 2} {1.5 x} 1.0 }
+raises kholds_undefined { meas::k_holds_to {1 2} {{} {}} 1.0 }
 raises stab_unilateral { meas::stability {1e9} {{0 0}} {{0 0}} {{1 0}} {{0 0}} }
 raises stab_unequal { meas::stability {1e9 2e9} {{0 0}} {{0 0}} {{1 0}} {{0 0}} }
 raises stab_empty { meas::stability {} {} {} {} {} }

@@ -165,6 +165,27 @@ proc meas::stability_curves {f s11 s12 s21 s22} {
     dict create k $kl mu $ml delta $dl
 }
 
+# How far up a sweep K holds: the last frequency of the run of points from the sweep's start at which K is at
+# least `limit` (the sweep's last frequency when it never falls under). A point whose K is undefined ("",
+# unilateral) ends the run as a fall would not: it is skipped. Fails on unequal or empty lists, a garbled K,
+# and when the first defined point already lies under the limit.
+proc meas::k_holds_to {f k limit} {
+    if {[llength $f] != [llength $k]} { error "k_holds_to: unequal lists" }
+    if {[llength $f] == 0} { error "k_holds_to: no points" }
+    set last ""
+    foreach fi $f ki $k {
+        if {$ki eq ""} continue
+        if {![string is double -strict $ki] || ![string is double -strict $fi]} { error "k_holds_to: '$fi $ki' is not a number" }
+        if {$ki < $limit} {
+            if {$last eq ""} { error "k_holds_to: K is under $limit at the first point" }
+            return $last
+        }
+        set last $fi
+    }
+    if {$last eq ""} { error "k_holds_to: K undefined at every point" }
+    return $last
+}
+
 # The worst of those curves. Returns a dict: kmin, f_kmin, mu_min, f_mu_min, delta_max (the first of equal
 # worsts). Fails if K (or mu) is undefined at every point.
 proc meas::stability {f s11 s12 s21 s22} {

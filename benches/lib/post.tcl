@@ -111,6 +111,10 @@ proc post::stab {} {
         if {[dict get $r delta_max] >= 1.0} { error "max |Delta| [dict get $r delta_max] is not below 1: kmin not printed" }
         meas::emit kmin [dict get $r kmin]
         meas::emit f_kmin_ghz [expr {[dict get $r f_kmin]/1e9}]
+        meas::emit f_mu_min_ghz [expr {[dict get $r f_mu_min]/1e9}]
+        # how far up the sweep K stays at 1 or more from its start (the sweep's end when it never falls under)
+        set kc [dict get [meas::stability_curves $f $s11 $s12 $s21 $s22] k]
+        meas::emit k_ge1_to_ghz [expr {[meas::k_holds_to $f $kc 1.0]/1e9}]
     }
 }
 
