@@ -1,4 +1,4 @@
-# thaboost crossings: recorded runs outside CI (design review DR-11, DR-12; the first landing's review R-4).
+# thaboost crossings: recorded runs outside CI (design review DR-11, DR-12, R-11, R-13; the first landing's review R-4).
 #   tclsh runs/crossings.tcl [JOBS]      (`make crossings`; from the project's root, after `make netlist`)
 # Runs each case below with `signoff sim runs/crossings.toml BENCH --corner C [--at ...]`, JOBS at a time
 # (default 3; one ngspice thread each, one --out folder each, under build/crossings/), and writes
@@ -21,29 +21,29 @@ set cases {}
 proc case {part id bench corner {at {}} {samples ""}} {
     lappend ::cases [list $part $id $bench $corner $at $samples]
 }
-# 1. each block's shortest bench at the three crossings (trim code 4, tuning code 3)
+# 1. each block's shortest bench at the three crossings (trim code 8, tuning code 3)
 foreach c {ff_hot_low ss_bcs ff_wcs} {
     case crossing $c-rf      rf      $c
     case crossing $c-stab    stab    $c
     case crossing $c-gm      gm      $c {} 0
     case crossing $c-startup startup $c {tramp=1u}
 }
-# 2. start-up with one rail after the other, both ramps, slow and fast, trim codes 0 and 7: the second rail
+# 2. start-up with one rail after the other, both ramps, slow and fast, trim codes 0 and 15: the second rail
 # 10 us after the first; at the 1 ms ramp also 1 ms after it (it starts once the first is up: e.g. VDDB
 # after 1 ms with VDDC up, the first landing's review R-4)
 foreach c {slow fast} {
     foreach {tr dl} {1u 10u 1m 10u 1m 1m} {
         foreach order {vddb_first vddc_first} {
             set d [expr {$order eq "vddb_first" ? "tdb=0 tdc=$dl" : "tdb=$dl tdc=0"}]
-            foreach t {0 7} {
+            foreach t {0 15} {
                 case order $c-$order-$tr-d$dl-trim$t startup $c [list tramp=$tr {*}$d trim=$t]
             }
         }
     }
 }
-# 3. rf and startup at trim codes 0 and 7 at each corner
+# 3. rf and startup at trim codes 0 and 15 at each corner
 foreach c {tt slow fast} {
-    foreach t {0 7} {
+    foreach t {0 15} {
         case trim $c-rf-trim$t      rf      $c [list trim=$t]
         case trim $c-startup-trim$t startup $c [list tramp=1u trim=$t]
     }
@@ -55,6 +55,25 @@ foreach c {mim_bcs mim_wcs} {
     }
 }
 
+# 5. power-down (architecture 5b) at slow and fast: the wake bench as CI runs it (EN low through the rails'
+# ramp, then three EN cycles), and EN driven high from a rail of its own before VDDB and VDDC ramp
+foreach c {slow fast} {
+    case powerdown $c-wake-en-low-ramp wake $c
+    case powerdown $c-wake-en-high-first wake $c {en=1 en_on=1 en_abs=1 tdb=2u tdc=2u}
+}
+# 6. stability (design review R-13): stab at every tuning code 0..7 at tt, slow and fast, at trim codes 0 and
+# 15 at the design code, and at fast with code 0 (the least margin) up to 30 GHz: how far above 10 GHz K stays
+# at 1 or more (the bench models' winding self-resonances are set near 10 and 15 GHz; above about 20 GHz they
+# no longer stand for real coils, so that part is for information)
+foreach c {tt slow fast} {
+    foreach k {0 1 2 3 4 5 6 7} { case stability $c-stab-code$k stab $c [list code=$k] }
+    foreach t {0 15} { case stability $c-stab-trim$t stab $c [list trim=$t] }
+}
+case stability fast-stab-code0-30ghz stab fast {code=0 fstop=30e9}
+# 7. the trim against the secondary's DC resistance (design review R-11): the gm bench (its trim search at
+# 27 C and nominal rails, then gm at the corner) at tt with the bench transformer's secondary series R scaled
+foreach x {0.5 0.75 1 1.25 1.5} { case rsec tt-gm-rsec$x gm tt [list xfmr_rsec_scale=$x] 0 }
+
 # ---------------------------------------------------------------------------------------------------- runner
 proc command_of {cs} {
     lassign $cs part id bench corner at samples
@@ -64,42 +83,12 @@ proc command_of {cs} {
     if {$samples ne ""} { lappend cmd --samples $samples }
     return $cmd
 }
-array set log {}
-array set rc {}
-set queue $cases
-set running 0
-proc start_next {} {
-    while {$::running < $::jobs && [llength $::queue]} {
-        set cs [lindex $::queue 0]
-        set ::queue [lrange $::queue 1 end]
-        set id [lindex $cs 1]
-        set ::log($id) ""
-        set ch [open "|[command_of $cs] 2>@1" r]
-        fconfigure $ch -blocking 0
-        fileevent $ch readable [list collect $ch $id]
-        incr ::running
-    }
-    if {$::running == 0} { set ::done 1 }
-}
-proc collect {ch id} {
-    append ::log($id) [read $ch]
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        if {[catch {close $ch} err opts]} {
-            set ::rc($id) [lindex [dict get $opts -errorcode] end]
-            if {![string is integer -strict $::rc($id)]} { set ::rc($id) 1 }
-        } else {
-            set ::rc($id) 0
-        }
-        incr ::running -1
-        puts "crossings: $id exit $::rc($id)"
-        start_next
-    }
-}
+array set log {}; array set rc {}; array set secs {}
+set queue {}
+foreach cs $cases { lappend queue [list [lindex $cs 1] [command_of $cs]] }
+source [file join [file dirname [info script]] jobs.tcl]
 set t0 [clock seconds]
-start_next
-if {![info exists done]} { vwait done }
-set secs [expr {[clock seconds] - $t0}]
+set total [jobs::run crossings $jobs $queue]
 
 # ---------------------------------------------------------------------------------------------------- report
 # the locked rows' scope, read from the limits file: name -> {stretch corners}
@@ -128,15 +117,22 @@ proc outside {cs row} {
     lassign [dict get $::scope $row] stretch corners
     if {$stretch} { return "stretch row: gates nothing" }
     if {[llength $corners] && $corner ni $corners} { return "the row holds at [join $corners {, }] only: for information" }
-    if {$part eq "codes" && "code=3" ni $at} { return "away from the design code 3, at which the row holds: for information" }
+    foreach a $at {
+        if {[regexp {^code=(\d+)$} $a -> k] && $k != 3} { return "away from the design code 3, at which the row holds: for information" }
+        if {[regexp {^fstop=} $a]} { return "a sweep beyond the row's 0.1-10 GHz: for information" }
+        if {[regexp {^xfmr_rsec_scale=(.*)$} $a -> x] && $x != 1} { return "another secondary resistance than the bench transformer's: for information" }
+    }
     return ""
 }
 
 set titles {
     crossing {1. Each block's shortest bench at the crossings (trim code 4, tuning code 3)}
     order    {2. Start-up with one rail after the other (tdb, tdc: delay of VDDB's, VDDC's ramp; settle_us from the last ramp's end)}
-    trim     {3. rf and startup at trim codes 0 and 7}
+    trim     {3. rf and startup at trim codes 0 and 15}
     codes    {4. Code sweep: f0_ghz is the load tank's gain peak, s11_min_ghz the input's S11 minimum (f0 at 2.44 GHz: code 3)}
+    powerdown {5. Power-down: EN low through the rails' ramp then cycled (the wake bench), and EN high before the rails}
+    stability {6. Stability at every tuning code and at trim codes 0 and 15 (kmin and f_kmin_ghz, mu_min and f_mu_min_ghz; k_ge1_to_ghz: K >= 1 from 0.1 GHz up to there)}
+    rsec     {7. The trim against the secondary's DC resistance (xfmr_rsec_scale x 17.1 ohm; trim_code from the search with that transformer, gm_untrimmed_ms at code 8)}
 }
 set bad 0
 set misses {}
@@ -144,7 +140,7 @@ set md {}
 lappend md "# thaboost crossings (generated by runs/crossings.tcl; do not edit)" ""
 lappend md "Recorded runs outside CI, made by \`make crossings\` (runs/crossings.tcl with runs/crossings.toml, which"
 lappend md "includes signoff/thaboost.toml and adds the crossing corners), on the cells as committed together with this"
-lappend md "file, $::jobs runs at a time, [clock format $t0 -format %Y-%m-%d -gmt 1], $secs s in all. Each line gives the command, the"
+lappend md "file, $::jobs runs at a time, [clock format $t0 -format %Y-%m-%d -gmt 1], $total s in all. Each line gives the command, the"
 lappend md "figures the bench printed and signoff's verdict on each locked row it feeds (the schematic or extracted"
 lappend md "core as signoff/thaboost.toml says; signoff's own line says which). \`signoff sim --corner\` judges every row at"
 lappend md "the corner asked for: a row line marked \[...\] lies outside what the row holds (its own corners, a stretch row,"
@@ -194,5 +190,5 @@ if {$bad} { lappend md "" "$bad runs FAILED (above)." }
 set f [open runs/crossings.md w]
 puts $f [join $md \n]
 close $f
-puts "crossings: [llength $cases] runs in $secs s, $bad failed, [llength $misses] rows missed in scope; runs/crossings.md written"
+puts "crossings: [llength $cases] runs in $total s, $bad failed, [llength $misses] rows missed in scope; runs/crossings.md written"
 exit [expr {$bad > 0}]

@@ -1,4 +1,4 @@
-# Runs commands side by side for the recorded-run drivers (runs/twotone.tcl, runs/sweeps.tcl), at most `jobs`
+# Runs commands side by side for the recorded-run drivers (runs/twotone.tcl, runs/sweeps.tcl, runs/crossings.tcl), at most `jobs`
 # at a time, each with its output collected. Fills the caller's global arrays log (output), rc (exit code: 0,
 # the command's own, or 1 when it has none) and secs (wall time), indexed by id, prints one line a command as
 # it ends, and returns the total wall time in seconds.
