@@ -14,6 +14,7 @@
 #                         finished `signoff run signoff/thaboost.toml` folder (doc/datasheet.tcl, gnuplot)
 #   make two-tone         recorded runs outside CI on the extracted core: two tones at -40 and -30 dBm per tone at tt, slow
 #                         and fast, IM3 slope, P1dB at tt and slow, the model beside them (runs/two-tone.md, runs/two-tone.csv)
+#   make spread           recorded runs outside CI: gain, NF and S11 over 30 mismatch samples a corner (runs/spread.md)
 #   make sweeps           recorded runs outside CI: gain, NF and S11 at 2.44 GHz against temperature and supply
 #                         (runs/sweeps.md, runs/sweeps.csv)
 # Only SIGNOFF PASS from `signoff run` is signed off.
@@ -33,7 +34,7 @@ CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist model sim typ test check clean technique contributions crossings two-tone sweeps datasheet $(BENCHES:%=typ-%)
+.PHONY: all netlist model sim typ test check clean technique contributions crossings two-tone sweeps spread datasheet $(BENCHES:%=typ-%)
 
 all: typ
 
@@ -114,6 +115,12 @@ two-tone: netlist layout model
 # runs/sweeps.tcl writes runs/sweeps.md and runs/sweeps.csv (generated, committed with their generator)
 sweeps: netlist layout
 	tclsh runs/sweeps.tcl 3
+
+# the RF figures over 30 mismatch samples a corner, at trim code 8 and at each sample's searched code: recorded
+# runs outside CI, three at a time; runs/spread.tcl writes runs/spread.md and runs/spread.csv (generated, committed
+# with their generator), which doc/datasheet.tcl reads
+spread: netlist layout model
+	tclsh runs/spread.tcl 3
 
 # the drawn core: layout/lna_core.tcl run by Magic in batch with the kit's generators; writes
 # build/layout/lna_core.gds (and the device .mag files beside it)
