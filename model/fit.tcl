@@ -11,20 +11,25 @@
 #   2. core.spice the core device in place (lna_core with its bias block): gate and source moved in antiphase
 #                 in the transformer's ratio T = k n about the bias (gate +u, source -T u), a common shift c of
 #                 both (it moves vsb at a fixed vgs), against the drain voltage, bulk at VSS: a DC sweep, to
-#                 which the model's polynomial is fitted by least squares (model/fitlib.tcl); and the core's
-#                 admittance matrix at 2.44 GHz at gate, source and drain, nodes held at the bias;
-#   3. feed.spice the gate feed (C_C, C_M, R_G) alone at 2.44 GHz, its bias pin VG held, with the top's
+#                 which the model's polynomial is fitted by least squares (model/fitlib.tcl); and the admittance
+#                 matrix at 2.44 GHz of the core and its bias block at gate, source, drain and the gate bias
+#                 line VG (with the top's wiring estimates on VG and the bias lines), nodes held at the bias;
+#                 VG is driven through 1 F, so at DC the replica loop holds it as in the LNA;
+#   3. feed.spice the gate feed (C_C, C_M, R_G) alone at 2.44 GHz at its pins RFIN, G and VG, with the top's
 #                 wiring estimate on the input pin. The core's and the feed's matrices, less the polynomial's
-#                 own conductances, give the model's linear network (fit::network);
+#                 own conductances, give the model's linear network (fit::network), VG a node of it;
 #   4. m.spice    the model with the fitted parameters (model_params.spice): .ac from 2.40 to 2.48 GHz, and
 #                 two tones at 2.43 and 2.45 GHz at -40 and -30 dBm available per tone, a transient read over
 #                 100 ns (the 10 MHz grid that holds both tones and both third-order products).
-# The model is fitted from the blocks, the transistors' gain is the whole LNA's: gain_err_db shows what the
-# assembly misses (the bias line VG is taken as an AC ground behind R_G, the coils are the bench models).
+# The model is fitted at 2.44 GHz from the same blocks as the whole LNA, so its gain agrees there by construction:
+# gain_err_db shows a slip in the fit, its decomposition or the model's equations; the model's test against the
+# transistors is the band (gain_err_band_db, where the fitted branches are plain R and C) and its IIP3 against
+# `make two-tone` on the transistors.
 # Prints: gain_err_db (|model - transistors| voltage gain at 2.44 GHz), iip3_dbm (model, -40 dBm per tone),
 # gain_db, s11_db (model), gain_tr_db, s11_tr_db (transistors), gain_err_band_db (the largest difference over
 # 2.40-2.48 GHz), residual_pct (rms error of the polynomial over the sweep, % of the bias current), id_ua,
-# gm_fit_ms, gmb_fit_ms, gds_fit_ms (the polynomial's first-order terms),
+# gm_fit_ms, gmb_fit_ms, gds_fit_ms (the polynomial's first-order terms), rg_kohm, gvg_us, cvg_ff (R_G and VG's
+# admittance to ground as fitted), asym_v_us (the largest non-reciprocal admittance at VG, left out of the model),
 # iip3_m30_dbm, im3_slope (dB/dB of the worse IM3 product between the two levels), and at each level L (m40,
 # m30) pfund_L_dbm, pim3lo_L_dbm, pim3hi_L_dbm (v(OUT) at f1, 2f1-f2 and 2f2-f1 as dBm into 50 ohm, meas::dbm).
 
@@ -87,20 +92,21 @@ proc mfit::drive {vdd vcore} {
     return ".include [file join $root benches drive.spice]\n.param vdd=$vdd vcore=$vcore code=$code trim=$trim\n"
 }
 
-# the top's own elements on the input pin (netlist/thaboost.spice: the wiring estimate from the pad to the
-# primary and C_C), as lines on node P; there must be at least one
-proc mfit::wiring_rfin {node} {
+# the top's own wiring estimates (netlist/thaboost.spice: capacitors from a pin or bias line to VSS), for the nets
+# in map (the top's net name -> the deck's node), as deck lines; the input pin RFIN must have one
+proc mfit::wiring {map} {
     global root
     set fh [open [file join $root netlist thaboost.spice] r]; set text [read $fh]; close $fh
-    set out {}; set in 0
+    set out {}; set in 0; set seen {}
     foreach line [split $text \n] {
         if {[regexp {^\.subckt thaboost } $line]} { set in 1; continue }
         if {[regexp -nocase {^\.ends} $line]} { set in 0 }
-        if {$in && [regexp -nocase {^(c\S*)\s+RFIN\s+VSS\s+(\S+)\s*$} $line -> name val]} {
-            lappend out "$name $node 0 $val"
+        if {$in && [regexp -nocase {^(c\S*)\s+(\S+)\s+VSS\s+(\S+)\s*$} $line -> name net val] && [dict exists $map $net]} {
+            lappend out "$name [dict get $map $net] 0 $val"
+            lappend seen $net
         }
     }
-    if {![llength $out]} { die "netlist/thaboost.spice: no capacitor from RFIN to VSS in the top" }
+    if {[dict exists $map RFIN] && "RFIN" ni $seen} { die "netlist/thaboost.spice: no capacitor from RFIN to VSS in the top" }
     join $out \n
 }
 
@@ -171,14 +177,15 @@ wrdata tr_ac.txt v(out) v(rfin) i(vs)
         incr k
     }
     append ctl "alter vc dc = 0\n"
-    foreach k {g s d} {
-        foreach j {g s d} { append ctl "alter @v${j}a\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n" }
-        append ctl "ac lin 1 $f0 $f0\nwrdata core_$k.txt i(vga) i(vsa) i(vda)\n"
+    foreach k {g s d v} {
+        foreach j {g s d v} { append ctl "alter @v${j}a\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n" }
+        append ctl "ac lin 1 $f0 $f0\nwrdata core_$k.txt i(vga) i(vsa) i(vda) i(vva)\n"
     }
     write core.spice "thaboost model fit 2: M1 in place (lna_core with its bias block), gate and source in antiphase (ratio T = $T), bulk at VSS
 $common
 xbias VDDB 0 NR PB NN VG EN T3 T2 T1 T0 cgm_bias
 xcore D G S VG VDDC VDDB NR PB NN B2 B1 B0 0 lna_core
+[wiring {VG VG NR NR PB PB NN NN}]
 $rails
 vu u 0 dc 0
 vw w 0 dc 0
@@ -190,6 +197,9 @@ bd d1 0 v = $vd + v(w)
 vga G g1 dc 0 ac 0
 vsa S s1 dc 0 ac 0
 vda D d1 dc 0 ac 0
+* the bias line VG: free at DC (the replica loop holds it), held at AC through 1 F and driven by vva
+vva VG v1 dc 0 ac 0
+cva v1 0 1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -198,7 +208,7 @@ $ctl.endc
 "
     set files {}
     for {set i 0} {$i < [llength $cvals]} {incr i} { lappend files dc_$i.txt }
-    spice core.spice [concat $files {core_g.txt core_s.txt core_d.txt}]
+    spice core.spice [concat $files {core_g.txt core_s.txt core_d.txt core_v.txt}]
     set vgs0 [expr {$vg - $vs}]; set vds0 [expr {$vd - $vs}]; set vsb0 $vs
     set X {}; set Y {}; set Z {}; set I {}
     foreach f $files {
@@ -217,26 +227,26 @@ $ctl.endc
     lassign [lrange $coef 1 3] gx gy gz
     # the core's admittances at G, S, D: the current into the core at node a is minus vXa's branch current
     set ym [dict create]
-    foreach a {P G S D} { foreach b {P G S D} { dict set ym $a,$b {0.0 0.0} } }
-    foreach k {g s d} K {G S D} {
-        set t [meas::table core_$k.txt {frequency i(vga) i(vga) i(vsa) i(vsa) i(vda) i(vda)} 1]
-        foreach a {G S D} c {1 3 5} {
+    foreach a {P G S D V} { foreach b {P G S D V} { dict set ym $a,$b {0.0 0.0} } }
+    foreach k {g s d v} K {G S D V} {
+        set t [meas::table core_$k.txt {frequency i(vga) i(vga) i(vsa) i(vsa) i(vda) i(vda) i(vva) i(vva)} 1]
+        foreach a {G S D V} c {1 3 5 7} {
             dict set ym $a,$K [list [expr {-[lindex [dict get $t $c] 0]}] [expr {-[lindex [dict get $t [expr {$c+1}]] 0]}]]
         }
     }
 
-    # ---- 3. the gate feed alone (C_C, C_M, R_G) at 2.44 GHz, its bias pin VG held (the replica loop's node
-    # behind R_G), with the top's wiring on the input pin
+    # ---- 3. the gate feed alone (C_C, C_M, R_G) at 2.44 GHz at its pins RFIN, G and VG, with the top's wiring
+    # on the input pin
     set ctl ""
-    foreach k {p g} {
-        foreach j {p g} { append ctl "alter @v${j}p\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n" }
-        append ctl "ac lin 1 $f0 $f0\nwrdata feed_$k.txt i(vpp) i(vgp)\n"
+    foreach k {p g v} {
+        foreach j {p g v} { append ctl "alter @v${j}p\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n" }
+        append ctl "ac lin 1 $f0 $f0\nwrdata feed_$k.txt i(vpp) i(vgp) i(vvp)\n"
     }
     write feed.spice "thaboost model fit 3: the gate feed alone at 2.44 GHz, and the top's wiring on RFIN
 $common
 xfeed P G VG 0 gate_feed
-[wiring_rfin P]
-vvg VG 0 dc $vg
+[wiring {RFIN P}]
+vvp VG 0 dc $vg ac 0
 vpp P 0 dc 0 ac 0
 vgp G 0 dc $vg ac 0
 .control
@@ -245,10 +255,10 @@ set wr_vecnames
 $ctl.endc
 .end
 "
-    spice feed.spice {feed_p.txt feed_g.txt}
-    foreach k {p g} K {P G} {
-        set t [meas::table feed_$k.txt {frequency i(vpp) i(vpp) i(vgp) i(vgp)} 1]
-        foreach a {P G} c {1 3} {
+    spice feed.spice {feed_p.txt feed_g.txt feed_v.txt}
+    foreach k {p g v} K {P G V} {
+        set t [meas::table feed_$k.txt {frequency i(vpp) i(vpp) i(vgp) i(vgp) i(vvp) i(vvp)} 1]
+        foreach a {P G V} c {1 3 5} {
             set old [dict get $ym $a,$K]
             dict set ym $a,$K [list [expr {[lindex $old 0] - [lindex [dict get $t $c] 0]}] \
                                     [expr {[lindex $old 1] - [lindex [dict get $t [expr {$c+1}]] 0]}]]
@@ -259,7 +269,7 @@ $ctl.endc
     # ---- 4. the model
     set par [list vg0 $vg vgs0 $vgs0 vds0 $vds0 vsb0 $vsb0 ivddc [expr {$icore - $id0}] ivddb $ibias]
     foreach n [dict get $pf names] c $coef { lappend par $n $c }
-    dict for {k v} $net { if {$k ne "asym_p"} { lappend par $k $v } }
+    dict for {k v} $net { if {$k ni {asym_p asym_v}} { lappend par $k $v } }
     set model ".model lna thaboost_lna"
     foreach {k v} $par { append model " $k=[format %.10g $v]" }
     write model_params.spice "* the fitted model at corner [env SIGNOFF_CORNER] (model/fit.tcl)\n$model\n"
@@ -328,6 +338,10 @@ wrdata m_tran.txt v(out1) v(out2)
     meas::emit gm_fit_ms [expr {$gx*1e3}]
     meas::emit gmb_fit_ms [expr {-$gz*1e3}]
     meas::emit gds_fit_ms [expr {$gy*1e3}]
+    meas::emit rg_kohm [expr {[dict get $net rg]*1e-3}]
+    meas::emit gvg_us [expr {[dict get $net gvg]*1e6}]
+    meas::emit cvg_ff [expr {[dict get $net cvg]*1e15}]
+    meas::emit asym_v_us [expr {[dict get $net asym_v]*1e6}]
     meas::emit icore_model_ua [expr {[dict get $mop icore]*1e6}]
     meas::emit icore_tr_ua [expr {$icore*1e6}]
     meas::emit iip3_m30_dbm [dict get $figs $p2 iip3]

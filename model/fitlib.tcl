@@ -2,9 +2,9 @@
 # answers. Plain lists in; an error on a missing, garbled or too short input, never a zero or a stale value.
 #   fit::poly_fit   least squares of M1's drain current as the model's polynomial (third order in x, y, z with
 #                   every cross term; x = vgs - vgs0, y = vds - vds0, z = vsb - vsb0)
-#   fit::network    the linear network around M1 from a 4-port admittance matrix at one frequency (nodes P, G,
-#                   S, D: the input pin, M1's gate, source and drain), less the polynomial's own conductances,
-#                   as the model's named branches and its non-reciprocal part
+#   fit::network    the linear network around M1 from a 5-port admittance matrix at one frequency (nodes P, G,
+#                   S, D, V: the input pin, M1's gate, source and drain, and the gate bias line VG), less the
+#                   polynomial's own conductances, as the model's named branches and its non-reciprocal part
 package require math::linearalgebra
 
 namespace eval fit {
@@ -15,7 +15,7 @@ namespace eval fit {
         {3 0 0} {0 3 0} {0 0 3} {2 1 0} {2 0 1} {1 2 0} {0 2 1} {1 0 2} {0 1 2} {1 1 1}
     }
     # the network's nodes, in the order of the admittance matrix
-    variable nodes {P G S D}
+    variable nodes {P G S D V}
 }
 
 proc fit::finite {x} {
@@ -93,7 +93,7 @@ proc fit::poly_eval {coef x y z} {
 }
 
 # ------------------------------------------------------------------------------ complex 4x4 arithmetic
-# A matrix is a dict "a,b" -> {re im} over the nodes P G S D.
+# A matrix is a dict "a,b" -> {re im} over the nodes P G S D V.
 proc fit::m_get {m a b} {
     if {![dict exists $m $a,$b]} { error "network: no admittance $a,$b" }
     set v [dict get $m $a,$b]
@@ -107,8 +107,11 @@ proc fit::m_get {m a b} {
 # M1's polynomial puts id = gx (vG - vS) + gy (vD - vS) + gz vS into D and takes it out of S; the rest is split
 # into a symmetric part, drawn as branches (between a and b: -Ys_ab; a to ground: the sum of Ys's row a),
 # each a conductance and a capacitance, and an antisymmetric part between G, S and D (M1's transcapacitance
-# and the phase of its transconductance). Returns a dict of the model's parameters, and asym_p (the largest
-# antisymmetric admittance at the input pin, S, which the model leaves out: the gate feed is reciprocal).
+# and the phase of its transconductance). The branch from G to V is R_G (rg, ohm, with its capacitance cgv);
+# V's branch to ground (gvg, cvg) is what the bias block, the replica and the wiring present at VG, behind
+# which the model holds the DC bias. Returns a dict of the model's parameters, and asym_p and asym_v (the
+# largest antisymmetric admittance at the input pin and at VG, S, which the model leaves out: the gate feed is
+# reciprocal, and VG meets G, S and D only through capacitance and R_G).
 proc fit::network {y f gx gy gz} {
     variable nodes
     foreach v [list $f $gx $gy $gz] { if {![finite $v]} { error "network: '$v' is not a number" } }
@@ -138,12 +141,13 @@ proc fit::network {y f gx gy gz} {
     }
     set out [dict create]
     # branch between a and b: -Ys_ab as (g, C)
-    foreach {a b gname cname} {P G gcc cc  G S ggs cgs  G D ggd cgd  D S gds_l cds  P S gps cps  P D gpd cpd} {
+    foreach {a b gname cname} {P G gcc cc  G S ggs cgs  G D ggd cgd  D S gds_l cds  P S gps cps  P D gpd cpd
+                               G V grg cgv  P V gpv cpv  S V gsv csv  D V gdv cdv} {
         dict set out $gname [expr {-[lindex $sym($a,$b) 0]}]
         dict set out $cname [expr {-[lindex $sym($a,$b) 1]/$w}]
     }
     # a to ground: the row's sum
-    foreach {a gname cname} {P gcm cm  G gg cg  S gs cs  D gd cd} {
+    foreach {a gname cname} {P gcm cm  G gg cg  S gs cs  D gd cd  V gvg cvg} {
         set re 0.0; set im 0.0
         foreach b $nodes {
             set re [expr {$re + [lindex $sym($a,$b) 0]}]
@@ -152,21 +156,24 @@ proc fit::network {y f gx gy gz} {
         dict set out $gname $re
         dict set out $cname [expr {$im/$w}]
     }
-    # the gate's loss to ground is R_G with the gate's other losses: it must be a loss
-    set gg [dict get $out gg]
-    if {$gg <= 0.0} { error "network: the gate's conductance to ground is $gg S, not a loss" }
-    dict set out rg [expr {1.0/$gg}]
-    dict unset out gg
+    # R_G must be a resistance, and VG must have a loss to ground: the model's DC bias sits behind it
+    set grg [dict get $out grg]
+    if {$grg <= 0.0} { error "network: the conductance from G to VG is $grg S, not a resistance R_G" }
+    dict set out rg [expr {1.0/$grg}]
+    dict unset out grg
+    if {[dict get $out gvg] <= 0.0} { error "network: VG's conductance to ground is [dict get $out gvg] S, not a loss" }
     # non-reciprocal part between G, S and D: A_ab into a per volt at b
     foreach {a b gname cname} {G D agd acgd  G S ags acgs  S D asd acsd} {
         dict set out $gname [lindex $asy($a,$b) 0]
         dict set out $cname [expr {[lindex $asy($a,$b) 1]/$w}]
     }
-    set ap 0.0
-    foreach b {G S D} {
-        set m [expr {hypot([lindex $asy(P,$b) 0], [lindex $asy(P,$b) 1])}]
-        if {$m > $ap} { set ap $m }
+    foreach {k a others} {asym_p P {G S D V} asym_v V {P G S D}} {
+        set m 0.0
+        foreach b $others {
+            set h [expr {hypot([lindex $asy($a,$b) 0], [lindex $asy($a,$b) 1])}]
+            if {$h > $m} { set m $h }
+        }
+        dict set out $k $m
     }
-    dict set out asym_p $ap
     return $out
 }

@@ -12,11 +12,14 @@
 //     corner's bias (bulk at VSS, so the source's swing of -T vin also moves vsb: the body effect enters the
 //     drive and the third-order terms), fitted by model/fit.tcl to a DC sweep of the core device in place;
 //   - the linear network around M1 as named branches, each a capacitance and a loss conductance fitted at
-//     2.44 GHz: C_C (input to gate), C_M (input shunt), R_G (gate to its bias), M1's capacitances with the
-//     layout's (gs, gd, ds), the source bank (s), the load tank's capacitance and bank loss (d: C_LF, the
-//     load bank at the tuning code, Cdb); and M1's non-reciprocal part (transcapacitance and the phase of
-//     its transconductance at 2.44 GHz) as controlled sources between gate, source and drain;
-//   - the bias block as what the IP draws from its rails and the gate bias it holds (vg0 behind R_G).
+//     2.44 GHz: C_C (input to gate), C_M (input shunt), R_G (gate to the bias line VG), M1's capacitances
+//     with the layout's (gs, gd, ds), the source bank (s), the load tank's capacitance and bank loss (d: C_LF,
+//     the load bank at the tuning code, Cdb), the bias line's couplings; and M1's non-reciprocal part
+//     (transcapacitance and the phase of its transconductance at 2.44 GHz) as controlled sources between
+//     gate, source and drain;
+//   - the bias block as what the IP draws from its rails, and the gate bias line VG as a node of its own:
+//     what the bias block, the replica and the wiring present there at 2.44 GHz (a conductance and a
+//     capacitance to ground, fitted like the other branches), with the DC bias vg0 behind that admittance.
 // Every branch of the fitted network is linear about the bias point (its current is zero at the bias), so
 // the DC point is M1's polynomial with the coils' series losses, as in the circuit.
 // The next stage (the mixer's input) is the bench's load at OUT, as for the transistors.
@@ -28,7 +31,7 @@
 module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
     inout RFIN, OUT, VDDC, VDDB, VSS;
     electrical RFIN, OUT, VDDC, VDDB, VSS;
-    electrical np, ns, S, G, VGB, nl;
+    electrical np, ns, S, G, VG, nl;
 
     // ---- transformer and load coil (benches/passives.spice: k 0.8, n 2.5, Q 9 / 14, self-resonance 10 GHz)
     parameter real lp   = 2.5e-9   from (0:inf);   // primary inductance, H
@@ -43,7 +46,7 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
     parameter real cl   = 32e-15   from [0:inf);   // load coil winding capacitance (15 GHz), F
 
     // ---- bias point of the fit (V, A) and the bias block's rail currents (A)
-    parameter real vg0  = 0.38;                    // gate bias held by the replica loop (V(VG))
+    parameter real vg0  = 0.38;                    // gate bias held by the replica loop (V(VG) at DC)
     parameter real vgs0 = 0.38;                    // M1's bias: vgs, vds, vsb at the fit's operating point
     parameter real vds0 = 0.30;
     parameter real vsb0 = 0.0;
@@ -59,8 +62,11 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
     // ---- fitted linear network at 2.44 GHz: capacitance (F) and loss conductance (S) of each branch
     parameter real cc   = 1e-12,  gcc = 0;         // C_C: input (primary's hot end) to gate
     parameter real cm   = 0.5e-12, gcm = 0;        // C_M and the input's wiring: input to ground
-    parameter real rg   = 37.6e3  from (0:inf);    // R_G with the gate's other losses to ground, ohm
-    parameter real cg   = 0;                       // gate to ground
+    parameter real rg   = 37.6e3  from (0:inf);    // R_G: gate to VG, ohm
+    parameter real cgv  = 0;                       // gate to VG, across R_G
+    parameter real cg   = 0,  gg  = 0;             // gate to ground
+    parameter real cvg  = 30e-15;                  // VG to ground: the bias block, the replica's gate, wiring
+    parameter real gvg  = 0.4e-3  from (0:inf);    //   (its loss conductance; vg0 sits behind it)
     parameter real cgs  = 0,  ggs = 0;             // gate to source
     parameter real cgd  = 0,  ggd = 0;             // gate to drain
     parameter real cds  = 0,  gds_l = 0;           // drain to source (the layout's and the banks')
@@ -68,6 +74,9 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
     parameter real cd   = 0,  gd  = 0;             // drain to ground: C_LF, load bank at the code, Cdb
     parameter real cps  = 0,  gps = 0;             // input to source (coupling)
     parameter real cpd  = 0,  gpd = 0;             // input to drain (coupling)
+    parameter real cpv  = 0,  gpv = 0;             // input to VG (coupling)
+    parameter real csv  = 0,  gsv = 0;             // source to VG (coupling)
+    parameter real cdv  = 0,  gdv = 0;             // drain to VG (coupling)
     // M1's non-reciprocal part, the antisymmetric half of the fitted admittance matrix: a current
     // (g + C d/dt) v(b) into node a, and the opposite, -(g + C d/dt) v(a), into node b
     parameter real agd = 0, acgd = 0;              // gate <- drain
@@ -76,7 +85,7 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
 
     real ls, mk, rp, rs, cwp, cws;
     real x, y, z, id;
-    real vp, vg, vs, vd, vsb;
+    real vp, vg, vs, vd, vv;
 
     branch (RFIN, np) bp;      // primary winding
     branch (VSS, ns) bs;       // secondary winding, dot at its grounded end: antiphase
@@ -118,10 +127,11 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
         vg  = V(G, VSS) - vg0;
         vs  = V(S, VSS) - vsb0;
         vd  = V(OUT, VSS) - (vds0 + vsb0);
+        vv  = V(VG, VSS) - vg0;
         I(RFIN, G)   <+ gcc*(vp - vg) + cc*ddt(V(RFIN, G));
         I(RFIN, VSS) <+ gcm*vp + cm*ddt(vp);
-        I(G, VGB)    <+ V(G, VGB)/rg;
-        I(G, VSS)    <+ cg*ddt(V(G, VSS));
+        I(G, VG)     <+ V(G, VG)/rg + cgv*ddt(V(G, VG));
+        I(G, VSS)    <+ gg*vg + cg*ddt(V(G, VSS));
         I(G, S)      <+ ggs*(vg - vs) + cgs*ddt(V(G, S));
         I(G, OUT)    <+ ggd*(vg - vd) + cgd*ddt(V(G, OUT));
         I(OUT, S)    <+ gds_l*(vd - vs) + cds*ddt(V(OUT, S));
@@ -129,6 +139,12 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
         I(OUT, VSS)  <+ gd*vd + cd*ddt(V(OUT, VSS));
         I(RFIN, S)   <+ gps*(vp - vs) + cps*ddt(V(RFIN, S));
         I(RFIN, OUT) <+ gpd*(vp - vd) + cpd*ddt(V(RFIN, OUT));
+        I(RFIN, VG)  <+ gpv*(vp - vv) + cpv*ddt(V(RFIN, VG));
+        I(S, VG)     <+ gsv*(vs - vv) + csv*ddt(V(S, VG));
+        I(OUT, VG)   <+ gdv*(vd - vv) + cdv*ddt(V(OUT, VG));
+        // the gate bias line: its admittance to ground, with the DC bias vg0 that the replica loop holds
+        // behind it (a source vg0 in series with 1 / gvg, and cvg across), so VG is not an AC ground
+        I(VG, VSS)   <+ gvg*vv + cvg*ddt(V(VG, VSS));
         // non-reciprocal part: A_ab = (g + sC) into node a per volt at node b, and A_ba = -A_ab
         I(G, VSS)   <+ agd*vd + acgd*ddt(V(OUT, VSS));
         I(VSS, OUT) <+ agd*vg + acgd*ddt(V(G, VSS));
@@ -137,8 +153,7 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
         I(S, VSS)   <+ asd*vd + acsd*ddt(V(OUT, VSS));
         I(VSS, OUT) <+ asd*vs + acsd*ddt(V(S, VSS));
 
-        // the gate bias held by the replica loop, and the bias block's rail currents
-        V(VGB, VSS)  <+ vg0;
+        // the bias block's rail currents
         I(VDDC, VSS) <+ ivddc;
         I(VDDB, VSS) <+ ivddb;
     end
