@@ -354,7 +354,7 @@ centre down and helps both. The drawn values leave 4.4 dB of S11 and 1.7 dB of N
 0.6 pF would add 1.2 dB of S11 at fast for nothing lost, and is the first change to make if a later core
 moves the match. Not run: the slow corner, and mismatch, for these variants.
 
-## 8. The Verilog-A model and its fit (architecture section 9; DR-9, DR-10, R-5)
+## 8. The Verilog-A model and its fit (architecture section 9; DR-9, DR-10, R-5, R-7)
 
 **The model** (model/thaboost_lna.va, compiled by `make model` with OpenVAF; continuous time only) holds the
 circuit's parts as their equations, at one corner, tuning code and trim code: the 1:2.5 transformer as two
@@ -362,56 +362,75 @@ coupled inductors (k 0.8, their Q losses and winding capacitances, the values of
 load coil; M1's drain current as a third-order polynomial in x = vgs - vgs0, y = vds - vds0, z = vsb - vsb0
 with all 20 terms (bulk at VSS, so the source's swing also moves vsb: the body effect is in the drive and the
 third-order terms, doc/design_review.rst case 2); the linear network about M1 as named branches, each a
-capacitance and a loss fitted at 2.44 GHz (C_C, C_M with the input's wiring, R_G, M1's gs/gd/ds with the
-layout's, the source bank, the load tank's capacitance and bank loss) plus M1's non-reciprocal part; and the
-bias block as its rail currents and the gate bias vg0 behind R_G. Every fitted branch is linear about the bias
-point, so the DC point is the polynomial's with the coils' series losses. The next stage's input (the mixer
-model) is the bench's load at OUT, as for the transistors. tests/cases/model_equiv.spice checks the compiled
-model against the same equations in ngspice's own elements with every parameter set (operating point, .ac and
-a two-tone transient within 1e-6; a swapped sign of one third-order term changes the transient): `make test`.
+capacitance and a loss fitted at 2.44 GHz (C_C, C_M with the input's wiring, R_G from the gate to the bias
+line VG, M1's gs/gd/ds with the layout's, the source bank, the load tank's capacitance and bank loss, the bias
+line's couplings to the input, source and drain) plus M1's non-reciprocal part; and the bias block as its
+rail currents and the bias line VG, a node of the model like the gate: what the bias block, the replica's
+gates and the top's wiring present at VG at 2.44 GHz (gvg, cvg to ground), with the DC bias vg0 behind that
+admittance (a Norton source gvg vg0), so VG is not an AC ground. Every fitted branch is linear about the bias
+point, so the DC point is the polynomial's with the coils' series losses, and V(VG) = V(G) = vg0 at DC. The
+next stage's input (the mixer model) is the bench's load at OUT, as for the transistors.
+tests/cases/model_equiv.spice checks the compiled model against the same equations in ngspice's own elements
+with every parameter set (operating point, .ac and a two-tone transient within 1e-6; a swapped sign of one
+third-order term changes the transient, a swapped sign of VG's conductance the .ac): `make test`.
 
 **The fit** (model/fit.tcl, the command bench `model`; decks in its run folder) works on the blocks at the
 corner, lna_core extracted: (1) the whole LNA at the rf bench's conditions for its bias point and its gain and
 Zin, the figures to meet; (2) the core device in place, lna_core with its bias block, gate and source driven
 in antiphase in the ratio T = 2 about the bias (gate +u, source -2u, u within +-20 mV, so vgs +-60 mV), a
 common shift of both (+-20 mV: vsb at a fixed vgs), the drain +-100 mV: 605 DC points, least squares of the
-polynomial (model/fitlib.tcl), and the core's admittance matrix at 2.44 GHz; (3) the gate feed alone at 2.44
-GHz with its bias pin held, and the top's wiring on RFIN. The matrices less the polynomial's own conductances
-give the branches (fit::network). The sweep's ranges are the signal's at -30 dBm per tone (gate +-20 mV, drain
-about +-100 mV at 13.7 dB of gain), the upper of the two tone levels. Known answers in tests/model.tcl: a
-polynomial with 20 known coefficients recovered to 1e-6, a known network's branches and non-reciprocal part
-recovered, a known residual read, missing, garbled, short and degenerate sweeps refused.
+polynomial (model/fitlib.tcl); and the admittance matrix at 2.44 GHz of the core with its bias block at G, S,
+D and VG, with the top's wiring estimates on VG and the bias lines (VG is driven through 1 F, so the replica
+loop holds it at DC as in the LNA; against VG held by a source at its bias the matrix agrees to 6 digits, one
+hand run at tt); (3) the gate feed alone at 2.44 GHz at its pins RFIN, G and VG, and the top's wiring on RFIN.
+The sum of the two matrices over P, G, S, D, V less the polynomial's own conductances gives the branches
+(fit::network): between two nodes minus the symmetric part, to ground its row's sum; R_G is the branch from G
+to V, VG's admittance the branch from V to ground. The non-reciprocal part at VG (10-16 uS, against about
+1.2 mS at VG; a path through active devices of the core and bias block, not traced further) is left out
+and printed as asym_v_us. The sweep's ranges are the signal's at -30 dBm per tone (gate
++-20 mV, drain about +-100 mV at 13.7 dB of gain), the upper of the two tone levels. Known answers in
+tests/model.tcl: a polynomial with 20 known coefficients recovered to 1e-6; a known five-node network's
+branches, R_G, VG's admittance to ground and the non-reciprocal parts recovered; VG's port read with the
+wrong sign, R_G missing and VG without a loss refused; a known residual read; missing, garbled, short and
+degenerate sweeps refused.
 
 Hand runs of the bench (`signoff sim signoff/thaboost.toml model --corner C`, lna_core extracted, cgm_bias and
-gate_feed schematic, trim code 4, tuning code 3; the model's tones -40 and -30 dBm available per tone):
+gate_feed schematic, trim code 8, tuning code 3; the model's tones -40 and -30 dBm available per tone):
 
-| corner | Id, uA | gm, gmb (fit), mS | fit residual | gain: transistors / model, dB | error at 2.44 / worst 2.40-2.48 GHz, dB | S11: transistors / model, dB | model IIP3 at -40 / -30 dBm | IM3 slope |
-|---|---|---|---|---|---|---|---|---|
-| tt | 168.3 | 3.340, 0.428 | 0.11 % | 13.682 / 13.681 | 0.001 / 0.018 | -18.39 / -18.40 | -0.94 / -1.04 dBm | 3.02 |
-| slow | 124.4 | 3.017, 0.364 | 0.19 % | 11.053 / 11.051 | 0.001 / 0.021 | -17.78 / -17.79 | -4.74 / -4.53 dBm | 2.96 |
-| fast | 232.5 | 3.777, 0.514 | 0.06 % | 13.079 / 13.078 | 0.0005 / 0.013 | -14.38 / -14.38 | +1.65 / +1.73 dBm | 2.98 |
+| corner | Id, uA | gm, gmb (fit), mS | fit residual | R_G; VG to ground (fit) | gain: transistors / model, dB | error at 2.44 / worst 2.40-2.48 GHz, dB | S11: transistors / model, dB | model IIP3 at -40 / -30 dBm | IM3 slope |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 170.1 | 3.367, 0.432 | 0.11 % | 39.2 k; 232 uS, 75.4 fF | 13.771 / 13.771 | 0.0005 / 0.015 | -18.26 / -18.25 | -0.89 / -0.96 dBm | 3.01 |
+| slow | 125.7 | 3.042, 0.366 | 0.19 % | 56.4 k; 188 uS, 77.1 fF | 11.137 / 11.136 | 0.0004 / 0.018 | -17.60 / -17.59 | -4.61 / -4.43 dBm | 2.97 |
+| fast | 234.9 | 3.805, 0.518 | 0.06 % | 22.8 k; 439 uS, 82.1 fF | 13.141 / 13.141 | 0.0001 / 0.013 | -14.31 / -14.31 | +1.62 / +1.77 dBm | 2.97 |
 
-The gain error at 2.44 GHz is small because the linear network is fitted there from the same blocks; what it
-checks is the assembly: the polynomial's first-order terms come from the DC sweep and the branches from the
-.ac of the core and the feed, and a slip in the fit, the decomposition or the model's equations would show
-(the rg_strap fault below shows a circuit the blocks' model does not describe). Off 2.44 GHz the fitted
-branches act as plain capacitances and conductances; the worst difference over 2.40-2.48 GHz is 0.02 dB.
-gmb/gm is 0.12-0.14 at the three corners, as the hand run of the second review found (0.13).
+VG's fitted admittance is 0.75-0.85 kohm at 2.44 GHz (75-82 fF with the top's 15 fF wiring estimate, and the
+replica loop's conductance), not an AC ground. **The gain at 2.44 GHz agrees by construction**: the linear
+network is fitted there from the same blocks, so what gain_err_db checks is the assembly (the polynomial's
+first-order terms from the DC sweep, the branches from the .ac of the core and the feed, the model's
+equations): a slip in the fit, the decomposition or the Verilog-A shows there, a slip in a block moves the fit
+with it. **What tests the model against the transistors** is the band, where the fitted branches act as plain
+capacitances and conductances (gain_err_band_db, 2.40-2.48 GHz: 0.013-0.018 dB), and its IIP3 against two
+tones on the transistors (below). gmb/gm is 0.12-0.14 at the three corners, as the hand run of the second
+review found (0.13). The same bench at commit ea76c4a, VG still an ideal AC ground behind R_G (tt, one hand
+run before the change), read gain_err_db 0.0014, the band 0.017 dB and IIP3 -0.89 dBm: VG as a node moves none
+of the unpatched figures, it changes what the model does when R_G is small (doc/failures.md item 44).
 
-**Why IIP3 sits far above the row (-18 dBm).** M1 runs at gm/Id = 19.9 /V at tt (3.34 mS at 168 uA), in
+**Why IIP3 sits far above the row (-18 dBm).** M1 runs at gm/Id = 19.8 /V at tt (3.37 mS at 170 uA), in
 moderate inversion, near the bias where the third derivative of the drain current passes through zero: c300 is
 0.068 A/V^3, against Id / (6 (n Vt)^3) = 0.74 A/V^3 for an exponential device at n = 1.3. DR-9's estimate of
--10 to -14 dBm was a paper figure for a cubic in vgs alone. The slow corner keeps the least margin (-4.7 dBm, with the least current,
-124 uA). The transistors agree (runs/two-tone.md, `make two-tone`: two tones on the extracted LNA, gear at a
-5 ps step, the worse sideband):
+-10 to -14 dBm was a paper figure for a cubic in vgs alone. The slow corner keeps the least margin (-4.6 dBm,
+with the least current, 126 uA). The transistors agree (runs/two-tone.md, `make two-tone`: two tones on the
+extracted LNA, gear at a 5 ps step, the worse sideband; recorded before the four-bit trim chain, with the
+three-bit chain at code 4, its untrimmed centre, when the model bench read M1's current 168 / 124 / 233 uA,
+about 1 % under this table's):
 
 | corner | transistors: IIP3 at -40 / -30 dBm, slope | model: IIP3 at -40 / -30 dBm, slope | model - transistors at -40 dBm |
 |---|---|---|---|
-| tt | -2.18 / -1.87 dBm, 2.94 | -0.94 / -1.04 dBm, 3.02 | +1.24 dB |
-| slow | -5.67 / -5.27 dBm, 2.92 | -4.74 / -4.53 dBm, 2.96 | +0.93 dB |
-| fast | +0.43 / +0.89 dBm, 2.94 | +1.66 / +1.73 dBm, 2.99 | +1.23 dB |
+| tt | -2.18 / -1.87 dBm, 2.94 | -0.89 / -0.96 dBm, 3.01 | +1.29 dB |
+| slow | -5.67 / -5.27 dBm, 2.92 | -4.61 / -4.43 dBm, 2.97 | +1.06 dB |
+| fast | +0.43 / +0.89 dBm, 2.94 | +1.62 / +1.77 dBm, 2.97 | +1.19 dB |
 
-The model reads 0.9-1.2 dB high at every corner, inside the 2 dB budget; what it leaves out is nonlinear
+The model reads 1.1-1.3 dB high at every corner, inside the 2 dB budget; what it leaves out is nonlinear
 capacitance (M1's, the banks' switches) and everything above third order. The slopes hold 3 +- 0.3 dB/dB at
 both levels, so IIP3 is quoted at -40 dBm. One tone at 2.44 GHz (same file): the gain first expands as the
 rectified drain current grows (I(VDDC) 165 uA at -40 dBm, 462 uA at -12 dBm at tt), then compresses: input
@@ -428,12 +447,16 @@ M1's current to 62 / 45 / 91 uA at tt / slow / fast, under the benches' 70 uA fl
 then prints nothing and exits non-zero: no catch); with that floor lifted in a scratch copy the model reads
 -11.8 / -14.7 / -8.4 dBm, still above -18 dBm. Other widths of R_B's fixed segment RBT (drawn 2 um): 1 um
 gives -7.9 dBm at tt (89 uA), 1.33 um -5.1 dBm (115 uA), 1.2 um -9.5 dBm at slow (78 uA; 1 um leaves 66 uA
-there), 6 um and 12 um +2.1 and +1.5 dBm at tt (hand runs of the model bench on patched copies). No slip tried in cgm_bias or gate_feed that
-leaves the bias alive crosses the iip3 row (doc/failures.md item 41). The planted fault is therefore aimed at
-model_gain: `rg_strap` (tests/faults/rg_strap.patch) draws R_G as a 17 ohm rppd strap (11.5 um wide, 0.5 um
-long) in place of the 37.6 kohm rhigh bar, so M1's gate sits on the replica's bias line VG at RF. The
-transistors hardly notice (gain 13.58 dB at tt), while the model, whose gate is biased through R_G from a quiet
-node, loses its gate drive: model gain 11.97 / 9.16 / 11.51 dB against 13.58 / 10.95 / 12.95 dB, gain_err
-1.61 / 1.79 / 1.44 dB at tt / slow / fast (hand runs of the model bench on a patched copy). R_G with W and L
-swapped in rhigh (73 ohm) gives 0.50 / 0.30 / 0.69 dB and is not caught; the gate tied straight to VG (a netlist
-edit) gives 1.88 / 2.20 / 1.69 dB.
+there), 6 um and 12 um +2.1 and +1.5 dBm at tt (hand runs of the model bench on patched copies, three-bit trim
+chain). No slip tried in cgm_bias or gate_feed that leaves the bias alive crosses the iip3 row
+(doc/failures.md item 41), and since the model is fitted from the blocks, such a slip moves the fit with it
+and leaves model_gain met: R_G drawn as a 17 ohm rppd strap (11.5 um wide, 0.5 um long) in place of the
+37.6 kohm rhigh bar, once the planted fault for model_gain, now reads gain_err 0.004 / 0.010 / 0.005 dB at tt /
+slow / fast (model 13.654 / 11.014 / 13.011 dB, transistors 13.658 / 11.024 / 13.006 dB, 0.11-0.14 dB under
+the unpatched LNA; hand runs of the model bench on a patched copy), and was taken out of the faults
+(doc/failures.md item 44). The planted fault is a slip in the model itself: `model_dot`
+(tests/faults/model_dot.patch, rebuilt by `make model`) writes the secondary winding as the branch (ns, VSS)
+instead of (VSS, ns), which reverses the mutual inductance's sign, so the model's secondary drives the source
+in phase. model_gain catches it at every corner: model gain 7.25 / 4.55 / 6.67 dB against 13.77 / 11.14 /
+13.14 dB, gain_err 6.52 / 6.59 / 6.47 dB (S11 -8.2 / -9.2 / -8.0 dB), hand runs of the model bench on a patched
+copy; iip3 stays met (+3.2 / -0.7 / +5.4 dBm).

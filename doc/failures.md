@@ -204,3 +204,19 @@ from the schematic (no layout exists yet) unless marked otherwise.
     whole numbers in Tcl (levels -40 and -30 with -100 and -71 dBm gave 2 instead of 2.9; fix: double()), and
     `linearize` at 2.5 ps ended 5e-20 s short of the window, which the post refused (fix: a window tolerance of
     1e-9 of its length).
+44. **The planted fault rg_strap was caught by a simplification of the model, not by a circuit failure.** The
+    model held the gate bias line VG as an ideal AC ground behind R_G. With R_G drawn as a 17 ohm rppd strap,
+    the transistors lost 0.1 dB (VG is the replica's node, not an AC ground), while the model's gate became an
+    AC ground and lost 1.4-1.8 dB (gain_err 1.61 / 1.79 / 1.44 dB at tt / slow / fast, the earlier record), so
+    the row failed for the model's sake. Cause: VG was the one node of the model that was not fitted. Fix: VG is
+    a node of the fitted network (model/thaboost_lna.va: R_G from G to VG, gvg and cvg to ground with vg0 behind
+    them, its couplings to RFIN, S and D; model/fit.tcl drives VG in the core's and the feed's matrices), with
+    known-answer tests for the new branch (tests/model.tcl). The fitted VG reads 232 uS and 75 fF at tt (188 uS,
+    77 fF slow; 439 uS, 82 fF fast), about 0.8 kohm at 2.44 GHz. With it, rg_strap on a patched copy reads
+    gain_err 0.004 / 0.010 / 0.005 dB (model 13.654 / 11.014 / 13.011 dB, transistors 13.658 / 11.024 / 13.006
+    dB; hand runs of the model bench, extracted core): the model follows the transistors, so rg_strap is no
+    fault of the model and was taken out of signoff/thaboost.toml and tests/faults/. A slip in a block moves the
+    fit with it; the planted fault for model_gain is now a slip in the model itself, `model_dot` (the
+    secondary's dot reversed in the Verilog-A), caught at 6.5 dB at every corner. The unpatched model meets the
+    transistors within 0.0005 dB at 2.44 GHz and 0.018 dB over 2.40-2.48 GHz, IIP3 -0.89 / -4.61 / +1.62 dBm
+    (doc/design.md section 8).
