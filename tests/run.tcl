@@ -496,40 +496,92 @@ lassign [gmwave up] t s i v
 raises gm_window_drift { post::gm_window $t $s $i $v }
 
 # ============================================================================================ trim
-# code runs read back on the pins
-set r [ok code_runs_known { meas::code_runs {0 0 0 1 1 2 2 2 7} }]
-if {$r eq "0 {0 2} 1 {3 4} 2 {5 7} 7 {8 8}"} { pass code_runs_known } else { fail code_runs_known "got '$r'" }
+# code runs read back on the pins (16 codes, T3..T0)
+set r [ok code_runs_known { meas::code_runs {0 0 0 1 1 3 3 3 15} }]
+if {$r eq "0 {0 2} 1 {3 4} 3 {5 7} 15 {8 8}"} { pass code_runs_known } else { fail code_runs_known "got '$r'" }
 raises code_runs_twice { meas::code_runs {0 0 1 1 0 0} }
+raises code_runs_twice_high { meas::code_runs {12 13 15 14 12} }
 raises code_runs_fraction { meas::code_runs {0 0 0.5 1} }
-raises code_runs_range { meas::code_runs {0 8} }
+raises code_runs_range { meas::code_runs {0 16} }
+raises code_runs_negative { meas::code_runs {0 -1} }
 raises code_runs_text { meas::code_runs {0 x} }
 raises code_runs_empty { meas::code_runs {} }
-# the pick: a known best inside the range (code 5: 3.34 mS, 0.01 from 3.33)
-near trim_pick_known [meas::trim_pick {2.80 2.95 3.05 3.15 3.25 3.34 3.45 3.60} 3.33] 5 0
+# the pick over 16 codes: a known best inside the range (code 9: 3.34 mS, 0.01 from 3.33)
+set t16 {2.70 2.76 2.83 2.90 2.97 3.04 3.11 3.18 3.26 3.34 3.42 3.50 3.59 3.68 3.77 3.86}
+near trim_pick_known [meas::trim_pick $t16 3.33] 9 0
 # the nearer of two unequal neighbours, in both orders (3.30 is 0.03 off, 3.37 is 0.04 off)
 near trim_pick_lower_nearer [meas::trim_pick {3.30 3.37} 3.33 2] 0 0
 near trim_pick_upper_nearer [meas::trim_pick {3.37 3.30} 3.33 2] 1 0
-# a tie (0.10 either side) goes to the lower code, in both orders
-near trim_pick_tie_rising [meas::trim_pick {3.00 3.23 3.43 3.60} 3.33 4] 1 0
-near trim_pick_tie_falling [meas::trim_pick {3.60 3.43 3.23 3.00} 3.33 4] 1 0
+# a tie (0.10 either side) goes to the lower code, in both orders, inside a 16-code table
+near trim_pick_tie_rising [meas::trim_pick {2.50 2.60 2.70 2.80 2.90 3.00 3.10 3.23 3.43 3.60 3.70 3.80 3.90 4.00 4.10 4.20} 3.33] 7 0
+near trim_pick_tie_falling [meas::trim_pick {4.20 4.10 4.00 3.90 3.80 3.70 3.60 3.43 3.23 3.10 3.00 2.90 2.80 2.70 2.60 2.50} 3.33] 7 0
 # the best at either end of the range
-near trim_pick_end0 [meas::trim_pick {3.40 3.55 3.70 3.85 4.00 4.15 4.30 4.45} 3.33] 0 0
-near trim_pick_end7 [meas::trim_pick {2.10 2.25 2.40 2.55 2.70 2.85 3.00 3.15} 3.33] 7 0
+set hi16 {}; set lo16 {}
+for {set k 0} {$k < 16} {incr k} { lappend hi16 [expr {3.40 + 0.1*$k}]; lappend lo16 [expr {1.80 + 0.1*$k}] }
+near trim_pick_end0 [meas::trim_pick $hi16 3.33] 0 0
+near trim_pick_end15 [meas::trim_pick $lo16 3.33] 15 0
 # missing, garbled or short tables: no pick
-raises trim_pick_missing { meas::trim_pick {2.80 2.95 3.05 {} 3.25 3.34 3.45 3.60} 3.33 }
-raises trim_pick_nan { meas::trim_pick {2.80 2.95 3.05 nan 3.25 3.34 3.45 3.60} 3.33 }
-raises trim_pick_text { meas::trim_pick {2.80 2.95 3.05 3.1x 3.25 3.34 3.45 3.60} 3.33 }
-raises trim_pick_negative { meas::trim_pick {2.80 2.95 3.05 -3.15 3.25 3.34 3.45 3.60} 3.33 }
-raises trim_pick_short { meas::trim_pick {2.80 2.95 3.05 3.15 3.25 3.34 3.45} 3.33 }
+raises trim_pick_missing { meas::trim_pick [lreplace $t16 3 3 {}] 3.33 }
+raises trim_pick_nan { meas::trim_pick [lreplace $t16 3 3 nan] 3.33 }
+raises trim_pick_text { meas::trim_pick [lreplace $t16 3 3 3.1x] 3.33 }
+raises trim_pick_negative { meas::trim_pick [lreplace $t16 3 3 -2.90] 3.33 }
+raises trim_pick_short { meas::trim_pick [lrange $t16 0 14] 3.33 }
+raises trim_pick_eight { meas::trim_pick [lrange $t16 0 7] 3.33 }
 raises trim_pick_empty { meas::trim_pick {} 3.33 }
+# the trim's reach: gm 2.50 + 0.10 k mS (k = 0..15, code 8 3.30): code 0 -24.2424 %, code 15 +21.2121 %,
+# steps 0.1/gm(k): largest 4.0 % (0 -> 1, of the lower code's 2.50; of the upper's it would be 3.85 %),
+# smallest 2.5641 % (14 -> 15)
+set lin {}
+for {set k 0} {$k < 16} {incr k} { lappend lin [expr {2.50 + 0.1*$k}] }
+set r [ok trim_fig_known { meas::trim_figures $lin 8 }]
+if {$r ne ""} {
+    near trim_fig_lo [dict get $r lo_pct] -24.2424 1e-3
+    near trim_fig_hi [dict get $r hi_pct] 21.2121 1e-3
+    near trim_fig_step_max [dict get $r step_max_pct] 4.0 1e-6
+    near trim_fig_step_min [dict get $r step_min_pct] 2.5641 1e-3
+}
+# falling gm (the same table reversed, code 8 3.20): code 0 +25 %, code 15 -21.875 %, every step negative:
+# smallest -3.8462 % (9 -> 10, of 2.60), largest -2.5 % (0 -> 1, of 4.00)
+set r [ok trim_fig_falling { meas::trim_figures [lreverse $lin] 8 }]
+if {$r ne ""} {
+    near trim_fig_falling_lo [dict get $r lo_pct] 25.0 1e-6
+    near trim_fig_falling_hi [dict get $r hi_pct] -21.875 1e-6
+    near trim_fig_falling_step_min [dict get $r step_min_pct] -3.8462 1e-3
+    near trim_fig_falling_step_max [dict get $r step_max_pct] -2.5 1e-6
+}
+# the largest (3.5 %) and smallest (1.1 %) step found wherever they sit: early or late, in both orders
+proc steptable {steps} {
+    set g 3.0; set t [list $g]
+    foreach s $steps { set g [expr {$g*(1 + $s/100.0)}]; lappend t $g }
+    return $t
+}
+set sa {2.0 3.5 2.0 2.0 2.0 1.1 2.0 2.0 2.0 2.0 1.6 2.0 2.8 2.0 2.0}
+foreach {name steps} [list early $sa late [lreverse $sa]] {
+    set r [ok trim_fig_$name { meas::trim_figures [steptable $steps] 8 }]
+    if {$r ne ""} {
+        near trim_fig_${name}_max [dict get $r step_max_pct] 3.5 1e-9
+        near trim_fig_${name}_min [dict get $r step_min_pct] 1.1 1e-9
+    }
+}
+# missing, garbled or short tables and a centre outside them: no figures
+raises trim_fig_missing { meas::trim_figures [lreplace $lin 5 5 {}] 8 }
+raises trim_fig_nan { meas::trim_figures [lreplace $lin 5 5 nan] 8 }
+raises trim_fig_text { meas::trim_figures [lreplace $lin 5 5 3.0x] 8 }
+raises trim_fig_zero { meas::trim_figures [lreplace $lin 5 5 0] 8 }
+raises trim_fig_one { meas::trim_figures {3.3} 0 }
+raises trim_fig_empty { meas::trim_figures {} 8 }
+raises trim_fig_centre { meas::trim_figures $lin 16 }
+raises trim_fig_centre_text { meas::trim_figures $lin eight }
 
 # through post.tcl gm: a synthetic search and corner run in the bench's format (per code window: 1 us rest,
-# +5 mV, -5 mV, rest, 0.5 us a level), I = i0 + gm dVgs. gms: the gm of codes 0..7 in mS; skip: a code left out.
+# +5 mV, -5 mV, rest, 0.5 us a level; the windows in the bench's Gray order), I = i0 + gm dVgs with
+# i0 = 100 uA + 10 uA x code. gms: the gm of codes 0..15 in mS; skip: a code left out.
 proc gmfile {path gms tempc vddb vddc {skip -1}} {
     set rows {}
     set dt 10e-9
     set tt 0.0
-    for {set k 0} {$k < 8} {incr k} {
+    for {set w 0} {$w < 16} {incr w} {
+        set k [expr {$w ^ ($w >> 1)}]
         if {$k == $skip} continue
         set g [expr {1e-3*[lindex $gms $k]}]
         set i0 [expr {100e-6 + 10e-6*$k}]
@@ -544,8 +596,11 @@ proc gmfile {path gms tempc vddb vddc {skip -1}} {
     }
     wtable $path {time istim icore vgs code vddb vddc tempc} $rows
 }
-set gms27 {2.80 2.95 3.05 3.15 3.25 3.34 3.45 3.60}
-set gmsc  {2.70 2.84 2.94 3.04 3.14 3.22 3.33 3.47}
+# search: nearest 3.33 mS is code 9 (3.34); code 0 against code 8 (3.26) -17.1779 %, code 15 +18.4049 %,
+# steps from 2.2222 % (0 -> 1) to 2.5714 % (11 -> 12). Corner: 2.60 + 0.08 k mS (code 9 3.32, code 8 3.24).
+set gms27 $t16
+set gmsc {}
+for {set k 0} {$k < 16} {incr k} { lappend gmsc [expr {2.60 + 0.08*$k}] }
 proc gmcase {name {search {}} {corner {}} {par {vdd 1.08 vcore 0.27}}} {
     set d [newdir $name]
     wkv [file join $d gm_par.txt] {*}$par
@@ -556,23 +611,34 @@ proc gmcase {name {search {}} {corner {}} {par {vdd 1.08 vcore 0.27}}} {
 set env(SIGNOFF_TEMP) -20
 set d [gmcase gm_post_known [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
 lassign [runpost gm $d] rc f
-near gm_post_code [fig $f trim_code] 5 0
-near gm_post_gm [fig $f gm_ms] 3.22 1e-6
-near gm_post_untrimmed [fig $f gm_untrimmed_ms] 3.14 1e-6
-near gm_post_id [fig $f id_ua] 150.0 1e-6
-near gm_post_table0 [fig $f gm27_c0_ms] 2.80 1e-6
-near gm_post_table7 [fig $f gm27_c7_ms] 3.60 1e-6
+near gm_post_code [fig $f trim_code] 9 0
+near gm_post_gm [fig $f gm_ms] 3.32 1e-6
+near gm_post_untrimmed [fig $f gm_untrimmed_ms] 3.24 1e-6
+near gm_post_id [fig $f id_ua] 190.0 1e-6
+near gm_post_table0 [fig $f gm27_c0_ms] 2.70 1e-6
+near gm_post_table8 [fig $f gm27_c8_ms] 3.26 1e-6
+near gm_post_table15 [fig $f gm27_c15_ms] 3.86 1e-6
+near gm_post_trim_lo [fig $f trim_lo_pct] -17.1779 1e-3
+near gm_post_trim_hi [fig $f trim_hi_pct] 18.4049 1e-3
+near gm_post_step_max [fig $f trim_step_max_pct] 2.5714 1e-3
+near gm_post_step_min [fig $f trim_step_min_pct] 2.2222 1e-3
 if {$rc == 0} { pass gm_post_rc } else { fail gm_post_rc "exit $rc" }
-# the trim at code 0 prints "trim_code = 0" (a true zero)
-set d [gmcase gm_post_code0 [list {3.40 3.55 3.70 3.85 4.00 4.15 4.30 4.45} 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
+# the trim at either end: code 0 prints "trim_code = 0" (a true zero), code 15 its corner gm
+set d [gmcase gm_post_code0 [list $hi16 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
 lassign [runpost gm $d] rc f
 near gm_post_code0 [fig $f trim_code] 0 0
-near gm_post_code0_gm [fig $f gm_ms] 2.70 1e-6
-# a search that can't decide prints no figure at all: a code missing, the search at the corner's temperature
-# or rails, a garbled file, no corner run, no SIGNOFF_TEMP
-set all {trim_code gm_ms gm_untrimmed_ms id_ua gm27_c0_ms gm27_c3_ms}
+near gm_post_code0_gm [fig $f gm_ms] 2.60 1e-6
+set d [gmcase gm_post_code15 [list $lo16 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
+lassign [runpost gm $d] rc f
+near gm_post_code15 [fig $f trim_code] 15 0
+near gm_post_code15_gm [fig $f gm_ms] 3.80 1e-6
+near gm_post_code15_id [fig $f id_ua] 250.0 1e-6
+# a search that can't decide prints no figure at all: a code missing (inside, or the last), the search at the
+# corner's temperature or rails, a garbled file, a code seen twice, no corner run, no SIGNOFF_TEMP
+set all {trim_code gm_ms gm_untrimmed_ms id_ua gm27_c0_ms gm27_c3_ms gm27_c15_ms trim_lo_pct trim_hi_pct trim_step_max_pct trim_step_min_pct}
 foreach {name search corner} [list \
         gm_post_code_missing [list $gms27 27.0 1.2 0.3 3] [list $gmsc -20.0 1.08 0.27] \
+        gm_post_code15_missing [list $gms27 27.0 1.2 0.3 15] [list $gmsc -20.0 1.08 0.27] \
         gm_post_search_hot [list $gms27 -20.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27] \
         gm_post_search_rail [list $gms27 27.0 1.08 0.3] [list $gmsc -20.0 1.08 0.27] \
         gm_post_corner_temp [list $gms27 27.0 1.2 0.3] [list $gmsc 27.0 1.08 0.27] \
@@ -585,9 +651,17 @@ foreach {name search corner} [list \
     if {$rc != 0} { pass ${name}_rc } else { fail ${name}_rc "exit 0" }
 }
 set d [gmcase gm_post_garbled [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
-set fh [open [file join $d gm_search.txt] a]; puts $fh "1.0e-5 0 1e-4 0.37 4.5 1.2 0.3 27"; close $fh
+set fh [open [file join $d gm_search.txt] a]; puts $fh "1.6e-4 0 1e-4 0.37 4.5 1.2 0.3 27"; close $fh
 lassign [runpost gm $d] rc f
 absent gm_post_garbled $f {*}$all
+# the search's last window read back again as code 2 (a code in passing, or a pin stuck): refused
+set d [gmcase gm_post_twice [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
+set fh [open [file join $d gm_search.txt] a]
+for {set n 0} {$n < 30} {incr n} { puts $fh "[expr {40.1e-6 + $n*1e-8}]  0  1.2e-4  0.37  2  1.2  0.3  27" }
+close $fh
+lassign [runpost gm $d] rc f
+absent gm_post_twice $f {*}$all
+if {$rc != 0} { pass gm_post_twice_rc } else { fail gm_post_twice_rc "exit 0" }
 set d [gmcase gm_post_no_temp [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
 unset env(SIGNOFF_TEMP)
 lassign [runpost gm $d] rc f
@@ -602,7 +676,7 @@ set fh [open [file join $d gm_corner.txt] r]; set lines [split [string trim [rea
 set out [list [lindex $lines 0]]
 foreach l [lrange $lines 1 end] {
     lassign $l a b c e k vb vc tc
-    if {$k == 5 && $b != 0} { set e [expr {0.37 + 5*($e - 0.37)}] }
+    if {$k == 9 && $b != 0} { set e [expr {0.37 + 5*($e - 0.37)}] }
     lappend out [join [list $a $b $c $e $k $vb $vc $tc] "  "]
 }
 set fh [open [file join $d gm_corner.txt] w]; puts $fh [join $out \n]; close $fh
@@ -614,7 +688,13 @@ if {$rc != 0} { pass gm_post_corner_bad_rc } else { fail gm_post_corner_bad_rc "
 set d [newdir gm_vccs]
 set fh [open [file join $here cases gm_vccs.spice] r]; set head [read $fh]; close $fh
 set fh [open [file join $root benches gm.spice] r]; set bench [split [read $fh] \n]; close $fh
-set body [lmap l [lrange $bench 1 end] { expr {[string match .include* $l] ? [continue] : $l} }]
+# the netlist's and the passives' .include lines left out; the drive fixture (rails, trim code) kept, by its path
+set body {}
+foreach l [lrange $bench 1 end] {
+    if {[string match ".include drive.spice*" $l]} { lappend body ".include [file join $root benches drive.spice]"; continue }
+    if {[string match .include* $l]} continue
+    lappend body $l
+}
 set fh [open [file join $d gm_vccs.spice] w]; puts $fh $head; puts $fh [join $body \n]; close $fh
 set cwd [pwd]; cd $d
 set rc [catch {exec ngspice -b gm_vccs.spice > ng.log 2>@1} msg]
@@ -622,11 +702,17 @@ cd $cwd
 if {$rc} { fail gm_vccs "ngspice failed: $msg (see [file join $d ng.log])" } else {
     set env(SIGNOFF_TEMP) 85
     lassign [runpost gm $d] rc f
-    near gm_vccs_code [fig $f trim_code] 3 0
-    near gm_vccs_gm [fig $f gm_ms] 3.84054 0.005
-    near gm_vccs_untrimmed [fig $f gm_untrimmed_ms] 3.95692 0.005
-    near gm_vccs_id [fig $f id_ua] 140.76 0.05
-    near gm_vccs_search3 [fig $f gm27_c3_ms] 3.30 0.005
+    near gm_vccs_code [fig $f trim_code] 9 0
+    near gm_vccs_gm [fig $f gm_ms] 3.89873 0.005
+    near gm_vccs_untrimmed [fig $f gm_untrimmed_ms] 3.84054 0.005
+    near gm_vccs_id [fig $f id_ua] 140.62 0.05
+    near gm_vccs_search0 [fig $f gm27_c0_ms] 2.90 0.005
+    near gm_vccs_search9 [fig $f gm27_c9_ms] 3.35 0.005
+    near gm_vccs_search15 [fig $f gm27_c15_ms] 3.65 0.005
+    near gm_vccs_trim_lo [fig $f trim_lo_pct] -12.1212 0.15
+    near gm_vccs_trim_hi [fig $f trim_hi_pct] 10.6061 0.15
+    near gm_vccs_step_max [fig $f trim_step_max_pct] 1.7241 0.15
+    near gm_vccs_step_min [fig $f trim_step_min_pct] 1.3889 0.15
     if {$rc == 0} { pass gm_vccs_rc } else { fail gm_vccs_rc "exit $rc" }
 }
 set env(SIGNOFF_TEMP) 27

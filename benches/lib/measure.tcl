@@ -375,16 +375,18 @@ proc meas::gm_central {t stim i v} {
 
 # ------------------------------------------------------------------------------------------------ trim
 # Runs of a stepped code read back on the pins: a dict code -> {first last} (sample indices). Each code must
-# be a whole number 0..7 and appear as one run only (a code seen twice, or a fractional one, is an error).
-proc meas::code_runs {code} {
+# be a whole number 0..ncodes-1 (16 codes: the four-bit trim T3..T0) and appear as one run only (a code seen
+# twice, or a fractional one, is an error).
+proc meas::code_runs {code {ncodes 16}} {
     set n [llength $code]
     if {$n < 1} { error "trim: no code column" }
+    set top [expr {$ncodes - 1}]
     set runs [dict create]
     set cur ""; set first 0
     for {set k 0} {$k <= $n} {incr k} {
         set c [expr {$k < $n ? [lindex $code $k] : "end"}]
         if {$c ne "end"} {
-            if {![finite $c] || $c != round($c) || $c < 0 || $c > 7} { error "trim: code '$c' at sample $k is not a whole number 0..7" }
+            if {![finite $c] || $c != round($c) || $c < 0 || $c > $top} { error "trim: code '$c' at sample $k is not a whole number 0..$top" }
             set c [expr {int(round($c))}]
         }
         if {$k == 0} { set cur $c; continue }
@@ -402,7 +404,7 @@ proc meas::code_runs {code} {
 # whose distances to the target agree within 1e-9 of the target are a tie, and the lower code wins (the
 # larger R_B, the lower bias current). An empty list, or an entry that is not a positive finite number, is an
 # error, as is a table of another length: a search that can't weigh every code does not decide.
-proc meas::trim_pick {gms target {ncodes 8}} {
+proc meas::trim_pick {gms target {ncodes 16}} {
     if {![finite $target] || $target <= 0.0} { error "trim: target '$target' is not a positive number" }
     if {[llength $gms] != $ncodes} { error "trim: [llength $gms] gm values for $ncodes codes" }
     set k 0
@@ -418,6 +420,30 @@ proc meas::trim_pick {gms target {ncodes 8}} {
         if {$d < $dbest - $tie} { set best $k; set dbest $d }
     }
     return $best
+}
+
+# The trim's reach from a search table (gm of code 0 .. n-1 in code order, n >= 2; centre: the untrimmed code):
+# lo_pct, code 0 against the centre; hi_pct, the last code against the centre; step_max_pct and step_min_pct,
+# the largest and smallest step between adjacent codes, each in percent of the lower code's gm (a negative
+# step_min_pct: gm falls somewhere as the code rises). Every entry must be a positive finite number.
+proc meas::trim_figures {gms centre} {
+    set n [llength $gms]
+    if {$n < 2} { error "trim: [llength $gms] gm values: no steps" }
+    if {![string is integer -strict $centre] || $centre < 0 || $centre >= $n} { error "trim: centre code '$centre' is not one of 0..[expr {$n - 1}]" }
+    set k 0
+    foreach g $gms {
+        if {![finite $g] || $g <= 0.0} { error "trim: gm of code $k is '$g', not a positive number" }
+        incr k
+    }
+    set gc [lindex $gms $centre]
+    set steps {}
+    for {set k 1} {$k < $n} {incr k} {
+        set a [lindex $gms [expr {$k - 1}]]
+        lappend steps [expr {100.0*([lindex $gms $k] - $a)/$a}]
+    }
+    dict create lo_pct [expr {100.0*([lindex $gms 0] - $gc)/$gc}] \
+        hi_pct [expr {100.0*([lindex $gms end] - $gc)/$gc}] \
+        step_max_pct [tcl::mathfunc::max {*}$steps] step_min_pct [tcl::mathfunc::min {*}$steps]
 }
 
 # ------------------------------------------------------------------------------------------------ Fourier

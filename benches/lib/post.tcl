@@ -6,9 +6,12 @@
 #   rf      gain_db, s11_db, nf_db at 2.44 GHz (nf_db at the noise sweep's 2.44 GHz point itself); f0_ghz (gain peak), s11_min_ghz (S11 minimum; neither when it
 #           sits at the sweep's edge), s11_lo_ghz, s11_hi_ghz; only with I(VDDC) >= 70 uA
 #   stab    kmin, f_kmin_ghz only with max |Delta| < 1; mu_min, delta_max; all only with I(VDDC) >= 70 uA
-#   gm      trim_code (nearest 3.33 mS at 27 C / 1.20 / 0.30 V), gm_ms and id_ua at the corner with that code,
-#           gm_untrimmed_ms (code 4 at the corner), gm27_cK_ms (the search's table); each gm by central
-#           difference, drift below 2 % of the bias current, step +-1-10 mV; nothing if the search can't decide
+#   gm      trim_code 0..15 (nearest 3.33 mS at 27 C / 1.20 / 0.30 V), gm_ms and id_ua at the corner with that
+#           code, gm_untrimmed_ms (code 8 at the corner), gm27_cK_ms for K = 0..15 (the search's table), and the
+#           trim's reach from that table: trim_lo_pct (code 0 against code 8), trim_hi_pct (code 15 against
+#           code 8), trim_step_max_pct, trim_step_min_pct (adjacent codes, in percent of the lower code's gm);
+#           each gm by central difference, drift below 2 % of the bias current, step +-1-10 mV; nothing if the
+#           search can't decide
 #   startup settle_us (from tend, the last rail's ramp end), icore_ua, p_total_uw, p_core_uw, idrain_err_pct
 #   tran    gain_db (Fourier over the last 40 periods, within 0.2 dB of the 40 before)
 #   twotone pin_dbm, a1_mv, a2_mv, alo_uv, ahi_uv (v(OUT) at f1, f2, 2f1-f2, 2f2-f1), pfund_dbm (f1), pf2_dbm,
@@ -25,6 +28,8 @@ namespace eval post {
     variable f0 2.44e9        ;# the band's centre, Hz
     variable ialive 70e-6     ;# least VDDC current of a live bias (architecture, section 6)
     variable gm_target 3.33e-3 ;# the trim's aim: gm of M1 for the match, S (architecture, section 5a)
+    variable ncodes 16         ;# the four-bit trim T3..T0 (architecture, section 5a)
+    variable untrimmed 8       ;# the code of the untrimmed centre
     variable failed 0
 }
 
@@ -129,12 +134,13 @@ proc post::gm_window {t s i v} {
 # Returns a dict: gm (code -> gm, S), i0 (code -> A), err (code -> why it has no gm), vddb, vddc, tempc (the
 # rails and the bench thermometer at the run's end). A code missing from the run is an error of its own.
 proc post::gm_phase {file} {
+    variable ncodes
     set c [meas::table $file {time istim icore vgs code vddb vddc tempc} 20]
     set t [dict get $c 0]
     meas::check_scale $t $file
-    set runs [meas::code_runs [dict get $c 4]]
+    set runs [meas::code_runs [dict get $c 4] $ncodes]
     set out [dict create gm {} i0 {} err {}]
-    for {set k 0} {$k < 8} {incr k} {
+    for {set k 0} {$k < $ncodes} {incr k} {
         if {![dict exists $runs $k]} { dict set out err $k "code $k is not in $file"; continue }
         lassign [dict get $runs $k] a b
         set sl {}
@@ -160,6 +166,8 @@ proc post::gm_conditions {what ph vddb vddc tempc} {
 proc post::gm {} {
     variable failed
     variable gm_target
+    variable ncodes
+    variable untrimmed
     try_fig 1 {
         if {![info exists ::env(SIGNOFF_TEMP)] || ![meas::finite $::env(SIGNOFF_TEMP)]} { error "SIGNOFF_TEMP is not set: the corner's temperature can't be checked" }
         set par [meas::keyval gm_par.txt {vdd vcore}]
@@ -169,11 +177,13 @@ proc post::gm {} {
         gm_conditions "the corner run" $corn [dict get $par vdd] [dict get $par vcore] $::env(SIGNOFF_TEMP)
         dict for {k why} [dict get $srch err] { error "trim search: $why: no code chosen" }
         set table {}
-        for {set k 0} {$k < 8} {incr k} { lappend table [dict get $srch gm $k] }
-        set code [meas::trim_pick $table $gm_target]
+        for {set k 0} {$k < $ncodes} {incr k} { lappend table [dict get $srch gm $k] }
+        set code [meas::trim_pick $table $gm_target $ncodes]
+        set reach [meas::trim_figures $table $untrimmed]
     }
     if {$failed} return
-    foreach k {0 1 2 3 4 5 6 7} { meas::emit gm27_c${k}_ms [expr {1e3*[lindex $table $k]}] }
+    for {set k 0} {$k < $ncodes} {incr k} { meas::emit gm27_c${k}_ms [expr {1e3*[lindex $table $k]}] }
+    foreach name {lo_pct hi_pct step_max_pct step_min_pct} { meas::emit trim_$name [dict get $reach $name] }
     puts "trim_code = $code"
     try_fig 1 {
         if {[dict exists $corn err $code]} { error "corner: [dict get $corn err $code]" }
@@ -181,8 +191,8 @@ proc post::gm {} {
         meas::emit id_ua [expr {1e6*[dict get $corn i0 $code]}]
     }
     try_fig 1 {
-        if {[dict exists $corn err 4]} { error "corner: [dict get $corn err 4]" }
-        meas::emit gm_untrimmed_ms [expr {1e3*[dict get $corn gm 4]}]
+        if {[dict exists $corn err $untrimmed]} { error "corner: [dict get $corn err $untrimmed]" }
+        meas::emit gm_untrimmed_ms [expr {1e3*[dict get $corn gm $untrimmed]}]
     }
 }
 
