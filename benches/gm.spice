@@ -1,17 +1,21 @@
 thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconductance at the corner, tuning code 3
 * Figures (benches/lib/post.tcl gm): trim_code, the code whose gm at 27 C and nominal rails is nearest 3.33 mS
 * (architecture section 5a: chosen once at production test, then held); gm_ms, gm at the corner's own
-* temperature and rails with that code; gm_untrimmed_ms, the same at code 4; id_ua, I(VDDC) at rest with the
-* chosen code; gm27_cK_ms, the search's gm at code K.
+* temperature and rails with that code; gm_untrimmed_ms, the same at code 8; id_ua, I(VDDC) at rest with the
+* chosen code; gm27_cK_ms, the search's gm at code K (K = 0..15); from that table the trim's reach: trim_lo_pct
+* (code 0 against code 8), trim_hi_pct (code 15 against code 8), trim_step_max_pct and trim_step_min_pct (the
+* largest and smallest step between adjacent codes, in percent of the lower code's gm).
 * One ngspice run, so one mismatch sample (alterparam and reset keep it): two transients of the same shape.
 *   search: vdd = 1.20, vcore = 0.30 (alterparam), temperature 27 C (option temp, set after the reset);
 *   corner: the corner's own rails (saved before any alterparam) and temperature (the netlist's, restored by reset).
 * Each transient ramps the rails in 1 us and rests at code 0 (the first steps at 11 us: the start-up row's 10 us
-* after the ramp); then the trim code steps through all eight codes in Gray order 0 1 3 2 6 7 5 4, one bit at a
-* step, so no code is read in passing on an edge (pulses on T2 T1 T0 at VDDB level, behind 1 kohm as a logic
-* driver), one window of tw = 2.5 us a code: the code changes, the bias settles for tset = 1 us, then
+* after the ramp); then the trim code steps through all 16 codes in Gray order 0 1 3 2 6 7 5 4 12 13 15 14 10 11
+* 9 8, one bit at a step, so no code is read in passing on an edge (pulses on T3 T2 T1 T0 at VDDB level, behind
+* 1 kohm as a logic driver), one window of tw = 2.5 us a code: the code changes, the bias settles for tset = 1 us, then
 * +step, -step and 0 on the gate line, tlev = 0.5 us a level. After a code step I(VDDC) settles with a time
-* constant of about 60 ns at tt (within 0.01 % after 0.4 us; hand read of this bench's waveform at code 4 to 5).
+* constant of about 60 ns at tt (hand read of this bench's waveform with the earlier three-bit chain); with the
+* four-bit chain it is within 0.001 % of its settled value 0.4 us after every one of the 15 code steps (the
+* search's I(VDDC) at fast, nominal, read against its value just before the first gate step; 4 -> 12 the slowest).
 * gm, electrical and with no device name, so it runs on the extracted core too (design review DR-4): a
 * +-0.15 uA current step injected into the top's gate net G (through R_G ~38 kohm and VG's own impedance it
 * moves G by about +-3 to +-7 mV; the post script refuses a step outside +-1 to +-10 mV); gm = dI(VDDC) /
@@ -23,9 +27,9 @@ thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconducta
 * ramp's start is not read as a code), and
 * checks from the recorded rails and a bench thermometer (a 1 kohm resistor, TC1 1e-3/K, fed 1 mA: outside
 * the IP) that the search ran at 1.20 / 0.30 V and 27 C and the corner at its own rails and temperature.
-* Measuring every code at the corner (seven windows more than the chosen code alone) gives the same figure as a
+* Measuring every code at the corner (15 windows more than the chosen code alone) gives the same figure as a
 * run at the chosen code alone: the code is static and each window settles before it is read (the drift check).
-* Cost: two transients of 30 us; one run takes about 6 s on one core (signoff sim, schematic).
+* Cost: two transients of 50 us; one run takes about 6 s on one core (signoff sim, lna_core extracted).
 * tests/run.tcl runs this deck (its .include lines left out) on the stand-in of tests/cases/gm_vccs.spice, a known
 * VCCS whose gm depends on the code, VDDB and the temperature.
 .include ../netlist/thaboost.spice
