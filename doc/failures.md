@@ -204,3 +204,21 @@ from the schematic (no layout exists yet) unless marked otherwise.
     whole numbers in Tcl (levels -40 and -30 with -100 and -71 dBm gave 2 instead of 2.9; fix: double()), and
     `linearize` at 2.5 ps ended 5e-20 s short of the window, which the post refused (fix: a window tolerance of
     1e-9 of its length).
+
+## The four-bit bias trim (architecture section 5a)
+
+44. **A four-bit chain of equal-ohm steps misses the step limit at the top.** On a scratch rb_trim (16 equal
+    steps of 270 ohm, 5.97-10.13 kohm, ideal switches; gm bench at tt, nominal, lna_core extracted) gm read
+    2.710-4.062 mS: -17.1 % / +24.3 % around code 8, steps 1.90 % at code 0 to 3.81 % at code 15. Cause: gm goes
+    as R_B^-0.754 to R_B^-0.777 over that span, so equal ohms are small steps in gm at large R_B and large ones
+    at small R_B. Fix: two slopes (codes 8-15 by the a-chain, codes 0-7 by the a- and b-chains), the eight
+    values from a minimax fit on that curve: -18.60 % / +19.36 %, steps 2.29-2.78 % (xschem/rb_trim.sch). The
+    fit wants a 72 ohm segment, under the 100 ohm of rppd W 2u at the kit's L 0.5 um: the chain is W 4u.
+45. **The gm bench's stand-in test lost its rails.** tests/run.tcl dropped every `.include` of benches/gm.spice
+    when it ran the deck on tests/cases/gm_vccs.spice; once the rails and the trim code moved into
+    benches/drive.spice, the stand-in had no VDDB and ngspice stopped (gm_vccs failed, 400 of 401 passed). Fix:
+    the test keeps the drive fixture's include, by its path, and drops only the netlist's and passives'.
+46. **A regenerated rb_trim.sch without its pin objects netlisted anyway.** xschem took the ports from the
+    symbol and wrote the netlist, but exited 10; make failed on the first build after an edit and passed on the
+    next, the output already newer than its sources. Fix: the six pin objects are back; make netlist exits 0 on
+    a fresh edit, twice in a row, and the netlist is the one the runs used.
