@@ -18,6 +18,10 @@
 #   p1db    one tone at 2.44 GHz: pin_dbm, pout_dbm (v(OUT) referred to 50 ohm), gav_db = pout - pin (against
 #           the available power), gain_db (v(OUT)/v(RFIN)), icore_ua, gav_half_db (second half of the window
 #           against the first: no gain beyond +-0.2 dB); the same bias check
+#   wake    standby_ua (both rails, the worst off state), wake_us (the worst on state, from EN's rising edge),
+#           wake_level_err_pct (each on state's final I(VDDC) against the reference run's, the worst by
+#           magnitude, signed), each state's own (standby_sK_ua, wake_cK_us, wake_cK_level_err_pct), ref_icore_ua,
+#           ref_settle_us; nothing at all for a dead bias (an on state or the reference under 70 uA at its end)
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -321,6 +325,80 @@ proc post::p1db {} {
     }
 }
 
+# ------------------------------------------------------------------------------------------------ power-down
+# The wake bench (benches/wake.spice): run 1 with EN cycled, run 2 (the reference) with EN tied high. EN's states
+# are read from v(EN) against half of the final VDDB. An on state that begins before the last ramp's end counts
+# from that end (EN high before the rails: a start-up from the supply). Every figure is computed before any is
+# printed: a failed read or a dead bias prints nothing.
+proc post::wake {} {
+    variable ialive
+    try_fig 1 {
+        set par [meas::keyval wake_par.txt {tramp tend}]
+        set tend [dict get $par tend]
+        if {$tend < [dict get $par tramp]} { error "wake_par.txt: tend $tend is before the end of a ramp that starts at 0 ([dict get $par tramp])" }
+        set names {time vddb ibias vddc icore en}
+        set c [meas::table wake_tran.txt $names 100]
+        set r [meas::table wake_ref.txt $names 20]
+        foreach tab [list $c $r] file {wake_tran.txt wake_ref.txt} {
+            set t [dict get $tab 0]
+            meas::check_scale $t $file
+            foreach col {1 3} name {VDDB VDDC} {
+                set v [dict get $tab $col]
+                set vt [meas::at $t $v $tend]
+                if {abs($vt - [lindex $v end]) > 0.01*abs([lindex $v end])} {
+                    error "$file: $name is [format %.4g $vt] V at the last ramp's end [format %.4g $tend] s, not its final [format %.4g [lindex $v end]] V"
+                }
+            }
+        }
+        # the reference: EN high from the last ramp's end on, settled (meas::settle wants 20 us past it), alive
+        set tr [dict get $r 0]
+        set thr_r [expr {0.5*[lindex [dict get $r 1] end]}]
+        foreach ti $tr e [dict get $r 5] {
+            if {$ti >= $tend && $e <= $thr_r} { error "wake_ref.txt: EN is low at [format %.4g $ti] s: not the reference with EN tied high" }
+        }
+        set iref [lindex [dict get $r 4] end]
+        if {$iref < $ialive} { error "dead bias: the reference (EN tied high) ends at [format %.3g [expr {$iref*1e6}]] uA, under [expr {$ialive*1e6}] uA: no figure" }
+        set ref_settle [meas::settle $tr [dict get $r 4] $tend 0.05 20e-6]
+        # run 1: the states of EN
+        set t [dict get $c 0]
+        set ic [dict get $c 4]
+        set ib [dict get $c 2]
+        set runs [meas::logic_runs $t [dict get $c 5] [expr {0.5*[lindex [dict get $c 1] end]}]]
+        set wakes {}; set errs {}; set stbys {}; set stby_ab {}
+        foreach run $runs {
+            lassign $run t1 t2 lvl
+            if {$lvl} {
+                if {$t2 <= $tend} { error "an on state ends at [format %.4g $t2] s, before the rails are up: no such schedule is measured" }
+                set w [meas::wake_time $t $ic [expr {max($t1, $tend)}] $t2 0.05 5e-6]
+                set fin [dict get $w final]
+                if {$fin < $ialive} { error "dead bias: the on state from [format %.4g $t1] s ends at [format %.3g [expr {$fin*1e6}]] uA, under [expr {$ialive*1e6}] uA: no figure" }
+                lappend wakes [dict get $w wake]
+                lappend errs [expr {100.0*($fin - $iref)/$iref}]
+            } else {
+                set s [meas::standby $t $ib $ic $t1 $t2 0.2 1e-9]
+                if {[dict get $s tr] < $tend} { error "the off state from [format %.4g $t1] s is read from [format %.4g [dict get $s tr]] s, before the rails are up ([format %.4g $tend] s)" }
+                lappend stbys [dict get $s total]
+                lappend stby_ab [list [dict get $s a] [dict get $s b]]
+            }
+        }
+        if {[llength $wakes] < 3 || [llength $stbys] < 3} { error "wake_tran.txt holds [llength $wakes] on and [llength $stbys] off states of EN, need three of each" }
+        set iw [meas::worst_index $wakes 1]
+        set ie [meas::worst_index $errs]
+        set is [meas::worst_index $stbys 1]
+        meas::emit standby_ua [expr {1e6*[lindex $stbys $is]}]
+        meas::emit standby_vddb_ua [expr {1e6*[lindex $stby_ab $is 0]}]
+        meas::emit standby_vddc_ua [expr {1e6*[lindex $stby_ab $is 1]}]
+        meas::emit wake_us [expr {1e6*[lindex $wakes $iw]}]
+        meas::emit wake_level_err_pct [lindex $errs $ie]
+        meas::emit ref_icore_ua [expr {1e6*$iref}]
+        meas::emit ref_settle_us [expr {1e6*$ref_settle}]
+        set k 0
+        foreach w $wakes e $errs { incr k; meas::emit wake_c${k}_us [expr {1e6*$w}]; meas::emit wake_c${k}_level_err_pct $e }
+        set k 0
+        foreach sb $stbys { incr k; meas::emit standby_s${k}_ua [expr {1e6*$sb}] }
+    }
+}
+
 # the main part runs only when this file is the script (tests/run.tcl sources it for its procs)
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 set bench [lindex $argv 0]
@@ -329,7 +407,7 @@ if {$dir eq ""} {
     if {![info exists env(SIGNOFF_DIR)]} { puts stderr "usage: post.tcl BENCH \[DIR\] (or set SIGNOFF_DIR)"; exit 2 }
     set dir $env(SIGNOFF_DIR)
 }
-if {$bench ni {rf rf_nf stab gm startup tran twotone p1db}} { puts stderr "post.tcl: unknown bench '$bench'"; exit 2 }
+if {$bench ni {rf rf_nf stab gm startup tran twotone p1db wake}} { puts stderr "post.tcl: unknown bench '$bench'"; exit 2 }
 cd $dir
 post::$bench
 exit [expr {$post::failed ? 1 : 0}]
