@@ -901,6 +901,9 @@ if {$rc && [string match "*values.csv*not a number*" $out] && $before == $after}
 # ============================================================================================ two tones
 source [file join $here twotone.tcl]
 
+# ============================================================================================ power-down
+source [file join $here wake.tcl]
+
 # ============================================================================================ benches (cells needed)
 # THABOOST_CONFIG names another configuration (e.g. one whose cells are stand-ins) for trying this part
 set config [expr {[info exists env(THABOOST_CONFIG)] ? $env(THABOOST_CONFIG) : "signoff/thaboost.toml"}]

@@ -598,3 +598,88 @@ proc meas::p1db {pins gains_db} {
     }
     error "p1db: the gain never falls 1 dB below [format %.3f [lindex $gains_db 0]] dB up to [lindex $pins end] dBm"
 }
+
+# ------------------------------------------------------------------------------------------------ power-down
+# The power-down bench (benches/wake.spice, architecture section 5b): the states of the EN pin, the wake time of
+# an on state, the standby current of an off state, and the worst of signed figures.
+
+# The states of a logic pin v(t) against a threshold thr: a list of {t1 t2 level}, one a run of samples on one
+# side (level 1 above thr, 0 at or below it), each boundary at the crossing interpolated between the two samples
+# around it; the first run starts at the first sample, the last ends at the last sample. Fails on fewer than two
+# samples, unequal lists, a scale that falls or a threshold that is not a number.
+proc meas::logic_runs {t v thr} {
+    set n [llength $t]
+    if {$n < 2 || [llength $v] != $n} { error "logic_runs: no waveform ($n points, [llength $v] values)" }
+    if {![finite $thr]} { error "logic_runs: threshold '$thr' is not a number" }
+    check_scale $t logic_runs
+    set runs {}
+    set t1 [lindex $t 0]
+    set lvl [expr {[lindex $v 0] > $thr}]
+    for {set i 1} {$i < $n} {incr i} {
+        set l [expr {[lindex $v $i] > $thr}]
+        if {$l == $lvl} continue
+        set ta [lindex $t $i-1]; set tb [lindex $t $i]
+        set va [lindex $v $i-1]; set vb [lindex $v $i]
+        set tx [expr {$ta + ($tb - $ta)*($thr - $va)/($vb - $va)}]
+        lappend runs [list $t1 $tx $lvl]
+        set t1 $tx
+        set lvl $l
+    }
+    lappend runs [list $t1 [lindex $t end] $lvl]
+}
+
+# Wake time of an on state from t1 to t2: meas::settle of y counted from t1 over the samples before t2 (the next
+# edge; all of them when t2 is the run's last sample), tolerance tol of the value at the last of those samples.
+# Returns a dict: wake (s), final (that last value). The state must last tmin or more (settle's check).
+proc meas::wake_time {t y t1 t2 {tol 0.05} {tmin 5e-6}} {
+    if {[llength $t] != [llength $y]} { error "wake_time: scale and values of unequal length" }
+    if {!($t2 > $t1)} { error "wake_time: empty state $t1 to $t2" }
+    set last [lindex $t end]
+    set tt {}; set yy {}
+    foreach ti $t yi $y {
+        if {$ti < $t2 || ($t2 >= $last && $ti == $last)} { lappend tt $ti; lappend yy $yi }
+    }
+    set w [settle $tt $yy $t1 $tol $tmin]
+    dict create wake $w final [lindex $yy end]
+}
+
+# Standby current of an off state from t1 to t2, two rails a and b (currents drawn, either sign): |mean a| +
+# |mean b| over the read window, the last frac of the state up to a guard of frac/10 of it before t2 (the next
+# edge). Still rising is not settled: fails when that total is above the total over the window of the same
+# length before it by more than 5 % plus floor (A). A falling current is read as it stands (an upper bound).
+# Returns a dict: total, a, b (the read window's |means|), tr (the read window's start).
+proc meas::standby {t a b t1 t2 {frac 0.2} {floor 1e-9}} {
+    set n [llength $t]
+    if {$n < 3 || [llength $a] != $n || [llength $b] != $n} { error "standby: no waveform or unequal columns" }
+    if {!($t2 > $t1)} { error "standby: empty state $t1 to $t2" }
+    if {!($frac > 0.0 && $frac < 0.5)} { error "standby: read fraction $frac outside (0, 0.5)" }
+    set len [expr {$t2 - $t1}]
+    set te [expr {$t2 - 0.1*$frac*$len}]
+    set tr [expr {$te - $frac*$len}]
+    set tp [expr {$tr - $frac*$len}]
+    if {$tp < [lindex $t 0] || $te > [lindex $t end]} { error "standby: state $t1 to $t2 outside the run" }
+    set ma [expr {abs([mean $t $a $tr $te])}]
+    set mb [expr {abs([mean $t $b $tr $te])}]
+    set tot [expr {$ma + $mb}]
+    set prev [expr {abs([mean $t $a $tp $tr]) + abs([mean $t $b $tp $tr])}]
+    if {$tot > 1.05*$prev + $floor} {
+        error "standby: the current still rises in the off state ending at $t2 ([format %.4g $prev] to [format %.4g $tot] A): not settled"
+    }
+    dict create total $tot a $ma b $mb tr $tr
+}
+
+# index of the entry of vals with the largest magnitude (the first of equal magnitudes); sign = 1 takes the
+# largest value instead. Fails on an empty list or a non-number.
+proc meas::worst_index {vals {sign 0}} {
+    if {[llength $vals] < 1} { error "worst_index: no values" }
+    set im -1
+    set best -Inf
+    set i 0
+    foreach v $vals {
+        if {![finite $v]} { error "worst_index: '$v' is not a number" }
+        set k [expr {$sign ? $v : abs($v)}]
+        if {$k > $best} { set best $k; set im $i }
+        incr i
+    }
+    return $im
+}
