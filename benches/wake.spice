@@ -28,11 +28,13 @@ xmix OUT 0 mixer
 * rails ramp from 0 to full in tramp, VDDB from tdb and VDDC from tdc, tuning code 3, trim code {trim} (8),
 * EN a pulse train at VDDB level through 1 kohm (benches/drive.spice)
 .include drive.spice
-* the EN schedule: 10 us off after the ramp, then 10 us on and 10 us off, three times (the off state settles
-* within about 1 us; the on state within 0.3 us at every corner; the settling check needs the on state to last
-* at least 5 us, the standby check reads its last 2 us)
+* the EN schedule: 10 us off after the ramp, then 20 us on and 10 us off, three times. The off state settles
+* within about 1 us and the standby check reads its last 2 us; a wake settles within 0.6 us at every corner,
+* but an on state lasts 20 us so that a wake the loop's leakage lifts late (10.6-12.6 us at tt with the
+* start-up not re-armed: the planted fault wake_no_rearm) is read as late, not refused as a dead bias; the
+* settling check needs an on state of at least 5 us.
 * (after the include: drive.spice's own ton would win otherwise)
-.param ramp=1 en=0 en_on=1 toff0=10u ton=10u toff=10u ten={tend + toff0} tper={ton + toff}
+.param ramp=1 en=0 en_on=1 toff0=10u ton=20u toff=10u ten={tend + toff0} tper={ton + toff}
 .param tstop={tend + toff0 + 3*(ton + toff)}
 .csparam tramp_c={tramp}
 .csparam tend_c={tend}

@@ -143,18 +143,21 @@ set fh [open [file join $d wake_tran.txt] w]; puts $fh [join $out \n]; close $fh
 lassign [runpost wake $d] rc f
 absent wake_standby_rising_nothing $f standby_ua wake_us wake_level_err_pct
 if {$rc != 0} { pass wake_standby_rising_rc } else { fail wake_standby_rising_rc "exit 0" }
-# a dead wake (the second on state ends at 50 uA) and a dead reference: nothing at all, said why
+# a dead wake (the second on state ends at 50 uA) and a dead reference: nothing at all, and a line that says
+# why; exit 0 (a dead bias is a measured result that signoff must judge: its rows fail as unmeasured)
+proc wk_dead {name d} {
+    set rc [catch {exec tclsh $::post wake $d 2>@1} out]
+    set there [regexp -all -inline {(?n)^\s*\w+\s*=} $out]
+    if {$there eq ""} { pass ${name}_nothing } else { fail ${name}_nothing "printed $there" }
+    if {$rc == 0 && [string match "*dead bias*" $out]} { pass ${name}_rc } else { fail ${name}_rc "exit $rc: $out" }
+}
 set d [newdir wake_dead]
 wk_fixture $d {1e-7 1e-7 1e-7} [list 168e-6 50e-6 168e-6] {20e-9 20e-9 20e-9 20e-9}
-lassign [runpost wake $d] rc f out
-absent wake_dead_nothing $f standby_ua wake_us wake_level_err_pct wake_c1_us
-if {$rc != 0} { pass wake_dead_rc } else { fail wake_dead_rc "exit 0" }
+wk_dead wake_dead $d
 set d [newdir wake_dead_ref]
 wk_fixture $d {1e-7 1e-7 1e-7} [list 168e-6 168e-6 168e-6] {20e-9 20e-9 20e-9 20e-9}
 wk_ref [file join $d wake_ref.txt] 30e-6
-lassign [runpost wake $d] rc f
-absent wake_dead_ref_nothing $f standby_ua wake_us wake_level_err_pct
-if {$rc != 0} { pass wake_dead_ref_rc } else { fail wake_dead_ref_rc "exit 0" }
+wk_dead wake_dead_ref $d
 # a late wake: the loop lifts 5 us after the second edge: wake_us reads it (5 us + tau ln 20)
 set d [newdir wake_late]
 wk_fixture $d {1e-7 1e-7 1e-7} [list 168e-6 168e-6 168e-6] {20e-9 20e-9 20e-9 20e-9}
@@ -256,10 +259,12 @@ set rc [catch {exec ngspice -b wake_standin.spice > ng.log 2>@1} msg]
 cd $cwd
 if {$rc} { fail wake_standin "ngspice failed: $msg (see [file join $d ng.log])" } else {
     lassign [runpost wake $d] rc f
-    near wake_standin_us [fig $f wake_us] [expr {0.2*$ln20}] 0.005
+    # within 0.01 us: the deck's 20 ns largest step and the stand-in's comparator, which switches at the first
+    # time point past EN's crossing, add a few ns (0.603-0.606 us read); a factor of 2 in tau reads 0.30 or 1.20
+    near wake_standin_us [fig $f wake_us] [expr {0.2*$ln20}] 0.01
     near wake_standin_standby [fig $f standby_ua] 0.035 2e-4
-    near wake_standin_level [fig $f wake_level_err_pct] 0.3491 0.002
-    near wake_standin_level_c1 [fig $f wake_c1_level_err_pct] -0.0499 0.002
+    near wake_standin_level [fig $f wake_level_err_pct] 0.6483 0.002
+    near wake_standin_level_c1 [fig $f wake_c1_level_err_pct] 0.0499 0.002
     near wake_standin_ref [fig $f ref_icore_ua] [expr {168*1.0026}] 0.01
     if {$rc == 0} { pass wake_standin_rc } else { fail wake_standin_rc "exit $rc" }
 }

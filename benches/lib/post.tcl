@@ -329,10 +329,23 @@ proc post::p1db {} {
 # The wake bench (benches/wake.spice): run 1 with EN cycled, run 2 (the reference) with EN tied high. EN's states
 # are read from v(EN) against half of the final VDDB. An on state that begins before the last ramp's end counts
 # from that end (EN high before the rails: a start-up from the supply). Every figure is computed before any is
-# printed: a failed read or a dead bias prints nothing.
+# printed: a failed read or a dead bias prints nothing. A dead bias is a measured result, not a failed read: as
+# in the startup branch the script then exits 0 (saying why), so that signoff judges the rows, which fail as
+# unmeasured, instead of voiding the run; a failed read exits 1.
 proc post::wake {} {
+    variable failed
+    if {[catch {wake_figures} figs]} {
+        say $figs
+        if {![string match "dead bias*" $figs]} { incr failed }
+        return
+    }
+    try_fig 1 { foreach {name value} $figs { meas::emit $name $value } }
+}
+
+# the wake bench's figures as a list of name, value (every one computed before any is printed)
+proc post::wake_figures {} {
     variable ialive
-    try_fig 1 {
+    if {1} {
         set par [meas::keyval wake_par.txt {tramp tend}]
         set tend [dict get $par tend]
         if {$tend < [dict get $par tramp]} { error "wake_par.txt: tend $tend is before the end of a ramp that starts at 0 ([dict get $par tramp])" }
@@ -385,17 +398,16 @@ proc post::wake {} {
         set iw [meas::worst_index $wakes 1]
         set ie [meas::worst_index $errs]
         set is [meas::worst_index $stbys 1]
-        meas::emit standby_ua [expr {1e6*[lindex $stbys $is]}]
-        meas::emit standby_vddb_ua [expr {1e6*[lindex $stby_ab $is 0]}]
-        meas::emit standby_vddc_ua [expr {1e6*[lindex $stby_ab $is 1]}]
-        meas::emit wake_us [expr {1e6*[lindex $wakes $iw]}]
-        meas::emit wake_level_err_pct [lindex $errs $ie]
-        meas::emit ref_icore_ua [expr {1e6*$iref}]
-        meas::emit ref_settle_us [expr {1e6*$ref_settle}]
+        set out [list standby_ua [expr {1e6*[lindex $stbys $is]}] \
+            standby_vddb_ua [expr {1e6*[lindex $stby_ab $is 0]}] standby_vddc_ua [expr {1e6*[lindex $stby_ab $is 1]}] \
+            wake_us [expr {1e6*[lindex $wakes $iw]}] wake_level_err_pct [lindex $errs $ie] \
+            ref_icore_ua [expr {1e6*$iref}] ref_settle_us [expr {1e6*$ref_settle}]]
         set k 0
-        foreach w $wakes e $errs { incr k; meas::emit wake_c${k}_us [expr {1e6*$w}]; meas::emit wake_c${k}_level_err_pct $e }
+        foreach w $wakes e $errs { incr k; lappend out wake_c${k}_us [expr {1e6*$w}] wake_c${k}_level_err_pct $e }
         set k 0
-        foreach sb $stbys { incr k; meas::emit standby_s${k}_ua [expr {1e6*$sb}] }
+        foreach sb $stbys { incr k; lappend out standby_s${k}_ua [expr {1e6*$sb}] }
+        foreach {name value} $out { if {![meas::finite $value]} { error "$name: '$value' is not a finite number" } }
+        return $out
     }
 }
 
