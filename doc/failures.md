@@ -204,3 +204,25 @@ from the schematic (no layout exists yet) unless marked otherwise.
     whole numbers in Tcl (levels -40 and -30 with -100 and -71 dBm gave 2 instead of 2.9; fix: double()), and
     `linearize` at 2.5 ps ended 5e-20 s short of the window, which the post refused (fix: a window tolerance of
     1e-9 of its length).
+
+## The power-down (architecture section 5b)
+
+44. **A wake from standby waited 4 us for leakage.** The first cut (PB pulled to VDDB, NN and VG grounded, Z
+    held high by MZ and re-armed by MS2 on EN) woke at tt with MS3 injecting 56 uA into NN while I(VDDC) stayed
+    at 5 nA for 3.5 us (wake bench, tt, extracted core). Cause: with PB at VDDB, MP1 is off and N2 (MNC2's
+    gate, inside gm_mirror) follows NN down, so MNC2 stays off however hard NN is driven; a supply ramp instead
+    starts with PB at 0. Fix: MS4, a small pMOS from PB to VSS gated by Z, pulls PB down to about |Vtp| while
+    the start-up is armed (0.32 / 0.57 / 0.18 us at tt / slow / fast).
+45. **Standby with NR grounded missed 1 uA at fast.** With R_B left to ground NR, standby read 1.13 uA at fast
+    (0.85 uA on VDDB, 0.28 uA on VDDC, wake bench). Cause: MNC2 (drain on PB = VDDB) and MN2 in series at Vgs
+    near 0 leak 0.84 uA at ff / 85 C (op of the schematic with EN = 0). Fix: R_B's foot opens in standby (MRS,
+    80u/0.13u, 0.1 % of R_B when on): NR floats to 91 mV, the stack carries 64 nA, standby 0.355 uA at fast.
+    NR is therefore not held at VSS in standby, as architecture section 5b asks; it carries no current.
+46. **The kick MS4 made the planted start-up cut pass.** With MS3's drain cut (tests/faults/startup_cut.patch
+    as it was) MS4 alone started the loop 0.61 us after a 1 us ramp at slow, inside the 2 us budget. Fix: the
+    patch cuts both (MS3's drain and MS4's source on nets of their own): 5.16 us at slow (startup bench,
+    extracted core, hand run on a patched copy). The design is unchanged.
+47. **The fault wake_no_rearm is caught at tt only.** MS2's gate on VSS: the loop's leakage lifts it 12.6 us
+    after EN's first rise at tt, not within the 20 us on state at slow (no figure), and within 0.49 us at fast
+    (wake bench, extracted core, hand runs on a patched copy). With the first bench's 10 us on states tt read
+    nothing either (dead), so the on states last 20 us: a late wake is read, not refused as a dead bias.
