@@ -9,9 +9,10 @@ thaboost wake: rails ramp with EN low, then three EN cycles (on, off); power-dow
 *   standby_ua          both rails, |mean I(VDDB)| + |mean I(VDDC)| over the last fifth of each off state after
 *                       the last ramp's end (the worst of them); refused while the current still rises
 *   wake_us             the worst on state: from EN's rising edge (an on state that starts before the last ramp's
-*                       end counts from that end) until I(VDDC) stays within 5 % of its value at the state's end
-*                       (meas::settle, as the startup bench's settle_us)
+*                       end counts from that end) until I(VDDC) stays within 5 % of its final value, read 1 % of
+*                       the state's length before EN's falling edge (meas::settle, as the startup bench's settle_us)
 *   wake_level_err_pct  each on state's final I(VDDC) against run 2's final I(VDDC), the worst by magnitude, signed
+*   (an off state's standby is read from its part after the last ramp's end: EN low through a long ramp)
 *   (+ wake_cN_us, wake_cN_level_err_pct per on state, standby_vddb_ua, standby_vddc_ua, ref_icore_ua)
 *   Nothing is printed for a dead bias (an on state or the reference under 70 uA at its end) or a failed read.
 * Scenarios by --at alone: the default is EN low through the ramp, then high (tramp=1m stretches the ramp); EN

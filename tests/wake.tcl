@@ -242,6 +242,15 @@ foreach {name what} {missing_ref ref missing_tran tran missing_par par garbled_r
     absent wake_${name}_nothing $f standby_ua wake_us wake_level_err_pct
     if {$rc != 0} { pass wake_${name}_rc } else { fail wake_${name}_rc "exit 0" }
 }
+# the final value is read 1 % of the state before its end: a 10 % step in the last 0.05 us of a 10 us state
+# (the next edge's charge) is not its level, nor does it count as leaving the band
+set tg {}; set yg {}
+for {set k 0} {$k <= 2000} {incr k} { set x [expr {$k*1e-8}]; lappend tg $x; lappend yg [expr {$x < 1e-6 ? 0.0 : ($x > 10.95e-6 ? 1.1e-4 : 1e-4)}] }
+set r [ok wake_guard { meas::wake_time $tg $yg 1e-6 11e-6 }]
+if {$r ne ""} {
+    near wake_guard_final [dict get $r final] 1e-4 1e-12
+    near wake_guard_time [dict get $r wake] 0.0 1e-12
+}
 raises wake_time_empty { meas::wake_time {0 1 2} {0 1 1} 2 1 }
 raises wake_standby_frac { meas::standby {0 1 2 3} {0 0 0 0} {0 0 0 0} 0 3 0.7 }
 
@@ -263,8 +272,8 @@ if {$rc} { fail wake_standin "ngspice failed: $msg (see [file join $d ng.log])" 
     # time point past EN's crossing, add a few ns (0.603-0.606 us read); a factor of 2 in tau reads 0.30 or 1.20
     near wake_standin_us [fig $f wake_us] [expr {0.2*$ln20}] 0.01
     near wake_standin_standby [fig $f standby_ua] 0.035 2e-4
-    near wake_standin_level [fig $f wake_level_err_pct] 0.6483 0.002
-    near wake_standin_level_c1 [fig $f wake_c1_level_err_pct] 0.0499 0.002
+    near wake_standin_level [fig $f wake_level_err_pct] 0.6463 0.002
+    near wake_standin_level_c1 [fig $f wake_c1_level_err_pct] 0.0479 0.002
     near wake_standin_ref [fig $f ref_icore_ua] [expr {168*1.0026}] 0.01
     if {$rc == 0} { pass wake_standin_rc } else { fail wake_standin_rc "exit $rc" }
 }

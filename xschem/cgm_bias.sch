@@ -62,18 +62,18 @@ C {lab_pin.sym} 580 -550 0 0 {name=l20 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 620 -550 0 1 {name=l21 sig_type=std_logic lab=VDDB}
 T {MS3 pmos W 1u L 0.5u ng 1: injects into NN while Z is low; off (Vgs ~ 0) once running} 540 -505 0 0 0.20 0.20 {}
 C {rb_trim.sym} -300 -300 0 0 {name=xrb}
-C {lab_pin.sym} -430 -360 0 0 {name=lrbnr sig_type=std_logic lab=NR}
-C {lab_pin.sym} -430 -240 0 0 {name=lrbvss sig_type=std_logic lab=VSR}
+C {lab_pin.sym} -430 -360 0 0 {name=lrbnr sig_type=std_logic lab=NRB}
+C {lab_pin.sym} -430 -240 0 0 {name=lrbvss sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -430 -330 0 0 {name=lrbt3 sig_type=std_logic lab=T3}
 C {lab_pin.sym} -430 -310 0 0 {name=lrbt2 sig_type=std_logic lab=T2}
 C {lab_pin.sym} -430 -290 0 0 {name=lrbt1 sig_type=std_logic lab=T1}
 C {lab_pin.sym} -430 -270 0 0 {name=lrbt0 sig_type=std_logic lab=T0}
 T {xrb rb_trim: R_B from NR to VSS, set by T3..T0 (code 8 untrimmed); its sizes and trim table are in rb_trim.sch} -520 -200 0 0 0.20 0.20 {}
-T {Power-down (EN = 0): MPD lifts PB to VDDB (MP1..MP4 and MS1 off), MND grounds NN (MN1, MN2 off), MRS opens R_B's foot (NR is left to float, see below),} -700 -1090 0 0 0.22 0.22 {}
+T {Power-down (EN = 0): MPD lifts PB to VDDB (MP1..MP4 and MS1 off), MND grounds NN (MN1, MN2 off), MRS opens R_B from NR (NR is left to float, see below),} -700 -1090 0 0 0.22 0.22 {}
 T {MVG grounds VG (the replica and, through R_G, M1 carry no current), MZ holds Z at VDDB (MS3 off) while MS2, gated by EN, is off: no fight, no static path.} -700 -1060 0 0 0.22 0.22 {}
 T {EN = 1 re-arms the start-up: MZ lets go, MS2 discharges Z (about 20 ns) after ENB has released NN, and MS3 injects as at the supply ramp. ENB: one inverter MI1/MI2 from VDDB.} -700 -1030 0 0 0.22 0.22 {}
 T {Sizes from the off leakage at ff / 85 C (Vgs = 0): nMOS leak least at the shortest L (halo), pMOS at the longest; each switch only holds a node the loop has let go.} -700 -1000 0 0 0.22 0.22 {}
-T {Why R_B's foot opens: with NR held at VSS, MNC2 (drain PB = VDDB) and MN2 sit at Vgs near 0 in series and leak 0.84 uA at ff / 85 C (op of the schematic, standby);} -700 -970 0 0 0.22 0.22 {}
+T {Why R_B is opened: with NR held at VSS, MNC2 (drain PB = VDDB) and MN2 sit at Vgs near 0 in series and leak 0.84 uA at ff / 85 C (op of the schematic, standby);} -700 -970 0 0 0.22 0.22 {}
 T {with MRS open the stack lifts NR to 91 mV, MN2 turns off harder and the stack carries 64 nA. MS4 (PB kick) is why each wake starts as a supply ramp: see its note.} -700 -940 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=MI1
 l=0.3u
@@ -174,8 +174,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 -80 0 1 {name=lmrst sig_type=std_logic lab=VSR}
-C {lab_pin.sym} -280 -20 0 1 {name=lmrsb sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 -80 0 1 {name=lmrst sig_type=std_logic lab=NR}
+C {lab_pin.sym} -280 -20 0 1 {name=lmrsb sig_type=std_logic lab=NRB}
 C {lab_pin.sym} -320 -50 0 0 {name=lmrsg sig_type=std_logic lab=EN}
 C {lab_pin.sym} -280 -50 0 1 {name=lmrsk sig_type=std_logic lab=VSS}
-T {MRS nmos W 80u L 0.13u ng 8: R_B's foot switch, open while EN = 0; on: 9 ohm at ss / -20 C / 1.08 V (as rb_trim's 40u switch at 17.5 ohm, halved), 0.1 % of R_B, taken out by the trim; 74 nA off at ff / 85 C} -360 -5 0 0 0.20 0.20 {}
+T {MRS nmos W 80u L 0.13u ng 8: R_B's head switch (NR to R_B's top NRB), open while EN = 0; at the top so that rb_trim's VSS stays the true VSS (its devices' body); on: about 9 ohm at ss / -20 C / 1.08 V (as rb_trim's 40u switch at 17.5 ohm, halved), 0.1 % of R_B, taken out by the trim} -360 -5 0 0 0.20 0.20 {}

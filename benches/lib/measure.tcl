@@ -628,17 +628,21 @@ proc meas::logic_runs {t v thr} {
     lappend runs [list $t1 [lindex $t end] $lvl]
 }
 
-# Wake time of an on state from t1 to t2: meas::settle of y counted from t1 over the samples before t2 (the next
-# edge; all of them when t2 is the run's last sample), tolerance tol of the value at the last of those samples.
-# Returns a dict: wake (s), final (that last value). The state must last tmin or more (settle's check).
-proc meas::wake_time {t y t1 t2 {tol 0.05} {tmin 5e-6}} {
+# Wake time of an on state from t1 to t2: meas::settle of y counted from t1 up to te = t2 - guard (t2 - t1), a
+# guard away from the next edge (whose charge, coupled in through the switches' overlap, moves the current
+# within the edge), tolerance tol of the value at te (interpolated). Returns a dict: wake (s), final (the value
+# at te). The state must last tmin or more up to te (settle's check).
+proc meas::wake_time {t y t1 t2 {tol 0.05} {tmin 5e-6} {guard 0.01}} {
     if {[llength $t] != [llength $y]} { error "wake_time: scale and values of unequal length" }
     if {!($t2 > $t1)} { error "wake_time: empty state $t1 to $t2" }
-    set last [lindex $t end]
+    if {!($guard >= 0.0 && $guard < 0.5)} { error "wake_time: guard $guard outside \[0, 0.5)" }
+    set te [expr {$t2 - $guard*($t2 - $t1)}]
+    if {$te > [lindex $t end]} { error "wake_time: state $t1 to $t2 outside the run" }
     set tt {}; set yy {}
     foreach ti $t yi $y {
-        if {$ti < $t2 || ($t2 >= $last && $ti == $last)} { lappend tt $ti; lappend yy $yi }
+        if {$ti < $te} { lappend tt $ti; lappend yy $yi }
     }
+    lappend tt $te; lappend yy [at $t $y $te]
     set w [settle $tt $yy $t1 $tol $tmin]
     dict create wake $w final [lindex $yy end]
 }

@@ -388,7 +388,8 @@ proc post::wake_figures {} {
                 lappend wakes [dict get $w wake]
                 lappend errs [expr {100.0*($fin - $iref)/$iref}]
             } else {
-                set s [meas::standby $t $ib $ic $t1 $t2 0.2 1e-9]
+                # the part of the state after the last ramp's end (EN low through a long ramp)
+                set s [meas::standby $t $ib $ic [expr {max($t1, $tend)}] $t2 0.2 1e-9]
                 if {[dict get $s tr] < $tend} { error "the off state from [format %.4g $t1] s is read from [format %.4g [dict get $s tr]] s, before the rails are up ([format %.4g $tend] s)" }
                 lappend stbys [dict get $s total]
                 lappend stby_ab [list [dict get $s a] [dict get $s b]]

@@ -7,9 +7,9 @@ wake bench on a known answer: a stand-in thaboost whose rail currents follow EN 
 * The corner here: 27 C, VDDB 1.20 V, VDDC 0.30 V (what signoff's header would set). Known answers:
 *   wake_us = tau ln 20 = 0.59915 us (each wake: x rises from 0 after 10 us off);
 *   standby_ua = 0.030 + 0.005 = 0.035 uA (both rails, x under 1e-17 in the read windows);
-*   the wakes end at 31, 61, 91 us (20 us on, 10 us off from 11 us) and the reference at 26 us (tend + 25 us),
-*   so the levels read 100 ((1 + 1e-4 k)/(1 + 26e-4) - 1) for k = 31, 61, 91: +0.0499, +0.3491, +0.6483 %;
-*   the worst is +0.6483.
+*   the wakes are read at 30.8, 60.8, 90.8 us (20 us on, 10 us off from 11 us, read 0.2 us before the fall) and
+*   the reference at 26 us (tend + 25 us), so the levels read 100 ((1 + 1e-4 k)/(1 + 26e-4) - 1) for k = 30.8,
+*   60.8, 90.8: +0.0479, +0.3471, +0.6463 %; the worst is +0.6463.
 .temp 27
 .param vdd=1.2
 .param vcore=0.3
