@@ -9,7 +9,7 @@ T {Ports: VDDB VSS NR PB NN VG EN T3 T2 T1 T0. VDDB 1.08-1.32 V; T3..T0 the stat
 T {Start-up: MS2 holds Z low while the loop is off, so MS3 injects into NN; once PB drops, MS1 (copy of MP2, 8 uA)} -700 -850 0 0 0.22 0.22 {}
 T {pulls Z to within 15 mV of VDDB and MS3 is off (6 pA at tt, 0.5 nA at fast, against an 8 uA loop).} -700 -820 0 0 0.22 0.22 {}
 T {Operating point at tt (hand transient, 12 us after a 1 us ramp, with the eight-instance replica of that time): NR 0.063 V, PB 0.665 V, NN 0.213 V, Z 1.186 V, VG 0.380 V. I(VDDB) with the present two-instance replica: 41.4 uA (gm_mirror.sch).} -700 -790 0 0 0.22 0.22 {}
-T {Currents at tt: R_B 8.1 uA (from MN2), MS1/MS2 1.2 uA (the only static start-up current), MS3 6 pA (off). Standby (EN = 0): 0.007 / 0.001 / 0.355 uA at tt / slow / fast, both rails (wake bench).} -700 -760 0 0 0.22 0.22 {}
+T {Currents at tt: R_B 8.1 uA (from MN2), MS1/MS2 1.2 uA (the only static start-up current), MS3 6 pA (off). Standby (EN = 0): 0.0069 / 0.0012 / 0.362 uA at tt / slow / fast, both rails (wake bench, lna_core extracted).} -700 -760 0 0 0.22 0.22 {}
 T {Without MS3 the loop stays in its zero state at slow after a 1 us ramp (0.1 uA in M1): the start-up is needed there.} -700 -730 0 0 0.22 0.22 {}
 C {iopin.sym} -700 -700 0 0 {name=p1 lab=VDDB}
 C {iopin.sym} -700 -660 0 0 {name=p2 lab=VSS}
@@ -74,7 +74,7 @@ T {MVG grounds VG (the replica and, through R_G, M1 carry no current), MZ holds 
 T {EN = 1 re-arms the start-up: MZ lets go, MS2 discharges Z (about 20 ns) after ENB has released NN, and MS3 injects as at the supply ramp. ENB: one inverter MI1/MI2 from VDDB.} -700 -1030 0 0 0.22 0.22 {}
 T {Sizes from the off leakage at ff / 85 C (Vgs = 0): nMOS leak least at the shortest L (halo), pMOS at the longest; each switch only holds a node the loop has let go.} -700 -1000 0 0 0.22 0.22 {}
 T {Why R_B is opened: with NR held at VSS, MNC2 (drain PB = VDDB) and MN2 sit at Vgs near 0 in series and leak 0.84 uA at ff / 85 C (op of the schematic, standby);} -700 -970 0 0 0.22 0.22 {}
-T {with MRS open the stack lifts NR to 91 mV, MN2 turns off harder and the stack carries 64 nA. MS4 (PB kick) is why each wake starts as a supply ramp: see its note.} -700 -940 0 0 0.22 0.22 {}
+T {with MRS open the stack lifts NR to 88 mV, MN2 turns off harder and the stack carries 72 nA (same op). MS4 (PB kick) is why each wake starts as a supply ramp: see its note.} -700 -940 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -550 0 0 {name=MI1
 l=0.3u
 w=0.3u
@@ -178,4 +178,4 @@ C {lab_pin.sym} -280 -80 0 1 {name=lmrst sig_type=std_logic lab=NR}
 C {lab_pin.sym} -280 -20 0 1 {name=lmrsb sig_type=std_logic lab=NRB}
 C {lab_pin.sym} -320 -50 0 0 {name=lmrsg sig_type=std_logic lab=EN}
 C {lab_pin.sym} -280 -50 0 1 {name=lmrsk sig_type=std_logic lab=VSS}
-T {MRS nmos W 80u L 0.13u ng 8: R_B's head switch (NR to R_B's top NRB), open while EN = 0; at the top so that rb_trim's VSS stays the true VSS (its devices' body); on: about 9 ohm at ss / -20 C / 1.08 V (as rb_trim's 40u switch at 17.5 ohm, halved), 0.1 % of R_B, taken out by the trim} -360 -5 0 0 0.20 0.20 {}
+T {MRS nmos W 80u L 0.13u ng 8: R_B's head switch (NR to R_B's top NRB), open while EN = 0; at the top so that rb_trim's VSS stays the true VSS (its devices' body); on: about 9 ohm at ss / -20 C / 1.08 V (as rb_trim's 40u switch at 17.5 ohm, halved), 0.1 % of R_B, taken out by the trim; 55 fF on NR; 72 nA off at ff / 85 C} -360 -5 0 0 0.20 0.20 {}

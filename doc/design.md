@@ -445,12 +445,14 @@ edit) gives 1.88 / 2.20 / 1.69 dB.
 MND (0.3u/0.13u, gate ENB) grounds NN, so MN1 and MN2 are off; MVG (0.3u/0.13u, gate ENB) grounds VG, so the
 replica and, through R_G, M1 carry no current. The start-up is held off by MZ (pMOS 0.3u/0.3u, gate EN), which
 holds Z at VDDB (MS3 off) while MS2, whose gate moved from VDDB to EN, is off as well: no fight and no static
-current in standby. R_B's foot opens (MRS, 80u/0.13u, gate EN), so NR is not held at VSS: a grounded NR leaves
-MNC2 (drain on PB = VDDB) and MN2 in series at Vgs near 0, and that stack leaked 0.84 uA at ff / 85 C (op of
-the schematic with EN = 0, first cut); with the foot open the stack lifts NR to 91 mV, turns MN2 off harder and
-carries 64 nA (same op). Each new switch is sized by its off leakage at ff / 85 C (Vgs = 0, hand deck of single
-devices): the kit's nMOS leaks least at the shortest L (0.33 nA for 0.15u/0.13u at 0.45 V, 5 nA for 0.15u/1u,
-its halo), its pMOS least at long L, and each switch only holds a node the loop has already let go.
+current in standby. R_B is opened from NR (MRS, 80u/0.13u, gate EN, between NR and R_B's top, so that rb_trim's
+VSS stays the true VSS of its devices' bodies). So NR is not held at VSS, though architecture section 5b asks
+for it: with NR grounded through R_B, MNC2 (drain on PB = VDDB) and MN2 sit in series at Vgs near 0 and leaked
+0.84 uA at ff / 85 C (op of the schematic with EN = 0, first cut); with R_B opened the stack lifts NR to 88 mV,
+turns MN2 off harder and carries 72 nA (same op), and NR carries no current to VSS. Each new switch is sized by
+its off leakage at ff / 85 C (Vgs = 0, hand deck of single devices): the kit's nMOS leaks least at the shortest
+L (0.33 nA for 0.15u/0.13u at 0.45 V, 5 nA for 0.15u/1u, its halo), its pMOS least at long L, and each switch
+only holds a node the loop has already let go.
 
 **What EN = 1 does.** MZ lets go, ENB releases NN and VG within the inverter's delay, and MS2 (1.2 uA) discharges
 Z in about 20 ns, so MS3 injects into an NN that is no longer grounded. MS3 alone did not start the loop quickly
@@ -462,35 +464,40 @@ EN tied to VDDB the same MS4 acts at the supply ramp, where PB starts at 0 anywa
 
 **What the new devices add.** At tt's operating point (op of the schematic, PSP's junction and overlap
 capacitances): VG +0.30 fF (MVG; VG carries 15 fF of wire and the replica's gates), NN +0.30 fF (MND; NN carries
-about 1.4 pF of MN1/MN2 gates), PB +1.1 fF (MPD 0.75 fF, MS4 0.39 fF; about 1 pF of pMOS gates), R_B's foot
-56 fF (MRS; 0.44 ns against R_B). Off leakage into the loop at ff / 85 C: under 1 nA from each of MPD, MND, MVG
-against the loop's 8 uA and the replica's 20 uA. MRS's on-resistance (about 9 ohm at ss / -20 C, half of
-rb_trim's 40u switch) lengthens R_B by about 0.1 %: I(VDDC) at tt falls from 165.84 to 165.68 uA. What that
-moves (signoff sim, lna_core extracted, cgm_bias and gate_feed schematic, trim code 8; before = ea76c4a, after
-= this power-down):
+about 1.4 pF of MN1/MN2 gates), PB +1.1 fF (MPD 0.75 fF, MS4 0.39 fF; about 1 pF of pMOS gates), NR +55 fF
+(MRS: 18 fF junction, 38 fF overlap to EN; 0.43 ns against R_B). Off leakage into the loop at ff / 85 C: under
+1 nA from each of MPD, MND, MVG against the loop's 8 uA and the replica's 20 uA. MRS's on-resistance (about 9
+ohm at ss / -20 C, half of rb_trim's 40u switch) lengthens R_B by about 0.1 %: I(VDDC) at tt falls from 165.84
+to 165.62 uA. What that moves (signoff sim, lna_core extracted, cgm_bias and gate_feed schematic, trim code 8;
+before = ea76c4a, after = this power-down):
 
 | bench, corner | before | after |
 |---|---|---|
-| rf tt: gain / S11 / NF | 13.771 dB / -18.256 dB / 5.4462 dB | 13.767 dB / -18.273 dB / 5.4477 dB |
-| rf slow | 11.137 / -17.595 / 5.2367 | 11.132 / -17.612 / 5.2383 |
-| rf fast | 13.141 / -14.306 / 5.7367 | 13.136 / -14.316 / 5.7384 |
-| stab kmin tt / slow / fast | 2.5465 / 3.1813 / 2.3029 | 2.5467 / 3.1816 / 2.3032 |
-| startup tramp=1u tt: settle_us, icore_ua, p_total_uw, p_core_uw | 0.0282, 165.84, 99.94, 49.75 | 0.0281, 165.68, 99.84, 49.71 |
-| startup tramp=1u slow | 0.2501, 122.44, 66.57, 33.06 | 0.2283, 122.31, 66.50, 33.02 |
-| startup tramp=1u fast | 0, 229.24, 149.53, 75.65 | 0, 228.97, 149.34, 75.56 |
+| rf tt: gain / S11 / NF | 13.771 dB / -18.256 dB / 5.4462 dB | 13.765 dB / -18.278 dB / 5.4483 dB |
+| rf slow | 11.137 / -17.595 / 5.2367 | 11.131 / -17.615 / 5.2386 |
+| rf fast | 13.141 / -14.306 / 5.7367 | 13.129 / -14.333 / 5.7412 |
+| stab kmin tt / slow / fast | 2.5465 / 3.1813 / 2.3029 | 2.5468 / 3.1816 / 2.3036 |
+| startup tramp=1u tt: settle_us, icore_ua, p_total_uw, p_core_uw | 0.0282, 165.84, 99.94, 49.75 | 0.0021, 165.62, 99.81, 49.69 |
+| startup tramp=1u slow | 0.2501, 122.44, 66.57, 33.06 | 0.2305, 122.29, 66.49, 33.02 |
+| startup tramp=1u fast | 0, 229.24, 149.53, 75.65 | 0, 228.54, 149.05, 75.42 |
 
 The wake bench itself (benches/wake.spice: rails ramp in 1 us with EN low, 10 us off, then 20 us on and 10 us
 off three times; a second transient of the same deck with EN tied high gives the reference level; same runs):
 
 | corner | standby_ua (VDDB + VDDC) | wake_us (worst of 3) | wake_level_err_pct (worst) |
 |---|---|---|---|
-| tt | 0.0072 (0.0022 + 0.0050) | 0.315 | +0.010 |
-| slow | 0.0011 (0.0009 + 0.0002) | 0.572 | +0.062 |
-| fast | 0.355 (0.071 + 0.284) | 0.179 | -0.082 |
+| tt | 0.0069 (0.0019 + 0.0050) | 0.313 | -0.0001 |
+| slow | 0.0012 (0.0010 + 0.0002) | 0.570 | -6e-8 |
+| fast | 0.362 (0.078 + 0.284) | 0.176 | +2e-7 |
 
 At fast the standby is M1's own leakage (80u/0.2u at Vgs = 0 and Vds = 0.33 V: 0.28 uA at ff / 85 C) plus the
-MNC2/MN2 stack through the open foot; the tt goal of 0.1 uA is met 14 times over. The rows `standby` (at most
-1 uA), `wake` (at most 2 us) and `wake_level` (within +-1 %) are the project's own, at every corner. EN high
-before the rails (`--at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`, tt): the rails' start-up
-settles 0.028 us after their ramp, the three wakes 0.314 us, standby 0.0065 uA. Not run: the wake bench under
-mismatch, the crossings of architecture section 7, and cgm_bias drawn (it stays schematic).
+MNC2/MN2 stack through the open MRS; the tt goal of 0.1 uA is met 14 times over. Each wake settles to the ramp's
+level within 2e-4 %: the level is read 1 % of the on state before EN's fall, since the falling edge's charge,
+coupled in through MRS's overlap, moves I(VDDC) by up to 2 % within the edge (0.34 % when read at the last
+sample before it). The rows `standby` (at most 1 uA), `wake` (at most 2 us) and `wake_level` (within +-1 %) are
+the project's own, at every corner. Two crossings by --at alone (recorded later outside CI): EN low through a
+1 ms ramp, then high (`--at tramp=1m`, slow): wake 0.600 us, standby 0.0012 uA; EN high before the rails
+(`--at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`, tt): the rails' start-up settles 0.028 us after
+their ramp, the three wakes 0.313 us, standby 0.0067 uA (in that order the on states last 10 us and the off
+states 20 us). Not run: the wake bench under mismatch, the crossing corners of architecture section 7, the
+model bench after this change, and cgm_bias drawn (it stays schematic).

@@ -215,14 +215,20 @@ from the schematic (no layout exists yet) unless marked otherwise.
     the start-up is armed (0.32 / 0.57 / 0.18 us at tt / slow / fast).
 45. **Standby with NR grounded missed 1 uA at fast.** With R_B left to ground NR, standby read 1.13 uA at fast
     (0.85 uA on VDDB, 0.28 uA on VDDC, wake bench). Cause: MNC2 (drain on PB = VDDB) and MN2 in series at Vgs
-    near 0 leak 0.84 uA at ff / 85 C (op of the schematic with EN = 0). Fix: R_B's foot opens in standby (MRS,
-    80u/0.13u, 0.1 % of R_B when on): NR floats to 91 mV, the stack carries 64 nA, standby 0.355 uA at fast.
-    NR is therefore not held at VSS in standby, as architecture section 5b asks; it carries no current.
+    near 0 leak 0.84 uA at ff / 85 C (op of the schematic with EN = 0). Fix: R_B is opened from NR in standby
+    (MRS, 80u/0.13u, 0.1 % of R_B when on; first at R_B's foot, then at its head so that rb_trim's VSS stays
+    the bodies' true VSS): NR floats to 88 mV, the stack carries 72 nA, standby 0.362 uA at fast. NR is
+    therefore not held at VSS in standby, though architecture section 5b asks for it; it carries no current.
 46. **The kick MS4 made the planted start-up cut pass.** With MS3's drain cut (tests/faults/startup_cut.patch
     as it was) MS4 alone started the loop 0.61 us after a 1 us ramp at slow, inside the 2 us budget. Fix: the
     patch cuts both (MS3's drain and MS4's source on nets of their own): 5.16 us at slow (startup bench,
     extracted core, hand run on a patched copy). The design is unchanged.
-47. **The fault wake_no_rearm is caught at tt only.** MS2's gate on VSS: the loop's leakage lifts it 12.6 us
-    after EN's first rise at tt, not within the 20 us on state at slow (no figure), and within 0.49 us at fast
+47. **The fault wake_no_rearm is caught at tt only.** MS2's gate on VSS: the loop's leakage lifts it 11.0-11.4
+    us after EN's rise at tt, not within the 20 us on state at slow (no figure), and within 0.50 us at fast
     (wake bench, extracted core, hand runs on a patched copy). With the first bench's 10 us on states tt read
     nothing either (dead), so the on states last 20 us: a late wake is read, not refused as a dead bias.
+48. **The first wake level read the next edge.** Read at the last sample before EN's falling crossing, each
+    wake's level stood 0.34 / 0.44 / 0.20 % above the ramp's at tt / slow / fast once MRS sat at R_B's head:
+    the falling edge's charge, through MRS's overlap onto NR, moves I(VDDC) by up to 2 % within the 1 ns edge.
+    Fix: the level (and the settling band's final value) is read 1 % of the on state before its end (0.2 us):
+    within 2e-4 % at every corner. Tested with a step in the last 0.5 % of a state (tests/wake.tcl).
