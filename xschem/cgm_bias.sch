@@ -10,7 +10,7 @@ T {Start-up: MS2 holds Z low while the loop is off, so MS3 injects into NN; once
 T {pulls Z to within 15 mV of VDDB and MS3 is off (6 pA at tt, 0.5 nA at fast, against an 8 uA loop).} -700 -820 0 0 0.22 0.22 {}
 T {Operating point at tt (hand transient, 12 us after a 1 us ramp, with the eight-instance replica of that time): NR 0.063 V, PB 0.665 V, NN 0.213 V, Z 1.186 V, VG 0.380 V. I(VDDB) with the present two-instance replica: 41.4 uA (gm_mirror.sch).} -700 -790 0 0 0.22 0.22 {}
 T {Currents at tt: R_B 8.1 uA (from MN2), MS1/MS2 1.2 uA (the only static start-up current), MS3 6 pA (off). Standby (EN = 0): 0.0069 / 0.0012 / 0.362 uA at tt / slow / fast, both rails (wake bench, lna_core extracted).} -700 -760 0 0 0.22 0.22 {}
-T {Without MS3 the loop stays in its zero state at slow after a 1 us ramp (0.1 uA in M1): the start-up is needed there.} -700 -730 0 0 0.22 0.22 {}
+T {Without MS3 and MS4 the loop leaves its zero state only by leakage, 5.2 us after a 1 us ramp at slow (startup bench, extracted core); MS4 alone starts it in 0.61 us.} -700 -730 0 0 0.22 0.22 {}
 C {iopin.sym} -700 -700 0 0 {name=p1 lab=VDDB}
 C {iopin.sym} -700 -660 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -700 -620 0 0 {name=p3 lab=NR}
@@ -68,10 +68,10 @@ C {lab_pin.sym} -430 -330 0 0 {name=lrbt3 sig_type=std_logic lab=T3}
 C {lab_pin.sym} -430 -310 0 0 {name=lrbt2 sig_type=std_logic lab=T2}
 C {lab_pin.sym} -430 -290 0 0 {name=lrbt1 sig_type=std_logic lab=T1}
 C {lab_pin.sym} -430 -270 0 0 {name=lrbt0 sig_type=std_logic lab=T0}
-T {xrb rb_trim: R_B from NR to VSS, set by T3..T0 (code 8 untrimmed); its sizes and trim table are in rb_trim.sch} -520 -200 0 0 0.20 0.20 {}
+T {xrb rb_trim: R_B from NRB (NR through MRS) to VSS, set by T3..T0 (code 8 untrimmed); its sizes and trim table are in rb_trim.sch} -520 -200 0 0 0.20 0.20 {}
 T {Power-down (EN = 0): MPD lifts PB to VDDB (MP1..MP4 and MS1 off), MND grounds NN (MN1, MN2 off), MRS opens R_B from NR (NR is left to float, see below),} -700 -1090 0 0 0.22 0.22 {}
 T {MVG grounds VG (the replica and, through R_G, M1 carry no current), MZ holds Z at VDDB (MS3 off) while MS2, gated by EN, is off: no fight, no static path.} -700 -1060 0 0 0.22 0.22 {}
-T {EN = 1 re-arms the start-up: MZ lets go, MS2 discharges Z (about 20 ns) after ENB has released NN, and MS3 injects as at the supply ramp. ENB: one inverter MI1/MI2 from VDDB.} -700 -1030 0 0 0.22 0.22 {}
+T {EN = 1 re-arms the start-up: MZ lets go, MS2 discharges Z (about 20 ns) after ENB has released NN, MS3 injects and MS4 kicks PB, as at the supply ramp. ENB: one inverter MI1/MI2 from VDDB.} -700 -1030 0 0 0.22 0.22 {}
 T {Sizes from the off leakage at ff / 85 C (Vgs = 0): nMOS leak least at the shortest L (halo), pMOS at the longest; each switch only holds a node the loop has let go.} -700 -1000 0 0 0.22 0.22 {}
 T {Why R_B is opened: with NR held at VSS, MNC2 (drain PB = VDDB) and MN2 sit at Vgs near 0 in series and leak 0.84 uA at ff / 85 C (op of the schematic, standby);} -700 -970 0 0 0.22 0.22 {}
 T {with MRS open the stack lifts NR to 88 mV, MN2 turns off harder and the stack carries 72 nA (same op). MS4 (PB kick) is why each wake starts as a supply ramp: see its note.} -700 -940 0 0 0.22 0.22 {}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1420 -580 0 1 {name=lmpdt sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} 1420 -520 0 1 {name=lmpdb sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1380 -550 0 0 {name=lmpdg sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1420 -550 0 1 {name=lmpdk sig_type=std_logic lab=VDDB}
-T {MPD pmos W 1u L 0.3u: PB to VDDB while EN = 0; off when on: under 1 nA into PB against the loop's 8 uA} 1340 -505 0 0 0.20 0.20 {}
+T {MPD pmos W 1u L 0.3u: PB to VDDB while EN = 0; off while EN = 1: under 1 nA into PB against the loop's 8 uA} 1340 -505 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -550 0 0 {name=MZ
 l=0.3u
 w=0.3u
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1820 -580 0 1 {name=lmzt sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} 1820 -520 0 1 {name=lmzb sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1780 -550 0 0 {name=lmzg sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1820 -550 0 1 {name=lmzk sig_type=std_logic lab=VDDB}
-T {MZ pmos W 0.3u L 0.3u: holds Z at VDDB (MS3 off) while EN = 0, against MS2's and MS3's leakage only} 1740 -505 0 0 0.20 0.20 {}
+T {MZ pmos W 0.3u L 0.3u: holds Z at VDDB (MS3 off) while EN = 0, against MS2's leakage only (MS1 is off)} 1740 -505 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=MND
 l=0.13u
 w=0.3u
