@@ -13,11 +13,14 @@ thaboost wake: rails ramp with EN low, then three EN cycles (on, off); power-dow
 *                       the state's length before EN's falling edge (meas::settle, as the startup bench's settle_us)
 *   wake_level_err_pct  each on state's final I(VDDC) against run 2's final I(VDDC), the worst by magnitude, signed
 *   (an off state's standby is read from its part after the last ramp's end: EN low through a long ramp)
-*   (+ wake_cN_us, wake_cN_level_err_pct per on state, standby_vddb_ua, standby_vddc_ua, ref_icore_ua)
-*   Nothing is printed for a dead bias (an on state or the reference under 70 uA at its end) or a failed read.
-* Scenarios by --at alone: the default is EN low through the ramp, then high (tramp=1m stretches the ramp); EN
-* high before the rails: en_abs=1 en=1 en_on=0 tdb=5u tdc=5u (EN from a rail of its own at {vdd}, high from
-* t = 0; its first on state is the rails' start-up, counted from the last ramp's end).
+*   (+ wake_cN_us, wake_cN_level_err_pct per on state, standby_sN_ua per off state, standby_vddb_ua and
+*   standby_vddc_ua of the worst, ref_icore_ua, ref_settle_us)
+*   Nothing is printed for a dead bias (an on state or the reference under 70 uA at its end; the post exits 0,
+*   saying why, so the rows fail as unmeasured) or a failed read (exit 1).
+* Scenarios by --at alone: the default is EN low through the ramp, then high (--at tramp=1m stretches the
+* ramp); EN high before the rails: --at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u (EN from a rail
+* of its own at {vdd}, high from t = 0; its first on state is the rails' start-up, counted from the last ramp's
+* end; the pulse's ton is then the off state, so on states last 10 us and off states 20 us).
 .param tramp=1u tdb=0 tdc=0
 .param tend={max(tdb, tdc) + tramp}
 .include ../netlist/thaboost.spice
@@ -30,8 +33,8 @@ xmix OUT 0 mixer
 * EN a pulse train at VDDB level through 1 kohm (benches/drive.spice)
 .include drive.spice
 * the EN schedule: 10 us off after the ramp, then 20 us on and 10 us off, three times. The off state settles
-* within about 1 us and the standby check reads its last 2 us; a wake settles within 0.6 us at every corner,
-* but an on state lasts 20 us so that a wake the loop's leakage lifts late (10.6-12.6 us at tt with the
+* within about 1 us and the standby check reads its last fifth; a wake settles within 0.6 us at every corner,
+* but an on state lasts 20 us so that a wake the loop's leakage lifts late (11.0-11.4 us at tt with the
 * start-up not re-armed: the planted fault wake_no_rearm) is read as late, not refused as a dead bias; the
 * settling check needs an on state of at least 5 us.
 * (after the include: drive.spice's own ton would win otherwise)
