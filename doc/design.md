@@ -499,5 +499,7 @@ the project's own, at every corner. Two crossings by --at alone (recorded later 
 1 ms ramp, then high (`--at tramp=1m`, slow): wake 0.600 us, standby 0.0012 uA; EN high before the rails
 (`--at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`, tt): the rails' start-up settles 0.028 us after
 their ramp, the three wakes 0.313 us, standby 0.0067 uA (in that order the on states last 10 us and the off
-states 20 us). Not run: the wake bench under mismatch, the crossing corners of architecture section 7, the
-model bench after this change, and cgm_bias drawn (it stays schematic).
+states 20 us). The model bench after this change (same kind of runs): gain_err_db 0.0015 / 0.0013 / 0.0007,
+iip3_dbm -0.89 / -4.64 / +1.72 at tt / slow / fast; rg_strap on a patched copy still reads 1.60 / 1.78 / 1.43 dB.
+Not run: the wake bench under mismatch, the crossing corners of architecture section 7, the gm bench, and
+cgm_bias drawn (it stays schematic).
