@@ -24,7 +24,7 @@ SHELL   := /bin/bash
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS   := lna_core cgm_bias gate_feed
-BENCHES := rf stab gm startup tran model
+BENCHES := rf stab gm startup tran model wake
 # `make` runs these (about a minute on 8 cores once the core is drawn); the tran bench, the whole LNA from the
 # supply ramp at 1/100 of a period, takes about 13 minutes at tt on the extracted core: `make typ-tran`
 TYP_BENCHES := $(filter-out tran,$(BENCHES))
