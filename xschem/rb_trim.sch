@@ -17,9 +17,9 @@ T {the kit's L 0.5 um (50 ohm at W 4u; at W 2u, L 0.5 um is already 100 ohm). Le
 T {Switches: all seven sg13_lv_nmos W 80u L 0.13u ng 8. R_on 8.6-9.9 ohm at ss -20 C, gate at 1.08 V, source 0-60 mV (runs/trim_switch_ron.spice); 7.5-8.2 ohm at tt 27 C. At most six in series (codes 0-7)} -700 -1195 0 0 0.22 0.22 {}
 T {make 59 ohm at slow, 0.7 % of R_B (8.05 kohm at code 7); at codes 8-15 at most four, 40 ohm of 6.15 kohm (0.65 %). R_on moves by 1-2 ohm a switch from tt to ss -20 C: under 0.2 % of R_B.} -700 -1170 0 0 0.22 0.22 {}
 T {Off: 62 nA at ff 85 C with 60 mV across (hand op); an off switch sees at most about 20 mV (M3 across R3 and the b-chain, 2.4 kohm at 8 uA), a shunt near 0.6 Mohm: R_B within 0.1 %.} -700 -1145 0 0 0.22 0.22 {}
-T {Trim table (gm bench search, tt, 27 C, 1.20 / 0.30 V, lna_core extracted, cgm_bias schematic, nominal): gm at codes 0..15 = 2.707 2.770 2.837 2.906 2.987 3.064 3.149 3.237} -700 -1115 0 0 0.22 0.22 {}
-T {3.326 3.402 3.483 3.567 3.666 3.761 3.862 3.970 mS; code 0 -18.60 %, code 15 +19.36 % of code 8; steps 2.29 % (7 to 8) to 2.78 % (14 to 15), gm rising at every code.} -700 -1090 0 0 0.22 0.22 {}
-T {Same bench, 30 fixed-seed mismatch samples at tt: code 0 -19.5 to -18.0 %, code 15 +18.6 to +20.5 %, steps 2.21-2.95 %. Nominal at slow / fast: -18.61 / -18.37 % and +19.35 / +19.14 %, steps up to 2.80 / 2.77 %.} -700 -1065 0 0 0.22 0.22 {}
+T {Trim table (gm bench search, tt, 27 C, 1.20 / 0.30 V, lna_core extracted, cgm_bias schematic with its power-down switch MRS in series with R_B, nominal; make, commit 3a8f3ce): gm at codes 0..15 =} -700 -1115 0 0 0.22 0.22 {}
+T {2.705 2.767 2.835 2.904 2.984 3.061 3.146 3.234 3.323 3.399 3.479 3.564 3.662 3.757 3.858 3.965 mS; code 0 -18.59 %, code 15 +19.34 % of code 8; steps 2.28 % to 2.78 % (14 to 15), gm rising at every code.} -700 -1090 0 0 0.22 0.22 {}
+T {Same bench before MRS (R_B 0.1 % shorter), 30 fixed-seed mismatch samples at tt: code 0 -19.5 to -18.0 %, code 15 +18.6 to +20.5 %, steps 2.21-2.95 %. Nominal at slow / fast: -18.61 / -18.37 % and +19.35 / +19.14 %, steps up to 2.80 / 2.77 %.} -700 -1065 0 0 0.22 0.22 {}
 C {iopin.sym} -700 -700 0 0 {name=p1 lab=NR}
 C {iopin.sym} -700 -660 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -620 0 0 {name=p3 lab=T3}
