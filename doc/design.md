@@ -524,3 +524,37 @@ the project's own, at every corner. Two crossings by --at alone (recorded later 
 their ramp, the three wakes 0.313 us, standby 0.0067 uA (in that order the on states last 10 us and the off
 states 20 us). Not run in these runs: the wake bench under mismatch, the gm bench, and cgm_bias drawn (it stays schematic);
 the crossings are in runs/crossings.md part 5.
+
+## 10. The four-bit bias trim (architecture section 5a, R-9)
+
+**What it is (xschem/rb_trim.sch, inside cgm_bias).** R_B is RBT + a-chain(T2 T1 T0) + (T3 = 0) x (R3 +
+b-chain(T2 T1 T0)): each low bit drives two switches, one in each chain, and T3's one switch shorts R3 and the
+b-chain together, so codes 8-15 step by the a-chain alone and codes 0-7 by both. gm goes as R_B^-0.754 to
+R_B^-0.777 over 6.0-10.1 kohm (gm bench at tt, 27 C, nominal rails, on a scratch chain of 16 equal-ohm steps,
+extracted core), so equal-ohm steps would run from 1.9 % at code 0 to 3.8 % at code 15 (doc/failures.md item
+45); the two slopes keep every step at 2.3-2.8 %. All segments are rppd W 4u (one width, for the chain's drawing
+side by side), all seven switches sg13_lv_nmos 80u/0.13u (R_on 8.6-9.9 ohm at ss / -20 C / 1.08 V; at most six
+in series, 0.7 % of R_B). Sizes, the fit and the trim table are in the schematic's text.
+
+**What it reaches** (gm bench's search at 27 C and 1.20 / 0.30 V, lna_core extracted, cgm_bias schematic,
+nominal; `make` at commit 3a8f3ce): code 0 -18.59 %, code 15 +19.34 % of code 8, steps 2.28-2.78 %, gm rising
+at every code; at slow and fast (same bench, the corner's process at 27 C and nominal rails) -18.61 / -18.37 %
+and +19.35 / +19.14 %, steps up to 2.80 / 2.77 % (before the power-down's MRS joined R_B, which lengthens it by
+0.1 %). The project's rows `trim_lo`, `trim_hi`, `trim_step_max` (3 %) and `trim_step_min` (1 %: every code a
+setting of its own) hold these at tt; `gm_trimmed` holds the trimmed gm at 3.33 mS +-6 % over the 30 samples at
+every corner (the README's table gives this landing's CI figures).
+
+**Over mismatch** (gm bench, 30 fixed-seed samples a corner, extracted core, before MRS): trimmed gm 3.289-3.365
+mS at tt, 3.163-3.310 mS at slow, 3.367-3.521 mS at fast; untrimmed (code 8) 2.985-3.596, 2.636-3.310 and
+3.444-3.982 mS; codes chosen 5-12, 8-15 and 1-9. No sample ran past an end, but one slow sample needed code 15
+(3.331 mS at 27 C): the up-range has no room left at slow. The fast edge (3.521 mS against 3.53) is the bias's
+drift from the 27 C search to 85 C and 1.32 / 0.33 V (4.6 % for that sample, 3.2 % nominal), not the trim's
+step: a finer trim would not move it.
+
+**The replica shrink (a goal, not a row: total at most 85 uW at tt).** Tried on a scratch copy of gm_mirror,
+schematic, not committed (the replica sits in the drawn core): one replica instance (M1/16), MP3 12.5u, MC
+10u ng 2, RD 272 ohm to keep the source drop. At slow over 30 samples the untrimmed gm spreads more (2.759-3.589
+mS, sigma 0.226 against 0.178 mS as drawn) and the trim still holds it (3.142-3.338 mS, codes 5-13); at tt the
+total is 90.5 uW at code 8 (52.0 uW on the core rail, since the untrimmed gm moves up), about 88 uW with the
+core trimmed back to 49.8 uW: above the 85 uW goal (doc/failures.md item 53). Not taken: it would redraw the
+core for 10 uW and leave the goal unmet; the next saving lies in the loop's 2 x 8 uA.

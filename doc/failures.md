@@ -266,3 +266,10 @@ from the schematic (no layout exists yet) unless marked otherwise.
     the falling edge's charge, through MRS's overlap onto NR, moves I(VDDC) by up to 2 % within the 1 ns edge.
     Fix: the level (and the settling band's final value) is read 1 % of the on state before its end (0.2 us):
     within 2e-4 % at every corner. Tested with a step in the last 0.5 % of a state (tests/wake.tcl).
+
+53. **Halving the replica did not reach the 85 uW goal.** With the four-bit trim holding gm at slow (3.142-3.338
+    mS over 30 samples with a one-instance replica, schematic, scratch copy of gm_mirror), the total at tt was
+    90.5 uW at code 8 and about 88 uW with the core trimmed back: the replica's 10 uA saved 12 uW on VDDB, but
+    the untrimmed part draws more on VDDC and the loop (2 x 8 uA), MD and the start-up remain. Cause: the
+    replica is a third of the bias current, not most of it. Not mended: the drawn core keeps its two-instance
+    replica (doc/design.md section 10); the goal stays open as a goal.
