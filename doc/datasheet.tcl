@@ -267,6 +267,21 @@ proc ds::postlog {path names} {
     }
     return $d
 }
+# the gm bench's lines of runs/crossings.md part 7 (the trim against the secondary's DC resistance): a list of
+# {scale gm_untrimmed_ms trim_code gm_ms}, in the record's order; a line without one of the figures fails
+proc ds::rsec_rows {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {![regexp {^\s+gm tt xfmr_rsec_scale=([0-9.eE+-]+)[^:]*: (.*)$} $l -> x figs]} continue
+        set d [dict create]
+        foreach kv [split $figs ,] { if {[regexp {^([a-z_0-9]+)=(\S+)$} [string trim $kv] -> k v]} { dict set d $k $v } }
+        foreach k {gm_untrimmed_ms trim_code gm_ms} {
+            if {![dict exists $d $k] || ![meas::finite [dict get $d $k]]} { error "runs/crossings.md: the line at xfmr_rsec_scale=$x has no $k" }
+        }
+        lappend out [list $x [dict get $d gm_untrimmed_ms] [dict get $d trim_code] [dict get $d gm_ms]]
+    }
+    return $out
+}
 # a recorded CSV with a fixed header: a list of field lists (a missing file: ""; garbled: an error)
 proc ds::csv_read {path header} {
     if {![file exists $path]} { return "" }
@@ -445,7 +460,7 @@ foreach c $ds::corners_order {
 set pl [join [lmap c $ds::corners_order { string cat "'$ds::work/rf_$c.dat' u 1:COL w l lw 1.5 lc rgb '[dict get $cols $c]' t '$c'" }] ", "]
 ds::gnuplot "[string map {640,400 640,480} $term]
 set output 'doc/ds_rf.png'
-set multiplot layout 2,1 title \"Gain and S11 against frequency, tuning code 3, trim code 4\\n$cap\" font ',9'
+set multiplot layout 2,1 title \"Gain and S11 against frequency, tuning code 3, trim code 8\\n$cap\" font ',9'
 set grid; set xrange \[1.8:3.2\]; set key bottom right
 set arrow 1 from 2.36, graph 0 to 2.36, graph 1 nohead dt 2 lc rgb 'gray40'
 set arrow 2 from 2.48, graph 0 to 2.48, graph 1 nohead dt 2 lc rgb 'gray40'
@@ -500,7 +515,7 @@ proc supl {run tr col scale ysc dt} {
 }
 ds::gnuplot "set terminal pngcairo noenhanced size 800,540 font 'DejaVu Sans,9'
 set output 'doc/ds_startup.png'
-set multiplot layout 2,2 title \"Start-up from a supply ramp of both rails, trim code 4\\n$cap\" font ',9'
+set multiplot layout 2,2 title \"Start-up from a supply ramp of both rails, trim code 8, EN tied to VDDB\\n$cap\" font ',9'
 set grid; set key bottom right
 set ylabel 'I(VDDC), uA'; set title 'tramp 1 us (first 8 us)'; set xrange \[0:8\]
 plot [supl $run 1u 5 1e6 1e6 1]
@@ -531,16 +546,60 @@ foreach c $ds::corners_order {
     if {$gd($c) eq ""} { error "values.csv holds no gm_mismatch figure at $c" }
     ds::wdat $ds::work/gm_$c.dat [lsort -integer -index 0 $gd($c)]
     lappend pl "'$ds::work/gm_$c.dat' u 1:2 w p pt 7 ps 0.8 lc rgb '[dict get $cols $c]' t '$c trimmed'"
-    lappend pl "'$ds::work/gm_$c.dat' u 1:3 w p pt 6 ps 0.8 lc rgb '[dict get $cols $c]' t '$c untrimmed (code 4)'"
+    lappend pl "'$ds::work/gm_$c.dat' u 1:3 w p pt 6 ps 0.8 lc rgb '[dict get $cols $c]' t '$c untrimmed (code 8)'"
 }
 set glo [dict get $gspec min]; set ghi [dict get $gspec max]
 ds::gnuplot "[string map {640,400 640,460} $term]
 set output 'doc/ds_gm.png'
 set title \"Input-device gm over 30 fixed-seed mismatch samples a corner\\n$cap\"
-set grid; set xlabel 'sample'; set ylabel 'gm, mS'; set xrange \[0:31\]; set yrange \[2.6:4.1\]
+set grid; set xlabel 'sample'; set ylabel 'gm, mS'; set xrange \[0:31\]; set yrange \[2.5:4.1\]
 set key below maxrows 3
 plot [join $pl ", "], $glo w l dt 3 lc rgb 'black' t 'row: $glo mS', $ghi w l dt 3 lc rgb 'black' t 'row: $ghi mS'"
-lappend plots [list ds_gm.png "gm of the input device against mismatch sample at tt, slow and fast: with the trim code of the production search (filled) and untrimmed at code 4 (open); the row's limits dotted" "spec/gm/{tt,slow,fast}_sample_{1..30}/post.log"]
+lappend plots [list ds_gm.png "gm of the input device against mismatch sample at tt, slow and fast: with the trim code of the production search (filled) and untrimmed at code 8 (open); the row's limits dotted" "spec/gm/{tt,slow,fast}_sample_{1..30}/post.log"]
+
+# 4a. the trim's table: gm at every code in the tt run's search (27 C, 1.20 / 0.30 V)
+set tnames [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { string cat gm27_c $k _ms }]
+set tl [ds::postlog [file join $run spec gm tt post.log] $tnames]
+set trimtab [lmap n $tnames { format %.3f [dict get $tl $n] }]
+
+# 4b. the power-down: I(VDDC) and EN against time on the wake bench at tt, slow and fast
+foreach c $ds::corners_order {
+    set f [file join $run spec wake $c wake_tran.txt]
+    if {![file readable $f]} { error "the wake run $f is missing" }
+    meas::table $f {time vddb ibias vddc icore en} 20
+}
+set wpl [join [lmap c $ds::corners_order { string cat "'[file join $run spec wake $c wake_tran.txt]' skip 1 u (\$1*1e6):(\$5*1e6) w l lw 1.2 lc rgb '[dict get $cols $c]' t '$c'" }] ", "]
+set wen [join [lmap c $ds::corners_order { string cat "'[file join $run spec wake $c wake_tran.txt]' skip 1 u (\$1*1e6):6 w l lw 1.0 lc rgb '[dict get $cols $c]' notitle" }] ", "]
+ds::gnuplot "set terminal pngcairo noenhanced size 800,500 font 'DejaVu Sans,9'
+set output 'doc/ds_wake.png'
+set multiplot layout 2,1 title \"Power-down and wake: rails ramped with EN low, then three EN cycles (wake bench)\\n$cap\" font ',9'
+set grid; set key top left
+set ylabel 'I(VDDC), uA'; set xlabel ''
+plot $wpl
+set ylabel 'EN, V'; set xlabel 'time, us'
+plot $wen
+unset multiplot"
+lappend plots [list ds_wake.png "Power-down and wake: the core current I(VDDC) and EN against time on the wake bench at tt, slow and fast (rails ramped over 1 us with EN low, then EN on for 20 us and off for 10 us three times)" "spec/wake/{tt,slow,fast}/wake_tran.txt"]
+
+# 4c. the RF figures over mismatch (runs/spread.csv, recorded outside CI): min / max over the samples
+set sp_rows [ds::csv_read runs/spread.csv {corner sample trim_code gain8_db nf8_db s11_8_db gain_db nf_db s11_db}]
+set sptab {}
+if {$sp_rows ne ""} {
+    foreach c $ds::corners_order {
+        set rr [lmap r $sp_rows { expr {[lindex $r 0] eq $c ? $r : [continue]} }]
+        if {$rr eq ""} { lappend sptab [list $c "no sample recorded" "" "" "" "" "" 0]; continue }
+        set line [list $c]
+        foreach k8 {3 4 5} kk {6 7 8} {
+            set a [lsort -real [lmap r $rr { lindex $r $k8 }]]; set b [lsort -real [lmap r $rr { lindex $r $kk }]]
+            lappend line "[ds::fmt [lindex $a 0]] .. [ds::fmt [lindex $a end]]" "[ds::fmt [lindex $b 0]] .. [ds::fmt [lindex $b end]]"
+        }
+        lappend line [llength $rr]
+        lappend sptab $line
+    }
+}
+
+# 4d. the trim against the secondary's DC resistance (runs/crossings.md part 7, recorded outside CI)
+set rstab [expr {[file readable runs/crossings.md] ? [ds::rsec_rows [ds::slurp runs/crossings.md]] : {}}]
 
 # 5. two-tone output spectrum at slow (recorded outside CI)
 set tt_rows [ds::csv_read runs/two-tone.csv {corner level_dbm source f_ghz p_dbm}]
@@ -641,8 +700,8 @@ w ""
 w "- **lna_core** (drawn): the input device M1 (sg13_lv_nmos 80u / 0.2u, 16 fingers), the bias loop's matched"
 w "  devices and the two-instance replica of M1 (gm_mirror), the load's four 3-bit cap_cmim banks and C_LF, the"
 w "  secondary's bank, and the code lines' decoupling caps."
-w "- **cgm_bias** (schematic): R_B of the constant-gm beta multiplier, an rppd chain trimmed by T2..T0, and the"
-w "  start-up."
+w "- **cgm_bias** (schematic): R_B of the constant-gm beta multiplier (rb_trim, an rppd chain trimmed by T3..T0),"
+w "  the start-up, and the power-down on EN."
 w "- **gate_feed** (schematic): R_G (rhigh) from the replica's gate line to M1's gate, C_C (cap_cmim) from RFIN to"
 w "  the gate, C_M (cap_cmim) at RFIN."
 w "- Outside the IP, as bench models (benches/passives.spice): the transformer (Lp 2.5 nH, Ls 15.6 nH, Q 9 / 14),"
@@ -657,23 +716,45 @@ w "| OUT | drain node: load coil and load banks, to the mixer | DC at VDDC throu
 w "| VDDC | core rail: M1's current alone, through the load coil | 0.27 / 0.30 / 0.33 V |"
 w "| VDDB | bias rail: bias block, code logic level | 1.08 / 1.20 / 1.32 V |"
 w "| B2 B1 B0 | static tuning code, sets the load's and the secondary's banks together | VDDB levels; design code 3 |"
-w "| T2 T1 T0 | static bias trim code, sets R_B in cgm_bias | VDDB levels; code 4 untrimmed |"
+w "| T3 T2 T1 T0 | static bias trim code, sets R_B in cgm_bias | VDDB levels; code 8 untrimmed |"
+w "| EN | power-down: 1 = on, 0 = off (bias loop off, VG and M1 at no current) | VDDB level |"
 w "| VSS | ground | |"
 w ""
 w "**Tuning code B2..B0**: code 3 is the design code (the load tank at 2.44 GHz at tt); a higher code adds"
 w "capacitance and lowers both tanks, each step 1.9-2.5% of f0 (runs/crossings.md, code sweep). Codes 0-7 reach"
 w "2.36-2.48 GHz at both MIM extremes; a part is set to the code that brings its tank to the carrier."
 w ""
-w "**Trim code T2..T0**: code 4 is the untrimmed centre (R_B 7.88 kohm); a higher code shorts more of the rppd"
-w "chain, lowers R_B and raises gm, from -14.4% (code 0) to +14.3% (code 7) of gm around code 4 at 27 C"
-w "(schematic). Production sets it once: at test, at 27 C and 1.20 / 0.30 V, gm is measured"
-w "(dI(VDDC)/d(V(G) - V(S)) for a small step on the gate line) at each code, the code nearest 3.33 mS is kept"
-w "(ties to the lower code) and held over temperature and supply. The `gm` bench does the same for every corner"
-w "and mismatch sample; every other row of the table runs at code 4, the untrimmed part."
+w "**Trim code T3..T0**: code 8 is the untrimmed centre; a higher code shorts more of R_B's rppd chain (two"
+w "slopes: codes 0-7 step by both chains, codes 8-15 by one), lowers R_B and raises gm. The gm bench's search"
+w "table of this run at tt (27 C, 1.20 / 0.30 V): [join $trimtab { }] mS at codes 0..15; the rows `trim_lo`,"
+w "`trim_hi`, `trim_step_max` and `trim_step_min` below give its range and steps. Production sets it once: at"
+w "test, at 27 C and 1.20 / 0.30 V, **with the real transformer attached**, gm is measured (dI(VDDC)/d(V(G) -"
+w "V(S)) for a small step on the gate line) at each code, the code nearest 3.33 mS is kept (ties to the lower"
+w "code) and held over temperature and supply. The transformer matters: M1's source sits on the secondary's DC"
+w "resistance, which the replica copies (RD in gm_mirror) from the bench model's 17.1 ohm; a winding of another"
+w "resistance moves the untrimmed gm, and the trim takes it out only if it is set with that winding in place."
+if {$rstab ne ""} {
+    w ""
+    w "| secondary's series R | gm at code 8 (untrimmed), mS | code chosen | gm trimmed, mS |"
+    w "|---|---|---|---|"
+    foreach r $rstab { lassign $r x g8 k gt; w "| [ds::fmt [expr {$x*17.1}]] ohm ($x x) | [ds::fmt $g8] | [expr {int($k)}] | [ds::fmt $gt] |" }
+    w ""
+    w "(runs/crossings.md part 7: the gm bench at tt with the bench transformer's secondary resistance scaled, its"
+    w "search made with that transformer; recorded outside CI, lna_core extracted.)"
+}
+w ""
+w "The `gm` bench does the same for every corner and mismatch sample; every other row of the table runs at"
+w "code 8, the untrimmed part."
+w ""
+w "**Power-down EN**: EN = 0 lifts the loop's pMOS gate line to VDDB, grounds its nMOS gate line and the"
+w "replica's gate line VG (so M1 carries no current through R_G), opens R_B, and holds the start-up off; EN's"
+w "complement is made inside from VDDB. EN = 1 re-arms the start-up, so each wake starts the loop as the supply"
+w "ramp does. Rows `standby`, `wake` and `wake_level` below (the wake bench: rails ramped with EN low, then"
+w "three EN cycles); the curve ds_wake.png. With EN tied to VDDB every other row is as before."
 w ""
 w "## Electrical characteristics"
 w ""
-w "From the run above. Corners: [join $cdef {; }]. Tuning code 3 and trim code 4 unless the row says"
+w "From the run above. Corners: [join $cdef {; }]. Tuning code 3, trim code 8 and EN tied to VDDB unless the row says"
 w "otherwise (`gm` and `gm_mismatch` carry the code of the trim search). Figures marked $tmark: $tnote; figures"
 w "marked model: the Verilog-A model fitted at that corner. Min and max are over the row's corners (and"
 w "samples), typ is the tt figure; the margin is that of the worst figure (where it was taken), against the"
@@ -697,6 +778,17 @@ w "- Crossings (runs/crossings.md, `make crossings`, on the cells of the commit 
 w "  Missed rows inside their scope: [string trim $crmiss]"
 w "- $tttext"
 w "- $swtext"
+if {$sptab eq ""} {
+    w "- Gain, NF and S11 over mismatch: not recorded on this commit (runs/spread.csv is not there)."
+} else {
+    w "- Gain, NF and S11 at 2.44 GHz over 30 fixed-seed mismatch samples a corner (runs/spread.md, \`make spread\`;"
+    w "  lna_core extracted), least .. greatest over the samples, at trim code 8 and at each sample's own searched"
+    w "  code; the typical figures are the table's:"
+    w ""
+    w "  | corner | gain dB, code 8 | gain dB, searched | NF dB, code 8 | NF dB, searched | S11 dB, code 8 | S11 dB, searched | samples |"
+    w "  |---|---|---|---|---|---|---|---|"
+    foreach r $sptab { w "  | [join $r { | }] |" }
+}
 w ""
 w "## Curves"
 w ""

@@ -921,6 +921,14 @@ raises ds_where_garbled { ds::where_parse "tt tramp" $cs }
 raises ds_where_sample { ds::where_parse "tt sample x" $cs }
 # values.csv: a good file, then garbled ones (header, field count, number, row, corner) and a missing one
 set d [newdir ds_values]
+# the datasheet's reader of the trim against the secondary's resistance (runs/crossings.md part 7): two known
+# lines in the record's order (unequal, so a swap shows), a line of another case ignored, a missing figure fails
+set rs_text "- `signoff sim ...`\n  gm tt xfmr_rsec_scale=0.5 trim_code=0.0: gm_ms=3.3, trim_code=7, gm_untrimmed_ms=3.5\n  rf tt: gain_db=13\n  gm tt xfmr_rsec_scale=1.5: gm_ms=3.31, trim_code=9, gm_untrimmed_ms=3.1\n"
+set rs [ds::rsec_rows $rs_text]
+if {$rs eq {{0.5 3.5 7 3.3} {1.5 3.1 9 3.31}}} { pass ds_rsec_rows } else { fail ds_rsec_rows "got $rs" }
+raises ds_rsec_missing { ds::rsec_rows "  gm tt xfmr_rsec_scale=0.5: gm_ms=3.3, trim_code=7\n" }
+if {[ds::rsec_rows "nothing here\n"] eq ""} { pass ds_rsec_none } else { fail ds_rsec_none "not empty" }
+
 proc wfile {path txt} { set fh [open $path w]; puts -nonewline $fh $txt; close $fh }
 wfile [file join $d ok.csv] "row,where,value,unit,netlist\ngain,tt,13.68,dB,schematic\ngain,slow tramp=1u,11.05,dB,schematic\n"
 set vv [ok ds_values_ok { ds::values_read [file join $d ok.csv] {gain nf} $cs }]
