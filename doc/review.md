@@ -1,11 +1,13 @@
 # thaboost — review table
 
-Each finding of the plan's design review (thaboost design review of the plan, DR-1 to DR-12) and of the review
-of the first landing (R-1 to R-6, same document, "Review of the first landing") with the test or run that
-covers it and its status. "Owed" names the milestone in which it lands (architecture, section 13:
-1 = whole circuit at tt, 2 = corners, mismatch and layout, 3 = model and datasheet). Status words: *covered*
-(the test or row runs in CI and its result is as stated), *partly* (what runs and what does not is said),
-*owed* (not built yet; it stands in signoff/pending).
+Each finding of the plan's design review (thaboost design review of the plan, DR-1 to DR-12), of the review
+of the first landing (R-1 to R-6, same document, "Review of the first landing") and of the review of the second
+and third landings (R-7 to R-13, same document, "Review of the second and third landings") with the test or run
+that covers it and its status. "Owed" names the milestone in which it lands (architecture, section 13:
+1 = whole circuit at tt, 2 = corners, mismatch and layout, 3 = model and datasheet, 4 = power-down, four-bit
+trim, the model's VG node and the repairs, 5 = the rest of the IP drawn). Status words: *covered* (the test or
+row runs in CI and its result is as stated), *recorded* (a recorded run outside CI, named), *partly* (what runs
+and what does not is said), *owed* (not built yet; it stands in signoff/pending or in its milestone).
 
 | DR | finding | covered by | status |
 |---|---|---|---|
