@@ -88,13 +88,15 @@ build/model/thaboost_lna.osdi: model/thaboost_lna.va
 	openvaf model/thaboost_lna.va -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	@test -s $@ || { echo "OpenVAF wrote no $@"; exit 1; }
 
-# DR-1 and DR-8 contribution tables (recorded runs outside CI, schematic, about 30 minutes on three jobs):
-# untrimmed gm (trim code 4) under mismatch by device group at tt / slow / fast, the corner centres split into
+# DR-1 and DR-8 contribution tables (recorded runs outside CI, schematic, about 30 minutes on three jobs with the
+# three-bit trim; runs/contrib.tcl now reads the four-bit trim (codes 0..15, code 8 untrimmed, rb_trim's segments),
+# but runs/contributions.txt is still the three-bit design's record: not rerun since):
+# untrimmed gm (trim code 8) under mismatch by device group at tt / slow / fast, the corner centres split into
 # their causes, the trim's gm against code at 27 C, the trim as built and an ideal trim over 30 seeds, and the
-# noise sources' shares of F-1 at tt and fast (trim code 4); doc/design.md sections 4 and 5 quote
+# noise sources' shares of F-1 at tt and fast (trim code 8); doc/design.md sections 4 and 5 quote
 # runs/contributions.txt
 contributions: netlist
-	@set -o pipefail; { echo "# make contributions: runs/contrib.tcl on the schematic (build/xschem), gm bench with its trim search (contributions of gm at code 4); doc/design.md sections 4-5"; \
+	@set -o pipefail; { echo "# make contributions: runs/contrib.tcl on the schematic (build/xschem), gm bench with its trim search (contributions of gm at code 8); doc/design.md sections 4-5"; \
 	  tclsh runs/contrib.tcl selftest && for c in tt slow fast; do tclsh runs/contrib.tcl gm-groups $$c 30 || exit 1; done; \
 	  tclsh runs/contrib.tcl gm-centres && tclsh runs/contrib.tcl gm-sens && \
 	  for c in tt slow fast; do tclsh runs/contrib.tcl gm-trim $$c 30 || exit 1; done; \

@@ -17,7 +17,7 @@
 # every instance drawn and must reproduce signoff's own samples. gm itself is the gm bench's: the deck is
 # benches/gm.spice with its .include lines replaced, and the figures are benches/lib/post.tcl gm's.
 # Which gm: the bench runs a trim search at 27 C / nominal rails (codes 0-7), then every code at the corner.
-# The contributions (gm-groups, gm-centres, gm-sens) are of gm_untrimmed_ms, the corner's gm at code 4 (the
+# The contributions (gm-groups, gm-centres, gm-sens) are of gm_untrimmed_ms, the corner's gm at code 8 (the
 # untrimmed R_B), which is the spread the trim has to take out: it is a smooth function of each draw, so the
 # groups' variances add. The trimmed gm_ms is a quantised pick of the code and its spread does not split by
 # groups; gm-trim reports it, with the code histogram, beside what an ideal (unquantised) trim would leave.
@@ -26,7 +26,7 @@
 # path that adds them one after the other (res, temperature, rails, MOS, then MIM/HBT/diode), so that the
 # steps sum to the corner's centre; and each corner's process and passives at 27 C and nominal rails, where
 # the production trim (architecture, section 5a) reads the part: that is the bench's own search (gm27_cK_ms of
-# the corner's run, code 4 for the untrimmed figure).
+# the corner's run, code 8 for the untrimmed figure).
 # Method, noise: the rf bench's circuit (code 3, mixer load, noiseless 50 ohm source, F = 1 +
 # inoise^2/(4 k 290 K 50 ohm)) with `.noise ... lin 1 2.44g 2.44g 1`, whose summary point leaves every
 # device's output noise density in the noise1 plot; each share of F-1 is its part of onoise^2 times F-1.
@@ -44,7 +44,7 @@ set out  [file join $root build contrib]
 set jobs [expr {[info exists ::env(CONTRIB_JOBS)] ? $::env(CONTRIB_JOBS) : 3}]
 # each run folder's temperature (C), for the post script's check of the corner run
 set runtemp {}
-# the figure the contributions are of: the corner's gm at trim code 4 (see the method above)
+# the figure the contributions are of: the corner's gm at trim code 8 (see the method above)
 set gmfig gm_untrimmed_ms
 
 # corners of signoff/thaboost.limits.toml (dio follows the MOS process)
@@ -62,7 +62,7 @@ proc group_of {cell inst} {
         gm_mirror/XMR[0-9]* { return replica }
         gm_mirror/XMN1 - gm_mirror/XMN2 - gm_mirror/XMNC1 - gm_mirror/XMNC2 { return loop }
         gm_mirror/XMP[1-4]  { return pmirror }
-        cgm_bias/XRB* - cgm_bias/XMT[0-2] { return rb }
+        rb_trim/XR* - rb_trim/XM* - cgm_bias/XMRS { return rb }
         default             { return rest }
     }
 }
@@ -132,7 +132,11 @@ proc bench_body {bench} {
     set lines [lrange [split [read $in] \n] 1 end]
     close $in
     set body {}
-    foreach l $lines { if {![regexp -nocase {^\.include} $l]} { lappend body $l } }
+    # the top and the bench models are included by make_run; the drive fixture stays, with its path made whole
+    foreach l $lines {
+        if {[regexp -nocase {^\.include\s+drive\.spice\s*$} $l]} { lappend body ".include $root/benches/drive.spice"; continue }
+        if {![regexp -nocase {^\.include} $l]} { lappend body $l }
+    }
     if {[llength $body] < 5} { error "benches/$bench.spice has no body" }
     return [join $body \n]
 }
@@ -240,7 +244,7 @@ proc gm_groups {corner n} {
     set r [run_all $dirs gm]
     set g0 [dict get [dict get $r $d0] $gmfig]
     set gn [dict get [dict get $r $dn] $gmfig]
-    puts "corner $corner: $gmfig (trim code 4); nominal gm [format %.4f $g0] mS; mismatch libraries, every draw off: [format %.4f $gn] mS; $n seeds"
+    puts "corner $corner: $gmfig (trim code 8); nominal gm [format %.4f $g0] mS; mismatch libraries, every draw off: [format %.4f $gn] mS; $n seeds"
     if {abs($gn/$g0 - 1) > 1e-3} { error "mm_ok=0 on every instance does not give the centre" }
     puts [format "%-8s %9s %9s %9s" group mean_ms sigma_ms sigma_pct]
     set sumsq 0.0
@@ -288,7 +292,7 @@ proc gm_centres {} {
     set r [run_all $dirs gm]
     set ftt [dict get $r [file join $out centres tt]]
     set g0 [dict get $ftt $gmfig]
-    puts [format "tt: gm %.4f mS (code 4), id %.2f uA at code %d" $g0 [dict get $ftt id_ua] [dict get $ftt trim_code]]
+    puts [format "tt: gm %.4f mS (code 8), id %.2f uA at code %d" $g0 [dict get $ftt id_ua] [dict get $ftt trim_code]]
     dict for {k c} $runs {
         if {$k eq "tt"} continue
         set fig [dict get $r [file join $out centres $k]]
@@ -297,19 +301,19 @@ proc gm_centres {} {
             [join [lmap {a b} $c {string cat $a=$b}] " "]]
     }
     # the trim as built, from each centre's own search at 27 C and 1.20 / 0.30 V (the corner's process and
-    # passives): gm against code, the steps, the range about code 4, the chosen code and gm at the corner
+    # passives): gm against code, the steps, the range about code 8, the chosen code and gm at the corner
     foreach k {tt slow/full fast/full} {
         set fig [dict get $r [file join $out centres $k]]
         set t {}
-        for {set i 0} {$i < 8} {incr i} { lappend t [dict get $fig gm27_c${i}_ms] }
+        for {set i 0} {$i < 16} {incr i} { lappend t [dict get $fig gm27_c${i}_ms] }
         set steps {}
-        for {set i 1} {$i < 8} {incr i} { lappend steps [format %.2f [expr {100*([lindex $t $i]/[lindex $t [expr {$i-1}]] - 1)}]] }
-        set c4 [lindex $t 4]
+        for {set i 1} {$i < 16} {incr i} { lappend steps [format %.2f [expr {100*([lindex $t $i]/[lindex $t [expr {$i-1}]] - 1)}]] }
+        set c8 [lindex $t 8]
         set name [lindex [split $k /] 0]
-        puts [format "trim %-4s at 27 C / 1.20 / 0.30 V, codes 0..7: %s mS" $name [join [lmap x $t {format %.4f $x}] " "]]
-        puts [format "trim %-4s code 4 against tt's %+.2f %%; range %+.2f %% (code 0) to %+.2f %% (code 7) of code 4; steps %s %%; largest %.2f %%" \
-            $name [expr {100*($c4/[dict get $ftt gm27_c4_ms] - 1)}] [expr {100*([lindex $t 0]/$c4 - 1)}] \
-            [expr {100*([lindex $t 7]/$c4 - 1)}] [join $steps " "] [::tcl::mathfunc::max {*}$steps]]
+        puts [format "trim %-4s at 27 C / 1.20 / 0.30 V, codes 0..15: %s mS" $name [join [lmap x $t {format %.4f $x}] " "]]
+        puts [format "trim %-4s code 8 against tt's %+.2f %%; range %+.2f %% (code 0) to %+.2f %% (code 15) of code 8; steps %s %%; largest %.2f %%" \
+            $name [expr {100*($c8/[dict get $ftt gm27_c8_ms] - 1)}] [expr {100*([lindex $t 0]/$c8 - 1)}] \
+            [expr {100*([lindex $t 15]/$c8 - 1)}] [join $steps " "] [::tcl::mathfunc::max {*}$steps]]
         puts [format "trim %-4s chosen code %d: gm at 27 C %.4f mS (%+.2f %% against 3.33 mS); at the corner %.4f mS trimmed, %.4f mS untrimmed" \
             $name [dict get $fig trim_code] [lindex $t [dict get $fig trim_code]] \
             [expr {100*([lindex $t [dict get $fig trim_code]]/3.33 - 1)}] [dict get $fig gm_ms] [dict get $fig $gmfig]]
@@ -323,7 +327,7 @@ proc gm_centres {} {
 # every replica instance of the netlist (gm_mirror's XMR*) together, combined with the kit's per-instance sigmas
 # (delvto 3.9 mV um / sqrt(W L), dl 2 nm; the replica's n draws average, so its sigmas are over sqrt n; the
 # sizes and n are read from build/xschem, and an edit that finds no instance is an error); and gm against R_B: the length
-# of every rppd segment of the chain +-5 % (at code 4 RBT + RB1 + RB0 in series, RB2 shorted by MT2), which
+# of every rppd segment of the chain +-5 % (rb_trim's eight segments; at code 8 RBT and the a-chain in series), which
 # moves R_B by about +-5 % less the segments' fixed heads
 proc rb_segments {} {
     global root
@@ -331,8 +335,13 @@ proc rb_segments {} {
     set txt [read $f]
     close $f
     set segs {}
-    foreach {- inst l} [regexp -all -inline -line {^(XRB\S*)\s.*\srppd\s.*\sl=([0-9.]+)u} $txt] { dict set segs $inst $l }
-    if {[dict size $segs] < 2} { error "cgm_bias: the R_B chain's rppd segments were not found" }
+    set in ""
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> in]} continue
+        if {[regexp -nocase {^\.ends} $line]} { set in ""; continue }
+        if {$in eq "rb_trim" && [regexp {^(XR\S*)\s.*\srppd\s.*\sl=([0-9.]+)u} $line -> inst l]} { dict set segs $inst $l }
+    }
+    if {[dict size $segs] < 2} { error "cgm_bias: the R_B chain's rppd segments (rb_trim) were not found" }
     return $segs
 }
 
@@ -387,7 +396,7 @@ proc gm_sens {} {
         # the chain's lengths +-5 % (R_B about +-5 %): the trim's step in gm per step in R_B
         set er {}
         dict for {inst l} $segs {
-            dict set er cgm_bias/$inst [list "l=${l}u" "l=[format %.4f [expr {$l*($sg == "+" ? 1.05 : 0.95)}]]u"]
+            dict set er rb_trim/$inst [list "l=${l}u" "l=[format %.4f [expr {$l*($sg == "+" ? 1.05 : 0.95)}]]u"]
         }
         dict set runs rb$sn [list $er {}]
     }
@@ -424,13 +433,13 @@ proc gm_sens {} {
         [join [dict keys $segs] " "] $g(rbm) $g(rbp) $e_rb]
 }
 
-# how often each of the codes 0..7 occurs in a list of codes ("code:count" for each code 0..7); a value that
-# is not a whole code 0..7 is an error
+# how often each of the codes 0..15 occurs in a list of codes ("code:count" for each code 0..15); a value that
+# is not a whole code 0..15 is an error
 proc code_hist {codes} {
     set h {}
-    for {set k 0} {$k < 8} {incr k} { dict set h $k 0 }
+    for {set k 0} {$k < 16} {incr k} { dict set h $k 0 }
     foreach c $codes {
-        if {![string is integer -strict $c] || $c < 0 || $c > 7} { error "trim code '$c' is not 0..7" }
+        if {![string is integer -strict $c] || $c < 0 || $c > 15} { error "trim code '$c' is not 0..15" }
         dict incr h $c
     }
     return [join [lmap {k v} $h {string cat $k:$v}] " "]
@@ -438,9 +447,9 @@ proc code_hist {codes} {
 
 # the trim over mismatch, N seeds with every draw on (the same decks as signoff's samples): each run holds the
 # bench's search at 27 C / nominal rails on the corner's process and passives and the corner itself, so
-#   as built: trim_code and gm_ms (the chosen code at the corner), against gm_untrimmed_ms (code 4);
-#   ideal (unquantised) trim at 27 C: gm at the corner over gm at 27 C, both at code 4 (gm_untrimmed_ms /
-#   gm27_c4_ms), i.e. the drift of temperature and rails that no trim at 27 C can take out
+#   as built: trim_code and gm_ms (the chosen code at the corner), against gm_untrimmed_ms (code 8);
+#   ideal (unquantised) trim at 27 C: gm at the corner over gm at 27 C, both at code 8 (gm_untrimmed_ms /
+#   gm27_c8_ms), i.e. the drift of temperature and rails that no trim at 27 C can take out
 proc gm_trim {corner n} {
     global corners out gmfig
     if {![dict exists $corners $corner]} { error "unknown corner '$corner' (tt slow fast)" }
@@ -457,15 +466,15 @@ proc gm_trim {corner n} {
         set fig [dict get $r $d]
         set k [dict get $fig trim_code]
         lappend un    [dict get $fig $gmfig]
-        lappend at27  [dict get $fig gm27_c4_ms]
+        lappend at27  [dict get $fig gm27_c8_ms]
         lappend tr    [dict get $fig gm_ms]
         lappend codes $k
         lappend at27c [expr {100*([dict get $fig gm27_c${k}_ms]/3.33 - 1)}]
-        lappend res   [expr {100*([dict get $fig $gmfig]/[dict get $fig gm27_c4_ms] - 1)}]
+        lappend res   [expr {100*([dict get $fig $gmfig]/[dict get $fig gm27_c8_ms] - 1)}]
     }
     set mn ::tcl::mathfunc::min
     set mx ::tcl::mathfunc::max
-    foreach {name xs} [list "untrimmed (code 4) at the corner" $un "code 4 at 27 C / nominal rails" $at27 \
+    foreach {name xs} [list "untrimmed (code 8) at the corner" $un "code 8 at 27 C / nominal rails" $at27 \
             "trimmed (chosen code) at the corner" $tr] {
         lassign [stats $xs] m sd
         puts [format "corner %s, %d seeds, %-36s mean %.4f mS, sigma %.2f %%, least %.4f, greatest %.4f mS" \
@@ -557,7 +566,7 @@ proc noise {corner} {
         "code-line caps CB2 CB1 CB0 (series R)" {^onoise_r\.xdut\.xcore\.xcb[0-2]\.}
         "bias devices (cgm_bias, gm_mirror)" {^onoise_[nr]\.xdut\.(xbias|xcore\.xbias)\.}
         "code-line drivers 1 k (bench)" {^onoise_rb[0-2]$}
-        "trim-line drivers 1 k (bench)" {^onoise_rt[0-2]$}
+        "trim-line drivers 1 k (bench)" {^onoise_rt[0-3]$}
     }
     set share {}
     dict for {k v} $parts {
@@ -598,10 +607,10 @@ proc selftest {} {
     lassign [stats {1 2 3 4}] m sd
     if {abs($m - 2.5) > 1e-12 || abs($sd - 1.2909944487) > 1e-9} { puts "FAIL stats {1 2 3 4}: $m $sd"; incr bad }
     if {![catch {stats {1}}]} { puts "FAIL stats of one value did not fail"; incr bad }
-    foreach {codes want} {{4 5 4 3 7} "0:0 1:0 2:0 3:1 4:2 5:1 6:0 7:1" {0 7 7} "0:1 1:0 2:0 3:0 4:0 5:0 6:0 7:2"} {
+    foreach {codes want} {{4 5 4 3 15} "0:0 1:0 2:0 3:1 4:2 5:1 6:0 7:0 8:0 9:0 10:0 11:0 12:0 13:0 14:0 15:1" {0 7 7} "0:1 1:0 2:0 3:0 4:0 5:0 6:0 7:2 8:0 9:0 10:0 11:0 12:0 13:0 14:0 15:0"} {
         if {[code_hist $codes] ne $want} { puts "FAIL code_hist {$codes}: [code_hist $codes]"; incr bad }
     }
-    foreach codes {{4 8} {4 -1} {4 {}} {4 x} {4 4.5}} {
+    foreach codes {{4 16} {4 -1} {4 {}} {4 x} {4 4.5}} {
         if {![catch {code_hist $codes}]} { puts "FAIL code_hist {$codes} did not fail"; incr bad }
     }
     foreach {r1 r2} {1k 3k 3k 1k} {
@@ -629,7 +638,7 @@ proc selftest {} {
         if {![catch {noise_parts [file join $d none.raw]}]} { puts "FAIL a missing raw file was read"; incr bad }
     }
     if {$bad} { error "selftest: $bad failed" }
-    puts "selftest: stats, code histogram (and codes outside 0..7), noise reader (both orders), truncated and missing raw files: pass"
+    puts "selftest: stats, code histogram (and codes outside 0..15), noise reader (both orders), truncated and missing raw files: pass"
 }
 
 set cmd [lindex $argv 0]

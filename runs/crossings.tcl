@@ -126,7 +126,7 @@ proc outside {cs row} {
 }
 
 set titles {
-    crossing {1. Each block's shortest bench at the crossings (trim code 4, tuning code 3)}
+    crossing {1. Each block's shortest bench at the crossings (trim code 8, tuning code 3)}
     order    {2. Start-up with one rail after the other (tdb, tdc: delay of VDDB's, VDDC's ramp; settle_us from the last ramp's end)}
     trim     {3. rf and startup at trim codes 0 and 15}
     codes    {4. Code sweep: f0_ghz is the load tank's gain peak, s11_min_ghz the input's S11 minimum (f0 at 2.44 GHz: code 3)}

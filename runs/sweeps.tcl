@@ -1,7 +1,7 @@
 # thaboost sweeps for the datasheet: gain, NF and S11 at 2.44 GHz against temperature and supply, recorded runs
 # outside CI.
 #   tclsh runs/sweeps.tcl [JOBS]      (`make sweeps`; from the project's root, after `make netlist layout`)
-# Runs the rf bench (benches/rf.spice as CI runs it: tuning code 3, trim code 4, the mixer load) at each corner
+# Runs the rf bench (benches/rf.spice as CI runs it: tuning code 3, trim code 8, EN tied to VDDB, the mixer load) at each corner
 # of runs/sweeps.toml by `signoff sim runs/sweeps.toml rf --corner C --out build/sweeps/C`, JOBS at a time
 # (default 3; one ngspice thread each): tt at -20, 0, 27, 50, 85 C on nominal rails, and tt at 27 C with
 # VDDB / VDDC at 1.08 / 0.27, 1.14 / 0.285, 1.20 / 0.30, 1.26 / 0.315, 1.32 / 0.33 V. Writes runs/sweeps.md
@@ -74,7 +74,7 @@ lappend md "# thaboost gain, NF and S11 against temperature and supply (generate
 lappend md "Recorded runs outside CI, made by \`make sweeps\` (\`tclsh runs/sweeps.tcl $jobs\`: \`signoff sim runs/sweeps.toml rf"
 lappend md "--corner C\`, $jobs runs at a time), on the cells as committed together with this file,"
 lappend md "[clock format $t0 -format %Y-%m-%d -gmt 1], $total s in all. The rf bench as CI runs it: 2.44 GHz, tuning code 3, trim"
-lappend md "code 4, the mixer load, 50 ohm source; NF referred to 290 K. Typical devices and passives; runs/sweeps.toml"
+lappend md "code 8, the mixer load, 50 ohm source; NF referred to 290 K. Typical devices and passives; runs/sweeps.toml"
 lappend md "includes signoff/thaboost.toml whole, so lna_core is simulated extracted from its layout (capacitance only)."
 lappend md "signoff's own line for the first run: \"$netl\"; its row lines below say \"on the schematic\" because they name"
 lappend md "any schematic block in the bench (cgm_bias, gate_feed). The row lines are signoff's verdicts at each sweep"

@@ -138,7 +138,7 @@ lappend md "corners are CI's, lna_core is simulated extracted from its layout (c
 lappend md "the first run: \"[netlists_of [lindex $cases 0 0]]\"."
 lappend md ""
 lappend md "Benches: benches/twotone.spice (two tones 2.43 and 2.45 GHz, each P dBm available from 50 ohm, tuning code 3,"
-lappend md "trim code 4, the mixer load; 50 ns from the operating point to settle, then 100 ns on a uniform 5 ps grid,"
+lappend md "trim code 8, the mixer load; 50 ns from the operating point to settle, then 100 ns on a uniform 5 ps grid,"
 lappend md "DFT by meas::tones) and benches/p1db.spice (one tone at 2.44 GHz, the same method). Output powers are v(OUT)'s"
 lappend md "peak referred to 50 ohm, P = vpeak^2 / 100 ohm (meas::dbm); IIP3 = P + (Pfund - Pim3) / 2 from each side"
 lappend md "(lo: 2.43 GHz with 2f1-f2 = 2.41 GHz; hi: 2.45 GHz with 2f2-f1 = 2.47 GHz), the worse is the lower."
