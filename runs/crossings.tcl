@@ -56,10 +56,11 @@ foreach c {mim_bcs mim_wcs} {
 }
 
 # 5. power-down (architecture 5b) at slow and fast: the wake bench as CI runs it (EN low through the rails'
-# ramp, then three EN cycles), and EN driven high from a rail of its own before VDDB and VDDC ramp
+# ramp, then three EN cycles), and EN driven high from a rail of its own before VDDB and VDDC ramp (5 us later;
+# the first EN edge then falls, so the on states last 10 us and the off states 20 us)
 foreach c {slow fast} {
     case powerdown $c-wake-en-low-ramp wake $c
-    case powerdown $c-wake-en-high-first wake $c {en=1 en_on=1 en_abs=1 tdb=2u tdc=2u}
+    case powerdown $c-wake-en-high-first wake $c {en_abs=1 en=1 en_on=0 tdb=5u tdc=5u}
 }
 # 6. stability (design review R-13): stab at every tuning code 0..7 at tt, slow and fast, at trim codes 0 and
 # 15 at the design code, and at fast with code 0 (the least margin) up to 30 GHz: how far above 10 GHz K stays

@@ -32,8 +32,16 @@ proc sim {id bench corner args} {
     list $id [list signoff sim $::cfg $bench --corner $corner --samples $::nsamp --out $::out/$id {*}$args]
 }
 # a sample's figures from its post log: {} when the log is missing or has no figure
+# (signoff names a sample's folder CORNER[_AT...]_sample_N, e.g. tt_trim_7.0_sample_3: exactly one must match)
+proc sample_dir {id bench corner s} {
+    set ds [glob -nocomplain -types d [file join $::out $id spec $bench ${corner}_sample_$s] \
+        [file join $::out $id spec $bench ${corner}_*_sample_$s]]
+    expr {[llength $ds] == 1 ? [lindex $ds 0] : ""}
+}
 proc figs {id bench corner s} {
-    set p [file join $::out $id spec $bench ${corner}_sample_$s post.log]
+    set d [sample_dir $id $bench $corner $s]
+    if {$d eq ""} { return {} }
+    set p [file join $d post.log]
     if {![file exists $p]} { return {} }
     set fh [open $p r]; set txt [read $fh]; close $fh
     set d [dict create]
@@ -44,7 +52,9 @@ proc figs {id bench corner s} {
 }
 # the operating point's I(VDDC) of an rf run's sample (rf_op.txt)
 proc rf_icore {id corner s} {
-    set p [file join $::out $id spec rf ${corner}_sample_$s rf_op.txt]
+    set d [sample_dir $id rf $corner $s]
+    if {$d eq ""} { return "" }
+    set p [file join $d rf_op.txt]
     if {![file exists $p]} { return "" }
     if {[catch {meas::keyval $p {icore}} kv]} { return "" }
     dict get $kv icore

@@ -2,7 +2,7 @@
 
 Recorded runs outside CI, made by `make crossings` (runs/crossings.tcl with runs/crossings.toml, which
 includes signoff/thaboost.toml and adds the crossing corners), on the cells as committed together with this
-file, 3 runs at a time, 2026-12-23, 1221 s in all. Each line gives the command, the
+file, 3 runs at a time, 2026-12-23, 675 s in all. Each line gives the command, the
 figures the bench printed and signoff's verdict on each locked row it feeds (the schematic or extracted
 core as signoff/thaboost.toml says; signoff's own line says which). `signoff sim --corner` judges every row at
 the corner asked for: a row line marked [...] lies outside what the row holds (its own corners, a stretch row,
@@ -16,381 +16,585 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
 ## 1. Each block's shortest bench at the crossings (trim code 4, tuning code 3)
 
 - `signoff sim runs/crossings.toml rf --corner ff_hot_low`
-  rf ff_hot_low: gain_db=12.814, s11_db=-14.895, f0_ghz=2.542, s11_min_ghz=2.52, s11_lo_ghz=2.1142, s11_hi_ghz=3.9426, nf_db=5.8612
-  row gain, met on the schematic: 12.814 dB (at least 8) at ff_hot_low
-  row nf, met on the schematic: 5.86122 dB (at most 7.5) at ff_hot_low
-  row s11, met on the schematic: -14.8954 dB (at most -10) at ff_hot_low
-  row nf_typ, missed on the schematic: 5.86122 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
+  rf ff_hot_low: gain_db=12.871, s11_db=-14.815, f0_ghz=2.542, s11_min_ghz=2.519, s11_lo_ghz=2.1197, s11_hi_ghz=3.9358, nf_db=5.8355
+  row gain, met on the schematic: 12.8713 dB (at least 8) at ff_hot_low
+  row nf, met on the schematic: 5.8355 dB (at most 7.5) at ff_hot_low
+  row s11, met on the schematic: -14.8149 dB (at most -10) at ff_hot_low
+  row nf_typ, missed on the schematic: 5.8355 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml stab --corner ff_hot_low`
-  stab ff_hot_low: mu_min=1.0228, delta_max=0.72596, kmin=2.691, f_kmin_ghz=10
-  row stability, met on the schematic: 2.69099 (at least 1) at ff_hot_low
+  stab ff_hot_low: mu_min=1.0219, delta_max=0.7275, kmin=2.6184, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.61836 (at least 1) at ff_hot_low
 - `signoff sim runs/crossings.toml gm --corner ff_hot_low --samples 0`
-  gm ff_hot_low: gm27_c0_ms=3.1019, gm27_c1_ms=3.2083, gm27_c2_ms=3.329, gm27_c3_ms=3.4542, gm27_c4_ms=3.6151, gm27_c5_ms=3.7665, gm27_c6_ms=3.9418, gm27_c7_ms=4.1272, trim_code=2, gm_ms=3.3152, id_ua=194.7, gm_untrimmed_ms=3.5982
-  row gm, met on the schematic: 3.31524 mS (at least 2.833, at most 3.829) at ff_hot_low
+  gm ff_hot_low: gm27_c0_ms=2.9723, gm27_c1_ms=3.0396, gm27_c2_ms=3.1126, gm27_c3_ms=3.1876, gm27_c4_ms=3.2739, gm27_c5_ms=3.3582, gm27_c6_ms=3.4501, gm27_c7_ms=3.5457, gm27_c8_ms=3.6413, gm27_c9_ms=3.7233, gm27_c10_ms=3.8106, gm27_c11_ms=3.9021, gm27_c12_ms=4.0084, gm27_c13_ms=4.1117, gm27_c14_ms=4.2211, gm27_c15_ms=4.3382, trim_lo_pct=-18.371, trim_hi_pct=19.138, trim_step_max_pct=2.7724, trim_step_min_pct=2.2529, trim_code=5, gm_ms=3.3438, id_ua=196.93, gm_untrimmed_ms=3.6245
+  row gm, met on the schematic: 3.34379 mS (at least 2.833, at most 3.829) at ff_hot_low
+  row trim_lo, met on the schematic: -18.3713 % (at most -18) at ff_hot_low
+  row trim_hi, met on the schematic: 19.1382 % (at least 18) at ff_hot_low
+  row trim_step_max, met on the schematic: 2.77239 % (at most 3) at ff_hot_low
+  row trim_step_min, met on the schematic: 2.25292 % (at least 1) at ff_hot_low
 - `signoff sim runs/crossings.toml startup --corner ff_hot_low --at tramp=1u`
-  startup ff_hot_low tramp=1u: icore_ua=217.23, p_total_uw=117.16, p_core_uw=58.653, settle_us=0, idrain_err_pct=-2.3793
-  row power, met on the schematic: 117.162 uW (at most 200) at ff_hot_low tramp=1u [the row holds at tt only: for information]
+  startup ff_hot_low tramp=1u: icore_ua=219.38, p_total_uw=118.32, p_core_uw=59.231, settle_us=0, idrain_err_pct=-2.3801
+  row power, met on the schematic: 118.317 uW (at most 200) at ff_hot_low tramp=1u [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at ff_hot_low tramp=1u
-  row startup_level, met on the schematic: 217.233 uA (at least 70) at ff_hot_low tramp=1u
-  row power_core, missed on the schematic: 58.653 uW (at most 50) at ff_hot_low tramp=1u [stretch row: gates nothing]
+  row startup_level, met on the schematic: 219.375 uA (at least 70) at ff_hot_low tramp=1u
+  row power_core, missed on the schematic: 59.2313 uW (at most 50) at ff_hot_low tramp=1u [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at ff_hot_low tramp=1u
 - `signoff sim runs/crossings.toml rf --corner ss_bcs`
-  rf ss_bcs: gain_db=12.666, s11_db=-15.728, f0_ghz=2.538, s11_min_ghz=2.518, s11_lo_ghz=2.052, s11_hi_ghz=3.8656, nf_db=4.9261
-  row gain, met on the schematic: 12.6665 dB (at least 8) at ss_bcs
-  row nf, met on the schematic: 4.92605 dB (at most 7.5) at ss_bcs
-  row s11, met on the schematic: -15.7282 dB (at most -10) at ss_bcs
-  row nf_typ, met on the schematic: 4.92605 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
+  rf ss_bcs: gain_db=12.741, s11_db=-15.628, f0_ghz=2.538, s11_min_ghz=2.518, s11_lo_ghz=2.0566, s11_hi_ghz=3.8618, nf_db=4.8955
+  row gain, met on the schematic: 12.741 dB (at least 8) at ss_bcs
+  row nf, met on the schematic: 4.89549 dB (at most 7.5) at ss_bcs
+  row s11, met on the schematic: -15.6281 dB (at most -10) at ss_bcs
+  row nf_typ, met on the schematic: 4.89549 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml stab --corner ss_bcs`
-  stab ss_bcs: mu_min=1.0214, delta_max=0.73176, kmin=2.6574, f_kmin_ghz=10
-  row stability, met on the schematic: 2.65736 (at least 1) at ss_bcs
+  stab ss_bcs: mu_min=1.0199, delta_max=0.73412, kmin=2.5424, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.54242 (at least 1) at ss_bcs
 - `signoff sim runs/crossings.toml gm --corner ss_bcs --samples 0`
-  gm ss_bcs: gm27_c0_ms=3.0361, gm27_c1_ms=3.1399, gm27_c2_ms=3.258, gm27_c3_ms=3.3799, gm27_c4_ms=3.5372, gm27_c5_ms=3.6847, gm27_c6_ms=3.8555, gm27_c7_ms=4.0358, trim_code=3, gm_ms=3.2841, id_ua=137.9, gm_untrimmed_ms=3.4362
-  row gm, met on the schematic: 3.28413 mS (at least 2.833, at most 3.829) at ss_bcs
+  gm ss_bcs: gm27_c0_ms=2.9118, gm27_c1_ms=2.9779, gm27_c2_ms=3.0493, gm27_c3_ms=3.1226, gm27_c4_ms=3.2069, gm27_c5_ms=3.2891, gm27_c6_ms=3.3786, gm27_c7_ms=3.4712, gm27_c8_ms=3.5654, gm27_c9_ms=3.6458, gm27_c10_ms=3.7308, gm27_c11_ms=3.82, gm27_c12_ms=3.9233, gm27_c13_ms=4.0238, gm27_c14_ms=4.13, gm27_c15_ms=4.2433, trim_lo_pct=-18.332, trim_hi_pct=19.011, trim_step_max_pct=2.7429, trim_step_min_pct=2.2542, trim_code=5, gm_ms=3.196, id_ua=132.9, gm_untrimmed_ms=3.4641
+  row gm, met on the schematic: 3.19603 mS (at least 2.833, at most 3.829) at ss_bcs
+  row trim_lo, met on the schematic: -18.3324 % (at most -18) at ss_bcs
+  row trim_hi, met on the schematic: 19.0106 % (at least 18) at ss_bcs
+  row trim_step_max, met on the schematic: 2.74288 % (at most 3) at ss_bcs
+  row trim_step_min, met on the schematic: 2.25425 % (at least 1) at ss_bcs
 - `signoff sim runs/crossings.toml startup --corner ss_bcs --at tramp=1u`
-  startup ss_bcs tramp=1u: icore_ua=146.69, p_total_uw=80.062, p_core_uw=39.606, settle_us=0.075267, idrain_err_pct=-2.402
-  row power, met on the schematic: 80.062 uW (at most 200) at ss_bcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0752667 us (at most 10) at ss_bcs tramp=1u
-  row startup_level, met on the schematic: 146.689 uA (at least 70) at ss_bcs tramp=1u
-  row power_core, met on the schematic: 39.606 uW (at most 50) at ss_bcs tramp=1u [stretch row: gates nothing]
+  startup ss_bcs tramp=1u: icore_ua=148.32, p_total_uw=80.95, p_core_uw=40.048, settle_us=0.061984, idrain_err_pct=-2.4024
+  row power, met on the schematic: 80.9496 uW (at most 200) at ss_bcs tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.061984 us (at most 10) at ss_bcs tramp=1u
+  row startup_level, met on the schematic: 148.324 uA (at least 70) at ss_bcs tramp=1u
+  row power_core, met on the schematic: 40.0476 uW (at most 50) at ss_bcs tramp=1u [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.061984 us (at most 2) at ss_bcs tramp=1u
 - `signoff sim runs/crossings.toml rf --corner ff_wcs`
-  rf ff_wcs: gain_db=11.784, s11_db=-15.895, f0_ghz=2.354, s11_min_ghz=2.352, s11_lo_ghz=1.9595, s11_hi_ghz=3.7281, nf_db=6.0937
-  row gain, met on the schematic: 11.7836 dB (at least 8) at ff_wcs
-  row nf, met on the schematic: 6.09369 dB (at most 7.5) at ff_wcs
-  row s11, met on the schematic: -15.8952 dB (at most -10) at ff_wcs
-  row nf_typ, missed on the schematic: 6.09369 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
+  rf ff_wcs: gain_db=11.843, s11_db=-15.806, f0_ghz=2.354, s11_min_ghz=2.352, s11_lo_ghz=1.9615, s11_hi_ghz=3.7269, nf_db=6.0627
+  row gain, met on the schematic: 11.8428 dB (at least 8) at ff_wcs
+  row nf, met on the schematic: 6.06271 dB (at most 7.5) at ff_wcs
+  row s11, met on the schematic: -15.8061 dB (at most -10) at ff_wcs
+  row nf_typ, missed on the schematic: 6.06271 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml stab --corner ff_wcs`
-  stab ff_wcs: mu_min=1.0192, delta_max=0.80648, kmin=2.9828, f_kmin_ghz=10
-  row stability, met on the schematic: 2.98276 (at least 1) at ff_wcs
+  stab ff_wcs: mu_min=1.018, delta_max=0.8086, kmin=2.8479, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.84785 (at least 1) at ff_wcs
 - `signoff sim runs/crossings.toml gm --corner ff_wcs --samples 0`
-  gm ff_wcs: gm27_c0_ms=2.6853, gm27_c1_ms=2.7783, gm27_c2_ms=2.8849, gm27_c3_ms=2.9944, gm27_c4_ms=3.1379, gm27_c5_ms=3.2706, gm27_c6_ms=3.4257, gm27_c7_ms=3.5884, trim_code=5, gm_ms=3.3791, id_ua=199.49, gm_untrimmed_ms=3.2491
-  row gm, met on the schematic: 3.37907 mS (at least 2.833, at most 3.829) at ff_wcs
+  gm ff_wcs: gm27_c0_ms=2.5707, gm27_c1_ms=2.629, gm27_c2_ms=2.6935, gm27_c3_ms=2.7587, gm27_c4_ms=2.836, gm27_c5_ms=2.9094, gm27_c6_ms=2.9907, gm27_c7_ms=3.074, gm27_c8_ms=3.1583, gm27_c9_ms=3.2302, gm27_c10_ms=3.3072, gm27_c11_ms=3.3874, gm27_c12_ms=3.4822, gm27_c13_ms=3.5728, gm27_c14_ms=3.6698, gm27_c15_ms=3.7725, trim_lo_pct=-18.607, trim_hi_pct=19.446, trim_step_max_pct=2.8026, trim_step_min_pct=2.2691, trim_code=10, gm_ms=3.411, id_ua=202.01, gm_untrimmed_ms=3.2654
+  row gm, met on the schematic: 3.41101 mS (at least 2.833, at most 3.829) at ff_wcs
+  row trim_lo, met on the schematic: -18.6065 % (at most -18) at ff_wcs
+  row trim_hi, met on the schematic: 19.4463 % (at least 18) at ff_wcs
+  row trim_step_max, met on the schematic: 2.80257 % (at most 3) at ff_wcs
+  row trim_step_min, met on the schematic: 2.26906 % (at least 1) at ff_wcs
 - `signoff sim runs/crossings.toml startup --corner ff_wcs --at tramp=1u`
-  startup ff_wcs tramp=1u: icore_ua=189.32, p_total_uw=122.36, p_core_uw=62.475, settle_us=0.022672, idrain_err_pct=-2.2641
-  row power, met on the schematic: 122.363 uW (at most 200) at ff_wcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0226716 us (at most 10) at ff_wcs tramp=1u
-  row startup_level, met on the schematic: 189.319 uA (at least 70) at ff_wcs tramp=1u
-  row power_core, missed on the schematic: 62.4752 uW (at most 50) at ff_wcs tramp=1u [stretch row: gates nothing]
+  startup ff_wcs tramp=1u: icore_ua=190.59, p_total_uw=123.15, p_core_uw=62.893, settle_us=0, idrain_err_pct=-2.2651
+  row power, met on the schematic: 123.153 uW (at most 200) at ff_wcs tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at ff_wcs tramp=1u
+  row startup_level, met on the schematic: 190.585 uA (at least 70) at ff_wcs tramp=1u
+  row power_core, missed on the schematic: 62.893 uW (at most 50) at ff_wcs tramp=1u [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at ff_wcs tramp=1u
 
 ## 2. Start-up with one rail after the other (tdb, tdc: delay of VDDB's, VDDC's ramp; settle_us from the last ramp's end)
 
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0.027998, idrain_err_pct=-2.3688
-  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.027998 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=7`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0.01122, idrain_err_pct=-2.3746
-  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0112198 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0
-  row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0
-  row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=7.0 [stretch row: gates nothing]
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0.030892, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.0308925 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.0308925 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=15`
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0.0083792, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.00837915 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00837915 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0.25791, idrain_err_pct=-2.3688
-  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.257913 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=7`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0.24696, idrain_err_pct=-2.3746
-  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.246957 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0
-  row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0
-  row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=7.0 [stretch row: gates nothing]
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0.24064, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.240644 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.240644 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=15`
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0.22787, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.227869 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.227869 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=0`
-  startup slow tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
-  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=7`
-  startup slow tdb=0.0 tdc=10u tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3746
-  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1m trim=7.0
-  row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=7.0
-  row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
+- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=15`
+  startup slow tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
+  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=10u --at tdc=0 --at trim=0`
-  startup slow tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
-  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=10u --at tdc=0 --at trim=7`
-  startup slow tdb=10u tdc=0.0 tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3746
-  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1m trim=7.0
-  row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=7.0
-  row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
+- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=10u --at tdc=0 --at trim=15`
+  startup slow tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
+  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=1m --at trim=0`
-  startup slow tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
-  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=1m --at trim=7`
-  startup slow tdb=0.0 tdc=1m tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3746
-  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=1m tramp=1m trim=7.0
-  row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=7.0
-  row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
+- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=1m --at trim=15`
+  startup slow tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
+  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=1m --at tdc=0 --at trim=0`
-  startup slow tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0, idrain_err_pct=-2.3688
-  row power, met on the schematic: 53.7326 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=1m --at tdc=0 --at trim=7`
-  startup slow tdb=1m tdc=0.0 tramp=1m trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0, idrain_err_pct=-2.3746
-  row power, met on the schematic: 78.7348 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at slow tdb=1m tdc=0.0 tramp=1m trim=7.0
-  row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=7.0
-  row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
+- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=1m --at tdc=0 --at trim=15`
+  startup slow tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
+  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
-  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=7`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
-  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0
-  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0
-  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=15`
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
+  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
-  startup fast tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
-  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=7`
-  startup fast tdb=10u tdc=0.0 tramp=1u trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
-  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0
-  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0
-  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
+- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=15`
+  startup fast tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
+  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=10u --at trim=0`
-  startup fast tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
-  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=10u --at trim=7`
-  startup fast tdb=0.0 tdc=10u tramp=1m trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
-  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0
-  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0
-  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
+- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=10u --at trim=15`
+  startup fast tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
+  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
+  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=10u --at tdc=0 --at trim=0`
-  startup fast tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
-  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=10u --at tdc=0 --at trim=7`
-  startup fast tdb=10u tdc=0.0 tramp=1m trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
-  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0
-  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0
-  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
+- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=10u --at tdc=0 --at trim=15`
+  startup fast tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
+  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
+  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=1m --at trim=0`
-  startup fast tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
-  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=1m --at trim=7`
-  startup fast tdb=0.0 tdc=1m tramp=1m trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
-  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0
-  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0
-  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
+- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=1m --at trim=15`
+  startup fast tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
+  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
+  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=1m --at tdc=0 --at trim=0`
-  startup fast tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0, idrain_err_pct=-2.2864
-  row power, met on the schematic: 121.276 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=1m --at tdc=0 --at trim=7`
-  startup fast tdb=1m tdc=0.0 tramp=1m trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
-  row power, met on the schematic: 176.701 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0
-  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0
-  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=7.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
+- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=1m --at tdc=0 --at trim=15`
+  startup fast tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
+  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
+  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
 
-## 3. rf and startup at trim codes 0 and 7
+## 3. rf and startup at trim codes 0 and 15
 
 - `signoff sim runs/crossings.toml rf --corner tt --at trim=0`
-  rf tt trim=0.0: gain_db=12.766, s11_db=-22.94, f0_ghz=2.439, s11_min_ghz=2.44, s11_lo_ghz=1.952, s11_hi_ghz=3.7424, nf_db=5.8277
-  row gain, met on the schematic: 12.7661 dB (at least 8) at tt trim=0.0
-  row nf, met on the schematic: 5.82774 dB (at most 7.5) at tt trim=0.0
-  row s11, met on the schematic: -22.9396 dB (at most -10) at tt trim=0.0
-  row nf_typ, missed on the schematic: 5.82774 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
+  rf tt trim=0.0: gain_db=12.549, s11_db=-24.842, f0_ghz=2.438, s11_min_ghz=2.443, s11_lo_ghz=1.9454, s11_hi_ghz=3.7106, nf_db=5.9112
+  row gain, met on the schematic: 12.5494 dB (at least 8) at tt trim=0.0
+  row nf, met on the schematic: 5.91115 dB (at most 7.5) at tt trim=0.0
+  row s11, met on the schematic: -24.8418 dB (at most -10) at tt trim=0.0
+  row nf_typ, missed on the schematic: 5.91115 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=0`
-  startup tt tramp=1u trim=0.0: icore_ua=133.58, p_total_uw=80.637, p_core_uw=40.073, settle_us=0.044167, idrain_err_pct=-2.3678
-  row power, met on the schematic: 80.6374 uW (at most 200) at tt tramp=1u trim=0.0
-  row startup, met on the schematic: 0.0441669 us (at most 10) at tt tramp=1u trim=0.0
-  row startup_level, met on the schematic: 133.578 uA (at least 70) at tt tramp=1u trim=0.0
-  row power_core, met on the schematic: 40.0734 uW (at most 50) at tt tramp=1u trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml rf --corner tt --at trim=7`
-  rf tt trim=7.0: gain_db=14.429, s11_db=-15.84, f0_ghz=2.442, s11_min_ghz=2.427, s11_lo_ghz=2.0865, s11_hi_ghz=3.8079, nf_db=5.2149
-  row gain, met on the schematic: 14.4291 dB (at least 8) at tt trim=7.0
-  row nf, met on the schematic: 5.21495 dB (at most 7.5) at tt trim=7.0
-  row s11, met on the schematic: -15.8401 dB (at most -10) at tt trim=7.0
-  row nf_typ, met on the schematic: 5.21495 dB (at most 5.5) at tt trim=7.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=7`
-  startup tt tramp=1u trim=7.0: icore_ua=196.59, p_total_uw=118.37, p_core_uw=58.977, settle_us=0.019465, idrain_err_pct=-2.3819
-  row power, met on the schematic: 118.371 uW (at most 200) at tt tramp=1u trim=7.0
-  row startup, met on the schematic: 0.0194647 us (at most 10) at tt tramp=1u trim=7.0
-  row startup_level, met on the schematic: 196.59 uA (at least 70) at tt tramp=1u trim=7.0
-  row power_core, missed on the schematic: 58.9769 uW (at most 50) at tt tramp=1u trim=7.0 [stretch row: gates nothing]
+  startup tt tramp=1u trim=0.0: icore_ua=126.33, p_total_uw=76.303, p_core_uw=37.9, settle_us=0.019499, idrain_err_pct=-2.3658
+  row power, met on the schematic: 76.303 uW (at most 200) at tt tramp=1u trim=0.0
+  row startup, met on the schematic: 0.0194995 us (at most 10) at tt tramp=1u trim=0.0
+  row startup_level, met on the schematic: 126.333 uA (at least 70) at tt tramp=1u trim=0.0
+  row power_core, met on the schematic: 37.8998 uW (at most 50) at tt tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.0194995 us (at most 2) at tt tramp=1u trim=0.0
+- `signoff sim runs/crossings.toml rf --corner tt --at trim=15`
+  rf tt trim=15.0: gain_db=14.744, s11_db=-15.096, f0_ghz=2.443, s11_min_ghz=2.425, s11_lo_ghz=2.1276, s11_hi_ghz=3.7511, nf_db=5.1038
+  row gain, met on the schematic: 14.7436 dB (at least 8) at tt trim=15.0
+  row nf, met on the schematic: 5.10384 dB (at most 7.5) at tt trim=15.0
+  row s11, met on the schematic: -15.0961 dB (at most -10) at tt trim=15.0
+  row nf_typ, met on the schematic: 5.10384 dB (at most 5.5) at tt trim=15.0 [stretch row: gates nothing]
+- `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=15`
+  startup tt tramp=1u trim=15.0: icore_ua=210.65, p_total_uw=126.8, p_core_uw=63.196, settle_us=0, idrain_err_pct=-2.3845
+  row power, met on the schematic: 126.803 uW (at most 200) at tt tramp=1u trim=15.0
+  row startup, met on the schematic: 0 us (at most 10) at tt tramp=1u trim=15.0
+  row startup_level, met on the schematic: 210.653 uA (at least 70) at tt tramp=1u trim=15.0
+  row power_core, missed on the schematic: 63.1959 uW (at most 50) at tt tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at tt tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml rf --corner slow --at trim=0`
-  rf slow trim=0.0: gain_db=10.02, s11_db=-22.614, f0_ghz=2.349, s11_min_ghz=2.37, s11_lo_ghz=1.8908, s11_hi_ghz=3.5088, nf_db=5.6383
-  row gain, met on the schematic: 10.0203 dB (at least 8) at slow trim=0.0
-  row nf, met on the schematic: 5.63828 dB (at most 7.5) at slow trim=0.0
-  row s11, met on the schematic: -22.6145 dB (at most -10) at slow trim=0.0
-  row nf_typ, missed on the schematic: 5.63828 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
+  rf slow trim=0.0: gain_db=9.7611, s11_db=-24.594, f0_ghz=2.348, s11_min_ghz=2.376, s11_lo_ghz=1.8903, s11_hi_ghz=3.4773, nf_db=5.7228
+  row gain, met on the schematic: 9.76113 dB (at least 8) at slow trim=0.0
+  row nf, met on the schematic: 5.72283 dB (at most 7.5) at slow trim=0.0
+  row s11, met on the schematic: -24.5942 dB (at most -10) at slow trim=0.0
+  row nf_typ, missed on the schematic: 5.72283 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=0`
-  startup slow tramp=1u trim=0.0: icore_ua=98.541, p_total_uw=53.733, p_core_uw=26.606, settle_us=0.25485, idrain_err_pct=-2.3688
-  row power, met on the schematic: 53.7326 uW (at most 200) at slow tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.25485 us (at most 10) at slow tramp=1u trim=0.0
-  row startup_level, met on the schematic: 98.5409 uA (at least 70) at slow tramp=1u trim=0.0
-  row power_core, met on the schematic: 26.606 uW (at most 50) at slow tramp=1u trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml rf --corner slow --at trim=7`
-  rf slow trim=7.0: gain_db=11.901, s11_db=-15.122, f0_ghz=2.351, s11_min_ghz=2.347, s11_lo_ghz=1.9589, s11_hi_ghz=3.6471, nf_db=4.9982
-  row gain, met on the schematic: 11.9011 dB (at least 8) at slow trim=7.0
-  row nf, met on the schematic: 4.99825 dB (at most 7.5) at slow trim=7.0
-  row s11, met on the schematic: -15.1219 dB (at most -10) at slow trim=7.0
-  row nf_typ, met on the schematic: 4.99825 dB (at most 5.5) at slow trim=7.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=7`
-  startup slow tramp=1u trim=7.0: icore_ua=145.07, p_total_uw=78.735, p_core_uw=39.17, settle_us=0.24493, idrain_err_pct=-2.3746
-  row power, met on the schematic: 78.7348 uW (at most 200) at slow tramp=1u trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.244931 us (at most 10) at slow tramp=1u trim=7.0
-  row startup_level, met on the schematic: 145.075 uA (at least 70) at slow tramp=1u trim=7.0
-  row power_core, met on the schematic: 39.1703 uW (at most 50) at slow tramp=1u trim=7.0 [stretch row: gates nothing]
+  startup slow tramp=1u trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0.23678, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.862 uW (at most 200) at slow tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.236776 us (at most 10) at slow tramp=1u trim=0.0
+  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tramp=1u trim=0.0
+  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.236776 us (at most 2) at slow tramp=1u trim=0.0
+- `signoff sim runs/crossings.toml rf --corner slow --at trim=15`
+  rf slow trim=15.0: gain_db=12.245, s11_db=-14.317, f0_ghz=2.352, s11_min_ghz=2.344, s11_lo_ghz=1.9864, s11_hi_ghz=3.6452, nf_db=4.8801
+  row gain, met on the schematic: 12.2455 dB (at least 8) at slow trim=15.0
+  row nf, met on the schematic: 4.88007 dB (at most 7.5) at slow trim=15.0
+  row s11, met on the schematic: -14.3174 dB (at most -10) at slow trim=15.0
+  row nf_typ, met on the schematic: 4.88007 dB (at most 5.5) at slow trim=15.0 [stretch row: gates nothing]
+- `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=15`
+  startup slow tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0.22532, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3287 uW (at most 200) at slow tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.225321 us (at most 10) at slow tramp=1u trim=15.0
+  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tramp=1u trim=15.0
+  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.225321 us (at most 2) at slow tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml rf --corner fast --at trim=0`
-  rf fast trim=0.0: gain_db=12.299, s11_db=-16.255, f0_ghz=2.541, s11_min_ghz=2.525, s11_lo_ghz=2.0436, s11_hi_ghz=3.9696, nf_db=6.0723
-  row gain, met on the schematic: 12.299 dB (at least 8) at fast trim=0.0
-  row nf, met on the schematic: 6.07231 dB (at most 7.5) at fast trim=0.0
-  row s11, met on the schematic: -16.2545 dB (at most -10) at fast trim=0.0
-  row nf_typ, missed on the schematic: 6.07231 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
+  rf fast trim=0.0: gain_db=12.094, s11_db=-16.841, f0_ghz=2.54, s11_min_ghz=2.526, s11_lo_ghz=2.0262, s11_hi_ghz=3.9495, nf_db=6.1512
+  row gain, met on the schematic: 12.0942 dB (at least 8) at fast trim=0.0
+  row nf, met on the schematic: 6.15123 dB (at most 7.5) at fast trim=0.0
+  row s11, met on the schematic: -16.8415 dB (at most -10) at fast trim=0.0
+  row nf_typ, missed on the schematic: 6.15123 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=0`
-  startup fast tramp=1u trim=0.0: icore_ua=186.7, p_total_uw=121.28, p_core_uw=61.612, settle_us=0.010782, idrain_err_pct=-2.2864
-  row power, met on the schematic: 121.276 uW (at most 200) at fast tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0107824 us (at most 10) at fast tramp=1u trim=0.0
-  row startup_level, met on the schematic: 186.702 uA (at least 70) at fast tramp=1u trim=0.0
-  row power_core, missed on the schematic: 61.6118 uW (at most 50) at fast tramp=1u trim=0.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml rf --corner fast --at trim=7`
-  rf fast trim=7.0: gain_db=13.713, s11_db=-12.999, f0_ghz=2.545, s11_min_ghz=2.519, s11_lo_ghz=2.2545, s11_hi_ghz=3.658, nf_db=5.5248
-  row gain, met on the schematic: 13.7132 dB (at least 8) at fast trim=7.0
-  row nf, met on the schematic: 5.52481 dB (at most 7.5) at fast trim=7.0
-  row s11, met on the schematic: -12.9992 dB (at most -10) at fast trim=7.0
-  row nf_typ, missed on the schematic: 5.52481 dB (at most 5.5) at fast trim=7.0 [stretch row: gates nothing]
-- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=7`
-  startup fast tramp=1u trim=7.0: icore_ua=269.94, p_total_uw=176.7, p_core_uw=89.079, settle_us=0, idrain_err_pct=-2.343
-  row power, met on the schematic: 176.701 uW (at most 200) at fast tramp=1u trim=7.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tramp=1u trim=7.0
-  row startup_level, met on the schematic: 269.938 uA (at least 70) at fast tramp=1u trim=7.0
-  row power_core, missed on the schematic: 89.0794 uW (at most 50) at fast tramp=1u trim=7.0 [stretch row: gates nothing]
+  startup fast tramp=1u trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.666 uW (at most 200) at fast tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at fast tramp=1u trim=0.0
+  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tramp=1u trim=0.0
+  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tramp=1u trim=0.0
+- `signoff sim runs/crossings.toml rf --corner fast --at trim=15`
+  rf fast trim=15.0: gain_db=13.964, s11_db=-12.547, f0_ghz=2.546, s11_min_ghz=2.518, s11_lo_ghz=2.2942, s11_hi_ghz=3.3231, nf_db=5.4275
+  row gain, met on the schematic: 13.964 dB (at least 8) at fast trim=15.0
+  row nf, met on the schematic: 5.42751 dB (at most 7.5) at fast trim=15.0
+  row s11, met on the schematic: -12.5474 dB (at most -10) at fast trim=15.0
+  row nf_typ, met on the schematic: 5.42751 dB (at most 5.5) at fast trim=15.0 [stretch row: gates nothing]
+- `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=15`
+  startup fast tramp=1u trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
+  row power, met on the schematic: 188.892 uW (at most 200) at fast tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0 us (at most 10) at fast tramp=1u trim=15.0
+  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tramp=1u trim=15.0
+  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0 us (at most 2) at fast tramp=1u trim=15.0
 
 ## 4. Code sweep: f0_ghz is the load tank's gain peak, s11_min_ghz the input's S11 minimum (f0 at 2.44 GHz: code 3)
 
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=0`
-  rf mim_bcs code=0.0: gain_db=8.0077, s11_db=-12.95, f0_ghz=2.723, s11_min_ghz=2.701, s11_lo_ghz=2.13, nf_db=5.3125
-  row gain, met on the schematic: 8.0077 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.31253 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.9496 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.31253 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
+  rf mim_bcs code=0.0: gain_db=8.0534, s11_db=-12.882, f0_ghz=2.723, s11_min_ghz=2.701, s11_lo_ghz=2.1336, nf_db=5.2961
+  row gain, met on the schematic: 8.05344 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.29607 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.8822 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.29607 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=1`
-  rf mim_bcs code=1.0: gain_db=9.5049, s11_db=-13.573, f0_ghz=2.657, s11_min_ghz=2.637, s11_lo_ghz=2.1013, nf_db=5.3556
-  row gain, met on the schematic: 9.50494 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.35558 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.5734 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.35558 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
+  rf mim_bcs code=1.0: gain_db=9.5493, s11_db=-13.498, f0_ghz=2.657, s11_min_ghz=2.637, s11_lo_ghz=2.1051, nf_db=5.3393
+  row gain, met on the schematic: 9.54934 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.33933 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.4982 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.33933 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=2`
-  rf mim_bcs code=2.0: gain_db=11.015, s11_db=-14.513, f0_ghz=2.597, s11_min_ghz=2.578, s11_lo_ghz=2.0746, nf_db=5.4091
-  row gain, met on the schematic: 11.0149 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.40908 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.5132 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.40908 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
+  rf mim_bcs code=2.0: gain_db=10.832, s11_db=-14.438, f0_ghz=2.596, s11_min_ghz=2.578, s11_lo_ghz=2.0797, nf_db=5.5998
+  row gain, met on the schematic: 10.832 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.59983 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.4385 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.59983 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=3`
-  rf mim_bcs code=3.0: gain_db=12.458, s11_db=-16.066, f0_ghz=2.539, s11_min_ghz=2.523, s11_lo_ghz=2.0483, s11_hi_ghz=3.9417, nf_db=5.4657
-  row gain, met on the schematic: 12.4582 dB (at least 8) at mim_bcs code=3.0
-  row nf, met on the schematic: 5.46565 dB (at most 7.5) at mim_bcs code=3.0
-  row s11, met on the schematic: -16.0661 dB (at most -10) at mim_bcs code=3.0
-  row nf_typ, met on the schematic: 5.46565 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
+  rf mim_bcs code=3.0: gain_db=12.529, s11_db=-15.974, f0_ghz=2.539, s11_min_ghz=2.522, s11_lo_ghz=2.0521, s11_hi_ghz=3.9398, nf_db=5.4344
+  row gain, met on the schematic: 12.5287 dB (at least 8) at mim_bcs code=3.0
+  row nf, met on the schematic: 5.43442 dB (at most 7.5) at mim_bcs code=3.0
+  row s11, met on the schematic: -15.9743 dB (at most -10) at mim_bcs code=3.0
+  row nf_typ, met on the schematic: 5.43442 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=4`
-  rf mim_bcs code=4.0: gain_db=13.432, s11_db=-17.872, f0_ghz=2.486, s11_min_ghz=2.47, s11_lo_ghz=2.0237, s11_hi_ghz=3.7212, nf_db=5.5241
-  row gain, met on the schematic: 13.4316 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.52414 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.8715 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.52414 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
+  rf mim_bcs code=4.0: gain_db=12.659, s11_db=-16.61, f0_ghz=2.438, s11_min_ghz=2.425, s11_lo_ghz=2.008, s11_hi_ghz=3.5494, nf_db=5.9721
+  row gain, met on the schematic: 12.6593 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.9721 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -16.6103 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.9721 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=5`
-  rf mim_bcs code=5.0: gain_db=13.565, s11_db=-17.636, f0_ghz=2.44, s11_min_ghz=2.424, s11_lo_ghz=2.001, s11_hi_ghz=3.5435, nf_db=5.5859
-  row gain, met on the schematic: 13.5647 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.58591 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.6361 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.58591 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
+  rf mim_bcs code=5.0: gain_db=12.843, s11_db=-16.751, f0_ghz=2.438, s11_min_ghz=2.424, s11_lo_ghz=2.0071, s11_hi_ghz=3.5412, nf_db=5.89
+  row gain, met on the schematic: 12.843 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.88997 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -16.7509 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.88997 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=6`
-  rf mim_bcs code=6.0: gain_db=12.995, s11_db=-16.048, f0_ghz=2.4, s11_min_ghz=2.385, s11_lo_ghz=1.9812, s11_hi_ghz=3.4063, nf_db=5.6473
-  row gain, met on the schematic: 12.9951 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.64727 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -16.048 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.64727 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
+  rf mim_bcs code=6.0: gain_db=11.969, s11_db=-14.453, f0_ghz=2.358, s11_min_ghz=2.344, s11_lo_ghz=1.9637, s11_hi_ghz=3.2661, nf_db=5.6772
+  row gain, met on the schematic: 11.9691 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.67717 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.4534 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.67717 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=7`
-  rf mim_bcs code=7.0: gain_db=11.881, s11_db=-14.563, f0_ghz=2.358, s11_min_ghz=2.344, s11_lo_ghz=1.9599, s11_hi_ghz=3.2725, nf_db=5.7205
-  row gain, met on the schematic: 11.8806 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.72053 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.5626 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.72053 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
+  rf mim_bcs code=7.0: gain_db=12.002, s11_db=-14.456, f0_ghz=2.358, s11_min_ghz=2.344, s11_lo_ghz=1.9635, s11_hi_ghz=3.2654, nf_db=5.656
+  row gain, met on the schematic: 12.0019 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.65604 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.4563 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.65604 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=0`
-  rf mim_wcs code=0.0: gain_db=12.747, s11_db=-16.356, f0_ghz=2.537, s11_min_ghz=2.531, s11_lo_ghz=2.0486, nf_db=5.249
-  row gain, met on the schematic: 12.7472 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.24898 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -16.3564 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.24898 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
+  rf mim_wcs code=0.0: gain_db=12.79, s11_db=-16.269, f0_ghz=2.537, s11_min_ghz=2.531, s11_lo_ghz=2.0517, nf_db=5.2327
+  row gain, met on the schematic: 12.79 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.23272 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -16.2686 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.23272 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=1`
-  rf mim_wcs code=1.0: gain_db=13.873, s11_db=-19.229, f0_ghz=2.47, s11_min_ghz=2.466, s11_lo_ghz=2.0171, nf_db=5.3243
-  row gain, met on the schematic: 13.8725 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.32427 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -19.2289 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.32427 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
+  rf mim_wcs code=1.0: gain_db=13.915, s11_db=-19.072, f0_ghz=2.47, s11_min_ghz=2.465, s11_lo_ghz=2.0203, nf_db=5.3082
+  row gain, met on the schematic: 13.9153 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.30818 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -19.0723 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.30818 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=2`
-  rf mim_wcs code=2.0: gain_db=13.411, s11_db=-17.98, f0_ghz=2.41, s11_min_ghz=2.407, s11_lo_ghz=1.9877, s11_hi_ghz=3.9933, nf_db=5.4144
-  row gain, met on the schematic: 13.4106 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.41444 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.9805 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.41444 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
+  rf mim_wcs code=2.0: gain_db=12.925, s11_db=-17.398, f0_ghz=2.409, s11_min_ghz=2.407, s11_lo_ghz=1.9923, nf_db=5.6221
+  row gain, met on the schematic: 12.9251 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.62214 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -17.3982 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.62214 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=3`
-  rf mim_wcs code=3.0: gain_db=11.822, s11_db=-15.682, f0_ghz=2.352, s11_min_ghz=2.35, s11_lo_ghz=1.9591, s11_hi_ghz=3.7026, nf_db=5.51
-  row gain, met on the schematic: 11.8215 dB (at least 8) at mim_wcs code=3.0
-  row nf, met on the schematic: 5.50996 dB (at most 7.5) at mim_wcs code=3.0
-  row s11, met on the schematic: -15.6817 dB (at most -10) at mim_wcs code=3.0
-  row nf_typ, missed on the schematic: 5.50996 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
+  rf mim_wcs code=3.0: gain_db=11.901, s11_db=-15.55, f0_ghz=2.352, s11_min_ghz=2.35, s11_lo_ghz=1.9623, s11_hi_ghz=3.7015, nf_db=5.4725
+  row gain, met on the schematic: 11.9008 dB (at least 8) at mim_wcs code=3.0
+  row nf, met on the schematic: 5.47251 dB (at most 7.5) at mim_wcs code=3.0
+  row s11, met on the schematic: -15.5497 dB (at most -10) at mim_wcs code=3.0
+  row nf_typ, met on the schematic: 5.47251 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=4`
-  rf mim_wcs code=4.0: gain_db=9.9967, s11_db=-14.404, f0_ghz=2.3, s11_min_ghz=2.298, s11_lo_ghz=1.9323, s11_hi_ghz=3.484, nf_db=5.6101
-  row gain, met on the schematic: 9.99672 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.61008 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.4042 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.61008 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
+  rf mim_wcs code=4.0: gain_db=7.9841, s11_db=-13.457, f0_ghz=2.252, s11_min_ghz=2.255, s11_lo_ghz=1.914, s11_hi_ghz=3.3132, nf_db=6.1555
+  row gain, missed on the schematic: 7.9841 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.15548 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.4573 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.15548 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=5`
-  rf mim_wcs code=5.0: gain_db=8.3736, s11_db=-13.658, f0_ghz=2.253, s11_min_ghz=2.252, s11_lo_ghz=1.9074, s11_hi_ghz=3.306, nf_db=5.7143
-  row gain, met on the schematic: 8.37357 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.71435 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.6581 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.71435 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
+  rf mim_wcs code=5.0: gain_db=8.0638, s11_db=-13.47, f0_ghz=2.252, s11_min_ghz=2.253, s11_lo_ghz=1.9129, s11_hi_ghz=3.3044, nf_db=6.0412
+  row gain, met on the schematic: 8.06384 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.04121 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.4695 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.04121 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=6`
-  rf mim_wcs code=6.0: gain_db=7.0602, s11_db=-13.14, f0_ghz=2.213, s11_min_ghz=2.213, s11_lo_ghz=1.8856, s11_hi_ghz=3.1667, nf_db=5.8182
-  row gain, missed on the schematic: 7.06017 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.81816 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.1399 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.81816 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
+  rf mim_wcs code=6.0: gain_db=5.8527, s11_db=-12.57, f0_ghz=2.171, s11_min_ghz=2.171, s11_lo_ghz=1.8658, s11_hi_ghz=3.0273, nf_db=5.8845
+  row gain, missed on the schematic: 5.85269 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.88447 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.5702 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.88447 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=7`
-  rf mim_wcs code=7.0: gain_db=5.79, s11_db=-12.653, f0_ghz=2.171, s11_min_ghz=2.172, s11_lo_ghz=1.8625, s11_hi_ghz=3.0329, nf_db=5.9392
-  row gain, missed on the schematic: 5.78997 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.93922 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.6527 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.93922 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
+  rf mim_wcs code=7.0: gain_db=5.8647, s11_db=-12.574, f0_ghz=2.171, s11_min_ghz=2.171, s11_lo_ghz=1.8656, s11_hi_ghz=3.0267, nf_db=5.8549
+  row gain, missed on the schematic: 5.86467 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.85494 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.5739 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.85494 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
+
+## 5. Power-down: EN low through the rails' ramp then cycled (the wake bench), and EN high before the rails
+
+- `signoff sim runs/crossings.toml wake --corner slow`
+  wake slow: standby_ua=0.0011837, standby_vddb_ua=0.0010033, standby_vddc_ua=0.00018041, wake_us=0.5697, wake_level_err_pct=-5.0011e-08, ref_icore_ua=122.35, ref_settle_us=0.23067, wake_c1_us=0.5697, wake_c1_level_err_pct=-2.3546e-08, wake_c2_us=0.56546, wake_c2_level_err_pct=-4.8065e-08, wake_c3_us=0.56588, wake_c3_level_err_pct=-5.0011e-08, standby_s1_ua=0.00040995, standby_s2_ua=0.0011837, standby_s3_ua=0.0011837, standby_s4_ua=0.0011837
+  row standby, met on the schematic: 0.00118373 uA (at most 1) at slow
+  row wake, met on the schematic: 0.5697 us (at most 2) at slow
+  row wake_level, met on the schematic: -5.00106e-08 % (at least -1, at most 1) at slow
+- `signoff sim runs/crossings.toml wake --corner slow --at en=1 --at en_on=1 --at en_abs=1 --at tdb=2u --at tdc=2u`
+  FAILED (exit 1): row standby, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / row wake, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / row wake_level, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / Not a sign-off. Schematic of gate_feed, cgm_bias; runs in build/crossings/slow-wake-en-high-first/spec
+  row standby, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
+  row wake, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
+  row wake_level, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
+- `signoff sim runs/crossings.toml wake --corner fast`
+  wake fast: standby_ua=0.36204, standby_vddb_ua=0.077931, standby_vddc_ua=0.2841, wake_us=0.17583, wake_level_err_pct=7.0448e-08, ref_icore_ua=228.8, ref_settle_us=0, wake_c1_us=0.17583, wake_c1_level_err_pct=3.4966e-08, wake_c2_us=0.17569, wake_c2_level_err_pct=5.7853e-08, wake_c3_us=0.17572, wake_c3_level_err_pct=7.0448e-08, standby_s1_ua=0.36204, standby_s2_ua=0.36204, standby_s3_ua=0.36204, standby_s4_ua=0.36204
+  row standby, met on the schematic: 0.362036 uA (at most 1) at fast
+  row wake, met on the schematic: 0.175832 us (at most 2) at fast
+  row wake_level, met on the schematic: 7.04482e-08 % (at least -1, at most 1) at fast
+- `signoff sim runs/crossings.toml wake --corner fast --at en=1 --at en_on=1 --at en_abs=1 --at tdb=2u --at tdc=2u`
+  FAILED (exit 1): row standby, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / row wake, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / row wake_level, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / Not a sign-off. Schematic of gate_feed, cgm_bias; runs in build/crossings/fast-wake-en-high-first/spec
+  row standby, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
+  row wake, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
+  row wake_level, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
+
+## 6. Stability at every tuning code and at trim codes 0 and 15 (kmin and f_kmin_ghz, mu_min and f_mu_min_ghz; k_ge1_to_ghz: K >= 1 from 0.1 GHz up to there)
+
+- `signoff sim runs/crossings.toml stab --corner tt --at code=0`
+  stab tt code=0.0: mu_min=1.0011, delta_max=0.69763, kmin=1.0787, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.07866 (at least 1) at tt code=0.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner tt --at code=1`
+  stab tt code=1.0: mu_min=1.0082, delta_max=0.72373, kmin=1.6251, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.62508 (at least 1) at tt code=1.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner tt --at code=2`
+  stab tt code=2.0: mu_min=1.0156, delta_max=0.75053, kmin=2.2928, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.29282 (at least 1) at tt code=2.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner tt --at code=3`
+  stab tt code=3.0: mu_min=1.0173, delta_max=0.777, kmin=2.5466, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.54658 (at least 1) at tt code=3.0
+- `signoff sim runs/crossings.toml stab --corner tt --at code=4`
+  stab tt code=4.0: mu_min=1.0307, delta_max=0.79564, kmin=4.1984, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.19842 (at least 1) at tt code=4.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner tt --at code=5`
+  stab tt code=5.0: mu_min=1.0245, delta_max=0.80637, kmin=3.5346, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.53462 (at least 1) at tt code=5.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner tt --at code=6`
+  stab tt code=6.0: mu_min=1.0258, delta_max=0.82848, kmin=3.9636, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.96364 (at least 1) at tt code=6.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner tt --at code=7`
+  stab tt code=7.0: mu_min=1.0243, delta_max=0.83084, kmin=3.7834, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.78341 (at least 1) at tt code=7.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner tt --at trim=0`
+  stab tt trim=0.0: mu_min=1.0173, delta_max=0.77627, kmin=2.6012, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.6012 (at least 1) at tt trim=0.0
+- `signoff sim runs/crossings.toml stab --corner tt --at trim=15`
+  stab tt trim=15.0: mu_min=1.0174, delta_max=0.77839, kmin=2.4903, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.49033 (at least 1) at tt trim=15.0
+- `signoff sim runs/crossings.toml stab --corner slow --at code=0`
+  stab slow code=0.0: mu_min=1.0011, delta_max=0.72662, kmin=1.0958, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.09575 (at least 1) at slow code=0.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner slow --at code=1`
+  stab slow code=1.0: mu_min=1.0095, delta_max=0.76189, kmin=1.8683, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.86834 (at least 1) at slow code=1.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner slow --at code=2`
+  stab slow code=2.0: mu_min=1.0166, delta_max=0.78522, kmin=2.6514, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.65137 (at least 1) at slow code=2.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner slow --at code=3`
+  stab slow code=3.0: mu_min=1.0204, delta_max=0.80615, kmin=3.1815, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.18151 (at least 1) at slow code=3.0
+- `signoff sim runs/crossings.toml stab --corner slow --at code=4`
+  stab slow code=4.0: mu_min=1.0258, delta_max=0.81715, kmin=3.9967, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.99674 (at least 1) at slow code=4.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner slow --at code=5`
+  stab slow code=5.0: mu_min=1.0267, delta_max=0.83078, kmin=4.2967, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.29667 (at least 1) at slow code=5.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner slow --at code=6`
+  stab slow code=6.0: mu_min=1.0291, delta_max=0.83834, kmin=4.7936, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.79364 (at least 1) at slow code=6.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner slow --at code=7`
+  stab slow code=7.0: mu_min=1.0286, delta_max=0.84878, kmin=4.9155, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.91549 (at least 1) at slow code=7.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner slow --at trim=0`
+  stab slow trim=0.0: mu_min=1.0204, delta_max=0.8055, kmin=3.2513, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.2513 (at least 1) at slow trim=0.0
+- `signoff sim runs/crossings.toml stab --corner slow --at trim=15`
+  stab slow trim=15.0: mu_min=1.0204, delta_max=0.80722, kmin=3.11, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.11004 (at least 1) at slow trim=15.0
+- `signoff sim runs/crossings.toml stab --corner fast --at code=0`
+  stab fast code=0.0: mu_min=1.0011, delta_max=0.69752, kmin=1.0628, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.06279 (at least 1) at fast code=0.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner fast --at code=1`
+  stab fast code=1.0: mu_min=1.0082, delta_max=0.6975, kmin=1.5115, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.51151 (at least 1) at fast code=1.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner fast --at code=2`
+  stab fast code=2.0: mu_min=1.028, delta_max=0.7157, kmin=3.0627, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.06266 (at least 1) at fast code=2.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner fast --at code=3`
+  stab fast code=3.0: mu_min=1.0176, delta_max=0.73515, kmin=2.3034, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.30336 (at least 1) at fast code=3.0
+- `signoff sim runs/crossings.toml stab --corner fast --at code=4`
+  stab fast code=4.0: mu_min=1.0409, delta_max=0.76982, kmin=4.9149, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.91486 (at least 1) at fast code=4.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner fast --at code=5`
+  stab fast code=5.0: mu_min=1.0396, delta_max=0.77162, kmin=4.7881, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.78813 (at least 1) at fast code=5.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner fast --at code=6`
+  stab fast code=6.0: mu_min=1.0257, delta_max=0.79673, kmin=3.4588, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.45883 (at least 1) at fast code=6.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner fast --at code=7`
+  stab fast code=7.0: mu_min=1.0253, delta_max=0.79731, kmin=3.4205, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.42052 (at least 1) at fast code=7.0 [away from the design code 3, at which the row holds: for information]
+- `signoff sim runs/crossings.toml stab --corner fast --at trim=0`
+  stab fast trim=0.0: mu_min=1.0176, delta_max=0.73372, kmin=2.3566, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.3566 (at least 1) at fast trim=0.0
+- `signoff sim runs/crossings.toml stab --corner fast --at trim=15`
+  stab fast trim=15.0: mu_min=1.0177, delta_max=0.73745, kmin=2.2497, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.24967 (at least 1) at fast trim=15.0
+- `signoff sim runs/crossings.toml stab --corner fast --at code=0 --at fstop=30e9`
+  stab fast code=0.0 fstop=30000000000.0: mu_min=0.99923, delta_max=0.99772, kmin=0.99605, f_kmin_ghz=26.27, f_mu_min_ghz=26.55, k_ge1_to_ghz=21.68
+  row stability, missed on the schematic: 0.996053 (at least 1) at fast code=0.0 fstop=30000000000.0 [away from the design code 3, at which the row holds: for information]
+
+## 7. The trim against the secondary's DC resistance (xfmr_rsec_scale x 17.1 ohm; trim_code from the search with that transformer, gm_untrimmed_ms at code 8)
+
+- `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=0.5 --samples 0`
+  gm tt xfmr_rsec_scale=0.5: gm27_c0_ms=2.7756, gm27_c1_ms=2.8408, gm27_c2_ms=2.9118, gm27_c3_ms=2.9844, gm27_c4_ms=3.069, gm27_c5_ms=3.1506, gm27_c6_ms=3.2403, gm27_c7_ms=3.3326, gm27_c8_ms=3.4266, gm27_c9_ms=3.507, gm27_c10_ms=3.5924, gm27_c11_ms=3.682, gm27_c12_ms=3.7867, gm27_c13_ms=3.8878, gm27_c14_ms=3.9955, gm27_c15_ms=4.1101, trim_lo_pct=-18.998, trim_hi_pct=19.945, trim_step_max_pct=2.8661, trim_step_min_pct=2.3462, trim_code=7, gm_ms=3.3326, id_ua=165.25, gm_untrimmed_ms=3.4266
+  row gm, met on the schematic: 3.33261 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.9983 % (at most -18) at tt xfmr_rsec_scale=0.5
+  row trim_hi, met on the schematic: 19.9451 % (at least 18) at tt xfmr_rsec_scale=0.5
+  row trim_step_max, met on the schematic: 2.86613 % (at most 3) at tt xfmr_rsec_scale=0.5
+  row trim_step_min, met on the schematic: 2.34624 % (at least 1) at tt xfmr_rsec_scale=0.5
+- `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=0.75 --samples 0`
+  gm tt xfmr_rsec_scale=0.75: gm27_c0_ms=2.7396, gm27_c1_ms=2.8032, gm27_c2_ms=2.8725, gm27_c3_ms=2.9432, gm27_c4_ms=3.0257, gm27_c5_ms=3.1052, gm27_c6_ms=3.1924, gm27_c7_ms=3.2822, gm27_c8_ms=3.3735, gm27_c9_ms=3.4516, gm27_c10_ms=3.5345, gm27_c11_ms=3.6214, gm27_c12_ms=3.7229, gm27_c13_ms=3.8208, gm27_c14_ms=3.9251, gm27_c15_ms=4.0358, trim_lo_pct=-18.79, trim_hi_pct=19.632, trim_step_max_pct=2.8217, trim_step_min_pct=2.3143, trim_code=8, gm_ms=3.3735, id_ua=168.56, gm_untrimmed_ms=3.3735
+  row gm, met on the schematic: 3.37353 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.7904 % (at most -18) at tt xfmr_rsec_scale=0.75
+  row trim_hi, met on the schematic: 19.6323 % (at least 18) at tt xfmr_rsec_scale=0.75
+  row trim_step_max, met on the schematic: 2.82172 % (at most 3) at tt xfmr_rsec_scale=0.75
+  row trim_step_min, met on the schematic: 2.31428 % (at least 1) at tt xfmr_rsec_scale=0.75
+- `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=1 --samples 0`
+  gm tt xfmr_rsec_scale=1.0: gm27_c0_ms=2.7049, gm27_c1_ms=2.767, gm27_c2_ms=2.8346, gm27_c3_ms=2.9036, gm27_c4_ms=2.984, gm27_c5_ms=3.0614, gm27_c6_ms=3.1464, gm27_c7_ms=3.2338, gm27_c8_ms=3.3227, gm27_c9_ms=3.3986, gm27_c10_ms=3.4791, gm27_c11_ms=3.5635, gm27_c12_ms=3.6619, gm27_c13_ms=3.7569, gm27_c14_ms=3.858, gm27_c15_ms=3.9652, trim_lo_pct=-18.592, trim_hi_pct=19.338, trim_step_max_pct=2.7801, trim_step_min_pct=2.2841, trim_code=8, gm_ms=3.3227, id_ua=165.76, gm_untrimmed_ms=3.3227
+  row gm, met on the schematic: 3.32266 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.0
+  row trim_lo, met on the schematic: -18.5922 % (at most -18) at tt xfmr_rsec_scale=1.0
+  row trim_hi, met on the schematic: 19.3383 % (at least 18) at tt xfmr_rsec_scale=1.0
+  row trim_step_max, met on the schematic: 2.78005 % (at most 3) at tt xfmr_rsec_scale=1.0
+  row trim_step_min, met on the schematic: 2.28405 % (at least 1) at tt xfmr_rsec_scale=1.0
+- `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=1.25 --samples 0`
+  gm tt xfmr_rsec_scale=1.25: gm27_c0_ms=2.6714, gm27_c1_ms=2.732, gm27_c2_ms=2.7981, gm27_c3_ms=2.8654, gm27_c4_ms=2.9439, gm27_c5_ms=3.0194, gm27_c6_ms=3.1022, gm27_c7_ms=3.1873, gm27_c8_ms=3.2738, gm27_c9_ms=3.3477, gm27_c10_ms=3.426, gm27_c11_ms=3.508, gm27_c12_ms=3.6037, gm27_c13_ms=3.6959, gm27_c14_ms=3.7939, gm27_c15_ms=3.8979, trim_lo_pct=-18.403, trim_hi_pct=19.061, trim_step_max_pct=2.7448, trim_step_min_pct=2.2554, trim_code=9, gm_ms=3.3477, id_ua=168.04, gm_untrimmed_ms=3.2738
+  row gm, met on the schematic: 3.34768 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.4029 % (at most -18) at tt xfmr_rsec_scale=1.25
+  row trim_hi, met on the schematic: 19.0613 % (at least 18) at tt xfmr_rsec_scale=1.25
+  row trim_step_max, met on the schematic: 2.74483 % (at most 3) at tt xfmr_rsec_scale=1.25
+  row trim_step_min, met on the schematic: 2.25539 % (at least 1) at tt xfmr_rsec_scale=1.25
+- `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=1.5 --samples 0`
+  gm tt xfmr_rsec_scale=1.5: gm27_c0_ms=2.6389, gm27_c1_ms=2.6982, gm27_c2_ms=2.7628, gm27_c3_ms=2.8286, gm27_c4_ms=2.9052, gm27_c5_ms=2.9789, gm27_c6_ms=3.0596, gm27_c7_ms=3.1427, gm27_c8_ms=3.2269, gm27_c9_ms=3.2988, gm27_c10_ms=3.3751, gm27_c11_ms=3.4549, gm27_c12_ms=3.5479, gm27_c13_ms=3.6375, gm27_c14_ms=3.7327, gm27_c15_ms=3.8336, trim_lo_pct=-18.222, trim_hi_pct=18.8, trim_step_max_pct=2.713, trim_step_min_pct=2.2282, trim_code=9, gm_ms=3.2988, id_ua=165.33, gm_untrimmed_ms=3.2269
+  row gm, met on the schematic: 3.29884 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.222 % (at most -18) at tt xfmr_rsec_scale=1.5
+  row trim_hi, met on the schematic: 18.7997 % (at least 18) at tt xfmr_rsec_scale=1.5
+  row trim_step_max, met on the schematic: 2.71305 % (at most 3) at tt xfmr_rsec_scale=1.5
+  row trim_step_min, met on the schematic: 2.22818 % (at least 1) at tt xfmr_rsec_scale=1.5
 
 ## Missed rows inside their scope
 
 None.
+
+2 runs FAILED (above).
