@@ -425,21 +425,23 @@ moderate inversion, near the bias where the third derivative of the drain curren
 0.068 A/V^3, against Id / (6 (n Vt)^3) = 0.74 A/V^3 for an exponential device at n = 1.3. DR-9's estimate of
 -10 to -14 dBm was a paper figure for a cubic in vgs alone. The slow corner keeps the least margin (-4.6 dBm,
 with the least current, 126 uA). The transistors agree (runs/two-tone.md, `make two-tone`: two tones on the
-extracted LNA, gear at a 5 ps step, the worse sideband; recorded before the four-bit trim chain, with the
-three-bit chain at code 4, its untrimmed centre, when the model bench read M1's current 168 / 124 / 233 uA,
-about 1 % under this table's):
+extracted LNA, gear at a 5 ps step, the worse sideband; recorded on this landing's cells, trim code 8, EN tied
+to VDDB):
 
 | corner | transistors: IIP3 at -40 / -30 dBm, slope | model: IIP3 at -40 / -30 dBm, slope | model - transistors at -40 dBm |
 |---|---|---|---|
-| tt | -2.18 / -1.87 dBm, 2.94 | -0.89 / -0.96 dBm, 3.01 | +1.29 dB |
-| slow | -5.67 / -5.27 dBm, 2.92 | -4.61 / -4.43 dBm, 2.97 | +1.06 dB |
-| fast | +0.43 / +0.89 dBm, 2.94 | +1.62 / +1.77 dBm, 2.97 | +1.19 dB |
+| tt | -2.12 / -1.81 dBm, 2.94 | -0.89 / -0.96 dBm, 3.01 | +1.23 dB |
+| slow | -5.62 / -5.21 dBm, 2.92 | -4.61 / -4.44 dBm, 2.97 | +1.01 dB |
+| fast | +0.49 / +0.94 dBm, 2.94 | +1.62 / +1.76 dBm, 2.97 | +1.13 dB |
 
-The model reads 1.1-1.3 dB high at every corner, inside the 2 dB budget; what it leaves out is nonlinear
+The model reads 1.0-1.2 dB high at every corner, inside the 2 dB budget; what it leaves out is nonlinear
 capacitance (M1's, the banks' switches) and everything above third order. The slopes hold 3 +- 0.3 dB/dB at
 both levels, so IIP3 is quoted at -40 dBm. One tone at 2.44 GHz (same file): the gain first expands as the
-rectified drain current grows (I(VDDC) 165 uA at -40 dBm, 462 uA at -12 dBm at tt), then compresses: input
-P1dB -6.4 dBm at tt and +0.8 dBm at slow, where the expansion (+0.5 dB at -10 dBm) carries it further.
+rectified drain current grows, then compresses. The sweep stops where OUT leaves the devices' rating (-0.30 to
+1.32 V: the sg13_lv devices' 1.2 V plus 10 %, no drain junction forward-biased beyond 0.3 V; design review R-10):
+input P1dB -6.61 dBm at tt (0.04 dB of expansion before it, OUT -0.30 to 0.90 V at -6 dBm); at slow the gain
+expands by 0.49 dB and has not fallen 1 dB when OUT leaves the rating at -4 dBm, so no P1dB is quoted there
+(the three-bit record's +0.8 dBm at slow was read from levels that swung OUT to about -0.95 V).
 
 **Two tones need care with the integrator.** signoff's [spice] options put `method=gear` in every deck; with
 gear at a 12.5 ps step (32 points a period) a hand run at tt read gain 13.40 dB against the .ac's 13.68 dB and

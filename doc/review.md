@@ -19,7 +19,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | 6 | mixer draws DC from OUT | the mixer model's 10 pF DC block (benches/passives.spice); `startup` prints idrain_err_pct, I(VDDC) against M1's source current read in the secondary | covered: the mixer draws no DC. I(VDDC) reads 2.37% under M1's current at tt, 2.37% at slow, 2.32% at fast (`signoff sim signoff/thaboost.toml startup --corner C --at tramp=1u`, schematic, commit 26019f8: 4.0, 2.9 and 5.4 uA), which is the replica cascode's diode MD returning its own current into VDDC, not a bench load. It is constant during the gm steps, so gm (a difference of I(VDDC)) is unaffected, and icore_ua reads M1's current less MD's, so the 70 uA start-up floor is judged conservatively; p_core_uw is what the VDDC supply delivers, as a supply meter reads it (1.2 uW under 0.30 V times M1's current at tt; MD's current is drawn from VDDB, where p_total_uw counts it) |
 | 7 | over-match, fast corner on the limit | `s11` and `nf` rows at all corners; match against the equation in doc/design.md section 1; the match/NF trade at fast in doc/design.md section 7 (recorded runs, C_C and C_M varied) | covered: S11 -14.38 dB at fast, -18.39 dB at tt, NF 5.77 dB at fast (extracted core, CI of this landing); C_M 0.6 pF would add 1.2 dB of S11 at fast for nothing lost (section 7) |
 | 8 | NF at the hot corner | `nf` row at fast; noise contributions at tt and fast in doc/design.md section 5 | covered: 5.77 dB at fast (extracted core, CI); the load coil is 69% of F-1 at both corners (schematic) |
-| 9 | model cannot fail IIP3 | the model's polynomial in vgs, vds and vsb with cross terms, fitted from the core device in place with the drain swept (model/fit.tcl, the `model` bench; doc/design_review.rst case 2); `iip3` row at tt, slow and fast; `make two-tone` on the extracted transistors at tt, slow and fast beside the model's figures (runs/two-tone.md) | covered: the model reads IIP3 -0.94 / -4.74 / +1.65 dBm at tt / slow / fast at -40 dBm per tone (`model` bench, extracted core), the transistors -2.18 / -5.67 / +0.43 dBm (runs/two-tone.md): within 1.3 dB, slopes 2.9-3.0. The row (-18 dBm) holds 13 dB of margin at slow; the paper estimate of the plan (-10 to -14 dBm) was low because M1 sits in moderate inversion near the null of its third-order term (doc/design.md section 8) |
+| 9 | model cannot fail IIP3 | the model's polynomial in vgs, vds and vsb with cross terms, fitted from the core device in place with the drain swept (model/fit.tcl, the `model` bench; doc/design_review.rst case 2); `iip3` row at tt, slow and fast; `make two-tone` on the extracted transistors at tt, slow and fast beside the model's figures (runs/two-tone.md) | covered: the model reads IIP3 -0.89 / -4.61 / +1.62 dBm at tt / slow / fast at -40 dBm per tone (`model` bench, extracted core, CI of this landing), the transistors -2.12 / -5.62 / +0.49 dBm (runs/two-tone.md, this landing's cells): the model 1.0-1.2 dB optimistic, slopes 2.9-3.0. The row (-18 dBm) holds 12 dB of margin at slow; the paper estimate of the plan (-10 to -14 dBm) was low because M1 sits in moderate inversion near the null of its third-order term (doc/design.md section 8) |
 | 10 | planted fault in a drawn cell escapes | [[fault]] startup_cut in cgm_bias (schematic; tests/faults/startup_cut.patch: the injector MS3 and the kick MS4 cut, caught at slow by the project's row `startup_budget`, the plan's 2 us start-up budget: doc/failures.md items 40 and 50); [[fault]] wake_no_rearm in cgm_bias (MS2's gate on VSS: the start-up not re-armed by EN, caught by `wake` at tt and slow: item 51); [[fault]] model_dot in the Verilog-A model (`make model`; caught by `model_gain`); [[fault]] replica_drain_on_out in signoff/lna_core.toml (a patch to layout/lna_core.tcl, caught by lvs). rg_strap (R_G as a strap in gate_feed) was taken out: with VG fitted the model follows the transistors (R-7, item 44) | covered: all four run in `signoff run`. The plan's model-moving example (R_B at a third of its width) does not fail `iip3` (-14.7 dBm at slow with the 70 uA floor lifted; the bias falls under it at tt and slow): doc/failures.md item 41, doc/design.md section 8 |
 | 11 | crossings miss fast-hot-low-supply | runs/crossings.md (`make crossings`): rf, stab, gm and startup at ff / bcs / 85 C / 1.08 / 0.27 V, ss with bcs passives, ff with wcs passives, on the final cells with the core extracted | covered (recorded): no locked row missed in scope; the worst figures there are NF 6.09 dB and gain 11.8 dB (ff_wcs), S11 -14.9 dB (ff_hot_low) |
 | 12 | banks cannot reach MBAN at bcs | recorded code sweep (runs/crossings.md part 4, extracted core): f0 of the load tank and the input's S11 minimum at codes 0-7, MIM bcs and wcs; the load_f0 row of signoff/lna_core.toml | covered: code 7 at bcs 2.358 GHz, code 0 at wcs 2.537 GHz (doc/design.md section 3) |
@@ -35,7 +35,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | R-7 | the model's gate bias line was an ideal AC ground, and the planted rg_strap was caught by that simplification | VG a fitted node of model/thaboost_lna.va (its admittance at 2.44 GHz fitted from VG's port in the core's and the feed's matrices, vg0 behind it); tests/model.tcl (a known five-node network recovered, wrong-sign and missing VG entries refused) and tests/cases/model_equiv.spice (the compiled model against its equations with VG's branches); rg_strap rerun and taken out; [[fault]] `model_dot` (the secondary's dot reversed in the Verilog-A, `make model`) for `model_gain` | covered: VG fits to 188-439 uS and 75-82 fF (about 0.8 kohm at 2.44 GHz); rg_strap on a patched copy now reads gain_err 0.004-0.010 dB, so the model follows the transistors (doc/failures.md item 44); model_dot is caught in CI by model_gain (6.47-6.59 dB); the agreement at 2.44 GHz holds by construction, and the band (gain_err_band_db 0.013-0.018 dB) and the IIP3 against `make two-tone` (runs/two-tone.md) are the model's test (doc/design.md section 8) |
 | R-8 | matched fingers sit at diffusion edges | the core's redraw with the rest of the IP (architecture section 8) | owed: milestone 5 |
 | R-9 | the plan's trim range was infeasible | the four-bit two-slope chain rb_trim (architecture 5a; doc/design.md section 10); the gm bench's search over 16 codes in Gray order with read-back; rows `trim_lo`, `trim_hi`, `trim_step_max`, `trim_step_min` (tt) and `gm_trimmed` (3.33 mS +-6 %, 30 samples at every corner); tests/run.tcl `trim_*` and `gm_vccs` (16 codes: known best, ties both orders, both ends, missing, garbled, out of range) | covered: see the README's table of this landing's CI run; `trim-range` is out of signoff/pending |
-| R-10 | the P1dB sweep ran past the devices' rating | benches/p1db.spice prints OUT's least and greatest value over the window (meas::extremes, tests in tests/twotone.tcl); runs/twotone.tcl stops the compression sweep at the first level whose OUT leaves -0.30 .. 1.32 V and states the gain expansion and the swing beside P1dB | recorded: runs/two-tone.md (`make two-tone`) |
+| R-10 | the P1dB sweep ran past the devices' rating | benches/p1db.spice prints OUT's least and greatest value over the window (meas::extremes, tests in tests/twotone.tcl); runs/twotone.tcl stops the compression sweep at the first level whose OUT leaves -0.30 .. 1.32 V and states the gain expansion and the swing beside P1dB | recorded (runs/two-tone.md, `make two-tone`, extracted core): at tt input P1dB -6.61 dBm, 0.04 dB of gain expansion before it, OUT -0.30 to 0.90 V at -6 dBm; at slow the gain expands by 0.49 dB and has not fallen 1 dB when OUT leaves the rating at -4 dBm, so no P1dB is quoted inside the rating (highest level -6 dBm, OUT -0.23 to 0.75 V); the earlier +0.8 dBm at slow came from levels beyond it |
 | R-11 | the trim depends on the bench transformer's DC resistance | the datasheet's trim paragraph (production trims with the real transformer attached) and its table; runs/crossings.md part 7: the gm bench at tt with the secondary's series R at 0.5-1.5 x 17.1 ohm (`xfmr_rsec_scale`, benches/passives.spice) | recorded: untrimmed gm 3.427 / 3.374 / 3.323 / 3.274 / 3.227 mS at 0.5 / 0.75 / 1 / 1.25 / 1.5 x, about 1.5 % per 4.3 ohm; trimmed with that transformer 3.333 / 3.374 / 3.323 / 3.348 / 3.299 mS (codes 7, 8, 8, 9, 9) |
 | R-12 | tune_bank's off-node note held for small signals only | xschem/tune_bank.sch's note: the off node self-biases under a large swing at OUT (hand runs at tt, schematic: +2 mV at 0.13 V peak to +0.47 V at 0.87 V peak) and recovers over about 100 us | mended (the note) |
 | R-13 | stability shown at the design code only | runs/crossings.md part 6: stab at tuning codes 0-7 at tt, slow and fast, trim codes 0 and 15, and fast at code 0 up to 30 GHz; the stab bench now prints f_mu_min_ghz and k_ge1_to_ghz (meas::k_holds_to, tests) | recorded: least K at code 0: 1.079 / 1.096 / 1.063 at tt / slow / fast (mu 1.0011), all at 10 GHz, the sweep's top; codes 1-7 read 1.51-4.92, trim codes 0 and 15 2.25-3.25. At code 0 every bank switch is off, so the load tank has no switch loss and OUT is nearly lossless at 10 GHz (abs(S22) near 1), and Cgd feeds it back to the driven gate: K falls towards 1 as the output's loss vanishes. At fast and code 0, K stays at 1 or more up to 21.7 GHz and reaches 0.996 at 26.3 GHz (abs(Delta) 0.998), where the bench models' winding resonances (10 and 15 GHz) no longer stand for real coils |

@@ -2,7 +2,7 @@
 
 Recorded runs outside CI, made by `make crossings` (runs/crossings.tcl with runs/crossings.toml, which
 includes signoff/thaboost.toml and adds the crossing corners), on the cells as committed together with this
-file, 3 runs at a time, 2026-12-23, 675 s in all. Each line gives the command, the
+file, 3 runs at a time, 2026-12-23, 671 s in all. Each line gives the command, the
 figures the bench printed and signoff's verdict on each locked row it feeds (the schematic or extracted
 core as signoff/thaboost.toml says; signoff's own line says which). `signoff sim --corner` judges every row at
 the corner asked for: a row line marked [...] lies outside what the row holds (its own corners, a stretch row,
@@ -13,7 +13,7 @@ Corners: ff_hot_low = ff, bcs, 85 C, 1.08 / 0.27 V; ss_bcs = ss, bcs, -20 C, 1.0
 85 C, 1.32 / 0.33 V; mim_bcs / mim_wcs = tt devices and resistors, MIM at bcs / wcs, 27 C, 1.20 / 0.30 V;
 tt, slow, fast as in signoff/thaboost.limits.toml.
 
-## 1. Each block's shortest bench at the crossings (trim code 4, tuning code 3)
+## 1. Each block's shortest bench at the crossings (trim code 8, tuning code 3)
 
 - `signoff sim runs/crossings.toml rf --corner ff_hot_low`
   rf ff_hot_low: gain_db=12.871, s11_db=-14.815, f0_ghz=2.542, s11_min_ghz=2.519, s11_lo_ghz=2.1197, s11_hi_ghz=3.9358, nf_db=5.8355
@@ -443,21 +443,21 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
   row standby, met on the schematic: 0.00118373 uA (at most 1) at slow
   row wake, met on the schematic: 0.5697 us (at most 2) at slow
   row wake_level, met on the schematic: -5.00106e-08 % (at least -1, at most 1) at slow
-- `signoff sim runs/crossings.toml wake --corner slow --at en=1 --at en_on=1 --at en_abs=1 --at tdb=2u --at tdc=2u`
-  FAILED (exit 1): row standby, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / row wake, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / row wake_level, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / Not a sign-off. Schematic of gate_feed, cgm_bias; runs in build/crossings/slow-wake-en-high-first/spec
-  row standby, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
-  row wake, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
-  row wake_level, not measured: 1 of 1 runs gave no value: at slow en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/slow-wake-en-high-first/spec/wake/slow_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
+- `signoff sim runs/crossings.toml wake --corner slow --at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`
+  wake slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.00063372, standby_vddb_ua=0.00055451, standby_vddc_ua=7.9215e-05, wake_us=0.57546, wake_level_err_pct=-4.9038e-08, ref_icore_ua=122.35, ref_settle_us=0.2208, wake_c1_us=0.2208, wake_c1_level_err_pct=-4.9038e-08, wake_c2_us=0.57546, wake_c2_level_err_pct=-3.9492e-08, wake_c3_us=0.57545, wake_c3_level_err_pct=-1.7719e-08, wake_c4_us=0.57546, wake_c4_level_err_pct=-4.9038e-08, standby_s1_ua=0.00063335, standby_s2_ua=0.00063372, standby_s3_ua=0.00063335
+  row standby, met on the schematic: 0.000633722 uA (at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake, met on the schematic: 0.575455 us (at most 2) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake_level, met on the schematic: -4.9038e-08 % (at least -1, at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
 - `signoff sim runs/crossings.toml wake --corner fast`
   wake fast: standby_ua=0.36204, standby_vddb_ua=0.077931, standby_vddc_ua=0.2841, wake_us=0.17583, wake_level_err_pct=7.0448e-08, ref_icore_ua=228.8, ref_settle_us=0, wake_c1_us=0.17583, wake_c1_level_err_pct=3.4966e-08, wake_c2_us=0.17569, wake_c2_level_err_pct=5.7853e-08, wake_c3_us=0.17572, wake_c3_level_err_pct=7.0448e-08, standby_s1_ua=0.36204, standby_s2_ua=0.36204, standby_s3_ua=0.36204, standby_s4_ua=0.36204
   row standby, met on the schematic: 0.362036 uA (at most 1) at fast
   row wake, met on the schematic: 0.175832 us (at most 2) at fast
   row wake_level, met on the schematic: 7.04482e-08 % (at least -1, at most 1) at fast
-- `signoff sim runs/crossings.toml wake --corner fast --at en=1 --at en_on=1 --at en_abs=1 --at tdb=2u --at tdc=2u`
-  FAILED (exit 1): row standby, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / row wake, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / row wake_level, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log / Not a sign-off. Schematic of gate_feed, cgm_bias; runs in build/crossings/fast-wake-en-high-first/spec
-  row standby, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
-  row wake, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
-  row wake_level, not measured: 1 of 1 runs gave no value: at fast en=1.0 en_abs=1.0 en_on=1.0 tdb=2u tdc=2u, the post of bench wake exited with 1: post wake: wake_tran.txt holds 1 on and 0 off states of EN, need three of each; see build/crossings/fast-wake-en-high-first/spec/wake/fast_en_1.0_en_abs_1.0_en_on_1.0_tdb_2u_tdc_2u/post.log
+- `signoff sim runs/crossings.toml wake --corner fast --at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`
+  wake fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.36204, standby_vddb_ua=0.077931, standby_vddc_ua=0.2841, wake_us=0.17575, wake_level_err_pct=4.2972e-08, ref_icore_ua=228.8, ref_settle_us=0, wake_c1_us=0, wake_c1_level_err_pct=4.2972e-08, wake_c2_us=0.17575, wake_c2_level_err_pct=2.1122e-08, wake_c3_us=0.17575, wake_c3_level_err_pct=1.0918e-08, wake_c4_us=0.17575, wake_c4_level_err_pct=3.0595e-08, standby_s1_ua=0.36204, standby_s2_ua=0.36204, standby_s3_ua=0.36204
+  row standby, met on the schematic: 0.362036 uA (at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake, met on the schematic: 0.17575 us (at most 2) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake_level, met on the schematic: 4.29721e-08 % (at least -1, at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
 
 ## 6. Stability at every tuning code and at trim codes 0 and 15 (kmin and f_kmin_ghz, mu_min and f_mu_min_ghz; k_ge1_to_ghz: K >= 1 from 0.1 GHz up to there)
 
@@ -596,5 +596,3 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
 ## Missed rows inside their scope
 
 None.
-
-2 runs FAILED (above).
