@@ -204,6 +204,19 @@ proc post::gm {} {
     }
 }
 
+# both rails (columns 1 and 3 of table c, VDDB and VDDC) must be at full from tend on, within 1 % of their last
+# value: a tend that is not the last ramp's end would count the settling from the wrong time
+proc post::rails_full {c tend what} {
+    set t [dict get $c 0]
+    foreach col {1 3} name {VDDB VDDC} {
+        set v [dict get $c $col]
+        set vt [meas::at $t $v $tend]
+        if {abs($vt - [lindex $v end]) > 0.01*abs([lindex $v end])} {
+            error "$what$name is [format %.4g $vt] V at the last ramp's end [format %.4g $tend] s, not its final [format %.4g [lindex $v end]] V"
+        }
+    }
+}
+
 proc post::startup {} {
     try_fig 1 {
         # tend: the end of the last rail's ramp (max(tdb, tdc) + tramp), the time the settling counts from
@@ -213,15 +226,7 @@ proc post::startup {} {
         set c [meas::table startup_tran.txt {time vddb ibias vddc icore isrc} 20]
         set t [dict get $c 0]
         meas::check_scale $t startup_tran.txt
-        # both rails must be at full from tend on (within 1 % of their last value): a tend that is not the
-        # last ramp's end would count the settling from the wrong time
-        foreach col {1 3} name {VDDB VDDC} {
-            set v [dict get $c $col]
-            set vt [meas::at $t $v $tend]
-            if {abs($vt - [lindex $v end]) > 0.01*abs([lindex $v end])} {
-                error "$name is [format %.4g $vt] V at the last ramp's end [format %.4g $tend] s, not its final [format %.4g [lindex $v end]] V"
-            }
-        }
+        rails_full $c $tend ""
         set ic [dict get $c 4]
         set icore [lindex $ic end]
         set pc [expr {[lindex [dict get $c 3] end]*$icore}]
@@ -374,13 +379,7 @@ proc post::wake_figures {} {
         foreach tab [list $c $r] file {wake_tran.txt wake_ref.txt} {
             set t [dict get $tab 0]
             meas::check_scale $t $file
-            foreach col {1 3} name {VDDB VDDC} {
-                set v [dict get $tab $col]
-                set vt [meas::at $t $v $tend]
-                if {abs($vt - [lindex $v end]) > 0.01*abs([lindex $v end])} {
-                    error "$file: $name is [format %.4g $vt] V at the last ramp's end [format %.4g $tend] s, not its final [format %.4g [lindex $v end]] V"
-                }
-            }
+            rails_full $tab $tend "$file: "
         }
         # the reference: EN high from the last ramp's end on, settled (meas::settle wants 20 us past it), alive
         set tr [dict get $r 0]
