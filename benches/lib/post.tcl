@@ -369,65 +369,63 @@ proc post::wake {} {
 # the wake bench's figures as a list of name, value (every one computed before any is printed)
 proc post::wake_figures {} {
     variable ialive
-    if {1} {
-        set par [meas::keyval wake_par.txt {tramp tend}]
-        set tend [dict get $par tend]
-        if {$tend < [dict get $par tramp]} { error "wake_par.txt: tend $tend is before the end of a ramp that starts at 0 ([dict get $par tramp])" }
-        set names {time vddb ibias vddc icore en}
-        set c [meas::table wake_tran.txt $names 100]
-        set r [meas::table wake_ref.txt $names 20]
-        foreach tab [list $c $r] file {wake_tran.txt wake_ref.txt} {
-            set t [dict get $tab 0]
-            meas::check_scale $t $file
-            rails_full $tab $tend "$file: "
-        }
-        # the reference: EN high from the last ramp's end on, settled (meas::settle wants 20 us past it), alive
-        set tr [dict get $r 0]
-        set thr_r [expr {0.5*[lindex [dict get $r 1] end]}]
-        foreach ti $tr e [dict get $r 5] {
-            if {$ti >= $tend && $e <= $thr_r} { error "wake_ref.txt: EN is low at [format %.4g $ti] s: not the reference with EN tied high" }
-        }
-        set iref [lindex [dict get $r 4] end]
-        if {$iref < $ialive} { error "dead bias: the reference (EN tied high) ends at [format %.3g [expr {$iref*1e6}]] uA, under [expr {$ialive*1e6}] uA: no figure" }
-        set ref_settle [meas::settle $tr [dict get $r 4] $tend 0.05 20e-6]
-        # run 1: the states of EN
-        set t [dict get $c 0]
-        set ic [dict get $c 4]
-        set ib [dict get $c 2]
-        set runs [meas::logic_runs $t [dict get $c 5] [expr {0.5*[lindex [dict get $c 1] end]}]]
-        set wakes {}; set errs {}; set stbys {}; set stby_ab {}
-        foreach run $runs {
-            lassign $run t1 t2 lvl
-            if {$lvl} {
-                if {$t2 <= $tend} { error "an on state ends at [format %.4g $t2] s, before the rails are up: no such schedule is measured" }
-                set w [meas::wake_time $t $ic [expr {max($t1, $tend)}] $t2 0.05 5e-6]
-                set fin [dict get $w final]
-                if {$fin < $ialive} { error "dead bias: the on state from [format %.4g $t1] s ends at [format %.3g [expr {$fin*1e6}]] uA, under [expr {$ialive*1e6}] uA: no figure" }
-                lappend wakes [dict get $w wake]
-                lappend errs [expr {100.0*($fin - $iref)/$iref}]
-            } else {
-                # the part of the state after the last ramp's end (EN low through a long ramp)
-                set s [meas::standby $t $ib $ic [expr {max($t1, $tend)}] $t2 0.2 1e-9]
-                if {[dict get $s tr] < $tend} { error "the off state from [format %.4g $t1] s is read from [format %.4g [dict get $s tr]] s, before the rails are up ([format %.4g $tend] s)" }
-                lappend stbys [dict get $s total]
-                lappend stby_ab [list [dict get $s a] [dict get $s b]]
-            }
-        }
-        if {[llength $wakes] < 3 || [llength $stbys] < 3} { error "wake_tran.txt holds [llength $wakes] on and [llength $stbys] off states of EN, need three of each" }
-        set iw [meas::worst_index $wakes 1]
-        set ie [meas::worst_index $errs]
-        set is [meas::worst_index $stbys 1]
-        set out [list standby_ua [expr {1e6*[lindex $stbys $is]}] \
-            standby_vddb_ua [expr {1e6*[lindex $stby_ab $is 0]}] standby_vddc_ua [expr {1e6*[lindex $stby_ab $is 1]}] \
-            wake_us [expr {1e6*[lindex $wakes $iw]}] wake_level_err_pct [lindex $errs $ie] \
-            ref_icore_ua [expr {1e6*$iref}] ref_settle_us [expr {1e6*$ref_settle}]]
-        set k 0
-        foreach w $wakes e $errs { incr k; lappend out wake_c${k}_us [expr {1e6*$w}] wake_c${k}_level_err_pct $e }
-        set k 0
-        foreach sb $stbys { incr k; lappend out standby_s${k}_ua [expr {1e6*$sb}] }
-        foreach {name value} $out { if {![meas::finite $value]} { error "$name: '$value' is not a finite number" } }
-        return $out
+    set par [meas::keyval wake_par.txt {tramp tend}]
+    set tend [dict get $par tend]
+    if {$tend < [dict get $par tramp]} { error "wake_par.txt: tend $tend is before the end of a ramp that starts at 0 ([dict get $par tramp])" }
+    set names {time vddb ibias vddc icore en}
+    set c [meas::table wake_tran.txt $names 100]
+    set r [meas::table wake_ref.txt $names 20]
+    foreach tab [list $c $r] file {wake_tran.txt wake_ref.txt} {
+        set t [dict get $tab 0]
+        meas::check_scale $t $file
+        rails_full $tab $tend "$file: "
     }
+    # the reference: EN high from the last ramp's end on, settled (meas::settle wants 20 us past it), alive
+    set tr [dict get $r 0]
+    set thr_r [expr {0.5*[lindex [dict get $r 1] end]}]
+    foreach ti $tr e [dict get $r 5] {
+        if {$ti >= $tend && $e <= $thr_r} { error "wake_ref.txt: EN is low at [format %.4g $ti] s: not the reference with EN tied high" }
+    }
+    set iref [lindex [dict get $r 4] end]
+    if {$iref < $ialive} { error "dead bias: the reference (EN tied high) ends at [format %.3g [expr {$iref*1e6}]] uA, under [expr {$ialive*1e6}] uA: no figure" }
+    set ref_settle [meas::settle $tr [dict get $r 4] $tend 0.05 20e-6]
+    # run 1: the states of EN
+    set t [dict get $c 0]
+    set ic [dict get $c 4]
+    set ib [dict get $c 2]
+    set runs [meas::logic_runs $t [dict get $c 5] [expr {0.5*[lindex [dict get $c 1] end]}]]
+    set wakes {}; set errs {}; set stbys {}; set stby_ab {}
+    foreach run $runs {
+        lassign $run t1 t2 lvl
+        if {$lvl} {
+            if {$t2 <= $tend} { error "an on state ends at [format %.4g $t2] s, before the rails are up: no such schedule is measured" }
+            set w [meas::wake_time $t $ic [expr {max($t1, $tend)}] $t2 0.05 5e-6]
+            set fin [dict get $w final]
+            if {$fin < $ialive} { error "dead bias: the on state from [format %.4g $t1] s ends at [format %.3g [expr {$fin*1e6}]] uA, under [expr {$ialive*1e6}] uA: no figure" }
+            lappend wakes [dict get $w wake]
+            lappend errs [expr {100.0*($fin - $iref)/$iref}]
+        } else {
+            # the part of the state after the last ramp's end (EN low through a long ramp)
+            set s [meas::standby $t $ib $ic [expr {max($t1, $tend)}] $t2 0.2 1e-9]
+            if {[dict get $s tr] < $tend} { error "the off state from [format %.4g $t1] s is read from [format %.4g [dict get $s tr]] s, before the rails are up ([format %.4g $tend] s)" }
+            lappend stbys [dict get $s total]
+            lappend stby_ab [list [dict get $s a] [dict get $s b]]
+        }
+    }
+    if {[llength $wakes] < 3 || [llength $stbys] < 3} { error "wake_tran.txt holds [llength $wakes] on and [llength $stbys] off states of EN, need three of each" }
+    set iw [meas::worst_index $wakes 1]
+    set ie [meas::worst_index $errs]
+    set is [meas::worst_index $stbys 1]
+    set out [list standby_ua [expr {1e6*[lindex $stbys $is]}] \
+        standby_vddb_ua [expr {1e6*[lindex $stby_ab $is 0]}] standby_vddc_ua [expr {1e6*[lindex $stby_ab $is 1]}] \
+        wake_us [expr {1e6*[lindex $wakes $iw]}] wake_level_err_pct [lindex $errs $ie] \
+        ref_icore_ua [expr {1e6*$iref}] ref_settle_us [expr {1e6*$ref_settle}]]
+    set k 0
+    foreach w $wakes e $errs { incr k; lappend out wake_c${k}_us [expr {1e6*$w}] wake_c${k}_level_err_pct $e }
+    set k 0
+    foreach sb $stbys { incr k; lappend out standby_s${k}_ua [expr {1e6*$sb}] }
+    foreach {name value} $out { if {![meas::finite $value]} { error "$name: '$value' is not a finite number" } }
+    return $out
 }
 
 # the main part runs only when this file is the script (tests/run.tcl sources it for its procs)

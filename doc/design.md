@@ -525,7 +525,7 @@ MNC2/MN2 stack through the open MRS; the tt goal of 0.1 uA is met 14 times over.
 level within 2e-4 %: the level is read 1 % of the on state before EN's fall, since the falling edge's charge,
 coupled in through MRS's overlap, moves I(VDDC) by up to 2 % within the edge (0.34 % when read at the last
 sample before it). The rows `standby` (at most 1 uA), `wake` (at most 2 us) and `wake_level` (within +-1 %) are
-the project's own, at every corner. Two crossings by --at alone (recorded later outside CI): EN low through a
+the project's own, at every corner. Two crossings by --at alone (recorded in runs/crossings.md part 5, slow and fast; the figures here are hand runs): EN low through a
 1 ms ramp, then high (`--at tramp=1m`, slow): wake 0.600 us, standby 0.0012 uA; EN high before the rails
 (`--at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`, tt): the rails' start-up settles 0.028 us after
 their ramp, the three wakes 0.313 us, standby 0.0067 uA (in that order the on states last 10 us and the off
@@ -565,3 +565,16 @@ mS, sigma 0.226 against 0.178 mS as drawn) and the trim still holds it (3.142-3.
 total is 90.5 uW at code 8 (52.0 uW on the core rail, since the untrimmed gm moves up), about 88 uW with the
 core trimmed back to 49.8 uW: above the 85 uW goal (doc/failures.md item 53). Not taken: it would redraw the
 core for 10 uW and leave the goal unmet; the next saving lies in the loop's 2 x 8 uA.
+
+## 11. Stability at every tuning code (design review R-13)
+
+Recorded in runs/crossings.md part 6 (`make crossings`: the stab bench at tuning codes 0-7 at tt, slow and fast,
+at trim codes 0 and 15 at the design code, and at fast with code 0 up to 30 GHz; lna_core extracted). The least K
+from 0.1 to 10 GHz is 2.30-3.18 at the design code 3, 1.51-4.92 at codes 1-7 and 2.25-3.25 at trim codes 0 and
+15, but at code 0 it falls to 1.079 / 1.096 / 1.063 at tt / slow / fast (mu 1.0011), always at 10 GHz, the top of
+the row's range; abs(Delta) stays at 0.70-0.73, so the amplifier is still unconditionally stable there. Why code
+0: every bank switch is off, so the load tank has no switch loss left and OUT is close to lossless at 10 GHz
+(abs(S22) near 1), while Cgd feeds OUT back to the driven gate; K tends to 1 as the output's own loss vanishes.
+Above 10 GHz (fast, code 0, same record): K stays at 1 or more up to 21.7 GHz and reads 0.996 at 26.3 GHz with
+abs(Delta) 0.998. There the bench models no longer stand for real coils (their windings are set to resonate
+near 10 and 15 GHz), so that figure says how far the margin reaches, not that a part would oscillate at 26 GHz.
