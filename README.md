@@ -28,7 +28,7 @@ T3..T0 ┤ trimmed, start-up,       │ loop + replica MR       Lload 3.5 nH Q 1
 ## Results
 
 The table below is signoff's spec/table.md from `signoff run signoff/thaboost.toml` in the CI run of a clean
-clone of commit 1cbab92 (`.ci/run` with an empty HOME and the lock compared, 2026-12-23; a later CI run re-makes
+clone of commit c47b7aa (`.ci/run` with an empty HOME and the lock compared, 2026-12-23; a later CI run re-makes
 it in build/signoff/thaboost/spec/). Every row simulates **lna_core extracted** from its layout (build/layout,
 Magic, capacitance only) inside the whole LNA; cgm_bias and gate_feed are schematic, which is why signoff's
 status reads "on the schematic" (it names any schematic block in the bench). Corners: tt (1.20 / 0.30 V, 27 C),
@@ -37,7 +37,7 @@ and `gm_trimmed` are gm with the trim code that the `gm` bench's search chose; e
 8 (untrimmed), tuning code 3 and EN tied to VDDB, except the power-down rows. That run's verdict: **SIGNOFF
 PASS** (spec 22 of 22; faults 3 of 3: startup_cut by `startup_budget`, model_dot by `model_gain`, wake_no_rearm
 by `wake`; signoff/lna_core.toml SIGNOFF PASS with its layout fault caught by lvs); CI's last line "546 passed, 0
-failed", in 13 minutes on 8 cores. Rows of the project's own, after the specification's: `startup_budget` (the
+failed", in 12 minutes on 8 cores. Rows of the project's own, after the specification's: `startup_budget` (the
 plan's 2 us start-up budget, tighter than the specification's 10 us), `gm_trimmed` (3.33 mS +-6 % over 30 samples
 a corner), the trim's reach (`trim_lo`, `trim_hi`, `trim_step_max`, `trim_step_min`, at tt) and the power-down
 (`standby`, `wake`, `wake_level`). `iip3` and `model_gain` judge the Verilog-A model (model/thaboost_lna.va)
