@@ -24,6 +24,8 @@ C {opin.sym} -1100 -480 0 0 {name=p4 lab=VG}
 C {iopin.sym} -1100 -440 0 0 {name=p5 lab=NR}
 C {iopin.sym} -1100 -400 0 0 {name=p6 lab=PB}
 C {iopin.sym} -1100 -360 0 0 {name=p7 lab=NN}
+C {iopin.sym} -1100 -320 0 0 {name=p8 lab=S}
+C {iopin.sym} -1100 -280 0 0 {name=p9 lab=OUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -700 0 0 {name=MP1
 l=2u
 w=10u
@@ -192,3 +194,84 @@ m=1
 C {lab_pin.sym} 350 70 0 1 {name=l80 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 350 130 0 1 {name=l81 sig_type=std_logic lab=VSS}
 T {RD rppd W 5u L 2.36u: 136 ohm = 8 x 17.1: the secondary's DC drop at an eighth of the current (SR 2.75 mV, S 2.88 mV)} 290 145 0 0 0.20 0.20 {}
+T {Replica on M1's diffusion: one island in the layout, dummy (2) | M1 (4) | MI1 | MR1 | MI2 | M1 (8) | MI3 | MR2 | MI4 |
+M1 (4) | dummy (2), all 5u/0.2u fingers. The isolation fingers MI1..MI4 (gates on VSS, off) part M1's nets from the replica's,
+and the dummies MDL, MDR carry M1's source at the island's ends, so no matched finger sits at a diffusion edge.} -1000 260 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 400 0 0 {name=MI1
+l=0.2u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -680 370 0 1 {name=l90 sig_type=std_logic lab=S}
+C {lab_pin.sym} -680 430 0 1 {name=l91 sig_type=std_logic lab=SR}
+C {lab_pin.sym} -720 400 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -680 400 0 1 {name=l93 sig_type=std_logic lab=VSS}
+T {MI1 nmos W 5u L 0.2u ng 1: isolation finger S | SR, gate VSS (Vds ~0.1 mV: no current)} -760 445 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -350 400 0 0 {name=MI2
+l=0.2u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -330 370 0 1 {name=l94 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -330 430 0 1 {name=l95 sig_type=std_logic lab=X}
+C {lab_pin.sym} -370 400 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -330 400 0 1 {name=l97 sig_type=std_logic lab=VSS}
+T {MI2 nmos W 5u L 0.2u ng 1: isolation finger X | OUT, gate VSS (Vgs -0.27 V: off)} -410 445 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MI3
+l=0.2u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 1 {name=l98 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 20 430 0 1 {name=l99 sig_type=std_logic lab=X}
+C {lab_pin.sym} -20 400 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l101 sig_type=std_logic lab=VSS}
+T {MI3 nmos W 5u L 0.2u ng 1: isolation finger OUT | X (as MI2)} -60 445 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 400 0 0 {name=MI4
+l=0.2u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 370 370 0 1 {name=l102 sig_type=std_logic lab=S}
+C {lab_pin.sym} 370 430 0 1 {name=l103 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 330 400 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 370 400 0 1 {name=l105 sig_type=std_logic lab=VSS}
+T {MI4 nmos W 5u L 0.2u ng 1: isolation finger SR | S (as MI1)} 290 445 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MDL
+l=0.2u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 370 0 1 {name=l106 sig_type=std_logic lab=S}
+C {lab_pin.sym} 720 430 0 1 {name=l107 sig_type=std_logic lab=S}
+C {lab_pin.sym} 680 400 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 400 0 1 {name=l109 sig_type=std_logic lab=VSS}
+T {MDL nmos W 10u L 0.2u ng 2: the island's left end, stripes on S, gates VSS} 640 445 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 400 0 0 {name=MDR
+l=0.2u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1070 370 0 1 {name=l110 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1070 430 0 1 {name=l111 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1030 400 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1070 400 0 1 {name=l113 sig_type=std_logic lab=VSS}
+T {MDR nmos W 10u L 0.2u ng 2: the island's right end (as MDL)} 990 445 0 0 0.20 0.20 {}

@@ -18,7 +18,7 @@ Currents: M1 168 uA at tt from VDDC through the load coil (49 uW); gm_mirror fro
 MR 2 x 10 uA, its cascode diode MD 4 uA); banks and code-line caps none (static code, gate leakage only).
 Extracted core in the whole LNA (signoff sim signoff/thaboost.toml rf --corner tt, trim code 4, tuning code 3,
 commit 43ee018): S11 -18.4 dB, gain 13.68 dB, NF 5.48 dB at 2.44 GHz, gain peak 2.440 GHz (doc/layout.md).} -600 -1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=0.2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -300 0 0 {name=M1 l=0.2u w=80u ng=16 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=G}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=S}
@@ -30,6 +30,8 @@ C {gm_mirror.sym} -200 -650 0 0 {name=xbias }
 C {lab_pin.sym} -350 -700 0 1 {name=l5 sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} -350 -680 0 1 {name=l6 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} -350 -580 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -350 -640 0 1 {name=l50 sig_type=std_logic lab=S}
+C {lab_pin.sym} -350 -620 0 1 {name=l51 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -50 -700 0 0 {name=l8 sig_type=std_logic lab=VG}
 C {lab_pin.sym} -50 -650 0 0 {name=l9 sig_type=std_logic lab=NR}
 C {lab_pin.sym} -50 -620 0 0 {name=l10 sig_type=std_logic lab=PB}
@@ -74,6 +76,12 @@ C {lab_pin.sym} 1150 -570 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1300 -600 0 0 {name=CB0 model=cap_cmim w=21.0e-6 l=15.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -630 0 1 {name=l28 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1300 -570 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=CDEC model=cap_cmim w=25.0e-6 l=25.0e-6 m=48 spiceprefix=X}
+C {lab_pin.sym} 1500 -330 0 1 {name=l52 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1500 -270 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {CDEC cap_cmim 25u x 25u m 48 (45.9 pF): VDDC to VSS at the load coil's cold end, the tank's RF return
+(1.45 ohm at 2.44 GHz against the 1 nH supply lead's 15 ohm); no series resistor, which would sit in the
+tank's loop; the lead's own 0.5 ohm damps the lead-decap resonance (0.74 GHz)} 1500 -420 0 0 0.22 0.22 {layer=4}
 C {iopin.sym} -600 -800 0 0 {name=p30 lab=OUT}
 C {iopin.sym} -600 -775 0 0 {name=p31 lab=G}
 C {iopin.sym} -600 -750 0 0 {name=p32 lab=S}
