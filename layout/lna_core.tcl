@@ -21,6 +21,9 @@ set RDW    5.0    ;# RD (rppd, bar 0) width ...
 set RDL    2.36   ;# ... and length: 5u x 2.36u, 136 ohm
 set CAPU   3.3    ;# unit cap_cmim side (16.9 fF)
 set CLFS   21.75  ;# fixed load cap C_LF side (the load tank at 2.44 GHz at tt, extracted)
+set DECU   25.0   ;# VDDC decap unit side, in an array of DECNX x DECNY (45.9 pF for 8 x 6)
+set DECNX  8
+set DECNY  6
 set DECW   21.0   ;# code-line decoupling cap_cmim, width (x) ...
 set DECL   15.9   ;# ... and length (y): 21u x 15.9u, 0.50 pF each
 set UP     5.0    ;# bank unit pitch: 2.9u top-plate pads leave the 1.64u TopMetal1 spacing
@@ -262,7 +265,7 @@ proc place_move {bb xc yc} {
 # The bottom plates (Metal5) of all units in the row join on one Metal5 strip: the tank node T.
 #   banks: number of banks in the row, all on tank node tnet.  Returns the row's top y.
 set ::order {2 1 2 0 2 1 2}
-proc bank_row {by x0 banks tnet {tx0 ""}} {
+proc bank_row {by x0 banks tnet {tx0 ""} {vssx ""} {tv1 ""}} {
     set ys [expr {$by + 5.0}]
     set hsw [expr {$::SWW/2.0}]
     set pitch [expr {$::SWL + 0.38}]
@@ -339,8 +342,26 @@ proc bank_row {by x0 banks tnet {tx0 ""}} {
         strap B$bit m3 [expr {$xs - 0.2}] $l0 $l1
     }
     strap VSS m3 [expr {$xs - 0.2}] [expr {$ys + 0.15}] [expr {$ys + 0.92}]
+    # the switches' VSS return, Metal3 to Metal5: Metal4 between the drops, Via3 and Via4 arrays, one Metal5
+    # strip along the row, drawn out to vssx (the decap's or C_LF's bottom plate, where the tank's loop closes)
+    set n [expr {$banks*7}]
+    for {set k 0} {$k < $n} {incr k} {
+        set xa [expr {$x0 + ($k + 0.5)*$::UP + 0.55}]
+        set xb [expr {$k == $n - 1 ? $xend - 0.2 : $x0 + ($k + 1.5)*$::UP - 0.55}]
+        R m4 $xa [expr {$ys + 0.15}] $xb [expr {$ys + 0.92}]
+        R via3 [expr {$xa + 0.1}] [expr {$ys + 0.25}] [expr {$xb - 0.1}] [expr {$ys + 0.82}]
+        R via4 [expr {$xa + 0.1}] [expr {$ys + 0.25}] [expr {$xb - 0.1}] [expr {$ys + 0.82}]
+    }
+    if {$vssx eq ""} { set vssx $xs }
+    R m5 $vssx [expr {$ys + 0.15}] $xend [expr {$ys + 0.92}]
+    # the tank node: all bottom plates on one Metal5 strip, from tx0
     if {$tx0 eq ""} { set tx0 [expr {$x0 + 0.5*$::UP - 2.25}] }
-    strap $tnet m5 $tx0 $capy [expr {$capy + 4.5}]
+    R m5 $tx0 $capy $xend [expr {$capy + 4.5}]
+    # TopVia1 onto the column's TopMetal1 at the strip's left end (tv1: its x range), 1.17u and more from the MIMs
+    if {$tv1 ne ""} {
+        lassign $tv1 v0 v1
+        R via5 $v0 [expr {$capy + 0.4}] $v1 [expr {$capy + 4.1}]
+    }
     set ::outstrip [list $capy [expr {$capy + 4.5}]]
     return [expr {$capy + 4.5}]
 }
@@ -386,38 +407,6 @@ proc decaps {x0 by} {
         R via3 [expr {$tx + 0.2}] $by [expr {$tx + 1.8}] [expr {$by + 0.4}]
         incr k
     }
-}
-
-# ---------------------------------------------------------------------------------------------------
-# C_LF: cap_cmim (CLFS square) at OUT (top plate OUT, bottom plate VSS), at the left of the row of the
-# secondary's bank, right above the second load row. Top plate: a TopMetal1 lead out of the plate's lower
-# left corner and down to a TopVia1 on the load row's Metal5 strip (OUT), drawn out 4.5u to the left of that
-# row for it, so that no OUT wire runs under the secondary's bank. Bottom plate: a Metal5 tab below the plate
-# (Via4 kept 0.81u from the MIM), Metal4 down to the row's VSS tap strip.
-# Returns the right edge and the top of C_LF.
-proc clf {x0 by xbank} {
-    set p [sg13g2::cap_cmim_defaults]
-    dict set p w $::CLFS
-    dict set p l $::CLFS
-    set hp [expr {$::CLFS/2.0 + 0.6}]
-    set xc [expr {$x0 + $hp}]
-    set yc [expr {$by + 3.5 + $hp}]
-    place cap_cmim $p $xc $yc
-    set xr [expr {$xc + $hp}]
-    set yb [expr {$yc - $hp}]
-    # OUT: lead from the top plate to the load row's strip (its y range in ::outstrip)
-    lassign $::outstrip s0 s1
-    R m6 [expr {$x0 - 4.0}] [expr {$yb + 1.1}] [expr {$x0 + 3.0}] [expr {$yb + 2.9}]
-    R m6 [expr {$x0 - 4.0}] [expr {$s0 + 1.0}] [expr {$x0 - 2.2}] [expr {$yb + 2.9}]
-    R via5 [expr {$x0 - 3.41}] [expr {$s0 + 1.5}] [expr {$x0 - 2.79}] [expr {$s0 + 2.12}]
-    # VSS: tab under the plate's lower left corner, down to a tap strip that runs on into the bank's
-    set tx [expr {$x0 + 1.0}]
-    tapstrip p $tx $by [expr {$xbank + 0.1}] [expr {$by + 0.4}]
-    R m5 $tx [expr {$by + 1.5}] [expr {$tx + 2.0}] [expr {$yb + 1.0}]
-    R via4 [expr {$tx + 0.5}] [expr {$by + 1.7}] [expr {$tx + 1.5}] [expr {$by + 2.5}]
-    R m4 $tx $by [expr {$tx + 2.0}] [expr {$by + 2.7}]
-    R via3 [expr {$tx + 0.2}] $by [expr {$tx + 1.8}] [expr {$by + 0.4}]
-    return [list $xr [expr {$yc + $hp}]]
 }
 
 # ---------------------------------------------------------------------------------------------------
@@ -472,7 +461,7 @@ proc trunks {ports} {
     set ordered $ports
     foreach n $nets { if {[lsearch -exact $ordered $n] < 0} { lappend ordered $n } }
     set i 0
-    foreach n $ordered { set tx($n) [expr {$xt0 + $i*$::TP}]; incr i }
+    foreach n $ordered { set tx($n) [expr {$xt0 + $i*$::TP}]; set ::trunkx($n) $tx($n); incr i }
     foreach s $::straps {
         lassign $s n layer x0 y0 y1
         set t $tx($n)
@@ -490,6 +479,7 @@ proc trunks {ports} {
         if {![info exists lo($n)]} { error "port $n has no strap" }
         set t $tx($n)
         R m4 $t $lo($n) [expr {$t + $::TW}] [expr {$hi($n) + 1.0}]
+        set ::trunkhi($n) [expr {$hi($n) + 1.0}]
         if {[lsearch -exact $ports $n] >= 0} {
             box values [g $t] [g $hi($n)] [g [expr {$t + $::TW}]] [g [expr {$hi($n) + 1.0}]]
             label $n c metal4
@@ -499,42 +489,295 @@ proc trunks {ports} {
 }
 
 # ---------------------------------------------------------------------------------------------------
+# Row A: M1 and the replica on one continuous diffusion (design review R-8). Devices abut so that each
+# shares its end stripe with its neighbour (the next outline starts nf*pitch after the last one):
+#   MDL (2) | M1 (4) | MI1 | MR1 | MI2 | M1 (8) | MI3 | MR2 | MI4 | M1 (4) | MDR (2), all 5u/0.2u fingers.
+# The isolation fingers MI1..MI4 (gates on VSS) part M1's nets OUT/S from the replica's X/SR; the dummies'
+# stripes are S, so M1's outer fingers and the replica's see the same poly pitch and no diffusion edge.
+# Stripes: OUT and X carry Via1/Metal2 on their upper 45 %, S and SR on their lower 45 %. Collected at the
+# device: OUT on stacked Metal3/4/5 bands over the upper part, on up to TopMetal1 and TopMetal2 above the
+# gates; S on stacked bands over the lower part, Metal5 down into the secondary bank's strip below and out to
+# a TopMetal2 pad at the row's left end. X and SR leave on Metal4 risers through gaps in those bands.
+# Gates: M1 and MR contacted above (G on a Metal3 strap out to a TopMetal2 pad at the right end, VG on Metal2
+# risers under it to a strap of its own), MI and the dummies below, straight down to the tap strip (VSS).
+# Returns the row's top y (the OUT TopMetal2's top).
+proc island {base} {
+    set w $::FW
+    set l 0.2
+    set pitch [expr {$l + 0.38}]
+    set yc [expr {$base + 1.6 + $w/2.0}]
+    set tb0 $base
+    set tb1 [expr {$base + 0.4}]
+    set devs {
+        {2 {S S S} VSS bot} {4 {S OUT S OUT S} G top} {1 {S SR} VSS bot} {1 {SR X} VG top}
+        {1 {X OUT} VSS bot} {8 {OUT S OUT S OUT S OUT S OUT} G top} {1 {OUT X} VSS bot}
+        {1 {X SR} VG top} {1 {SR S} VSS bot} {4 {S OUT S OUT S} G top} {2 {S S S} VSS bot}
+    }
+    set upper {OUT X}
+    set nf_all 0
+    foreach d $devs { incr nf_all [lindex $d 0] }
+    set xL [expr {$::XR - $nf_all*$pitch - 0.3}]
+    set xR $::XR
+    # band y ranges (as mos_row's split: 0.1u inside the generator's via regions)
+    set cvw [expr {$w - 0.14 - 0.22}]
+    set vhi [expr {($cvw - 0.2)/2.0}]
+    set vlo [expr {$vhi - 0.45*$cvw}]
+    set ub0 [expr {$yc + $vlo + 0.1}]; set ub1 [expr {$yc + $vhi - 0.1}]
+    set lb0 [expr {$yc - $vhi + 0.1}]; set lb1 [expr {$yc - $vlo - 0.1}]
+    set gt0 [expr {$yc + $w/2.0 + 0.075}]
+    set gt1 [expr {$yc + $w/2.0 + 0.365}]
+    set gb0 [expr {$yc - $w/2.0 - 0.365}]
+    set gb1 [expr {$yc - $w/2.0 - 0.075}]
+    # straps above: G (Metal3, 1.4u), VG, X; below the tap strip: SR
+    set gs1 [expr {$gt0 + 1.4}]
+    set vg0 [expr {$gs1 + 0.3}]; set vg1 [expr {$vg0 + 0.5}]
+    set xs0 [expr {$vg1 + 0.3}]; set xs1 [expr {$xs0 + 0.5}]
+    set sr1 [expr {$tb0 - 0.4}]; set sr0 [expr {$sr1 - 0.5}]
+    set x $xL
+    set stripes {}
+    set gates {}
+    foreach d $devs {
+        lassign $d nf nets gn side
+        set pp [mosparams nmos $w $l $nf]
+        dict set pp topc [expr {$side eq "top"}]
+        dict set pp botc [expr {$side eq "bot"}]
+        if {$nf > 1} { dict set pp conn_gates 1 }
+        # no vias from the generator: its via regions differ with the gate contact's side, and two abutted
+        # devices would draw two different arrays on their shared stripe; the stripes' vias are drawn below
+        dict set pp viadrn 0
+        dict set pp viasrc 0
+        set et [expr {$side eq "top" ? 0.37 : 0.18}]
+        set eb [expr {$side eq "bot" ? 0.37 : 0.18}]
+        set yoff [expr {($eb - $et)/2.0}]
+        set bw [expr {$nf*$pitch + 0.3}]
+        set bb [place sg13_lv_nmos $pp 0 [expr {$yc - $yoff}]]
+        if {abs([lindex $bb 2] - [lindex $bb 0] - $bw) > 0.004} { error "island device outline not $bw wide" }
+        place_move $bb [expr {$x + $bw/2.0}] [expr {$yc - $yoff}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set xs [expr {$x + 0.15 + $j*$pitch}]
+            if {$j > 0 || [llength $stripes] == 0} { lappend stripes [list $xs [lindex $nets $j]] }
+        }
+        for {set i 0} {$i < $nf} {incr i} {
+            lappend gates [list [expr {$x + 0.15 + ($i + 0.5)*$pitch}] $gn $side]
+        }
+        set x [expr {$x + $nf*$pitch}]
+    }
+    # tap strip (VSS) under the row
+    tapstrip p $xL $tb0 $xR $tb1
+    strap VSS m3 $xL $tb0 $tb1
+    # gates
+    set xg0 1e9; set xv0 1e9
+    foreach gd $gates {
+        lassign $gd xf gn side
+        if {$side eq "bot"} {
+            # MI and dummies: the pad's Metal2 straight down to the tap strip
+            R m2 [expr {$xf - 0.1}] $tb0 [expr {$xf + 0.1}] $gb1
+        } elseif {$gn eq "G"} {
+            R via2 [expr {$xf - 0.1}] [expr {$gt0 + 0.045}] [expr {$xf + 0.1}] [expr {$gt1 - 0.045}]
+            R m2 [expr {$xf - 0.1}] $gt0 [expr {$xf + 0.1}] [expr {$gt0 + 0.8}]
+            if {$xf - 0.3 < $xg0} { set xg0 [expr {$xf - 0.3}] }
+        } else {
+            # MR: Metal2 riser under the G strap up to the VG strap
+            R m2 [expr {$xf - 0.1}] $gt0 [expr {$xf + 0.1}] $vg1
+            R via2 [expr {$xf - 0.1}] [expr {$vg0 + 0.05}] [expr {$xf + 0.1}] [expr {$vg1 - 0.05}]
+            if {$xf - 0.3 < $xv0} { set xv0 [expr {$xf - 0.3}] }
+        }
+    }
+    # G: the Metal3 strap, out to the stack at the right end: Metal4, Metal5, TopMetal1, TopMetal2 pad
+    set gx0 [expr {$xR + 2.0}]; set gx1 [expr {$xR + 4.6}]
+    R m3 $xg0 $gt0 $gx1 $gs1
+    R via3 [expr {$gx0 + 0.1}] [expr {$gt0 + 0.1}] [expr {$gx1 - 0.1}] [expr {$gs1 - 0.1}]
+    R m4 $gx0 $gt0 $gx1 $gs1
+    R via4 [expr {$gx0 + 0.1}] [expr {$gt0 + 0.1}] [expr {$gx1 - 0.1}] [expr {$gs1 - 0.1}]
+    R m5 $gx0 $gt0 $gx1 $gs1
+    R via5 [expr {$gx0 + 0.1}] [expr {$gt0 + 0.1}] [expr {$gx1 - 0.1}] [expr {$gs1 - 0.1}]
+    R m6 [expr {$gx0 - 0.3}] [expr {$gt0 - 0.5}] [expr {$gx1 + 0.3}] [expr {$gs1 + 0.5}]
+    R via6 [expr {$gx0 + 0.05}] [expr {$gt0 - 0.4}] [expr {$gx1 + 0.2}] [expr {$gs1 + 0.4}]
+    R m7 $gx0 [expr {$gt0 - 0.5}] [expr {$gx1 + 0.3}] [expr {$gs1 + 0.5}]
+    port_label G m7 $gx0 [expr {$gt0 - 0.5}] [expr {$gx1 + 0.3}] [expr {$gs1 + 0.5}]
+    xmax [expr {$gx1 + 0.3}]
+    strap VG m3 $xv0 $vg0 $vg1
+    # stripes: Via2 onto the bands; X and SR on patches with Metal4 risers, the bands gapped around them
+    set gaps(up) {}; set gaps(lo) {}
+    set xx0 1e9; set sx0 1e9
+    foreach st $stripes {
+        lassign $st xs n
+        # Via1 and Metal2 on the stripe: upper part for OUT and X, lower part for S and SR
+        if {[lsearch -exact $upper $n] >= 0} {
+            R via1 [expr {$xs - 0.1}] [expr {$yc + 0.25}] [expr {$xs + 0.1}] [expr {$yc + 2.3}]
+            R m2 [expr {$xs - 0.1}] [expr {$yc + 0.2}] [expr {$xs + 0.1}] [expr {$yc + 2.35}]
+        } else {
+            R via1 [expr {$xs - 0.1}] [expr {$yc - 2.3}] [expr {$xs + 0.1}] [expr {$yc - 0.25}]
+            R m2 [expr {$xs - 0.1}] [expr {$yc - 2.35}] [expr {$xs + 0.1}] [expr {$yc - 0.2}]
+        }
+        switch $n {
+            OUT { R via2 [expr {$xs - 0.1}] $ub0 [expr {$xs + 0.1}] $ub1 }
+            S   { R via2 [expr {$xs - 0.1}] $lb0 [expr {$xs + 0.1}] $lb1 }
+            X {
+                R via2 [expr {$xs - 0.1}] $ub0 [expr {$xs + 0.1}] $ub1
+                R m3 [expr {$xs - 0.2}] $ub0 [expr {$xs + 0.2}] $ub1
+                R via3 [expr {$xs - 0.1}] [expr {$ub0 + 0.1}] [expr {$xs + 0.1}] [expr {$ub1 - 0.1}]
+                R m4 [expr {$xs - 0.2}] $ub0 [expr {$xs + 0.2}] $xs1
+                R via3 [expr {$xs - 0.1}] [expr {$xs0 + 0.05}] [expr {$xs + 0.1}] [expr {$xs1 - 0.05}]
+                lappend gaps(up) [expr {$xs - 0.41}] [expr {$xs + 0.41}]
+                if {$xs - 0.3 < $xx0} { set xx0 [expr {$xs - 0.3}] }
+            }
+            SR {
+                R via2 [expr {$xs - 0.1}] $lb0 [expr {$xs + 0.1}] $lb1
+                R m3 [expr {$xs - 0.2}] $lb0 [expr {$xs + 0.2}] $lb1
+                R via3 [expr {$xs - 0.1}] [expr {$lb0 + 0.1}] [expr {$xs + 0.1}] [expr {$lb1 - 0.1}]
+                R m4 [expr {$xs - 0.2}] $sr0 [expr {$xs + 0.2}] $lb1
+                R via3 [expr {$xs - 0.1}] [expr {$sr0 + 0.05}] [expr {$xs + 0.1}] [expr {$sr1 - 0.05}]
+                lappend gaps(lo) [expr {$xs - 0.41}] [expr {$xs + 0.41}]
+                if {$xs - 0.3 < $sx0} { set sx0 [expr {$xs - 0.3}] }
+            }
+        }
+    }
+    strap X m3 $xx0 $xs0 $xs1
+    strap SR m3 $sx0 $sr0 $sr1
+    # the OUT and S bands: Metal3 and Metal4 in segments between the gaps, Via3 and Via4 arrays
+    foreach {side y0 y1} [list up $ub0 $ub1 lo $lb0 $lb1] {
+        set edges [concat [list $xL] [lsort -real $gaps($side)] [list $xR]]
+        foreach {a b} $edges {
+            R m3 $a $y0 $b $y1
+            R via3 [expr {$a + 0.1}] [expr {$y0 + 0.05}] [expr {$b - 0.1}] [expr {$y1 - 0.05}]
+            R m4 $a $y0 $b $y1
+            R via4 [expr {$a + 0.1}] [expr {$y0 + 0.15}] [expr {$b - 0.1}] [expr {$y1 - 0.15}]
+        }
+    }
+    # OUT: Metal5 from the band up over the gate straps, TopVia1 there, TopMetal1, TopVia2, TopMetal2
+    set yo1 [expr {$xs1 + 3.0}]
+    # (the OUT and S planes stay 0.6u apart: M5.f)
+    R m5 $xL [expr {$ub0 + 0.08}] $xR $yo1
+    R via5 [expr {$xL + 0.4}] [expr {$gt0 + 0.2}] [expr {$xR - 0.4}] [expr {$yo1 - 0.4}]
+    R m6 $xL [expr {$yc + 1.4}] $xR $yo1
+    R via6 [expr {$xL + 0.2}] [expr {$yc + 1.6}] [expr {$xR - 0.2}] [expr {$yo1 - 0.2}]
+    set ::outtm2 [list [expr {$yc + 1.4}] $yo1]
+    # S: Metal5 from the band down into the secondary bank's strip (its top at base - 2.4), and out to the
+    # left to a TopMetal2 pad
+    set yb [expr {$base - 2.4}]
+    R m5 $xL [expr {$yb - 4.0}] $xR [expr {$lb1 - 0.08}]
+    set px0 [expr {$xL - 7.0}]; set px1 [expr {$xL - 0.4}]
+    R m5 $px0 [expr {$yb + 0.6}] $xL [expr {$yc - 0.232 - 0.1}]
+    R via5 [expr {$px0 + 0.5}] [expr {$yb + 1.5}] [expr {$px1 - 0.5}] [expr {$yc - 1.0}]
+    R m6 $px0 [expr {$yb + 1.1}] $px1 [expr {$yc - 0.6}]
+    R via6 [expr {$px0 + 0.3}] [expr {$yb + 1.4}] [expr {$px1 - 0.3}] [expr {$yc - 0.9}]
+    R m7 $px0 [expr {$yb + 1.1}] $px1 [expr {$yc - 0.6}]
+    port_label S m7 $px0 [expr {$yb + 1.1}] $px1 [expr {$yc - 0.6}]
+    return $yo1
+}
+
+# A port label over a whole pad
+proc port_label {net layer x0 y0 x1 y1} {
+    box values [g $x0] [g $y0] [g $x1] [g $y1]
+    label $net c $layer
+    port make
+}
+
+# ---------------------------------------------------------------------------------------------------
+# CDEC, VDDC's decoupling: cap_cmim units of DECU in an nx x ny array (the kit's generator joins their plates),
+# bottom plates VSS, top plates VDDC. One Metal5 plane under the whole array joins the bottom plates; TopMetal1
+# in every lane between the units joins the top plates, with TopVia2 strips in the columns' lanes up to a
+# TopMetal2 plane over the array. x1: the plane's right edge; y0: its bottom. Returns the TopMetal2 plane's
+# right edge.
+proc decap_array {x1 y0} {
+    set u $::DECU
+    set pu [expr {$u + 1.8}]
+    set nx $::DECNX; set ny $::DECNY
+    set wx [expr {$nx*$pu - 1.8 + 1.2}]
+    set wy [expr {$ny*$pu - 1.8 + 1.2}]
+    set x0 [expr {$x1 - $wx}]
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w $u
+    dict set p l $u
+    dict set p nx $nx
+    dict set p ny $ny
+    incr ::cnt
+    set name "I$::cnt"
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name {*}$p
+    # the generator's outline of this array starts at the plates' left edge and 0.3u below them (its outer
+    # tabs; read from the GDS): move its lower left corner there, so that the plates fill x0..x1, y0..y0+wy
+    select cell $name
+    move to [g $x0] [g [expr {$y0 - 0.3}]]
+    select clear
+    R m5 $x0 $y0 $x1 [expr {$y0 + $wy}]
+    # top-plate lanes: between the units' contacts (0.2u inside each MIM)
+    set cx0 [expr {$x0 + 0.6 + 0.2}]
+    set cy0 [expr {$y0 + 0.6 + 0.2}]
+    set cy1 [expr {$y0 + $wy - 0.8}]
+    set cx1 [expr {$x1 - 0.8}]
+    for {set i 1} {$i < $nx} {incr i} {
+        set a [expr {$x0 + 0.6 + $i*$pu - 1.8 - 0.2}]
+        set b [expr {$a + 2.2}]
+        R m6 $a $cy0 $b $cy1
+        R via6 [expr {$a + 0.15}] [expr {$cy0 + 0.2}] [expr {$b - 0.15}] [expr {$cy1 - 0.2}]
+    }
+    for {set j 1} {$j < $ny} {incr j} {
+        set a [expr {$y0 + 0.6 + $j*$pu - 1.8 - 0.2}]
+        R m6 $cx0 $a $cx1 [expr {$a + 2.2}]
+    }
+    # the right edge: a TopMetal1 lane outside the last column, for TopVia2 under the right stripe
+    R m6 [expr {$x1 - 0.8}] $cy0 [expr {$x1 + 1.1}] $cy1
+    R via6 [expr {$x1 - 0.8}] [expr {$cy0 + 0.2}] [expr {$x1 + 1.1}] [expr {$cy1 - 0.2}]
+    # TopMetal2 in stripes of at most 30u (Slt.c.TM2), 2u apart over the unit columns' middles, each over a
+    # lane's TopVia2 (the one right of the last column on the edge lane)
+    for {set i 0} {$i < $nx} {incr i} {
+        set a [expr {$x0 + 0.6 + $i*$pu + $u/2.0 + 1.0}]
+        set b [expr {$i < $nx - 1 ? $a + $pu - 2.0 : $x1 + 1.1}]
+        R m7 $a [expr {$y0 + 0.6}] $b [expr {$y0 + $wy - 0.6}]
+    }
+    return [expr {$x1 + 1.1}]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# C_LF: one cap_cmim (CLFS square), bottom plate VSS on Metal5 joined to the decap's plane across the column,
+# top plate OUT joined by TopMetal1 to the column's OUT strip. (x0, y0): its Metal5 plate's lower left corner.
+proc clf {x0 y0} {
+    set p [sg13g2::cap_cmim_defaults]
+    dict set p w $::CLFS
+    dict set p l $::CLFS
+    set hp [expr {$::CLFS/2.0 + 0.6}]
+    place cap_cmim $p [expr {$x0 + $hp}] [expr {$y0 + $hp}]
+    # bottom plate to the decap's Metal5 plane
+    R m5 [expr {$::DECX1 - 0.5}] [expr {$y0 + 0.6}] [expr {$x0 + 1.0}] [expr {$y0 + 2*$hp - 0.6}]
+    # top plate: TopMetal1 from the column up to the plate's contact
+    R m6 $::COLX0 [expr {$y0 + 0.8}] [expr {$x0 + 0.8}] [expr {$y0 + 2*$hp - 0.8}]
+    return [list [expr {$x0 + 2*$hp}] [expr {$y0 + 2*$hp}]]
+}
+
+# ---------------------------------------------------------------------------------------------------
 cellname rename (UNNAMED) lna_core
 # transistor rows are right-aligned at XR, the bank rows' right edge (two banks of 7 units)
 set ::XR [expr {14*$UP}]
+set ::keepout {0 0}
+# the column between the decap and the banks (OUT on TopMetal1 and TopMetal2), and the decap's right edge
+set ::COLX0 -7.2
+set ::COLX1 -2.0
+set ::DECX1 -13.0
 
-# Bank rows at the bottom: the load's four banks (tank node OUT) two per row, then C_LF and the
-# secondary's bank (tank node S); C_LF's top plate comes down onto the second row's OUT strip.
-set y [bank_row 0.0 0.0 2 OUT]
+# Bank rows at the bottom: the load's four banks (tank node OUT) two per row, each strip drawn out into the
+# column (TopVia1 up to its TopMetal1), each row's VSS return out to the decap's plane
+set y1 [bank_row 0.0 0.0 2 OUT -7.0 [expr {$::DECX1 - 0.5}] {-6.6 -2.6}]
+set ystrip1 [lindex $::outstrip 0]
 decaps 0.1 0.0
-set y [bank_row [expr {$y + 1.5}] 0.0 2 OUT -4.5]
+set y [bank_row [expr {$y1 + 1.5}] 0.0 2 OUT -7.0 [expr {$::DECX1 - 0.5}] {-6.6 -2.6}]
 set by3 [expr {$y + 1.5}]
-# the secondary's bank right-aligned with the others; C_LF in the corner left of it, which the transistor
-# rows (right-aligned, narrower than the banks) leave free: the rows start right above the bank
+# C_LF right of the column, its plate joined to the decap's; the secondary's bank right-aligned with the
+# others, its VSS return into C_LF's plate
 set xbank [expr {$XR - 7*$UP}]
-lassign [clf 0.0 $by3 $xbank] xclf yclf
-set y [bank_row $by3 $xbank 1 S]
-set ::keepout [list [expr {$xclf + 1.5}] [expr {$yclf + 1.0}]]
+lassign [clf 0.0 [expr {$by3 + 3.0}]] xclf yclf
+set y [bank_row $by3 $xbank 1 S "" [expr {$xclf - 0.5}]]
+set yclf0 [expr {$by3 + 3.0}]
 
-# Row A: M1 (16 fingers 5u/0.2u as 4 | 8 | 4) with the replica's two single-finger devices MR1 and MR2 (the
-# same 5u/0.2u finger, each its own instance: the kit draws L spread and Vt per instance) between the M1
-# groups at mirror positions about the row's middle: M1 and the replica share one centroid, so a linear
-# gradient along the row moves both alike. 2-finger dummies at both ends (all terminals on VSS) give M1's
-# outer fingers the same neighbours as the inner ones.
-# Stripes: M1 drain OUT / source S, MR drain X / source SR. Gates: M1 (G) joined above, MR (VG) below.
-# Bands top to bottom X, OUT, SR, S: the output's strap lies beside neither the input's (S) nor M1's gate (G).
-set y [mos_row nmos $FW 0.2 [expr {$y + 2.0}] {
-    {2 DUMMY DUMMY DUMMY}
-    {4 OUT S G} {1 X SR VG} {8 OUT S G} {1 X SR VG} {4 OUT S G}
-    {2 DUMMY DUMMY DUMMY}
-} G VG VSS {X OUT SR S} 1]
+# Row A: M1 and the replica on one diffusion, right above the secondary's bank
+set y [island [expr {$y + 2.4}]]
 
 # Row B: the replica's cascode MC (4 fingers 5u/0.2u, as two halves of 2) around its gate diode MD (one
 # finger): MC's centroid on MD. MC drain VG / source X, gate Y; MD drain Y / source VDDC, gate Y.
-set y [mos_row nmos $FW 0.2 [expr {$y + $ROWSP}] {
+set y [mos_row nmos $FW 0.2 [expr {$y + $ROWSP + 1.0}] {
     {2 VG X Y} {1 Y VDDC Y} {2 VG X Y}
 } Y "" VSS {} 1]
-
 # RD in its own lane
 set y [rd_row [expr {$y + $ROWSP}]]
 
@@ -560,7 +803,33 @@ set y [mos_row pmos $FW 2.0 [expr {$y + 2.0}] {
     {2 VG VDDB PB}
 } PB "" VDDB]
 
-trunks {OUT G S VG VDDC VDDB NR PB NN B2 B1 B0 VSS}
+trunks {VG VDDB NR PB NN B2 B1 B0}
+set ytop [expr {$y + 1.0}]
+
+# the decap left of the column, from the code-line decaps' bottom up
+set xdec [decap_array $::DECX1 -20.1]
+# OUT: the column (TopMetal1 from the first load row's strip to C_LF's top, TopMetal2 on up to the row A
+# strap), and the TopMetal2 strap from the column to M1's drain collector
+lassign $::outtm2 yo0 yo1
+R m6 $::COLX0 [expr {$ystrip1 - 0.2}] $::COLX1 [expr {$yclf - 0.8}]
+R via6 [expr {$::COLX0 + 0.3}] $ystrip1 [expr {$::COLX1 - 0.3}] [expr {$yclf - 1.0}]
+R m7 [expr {$::COLX0 + 0.3}] [expr {$ystrip1 - 0.2}] $::COLX1 $yo1
+R m7 [expr {$::COLX0 + 0.3}] $yo0 $::XR $yo1
+# the ports where the load coil and the rails meet the core: OUT on the column, VDDC on the decap's plane
+# beside it, VSS on the C_LF bottom plate's bridge under the column
+set ylab [expr {$yclf0 + 8.0}]
+port_label OUT m7 [expr {$::COLX0 + 0.3}] $ylab $::COLX1 [expr {$ylab + 2.0}]
+port_label VDDC m7 [expr {$xdec - 1.9}] $ylab $xdec [expr {$ylab + 2.0}]
+port_label VSS m5 [expr {$::COLX0}] [expr {$ylab + 3.0}] [expr {$::COLX1}] [expr {$ylab + 4.0}]
+# VDDC's trunk (MD's source) up to TopMetal2 and across the top to the decap's plane
+set tv $::trunkx(VDDC)
+R m4 $tv [expr {$::trunkhi(VDDC) - 0.5}] [expr {$tv + $TW}] [expr {$ytop + 3.5}]
+R via4 [expr {$tv + 0.1}] [expr {$ytop + 0.6}] [expr {$tv + $TW - 0.1}] [expr {$ytop + 3.4}]
+R m5 [expr {$tv - 0.6}] [expr {$ytop + 0.5}] [expr {$tv + $TW + 0.6}] [expr {$ytop + 3.5}]
+R via5 [expr {$tv - 0.5}] [expr {$ytop + 0.6}] [expr {$tv + $TW + 0.5}] [expr {$ytop + 3.4}]
+R m6 [expr {$tv - 1.0}] [expr {$ytop + 0.2}] [expr {$tv + $TW + 1.0}] [expr {$ytop + 3.8}]
+R via6 [expr {$tv - 0.9}] [expr {$ytop + 0.3}] [expr {$tv + $TW + 0.9}] [expr {$ytop + 3.7}]
+R m7 [expr {$xdec - 1.9}] [expr {$ytop + 0.2}] [expr {$tv + $TW + 1.0}] [expr {$ytop + 3.8}]
 
 select top cell
 puts "lna_core bbox (um): [box values]"
