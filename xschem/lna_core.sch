@@ -54,7 +54,7 @@ C {lab_pin.sym} 600 -400 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {tune bank of the load tank: four banks in parallel (vector instance, no m),
 LSB step 55 fF (2.2 % of f0), code 3 at tt; codes 0-7 (core_f0, extracted): 2.71-2.35 GHz at fast
 (cap_bcs), 2.52-2.16 GHz at slow (cap_wcs)} 400 -470 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CLF model=cap_cmim w=21.75e-6 l=21.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CLF model=cap_cmim w=22.1e-6 l=22.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 1 {name=l22 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1000 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {C_LF cap_cmim 21.75e-6 x 21.75e-6 (0.71 pF): fixed part of the load tank: 3.5 nH resonates at 2.44 GHz
