@@ -17,6 +17,8 @@
 #   make spread           recorded runs outside CI: gain, NF and S11 over 30 mismatch samples a corner (runs/spread.md)
 #   make sweeps           recorded runs outside CI: gain, NF and S11 at 2.44 GHz against temperature and supply
 #                         (runs/sweeps.md, runs/sweeps.csv)
+#   make rc               recorded runs outside CI: rf and stab at tt, slow and fast on the core's RC extraction beside
+#                         the capacitance-only one (runs/rc.md, runs/rc.csv)
 # Only SIGNOFF PASS from `signoff run` is signed off.
 
 SHELL   := /bin/bash
@@ -34,7 +36,7 @@ CORNER  ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist model sim typ test check clean technique contributions crossings two-tone sweeps spread datasheet $(BENCHES:%=typ-%)
+.PHONY: all netlist model sim typ test check clean technique contributions crossings two-tone sweeps spread rc datasheet $(BENCHES:%=typ-%)
 
 all: typ
 
@@ -117,6 +119,13 @@ two-tone: netlist layout model
 # runs/sweeps.tcl writes runs/sweeps.md and runs/sweeps.csv (generated, committed with their generator)
 sweeps: netlist layout
 	tclsh runs/sweeps.tcl 3
+
+# rf and stab at tt, slow and fast with lna_core's wire resistance (Magic's RC extraction, `signoff sim -D
+# parasitics=rc`) beside CI's capacitance-only extraction (design review R-17, R-20): recorded runs outside CI, three
+# at a time (about two minutes); runs/rc.tcl adds the commit's rows to runs/rc.csv and writes runs/rc.md from it
+# (generated, committed with their generator)
+rc: netlist layout model
+	tclsh runs/rc.tcl 3
 
 # the RF figures over 30 mismatch samples a corner, at trim code 8 and at each sample's searched code: recorded
 # runs outside CI, three at a time; runs/spread.tcl writes runs/spread.md and runs/spread.csv (generated, committed
