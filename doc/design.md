@@ -578,3 +578,80 @@ the row's range; abs(Delta) stays at 0.70-0.73, so the amplifier is still uncond
 Above 10 GHz (fast, code 0, same record): K stays at 1 or more up to 21.7 GHz and reads 0.996 at 26.3 GHz with
 abs(Delta) 0.998. There the bench models no longer stand for real coils (their windings are set to resonate
 near 10 and 15 GHz), so that figure says how far the margin reaches, not that a part would oscillate at 26 GHz.
+
+## 12. M1 on the RF card
+
+M1 is the kit's RF device in xschem/lna_core.sch: the symbol sg13_lv_rf_nmos with `rfmode=1`, one device of 16
+fingers (w 80u, l 0.2u, ng 16). The card adds NQS, gate resistance and the substrate network. The schematic
+simulates it as one 16-finger device. The extraction has no rfmode, so signoff gives each extracted finger whose
+gate is on G its own `rfmode=1` instance (`pre_layout=0`). Each finger then gets the card's per-device terms: the
+gate resistance reads 3.75 ohm against 41.25 ohm for the one device, and each finger carries more gate charge
+(design review R-19). The two netlists disagree by about 0.4 dB of NF, so the NF budget holds the worse of the two.
+
+The table compares the rf bench at 2.44 GHz, tuning code 3, trim code 8, no supply leads, M1 on the card. Each
+figure comes from one of two runs, made on 2026-12-23:
+
+- schematic: `signoff sim signoff/thaboost.toml rf --corner C --schematic` at commit c8be7ec, the schematic of
+  this branch (M1 on the card, gm_mirror's isolation fingers and end dummies, CDEC).
+- extracted: `signoff sim signoff/thaboost.toml rf --corner C` on a scratch worktree of commit 3cc56dc with two
+  changes: signoff/thaboost.toml's [vars] entry and M1's line in xschem/lna_core.sch as in c8be7ec. lna_core is
+  extracted from 3cc56dc's layout by Magic, capacitance only. Each run's cells.spice
+  (build/signoff/thaboost.sim.rf/spec/rf/C/cells.spice, here under --out) holds 16 instances with `rfmode=1`.
+  They are M1's 16 fingers, w 5u l 0.2u, gate on G: 10 inner fingers and 6 at the diffusion's edges.
+
+| corner | figure | schematic, card | extracted, card on each finger | worse |
+|---|---|---|---|---|
+| tt | NF dB | 5.91 | 5.54 | schematic |
+| tt | gain dB | 12.93 | 13.80 | schematic |
+| tt | S11 dB | -16.42 | -16.73 | schematic |
+| slow | NF dB | 5.69 | 5.33 | schematic |
+| slow | gain dB | 12.59 | 11.41 | extracted |
+| slow | S11 dB | -17.39 | -17.98 | schematic |
+| fast | NF dB | 6.22 | 5.84 | schematic |
+| fast | gain dB | 10.97 | 12.82 | schematic |
+| fast | S11 dB | -12.73 | -12.72 | equal (extracted by 0.01 dB) |
+
+The NF budget is held to the schematic's figure at every corner: 5.91 / 5.69 / 6.22 dB at tt / slow / fast. That
+is 1.28 dB under the 7.5 dB row at fast. The stretch row nf_typ (5.5 dB at tt) is missed on both netlists. The
+schematic's gain is lower at tt and fast because its load tank sits above the band: without the drawn core's
+wiring capacitance the gain peaks at 2.511 / 2.415 / 2.620 GHz, against 2.451 / 2.360 / 2.555 GHz extracted.
+
+The extracted figures are of the old core (3cc56dc) with capacitance only. The redrawn core's figures, with the
+card on each finger and with wire resistance, are owed. On 3cc56dc's RC extraction the NF is 8.84-8.96 dB even on
+the DC card (section 13), so there the wires, not the card, set the NF.
+
+The card's own share, on the old core (3cc56dc), is given below. The runs are `--schematic` and extracted, each
+with M1 on the DC card (3cc56dc as committed) and on the RF card (M1's line changed). The extracted DC-card
+figures are runs/rc.md's C column.
+
+| corner | NF schematic, DC | NF schematic, card | card adds | NF extracted, DC | NF extracted, card | card adds |
+|---|---|---|---|---|---|---|
+| tt | 5.42 | 5.92 | +0.50 | 5.45 | 5.54 | +0.09 |
+| slow | 5.19 | 5.68 | +0.49 | 5.24 | 5.33 | +0.09 |
+| fast | 5.72 | 6.25 | +0.52 | 5.74 | 5.84 | +0.10 |
+
+With the card, S11 moves from -16.89 / -19.84 / -12.73 to -15.19 / -18.26 / -11.88 dB on the schematic, and from
+-18.26 / -17.61 / -14.32 to -16.73 / -17.98 / -12.72 dB extracted. At fast the s11 row keeps 2.7 dB on both
+netlists of the first table, and 1.9 dB on 3cc56dc's schematic with the card.
+
+## 13. The core with its wire resistance (`make rc`)
+
+runs/rc.md holds the record. `make rc` runs rf and stab at tt, slow and fast, with lna_core extracted by Magic
+with capacitance only (CI's extraction) and with the kit's sheet and via resistances as well. The table shows the
+record of the old core, commit 3cc56dc (DC card, no supply leads, no decap, tuning code 3, trim code 8).
+
+| corner | gain C dB | gain RC dB | NF C dB | NF RC dB | S11 RC dB | K min RC |
+|---|---|---|---|---|---|---|
+| tt | 13.77 | 5.09 | 5.45 | 8.87 | -15.63 | 22.8 |
+| slow | 11.13 | 3.54 | 5.24 | 8.95 | -18.12 | 24.5 |
+| fast | 13.13 | 6.16 | 5.74 | 8.84 | -13.36 | 20.9 |
+
+The old core loses 7.0-8.7 dB of gain to its wires, and its NF rises by 3.1-3.7 dB (doc/failures.md item 54). So
+the gain and NF rows fail on RC at every corner, while S11 and K hold. These figures agree with design review
+R-17 (5.08 / 3.53 / 6.14 dB) within 0.02 dB.
+
+The RC figures repeat only to a few hundredths of a dB. Magic's resistance extraction ties each coupling
+capacitance to a different piece of its net from run to run, such as OUT__label0xt16 in one run and xt17 in the
+next. Seven rf runs at tt on 3cc56dc's RC extraction read gain 5.074-5.100 dB, NF 8.872-8.879 dB and S11
+-15.629 to -15.607 dB. The C-only extraction gave the same cells.spice in three runs. A difference under about
+0.05 dB between two RC runs therefore means nothing.

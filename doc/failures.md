@@ -273,3 +273,9 @@ from the schematic (no layout exists yet) unless marked otherwise.
     the untrimmed part draws more on VDDC and the loop (2 x 8 uA), MD and the start-up remain. Cause: the
     replica is a third of the bias current, not most of it. Not mended: the drawn core keeps its two-instance
     replica (doc/design.md section 10); the goal stays open as a goal.
+54. **The drawn core loses its gain to wire resistance.** On Magic's RC extraction the core of 3cc56dc reads gain
+    5.09 / 3.54 / 6.16 dB and NF 8.87 / 8.95 / 8.84 dB at tt / slow / fast, against 13.77 / 11.13 / 13.13 dB
+    and 5.45 / 5.24 / 5.74 dB with capacitance only (runs/rc.md, `make rc`). The gain and NF rows fail at every
+    corner. Cause: M1's fingers reach their ports through Metal3 bands into 0.8 um Metal4 trunks, 23-25 ohm
+    away, and the tank's VSS return is as thin (design review R-17). CI's capacitance-only extraction hid it.
+    Fix, owed: the core redrawn on TopMetal strips with via arrays (architecture section 8), recorded by `make rc`.
