@@ -2,8 +2,9 @@
 
 How the first circuit was sized, and what the technique does in it. Every figure names the run that made it and
 comes from the schematic (xschem cells, kit devices, estimated wire loads) unless it says otherwise; the drawn
-core and its extraction are in doc/layout.md. The `signoff sim` runs quoted here all carry `--schematic` (without
-it signoff simulates the extracted core), and runs/contrib.tcl builds its decks from build/xschem.
+core and its extraction are in doc/layout.md. The `signoff sim` runs quoted here carry `--schematic` (without it
+signoff simulates the extracted core) unless they say the core is extracted, as in sections 11 to 13, and
+runs/contrib.tcl builds its decks from build/xschem.
 
 ## 1. The technique, against its equations
 
