@@ -498,8 +498,8 @@ proc trunks {ports} {
 # device: OUT on stacked Metal3/4/5 bands over the upper part, on up to TopMetal1 and TopMetal2 above the
 # gates; S on stacked bands over the lower part, Metal5 down into the secondary bank's strip below and out to
 # a TopMetal2 pad at the row's left end. X and SR leave on Metal4 risers through gaps in those bands.
-# Gates: M1 and MR contacted above (G on a Metal3 strap out to a TopMetal2 pad at the right end, VG on Metal2
-# risers under it to a strap of its own), MI and the dummies below, straight down to the tap strip (VSS).
+# Gates: M1 and MR contacted above (G on stacked Metal2/3/4 straps out to a TopMetal2 pad at the right end, VG
+# on Metal1 risers under them to a strap of its own), MI and the dummies below, straight down to the tap strip.
 # Returns the row's top y (the OUT TopMetal2's top).
 proc island {base} {
     set w $::FW
@@ -566,36 +566,67 @@ proc island {base} {
     tapstrip p $xL $tb0 $xR $tb1
     strap VSS m3 $xL $tb0 $tb1
     # gates
-    set xg0 1e9; set xv0 1e9
+    set xg0 1e9; set xg1 -1e9; set xv0 1e9
+    set mrx {}
     foreach gd $gates {
         lassign $gd xf gn side
         if {$side eq "bot"} {
             # MI and dummies: the pad's Metal2 straight down to the tap strip
             R m2 [expr {$xf - 0.1}] $tb0 [expr {$xf + 0.1}] $gb1
         } elseif {$gn eq "G"} {
-            R via2 [expr {$xf - 0.1}] [expr {$gt0 + 0.045}] [expr {$xf + 0.1}] [expr {$gt1 - 0.045}]
-            R m2 [expr {$xf - 0.1}] $gt0 [expr {$xf + 0.1}] [expr {$gt0 + 0.8}]
+            # M1: two more Via1 cuts on a Metal1 stub above the pad (three a finger with the generator's)
+            R m1 [expr {$xf - 0.13}] [expr {$gt1 - 0.05}] [expr {$xf + 0.13}] [expr {$gt0 + 1.35}]
+            R via1 [expr {$xf - 0.1}] [expr {$gt0 + 0.46}] [expr {$xf + 0.1}] [expr {$gt0 + 1.3}]
             if {$xf - 0.3 < $xg0} { set xg0 [expr {$xf - 0.3}] }
+            if {$xf + 0.3 > $xg1} { set xg1 [expr {$xf + 0.3}] }
         } else {
-            # MR: Metal2 riser under the G strap up to the VG strap
-            R m2 [expr {$xf - 0.1}] $gt0 [expr {$xf + 0.1}] $vg1
+            # MR: a Metal1 riser under the G straps up to the VG strap
+            R m1 [expr {$xf - 0.1}] [expr {$gt1 - 0.05}] [expr {$xf + 0.1}] $vg1
+            R m1 [expr {$xf - 0.15}] [expr {$vg0 - 0.05}] [expr {$xf + 0.15}] [expr {$vg1 + 0.05}]
+            R via1 [expr {$xf - 0.1}] [expr {$vg0 + 0.05}] [expr {$xf + 0.1}] [expr {$vg1 - 0.05}]
+            # the pad's own Metal2 drawn up to the minimum area (M2.d)
+            R m2 [expr {$xf - 0.1}] $gt0 [expr {$xf + 0.1}] [expr {$gt0 + 0.8}]
+            R m2 [expr {$xf - 0.4}] $vg0 [expr {$xf + 0.4}] $vg1
             R via2 [expr {$xf - 0.1}] [expr {$vg0 + 0.05}] [expr {$xf + 0.1}] [expr {$vg1 - 0.05}]
-            if {$xf - 0.3 < $xv0} { set xv0 [expr {$xf - 0.3}] }
+            lappend mrx $xf
+            if {$xf - 0.5 < $xv0} { set xv0 [expr {$xf - 0.5}] }
         }
     }
-    # G: the Metal3 strap, out to the stack at the right end: Metal4, Metal5, TopMetal1, TopMetal2 pad
-    set gx0 [expr {$xR + 2.0}]; set gx1 [expr {$xR + 4.6}]
+    set xxs {}
+    foreach st $stripes { if {[lindex $st 1] eq "X"} { lappend xxs [lindex $st 0] } }
+    # G: Metal2 over the pads (gapped at the replica's pads), Metal3 (whole), Metal4 (gapped at the X risers),
+    # Via2 and Via3 arrays between them, out to the stack at the right end
+    set gx0 [expr {$xR + 0.7}]; set gx1 [expr {$xR + 6.8}]
+    set gy0 [expr {$yc - 3.0}]
+    set e2 [list $xg0]
+    foreach xf $mrx { lappend e2 [expr {$xf - 0.5}] [expr {$xf + 0.5}] }
+    lappend e2 $xg1
+    foreach {a b} $e2 {
+        R m2 $a $gt0 $b $gs1
+        R via2 [expr {$a + 0.1}] [expr {$gt0 + 0.1}] [expr {$b - 0.1}] [expr {$gs1 - 0.1}]
+    }
     R m3 $xg0 $gt0 $gx1 $gs1
-    R via3 [expr {$gx0 + 0.1}] [expr {$gt0 + 0.1}] [expr {$gx1 - 0.1}] [expr {$gs1 - 0.1}]
-    R m4 $gx0 $gt0 $gx1 $gs1
-    R via4 [expr {$gx0 + 0.1}] [expr {$gt0 + 0.1}] [expr {$gx1 - 0.1}] [expr {$gs1 - 0.1}]
-    R m5 $gx0 $gt0 $gx1 $gs1
-    R via5 [expr {$gx0 + 0.1}] [expr {$gt0 + 0.1}] [expr {$gx1 - 0.1}] [expr {$gs1 - 0.1}]
-    R m6 [expr {$gx0 - 0.3}] [expr {$gt0 - 0.5}] [expr {$gx1 + 0.3}] [expr {$gs1 + 0.5}]
-    R via6 [expr {$gx0 + 0.05}] [expr {$gt0 - 0.4}] [expr {$gx1 + 0.2}] [expr {$gs1 + 0.4}]
-    R m7 $gx0 [expr {$gt0 - 0.5}] [expr {$gx1 + 0.3}] [expr {$gs1 + 0.5}]
-    port_label G m7 $gx0 [expr {$gt0 - 0.5}] [expr {$gx1 + 0.3}] [expr {$gs1 + 0.5}]
-    xmax [expr {$gx1 + 0.3}]
+    set e4 [list $xg0]
+    foreach xs [lsort -real $xxs] { lappend e4 [expr {$xs - 0.41}] [expr {$xs + 0.41}] }
+    lappend e4 $gx0
+    foreach {a b} $e4 {
+        R m4 $a $gt0 $b $gs1
+        R via3 [expr {$a + 0.1}] [expr {$gt0 + 0.1}] [expr {$b - 0.1}] [expr {$gs1 - 0.1}]
+    }
+    # the stack: Metal3 to TopMetal2 over gx0..gx1, from 3u under the row's middle up to the G strap's top
+    R m3 $gx0 $gy0 $gx1 $gs1
+    R m4 $gx0 $gy0 $gx1 $gs1
+    R via3 [expr {$gx0 + 0.1}] [expr {$gy0 + 0.1}] [expr {$gx1 - 0.1}] [expr {$gs1 - 0.1}]
+    R via4 [expr {$gx0 + 0.1}] [expr {$gy0 + 0.1}] [expr {$gx1 - 0.1}] [expr {$gs1 - 0.1}]
+    R m5 $gx0 $gy0 $gx1 $gs1
+    # TopMetal1 and TopMetal2 1.7u and 2u right of OUT's (TM1.b, TM2.b)
+    set tx0 [expr {$xR + 1.7}]; set tx1 [expr {$gx1 + 0.3}]
+    R via5 [expr {$tx0 + 0.4}] [expr {$gy0 + 0.1}] [expr {$gx1 - 0.1}] [expr {$gs1 - 0.1}]
+    R m6 $tx0 [expr {$gy0 - 0.3}] $tx1 [expr {$gs1 + 0.5}]
+    R via6 [expr {$xR + 2.05}] [expr {$gy0 - 0.2}] [expr {$tx1 - 0.05}] [expr {$gs1 + 0.4}]
+    R m7 [expr {$xR + 2.0}] [expr {$gy0 - 0.3}] $tx1 [expr {$gs1 + 0.5}]
+    port_label G m7 [expr {$xR + 2.0}] [expr {$gy0 - 0.3}] $tx1 [expr {$gs1 + 0.5}]
+    xmax $tx1
     strap VG m3 $xv0 $vg0 $vg1
     # stripes: Via2 onto the bands; X and SR on patches with Metal4 risers, the bands gapped around them
     set gaps(up) {}; set gaps(lo) {}
@@ -657,7 +688,7 @@ proc island {base} {
     # left to a TopMetal2 pad
     set yb [expr {$base - 2.4}]
     R m5 $xL [expr {$yb - 4.0}] $xR [expr {$lb1 - 0.08}]
-    set px0 [expr {$xL - 7.0}]; set px1 [expr {$xL - 0.4}]
+    set px0 [expr {$xL - 12.0}]; set px1 [expr {$xL - 0.4}]
     R m5 $px0 [expr {$yb + 0.6}] $xL [expr {$yc - 0.232 - 0.1}]
     R via5 [expr {$px0 + 0.5}] [expr {$yb + 1.5}] [expr {$px1 - 0.5}] [expr {$yc - 1.0}]
     R m6 $px0 [expr {$yb + 1.1}] $px1 [expr {$yc - 0.6}]
