@@ -4,20 +4,27 @@
 * A deck changes a default by a .param line after this include (the last .param of a name wins, as signoff's
 * own --at lines do).
 *
-* Rails: VDDB = {vdd}, VDDC = {vcore} (the corner's). ramp = 0 holds both at full from t = 0 (.op, .ac, .noise,
-* .sp and transients from the operating point); ramp = 1 ramps each from 0 to full in {tramp}, VDDB from {tdb}
-* and VDDC from {tdc} (a rail is 0 V before its delay). The rail currents are i(vvddb) and i(vvddc).
+* Rails: the board's VDDB = {vdd}, VDDC = {vcore} (the corner's). ramp = 0 holds both at full from t = 0 (.op,
+* .ac, .noise, .sp and transients from the operating point); ramp = 1 ramps each from 0 to full in {tramp}, VDDB
+* from {tdb} and VDDC from {tdc} (a rail is 0 V before its delay). The rail currents are i(vvddb) and i(vvddc)
+* at the board's source (at DC, the current into the pin).
 .param ramp=0 tramp=1u tdb=0 tdc=0
-vvddb VDDB 0 pwl(0 {(1-ramp)*vdd} {tramp} {vdd}) td={tdb}
-vvddc VDDC 0 pwl(0 {(1-ramp)*vcore} {tramp} {vcore}) td={tdc}
+vvddb VDDB_BRD 0 pwl(0 {(1-ramp)*vdd} {tramp} {vdd}) td={tdb}
+vvddc VDDC_BRD 0 pwl(0 {(1-ramp)*vcore} {tramp} {vcore}) td={tdc}
+* supply leads: the board's ideal rail to each pin through a bond wire and its pad, 1 nH and 0.5 ohm (design
+* review R-15: the tank's RF return through VDDC is the IP's own decoupling, not an ideal source)
+llead_b VDDB_BRD VDDB_W 1n
+rlead_b VDDB_W VDDB 0.5
+llead_c VDDC_BRD VDDC_W 1n
+rlead_c VDDC_W VDDC 0.5
 *
 * Static pins at VDDB level, each through a logic driver's ~1 kohm (bench sources outside the IP): a pin's
-* control node (0 or 1) times V(VDDB), so a pin tied high follows its rail up.
+* control node (0 or 1) times the board's VDDB, so a pin tied high follows its rail up.
 * Tuning code {code} (B2 B1 B0; design code 3 = 0 1 1): bit k is floor(code/2^k) mod 2.
 .param code=3
-bb2 nb2 0 v = v(VDDB)*{floor(code/4) - 2*floor(code/8)}
-bb1 nb1 0 v = v(VDDB)*{floor(code/2) - 2*floor(code/4)}
-bb0 nb0 0 v = v(VDDB)*{code - 2*floor(code/2)}
+bb2 nb2 0 v = v(VDDB_BRD)*{floor(code/4) - 2*floor(code/8)}
+bb1 nb1 0 v = v(VDDB_BRD)*{floor(code/2) - 2*floor(code/4)}
+bb0 nb0 0 v = v(VDDB_BRD)*{code - 2*floor(code/2)}
 rb2 nb2 B2 1k
 rb1 nb1 B1 1k
 rb0 nb0 B0 1k
@@ -33,10 +40,10 @@ vct3 ct3 0 pulse({(floor(trim/8) - 2*floor(trim/16))*(1-tsearch)} {(floor(trim/8
 vct2 ct2 0 pulse({(floor(trim/4) - 2*floor(trim/8))*(1-tsearch)} {(floor(trim/4) - 2*floor(trim/8))*(1-tsearch) + tsearch} {tcode0 + 4*tw} 20n 20n {8*tw - 20n} {16*tw})
 vct1 ct1 0 pulse({(floor(trim/2) - 2*floor(trim/4))*(1-tsearch)} {(floor(trim/2) - 2*floor(trim/4))*(1-tsearch) + tsearch} {tcode0 + 2*tw} 20n 20n {4*tw - 20n} {8*tw})
 vct0 ct0 0 pulse({(trim - 2*floor(trim/2))*(1-tsearch)} {(trim - 2*floor(trim/2))*(1-tsearch) + tsearch} {tcode0 + tw} 20n 20n {2*tw - 20n} {4*tw})
-bt3 nt3 0 v = v(VDDB)*v(ct3)
-bt2 nt2 0 v = v(VDDB)*v(ct2)
-bt1 nt1 0 v = v(VDDB)*v(ct1)
-bt0 nt0 0 v = v(VDDB)*v(ct0)
+bt3 nt3 0 v = v(VDDB_BRD)*v(ct3)
+bt2 nt2 0 v = v(VDDB_BRD)*v(ct2)
+bt1 nt1 0 v = v(VDDB_BRD)*v(ct1)
+bt0 nt0 0 v = v(VDDB_BRD)*v(ct0)
 rt3 nt3 T3 1k
 rt2 nt2 T2 1k
 rt1 nt1 T1 1k
@@ -48,5 +55,5 @@ rt0 nt0 T0 1k
 * level from a rail of its own at {vdd} instead of VDDB (EN driven high before VDDB is up).
 .param en=1 en_on=1 ten=1 ton=1 tper=2 en_abs=0
 ven cen 0 pulse({en} {en_on} {ten} 1n 1n {ton} {tper})
-ben nen 0 v = v(cen)*({en_abs}*{vdd} + (1 - {en_abs})*v(VDDB))
+ben nen 0 v = v(cen)*({en_abs}*{vdd} + (1 - {en_abs})*v(VDDB_BRD))
 ren nen EN 1k
