@@ -276,6 +276,25 @@ proc rf_fixture {d icore {zoff 0.0} {fz 2.44e9}} {
     }
     wtable [file join $d rf_ac.txt] {frequency v(out) v(out) v(rfin) v(rfin) i(vs) i(vs)} $rows
     wtable [file join $d rf_noise.txt] {frequency inoise_spectrum} [list [list 2.44e9 1.5e-9]]
+    oob_fixture $d
+}
+# out-of-band sweep, 0.1-10 GHz in 10 MHz steps: gain in dB a floor of -20 dB with triangles (1 dB per 10 MHz
+# flank) peaking at the given frequencies (GHz) and levels (dB): by default the band's 12 dB at 2.44 GHz, a lead
+# bump of 2 dB at 0.7 GHz and -1 dB at 5 GHz, so gain_oob_db = 2 - 12 = -10 dB at 0.7 GHz
+proc oob_gain {f peaks} {
+    set g -20.0
+    foreach {fp gp} $peaks { set g [expr {max($g, $gp - 100.0*abs($f/1e9 - $fp))}] }
+    return $g
+}
+proc oob_fixture {d {peaks {2.44 12.0 0.7 2.0 5.0 -1.0}}} {
+    set rows {}
+    for {set k 0} {$k <= 990} {incr k} {
+        set f [expr {1e8 + $k*1e7}]
+        set h [expr {10**([oob_gain $f $peaks]/20.0)}]
+        lappend rows [list $f [expr {$h*0.3}] [expr {-$h*0.4}] 0.3 -0.4]
+    }
+    # the deck's ratio v(out)/v(rfin) is h: v(rfin) = 0.3 - 0.4 j, v(out) = h (0.3 - 0.4 j)
+    wtable [file join $d rf_oob.txt] {frequency v(out) v(out) v(rfin) v(rfin)} $rows
 }
 set d [newdir rf_live]
 rf_fixture $d 1.68e-4 5.0
@@ -290,12 +309,14 @@ set xe [expr {sqrt((0.1*105**2 - 25)/0.9)/200.0}]
 near rf_s11_lo [fig $f s11_lo_ghz] [expr {2.44 - $xe}] 2e-4
 near rf_s11_hi [fig $f s11_hi_ghz] [expr {2.44 + $xe}] 2e-4
 near rf_nf [fig $f nf_db] [expr {10*log10(1 + 1.5e-9**2/(4*1.380649e-23*290*50))}] 1e-4
+near rf_oob [fig $f gain_oob_db] -10.0 1e-6
+near rf_oob_f [fig $f f_oob_ghz] 0.7 1e-9
 if {$rc == 0} { pass rf_live_rc } else { fail rf_live_rc "exit $rc" }
 # dead bias: the same data with 50 uA on VDDC prints nothing
 set d [newdir rf_dead]
 rf_fixture $d 5.0e-5 5.0
 lassign [runpost rf $d] rc f
-absent rf_dead_nothing $f gain_db s11_db nf_db f0_ghz s11_lo_ghz s11_hi_ghz
+absent rf_dead_nothing $f gain_db s11_db nf_db f0_ghz s11_lo_ghz s11_hi_ghz gain_oob_db f_oob_ghz
 if {$rc != 0} { pass rf_dead_rc } else { fail rf_dead_rc "exit 0" }
 # a garbled ac file: no gain or s11
 set d [newdir rf_garbled]
@@ -311,6 +332,64 @@ file delete [file join $d rf_ac.txt]
 lassign [runpost rf $d] rc f
 absent rf_no_ac_nothing $f gain_db s11_db f0_ghz s11_min_ghz s11_lo_ghz s11_hi_ghz
 if {$rc != 0} { pass rf_no_ac_rc } else { fail rf_no_ac_rc "exit 0" }
+
+# gain_oob_db: a bump below the band and one above, each the larger in turn (3 dB against 1 dB, the band 12 dB),
+# and the band's own highest picked from two unequal peaks in either order
+foreach {name peaks want fwant} {
+    oob_below_larger {2.44 12.0 0.7 3.0 5.0 1.0} -9.0 0.7
+    oob_above_larger {2.44 12.0 0.7 1.0 5.0 3.0} -9.0 5.0
+    oob_band_first   {2.2 12.0 2.8 10.0 0.7 3.0} -9.0 0.7
+    oob_band_second  {2.2 10.0 2.8 12.0 0.7 3.0} -9.0 0.7
+} {
+    set d [newdir $name]
+    rf_fixture $d 1.68e-4 5.0
+    oob_fixture $d $peaks
+    lassign [runpost rf $d] rc f
+    near $name [fig $f gain_oob_db] $want 1e-6
+    near ${name}_f [fig $f f_oob_ghz] $fwant 1e-9
+}
+# a tank detuned below the band (peak 12 dB at 1.98 GHz): the band's highest is its edge at 2.0 GHz (10 dB), so
+# the figure is positive, +2 dB (a swapped sign reads -2)
+set d [newdir oob_detuned]
+rf_fixture $d 1.68e-4 5.0
+oob_fixture $d {1.98 12.0}
+lassign [runpost rf $d] rc f
+near oob_detuned [fig $f gain_oob_db] 2.0 1e-6
+near oob_detuned_f [fig $f f_oob_ghz] 1.98 1e-9
+# no out-of-band file: the other figures, no gain_oob_db, a failed exit
+set d [newdir oob_missing]
+rf_fixture $d 1.68e-4 5.0
+file delete [file join $d rf_oob.txt]
+lassign [runpost rf $d] rc f
+absent oob_missing_nothing $f gain_oob_db f_oob_ghz
+if {[fig $f gain_db] ne ""} { pass oob_missing_rest } else { fail oob_missing_rest "gain_db missing" }
+if {$rc != 0} { pass oob_missing_rc } else { fail oob_missing_rc "exit 0" }
+# a garbled row, and a sweep that stops at 5 GHz: no gain_oob_db, a failed exit
+set d [newdir oob_garbled]
+rf_fixture $d 1.68e-4 5.0
+set fh [open [file join $d rf_oob.txt] a]; puts $fh "1.0e10 1 2 x 4"; close $fh
+lassign [runpost rf $d] rc f
+absent oob_garbled_nothing $f gain_oob_db f_oob_ghz
+if {$rc != 0} { pass oob_garbled_rc } else { fail oob_garbled_rc "exit 0" }
+set d [newdir oob_short]
+rf_fixture $d 1.68e-4 5.0
+set fh [open [file join $d rf_oob.txt] r]; set lines [split [string trim [read $fh]] \n]; close $fh
+set fh [open [file join $d rf_oob.txt] w]; puts $fh [join [lrange $lines 0 491] \n]; close $fh
+lassign [runpost rf $d] rc f
+absent oob_short_nothing $f gain_oob_db f_oob_ghz
+if {$rc != 0} { pass oob_short_rc } else { fail oob_short_rc "exit 0" }
+# meas::span_max: a span's edges between samples read interpolated (x 1.9 2.1 2.9 3.1, y rising 0 2 10 12: at 3.0
+# it reads 11), the larger of two unequal maxima in either order, and what it refuses
+near span_edge [lindex [meas::span_max {1.9 2.1 2.9 3.1} {0 2 10 12} 2.0 3.0] 0] 11.0 1e-12
+near span_edge_x [lindex [meas::span_max {1.9 2.1 2.9 3.1} {0 2 10 12} 2.0 3.0] 1] 3.0 0
+near span_order1 [lindex [meas::span_max {1 2 3 4 5} {0 5 1 7 0} 1 5] 0] 7 0
+near span_order2 [lindex [meas::span_max {1 2 3 4 5} {0 7 1 5 0} 1 5] 0] 7 0
+near span_order2_x [lindex [meas::span_max {1 2 3 4 5} {0 7 1 5 0} 1 5] 1] 2 0
+raises span_uncovered { meas::span_max {1 2 3} {0 1 0} 0.5 3 }
+raises span_empty { meas::span_max {1 2 3} {0 1 0} 2 2 }
+raises span_nan { meas::span_max {1 2 3} {0 nan 0} 1 3 }
+raises span_unequal { meas::span_max {1 2 3} {0 1} 1 3 }
+raises span_falls { meas::span_max {1 3 2} {0 1 0} 1 2 }
 
 # the S11 minimum (s11_min_ghz): the input's centre, apart from the gain peak (2.5 GHz), below and above 2.44 GHz
 foreach {name fz} {rf_s11_min_low 2.31e9 rf_s11_min_high 2.533e9} {

@@ -265,6 +265,40 @@ proc meas::valley {x y} {
     lindex $x $im
 }
 
+# The highest y over lo <= x <= hi, the ends interpolated (a span's edge between two samples counts at its
+# interpolated value). Returns {value x}, the first of equal maxima. Fails on unequal or short lists, a
+# non-number, a scale that falls, an empty span, or a span that the sweep does not cover (within a relative 1e-9).
+proc meas::span_max {x y lo hi} {
+    if {[llength $x] < 2 || [llength $x] != [llength $y]} { error "span_max: [llength $x] points and [llength $y] values" }
+    foreach v [list {*}$x {*}$y $lo $hi] { if {![finite $v]} { error "span_max: '$v' is not a number" } }
+    check_scale $x span_max
+    if {!($hi > $lo)} { error "span_max: empty span $lo to $hi" }
+    set eps [expr {1e-9*max(abs($lo), abs($hi))}]
+    if {$lo < [lindex $x 0] - $eps || $hi > [lindex $x end] + $eps} {
+        error "span_max: the sweep [lindex $x 0] to [lindex $x end] does not cover $lo to $hi"
+    }
+    set lo [expr {max($lo, [lindex $x 0])}]
+    set hi [expr {min($hi, [lindex $x end])}]
+    set best [at $x $y $lo]; set xb $lo
+    foreach xi $x yi $y {
+        if {$xi > $lo && $xi < $hi && $yi > $best} { set best $yi; set xb $xi }
+    }
+    set yh [at $x $y $hi]
+    if {$yh > $best} { set best $yh; set xb $hi }
+    list $best $xb
+}
+
+# Out-of-band gain (design review R-21): the highest gain g (dB) over the spans below and above, less the
+# highest over the band; each span {lo hi} in f's unit. Returns a dict: oob_db, f_oob (where the out-of-band
+# highest sits: the first of equal ones, below before above), band_db.
+proc meas::gain_oob {f g below band above} {
+    lassign [span_max $f $g {*}$below] gb fb
+    lassign [span_max $f $g {*}$above] ga fa
+    lassign [span_max $f $g {*}$band] gi fi
+    if {$ga > $gb} { set go $ga; set fo $fa } else { set go $gb; set fo $fb }
+    dict create oob_db [expr {$go - $gi}] f_oob $fo band_db $gi
+}
+
 # ------------------------------------------------------------------------------------------------ noise
 # Noise figure from ngspice's input-referred noise of a source whose resistor rs is noiseless (noisy=0):
 # inoise^2 = (output noise of everything else) / |v(OUT)/EMF|^2, so F = 1 + inoise^2 / (4 k 290 rs).

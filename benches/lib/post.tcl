@@ -4,7 +4,8 @@
 # missing (the reason on a line without an equals sign), 0 otherwise.
 #   rf_nf   nf_db alone (the known-answer test of the noise method)
 #   rf      gain_db, s11_db, nf_db at 2.44 GHz (nf_db at the noise sweep's 2.44 GHz point itself); f0_ghz (gain peak), s11_min_ghz (S11 minimum; neither when it
-#           sits at the sweep's edge), s11_lo_ghz, s11_hi_ghz; only with I(VDDC) >= 70 uA
+#           sits at the sweep's edge), s11_lo_ghz, s11_hi_ghz; gain_oob_db (the highest gain over 0.1-2.0 and
+#           3.0-10 GHz less the highest over 2.0-3.0 GHz) and f_oob_ghz (where it sits); only with I(VDDC) >= 70 uA
 #   stab    kmin, f_kmin_ghz only with max |Delta| < 1; mu_min, delta_max; all only with I(VDDC) >= 70 uA
 #   gm      trim_code 0..15 (nearest 3.33 mS at 27 C / 1.20 / 0.30 V), gm_ms and id_ua at the corner with that
 #           code, gm_untrimmed_ms (code 8 at the corner), gm27_cK_ms for K = 0..15 (the search's table), and the
@@ -30,6 +31,10 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval post {
     variable f0 2.44e9        ;# the band's centre, Hz
+    # gain_oob_db's spans, Hz (design review R-21): below the band, the band, above it
+    variable oob_below {1e8 2e9}
+    variable oob_band  {2e9 3e9}
+    variable oob_above {3e9 1e10}
     variable ialive 70e-6     ;# least VDDC current of a live bias (architecture, section 6)
     variable gm_target 3.33e-3 ;# the trim's aim: gm of M1 for the match, S (architecture, section 5a)
     variable ncodes 16         ;# the four-bit trim T3..T0 (architecture, section 5a)
@@ -88,7 +93,25 @@ proc post::rf {} {
         if {$lo ne ""} { meas::emit s11_lo_ghz [expr {$lo/1e9}] } else { say "no lower -10 dB edge in the sweep" }
         if {$hi ne ""} { meas::emit s11_hi_ghz [expr {$hi/1e9}] } else { say "no upper -10 dB edge in the sweep" }
     }
+    rf_oob
     rf_nf
+}
+
+# the gain out of band against the band's, from the sweep over 0.1-10 GHz (design review R-21)
+proc post::rf_oob {} {
+    variable oob_below; variable oob_band; variable oob_above
+    try_fig 1 {
+        set c [meas::table rf_oob.txt {frequency v(out) v(out) v(rfin) v(rfin)} 100]
+        set f [dict get $c 0]
+        meas::check_scale $f rf_oob.txt
+        set gl {}
+        foreach a [dict get $c 1] b [dict get $c 2] p [dict get $c 3] q [dict get $c 4] {
+            lappend gl [expr {20.0*log10([meas::cabs [meas::cdiv [list $a $b] [list $p $q]]])}]
+        }
+        set r [meas::gain_oob $f $gl $oob_below $oob_band $oob_above]
+        meas::emit gain_oob_db [dict get $r oob_db]
+        meas::emit f_oob_ghz [expr {[dict get $r f_oob]/1e9}]
+    }
 }
 
 # the noise figure alone (also run by the tests on a known resistor: tests/cases/nf_r50.spice)
