@@ -578,3 +578,67 @@ the row's range; abs(Delta) stays at 0.70-0.73, so the amplifier is still uncond
 Above 10 GHz (fast, code 0, same record): K stays at 1 or more up to 21.7 GHz and reads 0.996 at 26.3 GHz with
 abs(Delta) 0.998. There the bench models no longer stand for real coils (their windings are set to resonate
 near 10 and 15 GHz), so that figure says how far the margin reaches, not that a part would oscillate at 26 GHz.
+
+## 12. The VDDC decoupling and the supply leads
+
+The load coil runs from VDDC to OUT and the tank's capacitors return to VSS, so the tank's RF current closes
+through whatever feeds VDDC. On a board each rail reaches its pin through a bond wire and its pad, so every bench
+now feeds VDDB and VDDC from the board's ideal rail through 1 nH and 0.5 ohm (benches/drive.spice; the rail
+currents i(vvddb), i(vvddc) are read at the board's source). CDEC in lna_core, cap_cmim 25 um x 25 um, m 48
+(45.9 pF) from VDDC to VSS, closes the tank's loop in the core: 1.42 ohm at 2.44 GHz against the lead's 15.3 ohm.
+It has no series resistor, which would sit in the tank's loop (design review R-18). The lead's own 0.5 ohm damps
+the resonance of lead and decap, 1/(2 pi sqrt(1 nH x 45.9 pF)) = 0.74 GHz with a Q near 9. The project's row
+`gain_oob` holds the bump: the highest gain from 0.1 to 2.0 GHz and from 3.0 to 10 GHz, less the highest from
+2.0 to 3.0 GHz, at most -3 dB at every corner (the rf bench's second sweep, 0.1-10 GHz in 10 MHz steps).
+
+You can see what the decap does in the rf bench run on the schematic at tuning code 3 and trim code 8
+(`signoff sim signoff/thaboost.toml rf --corner C --schematic`, one run a corner). CDEC's m was set on scratch
+copies of lna_core.sch; at m 0 CDEC was removed. The last rows keep m 48 with the rails ideal (drive.spice
+without the leads, a scratch copy). Gain, NF and S11 are at 2.44 GHz. The band's peak and the lead bump (the
+highest local maximum of the gain under 2 GHz, in dB under the band's peak) are read from each run's rf_oob.txt.
+
+| CDEC | corner | gain (dB) | NF (dB) | S11 (dB) | f0_ghz | gain_oob_db | f_oob_ghz | band peak (dB) | lead bump (dB at GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| none | tt | 9.47 | 5.19 | -13.47 | 2.226 | -6.52 | 2.00 | 14.80 | none |
+| none | slow | 6.03 | 5.00 | -15.07 | 2.140 | -3.73 | 2.00 | 13.67 | none |
+| none | fast | 13.64 | 5.48 | -12.67 | 2.324 | -8.92 | 2.00 | 15.90 | none |
+| m 16 (15.3 pF) | tt | 8.25 | 6.45 | -14.42 | 2.629 | -8.12 | 3.00 | 13.22 | -8.4 at 1.23 |
+| m 16 (15.3 pF) | slow | 10.48 | 6.14 | -17.95 | 2.527 | -8.80 | 1.17 | 12.04 | -8.8 at 1.17 |
+| m 16 (15.3 pF) | fast | 6.08 | 6.88 | -11.87 | 2.746 | -5.59 | 3.00 | 14.33 | -7.9 at 1.30 |
+| m 32 (30.6 pF) | tt | 11.08 | 6.11 | -15.37 | 2.563 | -9.21 | 3.00 | 13.61 | -15.6 at 0.89 |
+| m 32 (30.6 pF) | slow | 12.31 | 5.87 | -18.29 | 2.464 | -10.68 | 3.00 | 12.43 | -16.0 at 0.85 |
+| m 32 (30.6 pF) | fast | 8.88 | 6.46 | -12.23 | 2.675 | -7.03 | 3.00 | 14.73 | -15.0 at 0.94 |
+| m 48 (45.9 pF) | tt | 11.80 | 6.03 | -15.74 | 2.544 | -9.49 | 3.00 | 13.71 | -19.4 at 0.73 |
+| m 48 (45.9 pF) | slow | 12.53 | 5.80 | -18.05 | 2.447 | -10.92 | 3.00 | 12.54 | -19.8 at 0.69 |
+| m 48 (45.9 pF) | fast | 9.65 | 6.36 | -12.38 | 2.655 | -7.40 | 3.00 | 14.83 | -18.8 at 0.77 |
+| m 64 (61.2 pF) | tt | 12.12 | 6.00 | -15.92 | 2.535 | -9.63 | 3.00 | 13.76 | -21.9 at 0.63 |
+| m 64 (61.2 pF) | slow | 12.59 | 5.77 | -17.89 | 2.438 | -11.04 | 3.00 | 12.59 | -22.3 at 0.60 |
+| m 64 (61.2 pF) | fast | 10.00 | 6.32 | -12.47 | 2.646 | -7.58 | 3.00 | 14.88 | -21.4 at 0.66 |
+| m 96 (91.8 pF) | tt | 12.42 | 5.97 | -16.10 | 2.527 | -9.76 | 3.00 | 13.81 | -25.3 at 0.51 |
+| m 96 (91.8 pF) | slow | 12.61 | 5.74 | -17.73 | 2.430 | -11.14 | 3.00 | 12.64 | -25.7 at 0.49 |
+| m 96 (91.8 pF) | fast | 10.34 | 6.28 | -12.55 | 2.637 | -7.74 | 3.00 | 14.93 | -24.8 at 0.54 |
+| m 48, ideal rails | tt | 12.93 | 5.91 | -16.42 | 2.511 | -9.99 | 3.00 | 13.89 | none |
+| m 48, ideal rails | slow | 12.59 | 5.69 | -17.39 | 2.415 | -10.83 | 2.00 | 12.71 | none |
+| m 48, ideal rails | fast | 10.97 | 6.22 | -12.73 | 2.620 | -8.04 | 3.00 | 15.01 | none |
+
+The schematic carries no wire loads, so its tank peaks near 2.51 GHz at tt even with ideal rails, against
+2.44 GHz for the extracted core. The gain at 2.44 GHz therefore also shows how far each decap moves f0, and C_LF
+takes that back once the core is drawn with CDEC. The band's peak shows the decap's own cost.
+
+- Without a decap the tank returns through the lead, which adds to the coil: f0 falls by 0.29 GHz at tt and the
+  gain at slow is 6.03 dB, under the 8 dB row.
+- At m 16 the bump sits at 1.2-1.3 GHz, only 8 dB under the band. The decap's reactance shortens the coil, f0
+  rises to 2.75 GHz at fast, and the gain there falls to 6.08 dB.
+- From m 32 upward every row is met at all three corners. At m 48 the bump is 19-20 dB under the band, near
+  0.7 GHz. The band's peak is 0.18 / 0.17 / 0.18 dB under the ideal rails' at tt / slow / fast, NF is 0.12 /
+  0.11 / 0.14 dB higher at 2.44 GHz, and f0 is 1.3 % higher.
+- Doubling to m 96 gains 0.1 dB of peak gain and 0.06-0.08 dB of NF for twice the area (0.06 mm^2 against 0.03).
+  m 48 stays.
+
+On the schematic the tank's own skirt at 3.0 GHz sets gain_oob_db from m 32 up, not the bump. The row's
+tightest corner is fast, -7.40 dB at m 48. The stretch row nf_typ misses at tt on the schematic with the decap
+and with ideal rails alike (M1's RF card, section 6). The extracted core in this tree has no CDEC drawn yet. With
+the leads, at tt, it reads a gain of 7.82 dB, f0 2.173 GHz and gain_oob_db -4.94 dB (`signoff sim
+signoff/thaboost.toml rf --corner tt`, extracted): it misses the 8 dB gain row until the core is redrawn with
+CDEC. The stab bench at tt with the leads reads kmin 3.94 at 10 GHz on the schematic, the same as with ideal
+rails (3.94); it reads 3.75 on that extracted core.
