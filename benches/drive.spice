@@ -12,11 +12,13 @@
 vvddb VDDB_BRD 0 pwl(0 {(1-ramp)*vdd} {tramp} {vdd}) td={tdb}
 vvddc VDDC_BRD 0 pwl(0 {(1-ramp)*vcore} {tramp} {vcore}) td={tdc}
 * supply leads: the board's ideal rail to each pin through a bond wire and its pad, 1 nH and 0.5 ohm (design
-* review R-15: the tank's RF return through VDDC is the IP's own decoupling, not an ideal source)
-llead_b VDDB_BRD VDDB_W 1n
-rlead_b VDDB_W VDDB 0.5
-llead_c VDDC_BRD VDDC_W 1n
-rlead_c VDDC_W VDDC 0.5
+* review R-15: the tank's RF return through VDDC is the IP's own decoupling, not an ideal source); model/fit.tcl
+* feeds the model through leads of these values
+.param llead=1n rlead=0.5
+llead_b VDDB_BRD VDDB_W {llead}
+rlead_b VDDB_W VDDB {rlead}
+llead_c VDDC_BRD VDDC_W {llead}
+rlead_c VDDC_W VDDC {rlead}
 *
 * Static pins at VDDB level, each through a logic driver's ~1 kohm (bench sources outside the IP): a pin's
 * control node (0 or 1) times the board's VDDB, so a pin tied high follows its rail up.
