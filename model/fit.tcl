@@ -12,13 +12,15 @@
 #                 in the transformer's ratio T = k n about the bias (gate +u, source -T u), a common shift c of
 #                 both (it moves vsb at a fixed vgs), against the drain voltage, bulk at VSS: a DC sweep, to
 #                 which the model's polynomial is fitted by least squares (model/fitlib.tcl); and the admittance
-#                 matrix at 2.44 GHz of the core and its bias block at gate, source, drain and the gate bias
-#                 line VG (with the top's wiring estimates on VG and the bias lines), nodes held at the bias;
-#                 VG is driven through 1 F, so at DC the replica loop holds it as in the LNA;
+#                 matrix at 2.44 GHz of the core and its bias block at gate, source, drain, the gate bias line
+#                 VG (with the top's wiring estimates on VG and the bias lines) and the core's VDDC pin (CDEC,
+#                 the load coil's cold end), nodes held at the bias; VG is driven through 1 F, so at DC the
+#                 replica loop holds it as in the LNA; VDDC is held at the LNA's pin voltage, behind its lead;
 #   3. feed.spice the gate feed (C_C, C_M, R_G) alone at 2.44 GHz at its pins RFIN, G and VG, with the top's
 #                 wiring estimate on the input pin. The core's and the feed's matrices, less the polynomial's
-#                 own conductances, give the model's linear network (fit::network), VG a node of it;
-#   4. m.spice    the model with the fitted parameters (model_params.spice): .ac from 2.40 to 2.48 GHz, and
+#                 own conductances, give the model's linear network (fit::network), VG and VDDC nodes of it;
+#   4. m.spice    the model with the fitted parameters (model_params.spice), its rails through drive.spice's
+#                 supply leads as the transistors': .ac from 2.40 to 2.48 GHz, and
 #                 two tones at 2.43 and 2.45 GHz at -40 and -30 dBm available per tone, a transient read over
 #                 100 ns (the 10 MHz grid that holds both tones and both third-order products).
 # The model is fitted at 2.44 GHz from the same blocks as the whole LNA, so its gain agrees there by construction:
@@ -30,8 +32,10 @@
 # 2.40-2.48 GHz), residual_pct (rms error of the polynomial over the sweep, % of the bias current), id_ua,
 # gm_fit_ms, gmb_fit_ms, gds_fit_ms (the polynomial's first-order terms), rg_kohm, gvg_us, cvg_ff (R_G and VG's
 # admittance to ground as fitted), asym_v_us (the largest non-reciprocal admittance at VG, left out of the model),
-# iip3_m30_dbm, im3_slope (dB/dB of the worse IM3 product between the two levels), and at each level L (m40,
-# m30) pfund_L_dbm, pim3lo_L_dbm, pim3hi_L_dbm (v(OUT) at f1, 2f1-f2 and 2f2-f1 as dBm into 50 ohm, meas::dbm).
+# cdec_pf, gdec_ms (VDDC's decap and its loss as fitted), asym_c_us (the largest non-reciprocal admittance at VDDC,
+# left out), cpl_c_us (VDDC's largest coupling to another node, drawn to ground at both ends), iip3_m30_dbm,
+# im3_slope (dB/dB of the worse IM3 product between the two levels), and at each level L (m40, m30) pfund_L_dbm,
+# pim3lo_L_dbm, pim3hi_L_dbm (v(OUT) at f1, 2f1-f2 and 2f2-f1 as dBm into 50 ohm, meas::dbm).
 
 set root [pwd]
 source [file join $root benches lib measure.tcl]
@@ -151,18 +155,20 @@ let ibias = -i(vvddb)
 let vg = v(xdut.g)
 let vs = v(xdut.s)
 let vd = v(out)
+let vc = v(vddc)
 echo \"icore \$&icore\" > tr_op.txt
 echo \"ibias \$&ibias\" >> tr_op.txt
 echo \"vg \$&vg\" >> tr_op.txt
 echo \"vs \$&vs\" >> tr_op.txt
 echo \"vd \$&vd\" >> tr_op.txt
+echo \"vc \$&vc\" >> tr_op.txt
 ac lin 9 2.40e9 2.48e9
 wrdata tr_ac.txt v(out) v(rfin) i(vs)
 .endc
 .end
 "
     spice tr.spice {tr_op.txt tr_ac.txt}
-    set op [meas::keyval tr_op.txt {icore ibias vg vs vd}]
+    set op [meas::keyval tr_op.txt {icore ibias vg vs vd vc}]
     dict with op {}
     if {$icore < 70e-6} { die "I(VDDC) is [format %.1f [expr {$icore*1e6}]] uA at the operating point: the bias is not alive" }
     lassign [ac_figs tr_ac.txt {v(out) v(rfin) i(vs)}] gtr str gband_tr
@@ -177,14 +183,14 @@ wrdata tr_ac.txt v(out) v(rfin) i(vs)
         incr k
     }
     append ctl "alter vc dc = 0\n"
-    foreach k {g s d v} {
-        foreach j {g s d v} { append ctl "alter @v${j}a\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n" }
-        append ctl "ac lin 1 $f0 $f0\nwrdata core_$k.txt i(vga) i(vsa) i(vda) i(vva)\n"
+    foreach k {g s d v c} {
+        foreach j {g s d v c} { append ctl "alter @v${j}a\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n" }
+        append ctl "ac lin 1 $f0 $f0\nwrdata core_$k.txt i(vga) i(vsa) i(vda) i(vva) i(vca)\n"
     }
     write core.spice "thaboost model fit 2: M1 in place (lna_core with its bias block), gate and source in antiphase (ratio T = $T), bulk at VSS
 $common
 xbias VDDB 0 NR PB NN VG EN T3 T2 T1 T0 cgm_bias
-xcore D G S VG VDDC VDDB NR PB NN B2 B1 B0 0 lna_core
+xcore D G S VG VDDCP VDDB NR PB NN B2 B1 B0 0 lna_core
 [wiring {VG VG NR NR PB PB NN NN}]
 $rails
 vu u 0 dc 0
@@ -200,6 +206,9 @@ vda D d1 dc 0 ac 0
 * the bias line VG: free at DC (the replica loop holds it), held at AC through 1 F and driven by vva
 vva VG v1 dc 0 ac 0
 cva v1 0 1
+* the core's VDDC pin, held at its voltage in the LNA and driven by vca; the model's deck puts the supply lead
+* outside the model, so drive.spice's lead (its pin end VDDC) is left open here
+vca VDDCP 0 dc $vc ac 0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -208,7 +217,7 @@ $ctl.endc
 "
     set files {}
     for {set i 0} {$i < [llength $cvals]} {incr i} { lappend files dc_$i.txt }
-    spice core.spice [concat $files {core_g.txt core_s.txt core_d.txt core_v.txt}]
+    spice core.spice [concat $files {core_g.txt core_s.txt core_d.txt core_v.txt core_c.txt}]
     set vgs0 [expr {$vg - $vs}]; set vds0 [expr {$vd - $vs}]; set vsb0 $vs
     set X {}; set Y {}; set Z {}; set I {}
     foreach f $files {
@@ -225,12 +234,13 @@ $ctl.endc
     if {$id0 <= 0} { die "fit: drain current at the bias is $id0 A" }
     set residual [expr {100.0*[dict get $pf rms]/$id0}]
     lassign [lrange $coef 1 3] gx gy gz
-    # the core's admittances at G, S, D: the current into the core at node a is minus vXa's branch current
+    # the core's admittances at G, S, D, VG and VDDC: the current into the core at node a is minus vXa's branch
+    # current
     set ym [dict create]
-    foreach a {P G S D V} { foreach b {P G S D V} { dict set ym $a,$b {0.0 0.0} } }
-    foreach k {g s d v} K {G S D V} {
-        set t [meas::table core_$k.txt {frequency i(vga) i(vga) i(vsa) i(vsa) i(vda) i(vda) i(vva) i(vva)} 1]
-        foreach a {G S D V} c {1 3 5 7} {
+    foreach a {P G S D V C} { foreach b {P G S D V C} { dict set ym $a,$b {0.0 0.0} } }
+    foreach k {g s d v c} K {G S D V C} {
+        set t [meas::table core_$k.txt {frequency i(vga) i(vga) i(vsa) i(vsa) i(vda) i(vda) i(vva) i(vva) i(vca) i(vca)} 1]
+        foreach a {G S D V C} c {1 3 5 7 9} {
             dict set ym $a,$K [list [expr {-[lindex [dict get $t $c] 0]}] [expr {-[lindex [dict get $t [expr {$c+1}]] 0]}]]
         }
     }
@@ -267,12 +277,14 @@ $ctl.endc
     if {[catch {fit::network $ym $f0 $gx $gy $gz} net]} { die "fit: $net" }
 
     # ---- 4. the model
-    set par [list vg0 $vg vgs0 $vgs0 vds0 $vds0 vsb0 $vsb0 ivddc [expr {$icore - $id0}] ivddb $ibias]
+    set par [list vg0 $vg vgs0 $vgs0 vds0 $vds0 vsb0 $vsb0 vddc0 $vc ivddc [expr {$icore - $id0}] ivddb $ibias]
     foreach n [dict get $pf names] c $coef { lappend par $n $c }
-    dict for {k v} $net { if {$k ni {asym_p asym_v}} { lappend par $k $v } }
+    dict for {k v} $net { if {$k ni {asym_p asym_v asym_c cpl_c}} { lappend par $k $v } }
     set model ".model lna thaboost_lna"
     foreach {k v} $par { append model " $k=[format %.10g $v]" }
     write model_params.spice "* the fitted model at corner [env SIGNOFF_CORNER] (model/fit.tcl)\n$model\n"
+    # the first model on drive.spice's rails and supply leads, as the transistors; the second (the other tone
+    # level) on a VDDC of its own, through a lead of drive.spice's values, so that the two share no lead
     set inst ""
     set n 0
     foreach p $levels {
@@ -280,21 +292,26 @@ $ctl.endc
         # EMF peak of each tone for p dBm available from 50 ohm: 2 sqrt(2 x 50 ohm x P)
         set a [expr {2.0*sqrt(100.0*10**(($p-30.0)/10.0))}]
         set ac [expr {$n == 1 ? "ac 1" : ""}]
-        append inst "nm$n RFIN$n OUT$n VDDC$n VDDB 0 lna\nxmix$n OUT$n 0 mixer\nvvddc$n VDDC$n 0 dc $vcore\n"
+        if {$n == 1} {
+            append inst "nm$n RFIN$n OUT$n VDDC VDDB 0 lna\n"
+        } else {
+            append inst "nm$n RFIN$n OUT$n VDDC$n VDDB 0 lna\nvvddc$n VDDC_BRD$n 0 dc {vcore}\n"
+            append inst "llead_c$n VDDC_BRD$n VDDC_W$n {llead}\nrlead_c$n VDDC_W$n VDDC$n {rlead}\n"
+        }
+        append inst "xmix$n OUT$n 0 mixer\n"
         append inst "vt${n}a EMF$n e$n dc 0 $ac sin(0 $a $f1)\nvt${n}b e$n 0 dc 0 sin(0 $a $f2)\nrs$n EMF$n RFIN$n 50\n"
     }
     write m.spice "thaboost model fit 4: the Verilog-A model with the fitted parameters
 .include $passives
 .include model_params.spice
-vvddb VDDB 0 dc $vdd
-$inst* trapezoidal integration: gear's numerical damping lowers a resonator's gain and adds intermodulation
+$rails$inst* trapezoidal integration: gear's numerical damping lowers a resonator's gain and adds intermodulation
 .option method=trap
 .control
 pre_osdi $osdi
 set wr_singlescale
 set wr_vecnames
 op
-let icore = -i(vvddc1)
+let icore = -i(vvddc)
 echo \"icore \$&icore\" > m_op.txt
 ac lin 9 2.40e9 2.48e9
 wrdata m_ac.txt v(out1) v(rfin1) i(vt1a)
@@ -342,6 +359,10 @@ wrdata m_tran.txt v(out1) v(out2)
     meas::emit gvg_us [expr {[dict get $net gvg]*1e6}]
     meas::emit cvg_ff [expr {[dict get $net cvg]*1e15}]
     meas::emit asym_v_us [expr {[dict get $net asym_v]*1e6}]
+    meas::emit cdec_pf [expr {[dict get $net cdec]*1e12}]
+    meas::emit gdec_ms [expr {[dict get $net gdec]*1e3}]
+    meas::emit asym_c_us [expr {[dict get $net asym_c]*1e6}]
+    meas::emit cpl_c_us [expr {[dict get $net cpl_c]*1e6}]
     meas::emit icore_model_ua [expr {[dict get $mop icore]*1e6}]
     meas::emit icore_tr_ua [expr {$icore*1e6}]
     meas::emit iip3_m30_dbm [dict get $figs $p2 iip3]

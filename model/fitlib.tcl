@@ -2,9 +2,10 @@
 # answers. Plain lists in; an error on a missing, garbled or too short input, never a zero or a stale value.
 #   fit::poly_fit   least squares of M1's drain current as the model's polynomial (third order in x, y, z with
 #                   every cross term; x = vgs - vgs0, y = vds - vds0, z = vsb - vsb0)
-#   fit::network    the linear network around M1 from a 5-port admittance matrix at one frequency (nodes P, G,
-#                   S, D, V: the input pin, M1's gate, source and drain, and the gate bias line VG), less the
-#                   polynomial's own conductances, as the model's named branches and its non-reciprocal part
+#   fit::network    the linear network around M1 from a 6-port admittance matrix at one frequency (nodes P, G,
+#                   S, D, V, C: the input pin, M1's gate, source and drain, the gate bias line VG and the core's
+#                   VDDC pin), less the polynomial's own conductances, as the model's named branches and its
+#                   non-reciprocal part
 package require math::linearalgebra
 
 namespace eval fit {
@@ -15,7 +16,7 @@ namespace eval fit {
         {3 0 0} {0 3 0} {0 0 3} {2 1 0} {2 0 1} {1 2 0} {0 2 1} {1 0 2} {0 1 2} {1 1 1}
     }
     # the network's nodes, in the order of the admittance matrix
-    variable nodes {P G S D V}
+    variable nodes {P G S D V C}
 }
 
 proc fit::finite {x} {
@@ -92,8 +93,8 @@ proc fit::poly_eval {coef x y z} {
     return $s
 }
 
-# ------------------------------------------------------------------------------ complex 4x4 arithmetic
-# A matrix is a dict "a,b" -> {re im} over the nodes P G S D V.
+# ------------------------------------------------------------------------------ complex matrix arithmetic
+# A matrix is a dict "a,b" -> {re im} over the nodes P G S D V C.
 proc fit::m_get {m a b} {
     if {![dict exists $m $a,$b]} { error "network: no admittance $a,$b" }
     set v [dict get $m $a,$b]
@@ -101,17 +102,22 @@ proc fit::m_get {m a b} {
     return $v
 }
 
-# The model's linear network from Y (the admittance matrix of everything but the coils, M1 included, at the
-# bias point, frequency f) and the polynomial's linear coefficients gx, gy, gz (dI/dvgs, dI/dvds, dI/dvsb).
-# Y's entry a,b is the current into node a per volt at node b, the other nodes held at AC ground.
+# The model's linear network from Y (the admittance matrix of everything but the coils and the supply leads, M1
+# included, at the bias point, frequency f) and the polynomial's linear coefficients gx, gy, gz (dI/dvgs, dI/dvds,
+# dI/dvsb). Y's entry a,b is the current into node a per volt at node b, the other nodes held at AC ground.
 # M1's polynomial puts id = gx (vG - vS) + gy (vD - vS) + gz vS into D and takes it out of S; the rest is split
 # into a symmetric part, drawn as branches (between a and b: -Ys_ab; a to ground: the sum of Ys's row a),
 # each a conductance and a capacitance, and an antisymmetric part between G, S and D (M1's transcapacitance
 # and the phase of its transconductance). The branch from G to V is R_G (rg, ohm, with its capacitance cgv);
 # V's branch to ground (gvg, cvg) is what the bias block, the replica and the wiring present at VG, behind
-# which the model holds the DC bias. Returns a dict of the model's parameters, and asym_p and asym_v (the
-# largest antisymmetric admittance at the input pin and at VG, S, which the model leaves out: the gate feed is
-# reciprocal, and VG meets G, S and D only through capacitance and R_G).
+# which the model holds the DC bias. C's branch to ground (gdec, cdec) is the core's decoupling at VDDC: CDEC,
+# its wiring and the replica diode's source. VDDC meets the network through that branch alone: its couplings
+# to the other nodes (a few fF) are drawn to ground at both ends, as if VDDC were the AC ground that its
+# decap nearly is (a row's sum leaves out column C, and C's branch is Ys_CC), so that each node keeps its
+# whole capacitance. Returns a dict of the model's parameters, and asym_p, asym_v and asym_c (the largest
+# antisymmetric admittance at the input pin, at VG and at VDDC, which the model leaves out: the gate feed is
+# reciprocal, VG meets G, S and D only through capacitance and R_G) and cpl_c (the largest symmetric coupling
+# of VDDC to another node, drawn to ground).
 proc fit::network {y f gx gy gz} {
     variable nodes
     foreach v [list $f $gx $gy $gz] { if {![finite $v]} { error "network: '$v' is not a number" } }
@@ -146,10 +152,11 @@ proc fit::network {y f gx gy gz} {
         dict set out $gname [expr {-[lindex $sym($a,$b) 0]}]
         dict set out $cname [expr {-[lindex $sym($a,$b) 1]/$w}]
     }
-    # a to ground: the row's sum
-    foreach {a gname cname} {P gcm cm  G gg cg  S gs cs  D gd cd  V gvg cvg} {
+    # a to ground: the row's sum, VDDC's couplings to ground at both ends
+    foreach {a gname cname} {P gcm cm  G gg cg  S gs cs  D gd cd  V gvg cvg  C gdec cdec} {
         set re 0.0; set im 0.0
         foreach b $nodes {
+            if {$a ne $b && "C" in [list $a $b]} continue
             set re [expr {$re + [lindex $sym($a,$b) 0]}]
             set im [expr {$im + [lindex $sym($a,$b) 1]}]
         }
@@ -162,15 +169,19 @@ proc fit::network {y f gx gy gz} {
     dict set out rg [expr {1.0/$grg}]
     dict unset out grg
     if {[dict get $out gvg] <= 0.0} { error "network: VG's conductance to ground is [dict get $out gvg] S, not a loss" }
+    # VDDC's decoupling must be a capacitance
+    if {[dict get $out cdec] <= 0.0} { error "network: VDDC's capacitance to ground is [dict get $out cdec] F, not a decoupling" }
     # non-reciprocal part between G, S and D: A_ab into a per volt at b
     foreach {a b gname cname} {G D agd acgd  G S ags acgs  S D asd acsd} {
         dict set out $gname [lindex $asy($a,$b) 0]
         dict set out $cname [expr {[lindex $asy($a,$b) 1]/$w}]
     }
-    foreach {k a others} {asym_p P {G S D V} asym_v V {P G S D}} {
+    foreach {k part a others} {asym_p asy P {G S D V C}  asym_v asy V {P G S D C}  asym_c asy C {P G S D V}
+                               cpl_c sym C {P G S D V}} {
         set m 0.0
         foreach b $others {
-            set h [expr {hypot([lindex $asy($a,$b) 0], [lindex $asy($a,$b) 1])}]
+            set v [set ${part}($a,$b)]
+            set h [expr {hypot([lindex $v 0], [lindex $v 1])}]
             if {$h > $m} { set m $h }
         }
         dict set out $k $m

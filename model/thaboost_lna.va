@@ -19,7 +19,11 @@
 //     gate, source and drain;
 //   - the bias block as what the IP draws from its rails, and the gate bias line VG as a node of its own:
 //     what the bias block, the replica and the wiring present there at 2.44 GHz (a conductance and a
-//     capacitance to ground, fitted like the other branches), with the DC bias vg0 behind that admittance.
+//     capacitance to ground, fitted like the other branches), with the DC bias vg0 behind that admittance;
+//   - the core's decoupling at VDDC, the load coil's cold end, as a branch to ground fitted like the others
+//     (CDEC, its wiring, the replica diode's source; VDDC's few fF to the drain and VG are drawn to ground at
+//     both ends): the tank's RF current returns through it, and through the pin's supply lead, which is the
+//     bench's (benches/drive.spice), as for the transistors.
 // Every branch of the fitted network is linear about the bias point (its current is zero at the bias), so
 // the DC point is M1's polynomial with the coils' series losses, as in the circuit.
 // The next stage (the mixer's input) is the bench's load at OUT, as for the transistors.
@@ -50,6 +54,7 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
     parameter real vgs0 = 0.38;                    // M1's bias: vgs, vds, vsb at the fit's operating point
     parameter real vds0 = 0.30;
     parameter real vsb0 = 0.0;
+    parameter real vddc0 = 0.30;                   // V(VDDC) at the pin at the fit's operating point
     parameter real ivddc = 0;                      // bias block's current from VDDC besides M1 (replica diode)
     parameter real ivddb = 0;                      // bias block's current from VDDB
 
@@ -77,6 +82,7 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
     parameter real cpv  = 0,  gpv = 0;             // input to VG (coupling)
     parameter real csv  = 0,  gsv = 0;             // source to VG (coupling)
     parameter real cdv  = 0,  gdv = 0;             // drain to VG (coupling)
+    parameter real cdec = 45.9e-12, gdec = 0;      // VDDC to ground: CDEC, its wiring, the replica diode's source
     // M1's non-reciprocal part, the antisymmetric half of the fitted admittance matrix: a current
     // (g + C d/dt) v(b) into node a, and the opposite, -(g + C d/dt) v(a), into node b
     parameter real agd = 0, acgd = 0;              // gate <- drain
@@ -85,7 +91,7 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
 
     real ls, mk, rp, rs, cwp, cws;
     real x, y, z, id;
-    real vp, vg, vs, vd, vv;
+    real vp, vg, vs, vd, vv, vc;
 
     branch (RFIN, np) bp;      // primary winding
     branch (VSS, ns) bs;       // secondary winding, dot at its grounded end: antiphase
@@ -128,6 +134,7 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
         vs  = V(S, VSS) - vsb0;
         vd  = V(OUT, VSS) - (vds0 + vsb0);
         vv  = V(VG, VSS) - vg0;
+        vc  = V(VDDC, VSS) - vddc0;
         I(RFIN, G)   <+ gcc*(vp - vg) + cc*ddt(V(RFIN, G));
         I(RFIN, VSS) <+ gcm*vp + cm*ddt(vp);
         I(G, VG)     <+ V(G, VG)/rg + cgv*ddt(V(G, VG));
@@ -145,6 +152,8 @@ module thaboost_lna(RFIN, OUT, VDDC, VDDB, VSS);
         // the gate bias line: its admittance to ground, with the DC bias vg0 that the replica loop holds
         // behind it (a source vg0 in series with 1 / gvg, and cvg across), so VG is not an AC ground
         I(VG, VSS)   <+ gvg*vv + cvg*ddt(V(VG, VSS));
+        // the decoupling at VDDC: the tank's RF return to ground inside the IP
+        I(VDDC, VSS) <+ gdec*vc + cdec*ddt(V(VDDC, VSS));
         // non-reciprocal part: A_ab = (g + sC) into node a per volt at node b, and A_ba = -A_ab
         I(G, VSS)   <+ agd*vd + acgd*ddt(V(OUT, VSS));
         I(VSS, OUT) <+ agd*vg + acgd*ddt(V(G, VSS));
