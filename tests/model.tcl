@@ -44,19 +44,22 @@ raises poly_axis_still { fit::poly_fit $X $Y [lrepeat [llength $Z] 0.0] $I }
 
 # ============================================================================================ linear network
 # A network with known branches (conductance, capacitance) and a known non-reciprocal part, plus the
-# polynomial's conductances, written as its admittance matrix over P G S D V: fit::network must give back every
-# branch, R_G (G to V) and the bias line's admittance to ground (V to 0) among them.
+# polynomial's conductances, written as its admittance matrix over P G S D V C: fit::network must give back every
+# branch, R_G (G to V), the bias line's admittance to ground (V to 0) and VDDC's decoupling (C to 0) among them.
+# VDDC's couplings to G, D and V are drawn to ground at both ends: they must come back in those nodes' branches to
+# ground and in C's, and the largest of them as cpl_c.
 set f 2.44e9; set w [expr {6.283185307179586*$f}]
 set br {P,G {13e-6 1.0e-12}  P,0 {3.2e-6 0.51e-12}  G,0 {2.8e-6 16e-15}  G,S {0.86e-6 61e-15}
         G,D {1.2e-6 45e-15}  D,S {-1.6e-6 6e-15}  S,0 {31e-6 100e-15}  D,0 {135e-6 1.05e-12}
         P,S {0.5e-6 2e-15}  P,D {0.2e-6 1e-15}
         G,V {26.6e-6 0.54e-15}  V,0 {232e-6 75e-15}  P,V {0.1e-6 0.3e-15}  S,V {-0.2e-6 2.2e-15}
-        D,V {-1.56e-6 0.83e-15}}
+        D,V {-1.56e-6 0.83e-15}  C,0 {634e-6 45.4e-12}  G,C {0.8e-6 0.11e-15}  D,C {2.9e-6 3.85e-15}
+        V,C {0.7e-6 3.9e-15}}
 set asy {G,D {0.88e-6 4.6e-15}  G,S {-0.89e-6 -4.9e-15}  S,D {-1.4e-6 -5.2e-15}}
 set gx 3.34e-3; set gy 0.245e-3; set gz -0.43e-3
 proc ynet {br asy gx gy gz w} {
     set y [dict create]
-    foreach a {P G S D V} { foreach b {P G S D V} { dict set y $a,$b {0.0 0.0} } }
+    foreach a {P G S D V C} { foreach b {P G S D V C} { dict set y $a,$b {0.0 0.0} } }
     proc addy {ydict a b re im} {
         upvar 1 $ydict y
         lassign [dict get $y $a,$b] r i
@@ -80,16 +83,27 @@ set ym [ynet $br $asy $gx $gy $gz $w]
 set net [ok network_runs { fit::network $ym $f $gx $gy $gz }]
 if {$net ne ""} {
     set map {P,G {gcc cc} P,0 {gcm cm} G,0 {gg cg} G,S {ggs cgs} G,D {ggd cgd} D,S {gds_l cds} S,0 {gs cs}
-             D,0 {gd cd} P,S {gps cps} P,D {gpd cpd} P,V {gpv cpv} S,V {gsv csv} D,V {gdv cdv}}
+             D,0 {gd cd} P,S {gps cps} P,D {gpd cpd} P,V {gpv cpv} S,V {gsv csv} D,V {gdv cdv} C,0 {gdec cdec}}
+    # the branches to ground as drawn: each node's own, with its coupling to VDDC; C's with all of them
+    set want $br
+    foreach k {G,C D,C V,C} {
+        lassign [split $k ,] a
+        lassign [dict get $br $k] g c
+        foreach n [list $a,0 C,0] {
+            lassign [dict get $want $n] g0 c0
+            dict set want $n [list [expr {$g0 + $g}] [expr {$c0 + $c}]]
+        }
+    }
     set bad {}
     dict for {k names} $map {
-        lassign [dict get $br $k] g c
+        lassign [dict get $want $k] g c
         lassign $names gn cn
         if {abs([dict get $net $gn] - $g) > 1e-12 || abs([dict get $net $cn] - $c) > 1e-19} { lappend bad $k }
     }
     # R_G, and the bias line VG's admittance to ground (behind which the model holds its DC bias)
     if {abs([dict get $net rg] - 1/26.6e-6) > 1e-3 || abs([dict get $net cgv] - 0.54e-15) > 1e-19} { lappend bad G,V }
-    if {abs([dict get $net gvg] - 232e-6) > 1e-12 || abs([dict get $net cvg] - 75e-15) > 1e-19} { lappend bad V,0 }
+    lassign [dict get $want V,0] g c
+    if {abs([dict get $net gvg] - $g) > 1e-12 || abs([dict get $net cvg] - $c) > 1e-19} { lappend bad V,0 }
     foreach {k gn cn} {G,D agd acgd G,S ags acgs S,D asd acsd} {
         lassign [dict get $asy $k] g c
         if {abs([dict get $net $gn] - $g) > 1e-12 || abs([dict get $net $cn] - $c) > 1e-19} { lappend bad asym:$k }
@@ -97,6 +111,9 @@ if {$net ne ""} {
     if {$bad eq ""} { pass network_recovered } else { fail network_recovered "wrong: $bad" }
     near network_asym_p_zero [dict get $net asym_p] 0.0 1e-15
     near network_asym_v_zero [dict get $net asym_v] 0.0 1e-15
+    near network_asym_c_zero [dict get $net asym_c] 0.0 1e-15
+    # the largest coupling to VDDC: V,C's 0.7 uS and 3.9 fF
+    near network_cpl_c [expr {[dict get $net cpl_c]*1e6}] [expr {hypot(0.7e-6, $w*3.9e-15)*1e6}] 1e-6
 }
 # a known non-reciprocal admittance at VG (into V per volt at G: 9.7 uS and 0.47 fF) reads as asym_v, and leaves
 # the branches as they were
@@ -104,17 +121,32 @@ set av [expr {hypot(9.7e-6, $w*0.47e-15)}]
 set nv [ok network_asym_v_runs { fit::network [ynet $br [dict replace $asy V,G {9.7e-6 0.47e-15}] $gx $gy $gz $w] $f $gx $gy $gz }]
 if {$nv ne ""} {
     near network_asym_v_known [expr {[dict get $nv asym_v]*1e6}] [expr {$av*1e6}] 1e-6
-    near network_asym_v_gvg [expr {[dict get $nv gvg]*1e6}] 232.0 1e-6
+    near network_asym_v_gvg [expr {[dict get $nv gvg]*1e6}] 232.7 1e-6
+}
+# a known non-reciprocal admittance at VDDC (into V per volt at C, the replica diode's path: 8.6 uS and 0.5 fF)
+# reads as asym_c, and leaves VDDC's branch as it was
+set ac [expr {hypot(8.6e-6, $w*0.5e-15)}]
+set nc [ok network_asym_c_runs { fit::network [ynet $br [dict replace $asy V,C {8.6e-6 0.5e-15}] $gx $gy $gz $w] $f $gx $gy $gz }]
+if {$nc ne ""} {
+    near network_asym_c_known [expr {[dict get $nc asym_c]*1e6}] [expr {$ac*1e6}] 1e-6
+    near network_asym_c_cdec [expr {[dict get $nc cdec]*1e12}] [expr {45.4 + 0.00786}] 1e-9
 }
 # VG's port read with the wrong sign (its column of the matrix negated): the symmetric part of each branch at V
-# cancels, so R_G reads no conductance, and VG's conductance to ground reads -257 uS (minus the sum of the
+# cancels, so R_G reads no conductance, and VG's conductance to ground reads -258 uS (minus the sum of the
 # branches at V): the fit refuses it
 set yneg $ym
-foreach a {P G S D V} {
+foreach a {P G S D V C} {
     lassign [dict get $ym $a,V] re im
     dict set yneg $a,V [list [expr {-$re}] [expr {-$im}]]
 }
 raises network_vg_sign { fit::network $yneg $f $gx $gy $gz }
+# VDDC's port read with the wrong sign: its decap reads -45.4 pF, refused
+set yneg $ym
+foreach a {P G S D V C} {
+    lassign [dict get $ym $a,C] re im
+    dict set yneg $a,C [list [expr {-$re}] [expr {-$im}]]
+}
+raises network_vddc_sign { fit::network $yneg $f $gx $gy $gz }
 # the polynomial's transconductance given with the wrong sign leaves a large non-reciprocal part G<-D: caught
 set nb [ok network_sign_runs { fit::network $ym $f [expr {-$gx}] $gy $gz }]
 if {$nb ne ""} {
@@ -124,10 +156,13 @@ raises network_missing { fit::network [dict remove $ym G,D] $f $gx $gy $gz }
 raises network_garbled { fit::network [dict replace $ym S,S {nan 0}] $f $gx $gy $gz }
 raises network_no_frequency { fit::network $ym 0 $gx $gy $gz }
 raises network_missing_vg { fit::network [dict remove $ym V,G] $f $gx $gy $gz }
+raises network_missing_vddc { fit::network [dict remove $ym C,D] $f $gx $gy $gz }
 # a gate with no resistance to VG (R_G missing) can't be drawn as R_G
 raises network_no_rg { fit::network [ynet [dict replace $br G,V {-1e-9 0.54e-15}] $asy $gx $gy $gz $w] $f $gx $gy $gz }
-# a bias line with no loss to ground holds no DC bias behind it
-raises network_no_vg_loss { fit::network [ynet [dict replace $br V,0 {-1e-9 75e-15}] $asy $gx $gy $gz $w] $f $gx $gy $gz }
+# a bias line with no loss to ground holds no DC bias behind it (-1 uS of its own, with VDDC's 0.7 uS: -0.3 uS)
+raises network_no_vg_loss { fit::network [ynet [dict replace $br V,0 {-1e-6 75e-15}] $asy $gx $gy $gz $w] $f $gx $gy $gz }
+# a VDDC with no capacitance to ground is no decap
+raises network_no_decap { fit::network [ynet [dict replace $br C,0 {634e-6 -45.4e-12}] $asy $gx $gy $gz $w] $f $gx $gy $gz }
 
 # ============================================================================================ compiled model
 # tests/cases/model_equiv.spice: the model against the same equations in ngspice's own elements, with every
@@ -162,9 +197,9 @@ proc equiv_run {name osdi {map {}}} {
     list $dop $dac $dtr $swing
 }
 if {![file exists $osdi]} {
-    foreach n {model_equiv_op model_equiv_ac model_equiv_tran model_equiv_sign model_equiv_vg_sign} { fail $n "$osdi is missing (make model)" }
+    foreach n {model_equiv_op model_equiv_ac model_equiv_tran model_equiv_sign model_equiv_vg_sign model_equiv_dec_sign} { fail $n "$osdi is missing (make model)" }
 } elseif {[catch {equiv_run model_equiv $osdi} r]} {
-    foreach n {model_equiv_op model_equiv_ac model_equiv_tran model_equiv_sign model_equiv_vg_sign} { fail $n $r }
+    foreach n {model_equiv_op model_equiv_ac model_equiv_tran model_equiv_sign model_equiv_vg_sign model_equiv_dec_sign} { fail $n $r }
 } else {
     lassign $r dop dac dtr swing
     near model_equiv_op $dop 0.0 1e-6
@@ -179,4 +214,8 @@ if {![file exists $osdi]} {
     if {[catch {equiv_run model_equiv_vg_sign $osdi {{i = gvg*v(nvv)} {i = -gvg*v(nvv)}}} r3]} {
         fail model_equiv_vg_sign $r3
     } elseif {[lindex $r3 1] > 1e-4} { pass model_equiv_vg_sign } else { fail model_equiv_vg_sign "a swapped gvg changed the .ac by [lindex $r3 1] V" }
+    # the decap's loss at VDDC with its sign swapped on the elements' side: the .ac must differ
+    if {[catch {equiv_run model_equiv_dec_sign $osdi {{i = gdec*v(nvc)} {i = -gdec*v(nvc)}}} r4]} {
+        fail model_equiv_dec_sign $r4
+    } elseif {[lindex $r4 1] > 1e-4} { pass model_equiv_dec_sign } else { fail model_equiv_dec_sign "a swapped gdec changed the .ac by [lindex $r4 1] V" }
 }

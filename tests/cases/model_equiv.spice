@@ -1,26 +1,28 @@
 model_equiv: the compiled Verilog-A model (model/thaboost_lna.va) against the same equations in ngspice's own elements
 * Known-answer case of tests/model.tcl. Every parameter of the model is set to a distinct value (every term of
-* the polynomial, every branch, the non-reciprocal part, the bias line VG's admittance with vg0 behind it), and
-* the same circuit is written with coupled inductors, R, C and B-sources. R_G is set low (2 kohm) so that VG's
-* branches move the gain well above the tolerance. The operating point, the .ac and a two-tone transient must agree.
+* the polynomial, every branch, the non-reciprocal part, the bias line VG's admittance with vg0 behind it, the
+* decap at VDDC about vddc0), and the same circuit is written with coupled inductors, R, C and B-sources. R_G is
+* set low (2 kohm) so that VG's branches move the gain well above the tolerance; each side's VDDC comes through a
+* lead (2 nH, 1 ohm: any impedance, so that the source does not short the decap) and the decap is small (5 pF), so
+* that VDDC swings. The operating point, the .ac and a two-tone transient must agree.
 * The test runner adds "pre_osdi PATH" first in .control. No kit is needed.
-.param vg0=0.38 vgs0=0.377 vds0=0.296 vsb0=0.003
+.param vg0=0.38 vgs0=0.377 vds0=0.296 vsb0=0.003 vddc0=0.2995
 .param c000=168u c100=3.34m c010=0.245m c001=-0.43m c200=24.9m c020=-54u c002=0.56m c110=3.6m c101=-6.4m
 + c011=-0.35m c300=68m c030=60u c003=-0.5m c210=13.9m c201=-27m c120=-1.6m c021=0.23m c102=5.3m c012=0.24m c111=-2.4m
 .param cc=1p gcc=13u cm=0.51p gcm=3.2u rg=2k cgv=0.54f cg=16f gg=2.8u cvg=75f gvg=232u cpv=0.3f gpv=0.1u
 + csv=2.2f gsv=-0.2u cdv=0.83f gdv=-1.56u cgs=61f ggs=0.86u cgd=45f ggd=1.2u cds=6f gdsl=-1.6u
 + cs=100f gs=31u cd=1.05p gd=135u cps=2f gps=0.5u cpd=1f gpd=0.2u agd=0.88u acgd=4.6f ags=-0.89u acgs=-4.9f
-+ asd=-1.4u acsd=-5.2f ivddc=-4.2u ivddb=41.4u
++ asd=-1.4u acsd=-5.2f ivddc=-4.2u ivddb=41.4u cdec=5p gdec=634u
 
 * ---- the model
 nm RFINA OUTA VDDCA VDDBA 0 lna
-.model lna thaboost_lna vg0={vg0} vgs0={vgs0} vds0={vds0} vsb0={vsb0} ivddc={ivddc} ivddb={ivddb}
+.model lna thaboost_lna vg0={vg0} vgs0={vgs0} vds0={vds0} vsb0={vsb0} vddc0={vddc0} ivddc={ivddc} ivddb={ivddb}
 + c000={c000} c100={c100} c010={c010} c001={c001} c200={c200} c020={c020} c002={c002} c110={c110} c101={c101}
 + c011={c011} c300={c300} c030={c030} c003={c003} c210={c210} c201={c201} c120={c120} c021={c021} c102={c102}
 + c012={c012} c111={c111} cc={cc} gcc={gcc} cm={cm} gcm={gcm} rg={rg} cgv={cgv} cg={cg} gg={gg} cgs={cgs}
 + ggs={ggs} cgd={cgd} ggd={ggd} cds={cds} gds_l={gdsl} cs={cs} gs={gs} cd={cd} gd={gd} cps={cps} gps={gps}
 + cpd={cpd} gpd={gpd} cvg={cvg} gvg={gvg} cpv={cpv} gpv={gpv} csv={csv} gsv={gsv} cdv={cdv} gdv={gdv}
-+ agd={agd} acgd={acgd} ags={ags} acgs={acgs} asd={asd} acsd={acsd}
++ agd={agd} acgd={acgd} ags={ags} acgs={acgs} asd={asd} acsd={acsd} cdec={cdec} gdec={gdec}
 vsa EA ea2 dc 0 ac 1 sin(0 20m 2.43e9)
 vsa2 ea2 0 dc 0 sin(0 20m 2.45e9)
 rsa EA RFINA 50
@@ -53,6 +55,7 @@ bvg nvg 0 v = v(G) - vg0
 bvs nvs 0 v = v(S) - vsb0
 bvd nvd 0 v = v(OUTB) - vds0 - vsb0
 bvv nvv 0 v = v(VG) - vg0
+bvc nvc 0 v = v(VDDC) - vddc0
 * the network, each branch linear about the bias point
 bcc RFINB G i = gcc*(v(nvp) - v(nvg))
 ccc RFINB G {cc}
@@ -71,6 +74,9 @@ bsv S VG i = gsv*(v(nvs) - v(nvv))
 csv S VG {csv}
 bdv OUTB VG i = gdv*(v(nvd) - v(nvv))
 cdv OUTB VG {cdv}
+* the decap at VDDC, linear about vddc0
+bdec VDDC 0 i = gdec*v(nvc)
+cdec VDDC 0 {cdec}
 bgs G S i = ggs*(v(nvg) - v(nvs))
 cgs G S {cgs}
 bgd G OUTB i = ggd*(v(nvg) - v(nvd))
@@ -117,9 +123,14 @@ vsb2 eb2 0 dc 0 sin(0 20m 2.45e9)
 rsb EB RFINB 50
 cmixb OUTB 0 100f
 
-vvddc VDDC 0 dc 0.30
+* each side's VDDC through its lead
+vvddc VDDCS 0 dc 0.30
+lleadb VDDCS VDDCL 2n
+rleadb VDDCL VDDC 1
 vvddb VDDB 0 dc 1.20
-vvddca VDDCA 0 dc 0.30
+vvddca VDDCAS 0 dc 0.30
+lleada VDDCAS VDDCAL 2n
+rleada VDDCAL VDDCA 1
 vvddba VDDBA 0 dc 1.20
 
 .option method=trap
