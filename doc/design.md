@@ -373,12 +373,15 @@ line VG, M1's gs/gd/ds with the layout's, the source bank, the load tank's capac
 line's couplings to the input, source and drain) plus M1's non-reciprocal part; and the bias block as its
 rail currents and the bias line VG, a node of the model like the gate: what the bias block, the replica's
 gates and the top's wiring present at VG at 2.44 GHz (gvg, cvg to ground), with the DC bias vg0 behind that
-admittance (a Norton source gvg vg0), so VG is not an AC ground. Every fitted branch is linear about the bias
-point, so the DC point is the polynomial's with the coils' series losses, and V(VG) = V(G) = vg0 at DC. The
-next stage's input (the mixer model) is the bench's load at OUT, as for the transistors.
+admittance (a Norton source gvg vg0), so VG is not an AC ground; and the core's decoupling at VDDC, the load
+coil's cold end, as the branch cdec, gdec to VSS (CDEC, its wiring and the replica diode's source), through
+which the tank's RF current returns. Every fitted branch is linear about the bias point, so the DC point is the
+polynomial's with the coils' series losses, and V(VG) = V(G) = vg0 at DC. The next stage's input (the mixer
+model) and the supply leads (benches/drive.spice) are the bench's, as for the transistors.
 tests/cases/model_equiv.spice checks the compiled model against the same equations in ngspice's own elements
-with every parameter set (operating point, .ac and a two-tone transient within 1e-6; a swapped sign of one
-third-order term changes the transient, a swapped sign of VG's conductance the .ac): `make test`.
+with every parameter set, each side's VDDC through a lead (operating point, .ac and a two-tone transient within
+1e-6; a swapped sign of one third-order term changes the transient, a swapped sign of VG's conductance or of
+VDDC's loss the .ac): `make test`.
 
 **The fit** (model/fit.tcl, the command bench `model`; decks in its run folder) works on the blocks at the
 corner, lna_core extracted: (1) the whole LNA at the rf bench's conditions for its bias point and its gain and
@@ -386,12 +389,13 @@ Zin, the figures to meet; (2) the core device in place, lna_core with its bias b
 in antiphase in the ratio T = 2 about the bias (gate +u, source -2u, u within +-20 mV, so vgs +-60 mV), a
 common shift of both (+-20 mV: vsb at a fixed vgs), the drain +-100 mV: 605 DC points, least squares of the
 polynomial (model/fitlib.tcl); and the admittance matrix at 2.44 GHz of the core with its bias block at G, S,
-D and VG, with the top's wiring estimates on VG and the bias lines (VG is driven through 1 F, so the replica
-loop holds it at DC as in the LNA; against VG held by a source at its bias the matrix agrees to 6 digits, one
-hand run at tt); (3) the gate feed alone at 2.44 GHz at its pins RFIN, G and VG, and the top's wiring on RFIN.
-The sum of the two matrices over P, G, S, D, V less the polynomial's own conductances gives the branches
-(fit::network): between two nodes minus the symmetric part, to ground its row's sum; R_G is the branch from G
-to V, VG's admittance the branch from V to ground. The non-reciprocal part at VG (10-16 uS, against about
+D, VG and VDDC, with the top's wiring estimates on VG and the bias lines (VG is driven through 1 F, so the
+replica loop holds it at DC as in the LNA; against VG held by a source at its bias the matrix agrees to 6
+digits, one hand run at tt; VDDC is held at the LNA's pin voltage, the lead left off); (3) the gate feed alone
+at 2.44 GHz at its pins RFIN, G and VG, and the top's wiring on RFIN. The sum of the two matrices over P, G, S,
+D, V, C less the polynomial's own conductances gives the branches (fit::network): between two nodes minus the
+symmetric part, to ground its row's sum; R_G is the branch from G to V, VG's admittance the branch from V to
+ground, VDDC's the branch from C to ground. The non-reciprocal part at VG (10-16 uS, against about
 1.2 mS at VG; a path through active devices of the core and bias block, not traced further) is left out
 and printed as asym_v_us. The sweep's ranges are the signal's at -30 dBm per tone (gate
 +-20 mV, drain about +-100 mV at 13.7 dB of gain), the upper of the two tone levels. Known answers in
@@ -400,8 +404,9 @@ branches, R_G, VG's admittance to ground and the non-reciprocal parts recovered;
 wrong sign, R_G missing and VG without a loss refused; a known residual read; missing, garbled, short and
 degenerate sweeps refused.
 
-Hand runs of the bench (`signoff sim signoff/thaboost.toml model --corner C`, lna_core extracted, cgm_bias and
-gate_feed schematic, trim code 8, tuning code 3; the model's tones -40 and -30 dBm available per tone):
+Hand runs of the bench at 610b65c, before the supply leads (`signoff sim signoff/thaboost.toml model --corner
+C`, lna_core extracted, cgm_bias and gate_feed schematic, trim code 8, tuning code 3; the model's tones -40 and
+-30 dBm available per tone):
 
 | corner | Id, uA | gm, gmb (fit), mS | fit residual | R_G; VG to ground (fit) | gain: transistors / model, dB | error at 2.44 / worst 2.40-2.48 GHz, dB | S11: transistors / model, dB | model IIP3 at -40 / -30 dBm | IM3 slope |
 |---|---|---|---|---|---|---|---|---|---|
@@ -420,6 +425,41 @@ tones on the transistors (below). gmb/gm is 0.12-0.14 at the three corners, as t
 review found (0.13). The same bench at commit ea76c4a, VG still an ideal AC ground behind R_G (tt, one hand
 run before the change), read gain_err_db 0.0014, the band 0.017 dB and IIP3 -0.89 dBm: VG as a node moves none
 of the unpatched figures, it changes what the model does when R_G is small (doc/failures.md item 44).
+
+**VDDC a port of the model, and the supply leads.** Since every bench feeds the rails through a lead (1 nH, 0.5
+ohm; section 14), the tank's RF current returns through CDEC and the lead, not an ideal VDDC. The fit drives the
+core's VDDC pin like G, S, D and VG (core.spice; the pin held at its voltage in the LNA), so the matrix gains a
+node C. Its branch to ground is cdec, gdec: 45.4 pF and 0.63 mS at tt, extracted. That is CDEC's 45.9 pF as seen
+at 2.44 GHz (49.9 and 40.9 pF at slow and fast, the cap_cmim corners), and the loss at VDDC, from CDEC, its
+wiring and the replica diode's source, not split. VDDC's couplings to the other nodes (3.9 fF each to OUT and to
+VG, cpl_c_us 59-78 uS extracted) are drawn to ground at both ends, as if VDDC were the AC ground that its 1.4 ohm
+nearly makes it. Left out, they left OUT 3.9 fF short, and the gain read 0.043 dB high at tt (one run of the
+bench with them left out, not committed). The model's deck (m.spice) includes benches/drive.spice: the first
+model sits on its rails and leads, the second (the -30 dBm tones) on a VDDC of its own, through a lead of
+drive.spice's llead and rlead. Without the VDDC port (the tree at 437c8de) the extracted core read gain_err 0.142
+/ 0.740 / 1.186 dB at tt / slow / fast (model_gain, at most 1 dB, missed at fast), the band 0.552 / 0.747 / 1.395
+dB; on the schematic, gain_err 0.971 / 0.239 / 1.361 dB. With it (commit 7a39653, hand runs of `signoff sim
+signoff/thaboost.toml model --corner C`, tuning code 3, trim code 8):
+
+| corner | core | gain: transistors / model, dB | error at 2.44 / worst 2.40-2.48 GHz, dB | S11: transistors / model, dB | cdec, gdec (fit) | model IIP3 at -40 / -30 dBm | IM3 slope |
+|---|---|---|---|---|---|---|---|
+| tt | extracted | 13.660 / 13.663 | 0.0032 / 0.020 | -15.50 / -15.51 | 45.37 pF, 0.634 mS | -2.17 / -2.25 dBm | 3.02 |
+| slow | extracted | 10.866 / 10.871 | 0.0046 / 0.016 | -14.30 / -14.31 | 49.86 pF, 0.740 mS | -5.96 / -5.63 dBm | 2.94 |
+| fast | extracted | 13.158 / 13.152 | 0.0064 / 0.017 | -13.79 / -13.79 | 40.88 pF, 0.546 mS | +1.02 / +1.13 dBm | 3.01 |
+| tt | schematic | 12.359 / 12.359 | 0.0002 / 0.028 | -16.11 / -16.11 | 45.20 pF, 0.637 mS | -0.92 / -1.08 dBm | 3.03 |
+| slow | schematic | 12.334 / 12.334 | 0.0005 / 0.034 | -17.48 / -17.48 | 49.69 pF, 0.743 mS | -4.42 / -4.26 dBm | 2.97 |
+| fast | schematic | 10.238 / 10.238 | 0.0002 / 0.017 | -12.56 / -12.56 | 40.71 pF, 0.550 mS | +0.97 / +1.11 dBm | 2.99 |
+
+The band's error is back near its old size: 0.016-0.020 dB on the extracted core, against 0.013-0.018 dB before
+the leads, and 0.017-0.034 dB on the schematic. At 2.44 GHz the schematic agrees to 0.0002-0.0005 dB. The
+extracted core is off by 0.003-0.006 dB, against 0.0001-0.0005 before the leads, because of what the model leaves
+out. The largest part is the non-reciprocal admittance at VG, now 26-37 uS on the redrawn core (asym_v_us), with
+VDDC's 7.5-8.6 uS (asym_c_us). At tt, solving the fitted matrices with each part put back (a scratch computation,
+not a bench) gives 0.0034 dB with both left out, 0.0012 dB with VG's put back, and 0 with everything. The model's
+IIP3 comes out at -2.17 / -5.96 / +1.02 dBm at -40 dBm per tone (extracted), 0.6-1.4 dB under the table above.
+The redrawn core, CDEC and the leads all changed since that table, and their shares are not split; at 437c8de,
+without the port, it read -2.73 / -6.00 / +1.09 dBm. The iip3 row (at least -18 dBm) keeps 12 dB of margin at
+slow. The transistors' two tones (runs/two-tone.md) are from before the leads and have not been rerun.
 
 **Why IIP3 sits far above the row (-18 dBm).** M1 runs at gm/Id = 19.8 /V at tt (3.37 mS at 170 uA), in
 moderate inversion, near the bias where the third derivative of the drain current passes through zero: c300 is
@@ -465,9 +505,9 @@ the unpatched LNA; hand runs of the model bench on a patched copy), and was take
 (doc/failures.md item 44). The planted fault is a slip in the model itself: `model_dot`
 (tests/faults/model_dot.patch, rebuilt by `make model`) writes the secondary winding as the branch (ns, VSS)
 instead of (VSS, ns), which reverses the mutual inductance's sign, so the model's secondary drives the source
-in phase. model_gain catches it at every corner: model gain 7.25 / 4.55 / 6.67 dB against 13.77 / 11.14 /
-13.14 dB, gain_err 6.52 / 6.59 / 6.47 dB (S11 -8.2 / -9.2 / -8.0 dB), hand runs of the model bench on a patched
-copy; iip3 stays met (+3.2 / -0.7 / +5.4 dBm).
+in phase. model_gain catches it at every corner: model gain 7.81 / 4.96 / 7.34 dB against 13.66 / 10.87 /
+13.16 dB, gain_err 5.85 / 5.91 / 5.82 dB (S11 -12.5 / -14.7 / -11.2 dB), hand runs of the model bench on a
+patched copy of 7a39653 (extracted core, the VDDC port and the leads); iip3 stays met (+1.3 / -3.5 / +2.9 dBm).
 
 ## 9. Power-down on EN (architecture section 5b)
 

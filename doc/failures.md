@@ -279,3 +279,12 @@ from the schematic (no layout exists yet) unless marked otherwise.
     corner. Cause: M1's fingers reach their ports through Metal3 bands into 0.8 um Metal4 trunks, 23-25 ohm
     away, and the tank's VSS return is as thin (design review R-17). CI's capacitance-only extraction hid it.
     Fix, owed: the core redrawn on TopMetal strips with via arrays (architecture section 8), recorded by `make rc`.
+55. **The model had no VDDC port.** Once every bench fed its rails through a supply lead (1 nH, 0.5 ohm) and the
+    core held CDEC, the tank's RF current returned through CDEC and the lead. The model was fitted from blocks
+    that saw both, but its deck fed VDDC from an ideal source and the fit never read the core's VDDC pin. The
+    model's gain at 2.44 GHz, which should agree by construction, was off by 0.142 / 0.740 / 1.186 dB at tt /
+    slow / fast on the extracted core, with the band off by up to 1.395 dB (model bench at 437c8de). Fix: the fit
+    drives the core's VDDC pin like G, S, D and VG. The model carries the result as the branch cdec, gdec to VSS,
+    with VDDC's few fF to OUT and VG drawn to ground at both ends: left out, they read 0.043 dB at tt. The
+    model's deck feeds it through drive.spice's leads (llead, rlead). Result: 0.003-0.006 dB at 2.44 GHz and
+    0.016-0.020 dB over the band (7a39653, doc/design.md section 8).
