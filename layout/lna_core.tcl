@@ -1,15 +1,13 @@
-# lna_core.tcl: the drawn core of thaboost (M1, gm_mirror, five tune_bank, C_LF) on IHP SG13G2.
-# Run in batch from build/layout (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/lna_core.tcl
-# Writes lna_core.gds (and the device .mag files) in the current folder.
-#
-# Every device comes from the kit's generators (magic::gencell sg13g2::...); the wiring is straight
-# rectangles drawn by the procedures below, hand-placed, no router.
-# Layer use:  Metal1/Metal2 inside the devices (the generator's contacts and vias);
-#             Metal3 horizontal straps: one band per net across each transistor row, and the bank lines;
-#             Metal4 vertical trunks, one per net, right of the rows, where every strap ends on its net;
-#             Metal5 the MIM bottom plates (tank node T), TopMetal1 the MIM top plates (switch side).
-# Ports are labelled on their Metal4 trunk in this top cell.
+# lna_core: the drawn core, redrawn for wire resistance
+# Run by `make layout` from build/layout: magic -dnull -noconsole -rcfile ..ihp-sg13g2.magicrc ../../layout/lna_core.tcl
+
+# Layer use
+#   Metal1/Metal2  inside the devices; Metal3 bands and straps along the rows; Metal4 trunks of the bias
+#   nets and code lines at the right, where their ports are labelled
+#   RF nets        M1's OUT and S collected at the device on stacked Metal3/4/5 bands, then TopMetal1 and
+#                  TopMetal2 to their pads; G on stacked Metal2/3/4 straps to its pad
+#   tank's loop    C_LF's and CDEC's bottom plates on one Metal5 plane (VSS), their top plates on TopMetal1
+#                  and TopMetal2 (OUT, VDDC); OUT, VDDC and VSS labelled side by side where they meet
 
 # ---------------------------------------------------------------------------------------------------
 # Parameters (um)

@@ -4,28 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {lna_core: the drawn core of the gm-boosted common-gate LNA (2.44 GHz)
-Ports: OUT (drain, load tank), G (M1 gate), S (M1 source, transformer secondary), VG (gate bias line out of
-gm_mirror), VDDC (core rail), VDDB (bias rail), NR PB NN (bias loop nets to cgm_bias), B2 B1 B0 (tuning code,
-VDDB levels, design code 3 at tt), VSS.
-Contents: M1 (common gate, gate and source both driven), gm_mirror (constant-gm loop devices and replica MR),
-tune_bank at S (secondary tank) and 4 tune_bank in parallel at OUT (load tank), fixed cap_cmim C_LF at OUT,
-decoupling cap_cmim CB2 CB1 CB0 on the code lines.
-Drawn by layout/lna_core.tcl: the schematic carries no wire loads; the wiring capacitance comes from the
-extracted layout (parasitics "c"). The wire estimates once drawn here (20f at OUT, 20f at S, 10f at G) are gone.
-Supplies: VDDC 0.27 / 0.30 / 0.33 V, VDDB 1.08 / 1.20 / 1.32 V.
-Currents: M1 168 uA at tt from VDDC through the load coil (49 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica
-MR 2 x 10 uA, its cascode diode MD 4 uA); banks and code-line caps none (static code, gate leakage only).
-Extracted core in the whole LNA (signoff sim signoff/thaboost.toml rf --corner tt, trim code 4, tuning code 3,
-commit 43ee018): S11 -18.4 dB, gain 13.68 dB, NF 5.48 dB at 2.44 GHz, gain peak 2.440 GHz (doc/layout.md).} -600 -1000 0 0 0.25 0.25 {}
+T {lna_core: the drawn core of the 2.44 GHz LNA
+Drawn by layout/lna_core.tcl (no wire loads here; the extraction brings them).
+M1 166 uA at tt through the load coil (50 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica 2 x 10 uA, MD 4 uA).
+Extracted, supply leads on both rails, tt, code 3, trim 8 (signoff sim signoff/thaboost.toml rf, commit c4e48b0):
+S11 -15.5 dB, gain 13.66 dB, NF 5.82 dB, gain peak 2.435 GHz; with wire resistance (-D parasitics=rc) 13.00 dB,
+NF 6.00 dB (runs/rc.md, doc/layout.md)} -600 -1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -300 0 0 {name=M1 l=0.2u w=80u ng=16 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=G}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=S}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {M1 W 80u L 0.2u ng 16: gm 3.34 mS at 168 uA (gm/Id 20, moderate inversion)
-for Zin = 1/(gm T(1+T)) ~ 50 ohm with T = 2; L 0.2u for matching to MR;
-16 fingers of 5u keep the gate resistance low} 90 -340 0 0 0.22 0.22 {layer=4}
+T {M1 W 80u L 0.2u ng 16, the kit's RF card (rfmode=1): gm 3.32 mS at 166 uA (gm/Id 20,
+moderate inversion) for Zin = 1/(gm T(1+T)) ~ 50 ohm with T = 2; L 0.2u to match MR;
+16 fingers of 5u keep the card's gate resistance low; NF budget held to this one-device card
+(5.91 / 5.69 / 6.22 dB at tt / slow / fast on the schematic, doc/design.md section 12)} 90 -340 0 0 0.22 0.22 {layer=4}
 C {gm_mirror.sym} -200 -650 0 0 {name=xbias }
 C {lab_pin.sym} -350 -700 0 1 {name=l5 sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} -350 -680 0 1 {name=l6 sig_type=std_logic lab=VDDC}
@@ -52,15 +45,15 @@ C {lab_pin.sym} 400 -360 0 1 {name=l19 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 400 -340 0 1 {name=l20 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 600 -400 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {tune bank of the load tank: four banks in parallel (vector instance, no m),
-LSB step 55 fF (2.2 % of f0), code 3 at tt; codes 0-7 (core_f0, extracted): 2.71-2.35 GHz at fast
-(cap_bcs), 2.52-2.16 GHz at slow (cap_wcs)} 400 -470 0 0 0.22 0.22 {layer=4}
+LSB step 55 fF (2.2 % of f0), code 3 at tt; codes 0-7 (core_f0, extracted, supply leads): 2.69-2.36 GHz
+at fast (cap_bcs), 2.51-2.17 GHz at slow (cap_wcs)} 400 -470 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CLF model=cap_cmim w=22.1e-6 l=22.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 1 {name=l22 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1000 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {C_LF cap_cmim 21.75e-6 x 21.75e-6 (0.71 pF): fixed part of the load tank: 3.5 nH resonates at 2.44 GHz
-with ~1.2 pF in all at code 3 (with the coil's 32 fF, the mixer's 100 fF, M1's drain, the banks, the wiring);
-side chosen on the extracted core (rf bench, tt, code 3), with the two-instance replica drawn:
-21.7u put the gain peak at 2.443 GHz, 21.75u at 2.440, 21.8u at 2.437, 21.85u at 2.434 GHz} 1090 -340 0 0 0.22 0.22 {layer=4}
+T {C_LF cap_cmim 22.1e-6 x 22.1e-6 (0.74 pF): fixed part of the load tank: 3.5 nH resonates at 2.44 GHz
+with ~1.2 pF in all at code 3 (the coil's 32 fF, the mixer's 100 fF, M1's drain, the banks, the wiring);
+side chosen on the extracted core with the supply leads and CDEC (rf, tt, code 3): 21.75u put the gain peak at
+2.459 GHz, 22.05u at 2.440, 22.1u at 2.437 GHz; 22.1u keeps code 7 at fast at 2.358 GHz (reach 2.36 GHz)} 1090 -340 0 0 0.22 0.22 {layer=4}
 T {CB2 CB1 CB0 cap_cmim 21e-6 x 15.9e-6 (0.50 pF each): code lines to VSS. The on switches tie the tanks to
 B2 B1 B0, whose drivers (~1 kohm) then load the tank and add their noise; 0.5 pF (130 ohm at 2.44 GHz)
 shunts them. rf at tt, extracted, C_LF 21.7u: NF 5.562 / 5.491 / 5.483 / 5.480 dB and gain 13.51 / 13.67 /
