@@ -657,9 +657,23 @@ is 1.28 dB under the 7.5 dB row at fast. The stretch row nf_typ (5.5 dB at tt) i
 schematic's gain is lower at tt and fast because its load tank sits above the band: without the drawn core's
 wiring capacitance the gain peaks at 2.511 / 2.415 / 2.620 GHz, against 2.451 / 2.360 / 2.555 GHz extracted.
 
-The extracted figures are of the old core (3cc56dc) with capacitance only. The redrawn core's figures, with the
-card on each finger and with wire resistance, are owed. On 3cc56dc's RC extraction the NF is 8.84-8.96 dB even on
-the DC card (section 13), so there the wires, not the card, set the NF.
+The table above is of the old core (3cc56dc) with capacitance only and ideal rails. The redrawn core (commit
+dd19829), with the card on each of its 16 extracted fingers and the supply leads in every bench, reads the NF
+below: `signoff sim signoff/thaboost.toml rf --corner C` with capacitance only (C) and with `-D parasitics=rc`
+(RC, runs/rc.md), beside the schematic with the card and the leads (section 14's m 48 row, commit 437c8de's
+cells, whose schematic equals dd19829's but for C_LF's side).
+
+| corner | NF schematic, card, leads | NF extracted C, card | NF extracted RC, card | worse of the two (budget) |
+|---|---|---|---|---|
+| tt | 6.03 | 5.82 | 5.99 | 6.03 (schematic) |
+| slow | 5.80 | 5.64 | 5.82 | 5.82 (RC) |
+| fast | 6.36 | 6.11 | 6.28 | 6.36 (schematic) |
+
+The budget holds the worse figure: 6.36 dB at fast, 1.14 dB under the 7.5 dB row. The schematic's tank sits
+near 2.54 GHz (no wiring), which detunes it and costs it some of its NF at 2.44 GHz. M1 keeps its 16 fingers of
+5 um: fewer, wider fingers raise the card's gate resistance per device, and more fingers leave the extracted
+figure, which the finger-by-finger card already reads low, as it is. On 3cc56dc's RC extraction the NF was
+8.84-8.96 dB even on the DC card (section 13): there the wires, not the card, set the NF.
 
 The card's own share, on the old core (3cc56dc), is given below. The runs are `--schematic` and extracted, each
 with M1 on the DC card (3cc56dc as committed) and on the RF card (M1's line changed). The extracted DC-card
@@ -696,6 +710,21 @@ capacitance to a different piece of its net from run to run, such as OUT__label0
 next. Seven rf runs at tt on 3cc56dc's RC extraction read gain 5.074-5.100 dB, NF 8.872-8.879 dB and S11
 -15.629 to -15.607 dB. The C-only extraction gave the same cells.spice in three runs. A difference under about
 0.05 dB between two RC runs therefore means nothing.
+
+The redrawn core (commit dd19829: the supply leads in every bench, CDEC, M1 on the RF card, the RF nets and the
+tank's loop on top metal; doc/layout.md) keeps its wires' cost inside the target at every corner:
+
+| corner | gain C dB | gain RC dB | RC - C | NF C dB | NF RC dB | RC - C | S11 RC dB | K min RC |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13.66 | 13.01 | -0.66 | 5.82 | 5.99 | +0.17 | -15.70 | 3.89 |
+| slow | 10.87 | 10.36 | -0.51 | 5.64 | 5.82 | +0.18 | -15.33 | 4.70 |
+| fast | 13.16 | 12.71 | -0.45 | 6.11 | 6.28 | +0.17 | -13.36 | 3.49 |
+
+Every locked RF row (gain, NF, S11, K) is met on the RC extraction. The hand count of doc/layout.md puts about
+0.2 ohm in the tank's loop and 0.7-0.8 ohm on each of S, OUT and G at the kit's nominal values; the rest of the
+0.45-0.66 dB lies in what that count leaves out (the contacts and stripes inside M1, each bank unit's own
+wiring, the secondary bank's return). Magic's extraction here uses the nominal values only.
+
 ## 14. The VDDC decoupling and the supply leads
 
 The load coil runs from VDDC to OUT and the tank's capacitors return to VSS, so the tank's RF current closes
@@ -754,8 +783,9 @@ takes that back once the core is drawn with CDEC. The band's peak shows the deca
 
 On the schematic the tank's own skirt at 3.0 GHz sets gain_oob_db from m 32 up, not the bump. The row's
 tightest corner is fast, -7.40 dB at m 48. The stretch row nf_typ misses at tt on the schematic with the decap
-and with ideal rails alike (M1's RF card, section 6). The extracted core in this tree has no CDEC drawn yet. With
-the leads, at tt, it reads a gain of 7.82 dB, f0 2.173 GHz and gain_oob_db -4.94 dB (`signoff sim
-signoff/thaboost.toml rf --corner tt`, extracted): it misses the 8 dB gain row until the core is redrawn with
-CDEC. The stab bench at tt with the leads reads kmin 3.94 at 10 GHz on the schematic, the same as with ideal
-rails (3.94); it reads 3.75 on that extracted core.
+and with ideal rails alike (M1's RF card, section 6). On the core redrawn with CDEC (commit dd19829, extracted with capacitance
+only, C_LF re-centred to 22.1u for the leads and the decap: doc/layout.md) the rf bench reads gain 13.66 /
+10.87 / 13.16 dB, NF 5.82 / 5.64 / 6.11 dB and gain_oob_db -11.05 / -9.72 / -9.60 dB at tt / slow / fast
+(`signoff sim signoff/thaboost.toml rf --corner C`, one run a corner); the stab bench with the leads reads kmin
+2.59 / 3.19 / 2.38 and mu_min 1.016 / 1.019 / 1.017. Before the redraw, the landed core (no CDEC) read with the
+leads at tt a gain of 7.82 dB, f0 2.173 GHz and gain_oob_db -4.94 dB: under the 8 dB row.
