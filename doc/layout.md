@@ -164,3 +164,39 @@ C_LF's growth and CDEC narrow the code range. The load_f0 row's band follows the
 2.48 / 1.0714 = 2.3148 and 2.36 / 0.9339 = 2.5271 GHz, giving 2.315-2.527 GHz, tighter than the first drawn
 core's 2.302-2.540 GHz. At dd19829 (1.0715, 0.9338) the band is the same to the MHz.
 
+
+## The code lines' decoupling (sized on the first drawn core)
+
+The bank switches' gate capacitance ties the tanks to the code lines (through the channel of an on switch,
+through the overlap of an off one); the benches drive the code lines through a logic driver's 1 kohm, which
+then both loads the tank and adds its noise (doc/design.md section 5:
+0.107 of F-1 at tt from B2 alone). One cap_cmim from each code line to VSS inside lna_core shunts the driver
+at RF (0.5 pF is 130 ohm at 2.44 GHz against 1 kohm). `signoff sim signoff/thaboost.toml rf --corner tt`,
+extracted, C_LF 21.7u (each point its own layout and schematic, W 21u):
+
+| cap a line | none | 0.25 pF (7.95u) | 0.50 pF (15.9u) | 0.95 pF (30u) |
+|---|---|---|---|---|
+| NF, dB | 5.562 | 5.491 | 5.483 | 5.480 |
+| gain, dB | 13.51 | 13.67 | 13.68 | 13.69 |
+| S11, dB | -18.22 | -18.35 | -18.34 | -18.33 |
+| gain peak, GHz | 2.443 | 2.440 | 2.439 | 2.439 |
+
+0.5 pF takes 0.079 of the 0.082 dB of NF that 0.95 pF takes, and 0.17 of its 0.18 dB of gain: it is the
+size drawn. (On the schematic, C_LF 22.45u, a 2 pF cap took only 0.006 dB of NF more than 0.5 pF.) A 2 pF
+point was not drawn: Magic's cap_cmim generator gives at most 30u a side, so it would take two caps a line.
+
+Top plate on the code line, bottom plate on VSS: the bottom plate (Metal5, the larger plate, 0.6u beyond the
+MIM) lies between the code line's plate and the substrate, so the code line couples to no substrate or
+wiring below it except through VSS. The other fix, a series gate resistor in each bank, was not taken (nor
+simulated): the five banks share B2 B1 B0, so it takes fifteen resistors, each large against its bank's gate
+reactance, whose own noise still reaches the tank, while the shared lines stay at the driver's impedance and
+couple the secondary's bank to the load's through them. One cap a line holds every bank's gates at AC ground
+at once, whatever drives the line. The sizing ran with capacitance only. The caps sit on the first load row's
+lines, and the other rows' lines reach them through the Metal4 trunks; `make rc` extracts that wiring's
+resistance with the rest.
+
+Start-up with the code lines charging 0.5 pF through 1 kohm (0.5 ns): `signoff sim signoff/thaboost.toml
+startup --corner slow --at tramp=1u` settles in 0.25 us (I(VDDC) 121 uA, 65.9 uW in all), and at tt in
+0.029 us (164 uA, 98.9 uW in all, core 49.2 uW), extracted, commit 43ee018 (with the eight-instance replica,
+commit f8f61b3: 0.29 us and 114 uW at slow, 0.035 us and 172 uW at tt). The table above of the decoupling
+cap's size is from commit f8f61b3's core, C_LF 21.7u.
