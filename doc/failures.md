@@ -278,7 +278,8 @@ from the schematic (no layout exists yet) unless marked otherwise.
     and 5.45 / 5.24 / 5.74 dB with capacitance only (runs/rc.md, `make rc`). The gain and NF rows fail at every
     corner. Cause: M1's fingers reach their ports through Metal3 bands into 0.8 um Metal4 trunks, 23-25 ohm
     away, and the tank's VSS return is as thin (design review R-17). CI's capacitance-only extraction hid it.
-    Fix, owed: the core redrawn on TopMetal strips with via arrays (architecture section 8), recorded by `make rc`.
+    Fix: the core redrawn on TopMetal strips with via arrays, the tank's loop closed by CDEC beside C_LF
+    (doc/layout.md). At dd19829 it loses 0.45-0.66 dB of gain and 0.17-0.18 dB of NF (runs/rc.md).
 55. **The model had no VDDC port.** Once every bench fed its rails through a supply lead (1 nH, 0.5 ohm) and the
     core held CDEC, the tank's RF current returned through CDEC and the lead. The model was fitted from blocks
     that saw both, but its deck fed VDDC from an ideal source and the fit never read the core's VDDC pin. The
@@ -288,3 +289,31 @@ from the schematic (no layout exists yet) unless marked otherwise.
     with VDDC's few fF to OUT and VG drawn to ground at both ends: left out, they read 0.043 dB at tt. The
     model's deck feeds it through drive.spice's leads (llead, rlead). Result: 0.003-0.006 dB at 2.44 GHz and
     0.016-0.020 dB over the band (7a39653, doc/design.md section 8).
+
+## The core redrawn for RF (architecture section 8)
+
+56. **Two abutted devices drew two via arrays on their shared stripe.** On the island of row A the first DRC
+    run failed V1.a and V1.b on the stripes shared between the replica and the isolation fingers. Cause: the
+    generator sizes a stripe's Via1 region by the side of the gate contact, so a device contacted above and one
+    contacted below put cuts 0.1 um apart on the same stripe. An earlier slip had made it worse: `expr {c ? "-45"
+    : "+45"}` returns 45 for "+45", the generator's centred via, not the lower one. Fix: the generator draws no
+    stripe vias on the island; the script draws Via1 and Metal2 on every stripe alike, upper or lower by net.
+57. **CDEC's TopMetal2 plane and the column failed Slt.c.TM2 and TM2.bR.** One TopMetal2 plane over the 214 um x
+    160 um array is wider than the 30 um allowed without slits, and the column's TopMetal2, 2 um from it over
+    more than 50 um, needed 5 um (both lines wider than 2.5 um). Fix: TopMetal2 in stripes of 24.8 um, one over
+    each lane's TopVia2, and the array 3 um further left. A first cut of the stripes left the outer ones with no
+    TopVia2 under them, and VDDC's label would have sat on a floating stripe. Fix: a TopMetal1 lane outside the
+    last column with TopVia2 on it, under the right stripe.
+58. **OUT's and S's Metal5 at M1 failed M5.f.** The two planes sat 0.46 um apart, but a line wider than 5 um
+    needs 0.6 um over a parallel run of 10 um. Fix: each plane drawn 0.08 um back from its band.
+59. **MD's source lost its rail.** LVS found VDDC's port short of one source or drain: VDDC's Metal4 trunk
+    ended at row B, and the stack up to TopMetal2 and across to CDEC started at the top of the rows. Fix: the
+    trunk drawn up to the stack.
+60. **With the leads and CDEC the load tank sat 0.8 % high.** CDEC's reactance in series with the coil (-j1.42
+    ohm) shortens it: at C_LF 21.75u the gain peak read 2.459 GHz at tt (extracted). C_LF 22.05u put it at
+    2.440 GHz, but it left code 7 at fast at 2.361 GHz, above the 2.36 GHz reach. Fix: 22.1u (2.435 GHz at
+    dd19829, code 7 at fast 2.355 GHz); the load_f0 row's band follows the narrower steps (2.315-2.527 GHz).
+61. **The first G path counted about 4.5 ohm.** It had one TopVia2 cut at its pad, one Via1 and one Via2 cut a
+    finger and a 2.6 um stack. Fix: Metal2, Metal3 and Metal4 straps stacked over the gate pads, two more Via1
+    cuts a finger on a Metal1 stub, the replica's gates on Metal1 risers under those straps, and a 6 um stack.
+    The count is now 0.79 ohm at nominal and 1.55 ohm at the high-resistance values (doc/layout.md).
