@@ -736,7 +736,9 @@ w "table of this run at tt (27 C, 1.20 / 0.30 V): [join $trimtab { }] mS at code
 w "`trim_hi`, `trim_step_max` and `trim_step_min` below give its range and steps. Production sets it once: at"
 w "test, at 27 C and 1.20 / 0.30 V, **with the real transformer attached**, gm is measured (dI(VDDC)/d(V(G) -"
 w "V(S)) for a small step on the gate line) at each code, the code nearest 3.33 mS is kept (ties to the lower"
-w "code) and held over temperature and supply. The transformer matters: M1's source sits on the secondary's DC"
+w "code) and held over temperature and supply. **Open:** G, S and VG are inner nets that no tester reaches, so"
+w "this pick cannot be made at the pins as written; it moves to the supply current of VDDC at each code against"
+w "a stated target (design review R-14, owed: signoff/pending `trim-at-pin`). The transformer matters: M1's source sits on the secondary's DC"
 w "resistance, which the replica copies (RD in gm_mirror) from the bench model's 17.1 ohm; a winding of another"
 w "resistance moves the untrimmed gm, and the trim takes it out only if it is set with that winding in place."
 if {$rstab ne ""} {

@@ -121,7 +121,9 @@ Ports of the top `thaboost` (netlist/thaboost.spice): RFIN OUT VDDC VDDB B2 B1 B
   (architecture 5a asks for at least -18 % / +18 % and steps of at most 3 %).
 - **How production sets the trim:** at test, at 27 C and 1.20 / 0.30 V, **with the real transformer attached**,
   measure gm (dI(VDDC)/d(V(G) - V(S)) for a small step on the gate line) at each code and keep the code nearest
-  3.33 mS (ties to the lower code); hold it over temperature and supply. M1's source sits on the secondary's DC
+  3.33 mS (ties to the lower code); hold it over temperature and supply. **Open:** G, S and VG are inner nets
+  that no tester reaches, so this pick cannot be made at the pins as written; it moves to the supply current of
+  VDDC at each code against a stated target (design review R-14, owed: signoff/pending `trim-at-pin`). M1's source sits on the secondary's DC
   resistance, which the replica copies from the bench model (RD in gm_mirror): a winding of 0.5-1.5 times the
   bench's 17.1 ohm moves the untrimmed gm by about 1.5 % per 4.3 ohm, and a trim made with that winding in place
   takes it out (runs/crossings.md part 7; the datasheet's table). The `gm` bench does the search for every
