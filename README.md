@@ -7,12 +7,14 @@ secondary in antiphase): with T = k n = 2, Gm = (1 + T) gm and Zin = 1/(gm T (1 
 gm = 3.33 mS instead of 20 mS, and the whole amplifier draws at most 200 uW from a 0.30 V core rail and a
 1.20 V bias rail. A constant-gm bias (beta multiplier on rppd, trimmed by a static 4-bit code) with a replica
 of the input device holds gm over corners and mismatch; two matched 3-bit cap_cmim banks, set by one static
-pin code, tune the secondary and the load. The core (M1, the bias loop's matched devices and replica, both
-banks) is drawn in Magic from the kit's generators and every sign-off row simulates it extracted. A power-down
-pin EN turns the bias off (standby under 1 uA at every corner) and each wake restarts it within 2 us.
+pin code, tune the secondary and the load. The core (M1 on the kit's RF card, the bias loop's matched devices
+and the replica on M1's diffusion, both banks, C_LF and 45.9 pF of VDDC decoupling that closes the load tank's
+loop) is drawn in Magic from the kit's generators for wire resistance as well as capacitance, and every sign-off
+row simulates it extracted, with each rail fed through a 1 nH, 0.5 ohm supply lead. A power-down pin EN turns
+the bias off (standby under 1 uA at every corner) and each wake restarts it within 2 us.
 
 ```
- VDDB ─┬──────────────────────────┐                        VDDC
+ VDDB ─┬──────────────────────────┐                        VDDC ── CDEC 45.9 pF to VSS
        │ cgm_bias: rppd R_B       │ gm_mirror (in lna_core) │
 T3..T0 ┤ trimmed, start-up,       │ loop + replica MR       Lload 3.5 nH Q 11.5 (bench model)
     EN ┤ power-down               │
