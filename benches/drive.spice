@@ -1,13 +1,7 @@
-* thaboost drive: the IP's rails, tuning code, trim code and EN as on the board, written once; every deck and
-* model/fit.tcl include it after netlist/thaboost.spice and instantiate
-*   xdut RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN 0 thaboost
-* A deck changes a default by a .param line after this include (the last .param of a name wins, as signoff's
-* own --at lines do).
-*
-* Rails: the board's VDDB = {vdd}, VDDC = {vcore} (the corner's). ramp = 0 holds both at full from t = 0 (.op,
-* .ac, .noise, .sp and transients from the operating point); ramp = 1 ramps each from 0 to full in {tramp}, VDDB
-* from {tdb} and VDDC from {tdc} (a rail is 0 V before its delay). The rail currents are i(vvddb) and i(vvddc)
-* at the board's source (at DC, the current into the pin).
+* thaboost drive: the pins as on the board
+* (included after netlist/thaboost.spice by every deck and model/fit.tcl; a later .param of a name wins)
+* rails: ramp = 0 holds them at full, ramp = 1 ramps each from 0 in {tramp} after {tdb} / {tdc};
+* i(vvddb), i(vvddc) read at the board's source
 .param ramp=0 tramp=1u tdb=0 tdc=0
 vvddb VDDB_BRD 0 pwl(0 {(1-ramp)*vdd} {tramp} {vdd}) td={tdb}
 vvddc VDDC_BRD 0 pwl(0 {(1-ramp)*vcore} {tramp} {vcore}) td={tdc}

@@ -1,17 +1,5 @@
-* thaboost: 2.4 GHz gm-boosted common-gate LNA, the hand-written top.
-* Ports: RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS
-*   RFIN  input pin = transformer primary, hot end (50 ohm source)
-*   OUT   drain node: load coil and load bank, to the mixer input
-*   VDDC  core rail 0.27/0.30/0.33 V: only M1's current, through the load coil
-*   VDDB  bias rail 1.08/1.20/1.32 V: bias block and code logic level
-*   B2 B1 B0  static tuning code at VDDB levels, sets both banks (design code 3 at tt)
-*   T3 T2 T1 T0  static bias trim code at VDDB levels, sets R_B in cgm_bias (code 8 untrimmed; higher code, higher gm)
-*   EN    power-down at VDDB level: 1 = on; 0 = the bias loop off, VG at VSS, no current in M1 (cgm_bias)
-*   VSS   ground
-* The leaf cells lna_core, cgm_bias and gate_feed are xschem schematics (netlisted into build/xschem/); the
-* transformer and load coil are the bench models of benches/passives.spice, which each deck includes too.
-* Technique: the primary drives the gate through C_C, the secondary drives the source in antiphase, so
-* Vgs = (1 + T) Vin with T = k n = 2: Gm = 3 gm and Zin = 1/(gm T (1+T)) = 1/(6 gm), 50 ohm at gm = 3.33 mS.
+* thaboost: the bench's top, the IP's cells with the bench transformer and load coil
+* Vgs = (1 + T) Vin with T = k n = 2: Gm = 3 gm, Zin = 1/(6 gm), 50 ohm at gm = 3.33 mS
 .subckt thaboost RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS
 * input transformer 1:2.5, k 0.8, secondary in antiphase; Lp 2.5 nH is the match's main knob
 xtr   RFIN S VSS xfmr lp=2.5n
