@@ -16,11 +16,12 @@ rlead_c VDDC_W VDDC {rlead}
 *
 * Static pins at VDDB level, each through a logic driver's ~1 kohm (bench sources outside the IP): a pin's
 * control node (0 or 1) times the board's VDDB, so a pin tied high follows its rail up.
-* Tuning code {code} (B2 B1 B0; design code 3 = 0 1 1): bit k is floor(code/2^k) mod 2.
+* Tuning code {code} (B2 B1 B0; design code 3 = 0 1 1): bit k is floor(code/2^k) mod 2; each bit's
+* expression in parentheses (ngspice pastes a braced expression into a B source unbracketed)
 .param code=3
-bb2 nb2 0 v = v(VDDB_BRD)*{floor(code/4) - 2*floor(code/8)}
-bb1 nb1 0 v = v(VDDB_BRD)*{floor(code/2) - 2*floor(code/4)}
-bb0 nb0 0 v = v(VDDB_BRD)*{code - 2*floor(code/2)}
+bb2 nb2 0 v = v(VDDB_BRD)*({floor(code/4) - 2*floor(code/8)})
+bb1 nb1 0 v = v(VDDB_BRD)*({floor(code/2) - 2*floor(code/4)})
+bb0 nb0 0 v = v(VDDB_BRD)*({code - 2*floor(code/2)})
 rb2 nb2 B2 1k
 rb1 nb1 B1 1k
 rb0 nb0 B0 1k

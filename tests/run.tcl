@@ -774,6 +774,27 @@ lassign [runpost gm $d] rc f
 absent gm_post_corner_bad $f gm_ms id_ua
 if {$rc != 0} { pass gm_post_corner_bad_rc } else { fail gm_post_corner_bad_rc "exit 0" }
 
+# ngspice: the drive fixture's static pins at every tuning code, with trim codes of either parity: each pin at
+# VDDB or 0 within 1 % (a bit pasted unbracketed into its B source once drove B0 to 1.6 V at code 3)
+foreach code {0 1 2 3 4 5 6 7} trim {15 9 6 0 10 5 3 12} {
+    set d [newdir drive_pins_$code]
+    if {[catch {runcase drive_pins $d [list ".param vdd=1.2 vcore=0.3" ".include [file join $root benches drive.spice]" ".param code=$code trim=$trim"]} msg]} {
+        fail drive_pins_$code $msg; continue
+    }
+    set fh [open [file join $d pins.txt] r]; set line [string trim [read $fh]]; close $fh
+    set vals [lrange $line 1 end]
+    if {[lindex $line 0] ne "pins" || [llength $vals] != 8} { fail drive_pins_$code "garbled pins.txt: $line"; continue }
+    set vb [lindex $vals 7]
+    set want {}
+    foreach k {2 1 0} { lappend want [expr {($code >> $k) & 1}] }
+    foreach k {3 2 1 0} { lappend want [expr {($trim >> $k) & 1}] }
+    set bad {}
+    foreach v [lrange $vals 0 6] b $want n {B2 B1 B0 T3 T2 T1 T0} {
+        if {abs($v - $b*$vb*1e6/(1e6 + 1e3)) > 0.01*$vb} { lappend bad "$n=$v (want [expr {$b ? {VDDB} : 0}])" }
+    }
+    if {$bad eq ""} { pass drive_pins_$code } else { fail drive_pins_$code [join $bad {, }] }
+}
+
 # ngspice: the gm bench's own deck on a known stand-in (tests/cases/gm_vccs.spice), through post.tcl gm
 set d [newdir gm_vccs]
 set fh [open [file join $here cases gm_vccs.spice] r]; set head [read $fh]; close $fh
