@@ -7,9 +7,9 @@ E {}
 T {lna_core: the drawn core of the 2.44 GHz LNA
 Drawn by layout/lna_core.tcl (no wire loads here; the extraction brings them).
 M1 166 uA at tt through the load coil (50 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica 2 x 10 uA, MD 4 uA).
-Extracted, supply leads on both rails, tt, code 3, trim 8 (signoff sim signoff/thaboost.toml rf, commit c4e48b0):
-S11 -15.5 dB, gain 13.66 dB, NF 5.82 dB, gain peak 2.435 GHz; with wire resistance (-D parasitics=rc) 13.00 dB,
-NF 6.00 dB (runs/rc.md, doc/layout.md)} -600 -1000 0 0 0.25 0.25 {}
+Extracted, supply leads on both rails, tt, code 3, trim 8 (signoff sim signoff/thaboost.toml rf, commit 6499926):
+S11 -15.5 dB, gain 13.62 dB, NF 5.84 dB, gain peak 2.435 GHz; with wire resistance (-D parasitics=rc) 12.97 dB,
+NF 6.01 dB (runs/rc.md, doc/layout.md)} -600 -1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -300 0 0 {name=M1 l=0.2u w=80u ng=16 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=G}
@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {M1 W 80u L 0.2u ng 16, the kit's RF card (rfmode=1): gm 3.32 mS at 166 uA (gm/Id 20,
 moderate inversion) for Zin = 1/(gm T(1+T)) ~ 50 ohm with T = 2; L 0.2u to match MR;
 16 fingers of 5u keep the card's gate resistance low; NF budget held to this one-device card
-(5.91 / 5.69 / 6.22 dB at tt / slow / fast on the schematic, doc/design.md section 12)} 90 -340 0 0 0.22 0.22 {layer=4}
+(6.05 / 5.82 / 6.37 dB at tt / slow / fast on the schematic with the leads, doc/design.md section 12)} 90 -340 0 0 0.22 0.22 {layer=4}
 C {gm_mirror.sym} -200 -650 0 0 {name=xbias }
 C {lab_pin.sym} -350 -700 0 1 {name=l5 sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} -350 -680 0 1 {name=l6 sig_type=std_logic lab=VDDC}

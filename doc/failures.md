@@ -317,3 +317,11 @@ from the schematic (no layout exists yet) unless marked otherwise.
     finger and a 2.6 um stack. Fix: Metal2, Metal3 and Metal4 straps stacked over the gate pads, two more Via1
     cuts a finger on a Metal1 stub, the replica's gates on Metal1 risers under those straps, and a 6 um stack.
     The count is now 0.79 ohm at nominal and 1.55 ohm at the high-resistance values (doc/layout.md).
+62. **The drive fixture drove the tuning code's bits wrong.** A known-answer test of benches/drive.spice at
+    every code found B0 at 1.6 V at code 3 and codes 4 and 5 (6 and 7) alike: ngspice pastes a braced expression
+    into a B source's expression unbracketed, so `v(VDDB)*{code - 2*floor(code/2)}` read as `v(VDDB)*code -
+    2*floor(code/2)`. Every bench since the drive fixture was written held B0 at 1.6 V at the design code
+    (through 1 kohm, above the switches' 1.2 V), and the code sweeps of runs/crossings.md showed codes 4 = 5 and
+    6 = 7. At code 3 it moved gain and NF by a few hundredths of a dB (rf, 6499926 against dd19829). Fix: each
+    bit's expression in parentheses; tests/run.tcl checks the pins at codes 0-7 (drive_pins_*). runs/rc.md's
+    record of 3cc56dc ran with that commit's fixture as it was.

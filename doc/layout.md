@@ -121,16 +121,16 @@ sit 5 um apart, with C_LF and CDEC's edge right beside them, which keeps the loo
 
 ### On Magic's RC extraction
 
-`make rc`, commit dd19829 (runs/rc.md; rf and stab, tuning code 3, trim code 8, the supply leads, M1 on the RF
-card, lna_core extracted with C only and with RC):
+`make rc`, commit 6499926 (runs/rc.md; rf and stab, tuning code 3, trim code 8, the supply leads, M1 on the RF
+card, lna_core extracted with C only and with RC; its layout is dd19829's):
 
 | corner | gain C, dB | gain RC, dB | NF C, dB | NF RC, dB | S11 RC, dB | K min RC |
 |---|---|---|---|---|---|---|
-| tt | 13.66 | 13.01 | 5.82 | 5.99 | -15.70 | 3.89 |
-| slow | 10.87 | 10.36 | 5.64 | 5.82 | -15.33 | 4.70 |
-| fast | 13.16 | 12.71 | 6.11 | 6.28 | -13.36 | 3.49 |
+| tt | 13.62 | 12.97 | 5.84 | 6.01 | -15.68 | 4.02 |
+| slow | 10.84 | 10.33 | 5.66 | 5.84 | -15.32 | 4.86 |
+| fast | 13.13 | 12.68 | 6.12 | 6.29 | -13.35 | 3.59 |
 
-The wires cost 0.45-0.66 dB of gain and 0.17-0.18 dB of NF, inside the 1 dB and 0.5 dB targets, and every
+The wires cost 0.45-0.65 dB of gain and 0.17-0.18 dB of NF, inside the 1 dB and 0.5 dB targets, and every
 locked RF row holds on RC. The landed core before the redraw (commit 3cc56dc, same runs) lost 7.0-8.7 dB of gain
 and 3.1-3.7 dB of NF (runs/rc.md). The hand count explains about a third of what remains. The rest lies in what
 it leaves out (M1's contacts and stripes, each bank unit's own wiring, the secondary bank's return). Magic's
@@ -149,7 +149,7 @@ the redrawn core's gain peak sat at 2.459 GHz. C_LF was chosen again on the extr
 
 These four points are of commit 4632e01's drawing. 22.05u put the peak at 2.440 GHz, but it left code 7 at fast
 at 2.361 GHz, 1 MHz above the 2.36 GHz reach. 22.1u (0.74 pF) is drawn. The G straps and pad drawn after it
-moved the peak to 2.435 GHz (13.66 dB at 2.44 GHz, commit dd19829). On that commit the tank alone, `signoff sim
+moved the peak to 2.435 GHz (13.62 dB at 2.44 GHz, commit 6499926). On that commit the tank alone, `signoff sim
 signoff/lna_core.toml core_f0 --corner C --at code=K`, extracted, reads in GHz:
 
 | code | slow (MIM wcs) | tt | fast (MIM bcs) |
