@@ -643,20 +643,12 @@ proc island {base} {
             OUT { R via2 [expr {$xs - 0.1}] $ub0 [expr {$xs + 0.1}] $ub1 }
             S   { R via2 [expr {$xs - 0.1}] $lb0 [expr {$xs + 0.1}] $lb1 }
             X {
-                R via2 [expr {$xs - 0.1}] $ub0 [expr {$xs + 0.1}] $ub1
-                R m3 [expr {$xs - 0.2}] $ub0 [expr {$xs + 0.2}] $ub1
-                R via3 [expr {$xs - 0.1}] [expr {$ub0 + 0.1}] [expr {$xs + 0.1}] [expr {$ub1 - 0.1}]
-                R m4 [expr {$xs - 0.2}] $ub0 [expr {$xs + 0.2}] $xs1
-                R via3 [expr {$xs - 0.1}] [expr {$xs0 + 0.05}] [expr {$xs + 0.1}] [expr {$xs1 - 0.05}]
+                replica_tap $xs $ub0 $ub1 $xs0 $xs1
                 lappend gaps(up) [expr {$xs - 0.41}] [expr {$xs + 0.41}]
                 if {$xs - 0.3 < $xx0} { set xx0 [expr {$xs - 0.3}] }
             }
             SR {
-                R via2 [expr {$xs - 0.1}] $lb0 [expr {$xs + 0.1}] $lb1
-                R m3 [expr {$xs - 0.2}] $lb0 [expr {$xs + 0.2}] $lb1
-                R via3 [expr {$xs - 0.1}] [expr {$lb0 + 0.1}] [expr {$xs + 0.1}] [expr {$lb1 - 0.1}]
-                R m4 [expr {$xs - 0.2}] $sr0 [expr {$xs + 0.2}] $lb1
-                R via3 [expr {$xs - 0.1}] [expr {$sr0 + 0.05}] [expr {$xs + 0.1}] [expr {$sr1 - 0.05}]
+                replica_tap $xs $lb0 $lb1 $sr0 $sr1
                 lappend gaps(lo) [expr {$xs - 0.41}] [expr {$xs + 0.41}]
                 if {$xs - 0.3 < $sx0} { set sx0 [expr {$xs - 0.3}] }
             }
@@ -694,6 +686,16 @@ proc island {base} {
     R m7 $px0 [expr {$yb + 1.1}] $px1 [expr {$yc - 0.6}]
     port_label S m7 $px0 [expr {$yb + 1.1}] $px1 [expr {$yc - 0.6}]
     return $yo1
+}
+
+# A replica stripe's way out of M1's bands: Via2 onto a Metal3 patch in the band's gap (b0..b1), Via3, and a
+# Metal4 riser to its strap (s0..s1, above or below the row), Via3 down onto the strap.
+proc replica_tap {xs b0 b1 s0 s1} {
+    R via2 [expr {$xs - 0.1}] $b0 [expr {$xs + 0.1}] $b1
+    R m3 [expr {$xs - 0.2}] $b0 [expr {$xs + 0.2}] $b1
+    R via3 [expr {$xs - 0.1}] [expr {$b0 + 0.1}] [expr {$xs + 0.1}] [expr {$b1 - 0.1}]
+    R m4 [expr {$xs - 0.2}] [expr {min($b0, $s0)}] [expr {$xs + 0.2}] [expr {max($b1, $s1)}]
+    R via3 [expr {$xs - 0.1}] [expr {$s0 + 0.05}] [expr {$xs + 0.1}] [expr {$s1 - 0.05}]
 }
 
 # A port label over a whole pad
