@@ -166,9 +166,9 @@ installs Debian's gnuplot-nox with apt-get where gnuplot is missing).
 | path | what |
 |---|---|
 | xschem/ | the cells, one block a file: lna_core (M1, gm_mirror, five tune_bank, C_LF, code-line caps), gm_mirror, tune_bank, cgm_bias (start-up, power-down, rb_trim), rb_trim (R_B, the four-bit trim), gate_feed |
-| layout/ | lna_core.tcl (the drawn core, one Magic script), picture.py (doc/layout.png) |
+| layout/ | lna_core.tcl (the drawn core, one Magic script: the shared island of M1 and the replica, the RF nets and the tank's loop on top metal, CDEC), picture.py (doc/layout.png) |
 | netlist/thaboost.spice | the hand-written top: cells, bench passives, wire estimates between blocks |
-| benches/ | the bench models (passives.spice), the pins' drive (drive.spice: rails, tuning code, trim code, EN, included by every deck and the model's fit) and one deck per purpose: rf, stab, gm, startup, tran, wake, core_f0, twotone, p1db; benches/lib/ the measurement code |
+| benches/ | the bench models (passives.spice), the pins' drive (drive.spice: rails through their supply leads, tuning code, trim code, EN, included by every deck and the model's fit) and one deck per purpose: rf, stab, gm, startup, tran, wake, core_f0, twotone, p1db; benches/lib/ the measurement code |
 | model/ | thaboost_lna.va (the Verilog-A model), fit.tcl (the `model` bench: fit at a corner from the blocks, run the model), fitlib.tcl (the fit's arithmetic) |
 | signoff/ | thaboost.toml (every locked row, the core extracted), lna_core.toml (the drawn core: DRC, LVS, extraction, its own row, the layout fault), thaboost.limits.toml (the lock's copy), pending |
 | tests/ | the own tests: run.tcl with model.tcl, twotone.tcl and wake.tcl, cases/ (inputs written here), fixtures/ (inputs from elsewhere: none yet), faults/ (planted bugs), misses.txt (listed misses: none) |
