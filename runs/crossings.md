@@ -2,7 +2,7 @@
 
 Recorded runs outside CI, made by `make crossings` (runs/crossings.tcl with runs/crossings.toml, which
 includes signoff/thaboost.toml and adds the crossing corners), on the cells as committed together with this
-file, 3 runs at a time, 2026-12-23, 671 s in all. Each line gives the command, the
+file, 3 runs at a time, 2026-12-23, 938 s in all. Each line gives the command, the
 figures the bench printed and signoff's verdict on each locked row it feeds (the schematic or extracted
 core as signoff/thaboost.toml says; signoff's own line says which). `signoff sim --corner` judges every row at
 the corner asked for: a row line marked [...] lies outside what the row holds (its own corners, a stretch row,
@@ -16,582 +16,607 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
 ## 1. Each block's shortest bench at the crossings (trim code 8, tuning code 3)
 
 - `signoff sim runs/crossings.toml rf --corner ff_hot_low`
-  rf ff_hot_low: gain_db=12.871, s11_db=-14.815, f0_ghz=2.542, s11_min_ghz=2.519, s11_lo_ghz=2.1197, s11_hi_ghz=3.9358, nf_db=5.8355
-  row gain, met on the schematic: 12.8713 dB (at least 8) at ff_hot_low
-  row nf, met on the schematic: 5.8355 dB (at most 7.5) at ff_hot_low
-  row s11, met on the schematic: -14.8149 dB (at most -10) at ff_hot_low
-  row nf_typ, missed on the schematic: 5.8355 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
+  rf ff_hot_low: gain_db=12.882, s11_db=-14.278, f0_ghz=2.536, s11_min_ghz=2.493, s11_lo_ghz=2.0257, s11_hi_ghz=2.9001, gain_oob_db=-9.4116, f_oob_ghz=3, nf_db=6.2233
+  row gain, met on the schematic: 12.8822 dB (at least 8) at ff_hot_low
+  row nf, met on the schematic: 6.22335 dB (at most 7.5) at ff_hot_low
+  row s11, met on the schematic: -14.2776 dB (at most -10) at ff_hot_low
+  row nf_typ, missed on the schematic: 6.22335 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.41165 dB (at most -3) at ff_hot_low
 - `signoff sim runs/crossings.toml stab --corner ff_hot_low`
-  stab ff_hot_low: mu_min=1.0219, delta_max=0.7275, kmin=2.6184, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.61836 (at least 1) at ff_hot_low
+  stab ff_hot_low: mu_min=1.0215, delta_max=0.82873, kmin=2.766, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.76596 (at least 1) at ff_hot_low
 - `signoff sim runs/crossings.toml gm --corner ff_hot_low --samples 0`
-  gm ff_hot_low: gm27_c0_ms=2.9723, gm27_c1_ms=3.0396, gm27_c2_ms=3.1126, gm27_c3_ms=3.1876, gm27_c4_ms=3.2739, gm27_c5_ms=3.3582, gm27_c6_ms=3.4501, gm27_c7_ms=3.5457, gm27_c8_ms=3.6413, gm27_c9_ms=3.7233, gm27_c10_ms=3.8106, gm27_c11_ms=3.9021, gm27_c12_ms=4.0084, gm27_c13_ms=4.1117, gm27_c14_ms=4.2211, gm27_c15_ms=4.3382, trim_lo_pct=-18.371, trim_hi_pct=19.138, trim_step_max_pct=2.7724, trim_step_min_pct=2.2529, trim_code=5, gm_ms=3.3438, id_ua=196.93, gm_untrimmed_ms=3.6245
-  row gm, met on the schematic: 3.34379 mS (at least 2.833, at most 3.829) at ff_hot_low
-  row trim_lo, met on the schematic: -18.3713 % (at most -18) at ff_hot_low
-  row trim_hi, met on the schematic: 19.1382 % (at least 18) at ff_hot_low
-  row trim_step_max, met on the schematic: 2.77239 % (at most 3) at ff_hot_low
-  row trim_step_min, met on the schematic: 2.25292 % (at least 1) at ff_hot_low
+  gm ff_hot_low: gm27_c0_ms=2.972, gm27_c1_ms=3.0391, gm27_c2_ms=3.1122, gm27_c3_ms=3.1871, gm27_c4_ms=3.2734, gm27_c5_ms=3.3577, gm27_c6_ms=3.4496, gm27_c7_ms=3.5452, gm27_c8_ms=3.6407, gm27_c9_ms=3.7227, gm27_c10_ms=3.81, gm27_c11_ms=3.9015, gm27_c12_ms=4.0078, gm27_c13_ms=4.111, gm27_c14_ms=4.2204, gm27_c15_ms=4.3374, trim_lo_pct=-18.369, trim_hi_pct=19.135, trim_step_max_pct=2.7721, trim_step_min_pct=2.2525, trim_code=5, gm_ms=3.3432, id_ua=196.93, gm_untrimmed_ms=3.6238
+  row gm, met on the schematic: 3.34322 mS (at least 2.833, at most 3.829) at ff_hot_low
+  row trim_lo, met on the schematic: -18.3694 % (at most -18) at ff_hot_low [the row holds at tt only: for information]
+  row trim_hi, met on the schematic: 19.1354 % (at least 18) at ff_hot_low [the row holds at tt only: for information]
+  row trim_step_max, met on the schematic: 2.77205 % (at most 3) at ff_hot_low [the row holds at tt only: for information]
+  row trim_step_min, met on the schematic: 2.25247 % (at least 1) at ff_hot_low [the row holds at tt only: for information]
 - `signoff sim runs/crossings.toml startup --corner ff_hot_low --at tramp=1u`
-  startup ff_hot_low tramp=1u: icore_ua=219.38, p_total_uw=118.32, p_core_uw=59.231, settle_us=0, idrain_err_pct=-2.3801
-  row power, met on the schematic: 118.317 uW (at most 200) at ff_hot_low tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at ff_hot_low tramp=1u
-  row startup_level, met on the schematic: 219.375 uA (at least 70) at ff_hot_low tramp=1u
-  row power_core, missed on the schematic: 59.2313 uW (at most 50) at ff_hot_low tramp=1u [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0 us (at most 2) at ff_hot_low tramp=1u
+  startup ff_hot_low tramp=1u: icore_ua=219.37, p_total_uw=118.29, p_core_uw=59.205, settle_us=0.00038023, idrain_err_pct=-2.38
+  row power, met on the schematic: 118.289 uW (at most 200) at ff_hot_low tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.00038023 us (at most 10) at ff_hot_low tramp=1u
+  row startup_level, met on the schematic: 219.368 uA (at least 70) at ff_hot_low tramp=1u
+  row power_core, missed on the schematic: 59.2053 uW (at most 50) at ff_hot_low tramp=1u [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00038023 us (at most 2) at ff_hot_low tramp=1u
 - `signoff sim runs/crossings.toml rf --corner ss_bcs`
-  rf ss_bcs: gain_db=12.741, s11_db=-15.628, f0_ghz=2.538, s11_min_ghz=2.518, s11_lo_ghz=2.0566, s11_hi_ghz=3.8618, nf_db=4.8955
-  row gain, met on the schematic: 12.741 dB (at least 8) at ss_bcs
-  row nf, met on the schematic: 4.89549 dB (at most 7.5) at ss_bcs
-  row s11, met on the schematic: -15.6281 dB (at most -10) at ss_bcs
-  row nf_typ, met on the schematic: 4.89549 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
+  rf ss_bcs: gain_db=12.735, s11_db=-14.829, f0_ghz=2.532, s11_min_ghz=2.488, s11_lo_ghz=1.9445, s11_hi_ghz=2.9517, gain_oob_db=-9.6131, f_oob_ghz=3, nf_db=5.2845
+  row gain, met on the schematic: 12.7348 dB (at least 8) at ss_bcs
+  row nf, met on the schematic: 5.28452 dB (at most 7.5) at ss_bcs
+  row s11, met on the schematic: -14.8292 dB (at most -10) at ss_bcs
+  row nf_typ, met on the schematic: 5.28452 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.61313 dB (at most -3) at ss_bcs
 - `signoff sim runs/crossings.toml stab --corner ss_bcs`
-  stab ss_bcs: mu_min=1.0199, delta_max=0.73412, kmin=2.5424, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.54242 (at least 1) at ss_bcs
+  stab ss_bcs: mu_min=1.0201, delta_max=0.83387, kmin=2.6868, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.68677 (at least 1) at ss_bcs
 - `signoff sim runs/crossings.toml gm --corner ss_bcs --samples 0`
-  gm ss_bcs: gm27_c0_ms=2.9118, gm27_c1_ms=2.9779, gm27_c2_ms=3.0493, gm27_c3_ms=3.1226, gm27_c4_ms=3.2069, gm27_c5_ms=3.2891, gm27_c6_ms=3.3786, gm27_c7_ms=3.4712, gm27_c8_ms=3.5654, gm27_c9_ms=3.6458, gm27_c10_ms=3.7308, gm27_c11_ms=3.82, gm27_c12_ms=3.9233, gm27_c13_ms=4.0238, gm27_c14_ms=4.13, gm27_c15_ms=4.2433, trim_lo_pct=-18.332, trim_hi_pct=19.011, trim_step_max_pct=2.7429, trim_step_min_pct=2.2542, trim_code=5, gm_ms=3.196, id_ua=132.9, gm_untrimmed_ms=3.4641
-  row gm, met on the schematic: 3.19603 mS (at least 2.833, at most 3.829) at ss_bcs
-  row trim_lo, met on the schematic: -18.3324 % (at most -18) at ss_bcs
-  row trim_hi, met on the schematic: 19.0106 % (at least 18) at ss_bcs
-  row trim_step_max, met on the schematic: 2.74288 % (at most 3) at ss_bcs
-  row trim_step_min, met on the schematic: 2.25425 % (at least 1) at ss_bcs
+  gm ss_bcs: gm27_c0_ms=2.9115, gm27_c1_ms=2.9776, gm27_c2_ms=3.0489, gm27_c3_ms=3.1222, gm27_c4_ms=3.2065, gm27_c5_ms=3.2886, gm27_c6_ms=3.3781, gm27_c7_ms=3.4708, gm27_c8_ms=3.565, gm27_c9_ms=3.6453, gm27_c10_ms=3.7302, gm27_c11_ms=3.8195, gm27_c12_ms=3.9228, gm27_c13_ms=4.0232, gm27_c14_ms=4.1294, gm27_c15_ms=4.2426, trim_lo_pct=-18.331, trim_hi_pct=19.008, trim_step_max_pct=2.7425, trim_step_min_pct=2.2538, trim_code=5, gm_ms=3.1957, id_ua=132.9, gm_untrimmed_ms=3.4636
+  row gm, met on the schematic: 3.19567 mS (at least 2.833, at most 3.829) at ss_bcs
+  row trim_lo, met on the schematic: -18.3305 % (at most -18) at ss_bcs [the row holds at tt only: for information]
+  row trim_hi, met on the schematic: 19.0078 % (at least 18) at ss_bcs [the row holds at tt only: for information]
+  row trim_step_max, met on the schematic: 2.74251 % (at most 3) at ss_bcs [the row holds at tt only: for information]
+  row trim_step_min, met on the schematic: 2.2538 % (at least 1) at ss_bcs [the row holds at tt only: for information]
 - `signoff sim runs/crossings.toml startup --corner ss_bcs --at tramp=1u`
-  startup ss_bcs tramp=1u: icore_ua=148.32, p_total_uw=80.95, p_core_uw=40.048, settle_us=0.061984, idrain_err_pct=-2.4024
-  row power, met on the schematic: 80.9496 uW (at most 200) at ss_bcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.061984 us (at most 10) at ss_bcs tramp=1u
-  row startup_level, met on the schematic: 148.324 uA (at least 70) at ss_bcs tramp=1u
-  row power_core, met on the schematic: 40.0476 uW (at most 50) at ss_bcs tramp=1u [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.061984 us (at most 2) at ss_bcs tramp=1u
+  startup ss_bcs tramp=1u: icore_ua=148.32, p_total_uw=80.938, p_core_uw=40.036, settle_us=0.061722, idrain_err_pct=-2.4024
+  row power, met on the schematic: 80.9375 uW (at most 200) at ss_bcs tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.0617219 us (at most 10) at ss_bcs tramp=1u
+  row startup_level, met on the schematic: 148.323 uA (at least 70) at ss_bcs tramp=1u
+  row power_core, met on the schematic: 40.0362 uW (at most 50) at ss_bcs tramp=1u [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.0617219 us (at most 2) at ss_bcs tramp=1u
 - `signoff sim runs/crossings.toml rf --corner ff_wcs`
-  rf ff_wcs: gain_db=11.843, s11_db=-15.806, f0_ghz=2.354, s11_min_ghz=2.352, s11_lo_ghz=1.9615, s11_hi_ghz=3.7269, nf_db=6.0627
-  row gain, met on the schematic: 11.8428 dB (at least 8) at ff_wcs
-  row nf, met on the schematic: 6.06271 dB (at most 7.5) at ff_wcs
-  row s11, met on the schematic: -15.8061 dB (at most -10) at ff_wcs
-  row nf_typ, missed on the schematic: 6.06271 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
+  rf ff_wcs: gain_db=11.501, s11_db=-13.52, f0_ghz=2.348, s11_min_ghz=2.323, s11_lo_ghz=1.8668, s11_hi_ghz=2.9687, gain_oob_db=-9.653, f_oob_ghz=2, nf_db=6.4741
+  row gain, met on the schematic: 11.5012 dB (at least 8) at ff_wcs
+  row nf, met on the schematic: 6.47414 dB (at most 7.5) at ff_wcs
+  row s11, met on the schematic: -13.5198 dB (at most -10) at ff_wcs
+  row nf_typ, missed on the schematic: 6.47414 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.65297 dB (at most -3) at ff_wcs
 - `signoff sim runs/crossings.toml stab --corner ff_wcs`
-  stab ff_wcs: mu_min=1.018, delta_max=0.8086, kmin=2.8479, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.84785 (at least 1) at ff_wcs
+  stab ff_wcs: mu_min=1.0179, delta_max=0.87436, kmin=3.0279, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.02791 (at least 1) at ff_wcs
 - `signoff sim runs/crossings.toml gm --corner ff_wcs --samples 0`
-  gm ff_wcs: gm27_c0_ms=2.5707, gm27_c1_ms=2.629, gm27_c2_ms=2.6935, gm27_c3_ms=2.7587, gm27_c4_ms=2.836, gm27_c5_ms=2.9094, gm27_c6_ms=2.9907, gm27_c7_ms=3.074, gm27_c8_ms=3.1583, gm27_c9_ms=3.2302, gm27_c10_ms=3.3072, gm27_c11_ms=3.3874, gm27_c12_ms=3.4822, gm27_c13_ms=3.5728, gm27_c14_ms=3.6698, gm27_c15_ms=3.7725, trim_lo_pct=-18.607, trim_hi_pct=19.446, trim_step_max_pct=2.8026, trim_step_min_pct=2.2691, trim_code=10, gm_ms=3.411, id_ua=202.01, gm_untrimmed_ms=3.2654
-  row gm, met on the schematic: 3.41101 mS (at least 2.833, at most 3.829) at ff_wcs
-  row trim_lo, met on the schematic: -18.6065 % (at most -18) at ff_wcs
-  row trim_hi, met on the schematic: 19.4463 % (at least 18) at ff_wcs
-  row trim_step_max, met on the schematic: 2.80257 % (at most 3) at ff_wcs
-  row trim_step_min, met on the schematic: 2.26906 % (at least 1) at ff_wcs
+  gm ff_wcs: gm27_c0_ms=2.5704, gm27_c1_ms=2.6287, gm27_c2_ms=2.6932, gm27_c3_ms=2.7583, gm27_c4_ms=2.8356, gm27_c5_ms=2.909, gm27_c6_ms=2.9903, gm27_c7_ms=3.0736, gm27_c8_ms=3.1579, gm27_c9_ms=3.2297, gm27_c10_ms=3.3067, gm27_c11_ms=3.3869, gm27_c12_ms=3.4817, gm27_c13_ms=3.5723, gm27_c14_ms=3.6692, gm27_c15_ms=3.7719, trim_lo_pct=-18.605, trim_hi_pct=19.444, trim_step_max_pct=2.8024, trim_step_min_pct=2.2689, trim_code=10, gm_ms=3.4104, id_ua=201.99, gm_untrimmed_ms=3.2648
+  row gm, met on the schematic: 3.41035 mS (at least 2.833, at most 3.829) at ff_wcs
+  row trim_lo, met on the schematic: -18.605 % (at most -18) at ff_wcs [the row holds at tt only: for information]
+  row trim_hi, met on the schematic: 19.4439 % (at least 18) at ff_wcs [the row holds at tt only: for information]
+  row trim_step_max, met on the schematic: 2.80238 % (at most 3) at ff_wcs [the row holds at tt only: for information]
+  row trim_step_min, met on the schematic: 2.26887 % (at least 1) at ff_wcs [the row holds at tt only: for information]
 - `signoff sim runs/crossings.toml startup --corner ff_wcs --at tramp=1u`
-  startup ff_wcs tramp=1u: icore_ua=190.59, p_total_uw=123.15, p_core_uw=62.893, settle_us=0, idrain_err_pct=-2.2651
-  row power, met on the schematic: 123.153 uW (at most 200) at ff_wcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at ff_wcs tramp=1u
-  row startup_level, met on the schematic: 190.585 uA (at least 70) at ff_wcs tramp=1u
-  row power_core, missed on the schematic: 62.893 uW (at most 50) at ff_wcs tramp=1u [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0 us (at most 2) at ff_wcs tramp=1u
+  startup ff_wcs tramp=1u: icore_ua=190.57, p_total_uw=123.13, p_core_uw=62.87, settle_us=0.0036655, idrain_err_pct=-2.2652
+  row power, met on the schematic: 123.129 uW (at most 200) at ff_wcs tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.00366549 us (at most 10) at ff_wcs tramp=1u
+  row startup_level, met on the schematic: 190.571 uA (at least 70) at ff_wcs tramp=1u
+  row power_core, missed on the schematic: 62.8702 uW (at most 50) at ff_wcs tramp=1u [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00366549 us (at most 2) at ff_wcs tramp=1u
 
 ## 2. Start-up with one rail after the other (tdb, tdc: delay of VDDB's, VDDC's ramp; settle_us from the last ramp's end)
 
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0.030892, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0308925 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.0308925 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.027329, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.0273293 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.0273293 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=15`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0.0083792, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00837915 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
-  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
-  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.00837915 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.0065239, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.00652388 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00652388 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0.24064, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.240644 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.240644 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.23911, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.239111 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.239111 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=15`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0.22787, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.227869 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
-  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
-  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.227869 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.22704, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.227036 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.227036 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=0`
-  startup slow tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=15`
-  startup slow tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
-  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
-  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=10u --at tdc=0 --at trim=0`
-  startup slow tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=10u --at tdc=0 --at trim=15`
-  startup slow tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup slow tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
-  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
-  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=1m --at trim=0`
-  startup slow tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=1m --at trim=15`
-  startup slow tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
-  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
-  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=1m --at tdc=0 --at trim=0`
-  startup slow tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.862 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=1m --at tdc=0 --at trim=15`
-  startup slow tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3287 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup slow tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
-  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
-  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0.0017034, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.00170343 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00170343 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=15`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
-  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
-  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
-  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0.00018609, idrain_err_pct=-2.352
+  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.000186086 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.000186086 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
-  startup fast tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=15`
-  startup fast tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
-  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
+  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
-  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
-  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=10u --at trim=0`
-  startup fast tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=10u --at trim=15`
-  startup fast tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
-  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
+  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
-  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
-  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=10u --at tdc=0 --at trim=0`
-  startup fast tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=10u --at tdc=0 --at trim=15`
-  startup fast tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
-  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
+  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
-  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
-  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=1m --at trim=0`
-  startup fast tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=1m --at trim=15`
-  startup fast tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
-  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
+  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
-  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
-  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=1m --at tdc=0 --at trim=0`
-  startup fast tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.666 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=1m --at tdc=0 --at trim=15`
-  startup fast tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
-  row power, met on the schematic: 188.892 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
+  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
-  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
-  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
 
 ## 3. rf and startup at trim codes 0 and 15
 
 - `signoff sim runs/crossings.toml rf --corner tt --at trim=0`
-  rf tt trim=0.0: gain_db=12.549, s11_db=-24.842, f0_ghz=2.438, s11_min_ghz=2.443, s11_lo_ghz=1.9454, s11_hi_ghz=3.7106, nf_db=5.9112
-  row gain, met on the schematic: 12.5494 dB (at least 8) at tt trim=0.0
-  row nf, met on the schematic: 5.91115 dB (at most 7.5) at tt trim=0.0
-  row s11, met on the schematic: -24.8418 dB (at most -10) at tt trim=0.0
-  row nf_typ, missed on the schematic: 5.91115 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
+  rf tt trim=0.0: gain_db=12.435, s11_db=-18.963, f0_ghz=2.433, s11_min_ghz=2.393, s11_lo_ghz=1.8274, s11_hi_ghz=3.0727, gain_oob_db=-10.949, f_oob_ghz=3, nf_db=6.2976
+  row gain, met on the schematic: 12.4352 dB (at least 8) at tt trim=0.0
+  row nf, met on the schematic: 6.29761 dB (at most 7.5) at tt trim=0.0
+  row s11, met on the schematic: -18.963 dB (at most -10) at tt trim=0.0
+  row nf_typ, missed on the schematic: 6.29761 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.949 dB (at most -3) at tt trim=0.0
 - `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=0`
-  startup tt tramp=1u trim=0.0: icore_ua=126.33, p_total_uw=76.303, p_core_uw=37.9, settle_us=0.019499, idrain_err_pct=-2.3658
-  row power, met on the schematic: 76.303 uW (at most 200) at tt tramp=1u trim=0.0
-  row startup, met on the schematic: 0.0194995 us (at most 10) at tt tramp=1u trim=0.0
-  row startup_level, met on the schematic: 126.333 uA (at least 70) at tt tramp=1u trim=0.0
-  row power_core, met on the schematic: 37.8998 uW (at most 50) at tt tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.0194995 us (at most 2) at tt tramp=1u trim=0.0
+  startup tt tramp=1u trim=0.0: icore_ua=126.33, p_total_uw=76.294, p_core_uw=37.891, settle_us=0.018114, idrain_err_pct=-2.3658
+  row power, met on the schematic: 76.2941 uW (at most 200) at tt tramp=1u trim=0.0
+  row startup, met on the schematic: 0.018114 us (at most 10) at tt tramp=1u trim=0.0
+  row startup_level, met on the schematic: 126.331 uA (at least 70) at tt tramp=1u trim=0.0
+  row power_core, met on the schematic: 37.8914 uW (at most 50) at tt tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.018114 us (at most 2) at tt tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml rf --corner tt --at trim=15`
-  rf tt trim=15.0: gain_db=14.744, s11_db=-15.096, f0_ghz=2.443, s11_min_ghz=2.425, s11_lo_ghz=2.1276, s11_hi_ghz=3.7511, nf_db=5.1038
-  row gain, met on the schematic: 14.7436 dB (at least 8) at tt trim=15.0
-  row nf, met on the schematic: 5.10384 dB (at most 7.5) at tt trim=15.0
-  row s11, met on the schematic: -15.0961 dB (at most -10) at tt trim=15.0
-  row nf_typ, met on the schematic: 5.10384 dB (at most 5.5) at tt trim=15.0 [stretch row: gates nothing]
+  rf tt trim=15.0: gain_db=14.562, s11_db=-13.259, f0_ghz=2.436, s11_min_ghz=2.405, s11_lo_ghz=2.0717, s11_hi_ghz=2.7277, gain_oob_db=-11.086, f_oob_ghz=3, nf_db=5.4987
+  row gain, met on the schematic: 14.5616 dB (at least 8) at tt trim=15.0
+  row nf, met on the schematic: 5.49871 dB (at most 7.5) at tt trim=15.0
+  row s11, met on the schematic: -13.2592 dB (at most -10) at tt trim=15.0
+  row nf_typ, met on the schematic: 5.49871 dB (at most 5.5) at tt trim=15.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -11.0857 dB (at most -3) at tt trim=15.0
 - `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=15`
-  startup tt tramp=1u trim=15.0: icore_ua=210.65, p_total_uw=126.8, p_core_uw=63.196, settle_us=0, idrain_err_pct=-2.3845
-  row power, met on the schematic: 126.803 uW (at most 200) at tt tramp=1u trim=15.0
-  row startup, met on the schematic: 0 us (at most 10) at tt tramp=1u trim=15.0
-  row startup_level, met on the schematic: 210.653 uA (at least 70) at tt tramp=1u trim=15.0
-  row power_core, missed on the schematic: 63.1959 uW (at most 50) at tt tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0 us (at most 2) at tt tramp=1u trim=15.0
+  startup tt tramp=1u trim=15.0: icore_ua=210.65, p_total_uw=126.78, p_core_uw=63.173, settle_us=0.0034701, idrain_err_pct=-2.3845
+  row power, met on the schematic: 126.779 uW (at most 200) at tt tramp=1u trim=15.0
+  row startup, met on the schematic: 0.0034701 us (at most 10) at tt tramp=1u trim=15.0
+  row startup_level, met on the schematic: 210.65 uA (at least 70) at tt tramp=1u trim=15.0
+  row power_core, missed on the schematic: 63.1728 uW (at most 50) at tt tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.0034701 us (at most 2) at tt tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml rf --corner slow --at trim=0`
-  rf slow trim=0.0: gain_db=9.7611, s11_db=-24.594, f0_ghz=2.348, s11_min_ghz=2.376, s11_lo_ghz=1.8903, s11_hi_ghz=3.4773, nf_db=5.7228
-  row gain, met on the schematic: 9.76113 dB (at least 8) at slow trim=0.0
-  row nf, met on the schematic: 5.72283 dB (at most 7.5) at slow trim=0.0
-  row s11, met on the schematic: -24.5942 dB (at most -10) at slow trim=0.0
-  row nf_typ, missed on the schematic: 5.72283 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
+  rf slow trim=0.0: gain_db=9.5127, s11_db=-16.655, f0_ghz=2.344, s11_min_ghz=2.303, s11_lo_ghz=1.7724, s11_hi_ghz=2.9688, gain_oob_db=-9.8376, f_oob_ghz=2, nf_db=6.1521
+  row gain, met on the schematic: 9.51269 dB (at least 8) at slow trim=0.0
+  row nf, met on the schematic: 6.15209 dB (at most 7.5) at slow trim=0.0
+  row s11, met on the schematic: -16.6549 dB (at most -10) at slow trim=0.0
+  row nf_typ, missed on the schematic: 6.15209 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.83758 dB (at most -3) at slow trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=0`
-  startup slow tramp=1u trim=0.0: icore_ua=93.195, p_total_uw=50.862, p_core_uw=25.163, settle_us=0.23678, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.862 uW (at most 200) at slow tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.236776 us (at most 10) at slow tramp=1u trim=0.0
-  row startup_level, met on the schematic: 93.1945 uA (at least 70) at slow tramp=1u trim=0.0
-  row power_core, met on the schematic: 25.1625 uW (at most 50) at slow tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.236776 us (at most 2) at slow tramp=1u trim=0.0
+  startup slow tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.23624, idrain_err_pct=-2.368
+  row power, met on the schematic: 50.8572 uW (at most 200) at slow tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.236242 us (at most 10) at slow tramp=1u trim=0.0
+  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tramp=1u trim=0.0
+  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.236242 us (at most 2) at slow tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml rf --corner slow --at trim=15`
-  rf slow trim=15.0: gain_db=12.245, s11_db=-14.317, f0_ghz=2.352, s11_min_ghz=2.344, s11_lo_ghz=1.9864, s11_hi_ghz=3.6452, nf_db=4.8801
-  row gain, met on the schematic: 12.2455 dB (at least 8) at slow trim=15.0
-  row nf, met on the schematic: 4.88007 dB (at most 7.5) at slow trim=15.0
-  row s11, met on the schematic: -14.3174 dB (at most -10) at slow trim=15.0
-  row nf_typ, met on the schematic: 4.88007 dB (at most 5.5) at slow trim=15.0 [stretch row: gates nothing]
+  rf slow trim=15.0: gain_db=11.903, s11_db=-12.411, f0_ghz=2.346, s11_min_ghz=2.319, s11_lo_ghz=1.898, s11_hi_ghz=2.8352, gain_oob_db=-9.5554, f_oob_ghz=2, nf_db=5.3
+  row gain, met on the schematic: 11.9027 dB (at least 8) at slow trim=15.0
+  row nf, met on the schematic: 5.30005 dB (at most 7.5) at slow trim=15.0
+  row s11, met on the schematic: -12.4109 dB (at most -10) at slow trim=15.0
+  row nf_typ, met on the schematic: 5.30005 dB (at most 5.5) at slow trim=15.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.55544 dB (at most -3) at slow trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=15`
-  startup slow tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.329, p_core_uw=41.98, settle_us=0.22532, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3287 uW (at most 200) at slow tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.225321 us (at most 10) at slow tramp=1u trim=15.0
-  row startup_level, met on the schematic: 155.48 uA (at least 70) at slow tramp=1u trim=15.0
-  row power_core, met on the schematic: 41.9797 uW (at most 50) at slow tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.225321 us (at most 2) at slow tramp=1u trim=15.0
+  startup slow tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.22401, idrain_err_pct=-2.3756
+  row power, met on the schematic: 84.3154 uW (at most 200) at slow tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.22401 us (at most 10) at slow tramp=1u trim=15.0
+  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tramp=1u trim=15.0
+  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.22401 us (at most 2) at slow tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml rf --corner fast --at trim=0`
-  rf fast trim=0.0: gain_db=12.094, s11_db=-16.841, f0_ghz=2.54, s11_min_ghz=2.526, s11_lo_ghz=2.0262, s11_hi_ghz=3.9495, nf_db=6.1512
-  row gain, met on the schematic: 12.0942 dB (at least 8) at fast trim=0.0
-  row nf, met on the schematic: 6.15123 dB (at most 7.5) at fast trim=0.0
-  row s11, met on the schematic: -16.8415 dB (at most -10) at fast trim=0.0
-  row nf_typ, missed on the schematic: 6.15123 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
+  rf fast trim=0.0: gain_db=12.135, s11_db=-16.688, f0_ghz=2.534, s11_min_ghz=2.491, s11_lo_ghz=1.9089, s11_hi_ghz=3.1038, gain_oob_db=-9.5549, f_oob_ghz=3, nf_db=6.5257
+  row gain, met on the schematic: 12.1354 dB (at least 8) at fast trim=0.0
+  row nf, met on the schematic: 6.52569 dB (at most 7.5) at fast trim=0.0
+  row s11, met on the schematic: -16.6878 dB (at most -10) at fast trim=0.0
+  row nf_typ, missed on the schematic: 6.52569 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.55485 dB (at most -3) at fast trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=0`
-  startup fast tramp=1u trim=0.0: icore_ua=176.8, p_total_uw=114.67, p_core_uw=58.344, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.666 uW (at most 200) at fast tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tramp=1u trim=0.0
-  row startup_level, met on the schematic: 176.801 uA (at least 70) at fast tramp=1u trim=0.0
-  row power_core, missed on the schematic: 58.3443 uW (at most 50) at fast tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0 us (at most 2) at fast tramp=1u trim=0.0
+  startup fast tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0.0004713, idrain_err_pct=-2.2772
+  row power, met on the schematic: 114.646 uW (at most 200) at fast tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.000471303 us (at most 10) at fast tramp=1u trim=0.0
+  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tramp=1u trim=0.0
+  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.000471303 us (at most 2) at fast tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml rf --corner fast --at trim=15`
-  rf fast trim=15.0: gain_db=13.964, s11_db=-12.547, f0_ghz=2.546, s11_min_ghz=2.518, s11_lo_ghz=2.2942, s11_hi_ghz=3.3231, nf_db=5.4275
-  row gain, met on the schematic: 13.964 dB (at least 8) at fast trim=15.0
-  row nf, met on the schematic: 5.42751 dB (at most 7.5) at fast trim=15.0
-  row s11, met on the schematic: -12.5474 dB (at most -10) at fast trim=15.0
-  row nf_typ, met on the schematic: 5.42751 dB (at most 5.5) at fast trim=15.0 [stretch row: gates nothing]
+  rf fast trim=15.0: gain_db=13.93, s11_db=-11.977, f0_ghz=2.538, s11_min_ghz=2.5, s11_lo_ghz=2.292, s11_hi_ghz=2.6583, gain_oob_db=-9.609, f_oob_ghz=3, nf_db=5.819
+  row gain, met on the schematic: 13.93 dB (at least 8) at fast trim=15.0
+  row nf, met on the schematic: 5.81896 dB (at most 7.5) at fast trim=15.0
+  row s11, met on the schematic: -11.9774 dB (at most -10) at fast trim=15.0
+  row nf_typ, missed on the schematic: 5.81896 dB (at most 5.5) at fast trim=15.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.609 dB (at most -3) at fast trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=15`
-  startup fast tramp=1u trim=15.0: icore_ua=288.26, p_total_uw=188.89, p_core_uw=95.125, settle_us=0, idrain_err_pct=-2.3519
-  row power, met on the schematic: 188.892 uW (at most 200) at fast tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0 us (at most 10) at fast tramp=1u trim=15.0
-  row startup_level, met on the schematic: 288.257 uA (at least 70) at fast tramp=1u trim=15.0
-  row power_core, missed on the schematic: 95.1248 uW (at most 50) at fast tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0 us (at most 2) at fast tramp=1u trim=15.0
+  startup fast tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0.00031073, idrain_err_pct=-2.352
+  row power, met on the schematic: 188.841 uW (at most 200) at fast tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.000310729 us (at most 10) at fast tramp=1u trim=15.0
+  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tramp=1u trim=15.0
+  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.000310729 us (at most 2) at fast tramp=1u trim=15.0
 
-## 4. Code sweep: f0_ghz is the load tank's gain peak, s11_min_ghz the input's S11 minimum (f0 at 2.44 GHz: code 3)
+## 4. Code sweep: f0_ghz is the load tank's gain peak, s11_min_ghz the input's S11 minimum (f0 at 2.44 GHz: code 3), gain_oob_db the highest gain outside 2.0-3.0 GHz less the highest inside (design review R-21), f_oob_ghz where it sits
 
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=0`
-  rf mim_bcs code=0.0: gain_db=8.0534, s11_db=-12.882, f0_ghz=2.723, s11_min_ghz=2.701, s11_lo_ghz=2.1336, nf_db=5.2961
-  row gain, met on the schematic: 8.05344 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.29607 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.8822 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.29607 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
+  rf mim_bcs code=0.0: gain_db=8.3839, s11_db=-13.65, f0_ghz=2.7, s11_min_ghz=2.655, s11_lo_ghz=2.0031, s11_hi_ghz=3.4074, gain_oob_db=-6.8389, f_oob_ghz=3, nf_db=5.5447
+  row gain, met on the schematic: 8.38391 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.54468 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.6498 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.54468 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -6.83893 dB (at most -3) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=1`
-  rf mim_bcs code=1.0: gain_db=9.5493, s11_db=-13.498, f0_ghz=2.657, s11_min_ghz=2.637, s11_lo_ghz=2.1051, nf_db=5.3393
-  row gain, met on the schematic: 9.54934 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.33933 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.4982 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.33933 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
+  rf mim_bcs code=1.0: gain_db=9.8134, s11_db=-14.063, f0_ghz=2.64, s11_min_ghz=2.596, s11_lo_ghz=1.9804, s11_hi_ghz=3.2624, gain_oob_db=-7.9637, f_oob_ghz=3, nf_db=5.6263
+  row gain, met on the schematic: 9.81344 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.62628 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.0635 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.62628 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -7.96371 dB (at most -3) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=2`
-  rf mim_bcs code=2.0: gain_db=10.832, s11_db=-14.438, f0_ghz=2.596, s11_min_ghz=2.578, s11_lo_ghz=2.0797, nf_db=5.5998
-  row gain, met on the schematic: 10.832 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.59983 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.4385 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.59983 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
+  rf mim_bcs code=2.0: gain_db=11.219, s11_db=-14.676, f0_ghz=2.586, s11_min_ghz=2.543, s11_lo_ghz=1.96, s11_hi_ghz=3.1436, gain_oob_db=-8.8354, f_oob_ghz=3, nf_db=5.7157
+  row gain, met on the schematic: 11.2186 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.71575 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.6759 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.71575 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -8.83544 dB (at most -3) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=3`
-  rf mim_bcs code=3.0: gain_db=12.529, s11_db=-15.974, f0_ghz=2.539, s11_min_ghz=2.522, s11_lo_ghz=2.0521, s11_hi_ghz=3.9398, nf_db=5.4344
-  row gain, met on the schematic: 12.5287 dB (at least 8) at mim_bcs code=3.0
-  row nf, met on the schematic: 5.43442 dB (at most 7.5) at mim_bcs code=3.0
-  row s11, met on the schematic: -15.9743 dB (at most -10) at mim_bcs code=3.0
-  row nf_typ, met on the schematic: 5.43442 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
+  rf mim_bcs code=3.0: gain_db=12.54, s11_db=-15.488, f0_ghz=2.533, s11_min_ghz=2.492, s11_lo_ghz=1.9391, s11_hi_ghz=3.0306, gain_oob_db=-9.6003, f_oob_ghz=3, nf_db=5.8108
+  row gain, met on the schematic: 12.54 dB (at least 8) at mim_bcs code=3.0
+  row nf, met on the schematic: 5.81083 dB (at most 7.5) at mim_bcs code=3.0
+  row s11, met on the schematic: -15.4876 dB (at most -10) at mim_bcs code=3.0
+  row nf_typ, missed on the schematic: 5.81083 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.60028 dB (at most -3) at mim_bcs code=3.0
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=4`
-  rf mim_bcs code=4.0: gain_db=12.659, s11_db=-16.61, f0_ghz=2.438, s11_min_ghz=2.425, s11_lo_ghz=2.008, s11_hi_ghz=3.5494, nf_db=5.9721
-  row gain, met on the schematic: 12.6593 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.9721 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -16.6103 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.9721 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
+  rf mim_bcs code=4.0: gain_db=13.412, s11_db=-15.806, f0_ghz=2.484, s11_min_ghz=2.443, s11_lo_ghz=1.9201, s11_hi_ghz=2.9364, gain_oob_db=-10.258, f_oob_ghz=3, nf_db=5.905
+  row gain, met on the schematic: 13.4118 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.90503 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -15.8062 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.90503 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.2579 dB (at most -3) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=5`
-  rf mim_bcs code=5.0: gain_db=12.843, s11_db=-16.751, f0_ghz=2.438, s11_min_ghz=2.424, s11_lo_ghz=2.0071, s11_hi_ghz=3.5412, nf_db=5.89
-  row gain, met on the schematic: 12.843 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.88997 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -16.7509 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.88997 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
+  rf mim_bcs code=5.0: gain_db=13.518, s11_db=-14.806, f0_ghz=2.441, s11_min_ghz=2.4, s11_lo_ghz=1.9018, s11_hi_ghz=2.8503, gain_oob_db=-10.793, f_oob_ghz=3, nf_db=6.0027
+  row gain, met on the schematic: 13.5175 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.0027 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.8059 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.0027 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.7926 dB (at most -3) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=6`
-  rf mim_bcs code=6.0: gain_db=11.969, s11_db=-14.453, f0_ghz=2.358, s11_min_ghz=2.344, s11_lo_ghz=1.9637, s11_hi_ghz=3.2661, nf_db=5.6772
-  row gain, met on the schematic: 11.9691 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.67717 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.4534 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.67717 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
+  rf mim_bcs code=6.0: gain_db=13.001, s11_db=-13.529, f0_ghz=2.405, s11_min_ghz=2.364, s11_lo_ghz=1.8865, s11_hi_ghz=2.7824, gain_oob_db=-10.87, f_oob_ghz=2, nf_db=6.0937
+  row gain, met on the schematic: 13.0009 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.09366 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.5292 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.09366 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.8702 dB (at most -3) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=7`
-  rf mim_bcs code=7.0: gain_db=12.002, s11_db=-14.456, f0_ghz=2.358, s11_min_ghz=2.344, s11_lo_ghz=1.9635, s11_hi_ghz=3.2654, nf_db=5.656
-  row gain, met on the schematic: 12.0019 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.65604 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.4563 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.65604 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
+  rf mim_bcs code=7.0: gain_db=11.981, s11_db=-12.383, f0_ghz=2.366, s11_min_ghz=2.325, s11_lo_ghz=1.8695, s11_hi_ghz=2.7099, gain_oob_db=-9.9849, f_oob_ghz=2, nf_db=6.2017
+  row gain, met on the schematic: 11.9814 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.20175 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.3834 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.20175 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.98493 dB (at most -3) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=0`
-  rf mim_wcs code=0.0: gain_db=12.79, s11_db=-16.269, f0_ghz=2.537, s11_min_ghz=2.531, s11_lo_ghz=2.0517, nf_db=5.2327
-  row gain, met on the schematic: 12.79 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.23272 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -16.2686 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.23272 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
+  rf mim_wcs code=0.0: gain_db=13.264, s11_db=-17.056, f0_ghz=2.516, s11_min_ghz=2.488, s11_lo_ghz=1.9384, s11_hi_ghz=3.3855, gain_oob_db=-10.299, f_oob_ghz=3, nf_db=5.486
+  row gain, met on the schematic: 13.2643 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.48603 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -17.0557 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.48603 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.2991 dB (at most -3) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=1`
-  rf mim_wcs code=1.0: gain_db=13.915, s11_db=-19.072, f0_ghz=2.47, s11_min_ghz=2.465, s11_lo_ghz=2.0203, nf_db=5.3082
-  row gain, met on the schematic: 13.9153 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.30818 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -19.0723 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.30818 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
+  rf mim_wcs code=1.0: gain_db=13.944, s11_db=-17.207, f0_ghz=2.455, s11_min_ghz=2.428, s11_lo_ghz=1.9131, s11_hi_ghz=3.2122, gain_oob_db=-11.009, f_oob_ghz=3, nf_db=5.6077
+  row gain, met on the schematic: 13.9438 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.60774 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -17.2067 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.60774 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -11.0092 dB (at most -3) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=2`
-  rf mim_wcs code=2.0: gain_db=12.925, s11_db=-17.398, f0_ghz=2.409, s11_min_ghz=2.407, s11_lo_ghz=1.9923, nf_db=5.6221
-  row gain, met on the schematic: 12.9251 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.62214 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.3982 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.62214 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
+  rf mim_wcs code=2.0: gain_db=13.176, s11_db=-14.999, f0_ghz=2.4, s11_min_ghz=2.374, s11_lo_ghz=1.8902, s11_hi_ghz=3.0713, gain_oob_db=-10.937, f_oob_ghz=2, nf_db=5.7409
+  row gain, met on the schematic: 13.1759 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.74092 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.9986 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.74092 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.9369 dB (at most -3) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=3`
-  rf mim_wcs code=3.0: gain_db=11.901, s11_db=-15.55, f0_ghz=2.352, s11_min_ghz=2.35, s11_lo_ghz=1.9623, s11_hi_ghz=3.7015, nf_db=5.4725
-  row gain, met on the schematic: 11.9008 dB (at least 8) at mim_wcs code=3.0
-  row nf, met on the schematic: 5.47251 dB (at most 7.5) at mim_wcs code=3.0
-  row s11, met on the schematic: -15.5497 dB (at most -10) at mim_wcs code=3.0
-  row nf_typ, met on the schematic: 5.47251 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
+  rf mim_wcs code=3.0: gain_db=11.564, s11_db=-13.306, f0_ghz=2.347, s11_min_ghz=2.321, s11_lo_ghz=1.8671, s11_hi_ghz=2.9407, gain_oob_db=-9.655, f_oob_ghz=2, nf_db=5.8821
+  row gain, met on the schematic: 11.5642 dB (at least 8) at mim_wcs code=3.0
+  row nf, met on the schematic: 5.88214 dB (at most 7.5) at mim_wcs code=3.0
+  row s11, met on the schematic: -13.3063 dB (at most -10) at mim_wcs code=3.0
+  row nf_typ, missed on the schematic: 5.88214 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.65504 dB (at most -3) at mim_wcs code=3.0
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=4`
-  rf mim_wcs code=4.0: gain_db=7.9841, s11_db=-13.457, f0_ghz=2.252, s11_min_ghz=2.255, s11_lo_ghz=1.914, s11_hi_ghz=3.3132, nf_db=6.1555
-  row gain, missed on the schematic: 7.9841 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.15548 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.4573 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.15548 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
+  rf mim_wcs code=4.0: gain_db=9.8108, s11_db=-12.33, f0_ghz=2.298, s11_min_ghz=2.273, s11_lo_ghz=1.8461, s11_hi_ghz=2.832, gain_oob_db=-8.365, f_oob_ghz=2, nf_db=6.024
+  row gain, met on the schematic: 9.81077 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.02405 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.3301 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.02405 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -8.36495 dB (at most -3) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=5`
-  rf mim_wcs code=5.0: gain_db=8.0638, s11_db=-13.47, f0_ghz=2.252, s11_min_ghz=2.253, s11_lo_ghz=1.9129, s11_hi_ghz=3.3044, nf_db=6.0412
-  row gain, met on the schematic: 8.06384 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.04121 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.4695 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.04121 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
+  rf mim_wcs code=5.0: gain_db=8.279, s11_db=-11.68, f0_ghz=2.255, s11_min_ghz=2.229, s11_lo_ghz=1.8259, s11_hi_ghz=2.734, gain_oob_db=-7.1139, f_oob_ghz=2, nf_db=6.1703
+  row gain, met on the schematic: 8.27895 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.17029 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -11.6798 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.17029 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -7.11388 dB (at most -3) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=6`
-  rf mim_wcs code=6.0: gain_db=5.8527, s11_db=-12.57, f0_ghz=2.171, s11_min_ghz=2.171, s11_lo_ghz=1.8658, s11_hi_ghz=3.0273, nf_db=5.8845
-  row gain, missed on the schematic: 5.85269 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.88447 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.5702 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.88447 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
+  rf mim_wcs code=6.0: gain_db=7.0368, s11_db=-11.216, f0_ghz=2.218, s11_min_ghz=2.192, s11_lo_ghz=1.8088, s11_hi_ghz=2.6557, gain_oob_db=-5.9677, f_oob_ghz=2, nf_db=6.3084
+  row gain, missed on the schematic: 7.03682 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.30843 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -11.2156 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.30843 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -5.96768 dB (at most -3) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=7`
-  rf mim_wcs code=7.0: gain_db=5.8647, s11_db=-12.574, f0_ghz=2.171, s11_min_ghz=2.171, s11_lo_ghz=1.8656, s11_hi_ghz=3.0267, nf_db=5.8549
-  row gain, missed on the schematic: 5.86467 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.85494 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.5739 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.85494 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
+  rf mim_wcs code=7.0: gain_db=5.8234, s11_db=-10.759, f0_ghz=2.179, s11_min_ghz=2.154, s11_lo_ghz=1.7902, s11_hi_ghz=2.5746, gain_oob_db=-4.692, f_oob_ghz=2, nf_db=6.469
+  row gain, missed on the schematic: 5.82338 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.46901 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -10.7587 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.46901 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -4.692 dB (at most -3) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
 
 ## 5. Power-down: EN low through the rails' ramp then cycled (the wake bench), and EN high before the rails
 
 - `signoff sim runs/crossings.toml wake --corner slow`
-  wake slow: standby_ua=0.0011837, standby_vddb_ua=0.0010033, standby_vddc_ua=0.00018041, wake_us=0.5697, wake_level_err_pct=-5.0011e-08, ref_icore_ua=122.35, ref_settle_us=0.23067, wake_c1_us=0.5697, wake_c1_level_err_pct=-2.3546e-08, wake_c2_us=0.56546, wake_c2_level_err_pct=-4.8065e-08, wake_c3_us=0.56588, wake_c3_level_err_pct=-5.0011e-08, standby_s1_ua=0.00040995, standby_s2_ua=0.0011837, standby_s3_ua=0.0011837, standby_s4_ua=0.0011837
-  row standby, met on the schematic: 0.00118373 uA (at most 1) at slow
-  row wake, met on the schematic: 0.5697 us (at most 2) at slow
-  row wake_level, met on the schematic: -5.00106e-08 % (at least -1, at most 1) at slow
+  wake slow: standby_ua=0.0011708, standby_vddb_ua=0.00099622, standby_vddc_ua=0.00017456, wake_us=0.5709, wake_level_err_pct=2.4325e-07, ref_icore_ua=122.35, ref_settle_us=0.23017, wake_c1_us=0.5709, wake_c1_level_err_pct=2.3702e-07, wake_c2_us=0.56727, wake_c2_level_err_pct=2.4325e-07, wake_c3_us=0.56729, wake_c3_level_err_pct=2.2885e-07, standby_s1_ua=0.00041707, standby_s2_ua=0.0011707, standby_s3_ua=0.0011707, standby_s4_ua=0.0011708
+  row standby, met on the schematic: 0.00117078 uA (at most 1) at slow
+  row wake, met on the schematic: 0.570902 us (at most 2) at slow
+  row wake_level, met on the schematic: 2.43246e-07 % (at least -1, at most 1) at slow
 - `signoff sim runs/crossings.toml wake --corner slow --at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`
-  wake slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.00063372, standby_vddb_ua=0.00055451, standby_vddc_ua=7.9215e-05, wake_us=0.57546, wake_level_err_pct=-4.9038e-08, ref_icore_ua=122.35, ref_settle_us=0.2208, wake_c1_us=0.2208, wake_c1_level_err_pct=-4.9038e-08, wake_c2_us=0.57546, wake_c2_level_err_pct=-3.9492e-08, wake_c3_us=0.57545, wake_c3_level_err_pct=-1.7719e-08, wake_c4_us=0.57546, wake_c4_level_err_pct=-4.9038e-08, standby_s1_ua=0.00063335, standby_s2_ua=0.00063372, standby_s3_ua=0.00063335
-  row standby, met on the schematic: 0.000633722 uA (at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake, met on the schematic: 0.575455 us (at most 2) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake_level, met on the schematic: -4.9038e-08 % (at least -1, at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  wake slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.00062683, standby_vddb_ua=0.00055163, standby_vddc_ua=7.5196e-05, wake_us=0.57654, wake_level_err_pct=2.4522e-07, ref_icore_ua=122.35, ref_settle_us=0.21999, wake_c1_us=0.21999, wake_c1_level_err_pct=2.384e-07, wake_c2_us=0.57653, wake_c2_level_err_pct=2.4251e-07, wake_c3_us=0.57654, wake_c3_level_err_pct=2.2205e-07, wake_c4_us=0.57649, wake_c4_level_err_pct=2.4522e-07, standby_s1_ua=0.00062679, standby_s2_ua=0.00062683, standby_s3_ua=0.00062679
+  row standby, met on the schematic: 0.000626832 uA (at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake, met on the schematic: 0.576541 us (at most 2) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake_level, met on the schematic: 2.45224e-07 % (at least -1, at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
 - `signoff sim runs/crossings.toml wake --corner fast`
-  wake fast: standby_ua=0.36204, standby_vddb_ua=0.077931, standby_vddc_ua=0.2841, wake_us=0.17583, wake_level_err_pct=7.0448e-08, ref_icore_ua=228.8, ref_settle_us=0, wake_c1_us=0.17583, wake_c1_level_err_pct=3.4966e-08, wake_c2_us=0.17569, wake_c2_level_err_pct=5.7853e-08, wake_c3_us=0.17572, wake_c3_level_err_pct=7.0448e-08, standby_s1_ua=0.36204, standby_s2_ua=0.36204, standby_s3_ua=0.36204, standby_s4_ua=0.36204
-  row standby, met on the schematic: 0.362036 uA (at most 1) at fast
-  row wake, met on the schematic: 0.175832 us (at most 2) at fast
-  row wake_level, met on the schematic: 7.04482e-08 % (at least -1, at most 1) at fast
+  wake fast: standby_ua=0.39805, standby_vddb_ua=0.077931, standby_vddc_ua=0.32012, wake_us=0.17808, wake_level_err_pct=-2.8011e-08, ref_icore_ua=228.78, ref_settle_us=0.00039931, wake_c1_us=0.17754, wake_c1_level_err_pct=2.1338e-08, wake_c2_us=0.17802, wake_c2_level_err_pct=-2.8011e-08, wake_c3_us=0.17808, wake_c3_level_err_pct=3.3364e-09, standby_s1_ua=0.39805, standby_s2_ua=0.39805, standby_s3_ua=0.39805, standby_s4_ua=0.39805
+  row standby, met on the schematic: 0.398055 uA (at most 1) at fast
+  row wake, met on the schematic: 0.178078 us (at most 2) at fast
+  row wake_level, met on the schematic: -2.80106e-08 % (at least -1, at most 1) at fast
 - `signoff sim runs/crossings.toml wake --corner fast --at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`
-  wake fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.36204, standby_vddb_ua=0.077931, standby_vddc_ua=0.2841, wake_us=0.17575, wake_level_err_pct=4.2972e-08, ref_icore_ua=228.8, ref_settle_us=0, wake_c1_us=0, wake_c1_level_err_pct=4.2972e-08, wake_c2_us=0.17575, wake_c2_level_err_pct=2.1122e-08, wake_c3_us=0.17575, wake_c3_level_err_pct=1.0918e-08, wake_c4_us=0.17575, wake_c4_level_err_pct=3.0595e-08, standby_s1_ua=0.36204, standby_s2_ua=0.36204, standby_s3_ua=0.36204
-  row standby, met on the schematic: 0.362036 uA (at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake, met on the schematic: 0.17575 us (at most 2) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake_level, met on the schematic: 4.29721e-08 % (at least -1, at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  wake fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.39805, standby_vddb_ua=0.077931, standby_vddc_ua=0.32012, wake_us=0.17743, wake_level_err_pct=-1.7502e-08, ref_icore_ua=228.78, ref_settle_us=0.00051126, wake_c1_us=0.00051126, wake_c1_level_err_pct=-2.205e-09, wake_c2_us=0.17743, wake_c2_level_err_pct=-1.6038e-08, wake_c3_us=0.17743, wake_c3_level_err_pct=-1.4558e-08, wake_c4_us=0.17743, wake_c4_level_err_pct=-1.7502e-08, standby_s1_ua=0.39805, standby_s2_ua=0.39805, standby_s3_ua=0.39805
+  row standby, met on the schematic: 0.398055 uA (at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake, met on the schematic: 0.17743 us (at most 2) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake_level, met on the schematic: -1.75017e-08 % (at least -1, at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
 
 ## 6. Stability at every tuning code and at trim codes 0 and 15 (kmin and f_kmin_ghz, mu_min and f_mu_min_ghz; k_ge1_to_ghz: K >= 1 from 0.1 GHz up to there)
 
 - `signoff sim runs/crossings.toml stab --corner tt --at code=0`
-  stab tt code=0.0: mu_min=1.0011, delta_max=0.69763, kmin=1.0787, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.07866 (at least 1) at tt code=0.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=0.0: mu_min=1.0026, delta_max=0.84619, kmin=1.1936, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.19364 (at least 1) at tt code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=1`
-  stab tt code=1.0: mu_min=1.0082, delta_max=0.72373, kmin=1.6251, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.62508 (at least 1) at tt code=1.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=1.0: mu_min=1.0086, delta_max=0.85126, kmin=1.7075, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.7075 (at least 1) at tt code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=2`
-  stab tt code=2.0: mu_min=1.0156, delta_max=0.75053, kmin=2.2928, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.29282 (at least 1) at tt code=2.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=2.0: mu_min=1.0138, delta_max=0.8542, kmin=2.2399, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.23992 (at least 1) at tt code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=3`
-  stab tt code=3.0: mu_min=1.0173, delta_max=0.777, kmin=2.5466, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.54658 (at least 1) at tt code=3.0
+  stab tt code=3.0: mu_min=1.0176, delta_max=0.85759, kmin=2.7181, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.71806 (at least 1) at tt code=3.0
 - `signoff sim runs/crossings.toml stab --corner tt --at code=4`
-  stab tt code=4.0: mu_min=1.0307, delta_max=0.79564, kmin=4.1984, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.19842 (at least 1) at tt code=4.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=4.0: mu_min=1.0206, delta_max=0.86026, kmin=3.1825, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.18251 (at least 1) at tt code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=5`
-  stab tt code=5.0: mu_min=1.0245, delta_max=0.80637, kmin=3.5346, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.53462 (at least 1) at tt code=5.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=5.0: mu_min=1.0227, delta_max=0.86293, kmin=3.5762, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.57624 (at least 1) at tt code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=6`
-  stab tt code=6.0: mu_min=1.0258, delta_max=0.82848, kmin=3.9636, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.96364 (at least 1) at tt code=6.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=6.0: mu_min=1.0244, delta_max=0.86483, kmin=3.9357, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.93573 (at least 1) at tt code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=7`
-  stab tt code=7.0: mu_min=1.0243, delta_max=0.83084, kmin=3.7834, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.78341 (at least 1) at tt code=7.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=7.0: mu_min=1.0258, delta_max=0.86694, kmin=4.3078, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.30781 (at least 1) at tt code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at trim=0`
-  stab tt trim=0.0: mu_min=1.0173, delta_max=0.77627, kmin=2.6012, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.6012 (at least 1) at tt trim=0.0
+  stab tt trim=0.0: mu_min=1.0176, delta_max=0.85575, kmin=2.7868, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.78683 (at least 1) at tt trim=0.0
 - `signoff sim runs/crossings.toml stab --corner tt --at trim=15`
-  stab tt trim=15.0: mu_min=1.0174, delta_max=0.77839, kmin=2.4903, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.49033 (at least 1) at tt trim=15.0
+  stab tt trim=15.0: mu_min=1.0176, delta_max=0.85947, kmin=2.6538, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.65385 (at least 1) at tt trim=15.0
 - `signoff sim runs/crossings.toml stab --corner slow --at code=0`
-  stab slow code=0.0: mu_min=1.0011, delta_max=0.72662, kmin=1.0958, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.09575 (at least 1) at slow code=0.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=0.0: mu_min=1.0024, delta_max=0.86921, kmin=1.208, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.208 (at least 1) at slow code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=1`
-  stab slow code=1.0: mu_min=1.0095, delta_max=0.76189, kmin=1.8683, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.86834 (at least 1) at slow code=1.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=1.0: mu_min=1.0095, delta_max=0.87075, kmin=1.9228, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.92284 (at least 1) at slow code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=2`
-  stab slow code=2.0: mu_min=1.0166, delta_max=0.78522, kmin=2.6514, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.65137 (at least 1) at slow code=2.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=2.0: mu_min=1.0157, delta_max=0.87092, kmin=2.6672, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.66723 (at least 1) at slow code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=3`
-  stab slow code=3.0: mu_min=1.0204, delta_max=0.80615, kmin=3.1815, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.18151 (at least 1) at slow code=3.0
+  stab slow code=3.0: mu_min=1.0203, delta_max=0.87198, kmin=3.3502, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.35023 (at least 1) at slow code=3.0
 - `signoff sim runs/crossings.toml stab --corner slow --at code=4`
-  stab slow code=4.0: mu_min=1.0258, delta_max=0.81715, kmin=3.9967, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.99674 (at least 1) at slow code=4.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=4.0: mu_min=1.0239, delta_max=0.87286, kmin=4.0203, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.02032 (at least 1) at slow code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=5`
-  stab slow code=5.0: mu_min=1.0267, delta_max=0.83078, kmin=4.2967, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.29667 (at least 1) at slow code=5.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=5.0: mu_min=1.0266, delta_max=0.87407, kmin=4.6017, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.60169 (at least 1) at slow code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=6`
-  stab slow code=6.0: mu_min=1.0291, delta_max=0.83834, kmin=4.7936, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.79364 (at least 1) at slow code=6.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=6.0: mu_min=1.0286, delta_max=0.87489, kmin=5.1382, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 5.13815 (at least 1) at slow code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=7`
-  stab slow code=7.0: mu_min=1.0286, delta_max=0.84878, kmin=4.9155, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.91549 (at least 1) at slow code=7.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=7.0: mu_min=1.0303, delta_max=0.87596, kmin=5.6972, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 5.69717 (at least 1) at slow code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at trim=0`
-  stab slow trim=0.0: mu_min=1.0204, delta_max=0.8055, kmin=3.2513, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.2513 (at least 1) at slow trim=0.0
+  stab slow trim=0.0: mu_min=1.0204, delta_max=0.87028, kmin=3.4525, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.45246 (at least 1) at slow trim=0.0
 - `signoff sim runs/crossings.toml stab --corner slow --at trim=15`
-  stab slow trim=15.0: mu_min=1.0204, delta_max=0.80722, kmin=3.11, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.11004 (at least 1) at slow trim=15.0
+  stab slow trim=15.0: mu_min=1.0203, delta_max=0.87375, kmin=3.2544, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.2544 (at least 1) at slow trim=15.0
 - `signoff sim runs/crossings.toml stab --corner fast --at code=0`
-  stab fast code=0.0: mu_min=1.0011, delta_max=0.69752, kmin=1.0628, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.06279 (at least 1) at fast code=0.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=0.0: mu_min=1.0029, delta_max=0.81918, kmin=1.1846, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.1846 (at least 1) at fast code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=1`
-  stab fast code=1.0: mu_min=1.0082, delta_max=0.6975, kmin=1.5115, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.51151 (at least 1) at fast code=1.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=1.0: mu_min=1.0088, delta_max=0.82581, kmin=1.6188, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.61884 (at least 1) at fast code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=2`
-  stab fast code=2.0: mu_min=1.028, delta_max=0.7157, kmin=3.0627, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.06266 (at least 1) at fast code=2.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=2.0: mu_min=1.014, delta_max=0.83005, kmin=2.0699, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.06986 (at least 1) at fast code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=3`
-  stab fast code=3.0: mu_min=1.0176, delta_max=0.73515, kmin=2.3034, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.30336 (at least 1) at fast code=3.0
+  stab fast code=3.0: mu_min=1.0179, delta_max=0.83475, kmin=2.471, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.47098 (at least 1) at fast code=3.0
 - `signoff sim runs/crossings.toml stab --corner fast --at code=4`
-  stab fast code=4.0: mu_min=1.0409, delta_max=0.76982, kmin=4.9149, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.91486 (at least 1) at fast code=4.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=4.0: mu_min=1.0209, delta_max=0.8385, kmin=2.8594, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.85942 (at least 1) at fast code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=5`
-  stab fast code=5.0: mu_min=1.0396, delta_max=0.77162, kmin=4.7881, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.78813 (at least 1) at fast code=5.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=5.0: mu_min=1.023, delta_max=0.84216, kmin=3.1826, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.18256 (at least 1) at fast code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=6`
-  stab fast code=6.0: mu_min=1.0257, delta_max=0.79673, kmin=3.4588, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.45883 (at least 1) at fast code=6.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=6.0: mu_min=1.0247, delta_max=0.8448, kmin=3.4744, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.47441 (at least 1) at fast code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=7`
-  stab fast code=7.0: mu_min=1.0253, delta_max=0.79731, kmin=3.4205, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.42052 (at least 1) at fast code=7.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=7.0: mu_min=1.0261, delta_max=0.84772, kmin=3.7752, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.77518 (at least 1) at fast code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at trim=0`
-  stab fast trim=0.0: mu_min=1.0176, delta_max=0.73372, kmin=2.3566, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.3566 (at least 1) at fast trim=0.0
+  stab fast trim=0.0: mu_min=1.0178, delta_max=0.83293, kmin=2.5228, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.52276 (at least 1) at fast trim=0.0
 - `signoff sim runs/crossings.toml stab --corner fast --at trim=15`
-  stab fast trim=15.0: mu_min=1.0177, delta_max=0.73745, kmin=2.2497, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.24967 (at least 1) at fast trim=15.0
+  stab fast trim=15.0: mu_min=1.0179, delta_max=0.8366, kmin=2.4225, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.42249 (at least 1) at fast trim=15.0
 - `signoff sim runs/crossings.toml stab --corner fast --at code=0 --at fstop=30e9`
-  stab fast code=0.0 fstop=30000000000.0: mu_min=0.99923, delta_max=0.99772, kmin=0.99605, f_kmin_ghz=26.27, f_mu_min_ghz=26.55, k_ge1_to_ghz=21.68
-  row stability, missed on the schematic: 0.996053 (at least 1) at fast code=0.0 fstop=30000000000.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=0.0 fstop=30000000000.0: mu_min=1.0001, delta_max=0.9925, kmin=1.0034, f_kmin_ghz=17.48, f_mu_min_ghz=17.42, k_ge1_to_ghz=30
+  row stability, met on the schematic: 1.00344 (at least 1) at fast code=0.0 fstop=30000000000.0 [away from the design code 3, at which the row holds: for information]
 
 ## 7. The trim against the secondary's DC resistance (xfmr_rsec_scale x 17.1 ohm; trim_code from the search with that transformer, gm_untrimmed_ms at code 8)
 
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=0.5 --samples 0`
-  gm tt xfmr_rsec_scale=0.5: gm27_c0_ms=2.7756, gm27_c1_ms=2.8408, gm27_c2_ms=2.9118, gm27_c3_ms=2.9844, gm27_c4_ms=3.069, gm27_c5_ms=3.1506, gm27_c6_ms=3.2403, gm27_c7_ms=3.3326, gm27_c8_ms=3.4266, gm27_c9_ms=3.507, gm27_c10_ms=3.5924, gm27_c11_ms=3.682, gm27_c12_ms=3.7867, gm27_c13_ms=3.8878, gm27_c14_ms=3.9955, gm27_c15_ms=4.1101, trim_lo_pct=-18.998, trim_hi_pct=19.945, trim_step_max_pct=2.8661, trim_step_min_pct=2.3462, trim_code=7, gm_ms=3.3326, id_ua=165.25, gm_untrimmed_ms=3.4266
-  row gm, met on the schematic: 3.33261 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_lo, met on the schematic: -18.9983 % (at most -18) at tt xfmr_rsec_scale=0.5
-  row trim_hi, met on the schematic: 19.9451 % (at least 18) at tt xfmr_rsec_scale=0.5
-  row trim_step_max, met on the schematic: 2.86613 % (at most 3) at tt xfmr_rsec_scale=0.5
-  row trim_step_min, met on the schematic: 2.34624 % (at least 1) at tt xfmr_rsec_scale=0.5
+  gm tt xfmr_rsec_scale=0.5: gm27_c0_ms=2.7753, gm27_c1_ms=2.8404, gm27_c2_ms=2.9115, gm27_c3_ms=2.984, gm27_c4_ms=3.0686, gm27_c5_ms=3.1502, gm27_c6_ms=3.2398, gm27_c7_ms=3.3322, gm27_c8_ms=3.4261, gm27_c9_ms=3.5065, gm27_c10_ms=3.5919, gm27_c11_ms=3.6814, gm27_c12_ms=3.7861, gm27_c13_ms=3.8872, gm27_c14_ms=3.9949, gm27_c15_ms=4.1094, trim_lo_pct=-18.996, trim_hi_pct=19.942, trim_step_max_pct=2.8657, trim_step_min_pct=2.3459, trim_code=7, gm_ms=3.3322, id_ua=165.25, gm_untrimmed_ms=3.4261
+  row gm, met on the schematic: 3.33216 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.9964 % (at most -18) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_hi, met on the schematic: 19.9422 % (at least 18) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_max, met on the schematic: 2.86574 % (at most 3) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_min, met on the schematic: 2.34587 % (at least 1) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=0.75 --samples 0`
-  gm tt xfmr_rsec_scale=0.75: gm27_c0_ms=2.7396, gm27_c1_ms=2.8032, gm27_c2_ms=2.8725, gm27_c3_ms=2.9432, gm27_c4_ms=3.0257, gm27_c5_ms=3.1052, gm27_c6_ms=3.1924, gm27_c7_ms=3.2822, gm27_c8_ms=3.3735, gm27_c9_ms=3.4516, gm27_c10_ms=3.5345, gm27_c11_ms=3.6214, gm27_c12_ms=3.7229, gm27_c13_ms=3.8208, gm27_c14_ms=3.9251, gm27_c15_ms=4.0358, trim_lo_pct=-18.79, trim_hi_pct=19.632, trim_step_max_pct=2.8217, trim_step_min_pct=2.3143, trim_code=8, gm_ms=3.3735, id_ua=168.56, gm_untrimmed_ms=3.3735
-  row gm, met on the schematic: 3.37353 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
-  row trim_lo, met on the schematic: -18.7904 % (at most -18) at tt xfmr_rsec_scale=0.75
-  row trim_hi, met on the schematic: 19.6323 % (at least 18) at tt xfmr_rsec_scale=0.75
-  row trim_step_max, met on the schematic: 2.82172 % (at most 3) at tt xfmr_rsec_scale=0.75
-  row trim_step_min, met on the schematic: 2.31428 % (at least 1) at tt xfmr_rsec_scale=0.75
+  gm tt xfmr_rsec_scale=0.75: gm27_c0_ms=2.7393, gm27_c1_ms=2.8029, gm27_c2_ms=2.8722, gm27_c3_ms=2.9429, gm27_c4_ms=3.0253, gm27_c5_ms=3.1048, gm27_c6_ms=3.192, gm27_c7_ms=3.2818, gm27_c8_ms=3.3731, gm27_c9_ms=3.4511, gm27_c10_ms=3.534, gm27_c11_ms=3.6209, gm27_c12_ms=3.7223, gm27_c13_ms=3.8203, gm27_c14_ms=3.9245, gm27_c15_ms=4.0352, trim_lo_pct=-18.788, trim_hi_pct=19.629, trim_step_max_pct=2.8213, trim_step_min_pct=2.3139, trim_code=8, gm_ms=3.3731, id_ua=168.56, gm_untrimmed_ms=3.3731
+  row gm, met on the schematic: 3.37307 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.7885 % (at most -18) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  row trim_hi, met on the schematic: 19.6294 % (at least 18) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_max, met on the schematic: 2.82135 % (at most 3) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_min, met on the schematic: 2.31391 % (at least 1) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=1 --samples 0`
-  gm tt xfmr_rsec_scale=1.0: gm27_c0_ms=2.7049, gm27_c1_ms=2.767, gm27_c2_ms=2.8346, gm27_c3_ms=2.9036, gm27_c4_ms=2.984, gm27_c5_ms=3.0614, gm27_c6_ms=3.1464, gm27_c7_ms=3.2338, gm27_c8_ms=3.3227, gm27_c9_ms=3.3986, gm27_c10_ms=3.4791, gm27_c11_ms=3.5635, gm27_c12_ms=3.6619, gm27_c13_ms=3.7569, gm27_c14_ms=3.858, gm27_c15_ms=3.9652, trim_lo_pct=-18.592, trim_hi_pct=19.338, trim_step_max_pct=2.7801, trim_step_min_pct=2.2841, trim_code=8, gm_ms=3.3227, id_ua=165.76, gm_untrimmed_ms=3.3227
-  row gm, met on the schematic: 3.32266 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.0
-  row trim_lo, met on the schematic: -18.5922 % (at most -18) at tt xfmr_rsec_scale=1.0
-  row trim_hi, met on the schematic: 19.3383 % (at least 18) at tt xfmr_rsec_scale=1.0
-  row trim_step_max, met on the schematic: 2.78005 % (at most 3) at tt xfmr_rsec_scale=1.0
-  row trim_step_min, met on the schematic: 2.28405 % (at least 1) at tt xfmr_rsec_scale=1.0
+  gm tt xfmr_rsec_scale=1.0: gm27_c0_ms=2.7046, gm27_c1_ms=2.7667, gm27_c2_ms=2.8343, gm27_c3_ms=2.9033, gm27_c4_ms=2.9837, gm27_c5_ms=3.0611, gm27_c6_ms=3.146, gm27_c7_ms=3.2334, gm27_c8_ms=3.3222, gm27_c9_ms=3.3981, gm27_c10_ms=3.4786, gm27_c11_ms=3.5629, gm27_c12_ms=3.6614, gm27_c13_ms=3.7564, gm27_c14_ms=3.8574, gm27_c15_ms=3.9646, trim_lo_pct=-18.59, trim_hi_pct=19.335, trim_step_max_pct=2.7797, trim_step_min_pct=2.2837, trim_code=8, gm_ms=3.3222, id_ua=165.76, gm_untrimmed_ms=3.3222
+  row gm, met on the schematic: 3.32221 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.0
+  row trim_lo, met on the schematic: -18.5903 % (at most -18) at tt xfmr_rsec_scale=1.0
+  row trim_hi, met on the schematic: 19.3355 % (at least 18) at tt xfmr_rsec_scale=1.0
+  row trim_step_max, met on the schematic: 2.77969 % (at most 3) at tt xfmr_rsec_scale=1.0
+  row trim_step_min, met on the schematic: 2.28369 % (at least 1) at tt xfmr_rsec_scale=1.0
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=1.25 --samples 0`
-  gm tt xfmr_rsec_scale=1.25: gm27_c0_ms=2.6714, gm27_c1_ms=2.732, gm27_c2_ms=2.7981, gm27_c3_ms=2.8654, gm27_c4_ms=2.9439, gm27_c5_ms=3.0194, gm27_c6_ms=3.1022, gm27_c7_ms=3.1873, gm27_c8_ms=3.2738, gm27_c9_ms=3.3477, gm27_c10_ms=3.426, gm27_c11_ms=3.508, gm27_c12_ms=3.6037, gm27_c13_ms=3.6959, gm27_c14_ms=3.7939, gm27_c15_ms=3.8979, trim_lo_pct=-18.403, trim_hi_pct=19.061, trim_step_max_pct=2.7448, trim_step_min_pct=2.2554, trim_code=9, gm_ms=3.3477, id_ua=168.04, gm_untrimmed_ms=3.2738
-  row gm, met on the schematic: 3.34768 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
-  row trim_lo, met on the schematic: -18.4029 % (at most -18) at tt xfmr_rsec_scale=1.25
-  row trim_hi, met on the schematic: 19.0613 % (at least 18) at tt xfmr_rsec_scale=1.25
-  row trim_step_max, met on the schematic: 2.74483 % (at most 3) at tt xfmr_rsec_scale=1.25
-  row trim_step_min, met on the schematic: 2.25539 % (at least 1) at tt xfmr_rsec_scale=1.25
+  gm tt xfmr_rsec_scale=1.25: gm27_c0_ms=2.6711, gm27_c1_ms=2.7317, gm27_c2_ms=2.7978, gm27_c3_ms=2.8651, gm27_c4_ms=2.9436, gm27_c5_ms=3.019, gm27_c6_ms=3.1018, gm27_c7_ms=3.1869, gm27_c8_ms=3.2734, gm27_c9_ms=3.3472, gm27_c10_ms=3.4255, gm27_c11_ms=3.5075, gm27_c12_ms=3.6031, gm27_c13_ms=3.6954, gm27_c14_ms=3.7933, gm27_c15_ms=3.8973, trim_lo_pct=-18.401, trim_hi_pct=19.059, trim_step_max_pct=2.7445, trim_step_min_pct=2.255, trim_code=9, gm_ms=3.3472, id_ua=168.04, gm_untrimmed_ms=3.2734
+  row gm, met on the schematic: 3.34723 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.4011 % (at most -18) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  row trim_hi, met on the schematic: 19.0586 % (at least 18) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_max, met on the schematic: 2.74449 % (at most 3) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_min, met on the schematic: 2.25504 % (at least 1) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=1.5 --samples 0`
-  gm tt xfmr_rsec_scale=1.5: gm27_c0_ms=2.6389, gm27_c1_ms=2.6982, gm27_c2_ms=2.7628, gm27_c3_ms=2.8286, gm27_c4_ms=2.9052, gm27_c5_ms=2.9789, gm27_c6_ms=3.0596, gm27_c7_ms=3.1427, gm27_c8_ms=3.2269, gm27_c9_ms=3.2988, gm27_c10_ms=3.3751, gm27_c11_ms=3.4549, gm27_c12_ms=3.5479, gm27_c13_ms=3.6375, gm27_c14_ms=3.7327, gm27_c15_ms=3.8336, trim_lo_pct=-18.222, trim_hi_pct=18.8, trim_step_max_pct=2.713, trim_step_min_pct=2.2282, trim_code=9, gm_ms=3.2988, id_ua=165.33, gm_untrimmed_ms=3.2269
-  row gm, met on the schematic: 3.29884 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_lo, met on the schematic: -18.222 % (at most -18) at tt xfmr_rsec_scale=1.5
-  row trim_hi, met on the schematic: 18.7997 % (at least 18) at tt xfmr_rsec_scale=1.5
-  row trim_step_max, met on the schematic: 2.71305 % (at most 3) at tt xfmr_rsec_scale=1.5
-  row trim_step_min, met on the schematic: 2.22818 % (at least 1) at tt xfmr_rsec_scale=1.5
+  gm tt xfmr_rsec_scale=1.5: gm27_c0_ms=2.6386, gm27_c1_ms=2.6979, gm27_c2_ms=2.7625, gm27_c3_ms=2.8283, gm27_c4_ms=2.9049, gm27_c5_ms=2.9785, gm27_c6_ms=3.0593, gm27_c7_ms=3.1423, gm27_c8_ms=3.2265, gm27_c9_ms=3.2984, gm27_c10_ms=3.3746, gm27_c11_ms=3.4544, gm27_c12_ms=3.5474, gm27_c13_ms=3.637, gm27_c14_ms=3.7321, gm27_c15_ms=3.833, trim_lo_pct=-18.22, trim_hi_pct=18.797, trim_step_max_pct=2.7127, trim_step_min_pct=2.2278, trim_code=9, gm_ms=3.2984, id_ua=165.33, gm_untrimmed_ms=3.2265
+  row gm, met on the schematic: 3.29839 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.2202 % (at most -18) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_hi, met on the schematic: 18.797 % (at least 18) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_max, met on the schematic: 2.71272 % (at most 3) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_min, met on the schematic: 2.22783 % (at least 1) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
 
 ## Missed rows inside their scope
 
