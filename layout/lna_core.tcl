@@ -18,7 +18,7 @@ set SWL    0.13   ;# bank switch length
 set RDW    5.0    ;# RD (rppd, bar 0) width ...
 set RDL    2.36   ;# ... and length: 5u x 2.36u, 136 ohm
 set CAPU   3.3    ;# unit cap_cmim side (16.9 fF)
-set CLFS   22.1   ;# fixed load cap C_LF side (the load tank at 2.44 GHz at tt, extracted, with the supply leads)
+set CLFS   22.3  ;# fixed load cap C_LF side (the load tank at 2.44 GHz at tt, extracted, with the supply leads)
 set DECU   25.0   ;# VDDC decap unit side, in an array of DECNX x DECNY (45.9 pF for 8 x 6)
 set DECNX  8
 set DECNY  6

@@ -47,13 +47,14 @@ C {lab_pin.sym} 600 -400 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {tune bank of the load tank: four banks in parallel (vector instance, no m),
 LSB step 55 fF (2.2 % of f0), code 3 at tt; codes 0-7 (core_f0, extracted, supply leads): 2.69-2.36 GHz
 at fast (cap_bcs), 2.51-2.17 GHz at slow (cap_wcs)} 400 -470 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CLF model=cap_cmim w=22.1e-6 l=22.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CLF model=cap_cmim w=22.3e-6 l=22.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 1 {name=l22 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1000 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {C_LF cap_cmim 22.1e-6 x 22.1e-6 (0.74 pF): fixed part of the load tank: 3.5 nH resonates at 2.44 GHz
+T {C_LF cap_cmim 22.3e-6 x 22.3e-6 (0.75 pF): fixed part of the load tank: 3.5 nH resonates near 2.44 GHz
 with ~1.2 pF in all at code 3 (the coil's 32 fF, the mixer's 100 fF, M1's drain, the banks, the wiring);
 side chosen on the extracted core with the supply leads and CDEC (rf, tt, code 3): 21.75u put the gain peak at
-2.459 GHz, 22.05u at 2.440, 22.1u at 2.437 GHz; 22.1u keeps code 7 at fast at 2.358 GHz (reach 2.36 GHz)} 1090 -340 0 0 0.22 0.22 {layer=4}
+2.459 GHz, 22.05u at 2.440 GHz, 22.3u at 2.422 GHz; 22.3u keeps code 7 at 2.356 GHz with the MIM at bcs (tt
+devices, reach 2.36 GHz) and code 0 at 2.500 GHz at wcs (reach 2.48 GHz)} 1090 -340 0 0 0.22 0.22 {layer=4}
 T {CB2 CB1 CB0 cap_cmim 21e-6 x 15.9e-6 (0.50 pF each): code lines to VSS. The on switches tie the tanks to
 B2 B1 B0, whose drivers (~1 kohm) then load the tank and add their noise; 0.5 pF (130 ohm at 2.44 GHz)
 shunts them. rf at tt, extracted, C_LF 21.7u: NF 5.562 / 5.491 / 5.483 / 5.480 dB and gain 13.51 / 13.67 /
