@@ -38,30 +38,30 @@ Magic (RC: 1794 wire resistors); the benches hold tuning code 3, trim code 8, no
 
 Outside the target: gain at tt, NF at tt, gain at slow, NF at slow, gain at fast, NF at fast. Locked RF rows not met on RC: gain at tt, nf at tt, gain at slow, nf at slow, gain at fast, nf at fast.
 
-## 6499926
+## 41ad4aa
 
-Commit 6499926 (tree clean) on 2026-12-23, by runs/rc.tcl: lna_core extracted from its layout by
+Commit 41ad4aa (tree clean) on 2026-12-24, by runs/rc.tcl: lna_core extracted from its layout by
 Magic (RC: 2178 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
 
 | corner | figure | C | RC | RC - C | target | locked row on RC |
 |---|---|---|---|---|---|---|
-| tt | gain dB | 13.62 | 12.97 | -0.65 | within 1.0 dB | gain met (at least 8) |
+| tt | gain dB | 13.48 | 12.84 | -0.64 | within 1.0 dB | gain met (at least 8) |
 | tt | NF dB | 5.84 | 6.01 | +0.17 | within 0.5 dB | nf met (at most 7.5) |
-| tt | S11 dB | -15.48 | -15.68 | -0.20 |  | s11 met (at most -10) |
-| tt | f0 GHz | 2.435 | 2.434 | -0.001 |  |  |
-| tt | K min | 2.72 | 4.02 | +1.31 |  | stability met (at least 1) |
+| tt | S11 dB | -15.17 | -15.48 | -0.30 |  | s11 met (at most -10) |
+| tt | f0 GHz | 2.422 | 2.422 | +0.000 |  |  |
+| tt | K min | 2.72 | 4.04 | +1.32 |  | stability met (at least 1) |
 | tt | mu min | 1.02 | 1.03 | +0.01 |  |  |
-| slow | gain dB | 10.84 | 10.33 | -0.50 | within 1.0 dB | gain met (at least 8) |
+| slow | gain dB | 10.41 | 9.93 | -0.47 | within 1.0 dB | gain met (at least 8) |
 | slow | NF dB | 5.66 | 5.84 | +0.18 | within 0.5 dB | nf met (at most 7.5) |
-| slow | S11 dB | -14.31 | -15.32 | -1.02 |  | s11 met (at most -10) |
-| slow | f0 GHz | 2.345 | 2.345 | +0.000 |  |  |
-| slow | K min | 3.35 | 4.86 | +1.51 |  | stability met (at least 1) |
+| slow | S11 dB | -14.18 | -15.18 | -0.99 |  | s11 met (at most -10) |
+| slow | f0 GHz | 2.333 | 2.333 | +0.000 |  |  |
+| slow | K min | 3.35 | 4.87 | +1.51 |  | stability met (at least 1) |
 | slow | mu min | 1.02 | 1.03 | +0.01 |  |  |
-| fast | gain dB | 13.13 | 12.68 | -0.45 | within 1.0 dB | gain met (at least 8) |
+| fast | gain dB | 13.42 | 12.94 | -0.48 | within 1.0 dB | gain met (at least 8) |
 | fast | NF dB | 6.12 | 6.29 | +0.17 | within 0.5 dB | nf met (at most 7.5) |
-| fast | S11 dB | -13.78 | -13.35 | +0.43 |  | s11 met (at most -10) |
-| fast | f0 GHz | 2.536 | 2.535 | -0.001 |  |  |
-| fast | K min | 2.47 | 3.59 | +1.12 |  | stability met (at least 1) |
+| fast | S11 dB | -13.99 | -13.54 | +0.45 |  | s11 met (at most -10) |
+| fast | f0 GHz | 2.523 | 2.523 | +0.000 |  |  |
+| fast | K min | 2.47 | 3.60 | +1.12 |  | stability met (at least 1) |
 | fast | mu min | 1.02 | 1.03 | +0.01 |  |  |
 
 Gain and NF on RC within the target at every corner. Every locked RF row met on RC at every corner.
