@@ -660,7 +660,7 @@ schematic's gain is lower at tt and fast because its load tank sits above the ba
 wiring capacitance the gain peaks at 2.511 / 2.415 / 2.620 GHz, against 2.451 / 2.360 / 2.555 GHz extracted.
 
 The table above is of the old core (3cc56dc) with capacitance only and ideal rails. The redrawn core (commit
-6499926), with the card on each of its 16 extracted fingers and the supply leads in every bench, reads the NF
+41ad4aa), with the card on each of its 16 extracted fingers and the supply leads in every bench, reads the NF
 below: `signoff sim signoff/thaboost.toml rf --corner C` on the schematic (`--schematic`), extracted with
 capacitance only (C) and with `-D parasitics=rc` (RC, runs/rc.md).
 
@@ -712,19 +712,18 @@ next. Seven rf runs at tt on 3cc56dc's RC extraction read gain 5.074-5.100 dB, N
 -15.629 to -15.607 dB. The C-only extraction gave the same cells.spice in three runs. A difference under about
 0.05 dB between two RC runs therefore means nothing.
 
-The redrawn core (commit 6499926, layout of dd19829: the supply leads in every bench, CDEC, M1 on the RF card,
-the RF nets and the tank's loop on top metal; doc/layout.md) keeps its wires' cost inside the target at every
-corner:
+The redrawn core (commit 41ad4aa: the supply leads in every bench, CDEC, M1 on the RF card, the RF nets and the
+tank's loop on top metal; doc/layout.md) keeps its wires' cost inside the target at every corner:
 
 | corner | gain C dB | gain RC dB | RC - C | NF C dB | NF RC dB | RC - C | S11 RC dB | K min RC |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13.62 | 12.97 | -0.65 | 5.84 | 6.01 | +0.17 | -15.68 | 4.02 |
-| slow | 10.84 | 10.33 | -0.50 | 5.66 | 5.84 | +0.18 | -15.32 | 4.86 |
-| fast | 13.13 | 12.68 | -0.45 | 6.12 | 6.29 | +0.17 | -13.35 | 3.59 |
+| tt | 13.48 | 12.84 | -0.64 | 5.84 | 6.01 | +0.17 | -15.48 | 4.04 |
+| slow | 10.41 | 9.93 | -0.47 | 5.66 | 5.84 | +0.18 | -15.18 | 4.87 |
+| fast | 13.42 | 12.94 | -0.48 | 6.12 | 6.29 | +0.17 | -13.54 | 3.60 |
 
 Every locked RF row (gain, NF, S11, K) is met on the RC extraction. The hand count of doc/layout.md puts about
 0.2 ohm in the tank's loop and 0.7-0.8 ohm on each of S, OUT and G at the kit's nominal values; the rest of the
-0.45-0.65 dB lies in what that count leaves out (the contacts and stripes inside M1, each bank unit's own
+0.47-0.64 dB lies in what that count leaves out (the contacts and stripes inside M1, each bank unit's own
 wiring, the secondary bank's return). Magic's extraction here uses the nominal values only.
 
 ## 14. The VDDC decoupling and the supply leads
@@ -785,11 +784,11 @@ takes that back once the core is drawn with CDEC. The band's peak shows the deca
 
 On the schematic the tank's own skirt at 3.0 GHz sets gain_oob_db from m 32 up, not the bump. The row's
 tightest corner is fast, -7.40 dB at m 48. The stretch row nf_typ misses at tt on the schematic with the decap
-and with ideal rails alike (M1's RF card, section 6). On the core redrawn with CDEC (commit 6499926, extracted with capacitance
-only, C_LF re-centred to 22.1u for the leads and the decap: doc/layout.md) the rf bench reads gain 13.62 /
-10.84 / 13.13 dB, NF 5.84 / 5.66 / 6.12 dB and gain_oob_db -11.01 / -9.69 / -9.57 dB at tt / slow / fast
-(`signoff sim signoff/thaboost.toml rf --corner C`, one run a corner); the stab bench with the leads reads kmin
-2.72 / 3.35 / 2.47 and mu_min 1.018 / 1.020 / 1.018. The sizing table above ran with the drive fixture's
+and with ideal rails alike (M1's RF card, section 6). On the core redrawn with CDEC (commit 41ad4aa, extracted with capacitance
+only, C_LF re-chosen at 22.3u for the leads, the decap and the code reach: doc/layout.md) the rf bench reads
+gain 13.48 / 10.41 / 13.42 dB, NF 5.84 / 5.66 / 6.12 dB and gain_oob_db -11.18 / -9.40 / -9.78 dB at tt / slow /
+fast (`signoff sim signoff/thaboost.toml rf --corner C`, one run a corner); the stab bench with the leads reads
+kmin 2.72 / 3.35 / 2.47 and mu_min 1.017 / 1.020 / 1.018. The sizing table above ran with the drive fixture's
 tuning bits as they then were: B0 read 1.6 V at code 3 instead of 1.2 V (doc/failures.md item 62), which moved
 gain and NF by a few hundredths of a dB. Before the redraw, the landed core (no CDEC) read with the
 leads at tt a gain of 7.82 dB, f0 2.173 GHz and gain_oob_db -4.94 dB: under the 8 dB row.

@@ -311,8 +311,10 @@ from the schematic (no layout exists yet) unless marked otherwise.
     trunk drawn up to the stack.
 60. **With the leads and CDEC the load tank sat 0.8 % high.** CDEC's reactance in series with the coil (-j1.42
     ohm) shortens it: at C_LF 21.75u the gain peak read 2.459 GHz at tt (extracted). C_LF 22.05u put it at
-    2.440 GHz, but it left code 7 at fast at 2.361 GHz, above the 2.36 GHz reach. Fix: 22.1u (2.435 GHz at
-    dd19829, code 7 at fast 2.355 GHz); the load_f0 row's band follows the narrower steps (2.315-2.527 GHz).
+    2.440 GHz, but it left code 7 at fast at 2.361 GHz, above the 2.36 GHz reach, and 22.1u left code 7 at
+    2.366 GHz with the MIM at bcs and tt devices (the code sweep once item 62 was mended). Fix: 22.3u (peak at
+    2.422 GHz at tt, code 7 at 2.356 GHz at MIM bcs, 2.345 GHz at fast; commit 41ad4aa); the load_f0 row's band
+    follows the narrower steps (2.317-2.525 GHz).
 61. **The first G path counted about 4.5 ohm.** It had one TopVia2 cut at its pad, one Via1 and one Via2 cut a
     finger and a 2.6 um stack. Fix: Metal2, Metal3 and Metal4 straps stacked over the gate pads, two more Via1
     cuts a finger on a Metal1 stub, the replica's gates on Metal1 risers under those straps, and a 6 um stack.
