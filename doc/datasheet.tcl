@@ -709,7 +709,7 @@ w "- Outside the IP, as bench models (benches/passives.spice): the transformer (
 w "  the load coil (3.5 nH, Q 11.5) and the mixer input (100 fF and 10 kohm behind a DC block)."
 w "- **Supply leads**: every figure here assumes each rail (VDDC and VDDB) reaches its pin from an ideal board rail"
 w "  through 1 nH and 0.5 ohm, a bond wire and its pad (benches/drive.spice). VDDC carries the load tank's RF"
-w "  return: the IP's CDEC closes it, and the lead and CDEC resonate near 0.7 GHz, where the row `gain_oob` holds"
+w "  return: the IP's CDEC closes it, and the supply lead and CDEC resonate near 0.7 GHz, where the row `gain_oob` holds"
 w "  the gain at least 3 dB under the band's. A lead of more inductance moves that bump lower in frequency (not"
 w "  simulated here: every run holds 1 nH)."
 w ""

@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {M1 W 80u L 0.2u ng 16, the kit's RF card (rfmode=1): gm 3.32 mS at 166 uA (gm/Id 20,
 moderate inversion) for Zin = 1/(gm T(1+T)) ~ 50 ohm with T = 2; L 0.2u to match MR;
 16 fingers of 5u keep the card's gate resistance low; NF budget held to this one-device card
-(6.05 / 5.82 / 6.37 dB at tt / slow / fast on the schematic with the leads, doc/design.md section 12)} 90 -340 0 0 0.22 0.22 {layer=4}
+(6.05 / 5.82 / 6.37 dB at tt / slow / fast on the schematic with the supply leads, doc/design.md section 12)} 90 -340 0 0 0.22 0.22 {layer=4}
 C {gm_mirror.sym} -200 -650 0 0 {name=xbias }
 C {lab_pin.sym} -350 -700 0 1 {name=l5 sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} -350 -680 0 1 {name=l6 sig_type=std_logic lab=VDDC}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1500 -330 0 1 {name=l52 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1500 -270 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {CDEC cap_cmim 25u x 25u m 48 (45.9 pF): VDDC to VSS at the load coil's cold end, the tank's RF return
 (1.45 ohm at 2.44 GHz against the 1 nH supply lead's 15 ohm); no series resistor, which would sit in the
-tank's loop; the lead's own 0.5 ohm damps the lead-decap resonance (0.74 GHz)} 1500 -420 0 0 0.22 0.22 {layer=4}
+tank's loop; the supply lead's own 0.5 ohm damps the supply lead-decap resonance (0.74 GHz)} 1500 -420 0 0 0.22 0.22 {layer=4}
 C {iopin.sym} -600 -800 0 0 {name=p30 lab=OUT}
 C {iopin.sym} -600 -775 0 0 {name=p31 lab=G}
 C {iopin.sym} -600 -750 0 0 {name=p32 lab=S}

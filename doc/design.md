@@ -391,7 +391,7 @@ common shift of both (+-20 mV: vsb at a fixed vgs), the drain +-100 mV: 605 DC p
 polynomial (model/fitlib.tcl); and the admittance matrix at 2.44 GHz of the core with its bias block at G, S,
 D, VG and VDDC, with the top's wiring estimates on VG and the bias lines (VG is driven through 1 F, so the
 replica loop holds it at DC as in the LNA; against VG held by a source at its bias the matrix agrees to 6
-digits, one hand run at tt; VDDC is held at the LNA's pin voltage, the lead left off); (3) the gate feed alone
+digits, one hand run at tt; VDDC is held at the LNA's pin voltage, the supply lead left off); (3) the gate feed alone
 at 2.44 GHz at its pins RFIN, G and VG, and the top's wiring on RFIN. The sum of the two matrices over P, G, S,
 D, V, C less the polynomial's own conductances gives the branches (fit::network): between two nodes minus the
 symmetric part, to ground its row's sum; R_G is the branch from G to V, VG's admittance the branch from V to
@@ -427,7 +427,7 @@ run before the change), read gain_err_db 0.0014, the band 0.017 dB and IIP3 -0.8
 of the unpatched figures, it changes what the model does when R_G is small (doc/failures.md item 44).
 
 **VDDC a port of the model, and the supply leads.** Since every bench feeds the rails through a lead (1 nH, 0.5
-ohm; section 14), the tank's RF current returns through CDEC and the lead, not an ideal VDDC. The fit drives the
+ohm; section 14), the tank's RF current returns through CDEC and the supply lead, not an ideal VDDC. The fit drives the
 core's VDDC pin like G, S, D and VG (core.spice; the pin held at its voltage in the LNA), so the matrix gains a
 node C. Its branch to ground is cdec, gdec: 45.4 pF and 0.63 mS at tt, extracted. That is CDEC's 45.9 pF as seen
 at 2.44 GHz (49.9 and 40.9 pF at slow and fast, the cap_cmim corners), and the loss at VDDC, from CDEC, its
@@ -451,15 +451,15 @@ signoff/thaboost.toml model --corner C`, tuning code 3, trim code 8):
 | fast | schematic | 10.238 / 10.238 | 0.0002 / 0.017 | -12.56 / -12.56 | 40.71 pF, 0.550 mS | +0.97 / +1.11 dBm | 2.99 |
 
 The band's error is back near its old size: 0.016-0.020 dB on the extracted core, against 0.013-0.018 dB before
-the leads, and 0.017-0.034 dB on the schematic. At 2.44 GHz the schematic agrees to 0.0002-0.0005 dB. The
-extracted core is off by 0.003-0.006 dB, against 0.0001-0.0005 before the leads, because of what the model leaves
+the supply leads, and 0.017-0.034 dB on the schematic. At 2.44 GHz the schematic agrees to 0.0002-0.0005 dB. The
+extracted core is off by 0.003-0.006 dB, against 0.0001-0.0005 before the supply leads, because of what the model leaves
 out. The largest part is the non-reciprocal admittance at VG, now 26-37 uS on the redrawn core (asym_v_us), with
 VDDC's 7.5-8.6 uS (asym_c_us). At tt, solving the fitted matrices with each part put back (a scratch computation,
 not a bench) gives 0.0034 dB with both left out, 0.0012 dB with VG's put back, and 0 with everything. The model's
 IIP3 comes out at -2.17 / -5.96 / +1.02 dBm at -40 dBm per tone (extracted), 0.6-1.4 dB under the table above.
-The redrawn core, CDEC and the leads all changed since that table, and their shares are not split; at 437c8de,
+The redrawn core, CDEC and the supply leads all changed since that table, and their shares are not split; at 437c8de,
 without the port, it read -2.73 / -6.00 / +1.09 dBm. The iip3 row (at least -18 dBm) keeps 12 dB of margin at
-slow. The transistors' two tones (runs/two-tone.md) are from before the leads and have not been rerun.
+slow. The transistors' two tones (runs/two-tone.md) are from before the supply leads and have not been rerun.
 
 **Why IIP3 sits far above the row (-18 dBm).** M1 runs at gm/Id = 19.8 /V at tt (3.37 mS at 170 uA), in
 moderate inversion, near the bias where the third derivative of the drain current passes through zero: c300 is
@@ -507,7 +507,7 @@ the unpatched LNA; hand runs of the model bench on a patched copy), and was take
 instead of (VSS, ns), which reverses the mutual inductance's sign, so the model's secondary drives the source
 in phase. model_gain catches it at every corner: model gain 7.81 / 4.96 / 7.34 dB against 13.66 / 10.87 /
 13.16 dB, gain_err 5.85 / 5.91 / 5.82 dB (S11 -12.5 / -14.7 / -11.2 dB), hand runs of the model bench on a
-patched copy of 7a39653 (extracted core, the VDDC port and the leads); iip3 stays met (+1.3 / -3.5 / +2.9 dBm).
+patched copy of 7a39653 (extracted core, the VDDC port and the supply leads); iip3 stays met (+1.3 / -3.5 / +2.9 dBm).
 
 ## 9. Power-down on EN (architecture section 5b)
 
@@ -732,8 +732,8 @@ The load coil runs from VDDC to OUT and the tank's capacitors return to VSS, so 
 through whatever feeds VDDC. On a board each rail reaches its pin through a bond wire and its pad, so every bench
 now feeds VDDB and VDDC from the board's ideal rail through 1 nH and 0.5 ohm (benches/drive.spice; the rail
 currents i(vvddb), i(vvddc) are read at the board's source). CDEC in lna_core, cap_cmim 25 um x 25 um, m 48
-(45.9 pF) from VDDC to VSS, closes the tank's loop in the core: 1.42 ohm at 2.44 GHz against the lead's 15.3 ohm.
-It has no series resistor, which would sit in the tank's loop (design review R-18). The lead's own 0.5 ohm damps
+(45.9 pF) from VDDC to VSS, closes the tank's loop in the core: 1.42 ohm at 2.44 GHz against the supply lead's 15.3 ohm.
+It has no series resistor, which would sit in the tank's loop (design review R-18). The supply lead's own 0.5 ohm damps
 the resonance of lead and decap, 1/(2 pi sqrt(1 nH x 45.9 pF)) = 0.74 GHz with a Q near 9. The project's row
 `gain_oob` holds the bump: the highest gain from 0.1 to 2.0 GHz and from 3.0 to 10 GHz, less the highest from
 2.0 to 3.0 GHz, at most -3 dB at every corner (the rf bench's second sweep, 0.1-10 GHz in 10 MHz steps).
@@ -741,7 +741,7 @@ the resonance of lead and decap, 1/(2 pi sqrt(1 nH x 45.9 pF)) = 0.74 GHz with a
 You can see what the decap does in the rf bench run on the schematic at tuning code 3 and trim code 8
 (`signoff sim signoff/thaboost.toml rf --corner C --schematic`, one run a corner). CDEC's m was set on scratch
 copies of lna_core.sch; at m 0 CDEC was removed. The last rows keep m 48 with the rails ideal (drive.spice
-without the leads, a scratch copy). Gain, NF and S11 are at 2.44 GHz. The band's peak and the lead bump (the
+without the supply leads, a scratch copy). Gain, NF and S11 are at 2.44 GHz. The band's peak and the supply lead bump (the
 highest local maximum of the gain under 2 GHz, in dB under the band's peak) are read from each run's rf_oob.txt.
 
 | CDEC | corner | gain (dB) | NF (dB) | S11 (dB) | f0_ghz | gain_oob_db | f_oob_ghz | band peak (dB) | lead bump (dB at GHz) |
@@ -772,7 +772,7 @@ The schematic carries no wire loads, so its tank peaks near 2.51 GHz at tt even 
 2.44 GHz for the extracted core. The gain at 2.44 GHz therefore also shows how far each decap moves f0, and C_LF
 takes that back once the core is drawn with CDEC. The band's peak shows the decap's own cost.
 
-- Without a decap the tank returns through the lead, which adds to the coil: f0 falls by 0.29 GHz at tt and the
+- Without a decap the tank returns through the supply lead, which adds to the coil: f0 falls by 0.29 GHz at tt and the
   gain at slow is 6.03 dB, under the 8 dB row.
 - At m 16 the bump sits at 1.2-1.3 GHz, only 8 dB under the band. The decap's reactance shortens the coil, f0
   rises to 2.75 GHz at fast, and the gain there falls to 6.08 dB.
@@ -785,9 +785,9 @@ takes that back once the core is drawn with CDEC. The band's peak shows the deca
 On the schematic the tank's own skirt at 3.0 GHz sets gain_oob_db from m 32 up, not the bump. The row's
 tightest corner is fast, -7.40 dB at m 48. The stretch row nf_typ misses at tt on the schematic with the decap
 and with ideal rails alike (M1's RF card, section 6). On the core redrawn with CDEC (commit 41ad4aa, extracted with capacitance
-only, C_LF re-chosen at 22.3u for the leads, the decap and the code reach: doc/layout.md) the rf bench reads
+only, C_LF re-chosen at 22.3u for the supply leads, the decap and the code reach: doc/layout.md) the rf bench reads
 gain 13.48 / 10.41 / 13.42 dB, NF 5.84 / 5.66 / 6.12 dB and gain_oob_db -11.18 / -9.40 / -9.78 dB at tt / slow /
-fast (`signoff sim signoff/thaboost.toml rf --corner C`, one run a corner); the stab bench with the leads reads
+fast (`signoff sim signoff/thaboost.toml rf --corner C`, one run a corner); the stab bench with the supply leads reads
 kmin 2.72 / 3.35 / 2.47 and mu_min 1.017 / 1.020 / 1.018. The sizing table above ran with the drive fixture's
 tuning bits as they then were: B0 read 1.6 V at code 3 instead of 1.2 V (doc/failures.md item 62), which moved
 gain and NF by a few hundredths of a dB. Before the redraw, the landed core (no CDEC) read with the

@@ -281,7 +281,7 @@ from the schematic (no layout exists yet) unless marked otherwise.
     Fix: the core redrawn on TopMetal strips with via arrays, the tank's loop closed by CDEC beside C_LF
     (doc/layout.md). At dd19829 it loses 0.45-0.66 dB of gain and 0.17-0.18 dB of NF (runs/rc.md).
 55. **The model had no VDDC port.** Once every bench fed its rails through a supply lead (1 nH, 0.5 ohm) and the
-    core held CDEC, the tank's RF current returned through CDEC and the lead. The model was fitted from blocks
+    core held CDEC, the tank's RF current returned through CDEC and the supply lead. The model was fitted from blocks
     that saw both, but its deck fed VDDC from an ideal source and the fit never read the core's VDDC pin. The
     model's gain at 2.44 GHz, which should agree by construction, was off by 0.142 / 0.740 / 1.186 dB at tt /
     slow / fast on the extracted core, with the band off by up to 1.395 dB (model bench at 437c8de). Fix: the fit
@@ -309,7 +309,7 @@ from the schematic (no layout exists yet) unless marked otherwise.
 59. **MD's source lost its rail.** LVS found VDDC's port short of one source or drain: VDDC's Metal4 trunk
     ended at row B, and the stack up to TopMetal2 and across to CDEC started at the top of the rows. Fix: the
     trunk drawn up to the stack.
-60. **With the leads and CDEC the load tank sat 0.8 % high.** CDEC's reactance in series with the coil (-j1.42
+60. **With the supply leads and CDEC the load tank sat 0.8 % high.** CDEC's reactance in series with the coil (-j1.42
     ohm) shortens it: at C_LF 21.75u the gain peak read 2.459 GHz at tt (extracted). C_LF 22.05u put it at
     2.440 GHz, but it left code 7 at fast at 2.361 GHz, above the 2.36 GHz reach, and 22.1u left code 7 at
     2.366 GHz with the MIM at bcs and tt devices (the code sweep once item 62 was mended). Fix: 22.3u (peak at

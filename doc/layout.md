@@ -139,7 +139,7 @@ extraction uses the nominal values only, so the high-resistance values are count
 ## The load tank: C_LF with the supply leads and CDEC
 
 CDEC's reactance (-j1.42 ohm at 2.44 GHz) in series with the coil shortens it. With C_LF at the landed 21.75 um
-the redrawn core's gain peak sat at 2.459 GHz. C_LF was chosen again on the extracted core with the leads
+the redrawn core's gain peak sat at 2.459 GHz. C_LF was chosen again on the extracted core with the supply leads
 (`signoff sim signoff/thaboost.toml rf --corner tt`, code 3; each point its own layout and schematic):
 
 | C_LF side | 21.75u | 22.05u | 22.1u | 22.2u | 22.3u |
