@@ -103,7 +103,7 @@ model between -40 and -30 dBm). Its planted fault is a slip in the model itself:
 reversed in the Verilog-A, fails `model_gain` at every corner. Compression (runs/two-tone.md): input P1dB -6.61
 dBm at tt, with 0.04 dB of gain expansion before it and OUT at -0.30 to 0.90 V; at slow the gain expands by 0.49
 dB and has not fallen 1 dB when OUT leaves the devices' rating (-0.30 to 1.32 V) at -4 dBm, so no P1dB is quoted
-there. Gain and NF against temperature and supply: runs/sweeps.md (NF 4.97 dB at -20 C to 6.00 dB at 85 C, tt).
+there. Gain and NF against temperature and supply: runs/sweeps.md (NF 5.36 dB at -20 C to 6.42 dB at 85 C, tt).
 
 ## Pins and codes
 

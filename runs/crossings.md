@@ -2,7 +2,7 @@
 
 Recorded runs outside CI, made by `make crossings` (runs/crossings.tcl with runs/crossings.toml, which
 includes signoff/thaboost.toml and adds the crossing corners), on the cells as committed together with this
-file, 3 runs at a time, 2026-12-23, 938 s in all. Each line gives the command, the
+file, 3 runs at a time, 2026-12-24, 1157 s in all. Each line gives the command, the
 figures the bench printed and signoff's verdict on each locked row it feeds (the schematic or extracted
 core as signoff/thaboost.toml says; signoff's own line says which). `signoff sim --corner` judges every row at
 the corner asked for: a row line marked [...] lies outside what the row holds (its own corners, a stretch row,
@@ -16,15 +16,15 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
 ## 1. Each block's shortest bench at the crossings (trim code 8, tuning code 3)
 
 - `signoff sim runs/crossings.toml rf --corner ff_hot_low`
-  rf ff_hot_low: gain_db=12.882, s11_db=-14.278, f0_ghz=2.536, s11_min_ghz=2.493, s11_lo_ghz=2.0257, s11_hi_ghz=2.9001, gain_oob_db=-9.4116, f_oob_ghz=3, nf_db=6.2233
-  row gain, met on the schematic: 12.8822 dB (at least 8) at ff_hot_low
-  row nf, met on the schematic: 6.22335 dB (at most 7.5) at ff_hot_low
-  row s11, met on the schematic: -14.2776 dB (at most -10) at ff_hot_low
-  row nf_typ, missed on the schematic: 6.22335 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.41165 dB (at most -3) at ff_hot_low
+  rf ff_hot_low: gain_db=13.156, s11_db=-14.495, f0_ghz=2.523, s11_min_ghz=2.483, s11_lo_ghz=2.0257, s11_hi_ghz=2.9035, gain_oob_db=-9.6174, f_oob_ghz=3, nf_db=6.2236
+  row gain, met on the schematic: 13.1561 dB (at least 8) at ff_hot_low
+  row nf, met on the schematic: 6.22362 dB (at most 7.5) at ff_hot_low
+  row s11, met on the schematic: -14.4952 dB (at most -10) at ff_hot_low
+  row nf_typ, missed on the schematic: 6.22362 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.61739 dB (at most -3) at ff_hot_low
 - `signoff sim runs/crossings.toml stab --corner ff_hot_low`
-  stab ff_hot_low: mu_min=1.0215, delta_max=0.82873, kmin=2.766, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.76596 (at least 1) at ff_hot_low
+  stab ff_hot_low: mu_min=1.0211, delta_max=0.82912, kmin=2.7686, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.76862 (at least 1) at ff_hot_low
 - `signoff sim runs/crossings.toml gm --corner ff_hot_low --samples 0`
   gm ff_hot_low: gm27_c0_ms=2.972, gm27_c1_ms=3.0391, gm27_c2_ms=3.1122, gm27_c3_ms=3.1871, gm27_c4_ms=3.2734, gm27_c5_ms=3.3577, gm27_c6_ms=3.4496, gm27_c7_ms=3.5452, gm27_c8_ms=3.6407, gm27_c9_ms=3.7227, gm27_c10_ms=3.81, gm27_c11_ms=3.9015, gm27_c12_ms=4.0078, gm27_c13_ms=4.111, gm27_c14_ms=4.2204, gm27_c15_ms=4.3374, trim_lo_pct=-18.369, trim_hi_pct=19.135, trim_step_max_pct=2.7721, trim_step_min_pct=2.2525, trim_code=5, gm_ms=3.3432, id_ua=196.93, gm_untrimmed_ms=3.6238
   row gm, met on the schematic: 3.34322 mS (at least 2.833, at most 3.829) at ff_hot_low
@@ -33,22 +33,22 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
   row trim_step_max, met on the schematic: 2.77205 % (at most 3) at ff_hot_low [the row holds at tt only: for information]
   row trim_step_min, met on the schematic: 2.25247 % (at least 1) at ff_hot_low [the row holds at tt only: for information]
 - `signoff sim runs/crossings.toml startup --corner ff_hot_low --at tramp=1u`
-  startup ff_hot_low tramp=1u: icore_ua=219.37, p_total_uw=118.29, p_core_uw=59.205, settle_us=0.00038023, idrain_err_pct=-2.38
+  startup ff_hot_low tramp=1u: icore_ua=219.37, p_total_uw=118.29, p_core_uw=59.205, settle_us=0.00037666, idrain_err_pct=-2.38
   row power, met on the schematic: 118.289 uW (at most 200) at ff_hot_low tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00038023 us (at most 10) at ff_hot_low tramp=1u
+  row startup, met on the schematic: 0.000376659 us (at most 10) at ff_hot_low tramp=1u
   row startup_level, met on the schematic: 219.368 uA (at least 70) at ff_hot_low tramp=1u
   row power_core, missed on the schematic: 59.2053 uW (at most 50) at ff_hot_low tramp=1u [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.00038023 us (at most 2) at ff_hot_low tramp=1u
+  row startup_budget, met on the schematic: 0.000376659 us (at most 2) at ff_hot_low tramp=1u
 - `signoff sim runs/crossings.toml rf --corner ss_bcs`
-  rf ss_bcs: gain_db=12.735, s11_db=-14.829, f0_ghz=2.532, s11_min_ghz=2.488, s11_lo_ghz=1.9445, s11_hi_ghz=2.9517, gain_oob_db=-9.6131, f_oob_ghz=3, nf_db=5.2845
-  row gain, met on the schematic: 12.7348 dB (at least 8) at ss_bcs
-  row nf, met on the schematic: 5.28452 dB (at most 7.5) at ss_bcs
-  row s11, met on the schematic: -14.8292 dB (at most -10) at ss_bcs
-  row nf_typ, met on the schematic: 5.28452 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.61313 dB (at most -3) at ss_bcs
+  rf ss_bcs: gain_db=13.013, s11_db=-15.024, f0_ghz=2.52, s11_min_ghz=2.478, s11_lo_ghz=1.9447, s11_hi_ghz=2.9547, gain_oob_db=-9.8148, f_oob_ghz=3, nf_db=5.2848
+  row gain, met on the schematic: 13.0134 dB (at least 8) at ss_bcs
+  row nf, met on the schematic: 5.28478 dB (at most 7.5) at ss_bcs
+  row s11, met on the schematic: -15.0236 dB (at most -10) at ss_bcs
+  row nf_typ, met on the schematic: 5.28478 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.81483 dB (at most -3) at ss_bcs
 - `signoff sim runs/crossings.toml stab --corner ss_bcs`
-  stab ss_bcs: mu_min=1.0201, delta_max=0.83387, kmin=2.6868, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.68677 (at least 1) at ss_bcs
+  stab ss_bcs: mu_min=1.0197, delta_max=0.83424, kmin=2.6895, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.68947 (at least 1) at ss_bcs
 - `signoff sim runs/crossings.toml gm --corner ss_bcs --samples 0`
   gm ss_bcs: gm27_c0_ms=2.9115, gm27_c1_ms=2.9776, gm27_c2_ms=3.0489, gm27_c3_ms=3.1222, gm27_c4_ms=3.2065, gm27_c5_ms=3.2886, gm27_c6_ms=3.3781, gm27_c7_ms=3.4708, gm27_c8_ms=3.565, gm27_c9_ms=3.6453, gm27_c10_ms=3.7302, gm27_c11_ms=3.8195, gm27_c12_ms=3.9228, gm27_c13_ms=4.0232, gm27_c14_ms=4.1294, gm27_c15_ms=4.2426, trim_lo_pct=-18.331, trim_hi_pct=19.008, trim_step_max_pct=2.7425, trim_step_min_pct=2.2538, trim_code=5, gm_ms=3.1957, id_ua=132.9, gm_untrimmed_ms=3.4636
   row gm, met on the schematic: 3.19567 mS (at least 2.833, at most 3.829) at ss_bcs
@@ -57,22 +57,22 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
   row trim_step_max, met on the schematic: 2.74251 % (at most 3) at ss_bcs [the row holds at tt only: for information]
   row trim_step_min, met on the schematic: 2.2538 % (at least 1) at ss_bcs [the row holds at tt only: for information]
 - `signoff sim runs/crossings.toml startup --corner ss_bcs --at tramp=1u`
-  startup ss_bcs tramp=1u: icore_ua=148.32, p_total_uw=80.938, p_core_uw=40.036, settle_us=0.061722, idrain_err_pct=-2.4024
+  startup ss_bcs tramp=1u: icore_ua=148.32, p_total_uw=80.938, p_core_uw=40.036, settle_us=0.061718, idrain_err_pct=-2.4024
   row power, met on the schematic: 80.9375 uW (at most 200) at ss_bcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0617219 us (at most 10) at ss_bcs tramp=1u
+  row startup, met on the schematic: 0.0617183 us (at most 10) at ss_bcs tramp=1u
   row startup_level, met on the schematic: 148.323 uA (at least 70) at ss_bcs tramp=1u
   row power_core, met on the schematic: 40.0362 uW (at most 50) at ss_bcs tramp=1u [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.0617219 us (at most 2) at ss_bcs tramp=1u
+  row startup_budget, met on the schematic: 0.0617183 us (at most 2) at ss_bcs tramp=1u
 - `signoff sim runs/crossings.toml rf --corner ff_wcs`
-  rf ff_wcs: gain_db=11.501, s11_db=-13.52, f0_ghz=2.348, s11_min_ghz=2.323, s11_lo_ghz=1.8668, s11_hi_ghz=2.9687, gain_oob_db=-9.653, f_oob_ghz=2, nf_db=6.4741
-  row gain, met on the schematic: 11.5012 dB (at least 8) at ff_wcs
-  row nf, met on the schematic: 6.47414 dB (at most 7.5) at ff_wcs
-  row s11, met on the schematic: -13.5198 dB (at most -10) at ff_wcs
-  row nf_typ, missed on the schematic: 6.47414 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.65297 dB (at most -3) at ff_wcs
+  rf ff_wcs: gain_db=11.074, s11_db=-13.376, f0_ghz=2.335, s11_min_ghz=2.313, s11_lo_ghz=1.867, s11_hi_ghz=2.9709, gain_oob_db=-9.3604, f_oob_ghz=2, nf_db=6.4745
+  row gain, met on the schematic: 11.0737 dB (at least 8) at ff_wcs
+  row nf, met on the schematic: 6.47455 dB (at most 7.5) at ff_wcs
+  row s11, met on the schematic: -13.376 dB (at most -10) at ff_wcs
+  row nf_typ, missed on the schematic: 6.47455 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.36041 dB (at most -3) at ff_wcs
 - `signoff sim runs/crossings.toml stab --corner ff_wcs`
-  stab ff_wcs: mu_min=1.0179, delta_max=0.87436, kmin=3.0279, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.02791 (at least 1) at ff_wcs
+  stab ff_wcs: mu_min=1.0176, delta_max=0.87472, kmin=3.0319, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.03187 (at least 1) at ff_wcs
 - `signoff sim runs/crossings.toml gm --corner ff_wcs --samples 0`
   gm ff_wcs: gm27_c0_ms=2.5704, gm27_c1_ms=2.6287, gm27_c2_ms=2.6932, gm27_c3_ms=2.7583, gm27_c4_ms=2.8356, gm27_c5_ms=2.909, gm27_c6_ms=2.9903, gm27_c7_ms=3.0736, gm27_c8_ms=3.1579, gm27_c9_ms=3.2297, gm27_c10_ms=3.3067, gm27_c11_ms=3.3869, gm27_c12_ms=3.4817, gm27_c13_ms=3.5723, gm27_c14_ms=3.6692, gm27_c15_ms=3.7719, trim_lo_pct=-18.605, trim_hi_pct=19.444, trim_step_max_pct=2.8024, trim_step_min_pct=2.2689, trim_code=10, gm_ms=3.4104, id_ua=201.99, gm_untrimmed_ms=3.2648
   row gm, met on the schematic: 3.41035 mS (at least 2.833, at most 3.829) at ff_wcs
@@ -81,43 +81,43 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
   row trim_step_max, met on the schematic: 2.80238 % (at most 3) at ff_wcs [the row holds at tt only: for information]
   row trim_step_min, met on the schematic: 2.26887 % (at least 1) at ff_wcs [the row holds at tt only: for information]
 - `signoff sim runs/crossings.toml startup --corner ff_wcs --at tramp=1u`
-  startup ff_wcs tramp=1u: icore_ua=190.57, p_total_uw=123.13, p_core_uw=62.87, settle_us=0.0036655, idrain_err_pct=-2.2652
+  startup ff_wcs tramp=1u: icore_ua=190.57, p_total_uw=123.13, p_core_uw=62.87, settle_us=0.003617, idrain_err_pct=-2.2652
   row power, met on the schematic: 123.129 uW (at most 200) at ff_wcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00366549 us (at most 10) at ff_wcs tramp=1u
+  row startup, met on the schematic: 0.00361703 us (at most 10) at ff_wcs tramp=1u
   row startup_level, met on the schematic: 190.571 uA (at least 70) at ff_wcs tramp=1u
   row power_core, missed on the schematic: 62.8702 uW (at most 50) at ff_wcs tramp=1u [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.00366549 us (at most 2) at ff_wcs tramp=1u
+  row startup_budget, met on the schematic: 0.00361703 us (at most 2) at ff_wcs tramp=1u
 
 ## 2. Start-up with one rail after the other (tdb, tdc: delay of VDDB's, VDDC's ramp; settle_us from the last ramp's end)
 
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.027329, idrain_err_pct=-2.368
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.027242, idrain_err_pct=-2.368
   row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0273293 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup, met on the schematic: 0.027242 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
   row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
   row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.0273293 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup_budget, met on the schematic: 0.027242 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=15`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.0065239, idrain_err_pct=-2.3756
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.0045428, idrain_err_pct=-2.3756
   row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00652388 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup, met on the schematic: 0.00454281 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
   row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
   row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.00652388 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup_budget, met on the schematic: 0.00454281 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.23911, idrain_err_pct=-2.368
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.23914, idrain_err_pct=-2.368
   row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.239111 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row startup, met on the schematic: 0.239145 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
   row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
   row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.239111 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row startup_budget, met on the schematic: 0.239145 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=15`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.22704, idrain_err_pct=-2.3756
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.22703, idrain_err_pct=-2.3756
   row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.227036 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row startup, met on the schematic: 0.227031 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
   row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
   row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.227036 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row startup_budget, met on the schematic: 0.227031 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=0`
   startup slow tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0, idrain_err_pct=-2.368
   row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
@@ -175,19 +175,19 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
   row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0.0017034, idrain_err_pct=-2.2772
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0.0017025, idrain_err_pct=-2.2772
   row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00170343 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup, met on the schematic: 0.0017025 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
   row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
   row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.00170343 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup_budget, met on the schematic: 0.0017025 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=15`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0.00018609, idrain_err_pct=-2.352
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0.00018178, idrain_err_pct=-2.352
   row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.000186086 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup, met on the schematic: 0.000181777 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
   row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
   row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.000186086 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup_budget, met on the schematic: 0.000181777 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
   startup fast tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
   row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
@@ -262,323 +262,323 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
 ## 3. rf and startup at trim codes 0 and 15
 
 - `signoff sim runs/crossings.toml rf --corner tt --at trim=0`
-  rf tt trim=0.0: gain_db=12.435, s11_db=-18.963, f0_ghz=2.433, s11_min_ghz=2.393, s11_lo_ghz=1.8274, s11_hi_ghz=3.0727, gain_oob_db=-10.949, f_oob_ghz=3, nf_db=6.2976
-  row gain, met on the schematic: 12.4352 dB (at least 8) at tt trim=0.0
-  row nf, met on the schematic: 6.29761 dB (at most 7.5) at tt trim=0.0
-  row s11, met on the schematic: -18.963 dB (at most -10) at tt trim=0.0
-  row nf_typ, missed on the schematic: 6.29761 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.949 dB (at most -3) at tt trim=0.0
+  rf tt trim=0.0: gain_db=12.276, s11_db=-18.524, f0_ghz=2.42, s11_min_ghz=2.384, s11_lo_ghz=1.8276, s11_hi_ghz=3.0745, gain_oob_db=-11.113, f_oob_ghz=3, nf_db=6.298
+  row gain, met on the schematic: 12.2756 dB (at least 8) at tt trim=0.0
+  row nf, met on the schematic: 6.29796 dB (at most 7.5) at tt trim=0.0
+  row s11, met on the schematic: -18.5245 dB (at most -10) at tt trim=0.0
+  row nf_typ, missed on the schematic: 6.29796 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -11.113 dB (at most -3) at tt trim=0.0
 - `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=0`
-  startup tt tramp=1u trim=0.0: icore_ua=126.33, p_total_uw=76.294, p_core_uw=37.891, settle_us=0.018114, idrain_err_pct=-2.3658
+  startup tt tramp=1u trim=0.0: icore_ua=126.33, p_total_uw=76.294, p_core_uw=37.891, settle_us=0.018133, idrain_err_pct=-2.3658
   row power, met on the schematic: 76.2941 uW (at most 200) at tt tramp=1u trim=0.0
-  row startup, met on the schematic: 0.018114 us (at most 10) at tt tramp=1u trim=0.0
+  row startup, met on the schematic: 0.0181329 us (at most 10) at tt tramp=1u trim=0.0
   row startup_level, met on the schematic: 126.331 uA (at least 70) at tt tramp=1u trim=0.0
   row power_core, met on the schematic: 37.8914 uW (at most 50) at tt tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.018114 us (at most 2) at tt tramp=1u trim=0.0
+  row startup_budget, met on the schematic: 0.0181329 us (at most 2) at tt tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml rf --corner tt --at trim=15`
-  rf tt trim=15.0: gain_db=14.562, s11_db=-13.259, f0_ghz=2.436, s11_min_ghz=2.405, s11_lo_ghz=2.0717, s11_hi_ghz=2.7277, gain_oob_db=-11.086, f_oob_ghz=3, nf_db=5.4987
-  row gain, met on the schematic: 14.5616 dB (at least 8) at tt trim=15.0
-  row nf, met on the schematic: 5.49871 dB (at most 7.5) at tt trim=15.0
-  row s11, met on the schematic: -13.2592 dB (at most -10) at tt trim=15.0
-  row nf_typ, met on the schematic: 5.49871 dB (at most 5.5) at tt trim=15.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -11.0857 dB (at most -3) at tt trim=15.0
+  rf tt trim=15.0: gain_db=14.432, s11_db=-13.013, f0_ghz=2.424, s11_min_ghz=2.394, s11_lo_ghz=2.0706, s11_hi_ghz=2.7283, gain_oob_db=-11.184, f_oob_ghz=2, nf_db=5.499
+  row gain, met on the schematic: 14.432 dB (at least 8) at tt trim=15.0
+  row nf, met on the schematic: 5.49903 dB (at most 7.5) at tt trim=15.0
+  row s11, met on the schematic: -13.0129 dB (at most -10) at tt trim=15.0
+  row nf_typ, met on the schematic: 5.49903 dB (at most 5.5) at tt trim=15.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -11.1836 dB (at most -3) at tt trim=15.0
 - `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=15`
-  startup tt tramp=1u trim=15.0: icore_ua=210.65, p_total_uw=126.78, p_core_uw=63.173, settle_us=0.0034701, idrain_err_pct=-2.3845
+  startup tt tramp=1u trim=15.0: icore_ua=210.65, p_total_uw=126.78, p_core_uw=63.173, settle_us=0.0019936, idrain_err_pct=-2.3845
   row power, met on the schematic: 126.779 uW (at most 200) at tt tramp=1u trim=15.0
-  row startup, met on the schematic: 0.0034701 us (at most 10) at tt tramp=1u trim=15.0
+  row startup, met on the schematic: 0.0019936 us (at most 10) at tt tramp=1u trim=15.0
   row startup_level, met on the schematic: 210.65 uA (at least 70) at tt tramp=1u trim=15.0
   row power_core, missed on the schematic: 63.1728 uW (at most 50) at tt tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.0034701 us (at most 2) at tt tramp=1u trim=15.0
+  row startup_budget, met on the schematic: 0.0019936 us (at most 2) at tt tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml rf --corner slow --at trim=0`
-  rf slow trim=0.0: gain_db=9.5127, s11_db=-16.655, f0_ghz=2.344, s11_min_ghz=2.303, s11_lo_ghz=1.7724, s11_hi_ghz=2.9688, gain_oob_db=-9.8376, f_oob_ghz=2, nf_db=6.1521
-  row gain, met on the schematic: 9.51269 dB (at least 8) at slow trim=0.0
-  row nf, met on the schematic: 6.15209 dB (at most 7.5) at slow trim=0.0
-  row s11, met on the schematic: -16.6549 dB (at most -10) at slow trim=0.0
-  row nf_typ, missed on the schematic: 6.15209 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.83758 dB (at most -3) at slow trim=0.0
+  rf slow trim=0.0: gain_db=9.0729, s11_db=-16.553, f0_ghz=2.331, s11_min_ghz=2.296, s11_lo_ghz=1.7726, s11_hi_ghz=2.97, gain_oob_db=-9.5439, f_oob_ghz=2, nf_db=6.1525
+  row gain, met on the schematic: 9.07293 dB (at least 8) at slow trim=0.0
+  row nf, met on the schematic: 6.15249 dB (at most 7.5) at slow trim=0.0
+  row s11, met on the schematic: -16.5535 dB (at most -10) at slow trim=0.0
+  row nf_typ, missed on the schematic: 6.15249 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.54385 dB (at most -3) at slow trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=0`
-  startup slow tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.23624, idrain_err_pct=-2.368
+  startup slow tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.23618, idrain_err_pct=-2.368
   row power, met on the schematic: 50.8572 uW (at most 200) at slow tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.236242 us (at most 10) at slow tramp=1u trim=0.0
+  row startup, met on the schematic: 0.236176 us (at most 10) at slow tramp=1u trim=0.0
   row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tramp=1u trim=0.0
   row power_core, met on the schematic: 25.158 uW (at most 50) at slow tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.236242 us (at most 2) at slow tramp=1u trim=0.0
+  row startup_budget, met on the schematic: 0.236176 us (at most 2) at slow tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml rf --corner slow --at trim=15`
-  rf slow trim=15.0: gain_db=11.903, s11_db=-12.411, f0_ghz=2.346, s11_min_ghz=2.319, s11_lo_ghz=1.898, s11_hi_ghz=2.8352, gain_oob_db=-9.5554, f_oob_ghz=2, nf_db=5.3
-  row gain, met on the schematic: 11.9027 dB (at least 8) at slow trim=15.0
-  row nf, met on the schematic: 5.30005 dB (at most 7.5) at slow trim=15.0
-  row s11, met on the schematic: -12.4109 dB (at most -10) at slow trim=15.0
-  row nf_typ, met on the schematic: 5.30005 dB (at most 5.5) at slow trim=15.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.55544 dB (at most -3) at slow trim=15.0
+  rf slow trim=15.0: gain_db=11.478, s11_db=-12.289, f0_ghz=2.334, s11_min_ghz=2.309, s11_lo_ghz=1.898, s11_hi_ghz=2.8376, gain_oob_db=-9.2681, f_oob_ghz=2, nf_db=5.3004
+  row gain, met on the schematic: 11.4779 dB (at least 8) at slow trim=15.0
+  row nf, met on the schematic: 5.30042 dB (at most 7.5) at slow trim=15.0
+  row s11, met on the schematic: -12.2888 dB (at most -10) at slow trim=15.0
+  row nf_typ, met on the schematic: 5.30042 dB (at most 5.5) at slow trim=15.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.26811 dB (at most -3) at slow trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=15`
-  startup slow tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.22401, idrain_err_pct=-2.3756
+  startup slow tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.22465, idrain_err_pct=-2.3756
   row power, met on the schematic: 84.3154 uW (at most 200) at slow tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.22401 us (at most 10) at slow tramp=1u trim=15.0
+  row startup, met on the schematic: 0.224645 us (at most 10) at slow tramp=1u trim=15.0
   row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tramp=1u trim=15.0
   row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.22401 us (at most 2) at slow tramp=1u trim=15.0
+  row startup_budget, met on the schematic: 0.224645 us (at most 2) at slow tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml rf --corner fast --at trim=0`
-  rf fast trim=0.0: gain_db=12.135, s11_db=-16.688, f0_ghz=2.534, s11_min_ghz=2.491, s11_lo_ghz=1.9089, s11_hi_ghz=3.1038, gain_oob_db=-9.5549, f_oob_ghz=3, nf_db=6.5257
-  row gain, met on the schematic: 12.1354 dB (at least 8) at fast trim=0.0
-  row nf, met on the schematic: 6.52569 dB (at most 7.5) at fast trim=0.0
-  row s11, met on the schematic: -16.6878 dB (at most -10) at fast trim=0.0
-  row nf_typ, missed on the schematic: 6.52569 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.55485 dB (at most -3) at fast trim=0.0
+  rf fast trim=0.0: gain_db=12.419, s11_db=-16.958, f0_ghz=2.521, s11_min_ghz=2.481, s11_lo_ghz=1.9091, s11_hi_ghz=3.1066, gain_oob_db=-9.7563, f_oob_ghz=3, nf_db=6.526
+  row gain, met on the schematic: 12.4188 dB (at least 8) at fast trim=0.0
+  row nf, met on the schematic: 6.52597 dB (at most 7.5) at fast trim=0.0
+  row s11, met on the schematic: -16.9581 dB (at most -10) at fast trim=0.0
+  row nf_typ, missed on the schematic: 6.52597 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.75635 dB (at most -3) at fast trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=0`
-  startup fast tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0.0004713, idrain_err_pct=-2.2772
+  startup fast tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0.00047135, idrain_err_pct=-2.2772
   row power, met on the schematic: 114.646 uW (at most 200) at fast tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.000471303 us (at most 10) at fast tramp=1u trim=0.0
+  row startup, met on the schematic: 0.000471349 us (at most 10) at fast tramp=1u trim=0.0
   row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tramp=1u trim=0.0
   row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.000471303 us (at most 2) at fast tramp=1u trim=0.0
+  row startup_budget, met on the schematic: 0.000471349 us (at most 2) at fast tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml rf --corner fast --at trim=15`
-  rf fast trim=15.0: gain_db=13.93, s11_db=-11.977, f0_ghz=2.538, s11_min_ghz=2.5, s11_lo_ghz=2.292, s11_hi_ghz=2.6583, gain_oob_db=-9.609, f_oob_ghz=3, nf_db=5.819
-  row gain, met on the schematic: 13.93 dB (at least 8) at fast trim=15.0
-  row nf, met on the schematic: 5.81896 dB (at most 7.5) at fast trim=15.0
-  row s11, met on the schematic: -11.9774 dB (at most -10) at fast trim=15.0
-  row nf_typ, missed on the schematic: 5.81896 dB (at most 5.5) at fast trim=15.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.609 dB (at most -3) at fast trim=15.0
+  rf fast trim=15.0: gain_db=14.212, s11_db=-12.163, f0_ghz=2.525, s11_min_ghz=2.489, s11_lo_ghz=2.2862, s11_hi_ghz=2.6488, gain_oob_db=-9.8138, f_oob_ghz=3, nf_db=5.8192
+  row gain, met on the schematic: 14.2116 dB (at least 8) at fast trim=15.0
+  row nf, met on the schematic: 5.81923 dB (at most 7.5) at fast trim=15.0
+  row s11, met on the schematic: -12.1627 dB (at most -10) at fast trim=15.0
+  row nf_typ, missed on the schematic: 5.81923 dB (at most 5.5) at fast trim=15.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.81376 dB (at most -3) at fast trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=15`
-  startup fast tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0.00031073, idrain_err_pct=-2.352
+  startup fast tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0.00026849, idrain_err_pct=-2.352
   row power, met on the schematic: 188.841 uW (at most 200) at fast tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.000310729 us (at most 10) at fast tramp=1u trim=15.0
+  row startup, met on the schematic: 0.00026849 us (at most 10) at fast tramp=1u trim=15.0
   row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tramp=1u trim=15.0
   row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.000310729 us (at most 2) at fast tramp=1u trim=15.0
+  row startup_budget, met on the schematic: 0.00026849 us (at most 2) at fast tramp=1u trim=15.0
 
 ## 4. Code sweep: f0_ghz is the load tank's gain peak, s11_min_ghz the input's S11 minimum (f0 at 2.44 GHz: code 3), gain_oob_db the highest gain outside 2.0-3.0 GHz less the highest inside (design review R-21), f_oob_ghz where it sits
 
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=0`
-  rf mim_bcs code=0.0: gain_db=8.3839, s11_db=-13.65, f0_ghz=2.7, s11_min_ghz=2.655, s11_lo_ghz=2.0031, s11_hi_ghz=3.4074, gain_oob_db=-6.8389, f_oob_ghz=3, nf_db=5.5447
-  row gain, met on the schematic: 8.38391 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.54468 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.6498 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.54468 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -6.83893 dB (at most -3) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=0.0: gain_db=8.7237, s11_db=-13.711, f0_ghz=2.685, s11_min_ghz=2.643, s11_lo_ghz=2.0034, s11_hi_ghz=3.4123, gain_oob_db=-7.1706, f_oob_ghz=3, nf_db=5.545
+  row gain, met on the schematic: 8.72367 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.54496 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.7112 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.54496 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -7.1706 dB (at most -3) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=1`
-  rf mim_bcs code=1.0: gain_db=9.8134, s11_db=-14.063, f0_ghz=2.64, s11_min_ghz=2.596, s11_lo_ghz=1.9804, s11_hi_ghz=3.2624, gain_oob_db=-7.9637, f_oob_ghz=3, nf_db=5.6263
-  row gain, met on the schematic: 9.81344 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.62628 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.0635 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.62628 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -7.96371 dB (at most -3) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=1.0: gain_db=10.175, s11_db=-14.183, f0_ghz=2.626, s11_min_ghz=2.585, s11_lo_ghz=1.9806, s11_hi_ghz=3.2666, gain_oob_db=-8.2369, f_oob_ghz=3, nf_db=5.6265
+  row gain, met on the schematic: 10.1749 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.62655 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.1827 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.62655 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -8.2369 dB (at most -3) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=2`
-  rf mim_bcs code=2.0: gain_db=11.219, s11_db=-14.676, f0_ghz=2.586, s11_min_ghz=2.543, s11_lo_ghz=1.96, s11_hi_ghz=3.1436, gain_oob_db=-8.8354, f_oob_ghz=3, nf_db=5.7157
-  row gain, met on the schematic: 11.2186 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.71575 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.6759 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.71575 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -8.83544 dB (at most -3) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=2.0: gain_db=11.573, s11_db=-14.878, f0_ghz=2.572, s11_min_ghz=2.532, s11_lo_ghz=1.9602, s11_hi_ghz=3.1473, gain_oob_db=-9.0722, f_oob_ghz=3, nf_db=5.716
+  row gain, met on the schematic: 11.5731 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.71603 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.8782 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.71603 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.07219 dB (at most -3) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=3`
-  rf mim_bcs code=3.0: gain_db=12.54, s11_db=-15.488, f0_ghz=2.533, s11_min_ghz=2.492, s11_lo_ghz=1.9391, s11_hi_ghz=3.0306, gain_oob_db=-9.6003, f_oob_ghz=3, nf_db=5.8108
-  row gain, met on the schematic: 12.54 dB (at least 8) at mim_bcs code=3.0
-  row nf, met on the schematic: 5.81083 dB (at most 7.5) at mim_bcs code=3.0
-  row s11, met on the schematic: -15.4876 dB (at most -10) at mim_bcs code=3.0
-  row nf_typ, missed on the schematic: 5.81083 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.60028 dB (at most -3) at mim_bcs code=3.0
+  rf mim_bcs code=3.0: gain_db=12.822, s11_db=-15.722, f0_ghz=2.521, s11_min_ghz=2.481, s11_lo_ghz=1.9392, s11_hi_ghz=3.0337, gain_oob_db=-9.8025, f_oob_ghz=3, nf_db=5.8111
+  row gain, met on the schematic: 12.8222 dB (at least 8) at mim_bcs code=3.0
+  row nf, met on the schematic: 5.8111 dB (at most 7.5) at mim_bcs code=3.0
+  row s11, met on the schematic: -15.7219 dB (at most -10) at mim_bcs code=3.0
+  row nf_typ, missed on the schematic: 5.8111 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.80248 dB (at most -3) at mim_bcs code=3.0
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=4`
-  rf mim_bcs code=4.0: gain_db=13.412, s11_db=-15.806, f0_ghz=2.484, s11_min_ghz=2.443, s11_lo_ghz=1.9201, s11_hi_ghz=2.9364, gain_oob_db=-10.258, f_oob_ghz=3, nf_db=5.905
-  row gain, met on the schematic: 13.4118 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.90503 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -15.8062 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.90503 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.2579 dB (at most -3) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=4.0: gain_db=13.524, s11_db=-15.791, f0_ghz=2.472, s11_min_ghz=2.434, s11_lo_ghz=1.9203, s11_hi_ghz=2.939, gain_oob_db=-10.434, f_oob_ghz=3, nf_db=5.9053
+  row gain, met on the schematic: 13.5242 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.9053 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -15.7911 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.9053 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.4338 dB (at most -3) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=5`
-  rf mim_bcs code=5.0: gain_db=13.518, s11_db=-14.806, f0_ghz=2.441, s11_min_ghz=2.4, s11_lo_ghz=1.9018, s11_hi_ghz=2.8503, gain_oob_db=-10.793, f_oob_ghz=3, nf_db=6.0027
-  row gain, met on the schematic: 13.5175 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.0027 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.8059 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.0027 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.7926 dB (at most -3) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=5.0: gain_db=13.424, s11_db=-14.567, f0_ghz=2.43, s11_min_ghz=2.391, s11_lo_ghz=1.902, s11_hi_ghz=2.8525, gain_oob_db=-10.946, f_oob_ghz=3, nf_db=6.003
+  row gain, met on the schematic: 13.4244 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.00297 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.5673 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.00297 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.946 dB (at most -3) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=6`
-  rf mim_bcs code=6.0: gain_db=13.001, s11_db=-13.529, f0_ghz=2.405, s11_min_ghz=2.364, s11_lo_ghz=1.8865, s11_hi_ghz=2.7824, gain_oob_db=-10.87, f_oob_ghz=2, nf_db=6.0937
-  row gain, met on the schematic: 13.0009 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.09366 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.5292 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.09366 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.8702 dB (at most -3) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=6.0: gain_db=12.764, s11_db=-13.317, f0_ghz=2.394, s11_min_ghz=2.356, s11_lo_ghz=1.8867, s11_hi_ghz=2.7842, gain_oob_db=-10.649, f_oob_ghz=2, nf_db=6.0939
+  row gain, met on the schematic: 12.7636 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.09393 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.3167 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.09393 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.6495 dB (at most -3) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=7`
-  rf mim_bcs code=7.0: gain_db=11.981, s11_db=-12.383, f0_ghz=2.366, s11_min_ghz=2.325, s11_lo_ghz=1.8695, s11_hi_ghz=2.7099, gain_oob_db=-9.9849, f_oob_ghz=2, nf_db=6.2017
-  row gain, met on the schematic: 11.9814 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.20175 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.3834 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.20175 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.98493 dB (at most -3) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=7.0: gain_db=11.662, s11_db=-12.259, f0_ghz=2.356, s11_min_ghz=2.317, s11_lo_ghz=1.8696, s11_hi_ghz=2.7114, gain_oob_db=-9.7572, f_oob_ghz=2, nf_db=6.202
+  row gain, met on the schematic: 11.6624 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.20202 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.2592 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.20202 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.75717 dB (at most -3) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=0`
-  rf mim_wcs code=0.0: gain_db=13.264, s11_db=-17.056, f0_ghz=2.516, s11_min_ghz=2.488, s11_lo_ghz=1.9384, s11_hi_ghz=3.3855, gain_oob_db=-10.299, f_oob_ghz=3, nf_db=5.486
-  row gain, met on the schematic: 13.2643 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.48603 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.0557 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.48603 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.2991 dB (at most -3) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=0.0: gain_db=13.574, s11_db=-17.449, f0_ghz=2.5, s11_min_ghz=2.476, s11_lo_ghz=1.9386, s11_hi_ghz=3.389, gain_oob_db=-10.533, f_oob_ghz=3, nf_db=5.4864
+  row gain, met on the schematic: 13.5742 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.48645 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -17.4491 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.48645 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.5332 dB (at most -3) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=1`
-  rf mim_wcs code=1.0: gain_db=13.944, s11_db=-17.207, f0_ghz=2.455, s11_min_ghz=2.428, s11_lo_ghz=1.9131, s11_hi_ghz=3.2122, gain_oob_db=-11.009, f_oob_ghz=3, nf_db=5.6077
-  row gain, met on the schematic: 13.9438 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.60774 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.2067 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.60774 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -11.0092 dB (at most -3) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=1.0: gain_db=13.899, s11_db=-16.93, f0_ghz=2.44, s11_min_ghz=2.416, s11_lo_ghz=1.9133, s11_hi_ghz=3.2152, gain_oob_db=-11.207, f_oob_ghz=3, nf_db=5.6082
+  row gain, met on the schematic: 13.8987 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.60815 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -16.9299 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.60815 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -11.2068 dB (at most -3) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=2`
-  rf mim_wcs code=2.0: gain_db=13.176, s11_db=-14.999, f0_ghz=2.4, s11_min_ghz=2.374, s11_lo_ghz=1.8902, s11_hi_ghz=3.0713, gain_oob_db=-10.937, f_oob_ghz=2, nf_db=5.7409
-  row gain, met on the schematic: 13.1759 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.74092 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.9986 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.74092 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.9369 dB (at most -3) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=2.0: gain_db=12.842, s11_db=-14.684, f0_ghz=2.386, s11_min_ghz=2.363, s11_lo_ghz=1.8904, s11_hi_ghz=3.0739, gain_oob_db=-10.653, f_oob_ghz=2, nf_db=5.7413
+  row gain, met on the schematic: 12.8416 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.74132 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.6835 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.74132 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.6535 dB (at most -3) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=3`
-  rf mim_wcs code=3.0: gain_db=11.564, s11_db=-13.306, f0_ghz=2.347, s11_min_ghz=2.321, s11_lo_ghz=1.8671, s11_hi_ghz=2.9407, gain_oob_db=-9.655, f_oob_ghz=2, nf_db=5.8821
-  row gain, met on the schematic: 11.5642 dB (at least 8) at mim_wcs code=3.0
-  row nf, met on the schematic: 5.88214 dB (at most 7.5) at mim_wcs code=3.0
-  row s11, met on the schematic: -13.3063 dB (at most -10) at mim_wcs code=3.0
-  row nf_typ, missed on the schematic: 5.88214 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.65504 dB (at most -3) at mim_wcs code=3.0
+  rf mim_wcs code=3.0: gain_db=11.135, s11_db=-13.169, f0_ghz=2.335, s11_min_ghz=2.312, s11_lo_ghz=1.8673, s11_hi_ghz=2.9429, gain_oob_db=-9.363, f_oob_ghz=2, nf_db=5.8825
+  row gain, met on the schematic: 11.1349 dB (at least 8) at mim_wcs code=3.0
+  row nf, met on the schematic: 5.88254 dB (at most 7.5) at mim_wcs code=3.0
+  row s11, met on the schematic: -13.1692 dB (at most -10) at mim_wcs code=3.0
+  row nf_typ, missed on the schematic: 5.88254 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.363 dB (at most -3) at mim_wcs code=3.0
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=4`
-  rf mim_wcs code=4.0: gain_db=9.8108, s11_db=-12.33, f0_ghz=2.298, s11_min_ghz=2.273, s11_lo_ghz=1.8461, s11_hi_ghz=2.832, gain_oob_db=-8.365, f_oob_ghz=2, nf_db=6.024
-  row gain, met on the schematic: 9.81077 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.02405 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.3301 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.02405 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -8.36495 dB (at most -3) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=4.0: gain_db=9.3937, s11_db=-12.278, f0_ghz=2.287, s11_min_ghz=2.264, s11_lo_ghz=1.8462, s11_hi_ghz=2.834, gain_oob_db=-8.0635, f_oob_ghz=2, nf_db=6.0244
+  row gain, met on the schematic: 9.39371 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.02445 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.2781 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.02445 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -8.06347 dB (at most -3) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=5`
-  rf mim_wcs code=5.0: gain_db=8.279, s11_db=-11.68, f0_ghz=2.255, s11_min_ghz=2.229, s11_lo_ghz=1.8259, s11_hi_ghz=2.734, gain_oob_db=-7.1139, f_oob_ghz=2, nf_db=6.1703
-  row gain, met on the schematic: 8.27895 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.17029 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -11.6798 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.17029 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -7.11388 dB (at most -3) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=5.0: gain_db=7.9009, s11_db=-11.661, f0_ghz=2.244, s11_min_ghz=2.221, s11_lo_ghz=1.826, s11_hi_ghz=2.7357, gain_oob_db=-6.8061, f_oob_ghz=2, nf_db=6.1707
+  row gain, missed on the schematic: 7.90095 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.17069 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -11.6608 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.17069 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -6.80614 dB (at most -3) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=6`
-  rf mim_wcs code=6.0: gain_db=7.0368, s11_db=-11.216, f0_ghz=2.218, s11_min_ghz=2.192, s11_lo_ghz=1.8088, s11_hi_ghz=2.6557, gain_oob_db=-5.9677, f_oob_ghz=2, nf_db=6.3084
-  row gain, missed on the schematic: 7.03682 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.30843 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -11.2156 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.30843 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -5.96768 dB (at most -3) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=6.0: gain_db=6.6961, s11_db=-11.21, f0_ghz=2.207, s11_min_ghz=2.185, s11_lo_ghz=1.8089, s11_hi_ghz=2.6572, gain_oob_db=-5.651, f_oob_ghz=2, nf_db=6.3088
+  row gain, missed on the schematic: 6.69612 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.30882 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -11.2096 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.30882 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -5.65097 dB (at most -3) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=7`
-  rf mim_wcs code=7.0: gain_db=5.8234, s11_db=-10.759, f0_ghz=2.179, s11_min_ghz=2.154, s11_lo_ghz=1.7902, s11_hi_ghz=2.5746, gain_oob_db=-4.692, f_oob_ghz=2, nf_db=6.469
-  row gain, missed on the schematic: 5.82338 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.46901 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -10.7587 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.46901 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -4.692 dB (at most -3) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=7.0: gain_db=5.5196, s11_db=-10.759, f0_ghz=2.169, s11_min_ghz=2.146, s11_lo_ghz=1.7901, s11_hi_ghz=2.5758, gain_oob_db=-4.3729, f_oob_ghz=2, nf_db=6.4694
+  row gain, missed on the schematic: 5.51956 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.46939 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -10.7592 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.46939 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -4.37292 dB (at most -3) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
 
 ## 5. Power-down: EN low through the rails' ramp then cycled (the wake bench), and EN high before the rails
 
 - `signoff sim runs/crossings.toml wake --corner slow`
-  wake slow: standby_ua=0.0011708, standby_vddb_ua=0.00099622, standby_vddc_ua=0.00017456, wake_us=0.5709, wake_level_err_pct=2.4325e-07, ref_icore_ua=122.35, ref_settle_us=0.23017, wake_c1_us=0.5709, wake_c1_level_err_pct=2.3702e-07, wake_c2_us=0.56727, wake_c2_level_err_pct=2.4325e-07, wake_c3_us=0.56729, wake_c3_level_err_pct=2.2885e-07, standby_s1_ua=0.00041707, standby_s2_ua=0.0011707, standby_s3_ua=0.0011707, standby_s4_ua=0.0011708
-  row standby, met on the schematic: 0.00117078 uA (at most 1) at slow
-  row wake, met on the schematic: 0.570902 us (at most 2) at slow
-  row wake_level, met on the schematic: 2.43246e-07 % (at least -1, at most 1) at slow
+  wake slow: standby_ua=0.0011707, standby_vddb_ua=0.00099622, standby_vddc_ua=0.00017453, wake_us=0.57104, wake_level_err_pct=2.9423e-07, ref_icore_ua=122.35, ref_settle_us=0.22977, wake_c1_us=0.57104, wake_c1_level_err_pct=2.9423e-07, wake_c2_us=0.56742, wake_c2_level_err_pct=2.4519e-07, wake_c3_us=0.56737, wake_c3_level_err_pct=2.8177e-07, standby_s1_ua=0.0004171, standby_s2_ua=0.0011707, standby_s3_ua=0.0011707, standby_s4_ua=0.0011707
+  row standby, met on the schematic: 0.00117075 uA (at most 1) at slow
+  row wake, met on the schematic: 0.571043 us (at most 2) at slow
+  row wake_level, met on the schematic: 2.9423e-07 % (at least -1, at most 1) at slow
 - `signoff sim runs/crossings.toml wake --corner slow --at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`
-  wake slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.00062683, standby_vddb_ua=0.00055163, standby_vddc_ua=7.5196e-05, wake_us=0.57654, wake_level_err_pct=2.4522e-07, ref_icore_ua=122.35, ref_settle_us=0.21999, wake_c1_us=0.21999, wake_c1_level_err_pct=2.384e-07, wake_c2_us=0.57653, wake_c2_level_err_pct=2.4251e-07, wake_c3_us=0.57654, wake_c3_level_err_pct=2.2205e-07, wake_c4_us=0.57649, wake_c4_level_err_pct=2.4522e-07, standby_s1_ua=0.00062679, standby_s2_ua=0.00062683, standby_s3_ua=0.00062679
-  row standby, met on the schematic: 0.000626832 uA (at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake, met on the schematic: 0.576541 us (at most 2) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake_level, met on the schematic: 2.45224e-07 % (at least -1, at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  wake slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.00062681, standby_vddb_ua=0.00055164, standby_vddc_ua=7.5173e-05, wake_us=0.57654, wake_level_err_pct=2.956e-07, ref_icore_ua=122.35, ref_settle_us=0.22014, wake_c1_us=0.22014, wake_c1_level_err_pct=2.8606e-07, wake_c2_us=0.57654, wake_c2_level_err_pct=2.956e-07, wake_c3_us=0.57654, wake_c3_level_err_pct=2.8331e-07, wake_c4_us=0.57654, wake_c4_level_err_pct=2.4848e-07, standby_s1_ua=0.00062676, standby_s2_ua=0.00062681, standby_s3_ua=0.00062676
+  row standby, met on the schematic: 0.000626809 uA (at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake, met on the schematic: 0.576543 us (at most 2) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake_level, met on the schematic: 2.95603e-07 % (at least -1, at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
 - `signoff sim runs/crossings.toml wake --corner fast`
-  wake fast: standby_ua=0.39805, standby_vddb_ua=0.077931, standby_vddc_ua=0.32012, wake_us=0.17808, wake_level_err_pct=-2.8011e-08, ref_icore_ua=228.78, ref_settle_us=0.00039931, wake_c1_us=0.17754, wake_c1_level_err_pct=2.1338e-08, wake_c2_us=0.17802, wake_c2_level_err_pct=-2.8011e-08, wake_c3_us=0.17808, wake_c3_level_err_pct=3.3364e-09, standby_s1_ua=0.39805, standby_s2_ua=0.39805, standby_s3_ua=0.39805, standby_s4_ua=0.39805
+  wake fast: standby_ua=0.39805, standby_vddb_ua=0.077931, standby_vddc_ua=0.32012, wake_us=0.17714, wake_level_err_pct=2.4157e-08, ref_icore_ua=228.78, ref_settle_us=0.0016793, wake_c1_us=0.17713, wake_c1_level_err_pct=-1.9786e-08, wake_c2_us=0.17714, wake_c2_level_err_pct=2.4157e-08, wake_c3_us=0.17713, wake_c3_level_err_pct=-1.0526e-08, standby_s1_ua=0.39805, standby_s2_ua=0.39805, standby_s3_ua=0.39805, standby_s4_ua=0.39805
   row standby, met on the schematic: 0.398055 uA (at most 1) at fast
-  row wake, met on the schematic: 0.178078 us (at most 2) at fast
-  row wake_level, met on the schematic: -2.80106e-08 % (at least -1, at most 1) at fast
+  row wake, met on the schematic: 0.177143 us (at most 2) at fast
+  row wake_level, met on the schematic: 2.41569e-08 % (at least -1, at most 1) at fast
 - `signoff sim runs/crossings.toml wake --corner fast --at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`
-  wake fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.39805, standby_vddb_ua=0.077931, standby_vddc_ua=0.32012, wake_us=0.17743, wake_level_err_pct=-1.7502e-08, ref_icore_ua=228.78, ref_settle_us=0.00051126, wake_c1_us=0.00051126, wake_c1_level_err_pct=-2.205e-09, wake_c2_us=0.17743, wake_c2_level_err_pct=-1.6038e-08, wake_c3_us=0.17743, wake_c3_level_err_pct=-1.4558e-08, wake_c4_us=0.17743, wake_c4_level_err_pct=-1.7502e-08, standby_s1_ua=0.39805, standby_s2_ua=0.39805, standby_s3_ua=0.39805
+  wake fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.39805, standby_vddb_ua=0.077931, standby_vddc_ua=0.32012, wake_us=0.1774, wake_level_err_pct=1.3152e-08, ref_icore_ua=228.78, ref_settle_us=0.00050653, wake_c1_us=0.00050653, wake_c1_level_err_pct=1.3152e-08, wake_c2_us=0.1774, wake_c2_level_err_pct=-3.6566e-09, wake_c3_us=0.1774, wake_c3_level_err_pct=1.4451e-09, wake_c4_us=0.1774, wake_c4_level_err_pct=2.612e-09, standby_s1_ua=0.39805, standby_s2_ua=0.39805, standby_s3_ua=0.39805
   row standby, met on the schematic: 0.398055 uA (at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake, met on the schematic: 0.17743 us (at most 2) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake_level, met on the schematic: -1.75017e-08 % (at least -1, at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake, met on the schematic: 0.177403 us (at most 2) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake_level, met on the schematic: 1.31522e-08 % (at least -1, at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
 
 ## 6. Stability at every tuning code and at trim codes 0 and 15 (kmin and f_kmin_ghz, mu_min and f_mu_min_ghz; k_ge1_to_ghz: K >= 1 from 0.1 GHz up to there)
 
 - `signoff sim runs/crossings.toml stab --corner tt --at code=0`
-  stab tt code=0.0: mu_min=1.0026, delta_max=0.84619, kmin=1.1936, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.19364 (at least 1) at tt code=0.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=0.0: mu_min=1.0026, delta_max=0.84623, kmin=1.197, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.197 (at least 1) at tt code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=1`
-  stab tt code=1.0: mu_min=1.0086, delta_max=0.85126, kmin=1.7075, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.7075 (at least 1) at tt code=1.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=1.0: mu_min=1.0084, delta_max=0.85142, kmin=1.7108, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.71083 (at least 1) at tt code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=2`
-  stab tt code=2.0: mu_min=1.0138, delta_max=0.8542, kmin=2.2399, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.23992 (at least 1) at tt code=2.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=2.0: mu_min=1.0135, delta_max=0.85447, kmin=2.2432, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.24324 (at least 1) at tt code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=3`
-  stab tt code=3.0: mu_min=1.0176, delta_max=0.85759, kmin=2.7181, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.71806 (at least 1) at tt code=3.0
+  stab tt code=3.0: mu_min=1.0172, delta_max=0.85793, kmin=2.7213, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.72134 (at least 1) at tt code=3.0
 - `signoff sim runs/crossings.toml stab --corner tt --at code=4`
-  stab tt code=4.0: mu_min=1.0206, delta_max=0.86026, kmin=3.1825, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.18251 (at least 1) at tt code=4.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=4.0: mu_min=1.0202, delta_max=0.86065, kmin=3.1858, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.18584 (at least 1) at tt code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=5`
-  stab tt code=5.0: mu_min=1.0227, delta_max=0.86293, kmin=3.5762, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.57624 (at least 1) at tt code=5.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=5.0: mu_min=1.0223, delta_max=0.86334, kmin=3.5795, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.57954 (at least 1) at tt code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=6`
-  stab tt code=6.0: mu_min=1.0244, delta_max=0.86483, kmin=3.9357, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.93573 (at least 1) at tt code=6.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=6.0: mu_min=1.0239, delta_max=0.86526, kmin=3.939, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.93899 (at least 1) at tt code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=7`
-  stab tt code=7.0: mu_min=1.0258, delta_max=0.86694, kmin=4.3078, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.30781 (at least 1) at tt code=7.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=7.0: mu_min=1.0253, delta_max=0.86738, kmin=4.311, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.31104 (at least 1) at tt code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at trim=0`
-  stab tt trim=0.0: mu_min=1.0176, delta_max=0.85575, kmin=2.7868, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.78683 (at least 1) at tt trim=0.0
+  stab tt trim=0.0: mu_min=1.0172, delta_max=0.85608, kmin=2.7902, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.79024 (at least 1) at tt trim=0.0
 - `signoff sim runs/crossings.toml stab --corner tt --at trim=15`
-  stab tt trim=15.0: mu_min=1.0176, delta_max=0.85947, kmin=2.6538, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.65385 (at least 1) at tt trim=15.0
+  stab tt trim=15.0: mu_min=1.0172, delta_max=0.85981, kmin=2.657, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.65701 (at least 1) at tt trim=15.0
 - `signoff sim runs/crossings.toml stab --corner slow --at code=0`
-  stab slow code=0.0: mu_min=1.0024, delta_max=0.86921, kmin=1.208, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.208 (at least 1) at slow code=0.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=0.0: mu_min=1.0024, delta_max=0.86924, kmin=1.2121, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.21209 (at least 1) at slow code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=1`
-  stab slow code=1.0: mu_min=1.0095, delta_max=0.87075, kmin=1.9228, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.92284 (at least 1) at slow code=1.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=1.0: mu_min=1.0093, delta_max=0.87095, kmin=1.9269, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.92692 (at least 1) at slow code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=2`
-  stab slow code=2.0: mu_min=1.0157, delta_max=0.87092, kmin=2.6672, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.66723 (at least 1) at slow code=2.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=2.0: mu_min=1.0154, delta_max=0.87124, kmin=2.6713, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.67131 (at least 1) at slow code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=3`
-  stab slow code=3.0: mu_min=1.0203, delta_max=0.87198, kmin=3.3502, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.35023 (at least 1) at slow code=3.0
+  stab slow code=3.0: mu_min=1.0199, delta_max=0.87239, kmin=3.3543, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.35429 (at least 1) at slow code=3.0
 - `signoff sim runs/crossings.toml stab --corner slow --at code=4`
-  stab slow code=4.0: mu_min=1.0239, delta_max=0.87286, kmin=4.0203, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.02032 (at least 1) at slow code=4.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=4.0: mu_min=1.0234, delta_max=0.87332, kmin=4.0244, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.02445 (at least 1) at slow code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=5`
-  stab slow code=5.0: mu_min=1.0266, delta_max=0.87407, kmin=4.6017, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.60169 (at least 1) at slow code=5.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=5.0: mu_min=1.026, delta_max=0.87456, kmin=4.6058, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.6058 (at least 1) at slow code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=6`
-  stab slow code=6.0: mu_min=1.0286, delta_max=0.87489, kmin=5.1382, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 5.13815 (at least 1) at slow code=6.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=6.0: mu_min=1.028, delta_max=0.8754, kmin=5.1422, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 5.14223 (at least 1) at slow code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=7`
-  stab slow code=7.0: mu_min=1.0303, delta_max=0.87596, kmin=5.6972, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 5.69717 (at least 1) at slow code=7.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=7.0: mu_min=1.0297, delta_max=0.87649, kmin=5.7012, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 5.70122 (at least 1) at slow code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at trim=0`
-  stab slow trim=0.0: mu_min=1.0204, delta_max=0.87028, kmin=3.4525, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.45246 (at least 1) at slow trim=0.0
+  stab slow trim=0.0: mu_min=1.0199, delta_max=0.87068, kmin=3.4567, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.45668 (at least 1) at slow trim=0.0
 - `signoff sim runs/crossings.toml stab --corner slow --at trim=15`
-  stab slow trim=15.0: mu_min=1.0203, delta_max=0.87375, kmin=3.2544, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.2544 (at least 1) at slow trim=15.0
+  stab slow trim=15.0: mu_min=1.0198, delta_max=0.87416, kmin=3.2583, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.25829 (at least 1) at slow trim=15.0
 - `signoff sim runs/crossings.toml stab --corner fast --at code=0`
-  stab fast code=0.0: mu_min=1.0029, delta_max=0.81918, kmin=1.1846, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.1846 (at least 1) at fast code=0.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=0.0: mu_min=1.0028, delta_max=0.81922, kmin=1.1873, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.18731 (at least 1) at fast code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=1`
-  stab fast code=1.0: mu_min=1.0088, delta_max=0.82581, kmin=1.6188, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.61884 (at least 1) at fast code=1.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=1.0: mu_min=1.0086, delta_max=0.82597, kmin=1.6215, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.62153 (at least 1) at fast code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=2`
-  stab fast code=2.0: mu_min=1.014, delta_max=0.83005, kmin=2.0699, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.06986 (at least 1) at fast code=2.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=2.0: mu_min=1.0137, delta_max=0.83032, kmin=2.0725, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.07254 (at least 1) at fast code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=3`
-  stab fast code=3.0: mu_min=1.0179, delta_max=0.83475, kmin=2.471, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.47098 (at least 1) at fast code=3.0
+  stab fast code=3.0: mu_min=1.0175, delta_max=0.83508, kmin=2.4736, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.47363 (at least 1) at fast code=3.0
 - `signoff sim runs/crossings.toml stab --corner fast --at code=4`
-  stab fast code=4.0: mu_min=1.0209, delta_max=0.8385, kmin=2.8594, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.85942 (at least 1) at fast code=4.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=4.0: mu_min=1.0205, delta_max=0.83888, kmin=2.8621, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.86212 (at least 1) at fast code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=5`
-  stab fast code=5.0: mu_min=1.023, delta_max=0.84216, kmin=3.1826, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.18256 (at least 1) at fast code=5.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=5.0: mu_min=1.0226, delta_max=0.84256, kmin=3.1852, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.18523 (at least 1) at fast code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=6`
-  stab fast code=6.0: mu_min=1.0247, delta_max=0.8448, kmin=3.4744, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.47441 (at least 1) at fast code=6.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=6.0: mu_min=1.0242, delta_max=0.84523, kmin=3.477, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.47704 (at least 1) at fast code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=7`
-  stab fast code=7.0: mu_min=1.0261, delta_max=0.84772, kmin=3.7752, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.77518 (at least 1) at fast code=7.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=7.0: mu_min=1.0256, delta_max=0.84815, kmin=3.7778, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.77779 (at least 1) at fast code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at trim=0`
-  stab fast trim=0.0: mu_min=1.0178, delta_max=0.83293, kmin=2.5228, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.52276 (at least 1) at fast trim=0.0
+  stab fast trim=0.0: mu_min=1.0175, delta_max=0.83326, kmin=2.5255, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.52552 (at least 1) at fast trim=0.0
 - `signoff sim runs/crossings.toml stab --corner fast --at trim=15`
-  stab fast trim=15.0: mu_min=1.0179, delta_max=0.8366, kmin=2.4225, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.42249 (at least 1) at fast trim=15.0
+  stab fast trim=15.0: mu_min=1.0175, delta_max=0.83694, kmin=2.4251, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.42505 (at least 1) at fast trim=15.0
 - `signoff sim runs/crossings.toml stab --corner fast --at code=0 --at fstop=30e9`
-  stab fast code=0.0 fstop=30000000000.0: mu_min=1.0001, delta_max=0.9925, kmin=1.0034, f_kmin_ghz=17.48, f_mu_min_ghz=17.42, k_ge1_to_ghz=30
-  row stability, met on the schematic: 1.00344 (at least 1) at fast code=0.0 fstop=30000000000.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=0.0 fstop=30000000000.0: mu_min=1.0002, delta_max=0.99251, kmin=1.0044, f_kmin_ghz=17.49, f_mu_min_ghz=17.42, k_ge1_to_ghz=30
+  row stability, met on the schematic: 1.00443 (at least 1) at fast code=0.0 fstop=30000000000.0 [away from the design code 3, at which the row holds: for information]
 
 ## 7. The trim against the secondary's DC resistance (xfmr_rsec_scale x 17.1 ohm; trim_code from the search with that transformer, gm_untrimmed_ms at code 8)
 
