@@ -614,7 +614,7 @@ at trim codes 0 and 15 at the design code, and at fast with code 0 up to 30 GHz;
 leads in place, M1 on the RF card, commit of that record). The least K from 0.1 to 10 GHz is 2.47-3.35 at the
 design code 3, 1.62-5.70 at codes 1-7 and 2.43-3.46 at trim codes 0 and 15, but at code 0 it falls to 1.197 /
 1.212 / 1.187 at tt / slow / fast (mu 1.0024-1.0028), always at 10 GHz, the top of the row's range; abs(Delta)
-stays at 0.82-0.87 there, so the amplifier is still unconditionally stable there. Why code 0: every bank switch is off,
+is 0.82-0.87, so the amplifier is still unconditionally stable there. Why code 0: every bank switch is off,
 so the load tank has no switch loss left and OUT is close to lossless at 10 GHz (abs(S22) near 1), while Cgd
 feeds OUT back to the driven gate; K tends to 1 as the output's own loss vanishes. Above 10 GHz (fast, code 0,
 same record): K stays at 1 or more up to 30 GHz, its least 1.004 at 17.5 GHz with abs(Delta) 0.993. There the
