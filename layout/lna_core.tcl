@@ -15,8 +15,8 @@ set FW     5.0    ;# finger width of M1, MR, MC, MD, MNC1/2 and the pMOS mirror 
 set FWLOOP 10.0   ;# finger width of the loop pair MN1/MN2 (10u fingers, L 0.5u)
 set SWW    2.5    ;# bank switch finger width: W 5u as ng 2 (shared centre drain)
 set SWL    0.13   ;# bank switch length
-set RDW    5.0    ;# RD (rppd, bar 0) width ...
-set RDL    2.36   ;# ... and length: 5u x 2.36u, 136 ohm
+set RDW    10.0   ;# RD (rppd, bar 0) width ...
+set RDL    2.36   ;# ... and length: 10u x 2.36u, 68 ohm
 set CAPU   3.3    ;# unit cap_cmim side (16.9 fF)
 set CLFS   22.3  ;# fixed load cap C_LF side (the load tank at 2.44 GHz at tt, extracted, with the supply leads)
 set DECU   25.0   ;# VDDC decap unit side, in an array of DECNX x DECNY (45.9 pF for 8 x 6)
@@ -489,7 +489,8 @@ proc trunks {ports} {
 # ---------------------------------------------------------------------------------------------------
 # Row A: M1 and the replica on one continuous diffusion (design review R-8). Devices abut so that each
 # shares its end stripe with its neighbour (the next outline starts nf*pitch after the last one):
-#   MDL (2) | M1 (4) | MI1 | MR1 | MI2 | M1 (8) | MI3 | MR2 | MI4 | M1 (4) | MDR (2), all 5u/0.2u fingers.
+#   MDL (2) | M1 (4) | MI1 | MR1 MR2 | MI2 | M1 (8) | MI3 | MR3 MR4 | MI4 | M1 (4) | MDR (2), all 5u/0.2u
+# fingers; each MR pair shares its drain stripe X.
 # The isolation fingers MI1..MI4 (gates on VSS) part M1's nets OUT/S from the replica's X/SR; the dummies'
 # stripes are S, so M1's outer fingers and the replica's see the same poly pitch and no diffusion edge.
 # Stripes: OUT and X carry Via1/Metal2 on their upper 45 %, S and SR on their lower 45 %. Collected at the
@@ -507,9 +508,9 @@ proc island {base} {
     set tb0 $base
     set tb1 [expr {$base + 0.4}]
     set devs {
-        {2 {S S S} VSS bot} {4 {S OUT S OUT S} G top} {1 {S SR} VSS bot} {1 {SR X} VG top}
-        {1 {X OUT} VSS bot} {8 {OUT S OUT S OUT S OUT S OUT} G top} {1 {OUT X} VSS bot}
-        {1 {X SR} VG top} {1 {SR S} VSS bot} {4 {S OUT S OUT S} G top} {2 {S S S} VSS bot}
+        {2 {S S S} VSS bot} {4 {S OUT S OUT S} G top} {1 {S SR} VSS bot} {1 {SR X} VG top} {1 {X SR} VG top}
+        {1 {SR OUT} VSS bot} {8 {OUT S OUT S OUT S OUT S OUT} G top} {1 {OUT SR} VSS bot}
+        {1 {SR X} VG top} {1 {X SR} VG top} {1 {SR S} VSS bot} {4 {S OUT S OUT S} G top} {2 {S S S} VSS bot}
     }
     set upper {OUT X}
     set nf_all 0
@@ -590,15 +591,18 @@ proc island {base} {
             if {$xf - 0.5 < $xv0} { set xv0 [expr {$xf - 0.5}] }
         }
     }
+    # an MR pair's gate pads joined on Metal1 (two abutted devices' pads leave a notch under M1.b)
+    set mrs [lsort -real $mrx]
+    foreach a [lrange $mrs 0 end-1] b [lrange $mrs 1 end] {
+        if {$b - $a < 0.7} { R m1 $a [expr {$gt0 + 0.04}] $b [expr {$gt1 - 0.04}] }
+    }
     set xxs {}
     foreach st $stripes { if {[lindex $st 1] eq "X"} { lappend xxs [lindex $st 0] } }
     # G: Metal2 over the pads (gapped at the replica's pads), Metal3 (whole), Metal4 (gapped at the X risers),
     # Via2 and Via3 arrays between them, out to the stack at the right end
     set gx0 [expr {$xR + 0.7}]; set gx1 [expr {$xR + 6.8}]
     set gy0 [expr {$yc - 3.0}]
-    set e2 [list $xg0]
-    foreach xf $mrx { lappend e2 [expr {$xf - 0.5}] [expr {$xf + 0.5}] }
-    lappend e2 $xg1
+    set e2 [concat [list $xg0] [merge_gaps $mrx 0.5] [list $xg1]]
     foreach {a b} $e2 {
         R m2 $a $gt0 $b $gs1
         R via2 [expr {$a + 0.1}] [expr {$gt0 + 0.1}] [expr {$b - 0.1}] [expr {$gs1 - 0.1}]
@@ -644,12 +648,12 @@ proc island {base} {
             S   { R via2 [expr {$xs - 0.1}] $lb0 [expr {$xs + 0.1}] $lb1 }
             X {
                 replica_tap $xs $ub0 $ub1 $xs0 $xs1
-                lappend gaps(up) [expr {$xs - 0.41}] [expr {$xs + 0.41}]
+                lappend gaps(up) $xs
                 if {$xs - 0.3 < $xx0} { set xx0 [expr {$xs - 0.3}] }
             }
             SR {
                 replica_tap $xs $lb0 $lb1 $sr0 $sr1
-                lappend gaps(lo) [expr {$xs - 0.41}] [expr {$xs + 0.41}]
+                lappend gaps(lo) $xs
                 if {$xs - 0.3 < $sx0} { set sx0 [expr {$xs - 0.3}] }
             }
         }
@@ -658,7 +662,7 @@ proc island {base} {
     strap SR m3 $sx0 $sr0 $sr1
     # the OUT and S bands: Metal3 and Metal4 in segments between the gaps, Via3 and Via4 arrays
     foreach {side y0 y1} [list up $ub0 $ub1 lo $lb0 $lb1] {
-        set edges [concat [list $xL] [lsort -real $gaps($side)] [list $xR]]
+        set edges [concat [list $xL] [merge_gaps $gaps($side) 0 1.0] [list $xR]]
         foreach {a b} $edges {
             R m3 $a $y0 $b $y1
             R via3 [expr {$a + 0.1}] [expr {$y0 + 0.05}] [expr {$b - 0.1}] [expr {$y1 - 0.05}]
@@ -686,6 +690,22 @@ proc island {base} {
     R m7 $px0 [expr {$yb + 1.1}] $px1 [expr {$yc - 0.6}]
     port_label S m7 $px0 [expr {$yb + 1.1}] $px1 [expr {$yc - 0.6}]
     return $yo1
+}
+
+# Gaps around the given x positions, half-width hw plus 0.41u for the bands' stripes (hw 0): a flat list of
+# edges, with gaps that overlap or leave less than minseg between them merged into one.
+proc merge_gaps {xs hw {minseg 0}} {
+    if {$hw == 0} { set hw 0.41 }
+    set out {}
+    foreach x [lsort -real $xs] {
+        set a [expr {$x - $hw}]; set b [expr {$x + $hw}]
+        if {[llength $out] && $a - [lindex $out end] < $minseg} {
+            lset out end $b
+        } else {
+            lappend out $a $b
+        }
+    }
+    return $out
 }
 
 # A replica stripe's way out of M1's bands: Via2 onto a Metal3 patch in the band's gap (b0..b1), Via3, and a
@@ -804,10 +824,10 @@ set yclf0 [expr {$by3 + 3.0}]
 # Row A: M1 and the replica on one diffusion, right above the secondary's bank
 set y [island [expr {$y + 2.4}]]
 
-# Row B: the replica's cascode MC (4 fingers 5u/0.2u, as two halves of 2) around its gate diode MD (one
+# Row B: the replica's cascode MC (8 fingers 5u/0.2u, as two halves of 4) around its gate diode MD (one
 # finger): MC's centroid on MD. MC drain VG / source X, gate Y; MD drain Y / source VDDC, gate Y.
 set y [mos_row nmos $FW 0.2 [expr {$y + $ROWSP + 1.0}] {
-    {2 VG X Y} {1 Y VDDC Y} {2 VG X Y}
+    {4 VG X Y} {1 Y VDDC Y} {4 VG X Y}
 } Y "" VSS {} 1]
 # RD in its own lane
 set y [rd_row [expr {$y + $ROWSP}]]
@@ -826,12 +846,12 @@ set y [mos_row nmos $FWLOOP 0.5 [expr {$y + $ROWSP}] {
 } NN "" VSS {} 1]
 
 # Row E: the pMOS mirror (all 5u/2u fingers, sources VDDB, gates PB) in one n-well, MP4 (one finger) at the
-# end, then MP3 (5 fingers, 2.5 x MP2: it sets the replica's current) as 2 | 1 | 2 around the loop mirror:
-# MP3 (2) | MP1 | MP2 | MP3 (1) | MP2 | MP1 | MP3 (2). MP1, MP2 and MP3 each sit symmetric about MP3's middle
-# finger: the 1:1 loop mirror and the 2.5:1 copy into the replica share one centroid along the row.
+# end, then MP3 (10 fingers, 5 x MP2: it sets the replica's current) as 4 | 2 | 4 around the loop mirror:
+# MP3 (4) | MP1 | MP2 | MP3 (2) | MP2 | MP1 | MP3 (4). MP1, MP2 and MP3 each sit symmetric about MP3's middle
+# pair: the 1:1 loop mirror and the 5:1 copy into the replica share one centroid along the row.
 set y [mos_row pmos $FW 2.0 [expr {$y + 2.0}] {
-    {1 Y VDDB PB} {2 VG VDDB PB} {1 N2 VDDB PB} {1 PB VDDB PB} {1 VG VDDB PB} {1 PB VDDB PB} {1 N2 VDDB PB}
-    {2 VG VDDB PB}
+    {1 Y VDDB PB} {4 VG VDDB PB} {1 N2 VDDB PB} {1 PB VDDB PB} {2 VG VDDB PB} {1 PB VDDB PB} {1 N2 VDDB PB}
+    {4 VG VDDB PB}
 } PB "" VDDB]
 
 trunks {VG VDDB NR PB NN B2 B1 B0}

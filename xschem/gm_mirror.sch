@@ -8,14 +8,14 @@ T {gm_mirror: matched half of the constant-gm bias (drawn beside M1 in lna_core)
 T {Ports: VDDB VDDC VSS VG NR PB NN. VDDB 1.08-1.32 V, VDDC 0.27-0.33 V (drain rail of M1, reference only).} -1000 -1370 0 0 0.22 0.22 {}
 T {Function: beta-multiplier loop MN1 (1x) / MN2 (8x, source NR to R_B in cgm_bias), pMOS mirror MP1/MP2,} -1000 -1340 0 0 0.22 0.22 {}
 T {MNC1/MNC2 level diodes that hold MN2's drain at NN (equal Vds in the pair, so DIBL does not move K).} -1000 -1310 0 0 0.22 0.22 {}
-T {Loop in weak inversion: I ~ Vt ln(8)/R_B (63 mV on R_B at tt, body effect included). MP3 copies 2.5x into the replica MR (2 x 5u/0.2u = M1/8),} -1000 -1280 0 0 0.22 0.22 {}
+T {Loop in weak inversion: I ~ Vt ln(8)/R_B (63 mV on R_B at tt, body effect included). MP3 copies 5x into the replica MR (4 x 5u/0.2u = M1/4),} -1000 -1280 0 0 0.22 0.22 {}
 T {cascoded by MC whose gate Y = VDDC + Vgs(MD): MR's drain X sits 20-60 mV under VDDC, as M1's drain sits at VDDC.} -1000 -1250 0 0 0.22 0.22 {}
 T {VG = MR's gate = MC's drain (cascoded diode, single stage, no amplifier). RD copies the secondary's DC drop.} -1000 -1220 0 0 0.22 0.22 {}
 T {Operating point at tt (1.20 V / 0.30 V, 27 C, schematic: the startup bench's deck at tramp 1 us, read at its end by hand):} -1000 -1190 0 0 0.22 0.22 {}
 T {  VG 0.380 V  NN 0.213 V  PB 0.665 V  NR 0.063 V  N2 0.518 V  D2 0.287 V  X 0.271 V  Y 0.663 V  SR 2.75 mV} -1000 -1160 0 0 0.22 0.22 {}
-T {  loop 8.0 uA + 8.0 uA, MR 2 x 10.1 uA (MP3), MD 4.0 uA (MP4, returned into VDDC, so I(VDDC) = I(M1) - 4.0 uA);} -1000 -1130 0 0 0.22 0.22 {}
+T {  loop 8.0 uA + 8.0 uA, MR 4 x 10.1 uA (MP3), MD 4.0 uA (MP4, returned into VDDC, so I(VDDC) = I(M1) - 4.0 uA);} -1000 -1130 0 0 0.22 0.22 {}
 T {  M1 (80u/0.2u, 4.67 ohm drain, 17.1 ohm source) then carries 168 uA, gm 3.298 mS at code 4 (gm bench, tt, schematic).} -1000 -1100 0 0 0.22 0.22 {}
-T {Current budget from VDDB: 41.4 uA at tt with cgm_bias (its 1.2 uA start-up sense included), 49.7 uW; total with the core 98.9 uW (startup bench).} -1000 -1070 0 0 0.22 0.22 {}
+T {Current budget from VDDB: 62.2 uA at tt with cgm_bias (its 1.2 uA start-up sense included), 74.6 uW; total with the core 124.4 uW (startup bench, extracted core).} -1000 -1070 0 0 0.22 0.22 {}
 T {Slow (ss, wcs, 1.08 V, -20 C, same hand read): PB 0.516 V, D2 0.337 V, NR 0.051 V: MNC2 Vds 0.18 V, MN2 Vds 0.29 V. Fast (1.32 / 0.33 V, 85 C): X 0.269 V, 61 mV under VDDC.} -1000 -1040 0 0 0.22 0.22 {}
 C {iopin.sym} -1100 -600 0 0 {name=p1 lab=VDDB}
 C {iopin.sym} -1100 -560 0 0 {name=p2 lab=VDDC}
@@ -54,8 +54,8 @@ C {lab_pin.sym} -80 -700 0 1 {name=l15 sig_type=std_logic lab=VDDB}
 T {MP2 pmos W 10u L 2u ng 2: diode of the loop mirror (1:1 with MP1)} -160 -655 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -700 0 0 {name=MP3
 l=2u
-w=25u
-ng=5
+w=50u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -64,7 +64,7 @@ C {lab_pin.sym} 520 -670 0 1 {name=l16 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 520 -730 0 1 {name=l17 sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} 480 -700 0 0 {name=l18 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 520 -700 0 1 {name=l19 sig_type=std_logic lab=VDDB}
-T {MP3 pmos W 25u L 2u ng 5: 2.5 MP2 (5 of its 5u fingers): 20 uA, 10.1 uA an MR instance as the eight-instance replica had, so VG and gm hold} 440 -655 0 0 0.20 0.20 {}
+T {MP3 pmos W 50u L 2u ng 10: 5 MP2 (10 of its 5u fingers): 40 uA, 10.1 uA an MR instance as before, so VG and gm hold} 440 -655 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -700 0 0 {name=MP4
 l=2u
 w=5u
@@ -145,8 +145,8 @@ C {lab_pin.sym} 1120 -450 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {MD nmos W 5u L 0.2u ng 1: one MC finger at 0.8x its current (4.0 against 5.05 uA): Y = VDDC + Vgs; kept as it was} 1040 -405 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -450 0 0 {name=MC
 l=0.2u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -155,7 +155,7 @@ C {lab_pin.sym} 520 -480 0 1 {name=l44 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 520 -420 0 1 {name=l45 sig_type=std_logic lab=X}
 C {lab_pin.sym} 480 -450 0 0 {name=l46 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 520 -450 0 1 {name=l47 sig_type=std_logic lab=VSS}
-T {MC nmos W 20u L 0.2u ng 4: replica cascode, 5u fingers as MD, two a replica instance (5.05 uA a finger, as before); low Vdsat (VG - VDDC 0.08 V at tt)} 440 -405 0 0 0.20 0.20 {}
+T {MC nmos W 40u L 0.2u ng 8: replica cascode, 5u fingers as MD, two a replica instance (5.05 uA a finger, as before); low Vdsat (VG - VDDC 0.08 V at tt)} 440 -405 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 100 0 0 {name=MR1
 l=0.2u
 w=5u
@@ -168,7 +168,7 @@ C {lab_pin.sym} -680 70 0 1 {name=l48 sig_type=std_logic lab=X}
 C {lab_pin.sym} -680 130 0 1 {name=l49 sig_type=std_logic lab=SR}
 C {lab_pin.sym} -720 100 0 0 {name=l50 sig_type=std_logic lab=VG}
 C {lab_pin.sym} -680 100 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {MR1 nmos W 5u L 0.2u ng 1: replica of one M1 finger (M1 = 16 x 5u/0.2u); 2 separate instances (M1/8): the trim takes out their spread, L drawn per instance} -760 145 0 0 0.20 0.20 {}
+T {MR1 nmos W 5u L 0.2u ng 1: replica of one M1 finger (M1 = 16 x 5u/0.2u); 4 separate instances (M1/4), L drawn per instance: two left sigma(Vt) 2.8 mV, past the trim's reach at slow} -760 145 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -350 160 0 0 {name=MR2
 l=0.2u
 w=5u
@@ -183,7 +183,7 @@ C {lab_pin.sym} -370 160 0 0 {name=l54 sig_type=std_logic lab=VG}
 C {lab_pin.sym} -330 160 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {MR2 nmos W 5u L 0.2u ng 1: copy of an M1 finger} -410 205 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 350 100 0 0 {name=RD
-w=5u
+w=10u
 l=2.36u
 model=rppd
 body=VSS
@@ -193,10 +193,11 @@ m=1
 }
 C {lab_pin.sym} 350 70 0 1 {name=l80 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 350 130 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {RD rppd W 5u L 2.36u: 136 ohm = 8 x 17.1: the secondary's DC drop at an eighth of the current (SR 2.75 mV, S 2.88 mV)} 290 145 0 0 0.20 0.20 {}
-T {Replica on M1's diffusion: one island in the layout, dummy (2) | M1 (4) | MI1 | MR1 | MI2 | M1 (8) | MI3 | MR2 | MI4 |
-M1 (4) | dummy (2), all 5u/0.2u fingers. The isolation fingers MI1..MI4 (gates on VSS, off) part M1's nets from the replica's,
-and the dummies MDL, MDR carry M1's source at the island's ends, so no matched finger sits at a diffusion edge.} -1000 260 0 0 0.22 0.22 {}
+T {RD rppd W 10u L 2.36u: 68 ohm = 4 x 17.1: the secondary's DC drop at a quarter of the current} 290 145 0 0 0.20 0.20 {}
+T {Replica on M1's diffusion: one island in the layout, dummy (2) | M1 (4) | MI1 | MR1 MR2 | MI2 | M1 (8) | MI3 | MR3 MR4 | MI4 |
+M1 (4) | dummy (2), all 5u/0.2u fingers; each MR pair shares its drain stripe X. The isolation fingers MI1..MI4 (gates on VSS, off)
+part M1's nets from the replica's, and the dummies MDL, MDR carry M1's source at the island's ends, so no matched finger sits at a
+diffusion edge.} -1000 260 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 400 0 0 {name=MI1
 l=0.2u
 w=5u
@@ -219,10 +220,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} -330 370 0 1 {name=l94 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} -330 430 0 1 {name=l95 sig_type=std_logic lab=X}
+C {lab_pin.sym} -330 430 0 1 {name=l95 sig_type=std_logic lab=SR}
 C {lab_pin.sym} -370 400 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -330 400 0 1 {name=l97 sig_type=std_logic lab=VSS}
-T {MI2 nmos W 5u L 0.2u ng 1: isolation finger X | OUT, gate VSS (Vgs -0.27 V: off)} -410 445 0 0 0.20 0.20 {}
+T {MI2 nmos W 5u L 0.2u ng 1: isolation finger SR | OUT, gate VSS (Vgs -3 mV, Vds 0.3 V: off)} -410 445 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MI3
 l=0.2u
 w=5u
@@ -232,10 +233,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 370 0 1 {name=l98 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 20 430 0 1 {name=l99 sig_type=std_logic lab=X}
+C {lab_pin.sym} 20 430 0 1 {name=l99 sig_type=std_logic lab=SR}
 C {lab_pin.sym} -20 400 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l101 sig_type=std_logic lab=VSS}
-T {MI3 nmos W 5u L 0.2u ng 1: isolation finger OUT | X (as MI2)} -60 445 0 0 0.20 0.20 {}
+T {MI3 nmos W 5u L 0.2u ng 1: isolation finger OUT | SR (as MI2)} -60 445 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 400 0 0 {name=MI4
 l=0.2u
 w=5u
@@ -275,3 +276,29 @@ C {lab_pin.sym} 1070 430 0 1 {name=l111 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1030 400 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1070 400 0 1 {name=l113 sig_type=std_logic lab=VSS}
 T {MDR nmos W 10u L 0.2u ng 2: the island's right end (as MDL)} 990 445 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MR3
+l=0.2u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 70 0 1 {name=l114 sig_type=std_logic lab=X}
+C {lab_pin.sym} 720 130 0 1 {name=l115 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 680 100 0 0 {name=l116 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 720 100 0 1 {name=l117 sig_type=std_logic lab=VSS}
+T {MR3 nmos W 5u L 0.2u ng 1: copy of an M1 finger} 640 145 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 100 0 0 {name=MR4
+l=0.2u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1070 70 0 1 {name=l118 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1070 130 0 1 {name=l119 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 1030 100 0 0 {name=l120 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1070 100 0 1 {name=l121 sig_type=std_logic lab=VSS}
+T {MR4 nmos W 5u L 0.2u ng 1: copy of an M1 finger} 990 145 0 0 0.20 0.20 {}

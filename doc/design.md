@@ -50,20 +50,21 @@ read T 2.02, drive 2.60, Zin 39.5 + j5.2 ohm and 13.6 dB.
   RB1 6.44u (870 ohm) and RB0 3.05u (430 ohm), each of the three shorted by its switch MT2 / MT1 / MT0
   (sg13_lv_nmos 40u/0.13u, 4 fingers, R_on 17.5 ohm at ss, -20 C, 1.08 V) when its bit of T2 T1 T0 is 1:
   9.64 kohm at code 0, 7.88 kohm at code 4 (T2 alone: the former single R_B, the untrimmed centre), 6.56 kohm
-  plus three R_on at code 7. The replica MR is two separate 5u/0.2u instances (each a copy of one M1 finger;
-  M1/8), fed 2 x 10.1 uA by MP3 (25u/2u, 5 fingers: 2.5 x MP2), so each instance carries the current it carried
-  in the eight-instance replica, and VG and gm at code 4 are unchanged (3.2977 mS at tt, section 4). Its cascode MC
-  is 20u/0.2u (4 fingers of 5u, two an instance, 5.05 uA a finger as before), with its gate set from VDDC by the
-  diode MD (5u/0.2u, fed 4.0 uA by MP4), so MR's Vds follows M1's. RD, the replica's copy of the secondary's
-  17.1 ohm DC drop, is rppd 5u x 2.36u (136 ohm, 8 x 17.1 ohm at M1/8 of the current). The smaller replica was
-  chosen because the trim takes out its mismatch (section 4, which also gives what it costs in trim range); it
-  saves 73 uW at tt (below). Start-up:
+  plus three R_on at code 7. The replica MR is four separate 5u/0.2u instances (each a copy of one M1 finger;
+  M1/4), fed 4 x 10.1 uA by MP3 (50u/2u, 10 fingers: 5 x MP2), so each instance carries the current it has
+  always carried, and VG and gm are unchanged (gm 3.3223 mS at code 8 at tt with two instances and with four:
+  the gm bench without samples, extracted core). Its cascode MC is 40u/0.2u (8 fingers of 5u, two an instance,
+  5.05 uA a finger), with its gate set from VDDC by the diode MD (5u/0.2u, fed 4.0 uA by MP4), so MR's Vds
+  follows M1's. RD, the replica's copy of the secondary's 17.1 ohm DC drop, is rppd 10u x 2.36u (68 ohm, 4 x
+  17.1 ohm at M1/4 of the current). Two instances (M1/8, chosen because the trim takes out their mismatch) drew
+  sigma(Vt) 2.8 mV, three quarters of gm's spread (section 4), and with the redrawn core one slow sample of 30
+  ran past the trim's upper end (doc/failures.md item 63); four cost 25 uW at tt (below). Start-up:
   MS2 holds a sense node low while the loop is off, MS3 then injects into NN; MS1 (a copy of the loop's mirror)
   turns it off.
-- **Power** (`signoff sim signoff/thaboost.toml startup --corner tt --at tramp=1u --schematic`): 98.9 uW in
-  all at tt (p_total_uw 98.896), of which the core from VDDC 49.2 uW (p_core_uw 49.228, 164.1 uA; the row
-  allows 50 uW) and the bias from VDDB 49.7 uW; 171.6 uW with the eight-instance replica (the same bench, as
-  recorded with the replica change; not rerun here).
+- **Power** (`signoff sim signoff/thaboost.toml startup --corner tt --at tramp=1u`, extracted core, supply
+  leads): 124.4 uW in all at tt (p_total_uw 124.352), of which the core from VDDC 49.7 uW (p_core_uw 49.717,
+  165.8 uA; the stretch row allows 50 uW) and the bias from VDDB 74.6 uW. The two-instance replica read 98.9 uW
+  (the same bench on the schematic, recorded with that replica), the eight-instance one 171.6 uW.
 
 ## 3. Tuning (DR-12)
 

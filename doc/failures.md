@@ -327,3 +327,14 @@ from the schematic (no layout exists yet) unless marked otherwise.
     6 = 7. At code 3 it moved gain and NF by a few hundredths of a dB (rf, 6499926 against dd19829). Fix: each
     bit's expression in parentheses; tests/run.tcl checks the pins at codes 0-7 (drive_pins_*). runs/rc.md's
     record of 3cc56dc ran with that commit's fixture as it was.
+63. **With the redrawn core one slow sample ran past the trim's upper end.** `make spread` at 41ad4aa (extracted
+    core, the gm bench's 30 samples a corner) read the trimmed gm 3.046 mS at slow sample 21 (the row
+    `gm_trimmed` asks at least 3.13 mS) at code 15, the top. The redraw added and reordered the core's
+    instances, so each seed drew anew; sample 21 gave the two replica instances a mean Vt shift of -7.8 mV
+    (-2.8 sigma of their 2.76 mV), and its untrimmed gm read 13 % under the corner's centre at tt and 16 % at
+    slow (sigma 4.3 / 5.3 / 3.3 % at tt / slow / fast over the 30). The trim's upper end is 19 % over code 8
+    and cannot go past 23 % with steps of at most 3 %: the replica's spread, not the chain, was short (section
+    10 of doc/design.md had found one slow sample at code 15 on the schematic). Fix: four replica instances
+    (M1/4, sigma(Vt) 1.95 mV), MP3 50u, MC 40u, RD 68 ohm, at 25 uW more from VDDB (124.4 uW at tt). `make
+    spread` then read sigma 3.55 / 4.38 / 2.73 % untrimmed and the trimmed gm 3.292-3.366, 3.165-3.294 and
+    3.377-3.488 mS at tt / slow / fast (new draws: the four instances move the seeds' streams again).

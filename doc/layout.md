@@ -39,23 +39,25 @@ From left to right and bottom to top:
   it ran on one Metal3 strap to a Metal4 trunk at the far right.
 - **Row A, M1 and the replica on one diffusion** right above the secondary's bank (design review R-8):
 
-      MDL (2) | M1 (4) | MI1 | MR1 | MI2 | M1 (8) | MI3 | MR2 | MI4 | M1 (4) | MDR (2)      all 5u / 0.2u
+      MDL (2) | M1 (4) | MI1 | MR1 MR2 | MI2 | M1 (8) | MI3 | MR3 MR4 | MI4 | M1 (4) | MDR (2)      all 5u / 0.2u
 
-  The devices abut: each shares its end stripe with its neighbour, so the island is one diffusion of 26 gates
-  at one pitch. The isolation fingers MI1-MI4 (gates on VSS, off) part M1's nets OUT and S from the replica's X
-  and SR. The dummies' stripes are S, the island's ends. MR1 and MR2 sit at mirror places about the middle, so
-  M1 and the replica share one centroid. The stripes' Via1 and Metal2 are drawn by the script, not the
+  The devices abut: each shares its end stripe with its neighbour, so the island is one diffusion of 28 gates
+  at one pitch; each MR pair shares its drain stripe X, with SR on its outer stripes. The isolation fingers
+  MI1-MI4 (gates on VSS, off) part M1's nets OUT and S from the replica's X and SR. The dummies' stripes are S,
+  the island's ends. The two MR pairs sit at mirror places about the middle, so M1 and the replica share one
+  centroid; a pair's gate pads are joined on Metal1. The stripes' Via1 and Metal2 are drawn by the script, not the
   generator: the generator's via region differs with the side of the gate contact, and two abutted devices
   would draw two arrays on one stripe. The isolation fingers and dummies are in gm_mirror's schematic, so LVS
   matches them.
-- **Rows B-E** (MC/MD, RD, MNC1/MNC2, MN1/MN2, the pMOS mirror) above row A, unchanged. Their nets, the code
+- **Rows B-E** (MC/MD, RD, MNC1/MNC2, MN1/MN2, the pMOS mirror) above row A: MC as two halves of 4 fingers
+  about MD, RD 10u wide, MP3 as 4 | 2 | 4 fingers about the loop mirror (the four-instance replica). Their nets, the code
   lines and VG end on Metal4 trunks at the right, where VG, VDDB, NR, PB, NN, B2, B1 and B0 are labelled.
   VDDC's trunk (MD's source) rises to TopMetal2 and runs across the top to CDEC's right stripe.
 
 What the kit cannot show: its MOS model has no sa/sb, so no simulation here shows the offset that a diffusion
-edge gives a finger. The island keeps every matched finger (M1's 16 and the replica's 2) at least two gates from
+edge gives a finger. The island keeps every matched finger (M1's 16 and the replica's 4) at least two gates from
 the island's ends, between gates at one pitch, so the layout avoids the offset instead. The extraction sees the
-island as 26 devices, as the schematic has them.
+island as 28 devices, as the schematic has them.
 
 ## The RF nets and the tank's loop
 
