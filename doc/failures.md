@@ -338,3 +338,15 @@ from the schematic (no layout exists yet) unless marked otherwise.
     (M1/4, sigma(Vt) 1.95 mV), MP3 50u, MC 40u, RD 68 ohm, at 25 uW more from VDDB (124.4 uW at tt). `make
     spread` then read sigma 3.55 / 4.38 / 2.73 % untrimmed and the trimmed gm 3.292-3.366, 3.165-3.294 and
     3.377-3.488 mS at tt / slow / fast (new draws: the four instances move the seeds' streams again).
+64. **The rf bench's operating point fails at slow at high trim codes (open).** `make spread` at 945c912 ran
+    the rf bench at every trim code that the search chose, for all 30 samples: at slow, 15 of the 210 runs at
+    codes 9-15 (2 of them at the chosen code: samples 15 and 28, so runs/spread.md has 28 samples at slow)
+    and the nominal run at code 14 found no operating point. ngspice's plain Newton from zero ends in NaN at
+    every node, and gmin stepping, source stepping and the transient start all begin from there and fail;
+    each rf run at slow at code 8, and at tt and fast at every code, converged. Tried on copies of the failing
+    decks: gmin stepping first (`noopiter`) mends 13 of 15 and breaks other runs, as does a `.nodeset` of VG,
+    PB and NN or 1 Tohm to ground (`rshunt`); any change of the netlist's order (the supply leads' inductors
+    as 1 mohm, M1 on the DC card) also moves which runs fail, so the Newton path is the trouble, not a second
+    state of the bias. A ladder in the deck (on a failure: reset, then `noopiter`, then `rshunt`) solved 13
+    of the 15 and the nominal code-14 run, but signoff fails a run whose log holds an ngspice error, so the
+    first attempt's failure still fails the run. Not mended: signoff/pending `rf-op-slow`.
