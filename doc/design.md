@@ -91,7 +91,10 @@ The first landing's hand runs (ideal VG, schematic with wire estimates) had give
 *This section and section 5 are the three-bit design's record (R_B of 6.56 k + 1.78 k + 870 + 430 ohm, code 4
 untrimmed, before the power-down): runs/contributions.txt was not rerun on the four-bit trim of section 10 (its
 generator runs/contrib.tcl now reads the sixteen codes, code 8 and rb_trim's segments). Its device shares of
-sigma(gm) still describe the drawn core, which did not change; the trim's figures here are the old chain's.*
+sigma(gm) describe the two-instance replica; the replica is now four instances (section 2), whose term should
+fall by sqrt 2 (to about 2.8 / 3.5 / 2.2 % at tt / slow / fast; not rerun: the gm runs of `make spread` at 945c912
+read the untrimmed sigma 3.55 / 4.38 / 2.73 % with everything drawn, extracted core, worked out by hand from their
+gm_untrimmed_ms); the trim's figures here are the old chain's.*
 
 Recorded runs outside CI on the schematic of this commit (R_B as the trimmed chain of section 2, the replica of
 two instances, the code-line caps in the core); `make contributions` runs them all and writes

@@ -335,8 +335,9 @@ from the schematic (no layout exists yet) unless marked otherwise.
     slow (sigma 4.3 / 5.3 / 3.3 % at tt / slow / fast over the 30). The trim's upper end is 19 % over code 8
     and cannot go past 23 % with steps of at most 3 %: the replica's spread, not the chain, was short (section
     10 of doc/design.md had found one slow sample at code 15 on the schematic). Fix: four replica instances
-    (M1/4, sigma(Vt) 1.95 mV), MP3 50u, MC 40u, RD 68 ohm, at 25 uW more from VDDB (124.4 uW at tt). `make
-    spread` then read sigma 3.55 / 4.38 / 2.73 % untrimmed and the trimmed gm 3.292-3.366, 3.165-3.294 and
+    (M1/4, sigma(Vt) 1.95 mV), MP3 50u, MC 40u, RD 68 ohm, at 25 uW more from VDDB (124.4 uW at tt). The gm
+    runs of `make spread` at 945c912 then read sigma 3.55 / 4.38 / 2.73 % untrimmed (worked out by hand from
+    their gm_untrimmed_ms) and the trimmed gm 3.292-3.366, 3.165-3.294 and
     3.377-3.488 mS at tt / slow / fast (new draws: the four instances move the seeds' streams again).
 64. **The rf bench's operating point fails at slow at high trim codes (open).** `make spread` at 945c912 ran
     the rf bench at every trim code that the search chose, for all 30 samples: at slow, 15 of the 210 runs at
