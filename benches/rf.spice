@@ -23,7 +23,10 @@ xmix OUT 0 mixer
 vs EMF 0 dc 0 ac 1
 rs EMF RFIN 50 noisy=0
 
-.option sparse
+* operating point: gmin stepping first (noopiter). M1's RF card (pspnqs103va, five NQS points a finger) can
+* take ngspice's plain Newton from zero to NaN at every node, and the later methods start from there: the stab
+* bench at slow did (doc/failures.md item 64). The solution is the same; I(VDDC) is still checked (DR-2).
+.option sparse noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -19,6 +19,10 @@ vp2 OUT 0 dc {vcore} ac 0 portnum 2 z0 50
 .param fstop=10e9
 .csparam fstop_c={fstop}
 .csparam npts={floor((fstop - 1e8)/1e7 + 0.5) + 1}
+* operating point: gmin stepping first (noopiter). M1's RF card (pspnqs103va, five NQS points a finger) can
+* take ngspice's plain Newton from zero to NaN at every node, and the later methods start from there: the stab
+* bench at slow did (doc/failures.md item 64). The solution is the same; I(VDDC) is still checked (DR-2).
+.option noopiter
 .control
 set wr_singlescale
 set wr_vecnames

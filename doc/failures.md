@@ -339,15 +339,19 @@ from the schematic (no layout exists yet) unless marked otherwise.
     runs of `make spread` at 945c912 then read sigma 3.55 / 4.38 / 2.73 % untrimmed (worked out by hand from
     their gm_untrimmed_ms) and the trimmed gm 3.292-3.366, 3.165-3.294 and
     3.377-3.488 mS at tt / slow / fast (new draws: the four instances move the seeds' streams again).
-64. **The rf bench's operating point fails at slow at high trim codes (open).** `make spread` at 945c912 ran
+64. **Operating points that ngspice does not find (M1's RF card; partly open).** `make spread` at 945c912 ran
     the rf bench at every trim code that the search chose, for all 30 samples: at slow, 15 of the 210 runs at
     codes 9-15 (2 of them at the chosen code: samples 15 and 28, so runs/spread.md has 28 samples at slow)
-    and the nominal run at code 14 found no operating point. ngspice's plain Newton from zero ends in NaN at
-    every node, and gmin stepping, source stepping and the transient start all begin from there and fail;
-    each rf run at slow at code 8, and at tt and fast at every code, converged. Tried on copies of the failing
-    decks: gmin stepping first (`noopiter`) mends 13 of 15 and breaks other runs, as does a `.nodeset` of VG,
-    PB and NN or 1 Tohm to ground (`rshunt`); any change of the netlist's order (the supply leads' inductors
-    as 1 mohm, M1 on the DC card) also moves which runs fail, so the Newton path is the trouble, not a second
-    state of the bias. A ladder in the deck (on a failure: reset, then `noopiter`, then `rshunt`) solved 13
-    of the 15 and the nominal code-14 run, but signoff fails a run whose log holds an ngspice error, so the
-    first attempt's failure still fails the run. Not mended: signoff/pending `rf-op-slow`.
+    and the nominal run at code 14 found no operating point, and the CI run of 74a733a lost the stab bench at
+    slow the same way (its spec check failed). ngspice's plain Newton from zero ends in NaN at every node, and
+    gmin stepping, source stepping and the transient start all begin from there and fail. Cause: M1's RF card,
+    the kit's pspnqs103va with five NQS points a finger (swnqs 5) and its gate and substrate resistors: on 45
+    test decks (the CI decks of rf and stab at tt, slow and fast, the 15 failed runs, 24 that had converged)
+    M1 on the DC card converged in all 45, and with the RF card no solver setting did: gmin stepping first
+    (`noopiter`) in 42, 1 Tohm or 1 Gohm to ground (`rshunt`) in 44 and others, a `.nodeset` of VG, PB and NN
+    in 41, each failing a different few; changing the netlist's order (the supply leads' inductors as 1 mohm)
+    moves them too. A ladder in the deck (on a failure: reset, then the next setting) solved them, but signoff
+    fails a run whose log holds an ngspice error, so a first attempt's failure still fails the run. Fix, in
+    part: rf and stab start with gmin stepping (`noopiter`), with which every CI deck converges; the recorded
+    runs at other trim codes, codes and samples may still lose a run, which their records list
+    (signoff/pending `rf-op-slow`).
