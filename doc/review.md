@@ -34,7 +34,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | R-5 | IM3 does not grow at 3 dB/dB at usable levels | the model bench states its levels (-40 and -30 dBm per tone) and prints the IM3 slope; `make two-tone` records both levels, the slope and P1dB on the extracted transistors (runs/two-tone.md) | covered: slopes 2.92-2.94 on the transistors and 2.96-3.02 on the model between -40 and -30 dBm, so IIP3 is quoted at -40 dBm. The review's slope (14.7 dB for 6 dB from -30 to -24 dBm, schematic) was not rerun in its own conditions; with signoff's gear integration at a coarse step the same kind of run reads a false IM3 floor and a slope of 1.8 (doc/failures.md item 42), which may be what it saw |
 | R-6 | `make` took 5.5 minutes | `make` runs the typical benches side by side with `--samples 0` and leaves the tran bench (10.5 minutes at tt on the extracted core in CI, at 1/100 of a period) to `make typ-tran`; CI keeps the 30 samples a corner and the tran bench at every corner | mended: 57 s on a fresh clone on 8 cores, netlist, layout and model included (this landing, `time make`), the wake bench in the table |
 | R-7 | the model's gate bias line was an ideal AC ground, and the planted rg_strap was caught by that simplification | VG a fitted node of model/thaboost_lna.va (its admittance at 2.44 GHz fitted from VG's port in the core's and the feed's matrices, vg0 behind it); tests/model.tcl (a known five-node network recovered, wrong-sign and missing VG entries refused) and tests/cases/model_equiv.spice (the compiled model against its equations with VG's branches); rg_strap rerun and taken out; [[fault]] `model_dot` (the secondary's dot reversed in the Verilog-A, `make model`) for `model_gain` | covered: VG fits to 188-439 uS and 75-82 fF (about 0.8 kohm at 2.44 GHz); rg_strap on a patched copy now reads gain_err 0.004-0.010 dB, so the model follows the transistors (doc/failures.md item 44); model_dot is caught in CI by model_gain (6.47-6.59 dB); the agreement at 2.44 GHz holds by construction, and the band (gain_err_band_db 0.013-0.018 dB) and the IIP3 against `make two-tone` (runs/two-tone.md) are the model's test (doc/design.md section 8) |
-| R-8 | matched fingers sit at diffusion edges | row A of layout/lna_core.tcl: M1's 16 fingers and the replica's two on one diffusion of 26 gates at one pitch, isolation fingers MI1-MI4 (gates on VSS) between M1's nets and the replica's, dummies MDL and MDR at the ends, all in gm_mirror's schematic so that LVS matches them (doc/layout.md, floor plan); the layout fault replica_drain_on_out now plants its slip on that island | mended in the layout; the kit's model has no sa/sb, so no simulation shows the offset avoided (doc/layout.md says so); `replica-diffusion` is out of signoff/pending |
+| R-8 | matched fingers sit at diffusion edges | row A of layout/lna_core.tcl: M1's 16 fingers and the replica's four (two pairs, each on one drain stripe) on one diffusion of 28 gates at one pitch, isolation fingers MI1-MI4 (gates on VSS) between M1's nets and the replica's, dummies MDL and MDR at the ends, all in gm_mirror's schematic so that LVS matches them (doc/layout.md, floor plan); the layout fault replica_drain_on_out now plants its slip on that island | mended in the layout; the kit's model has no sa/sb, so no simulation shows the offset avoided (doc/layout.md says so); `replica-diffusion` is out of signoff/pending |
 | R-9 | the plan's trim range was infeasible | the four-bit two-slope chain rb_trim (architecture 5a; doc/design.md section 10); the gm bench's search over 16 codes in Gray order with read-back; rows `trim_lo`, `trim_hi`, `trim_step_max`, `trim_step_min` (tt) and `gm_trimmed` (3.33 mS +-6 %, 30 samples at every corner); tests/run.tcl `trim_*` and `gm_vccs` (16 codes: known best, ties both orders, both ends, missing, garbled, out of range) | covered: see the README's table of this landing's CI run; `trim-range` is out of signoff/pending |
 | R-10 | the P1dB sweep ran past the devices' rating | benches/p1db.spice prints OUT's least and greatest value over the window (meas::extremes, tests in tests/twotone.tcl); runs/twotone.tcl stops the compression sweep at the first level whose OUT leaves -0.30 .. 1.32 V and states the gain expansion and the swing beside P1dB | recorded (runs/two-tone.md, `make two-tone`, extracted core): at tt input P1dB -6.61 dBm, 0.04 dB of gain expansion before it, OUT -0.30 to 0.90 V at -6 dBm; at slow the gain expands by 0.49 dB and has not fallen 1 dB when OUT leaves the rating at -4 dBm, so no P1dB is quoted inside the rating (highest level -6 dBm, OUT -0.23 to 0.75 V); the earlier +0.8 dBm at slow came from levels beyond it |
 | R-11 | the trim depends on the bench transformer's DC resistance | the datasheet's trim paragraph (production trims with the real transformer attached) and its table; runs/crossings.md part 7: the gm bench at tt with the secondary's series R at 0.5-1.5 x 17.1 ohm (`xfmr_rsec_scale`, benches/passives.spice) | recorded: untrimmed gm 3.427 / 3.374 / 3.323 / 3.274 / 3.227 mS at 0.5 / 0.75 / 1 / 1.25 / 1.5 x, about 1.5 % per 4.3 ohm; trimmed with that transformer 3.333 / 3.374 / 3.323 / 3.348 / 3.299 mS (codes 7, 8, 8, 9, 9) |
