@@ -65,3 +65,31 @@ Magic (RC: 2178 wire resistors); the benches hold tuning code 3, trim code 8, th
 | fast | mu min | 1.02 | 1.03 | +0.01 |  |  |
 
 Gain and NF on RC within the target at every corner. Every locked RF row met on RC at every corner.
+
+## 84d5ee1
+
+Commit 84d5ee1 (tree clean) on 2026-12-24, by runs/rc.tcl: lna_core extracted from its layout by
+Magic (RC: 2336 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
+
+| corner | figure | C | RC | RC - C | target | locked row on RC |
+|---|---|---|---|---|---|---|
+| tt | gain dB | 13.47 | 12.93 | -0.54 | within 1.0 dB | gain met (at least 8) |
+| tt | NF dB | 5.83 | 5.98 | +0.14 | within 0.5 dB | nf met (at most 7.5) |
+| tt | S11 dB | -15.17 | -15.19 | -0.02 |  | s11 met (at most -10) |
+| tt | f0 GHz | 2.421 | 2.421 | +0.000 |  |  |
+| tt | K min | 2.69 | 3.97 | +1.27 |  | stability met (at least 1) |
+| tt | mu min | 1.02 | 1.03 | +0.01 |  |  |
+| slow | gain dB | 10.37 | 10.01 | -0.37 | within 1.0 dB | gain met (at least 8) |
+| slow | NF dB | 5.66 | 5.80 | +0.15 | within 0.5 dB | nf met (at most 7.5) |
+| slow | S11 dB | -14.19 | -14.91 | -0.72 |  | s11 met (at most -10) |
+| slow | f0 GHz | 2.332 | 2.332 | +0.000 |  |  |
+| slow | K min | 3.32 | 4.78 | +1.46 |  | stability met (at least 1) |
+| slow | mu min | 1.02 | 1.03 | +0.01 |  |  |
+| fast | gain dB | 13.44 | 13.05 | -0.39 | within 1.0 dB | gain met (at least 8) |
+| fast | NF dB | 6.12 | 6.25 | +0.14 | within 0.5 dB | nf met (at most 7.5) |
+| fast | S11 dB | -14.04 | -13.37 | +0.67 |  | s11 met (at most -10) |
+| fast | f0 GHz | 2.522 | 2.522 | +0.000 |  |  |
+| fast | K min | 2.45 | 3.54 | +1.09 |  | stability met (at least 1) |
+| fast | mu min | 1.02 | 1.03 | +0.01 |  |  |
+
+Gain and NF on RC within the target at every corner. Every locked RF row met on RC at every corner.
