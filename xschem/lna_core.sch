@@ -7,9 +7,9 @@ E {}
 T {lna_core: the drawn core of the 2.44 GHz LNA
 Drawn by layout/lna_core.tcl (no wire loads here; the extraction brings them).
 M1 166 uA at tt through the load coil (50 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica 2 x 10 uA, MD 4 uA).
-Extracted, supply leads on both rails, tt, code 3, trim 8 (signoff sim signoff/thaboost.toml rf, commit 41ad4aa):
-S11 -15.2 dB, gain 13.48 dB, NF 5.84 dB, gain peak 2.422 GHz; with wire resistance (-D parasitics=rc) 12.84 dB,
-NF 6.01 dB (runs/rc.md, doc/layout.md)} -600 -1000 0 0 0.25 0.25 {}
+Extracted, supply leads on both rails, tt, code 3, trim 8 (signoff sim signoff/thaboost.toml rf, CI of cb66294):
+S11 -15.2 dB, gain 13.47 dB, NF 5.83 dB, gain peak 2.421 GHz; with wire resistance (-D parasitics=rc) 12.93 dB,
+NF 5.98 dB (runs/rc.md, doc/layout.md)} -600 -1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -300 0 0 {name=M1 l=0.2u w=80u ng=16 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=G}

@@ -663,16 +663,16 @@ is 1.28 dB under the 7.5 dB row at fast. The stretch row nf_typ (5.5 dB at tt) i
 schematic's gain is lower at tt and fast because its load tank sits above the band: without the drawn core's
 wiring capacitance the gain peaks at 2.511 / 2.415 / 2.620 GHz, against 2.451 / 2.360 / 2.555 GHz extracted.
 
-The table above is of the old core (3cc56dc) with capacitance only and ideal rails. The redrawn core (commit
-41ad4aa), with the card on each of its 16 extracted fingers and the supply leads in every bench, reads the NF
-below: `signoff sim signoff/thaboost.toml rf --corner C` on the schematic (`--schematic`), extracted with
-capacitance only (C) and with `-D parasitics=rc` (RC, runs/rc.md).
+The table above is of the old core (3cc56dc) with capacitance only and ideal rails. The redrawn core, with the card on each of its 16 extracted fingers and the supply leads in every bench, reads
+the NF below: `signoff sim signoff/thaboost.toml rf --corner C` on the schematic (`--schematic`, commit 41ad4aa,
+two replica instances), extracted with capacitance only (C, the CI run of cb66294) and with `-D parasitics=rc`
+(RC, runs/rc.md at 84d5ee1, whose cells are cb66294's).
 
 | corner | NF schematic, card, leads | NF extracted C, card | NF extracted RC, card | worse of the two (budget) |
 |---|---|---|---|---|
-| tt | 6.05 | 5.84 | 6.01 | 6.05 (schematic) |
-| slow | 5.82 | 5.66 | 5.84 | 5.84 (RC) |
-| fast | 6.37 | 6.12 | 6.29 | 6.37 (schematic) |
+| tt | 6.05 | 5.83 | 5.98 | 6.05 (schematic) |
+| slow | 5.82 | 5.66 | 5.80 | 5.82 (schematic) |
+| fast | 6.37 | 6.12 | 6.25 | 6.37 (schematic) |
 
 The budget holds the worse figure: 6.37 dB at fast, 1.13 dB under the 7.5 dB row. The schematic's tank sits
 near 2.54 GHz (no wiring), which detunes it and costs it some of its NF at 2.44 GHz. M1 keeps its 16 fingers of
@@ -716,18 +716,18 @@ next. Seven rf runs at tt on 3cc56dc's RC extraction read gain 5.074-5.100 dB, N
 -15.629 to -15.607 dB. The C-only extraction gave the same cells.spice in three runs. A difference under about
 0.05 dB between two RC runs therefore means nothing.
 
-The redrawn core (commit 41ad4aa: the supply leads in every bench, CDEC, M1 on the RF card, the RF nets and the
-tank's loop on top metal; doc/layout.md) keeps its wires' cost inside the target at every corner:
+The redrawn core (commit 84d5ee1, whose cells are cb66294's: the supply leads in every bench, CDEC, M1 on the RF
+card, the RF nets and the tank's loop on top metal, the four-instance replica; doc/layout.md) keeps its wires' cost inside the target at every corner:
 
 | corner | gain C dB | gain RC dB | RC - C | NF C dB | NF RC dB | RC - C | S11 RC dB | K min RC |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13.48 | 12.84 | -0.64 | 5.84 | 6.01 | +0.17 | -15.48 | 4.04 |
-| slow | 10.41 | 9.93 | -0.47 | 5.66 | 5.84 | +0.18 | -15.18 | 4.87 |
-| fast | 13.42 | 12.94 | -0.48 | 6.12 | 6.29 | +0.17 | -13.54 | 3.60 |
+| tt | 13.47 | 12.93 | -0.54 | 5.83 | 5.98 | +0.14 | -15.19 | 3.97 |
+| slow | 10.37 | 10.01 | -0.37 | 5.66 | 5.80 | +0.15 | -14.91 | 4.78 |
+| fast | 13.44 | 13.05 | -0.39 | 6.12 | 6.25 | +0.14 | -13.37 | 3.54 |
 
 Every locked RF row (gain, NF, S11, K) is met on the RC extraction. The hand count of doc/layout.md puts about
 0.2 ohm in the tank's loop and 0.7-0.8 ohm on each of S, OUT and G at the kit's nominal values; the rest of the
-0.47-0.64 dB lies in what that count leaves out (the contacts and stripes inside M1, each bank unit's own
+0.37-0.54 dB lies in what that count leaves out (the contacts and stripes inside M1, each bank unit's own
 wiring, the secondary bank's return). Magic's extraction here uses the nominal values only.
 
 ## 14. The VDDC decoupling and the supply leads
@@ -792,7 +792,9 @@ and with ideal rails alike (M1's RF card, section 6). On the core redrawn with C
 only, C_LF re-chosen at 22.3u for the supply leads, the decap and the code reach: doc/layout.md) the rf bench reads
 gain 13.48 / 10.41 / 13.42 dB, NF 5.84 / 5.66 / 6.12 dB and gain_oob_db -11.18 / -9.40 / -9.78 dB at tt / slow /
 fast (`signoff sim signoff/thaboost.toml rf --corner C`, one run a corner); the stab bench with the supply leads reads
-kmin 2.72 / 3.35 / 2.47 and mu_min 1.017 / 1.020 / 1.018. The sizing table above ran with the drive fixture's
+kmin 2.72 / 3.35 / 2.47 and mu_min 1.017 / 1.020 / 1.018. With the four-instance replica (section 2; the CI
+run of cb66294) the same benches read gain 13.47 / 10.37 / 13.44 dB, NF 5.83 / 5.66 / 6.12 dB, gain_oob_db
+-11.20 / -9.38 / -9.80 dB and kmin 2.69 / 3.32 / 2.45. The sizing table above ran with the drive fixture's
 tuning bits as they then were: B0 read 1.6 V at code 3 instead of 1.2 V (doc/failures.md item 62), which moved
 gain and NF by a few hundredths of a dB. Before the redraw, the landed core (no CDEC) read with the
 leads at tt a gain of 7.82 dB, f0 2.173 GHz and gain_oob_db -4.94 dB: under the 8 dB row.

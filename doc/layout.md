@@ -137,16 +137,16 @@ sit 5 um apart, with C_LF and CDEC's edge right beside them, which keeps the loo
 
 ### On Magic's RC extraction
 
-`make rc`, commit 41ad4aa (runs/rc.md; rf and stab, tuning code 3, trim code 8, the supply leads, M1 on the RF
+`make rc`, commit 84d5ee1 (runs/rc.md; rf and stab, tuning code 3, trim code 8, the supply leads, M1 on the RF
 card, lna_core extracted with C only and with RC):
 
 | corner | gain C, dB | gain RC, dB | NF C, dB | NF RC, dB | S11 RC, dB | K min RC |
 |---|---|---|---|---|---|---|
-| tt | 13.48 | 12.84 | 5.84 | 6.01 | -15.48 | 4.04 |
-| slow | 10.41 | 9.93 | 5.66 | 5.84 | -15.18 | 4.87 |
-| fast | 13.42 | 12.94 | 6.12 | 6.29 | -13.54 | 3.60 |
+| tt | 13.47 | 12.93 | 5.83 | 5.98 | -15.19 | 3.97 |
+| slow | 10.37 | 10.01 | 5.66 | 5.80 | -14.91 | 4.78 |
+| fast | 13.44 | 13.05 | 6.12 | 6.25 | -13.37 | 3.54 |
 
-The wires cost 0.47-0.64 dB of gain and 0.17-0.18 dB of NF, inside the 1 dB and 0.5 dB targets, and every
+The wires cost 0.37-0.54 dB of gain and 0.14-0.15 dB of NF, inside the 1 dB and 0.5 dB targets, and every
 locked RF row holds on RC. The landed core before the redraw (commit 3cc56dc, same runs) lost 7.0-8.7 dB of gain
 and 3.1-3.7 dB of NF (runs/rc.md). The hand count explains about a third of what remains. The rest lies in what
 it leaves out (M1's contacts and stripes, each bank unit's own wiring, the secondary bank's return). Magic's

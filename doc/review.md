@@ -43,7 +43,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | R-14 | the production trim cannot be done from the IP's pins | the pick by I(VDDC) at 27 C and nominal rails against a stated target (architecture 5a) | owed: milestone 7; `trim-at-pin` in signoff/pending |
 | R-15 | nothing in the IP decoupled VDDC, the tank's RF return | CDEC in lna_core (cap_cmim 25 um x 25 um, m 48, 45.9 pF, no series resistor), drawn beside C_LF with its bottom plates on one Metal5 plane; every bench feeds both rails through 1 nH and 0.5 ohm (benches/drive.spice), the model's deck too; the project's row `gain_oob` on the rf bench's 0.1-10 GHz sweep at every corner; the sizing table in doc/design.md section 14 | covered: `gain_oob` -11.2 / -9.4 / -9.8 dB at tt / slow / fast (CI of cb66294) |
 | R-16 | M1 was simulated on the DC card | M1 as sg13_lv_rf_nmos with rfmode=1 in xschem/lna_core.sch; signoff gives each of the 16 extracted fingers the card (runs/rc.md's run notes count them in each run's cells.spice) | covered: every row of signoff/thaboost.toml runs with the card |
-| R-17 | the drawn core lost 8.7 dB of gain to its wires | the core redrawn for resistance (doc/layout.md); `make rc` (runs/rc.tcl, runs/rc.md): rf and stab at tt, slow and fast with C only and with RC, today's core (3cc56dc) first | recorded: the redrawn core (41ad4aa) loses 0.47-0.64 dB of gain and 0.17-0.18 dB of NF to its wires, every locked RF row met on RC; the landed core lost 7.0-8.7 dB and 3.1-3.7 dB. CI keeps C only |
+| R-17 | the drawn core lost 8.7 dB of gain to its wires | the core redrawn for resistance (doc/layout.md); `make rc` (runs/rc.tcl, runs/rc.md): rf and stab at tt, slow and fast with C only and with RC, today's core (3cc56dc) first | recorded: the redrawn core (84d5ee1) loses 0.37-0.54 dB of gain and 0.14-0.15 dB of NF to its wires, every locked RF row met on RC; the landed core lost 7.0-8.7 dB and 3.1-3.7 dB. CI keeps C only |
 | R-18 | a damping resistor in series with the decap sits in the tank's loop | CDEC undamped; the supply lead's own 0.5 ohm damps the supply lead-decap resonance; `gain_oob` holds the bump; doc/design.md section 14 (CDEC's size from none to m 96 with the supply leads, schematic) | covered: the bump sits near 0.7 GHz, 19-20 dB under the band (schematic) |
 | R-19 | signoff simulates the RF card finger by finger | doc/design.md section 12: NF with the card on the schematic (one device, with the supply leads) beside the extracted core's, C and RC, at every corner | recorded: the NF budget holds the worse, 6.37 dB at fast (schematic), 1.13 dB under the 7.5 dB row |
 | R-20 | the resistance targets disagreed, and the slow corner's metal was not counted | one target (within 1 dB of gain and 0.5 dB of NF of C only, every locked RF row met on RC), runs/rc.md; the hand count of S, OUT, G and the tank's loop at nominal and at the kit's high-resistance values, each loop branch weighted by its share of the tank's current (doc/layout.md) | recorded: S 0.70 / 1.37, OUT 0.73 / 1.48, G 0.79 / 1.55 ohm and the loop 0.13 / 0.17 ohm weighted (nominal / high); Magic's RC run uses the nominal values only |
