@@ -615,13 +615,13 @@ core for 10 uW and leave the goal unmet; the next saving lies in the loop's 2 x 
 
 Recorded in runs/crossings.md part 6 (`make crossings`: the stab bench at tuning codes 0-7 at tt, slow and fast,
 at trim codes 0 and 15 at the design code, and at fast with code 0 up to 30 GHz; lna_core extracted, the supply
-leads in place, M1 on the RF card, commit of that record). The least K from 0.1 to 10 GHz is 2.47-3.35 at the
-design code 3, 1.62-5.70 at codes 1-7 and 2.43-3.46 at trim codes 0 and 15, but at code 0 it falls to 1.197 /
-1.212 / 1.187 at tt / slow / fast (mu 1.0024-1.0028), always at 10 GHz, the top of the row's range; abs(Delta)
+leads in place, M1 on the RF card, commit of that record). The least K from 0.1 to 10 GHz is 2.45-3.32 at the
+design code 3, 1.61-5.63 at codes 1-7 and 2.40-3.42 at trim codes 0 and 15, but at code 0 it falls to 1.192 /
+1.207 / 1.181 at tt / slow / fast (mu 1.0023-1.0028), always at 10 GHz, the top of the row's range; abs(Delta)
 is 0.82-0.87, so the amplifier is still unconditionally stable there. Why code 0: every bank switch is off,
 so the load tank has no switch loss left and OUT is close to lossless at 10 GHz (abs(S22) near 1), while Cgd
 feeds OUT back to the driven gate; K tends to 1 as the output's own loss vanishes. Above 10 GHz (fast, code 0,
-same record): K stays at 1 or more up to 30 GHz, its least 1.004 at 17.5 GHz with abs(Delta) 0.993. There the
+same record): K stays at 1 or more up to 30 GHz, its least 1.004 at 17.3 GHz with abs(Delta) 0.993. There the
 bench models no longer stand for real coils (their windings are set to resonate near 10 and 15 GHz), so that
 figure says how far the margin reaches, not how a part behaves at 17 GHz. The first drawn core, on ideal rails
 and the DC card, read 1.06-1.10 at code 0 and fell under 1 at 26.3 GHz (the record of 3cc56dc).

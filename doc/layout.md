@@ -180,7 +180,7 @@ code=K`, extracted, reads in GHz:
 
 The reach (architecture section 5: codes 0-7 over 2.36-2.48 GHz at both MIM extremes) is met: code 0 at slow
 reads 2.489 GHz (at least 2.48 asked) and code 7 at fast 2.345 GHz (at most 2.36); with tt devices the MIM
-extremes read 2.500 and 2.356 GHz (above). C_LF's growth and CDEC narrow the code range. The load_f0 row's band
+extremes read 2.500 and 2.356 GHz (above; 2.499 and 2.355 GHz on the four-instance replica, runs/crossings.md). C_LF's growth and CDEC narrow the code range. The load_f0 row's band
 follows these steps: 2.48 / 1.0705 = 2.3167 and 2.36 / 0.9346 = 2.5251 GHz give 2.317-2.525 GHz, tighter than
 the first drawn core's 2.302-2.540 GHz.
 

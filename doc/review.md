@@ -22,15 +22,15 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | 8 | NF at the hot corner | `nf` row at fast; noise contributions at tt and fast in doc/design.md section 5 | covered: 6.12 dB at fast (extracted core, M1 on the RF card, supply leads, CI of cb66294); the load coil is 69% of F-1 at both corners (schematic, three-bit record) |
 | 9 | model cannot fail IIP3 | the model's polynomial in vgs, vds and vsb with cross terms, fitted from the core device in place with the drain swept (model/fit.tcl, the `model` bench; doc/design_review.rst case 2); `iip3` row at tt, slow and fast; `make two-tone` on the extracted transistors at tt, slow and fast beside the model's figures (runs/two-tone.md) | covered: the model reads IIP3 -2.40 / -6.00 / +1.06 dBm at tt / slow / fast at -40 dBm per tone (`model` bench, extracted core, CI of cb66294); the transistors read -2.12 / -5.62 / +0.49 dBm on an earlier core, before the supply leads, CDEC and the RF card (runs/two-tone.md, not rerun on this core): then the model was 1.0-1.2 dB optimistic, slopes 2.9-3.0. The row (-18 dBm) holds 12 dB of margin at slow; the paper estimate of the plan (-10 to -14 dBm) was low because M1 sits in moderate inversion near the null of its third-order term (doc/design.md section 8) |
 | 10 | planted fault in a drawn cell escapes | [[fault]] startup_cut in cgm_bias (schematic; tests/faults/startup_cut.patch: the injector MS3 and the kick MS4 cut, caught at slow by the project's row `startup_budget`, the plan's 2 us start-up budget: doc/failures.md items 40 and 50); [[fault]] wake_no_rearm in cgm_bias (MS2's gate on VSS: the start-up not re-armed by EN, caught by `wake` at tt and slow: item 51); [[fault]] model_dot in the Verilog-A model (`make model`; caught by `model_gain`); [[fault]] replica_drain_on_out in signoff/lna_core.toml (a patch to layout/lna_core.tcl, caught by lvs). rg_strap (R_G as a strap in gate_feed) was taken out: with VG fitted the model follows the transistors (R-7, item 44) | covered: all four run in `signoff run`. The plan's model-moving example (R_B at a third of its width) does not fail `iip3` (-14.7 dBm at slow with the 70 uA floor lifted; the bias falls under it at tt and slow): doc/failures.md item 41, doc/design.md section 8 |
-| 11 | crossings miss fast-hot-low-supply | runs/crossings.md (`make crossings`): rf, stab, gm and startup at ff / bcs / 85 C / 1.08 / 0.27 V, ss with bcs passives, ff with wcs passives, on the final cells with the core extracted | covered (recorded): no locked row missed in scope; the worst figures there are NF 6.09 dB and gain 11.8 dB (ff_wcs), S11 -14.9 dB (ff_hot_low) |
-| 12 | banks cannot reach MBAN at bcs | recorded code sweep (runs/crossings.md part 4, extracted core): f0 of the load tank and the input's S11 minimum at codes 0-7, MIM bcs and wcs; the load_f0 row of signoff/lna_core.toml | covered: code 7 at bcs 2.358 GHz, code 0 at wcs 2.537 GHz (doc/design.md section 3) |
+| 11 | crossings miss fast-hot-low-supply | runs/crossings.md (`make crossings`): rf, stab, gm and startup at ff / bcs / 85 C / 1.08 / 0.27 V, ss with bcs passives, ff with wcs passives, on the final cells with the core extracted | covered (recorded, 84d5ee1's cells): no locked row missed in scope; the worst figures there are NF 6.47 dB, gain 11.05 dB and S11 -13.38 dB (ff_wcs) |
+| 12 | banks cannot reach MBAN at bcs | recorded code sweep (runs/crossings.md part 4, extracted core): f0 of the load tank and the input's S11 minimum at codes 0-7, MIM bcs and wcs; the load_f0 row of signoff/lna_core.toml | covered: code 7 at bcs 2.355 GHz, code 0 at wcs 2.499 GHz (runs/crossings.md at 84d5ee1's cells; doc/layout.md) |
 
 | R | finding | covered by | status |
 |---|---|---|---|
 | R-1 | gm cannot hold 15% over corners and mismatch untrimmed | the R_B trim in cgm_bias (architecture 5a; four bits since this landing, R-9); the `gm` bench's trim search at 27 C / nominal rails in the same run, then gm at the corner; `gm`, `gm_mismatch` and `gm_trimmed` rows; tests/run.tcl `trim_*` (the pick: known best, ties in both orders, best at either end, missing or garbled tables) | covered: `gm`, `gm_mismatch` and `gm_trimmed` met at tt, slow and fast on the extracted core (CI of cb66294: trimmed 3.165-3.488 mS over 90 samples, untrimmed 2.635-3.907 mS); the range is R-9's; the DR-1 table is doc/design.md section 4 (three-bit record) |
 | R-2 | two statements in the docs are not true | doc/design_review.rst case 1 now names the synthetic cases in tests/run.tcl (no tests/cases/settle_* files); benches/gm.spice gives R_G as about 38 kohm (37.6 kohm simulated) | mended. At this landing the README, doc/review.md, doc/layout.md, doc/design.md sections 1-3, doc/failures.md and the text blocks of lna_core.sch and cgm_bias.sch were read against the files and runs and corrected where stale; doc/design.md sections 4-7, gm_mirror.sch's text and the bench headers were written or rewritten with their runs at this landing and not read again as a whole |
 | R-3 | DR-6 listed as open although gm is unaffected | the DR-6 line above, with the figures at three corners | closed: the key is out of signoff/pending |
-| R-4 | start-up shown only with both rails ramping together | runs/crossings.md part 2: VDDB first and VDDC first (10 us apart, and 1 ms apart after a full 1 ms ramp), 1 us and 1 ms ramps, slow and fast, trim codes 0 and 15 (codes 0 and 7 of the three-bit trim before this landing) | covered (recorded): every case starts and settles within 0.24 us of its last ramp's end, 0 after 1 ms ramps; levels 93.2 / 155.5 uA at slow and 176.8 / 288.2 uA at fast at trim codes 0 / 15, as with the rails together (the record at C_LF 22.3u) |
+| R-4 | start-up shown only with both rails ramping together | runs/crossings.md part 2: VDDB first and VDDC first (10 us apart, and 1 ms apart after a full 1 ms ramp), 1 us and 1 ms ramps, slow and fast, trim codes 0 and 15 (codes 0 and 7 of the three-bit trim before this landing) | covered (recorded): every case starts and settles within 0.24 us of its last ramp's end, 0 after 1 ms ramps; levels 93.2 / 155.5 uA at slow and 176.8 / 288.3 uA at fast at trim codes 0 / 15, as with the rails together (the record at 84d5ee1's cells) |
 | R-5 | IM3 does not grow at 3 dB/dB at usable levels | the model bench states its levels (-40 and -30 dBm per tone) and prints the IM3 slope; `make two-tone` records both levels, the slope and P1dB on the extracted transistors (runs/two-tone.md) | covered: slopes 2.92-2.94 on the transistors and 2.96-3.02 on the model between -40 and -30 dBm, so IIP3 is quoted at -40 dBm. The review's slope (14.7 dB for 6 dB from -30 to -24 dBm, schematic) was not rerun in its own conditions; with signoff's gear integration at a coarse step the same kind of run reads a false IM3 floor and a slope of 1.8 (doc/failures.md item 42), which may be what it saw |
 | R-6 | `make` took 5.5 minutes | `make` runs the typical benches side by side with `--samples 0` and leaves the tran bench (10.5 minutes at tt on the extracted core in CI, at 1/100 of a period) to `make typ-tran`; CI keeps the 30 samples a corner and the tran bench at every corner | mended: 57 s on a fresh clone on 8 cores, netlist, layout and model included (`time make` at the landing that mended it; not timed again since the redrawn core, the supply leads and the RF card), the wake bench in the table |
 | R-7 | the model's gate bias line was an ideal AC ground, and the planted rg_strap was caught by that simplification | VG a fitted node of model/thaboost_lna.va (its admittance at 2.44 GHz fitted from VG's port in the core's and the feed's matrices, vg0 behind it); tests/model.tcl (a known five-node network recovered, wrong-sign and missing VG entries refused) and tests/cases/model_equiv.spice (the compiled model against its equations with VG's branches); rg_strap rerun and taken out; [[fault]] `model_dot` (the secondary's dot reversed in the Verilog-A, `make model`) for `model_gain` | covered: VG fits to 188-439 uS and 75-82 fF (about 0.8 kohm at 2.44 GHz); rg_strap on a patched copy now reads gain_err 0.004-0.010 dB, so the model follows the transistors (doc/failures.md item 44); model_dot is caught in CI by model_gain (6.47-6.59 dB); the agreement at 2.44 GHz holds by construction, and the band (gain_err_band_db 0.013-0.018 dB) and the IIP3 against `make two-tone` (runs/two-tone.md) are the model's test (doc/design.md section 8) |
@@ -39,7 +39,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | R-10 | the P1dB sweep ran past the devices' rating | benches/p1db.spice prints OUT's least and greatest value over the window (meas::extremes, tests in tests/twotone.tcl); runs/twotone.tcl stops the compression sweep at the first level whose OUT leaves -0.30 .. 1.32 V and states the gain expansion and the swing beside P1dB | recorded (runs/two-tone.md, `make two-tone`, extracted core): at tt input P1dB -6.61 dBm, 0.04 dB of gain expansion before it, OUT -0.30 to 0.90 V at -6 dBm; at slow the gain expands by 0.49 dB and has not fallen 1 dB when OUT leaves the rating at -4 dBm, so no P1dB is quoted inside the rating (highest level -6 dBm, OUT -0.23 to 0.75 V); the earlier +0.8 dBm at slow came from levels beyond it |
 | R-11 | the trim depends on the bench transformer's DC resistance | the datasheet's trim paragraph (production trims with the real transformer attached) and its table; runs/crossings.md part 7: the gm bench at tt with the secondary's series R at 0.5-1.5 x 17.1 ohm (`xfmr_rsec_scale`, benches/passives.spice) | recorded: untrimmed gm 3.427 / 3.374 / 3.323 / 3.274 / 3.227 mS at 0.5 / 0.75 / 1 / 1.25 / 1.5 x, about 1.5 % per 4.3 ohm; trimmed with that transformer 3.333 / 3.374 / 3.323 / 3.348 / 3.299 mS (codes 7, 8, 8, 9, 9) |
 | R-12 | tune_bank's off-node note held for small signals only | xschem/tune_bank.sch's note: the off node self-biases under a large swing at OUT (hand runs at tt, schematic: +2 mV at 0.13 V peak to +0.47 V at 0.87 V peak) and recovers over about 100 us | mended (the note) |
-| R-13 | stability shown at the design code only | runs/crossings.md part 6: stab at tuning codes 0-7 at tt, slow and fast, trim codes 0 and 15, and fast at code 0 up to 30 GHz; the stab bench now prints f_mu_min_ghz and k_ge1_to_ghz (meas::k_holds_to, tests) | recorded (the record at C_LF 22.3u, redrawn core, supply leads, RF card): least K at code 0: 1.197 / 1.212 / 1.187 at tt / slow / fast (mu 1.0024-1.0028), all at 10 GHz, the sweep's top; codes 1-7 read 1.62-5.70, trim codes 0 and 15 2.43-3.46. At code 0 every bank switch is off, so the load tank has no switch loss and OUT is nearly lossless at 10 GHz (abs(S22) near 1), and Cgd feeds it back to the driven gate: K falls towards 1 as the output's loss vanishes. At fast and code 0, K stays at 1 or more up to 30 GHz, its least 1.004 at 17.5 GHz (abs(Delta) 0.993), where the bench models' winding resonances (10 and 15 GHz) no longer stand for real coils; the first drawn core on ideal rails fell under 1 at 26.3 GHz (doc/design.md section 11) |
+| R-13 | stability shown at the design code only | runs/crossings.md part 6: stab at tuning codes 0-7 at tt, slow and fast, trim codes 0 and 15, and fast at code 0 up to 30 GHz; the stab bench now prints f_mu_min_ghz and k_ge1_to_ghz (meas::k_holds_to, tests) | recorded (the record at 84d5ee1's cells: redrawn core, supply leads, RF card, four replica instances): least K at code 0: 1.192 / 1.207 / 1.181 at tt / slow / fast (mu 1.0023-1.0028), all at 10 GHz, the sweep's top; codes 1-7 read 1.61-5.63, trim codes 0 and 15 2.40-3.42. At code 0 every bank switch is off, so the load tank has no switch loss and OUT is nearly lossless at 10 GHz (abs(S22) near 1), and Cgd feeds it back to the driven gate: K falls towards 1 as the output's loss vanishes. At fast and code 0, K stays at 1 or more up to 30 GHz, its least 1.004 at 17.3 GHz (abs(Delta) 0.993), where the bench models' winding resonances (10 and 15 GHz) no longer stand for real coils; the first drawn core on ideal rails fell under 1 at 26.3 GHz (doc/design.md section 11) |
 | R-14 | the production trim cannot be done from the IP's pins | the pick by I(VDDC) at 27 C and nominal rails against a stated target (architecture 5a) | owed: milestone 7; `trim-at-pin` in signoff/pending |
 | R-15 | nothing in the IP decoupled VDDC, the tank's RF return | CDEC in lna_core (cap_cmim 25 um x 25 um, m 48, 45.9 pF, no series resistor), drawn beside C_LF with its bottom plates on one Metal5 plane; every bench feeds both rails through 1 nH and 0.5 ohm (benches/drive.spice), the model's deck too; the project's row `gain_oob` on the rf bench's 0.1-10 GHz sweep at every corner; the sizing table in doc/design.md section 14 | covered: `gain_oob` -11.2 / -9.4 / -9.8 dB at tt / slow / fast (CI of cb66294) |
 | R-16 | M1 was simulated on the DC card | M1 as sg13_lv_rf_nmos with rfmode=1 in xschem/lna_core.sch; signoff gives each of the 16 extracted fingers the card (runs/rc.md's run notes count them in each run's cells.spice) | covered: every row of signoff/thaboost.toml runs with the card |
@@ -47,4 +47,4 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | R-18 | a damping resistor in series with the decap sits in the tank's loop | CDEC undamped; the supply lead's own 0.5 ohm damps the supply lead-decap resonance; `gain_oob` holds the bump; doc/design.md section 14 (CDEC's size from none to m 96 with the supply leads, schematic) | covered: the bump sits near 0.7 GHz, 19-20 dB under the band (schematic) |
 | R-19 | signoff simulates the RF card finger by finger | doc/design.md section 12: NF with the card on the schematic (one device, with the supply leads) beside the extracted core's, C and RC, at every corner | recorded: the NF budget holds the worse, 6.37 dB at fast (schematic), 1.13 dB under the 7.5 dB row |
 | R-20 | the resistance targets disagreed, and the slow corner's metal was not counted | one target (within 1 dB of gain and 0.5 dB of NF of C only, every locked RF row met on RC), runs/rc.md; the hand count of S, OUT, G and the tank's loop at nominal and at the kit's high-resistance values, each loop branch weighted by its share of the tank's current (doc/layout.md) | recorded: S 0.70 / 1.37, OUT 0.73 / 1.48, G 0.79 / 1.55 ohm and the loop 0.13 / 0.17 ohm weighted (nominal / high); Magic's RC run uses the nominal values only |
-| R-21 | `gain_oob` as first planned measured the tank's detuning | gain_oob_db = the highest gain from 0.1 to 2.0 GHz and from 3.0 to 10 GHz less the highest from 2.0 to 3.0 GHz (meas::gain_oob, benches/lib/post.tcl); tests/run.tcl: a known answer, bumps below and above in both orders, a tank detuned below the band (+2 dB), a missing file, a garbled row, a sweep that stops short; the code sweep of runs/crossings.md records it at every tuning code | covered (make test); recorded at every code at the MIM's two corners (runs/crossings.md part 4): at most -4.37 dB, at mim_wcs code 7 |
+| R-21 | `gain_oob` as first planned measured the tank's detuning | gain_oob_db = the highest gain from 0.1 to 2.0 GHz and from 3.0 to 10 GHz less the highest from 2.0 to 3.0 GHz (meas::gain_oob, benches/lib/post.tcl); tests/run.tcl: a known answer, bumps below and above in both orders, a tank detuned below the band (+2 dB), a missing file, a garbled row, a sweep that stops short; the code sweep of runs/crossings.md records it at every tuning code | covered (make test); recorded at every code at the MIM's two corners (runs/crossings.md part 4): at most -4.35 dB, at mim_wcs code 7 |

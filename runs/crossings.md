@@ -2,7 +2,7 @@
 
 Recorded runs outside CI, made by `make crossings` (runs/crossings.tcl with runs/crossings.toml, which
 includes signoff/thaboost.toml and adds the crossing corners), on the cells as committed together with this
-file, 3 runs at a time, 2026-12-24, 1157 s in all. Each line gives the command, the
+file, 3 runs at a time, 2026-12-24, 1363 s in all. Each line gives the command, the
 figures the bench printed and signoff's verdict on each locked row it feeds (the schematic or extracted
 core as signoff/thaboost.toml says; signoff's own line says which). `signoff sim --corner` judges every row at
 the corner asked for: a row line marked [...] lies outside what the row holds (its own corners, a stretch row,
@@ -16,607 +16,607 @@ tt, slow, fast as in signoff/thaboost.limits.toml.
 ## 1. Each block's shortest bench at the crossings (trim code 8, tuning code 3)
 
 - `signoff sim runs/crossings.toml rf --corner ff_hot_low`
-  rf ff_hot_low: gain_db=13.156, s11_db=-14.495, f0_ghz=2.523, s11_min_ghz=2.483, s11_lo_ghz=2.0257, s11_hi_ghz=2.9035, gain_oob_db=-9.6174, f_oob_ghz=3, nf_db=6.2236
-  row gain, met on the schematic: 13.1561 dB (at least 8) at ff_hot_low
-  row nf, met on the schematic: 6.22362 dB (at most 7.5) at ff_hot_low
-  row s11, met on the schematic: -14.4952 dB (at most -10) at ff_hot_low
-  row nf_typ, missed on the schematic: 6.22362 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.61739 dB (at most -3) at ff_hot_low
+  rf ff_hot_low: gain_db=13.185, s11_db=-14.543, f0_ghz=2.522, s11_min_ghz=2.482, s11_lo_ghz=2.0255, s11_hi_ghz=2.9047, gain_oob_db=-9.6419, f_oob_ghz=3, nf_db=6.2172
+  row gain, met on the schematic: 13.1849 dB (at least 8) at ff_hot_low
+  row nf, met on the schematic: 6.21724 dB (at most 7.5) at ff_hot_low
+  row s11, met on the schematic: -14.5425 dB (at most -10) at ff_hot_low
+  row nf_typ, missed on the schematic: 6.21724 dB (at most 5.5) at ff_hot_low [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.64191 dB (at most -3) at ff_hot_low
 - `signoff sim runs/crossings.toml stab --corner ff_hot_low`
-  stab ff_hot_low: mu_min=1.0211, delta_max=0.82912, kmin=2.7686, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.76862 (at least 1) at ff_hot_low
+  stab ff_hot_low: mu_min=1.021, delta_max=0.82945, kmin=2.7418, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.74184 (at least 1) at ff_hot_low
 - `signoff sim runs/crossings.toml gm --corner ff_hot_low --samples 0`
-  gm ff_hot_low: gm27_c0_ms=2.972, gm27_c1_ms=3.0391, gm27_c2_ms=3.1122, gm27_c3_ms=3.1871, gm27_c4_ms=3.2734, gm27_c5_ms=3.3577, gm27_c6_ms=3.4496, gm27_c7_ms=3.5452, gm27_c8_ms=3.6407, gm27_c9_ms=3.7227, gm27_c10_ms=3.81, gm27_c11_ms=3.9015, gm27_c12_ms=4.0078, gm27_c13_ms=4.111, gm27_c14_ms=4.2204, gm27_c15_ms=4.3374, trim_lo_pct=-18.369, trim_hi_pct=19.135, trim_step_max_pct=2.7721, trim_step_min_pct=2.2525, trim_code=5, gm_ms=3.3432, id_ua=196.93, gm_untrimmed_ms=3.6238
-  row gm, met on the schematic: 3.34322 mS (at least 2.833, at most 3.829) at ff_hot_low
-  row trim_lo, met on the schematic: -18.3694 % (at most -18) at ff_hot_low [the row holds at tt only: for information]
-  row trim_hi, met on the schematic: 19.1354 % (at least 18) at ff_hot_low [the row holds at tt only: for information]
-  row trim_step_max, met on the schematic: 2.77205 % (at most 3) at ff_hot_low [the row holds at tt only: for information]
-  row trim_step_min, met on the schematic: 2.25247 % (at least 1) at ff_hot_low [the row holds at tt only: for information]
+  gm ff_hot_low: gm27_c0_ms=2.972, gm27_c1_ms=3.0392, gm27_c2_ms=3.1122, gm27_c3_ms=3.1872, gm27_c4_ms=3.2735, gm27_c5_ms=3.3578, gm27_c6_ms=3.4497, gm27_c7_ms=3.5453, gm27_c8_ms=3.6408, gm27_c9_ms=3.7229, gm27_c10_ms=3.81, gm27_c11_ms=3.9016, gm27_c12_ms=4.0079, gm27_c13_ms=4.1112, gm27_c14_ms=4.2206, gm27_c15_ms=4.3376, trim_lo_pct=-18.371, trim_hi_pct=19.137, trim_step_max_pct=2.7718, trim_step_min_pct=2.2539, trim_code=5, gm_ms=3.3434, id_ua=196.97, gm_untrimmed_ms=3.624
+  row gm, met on the schematic: 3.34338 mS (at least 2.833, at most 3.829) at ff_hot_low
+  row trim_lo, met on the schematic: -18.3709 % (at most -18) at ff_hot_low [the row holds at tt only: for information]
+  row trim_hi, met on the schematic: 19.1368 % (at least 18) at ff_hot_low [the row holds at tt only: for information]
+  row trim_step_max, met on the schematic: 2.77177 % (at most 3) at ff_hot_low [the row holds at tt only: for information]
+  row trim_step_min, met on the schematic: 2.25386 % (at least 1) at ff_hot_low [the row holds at tt only: for information]
 - `signoff sim runs/crossings.toml startup --corner ff_hot_low --at tramp=1u`
-  startup ff_hot_low tramp=1u: icore_ua=219.37, p_total_uw=118.29, p_core_uw=59.205, settle_us=0.00037666, idrain_err_pct=-2.38
-  row power, met on the schematic: 118.289 uW (at most 200) at ff_hot_low tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.000376659 us (at most 10) at ff_hot_low tramp=1u
-  row startup_level, met on the schematic: 219.368 uA (at least 70) at ff_hot_low tramp=1u
-  row power_core, missed on the schematic: 59.2053 uW (at most 50) at ff_hot_low tramp=1u [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.000376659 us (at most 2) at ff_hot_low tramp=1u
+  startup ff_hot_low tramp=1u: icore_ua=219.41, p_total_uw=147.44, p_core_uw=59.218, settle_us=0.00026181, idrain_err_pct=-2.3668
+  row power, met on the schematic: 147.44 uW (at most 200) at ff_hot_low tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.000261815 us (at most 10) at ff_hot_low tramp=1u
+  row startup_level, met on the schematic: 219.413 uA (at least 70) at ff_hot_low tramp=1u
+  row power_core, missed on the schematic: 59.2176 uW (at most 50) at ff_hot_low tramp=1u [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.000261815 us (at most 2) at ff_hot_low tramp=1u
 - `signoff sim runs/crossings.toml rf --corner ss_bcs`
-  rf ss_bcs: gain_db=13.013, s11_db=-15.024, f0_ghz=2.52, s11_min_ghz=2.478, s11_lo_ghz=1.9447, s11_hi_ghz=2.9547, gain_oob_db=-9.8148, f_oob_ghz=3, nf_db=5.2848
-  row gain, met on the schematic: 13.0134 dB (at least 8) at ss_bcs
-  row nf, met on the schematic: 5.28478 dB (at most 7.5) at ss_bcs
-  row s11, met on the schematic: -15.0236 dB (at most -10) at ss_bcs
-  row nf_typ, met on the schematic: 5.28478 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.81483 dB (at most -3) at ss_bcs
+  rf ss_bcs: gain_db=13.042, s11_db=-15.072, f0_ghz=2.519, s11_min_ghz=2.477, s11_lo_ghz=1.9447, s11_hi_ghz=2.9564, gain_oob_db=-9.8365, f_oob_ghz=3, nf_db=5.2789
+  row gain, met on the schematic: 13.042 dB (at least 8) at ss_bcs
+  row nf, met on the schematic: 5.27894 dB (at most 7.5) at ss_bcs
+  row s11, met on the schematic: -15.0717 dB (at most -10) at ss_bcs
+  row nf_typ, met on the schematic: 5.27894 dB (at most 5.5) at ss_bcs [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.8365 dB (at most -3) at ss_bcs
 - `signoff sim runs/crossings.toml stab --corner ss_bcs`
-  stab ss_bcs: mu_min=1.0197, delta_max=0.83424, kmin=2.6895, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.68947 (at least 1) at ss_bcs
+  stab ss_bcs: mu_min=1.0196, delta_max=0.83452, kmin=2.6635, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.66354 (at least 1) at ss_bcs
 - `signoff sim runs/crossings.toml gm --corner ss_bcs --samples 0`
-  gm ss_bcs: gm27_c0_ms=2.9115, gm27_c1_ms=2.9776, gm27_c2_ms=3.0489, gm27_c3_ms=3.1222, gm27_c4_ms=3.2065, gm27_c5_ms=3.2886, gm27_c6_ms=3.3781, gm27_c7_ms=3.4708, gm27_c8_ms=3.565, gm27_c9_ms=3.6453, gm27_c10_ms=3.7302, gm27_c11_ms=3.8195, gm27_c12_ms=3.9228, gm27_c13_ms=4.0232, gm27_c14_ms=4.1294, gm27_c15_ms=4.2426, trim_lo_pct=-18.331, trim_hi_pct=19.008, trim_step_max_pct=2.7425, trim_step_min_pct=2.2538, trim_code=5, gm_ms=3.1957, id_ua=132.9, gm_untrimmed_ms=3.4636
-  row gm, met on the schematic: 3.19567 mS (at least 2.833, at most 3.829) at ss_bcs
-  row trim_lo, met on the schematic: -18.3305 % (at most -18) at ss_bcs [the row holds at tt only: for information]
-  row trim_hi, met on the schematic: 19.0078 % (at least 18) at ss_bcs [the row holds at tt only: for information]
-  row trim_step_max, met on the schematic: 2.74251 % (at most 3) at ss_bcs [the row holds at tt only: for information]
-  row trim_step_min, met on the schematic: 2.2538 % (at least 1) at ss_bcs [the row holds at tt only: for information]
+  gm ss_bcs: gm27_c0_ms=2.9115, gm27_c1_ms=2.9776, gm27_c2_ms=3.049, gm27_c3_ms=3.1223, gm27_c4_ms=3.2066, gm27_c5_ms=3.2887, gm27_c6_ms=3.3782, gm27_c7_ms=3.4709, gm27_c8_ms=3.5651, gm27_c9_ms=3.6455, gm27_c10_ms=3.7304, gm27_c11_ms=3.8196, gm27_c12_ms=3.9229, gm27_c13_ms=4.0233, gm27_c14_ms=4.1296, gm27_c15_ms=4.2428, trim_lo_pct=-18.332, trim_hi_pct=19.009, trim_step_max_pct=2.7429, trim_step_min_pct=2.2552, trim_code=5, gm_ms=3.1957, id_ua=132.91, gm_untrimmed_ms=3.4637
+  row gm, met on the schematic: 3.19574 mS (at least 2.833, at most 3.829) at ss_bcs
+  row trim_lo, met on the schematic: -18.3319 % (at most -18) at ss_bcs [the row holds at tt only: for information]
+  row trim_hi, met on the schematic: 19.0091 % (at least 18) at ss_bcs [the row holds at tt only: for information]
+  row trim_step_max, met on the schematic: 2.74292 % (at most 3) at ss_bcs [the row holds at tt only: for information]
+  row trim_step_min, met on the schematic: 2.2552 % (at least 1) at ss_bcs [the row holds at tt only: for information]
 - `signoff sim runs/crossings.toml startup --corner ss_bcs --at tramp=1u`
-  startup ss_bcs tramp=1u: icore_ua=148.32, p_total_uw=80.938, p_core_uw=40.036, settle_us=0.061718, idrain_err_pct=-2.4024
-  row power, met on the schematic: 80.9375 uW (at most 200) at ss_bcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0617183 us (at most 10) at ss_bcs tramp=1u
-  row startup_level, met on the schematic: 148.323 uA (at least 70) at ss_bcs tramp=1u
-  row power_core, met on the schematic: 40.0362 uW (at most 50) at ss_bcs tramp=1u [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.0617183 us (at most 2) at ss_bcs tramp=1u
+  startup ss_bcs tramp=1u: icore_ua=148.33, p_total_uw=100.98, p_core_uw=40.038, settle_us=0.073995, idrain_err_pct=-2.4023
+  row power, met on the schematic: 100.979 uW (at most 200) at ss_bcs tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.0739946 us (at most 10) at ss_bcs tramp=1u
+  row startup_level, met on the schematic: 148.331 uA (at least 70) at ss_bcs tramp=1u
+  row power_core, met on the schematic: 40.0385 uW (at most 50) at ss_bcs tramp=1u [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.0739946 us (at most 2) at ss_bcs tramp=1u
 - `signoff sim runs/crossings.toml rf --corner ff_wcs`
-  rf ff_wcs: gain_db=11.074, s11_db=-13.376, f0_ghz=2.335, s11_min_ghz=2.313, s11_lo_ghz=1.867, s11_hi_ghz=2.9709, gain_oob_db=-9.3604, f_oob_ghz=2, nf_db=6.4745
-  row gain, met on the schematic: 11.0737 dB (at least 8) at ff_wcs
-  row nf, met on the schematic: 6.47455 dB (at most 7.5) at ff_wcs
-  row s11, met on the schematic: -13.376 dB (at most -10) at ff_wcs
-  row nf_typ, missed on the schematic: 6.47455 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.36041 dB (at most -3) at ff_wcs
+  rf ff_wcs: gain_db=11.049, s11_db=-13.375, f0_ghz=2.334, s11_min_ghz=2.313, s11_lo_ghz=1.8669, s11_hi_ghz=2.9719, gain_oob_db=-9.3468, f_oob_ghz=2, nf_db=6.4684
+  row gain, met on the schematic: 11.0485 dB (at least 8) at ff_wcs
+  row nf, met on the schematic: 6.46836 dB (at most 7.5) at ff_wcs
+  row s11, met on the schematic: -13.3749 dB (at most -10) at ff_wcs
+  row nf_typ, missed on the schematic: 6.46836 dB (at most 5.5) at ff_wcs [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.3468 dB (at most -3) at ff_wcs
 - `signoff sim runs/crossings.toml stab --corner ff_wcs`
-  stab ff_wcs: mu_min=1.0176, delta_max=0.87472, kmin=3.0319, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.03187 (at least 1) at ff_wcs
+  stab ff_wcs: mu_min=1.0175, delta_max=0.875, kmin=2.9991, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.99906 (at least 1) at ff_wcs
 - `signoff sim runs/crossings.toml gm --corner ff_wcs --samples 0`
-  gm ff_wcs: gm27_c0_ms=2.5704, gm27_c1_ms=2.6287, gm27_c2_ms=2.6932, gm27_c3_ms=2.7583, gm27_c4_ms=2.8356, gm27_c5_ms=2.909, gm27_c6_ms=2.9903, gm27_c7_ms=3.0736, gm27_c8_ms=3.1579, gm27_c9_ms=3.2297, gm27_c10_ms=3.3067, gm27_c11_ms=3.3869, gm27_c12_ms=3.4817, gm27_c13_ms=3.5723, gm27_c14_ms=3.6692, gm27_c15_ms=3.7719, trim_lo_pct=-18.605, trim_hi_pct=19.444, trim_step_max_pct=2.8024, trim_step_min_pct=2.2689, trim_code=10, gm_ms=3.4104, id_ua=201.99, gm_untrimmed_ms=3.2648
-  row gm, met on the schematic: 3.41035 mS (at least 2.833, at most 3.829) at ff_wcs
-  row trim_lo, met on the schematic: -18.605 % (at most -18) at ff_wcs [the row holds at tt only: for information]
-  row trim_hi, met on the schematic: 19.4439 % (at least 18) at ff_wcs [the row holds at tt only: for information]
-  row trim_step_max, met on the schematic: 2.80238 % (at most 3) at ff_wcs [the row holds at tt only: for information]
-  row trim_step_min, met on the schematic: 2.26887 % (at least 1) at ff_wcs [the row holds at tt only: for information]
+  gm ff_wcs: gm27_c0_ms=2.5703, gm27_c1_ms=2.6286, gm27_c2_ms=2.6931, gm27_c3_ms=2.7583, gm27_c4_ms=2.8356, gm27_c5_ms=2.909, gm27_c6_ms=2.9903, gm27_c7_ms=3.0736, gm27_c8_ms=3.1579, gm27_c9_ms=3.2297, gm27_c10_ms=3.3067, gm27_c11_ms=3.387, gm27_c12_ms=3.4817, gm27_c13_ms=3.5723, gm27_c14_ms=3.6693, gm27_c15_ms=3.772, trim_lo_pct=-18.608, trim_hi_pct=19.447, trim_step_max_pct=2.8022, trim_step_min_pct=2.2692, trim_code=10, gm_ms=3.4105, id_ua=202.04, gm_untrimmed_ms=3.2649
+  row gm, met on the schematic: 3.41052 mS (at least 2.833, at most 3.829) at ff_wcs
+  row trim_lo, met on the schematic: -18.6077 % (at most -18) at ff_wcs [the row holds at tt only: for information]
+  row trim_hi, met on the schematic: 19.4465 % (at least 18) at ff_wcs [the row holds at tt only: for information]
+  row trim_step_max, met on the schematic: 2.80221 % (at most 3) at ff_wcs [the row holds at tt only: for information]
+  row trim_step_min, met on the schematic: 2.26925 % (at least 1) at ff_wcs [the row holds at tt only: for information]
 - `signoff sim runs/crossings.toml startup --corner ff_wcs --at tramp=1u`
-  startup ff_wcs tramp=1u: icore_ua=190.57, p_total_uw=123.13, p_core_uw=62.87, settle_us=0.003617, idrain_err_pct=-2.2652
-  row power, met on the schematic: 123.129 uW (at most 200) at ff_wcs tramp=1u [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00361703 us (at most 10) at ff_wcs tramp=1u
-  row startup_level, met on the schematic: 190.571 uA (at least 70) at ff_wcs tramp=1u
-  row power_core, missed on the schematic: 62.8702 uW (at most 50) at ff_wcs tramp=1u [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.00361703 us (at most 2) at ff_wcs tramp=1u
+  startup ff_wcs tramp=1u: icore_ua=190.62, p_total_uw=152.53, p_core_uw=62.886, settle_us=0.0025631, idrain_err_pct=-2.2485
+  row power, met on the schematic: 152.535 uW (at most 200) at ff_wcs tramp=1u [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.00256312 us (at most 10) at ff_wcs tramp=1u
+  row startup_level, met on the schematic: 190.62 uA (at least 70) at ff_wcs tramp=1u
+  row power_core, missed on the schematic: 62.8865 uW (at most 50) at ff_wcs tramp=1u [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00256312 us (at most 2) at ff_wcs tramp=1u
 
 ## 2. Start-up with one rail after the other (tdb, tdc: delay of VDDB's, VDDC's ramp; settle_us from the last ramp's end)
 
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.027242, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.027242 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.027242 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=93.198, p_total_uw=63.268, p_core_uw=25.159, settle_us=0.025408, idrain_err_pct=-2.3679
+  row power, met on the schematic: 63.2684 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.0254081 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup_level, met on the schematic: 93.1984 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row power_core, met on the schematic: 25.1592 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.0254081 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=0 --at tdc=10u --at trim=15`
-  startup slow tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.0045428, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00454281 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
-  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
-  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.00454281 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  startup slow tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=155.49, p_total_uw=105.08, p_core_uw=41.97, settle_us=0.0046441, idrain_err_pct=-2.3754
+  row power, met on the schematic: 105.084 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.00464413 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup_level, met on the schematic: 155.49 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row power_core, met on the schematic: 41.9703 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00464413 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.23914, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.239145 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.239145 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=93.198, p_total_uw=63.268, p_core_uw=25.159, settle_us=0.23697, idrain_err_pct=-2.3679
+  row power, met on the schematic: 63.2684 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.236973 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row startup_level, met on the schematic: 93.1984 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row power_core, met on the schematic: 25.1592 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.236973 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at tdb=10u --at tdc=0 --at trim=15`
-  startup slow tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.22703, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.227031 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
-  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
-  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.227031 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  startup slow tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=155.49, p_total_uw=105.08, p_core_uw=41.97, settle_us=0.22975, idrain_err_pct=-2.3754
+  row power, met on the schematic: 105.084 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.229755 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row startup_level, met on the schematic: 155.49 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row power_core, met on the schematic: 41.9703 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.229755 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=0`
-  startup slow tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=93.198, p_total_uw=63.268, p_core_uw=25.159, settle_us=0, idrain_err_pct=-2.3679
+  row power, met on the schematic: 63.2684 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1984 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.1592 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=10u --at trim=15`
-  startup slow tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=155.49, p_total_uw=105.08, p_core_uw=41.97, settle_us=0, idrain_err_pct=-2.3754
+  row power, met on the schematic: 105.084 uW (at most 200) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
-  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
-  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 155.49 uA (at least 70) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9703 uW (at most 50) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=10u tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=10u --at tdc=0 --at trim=0`
-  startup slow tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=93.198, p_total_uw=63.268, p_core_uw=25.159, settle_us=0, idrain_err_pct=-2.3679
+  row power, met on the schematic: 63.2684 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1984 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.1592 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=10u --at tdc=0 --at trim=15`
-  startup slow tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup slow tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=155.49, p_total_uw=105.08, p_core_uw=41.97, settle_us=0, idrain_err_pct=-2.3754
+  row power, met on the schematic: 105.084 uW (at most 200) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
-  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
-  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 155.49 uA (at least 70) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9703 uW (at most 50) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=10u tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=1m --at trim=0`
-  startup slow tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=93.198, p_total_uw=63.268, p_core_uw=25.159, settle_us=0, idrain_err_pct=-2.3679
+  row power, met on the schematic: 63.2684 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1984 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.1592 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=1m tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=0 --at tdc=1m --at trim=15`
-  startup slow tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup slow tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=155.49, p_total_uw=105.08, p_core_uw=41.97, settle_us=0, idrain_err_pct=-2.3754
+  row power, met on the schematic: 105.084 uW (at most 200) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
-  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
-  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 155.49 uA (at least 70) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9703 uW (at most 50) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=0.0 tdc=1m tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=1m --at tdc=0 --at trim=0`
-  startup slow tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.8572 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup slow tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=93.198, p_total_uw=63.268, p_core_uw=25.159, settle_us=0, idrain_err_pct=-2.3679
+  row power, met on the schematic: 63.2684 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 93.1984 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
+  row power_core, met on the schematic: 25.1592 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=1m tdc=0.0 tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1m --at tdb=1m --at tdc=0 --at trim=15`
-  startup slow tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3154 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup slow tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=155.49, p_total_uw=105.08, p_core_uw=41.97, settle_us=0, idrain_err_pct=-2.3754
+  row power, met on the schematic: 105.084 uW (at most 200) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
-  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
-  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 155.49 uA (at least 70) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
+  row power_core, met on the schematic: 41.9703 uW (at most 50) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at slow tdb=1m tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=0`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0.0017025, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.0017025 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
-  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.0017025 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=0.0: icore_ua=176.83, p_total_uw=142.08, p_core_uw=58.339, settle_us=0.001708, idrain_err_pct=-2.2588
+  row power, met on the schematic: 142.076 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.00170797 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row startup_level, met on the schematic: 176.833 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
+  row power_core, missed on the schematic: 58.3394 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00170797 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=0 --at tdc=10u --at trim=15`
-  startup fast tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0.00018178, idrain_err_pct=-2.352
-  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.000181777 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
-  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
-  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.000181777 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  startup fast tdb=0.0 tdc=10u tramp=1u trim=15.0: icore_ua=288.29, p_total_uw=235.04, p_core_uw=95.094, settle_us=0.00026397, idrain_err_pct=-2.3412
+  row power, missed on the schematic: 235.041 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.000263972 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row startup_level, met on the schematic: 288.291 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
+  row power_core, missed on the schematic: 95.0944 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.000263972 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=0`
-  startup fast tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1u trim=0.0: icore_ua=176.83, p_total_uw=142.08, p_core_uw=58.339, settle_us=0, idrain_err_pct=-2.2588
+  row power, met on the schematic: 142.076 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
-  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.833 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
+  row power_core, missed on the schematic: 58.3394 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at tdb=10u --at tdc=0 --at trim=15`
-  startup fast tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
-  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1u trim=15.0: icore_ua=288.29, p_total_uw=235.04, p_core_uw=95.094, settle_us=0, idrain_err_pct=-2.3412
+  row power, missed on the schematic: 235.041 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
-  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
-  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.291 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
+  row power_core, missed on the schematic: 95.0944 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=10u --at trim=0`
-  startup fast tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1m trim=0.0: icore_ua=176.83, p_total_uw=142.08, p_core_uw=58.339, settle_us=0, idrain_err_pct=-2.2588
+  row power, met on the schematic: 142.076 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
-  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.833 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3394 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=10u --at trim=15`
-  startup fast tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
-  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=10u tramp=1m trim=15.0: icore_ua=288.29, p_total_uw=235.04, p_core_uw=95.094, settle_us=0, idrain_err_pct=-2.3412
+  row power, missed on the schematic: 235.041 uW (at most 200) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
-  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
-  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.291 uA (at least 70) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.0944 uW (at most 50) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=10u tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=10u --at tdc=0 --at trim=0`
-  startup fast tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1m trim=0.0: icore_ua=176.83, p_total_uw=142.08, p_core_uw=58.339, settle_us=0, idrain_err_pct=-2.2588
+  row power, met on the schematic: 142.076 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
-  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.833 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3394 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=10u --at tdc=0 --at trim=15`
-  startup fast tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
-  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=10u tdc=0.0 tramp=1m trim=15.0: icore_ua=288.29, p_total_uw=235.04, p_core_uw=95.094, settle_us=0, idrain_err_pct=-2.3412
+  row power, missed on the schematic: 235.041 uW (at most 200) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
-  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
-  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.291 uA (at least 70) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.0944 uW (at most 50) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=10u tdc=0.0 tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=1m --at trim=0`
-  startup fast tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=1m tramp=1m trim=0.0: icore_ua=176.83, p_total_uw=142.08, p_core_uw=58.339, settle_us=0, idrain_err_pct=-2.2588
+  row power, met on the schematic: 142.076 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
-  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.833 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3394 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=1m tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=0 --at tdc=1m --at trim=15`
-  startup fast tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
-  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=0.0 tdc=1m tramp=1m trim=15.0: icore_ua=288.29, p_total_uw=235.04, p_core_uw=95.094, settle_us=0, idrain_err_pct=-2.3412
+  row power, missed on the schematic: 235.041 uW (at most 200) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
-  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
-  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.291 uA (at least 70) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.0944 uW (at most 50) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=0.0 tdc=1m tramp=1m trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=1m --at tdc=0 --at trim=0`
-  startup fast tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.646 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
+  startup fast tdb=1m tdc=0.0 tramp=1m trim=0.0: icore_ua=176.83, p_total_uw=142.08, p_core_uw=58.339, settle_us=0, idrain_err_pct=-2.2588
+  row power, met on the schematic: 142.076 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
-  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 176.833 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
+  row power_core, missed on the schematic: 58.3394 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=1m tdc=0.0 tramp=1m trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1m --at tdb=1m --at tdc=0 --at trim=15`
-  startup fast tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0, idrain_err_pct=-2.352
-  row power, met on the schematic: 188.841 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
+  startup fast tdb=1m tdc=0.0 tramp=1m trim=15.0: icore_ua=288.29, p_total_uw=235.04, p_core_uw=95.094, settle_us=0, idrain_err_pct=-2.3412
+  row power, missed on the schematic: 235.041 uW (at most 200) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [the row holds at tt only: for information]
   row startup, met on the schematic: 0 us (at most 10) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
-  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
-  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
+  row startup_level, met on the schematic: 288.291 uA (at least 70) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
+  row power_core, missed on the schematic: 95.0944 uW (at most 50) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0 [stretch row: gates nothing]
   row startup_budget, met on the schematic: 0 us (at most 2) at fast tdb=1m tdc=0.0 tramp=1m trim=15.0
 
 ## 3. rf and startup at trim codes 0 and 15
 
 - `signoff sim runs/crossings.toml rf --corner tt --at trim=0`
-  rf tt trim=0.0: gain_db=12.276, s11_db=-18.524, f0_ghz=2.42, s11_min_ghz=2.384, s11_lo_ghz=1.8276, s11_hi_ghz=3.0745, gain_oob_db=-11.113, f_oob_ghz=3, nf_db=6.298
-  row gain, met on the schematic: 12.2756 dB (at least 8) at tt trim=0.0
-  row nf, met on the schematic: 6.29796 dB (at most 7.5) at tt trim=0.0
-  row s11, met on the schematic: -18.5245 dB (at most -10) at tt trim=0.0
-  row nf_typ, missed on the schematic: 6.29796 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -11.113 dB (at most -3) at tt trim=0.0
+  rf tt trim=0.0: gain_db=12.262, s11_db=-18.515, f0_ghz=2.419, s11_min_ghz=2.384, s11_lo_ghz=1.8276, s11_hi_ghz=3.0753, gain_oob_db=-11.129, f_oob_ghz=3, nf_db=6.293
+  row gain, met on the schematic: 12.2621 dB (at least 8) at tt trim=0.0
+  row nf, met on the schematic: 6.29297 dB (at most 7.5) at tt trim=0.0
+  row s11, met on the schematic: -18.5153 dB (at most -10) at tt trim=0.0
+  row nf_typ, missed on the schematic: 6.29297 dB (at most 5.5) at tt trim=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -11.1285 dB (at most -3) at tt trim=0.0
 - `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=0`
-  startup tt tramp=1u trim=0.0: icore_ua=126.33, p_total_uw=76.294, p_core_uw=37.891, settle_us=0.018133, idrain_err_pct=-2.3658
-  row power, met on the schematic: 76.2941 uW (at most 200) at tt tramp=1u trim=0.0
-  row startup, met on the schematic: 0.0181329 us (at most 10) at tt tramp=1u trim=0.0
-  row startup_level, met on the schematic: 126.331 uA (at least 70) at tt tramp=1u trim=0.0
-  row power_core, met on the schematic: 37.8914 uW (at most 50) at tt tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.0181329 us (at most 2) at tt tramp=1u trim=0.0
+  startup tt tramp=1u trim=0.0: icore_ua=126.34, p_total_uw=94.875, p_core_uw=37.893, settle_us=0.021751, idrain_err_pct=-2.3653
+  row power, met on the schematic: 94.8748 uW (at most 200) at tt tramp=1u trim=0.0
+  row startup, met on the schematic: 0.0217514 us (at most 10) at tt tramp=1u trim=0.0
+  row startup_level, met on the schematic: 126.337 uA (at least 70) at tt tramp=1u trim=0.0
+  row power_core, met on the schematic: 37.8932 uW (at most 50) at tt tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.0217514 us (at most 2) at tt tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml rf --corner tt --at trim=15`
-  rf tt trim=15.0: gain_db=14.432, s11_db=-13.013, f0_ghz=2.424, s11_min_ghz=2.394, s11_lo_ghz=2.0706, s11_hi_ghz=2.7283, gain_oob_db=-11.184, f_oob_ghz=2, nf_db=5.499
-  row gain, met on the schematic: 14.432 dB (at least 8) at tt trim=15.0
-  row nf, met on the schematic: 5.49903 dB (at most 7.5) at tt trim=15.0
-  row s11, met on the schematic: -13.0129 dB (at most -10) at tt trim=15.0
-  row nf_typ, met on the schematic: 5.49903 dB (at most 5.5) at tt trim=15.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -11.1836 dB (at most -3) at tt trim=15.0
+  rf tt trim=15.0: gain_db=14.426, s11_db=-13.012, f0_ghz=2.423, s11_min_ghz=2.393, s11_lo_ghz=2.0701, s11_hi_ghz=2.7296, gain_oob_db=-11.173, f_oob_ghz=2, nf_db=5.4921
+  row gain, met on the schematic: 14.4258 dB (at least 8) at tt trim=15.0
+  row nf, met on the schematic: 5.49208 dB (at most 7.5) at tt trim=15.0
+  row s11, met on the schematic: -13.0123 dB (at most -10) at tt trim=15.0
+  row nf_typ, met on the schematic: 5.49208 dB (at most 5.5) at tt trim=15.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -11.1729 dB (at most -3) at tt trim=15.0
 - `signoff sim runs/crossings.toml startup --corner tt --at tramp=1u --at trim=15`
-  startup tt tramp=1u trim=15.0: icore_ua=210.65, p_total_uw=126.78, p_core_uw=63.173, settle_us=0.0019936, idrain_err_pct=-2.3845
-  row power, met on the schematic: 126.779 uW (at most 200) at tt tramp=1u trim=15.0
-  row startup, met on the schematic: 0.0019936 us (at most 10) at tt tramp=1u trim=15.0
-  row startup_level, met on the schematic: 210.65 uA (at least 70) at tt tramp=1u trim=15.0
-  row power_core, missed on the schematic: 63.1728 uW (at most 50) at tt tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.0019936 us (at most 2) at tt tramp=1u trim=15.0
+  startup tt tramp=1u trim=15.0: icore_ua=210.66, p_total_uw=158, p_core_uw=63.177, settle_us=0.0035805, idrain_err_pct=-2.3841
+  row power, met on the schematic: 157.997 uW (at most 200) at tt tramp=1u trim=15.0
+  row startup, met on the schematic: 0.00358047 us (at most 10) at tt tramp=1u trim=15.0
+  row startup_level, met on the schematic: 210.665 uA (at least 70) at tt tramp=1u trim=15.0
+  row power_core, missed on the schematic: 63.1773 uW (at most 50) at tt tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00358047 us (at most 2) at tt tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml rf --corner slow --at trim=0`
-  rf slow trim=0.0: gain_db=9.0729, s11_db=-16.553, f0_ghz=2.331, s11_min_ghz=2.296, s11_lo_ghz=1.7726, s11_hi_ghz=2.97, gain_oob_db=-9.5439, f_oob_ghz=2, nf_db=6.1525
-  row gain, met on the schematic: 9.07293 dB (at least 8) at slow trim=0.0
-  row nf, met on the schematic: 6.15249 dB (at most 7.5) at slow trim=0.0
-  row s11, met on the schematic: -16.5535 dB (at most -10) at slow trim=0.0
-  row nf_typ, missed on the schematic: 6.15249 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.54385 dB (at most -3) at slow trim=0.0
+  rf slow trim=0.0: gain_db=9.0391, s11_db=-16.558, f0_ghz=2.33, s11_min_ghz=2.296, s11_lo_ghz=1.7727, s11_hi_ghz=2.9708, gain_oob_db=-9.5232, f_oob_ghz=2, nf_db=6.1479
+  row gain, met on the schematic: 9.03911 dB (at least 8) at slow trim=0.0
+  row nf, met on the schematic: 6.14791 dB (at most 7.5) at slow trim=0.0
+  row s11, met on the schematic: -16.5578 dB (at most -10) at slow trim=0.0
+  row nf_typ, missed on the schematic: 6.14791 dB (at most 5.5) at slow trim=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.52323 dB (at most -3) at slow trim=0.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=0`
-  startup slow tramp=1u trim=0.0: icore_ua=93.194, p_total_uw=50.857, p_core_uw=25.158, settle_us=0.23618, idrain_err_pct=-2.368
-  row power, met on the schematic: 50.8572 uW (at most 200) at slow tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.236176 us (at most 10) at slow tramp=1u trim=0.0
-  row startup_level, met on the schematic: 93.1939 uA (at least 70) at slow tramp=1u trim=0.0
-  row power_core, met on the schematic: 25.158 uW (at most 50) at slow tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.236176 us (at most 2) at slow tramp=1u trim=0.0
+  startup slow tramp=1u trim=0.0: icore_ua=93.198, p_total_uw=63.268, p_core_uw=25.159, settle_us=0.23327, idrain_err_pct=-2.3679
+  row power, met on the schematic: 63.2684 uW (at most 200) at slow tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.233272 us (at most 10) at slow tramp=1u trim=0.0
+  row startup_level, met on the schematic: 93.1984 uA (at least 70) at slow tramp=1u trim=0.0
+  row power_core, met on the schematic: 25.1592 uW (at most 50) at slow tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.233272 us (at most 2) at slow tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml rf --corner slow --at trim=15`
-  rf slow trim=15.0: gain_db=11.478, s11_db=-12.289, f0_ghz=2.334, s11_min_ghz=2.309, s11_lo_ghz=1.898, s11_hi_ghz=2.8376, gain_oob_db=-9.2681, f_oob_ghz=2, nf_db=5.3004
-  row gain, met on the schematic: 11.4779 dB (at least 8) at slow trim=15.0
-  row nf, met on the schematic: 5.30042 dB (at most 7.5) at slow trim=15.0
-  row s11, met on the schematic: -12.2888 dB (at most -10) at slow trim=15.0
-  row nf_typ, met on the schematic: 5.30042 dB (at most 5.5) at slow trim=15.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.26811 dB (at most -3) at slow trim=15.0
+  rf slow trim=15.0: gain_db=11.448, s11_db=-12.289, f0_ghz=2.333, s11_min_ghz=2.308, s11_lo_ghz=1.898, s11_hi_ghz=2.8392, gain_oob_db=-9.2532, f_oob_ghz=2, nf_db=5.2943
+  row gain, met on the schematic: 11.4484 dB (at least 8) at slow trim=15.0
+  row nf, met on the schematic: 5.29433 dB (at most 7.5) at slow trim=15.0
+  row s11, met on the schematic: -12.2891 dB (at most -10) at slow trim=15.0
+  row nf_typ, met on the schematic: 5.29433 dB (at most 5.5) at slow trim=15.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.25319 dB (at most -3) at slow trim=15.0
 - `signoff sim runs/crossings.toml startup --corner slow --at tramp=1u --at trim=15`
-  startup slow tramp=1u trim=15.0: icore_ua=155.48, p_total_uw=84.315, p_core_uw=41.967, settle_us=0.22465, idrain_err_pct=-2.3756
-  row power, met on the schematic: 84.3154 uW (at most 200) at slow tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.224645 us (at most 10) at slow tramp=1u trim=15.0
-  row startup_level, met on the schematic: 155.479 uA (at least 70) at slow tramp=1u trim=15.0
-  row power_core, met on the schematic: 41.9672 uW (at most 50) at slow tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.224645 us (at most 2) at slow tramp=1u trim=15.0
+  startup slow tramp=1u trim=15.0: icore_ua=155.49, p_total_uw=105.08, p_core_uw=41.97, settle_us=0.22756, idrain_err_pct=-2.3754
+  row power, met on the schematic: 105.084 uW (at most 200) at slow tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.227555 us (at most 10) at slow tramp=1u trim=15.0
+  row startup_level, met on the schematic: 155.49 uA (at least 70) at slow tramp=1u trim=15.0
+  row power_core, met on the schematic: 41.9703 uW (at most 50) at slow tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.227555 us (at most 2) at slow tramp=1u trim=15.0
 - `signoff sim runs/crossings.toml rf --corner fast --at trim=0`
-  rf fast trim=0.0: gain_db=12.419, s11_db=-16.958, f0_ghz=2.521, s11_min_ghz=2.481, s11_lo_ghz=1.9091, s11_hi_ghz=3.1066, gain_oob_db=-9.7563, f_oob_ghz=3, nf_db=6.526
-  row gain, met on the schematic: 12.4188 dB (at least 8) at fast trim=0.0
-  row nf, met on the schematic: 6.52597 dB (at most 7.5) at fast trim=0.0
-  row s11, met on the schematic: -16.9581 dB (at most -10) at fast trim=0.0
-  row nf_typ, missed on the schematic: 6.52597 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.75635 dB (at most -3) at fast trim=0.0
+  rf fast trim=0.0: gain_db=12.446, s11_db=-17.015, f0_ghz=2.52, s11_min_ghz=2.48, s11_lo_ghz=1.9091, s11_hi_ghz=3.1077, gain_oob_db=-9.7772, f_oob_ghz=3, nf_db=6.5199
+  row gain, met on the schematic: 12.4459 dB (at least 8) at fast trim=0.0
+  row nf, met on the schematic: 6.5199 dB (at most 7.5) at fast trim=0.0
+  row s11, met on the schematic: -17.0152 dB (at most -10) at fast trim=0.0
+  row nf_typ, missed on the schematic: 6.5199 dB (at most 5.5) at fast trim=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.77719 dB (at most -3) at fast trim=0.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=0`
-  startup fast tramp=1u trim=0.0: icore_ua=176.79, p_total_uw=114.65, p_core_uw=58.325, settle_us=0.00047135, idrain_err_pct=-2.2772
-  row power, met on the schematic: 114.646 uW (at most 200) at fast tramp=1u trim=0.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.000471349 us (at most 10) at fast tramp=1u trim=0.0
-  row startup_level, met on the schematic: 176.788 uA (at least 70) at fast tramp=1u trim=0.0
-  row power_core, missed on the schematic: 58.3245 uW (at most 50) at fast tramp=1u trim=0.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.000471349 us (at most 2) at fast tramp=1u trim=0.0
+  startup fast tramp=1u trim=0.0: icore_ua=176.83, p_total_uw=142.08, p_core_uw=58.339, settle_us=0.0032915, idrain_err_pct=-2.2588
+  row power, met on the schematic: 142.076 uW (at most 200) at fast tramp=1u trim=0.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.00329152 us (at most 10) at fast tramp=1u trim=0.0
+  row startup_level, met on the schematic: 176.833 uA (at least 70) at fast tramp=1u trim=0.0
+  row power_core, missed on the schematic: 58.3394 uW (at most 50) at fast tramp=1u trim=0.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.00329152 us (at most 2) at fast tramp=1u trim=0.0
 - `signoff sim runs/crossings.toml rf --corner fast --at trim=15`
-  rf fast trim=15.0: gain_db=14.212, s11_db=-12.163, f0_ghz=2.525, s11_min_ghz=2.489, s11_lo_ghz=2.2862, s11_hi_ghz=2.6488, gain_oob_db=-9.8138, f_oob_ghz=3, nf_db=5.8192
-  row gain, met on the schematic: 14.2116 dB (at least 8) at fast trim=15.0
-  row nf, met on the schematic: 5.81923 dB (at most 7.5) at fast trim=15.0
-  row s11, met on the schematic: -12.1627 dB (at most -10) at fast trim=15.0
-  row nf_typ, missed on the schematic: 5.81923 dB (at most 5.5) at fast trim=15.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.81376 dB (at most -3) at fast trim=15.0
+  rf fast trim=15.0: gain_db=14.239, s11_db=-12.2, f0_ghz=2.524, s11_min_ghz=2.488, s11_lo_ghz=2.2851, s11_hi_ghz=2.6485, gain_oob_db=-9.8366, f_oob_ghz=3, nf_db=5.8124
+  row gain, met on the schematic: 14.2389 dB (at least 8) at fast trim=15.0
+  row nf, met on the schematic: 5.81237 dB (at most 7.5) at fast trim=15.0
+  row s11, met on the schematic: -12.1996 dB (at most -10) at fast trim=15.0
+  row nf_typ, missed on the schematic: 5.81237 dB (at most 5.5) at fast trim=15.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.83658 dB (at most -3) at fast trim=15.0
 - `signoff sim runs/crossings.toml startup --corner fast --at tramp=1u --at trim=15`
-  startup fast tramp=1u trim=15.0: icore_ua=288.24, p_total_uw=188.84, p_core_uw=95.076, settle_us=0.00026849, idrain_err_pct=-2.352
-  row power, met on the schematic: 188.841 uW (at most 200) at fast tramp=1u trim=15.0 [the row holds at tt only: for information]
-  row startup, met on the schematic: 0.00026849 us (at most 10) at fast tramp=1u trim=15.0
-  row startup_level, met on the schematic: 288.235 uA (at least 70) at fast tramp=1u trim=15.0
-  row power_core, missed on the schematic: 95.0762 uW (at most 50) at fast tramp=1u trim=15.0 [stretch row: gates nothing]
-  row startup_budget, met on the schematic: 0.00026849 us (at most 2) at fast tramp=1u trim=15.0
+  startup fast tramp=1u trim=15.0: icore_ua=288.29, p_total_uw=235.04, p_core_uw=95.094, settle_us=0.00025983, idrain_err_pct=-2.3412
+  row power, missed on the schematic: 235.041 uW (at most 200) at fast tramp=1u trim=15.0 [the row holds at tt only: for information]
+  row startup, met on the schematic: 0.000259831 us (at most 10) at fast tramp=1u trim=15.0
+  row startup_level, met on the schematic: 288.291 uA (at least 70) at fast tramp=1u trim=15.0
+  row power_core, missed on the schematic: 95.0944 uW (at most 50) at fast tramp=1u trim=15.0 [stretch row: gates nothing]
+  row startup_budget, met on the schematic: 0.000259831 us (at most 2) at fast tramp=1u trim=15.0
 
 ## 4. Code sweep: f0_ghz is the load tank's gain peak, s11_min_ghz the input's S11 minimum (f0 at 2.44 GHz: code 3), gain_oob_db the highest gain outside 2.0-3.0 GHz less the highest inside (design review R-21), f_oob_ghz where it sits
 
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=0`
-  rf mim_bcs code=0.0: gain_db=8.7237, s11_db=-13.711, f0_ghz=2.685, s11_min_ghz=2.643, s11_lo_ghz=2.0034, s11_hi_ghz=3.4123, gain_oob_db=-7.1706, f_oob_ghz=3, nf_db=5.545
-  row gain, met on the schematic: 8.72367 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.54496 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.7112 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.54496 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -7.1706 dB (at most -3) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=0.0: gain_db=8.7568, s11_db=-13.725, f0_ghz=2.684, s11_min_ghz=2.641, s11_lo_ghz=2.0035, s11_hi_ghz=3.4152, gain_oob_db=-7.208, f_oob_ghz=3, nf_db=5.5393
+  row gain, met on the schematic: 8.75679 dB (at least 8) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.53925 dB (at most 7.5) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.7252 dB (at most -10) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.53925 dB (at most 5.5) at mim_bcs code=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -7.20795 dB (at most -3) at mim_bcs code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=1`
-  rf mim_bcs code=1.0: gain_db=10.175, s11_db=-14.183, f0_ghz=2.626, s11_min_ghz=2.585, s11_lo_ghz=1.9806, s11_hi_ghz=3.2666, gain_oob_db=-8.2369, f_oob_ghz=3, nf_db=5.6265
-  row gain, met on the schematic: 10.1749 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.62655 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.1827 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.62655 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -8.2369 dB (at most -3) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=1.0: gain_db=10.21, s11_db=-14.206, f0_ghz=2.624, s11_min_ghz=2.584, s11_lo_ghz=1.9809, s11_hi_ghz=3.2699, gain_oob_db=-8.2658, f_oob_ghz=3, nf_db=5.6205
+  row gain, met on the schematic: 10.2102 dB (at least 8) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.62047 dB (at most 7.5) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.2064 dB (at most -10) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.62047 dB (at most 5.5) at mim_bcs code=1.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -8.26584 dB (at most -3) at mim_bcs code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=2`
-  rf mim_bcs code=2.0: gain_db=11.573, s11_db=-14.878, f0_ghz=2.572, s11_min_ghz=2.532, s11_lo_ghz=1.9602, s11_hi_ghz=3.1473, gain_oob_db=-9.0722, f_oob_ghz=3, nf_db=5.716
-  row gain, met on the schematic: 11.5731 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.71603 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.8782 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.71603 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.07219 dB (at most -3) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=2.0: gain_db=11.609, s11_db=-14.918, f0_ghz=2.571, s11_min_ghz=2.531, s11_lo_ghz=1.9601, s11_hi_ghz=3.1482, gain_oob_db=-9.0983, f_oob_ghz=3, nf_db=5.7106
+  row gain, met on the schematic: 11.6092 dB (at least 8) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.71056 dB (at most 7.5) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.9175 dB (at most -10) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.71056 dB (at most 5.5) at mim_bcs code=2.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.09831 dB (at most -3) at mim_bcs code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=3`
-  rf mim_bcs code=3.0: gain_db=12.822, s11_db=-15.722, f0_ghz=2.521, s11_min_ghz=2.481, s11_lo_ghz=1.9392, s11_hi_ghz=3.0337, gain_oob_db=-9.8025, f_oob_ghz=3, nf_db=5.8111
-  row gain, met on the schematic: 12.8222 dB (at least 8) at mim_bcs code=3.0
-  row nf, met on the schematic: 5.8111 dB (at most 7.5) at mim_bcs code=3.0
-  row s11, met on the schematic: -15.7219 dB (at most -10) at mim_bcs code=3.0
-  row nf_typ, missed on the schematic: 5.8111 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.80248 dB (at most -3) at mim_bcs code=3.0
+  rf mim_bcs code=3.0: gain_db=12.851, s11_db=-15.775, f0_ghz=2.52, s11_min_ghz=2.48, s11_lo_ghz=1.9392, s11_hi_ghz=3.0352, gain_oob_db=-9.8245, f_oob_ghz=3, nf_db=5.8053
+  row gain, met on the schematic: 12.8511 dB (at least 8) at mim_bcs code=3.0
+  row nf, met on the schematic: 5.80526 dB (at most 7.5) at mim_bcs code=3.0
+  row s11, met on the schematic: -15.7746 dB (at most -10) at mim_bcs code=3.0
+  row nf_typ, missed on the schematic: 5.80526 dB (at most 5.5) at mim_bcs code=3.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.8245 dB (at most -3) at mim_bcs code=3.0
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=4`
-  rf mim_bcs code=4.0: gain_db=13.524, s11_db=-15.791, f0_ghz=2.472, s11_min_ghz=2.434, s11_lo_ghz=1.9203, s11_hi_ghz=2.939, gain_oob_db=-10.434, f_oob_ghz=3, nf_db=5.9053
-  row gain, met on the schematic: 13.5242 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.9053 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -15.7911 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.9053 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.4338 dB (at most -3) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=4.0: gain_db=13.537, s11_db=-15.824, f0_ghz=2.471, s11_min_ghz=2.433, s11_lo_ghz=1.9203, s11_hi_ghz=2.9409, gain_oob_db=-10.454, f_oob_ghz=3, nf_db=5.899
+  row gain, met on the schematic: 13.5366 dB (at least 8) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.89905 dB (at most 7.5) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -15.8237 dB (at most -10) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.89905 dB (at most 5.5) at mim_bcs code=4.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.454 dB (at most -3) at mim_bcs code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=5`
-  rf mim_bcs code=5.0: gain_db=13.424, s11_db=-14.567, f0_ghz=2.43, s11_min_ghz=2.391, s11_lo_ghz=1.902, s11_hi_ghz=2.8525, gain_oob_db=-10.946, f_oob_ghz=3, nf_db=6.003
-  row gain, met on the schematic: 13.4244 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.00297 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.5673 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.00297 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.946 dB (at most -3) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=5.0: gain_db=13.417, s11_db=-14.574, f0_ghz=2.429, s11_min_ghz=2.391, s11_lo_ghz=1.9021, s11_hi_ghz=2.8547, gain_oob_db=-10.963, f_oob_ghz=3, nf_db=5.9962
+  row gain, met on the schematic: 13.4174 dB (at least 8) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.99623 dB (at most 7.5) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.5737 dB (at most -10) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.99623 dB (at most 5.5) at mim_bcs code=5.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.9629 dB (at most -3) at mim_bcs code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=6`
-  rf mim_bcs code=6.0: gain_db=12.764, s11_db=-13.317, f0_ghz=2.394, s11_min_ghz=2.356, s11_lo_ghz=1.8867, s11_hi_ghz=2.7842, gain_oob_db=-10.649, f_oob_ghz=2, nf_db=6.0939
-  row gain, met on the schematic: 12.7636 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.09393 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -13.3167 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.09393 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.6495 dB (at most -3) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=6.0: gain_db=12.745, s11_db=-13.309, f0_ghz=2.393, s11_min_ghz=2.355, s11_lo_ghz=1.8865, s11_hi_ghz=2.7849, gain_oob_db=-10.636, f_oob_ghz=2, nf_db=6.0882
+  row gain, met on the schematic: 12.7445 dB (at least 8) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.08821 dB (at most 7.5) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -13.3095 dB (at most -10) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.08821 dB (at most 5.5) at mim_bcs code=6.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.6356 dB (at most -3) at mim_bcs code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_bcs --at code=7`
-  rf mim_bcs code=7.0: gain_db=11.662, s11_db=-12.259, f0_ghz=2.356, s11_min_ghz=2.317, s11_lo_ghz=1.8696, s11_hi_ghz=2.7114, gain_oob_db=-9.7572, f_oob_ghz=2, nf_db=6.202
-  row gain, met on the schematic: 11.6624 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.20202 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.2592 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.20202 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.75717 dB (at most -3) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_bcs code=7.0: gain_db=11.636, s11_db=-12.258, f0_ghz=2.355, s11_min_ghz=2.317, s11_lo_ghz=1.8695, s11_hi_ghz=2.7124, gain_oob_db=-9.7393, f_oob_ghz=2, nf_db=6.1958
+  row gain, met on the schematic: 11.6355 dB (at least 8) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.19581 dB (at most 7.5) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.2575 dB (at most -10) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.19581 dB (at most 5.5) at mim_bcs code=7.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.7393 dB (at most -3) at mim_bcs code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=0`
-  rf mim_wcs code=0.0: gain_db=13.574, s11_db=-17.449, f0_ghz=2.5, s11_min_ghz=2.476, s11_lo_ghz=1.9386, s11_hi_ghz=3.389, gain_oob_db=-10.533, f_oob_ghz=3, nf_db=5.4864
-  row gain, met on the schematic: 13.5742 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.48645 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -17.4491 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, met on the schematic: 5.48645 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.5332 dB (at most -3) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=0.0: gain_db=13.6, s11_db=-17.517, f0_ghz=2.499, s11_min_ghz=2.475, s11_lo_ghz=1.9387, s11_hi_ghz=3.3915, gain_oob_db=-10.555, f_oob_ghz=3, nf_db=5.4806
+  row gain, met on the schematic: 13.6002 dB (at least 8) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.48063 dB (at most 7.5) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -17.5174 dB (at most -10) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, met on the schematic: 5.48063 dB (at most 5.5) at mim_wcs code=0.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.5549 dB (at most -3) at mim_wcs code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=1`
-  rf mim_wcs code=1.0: gain_db=13.899, s11_db=-16.93, f0_ghz=2.44, s11_min_ghz=2.416, s11_lo_ghz=1.9133, s11_hi_ghz=3.2152, gain_oob_db=-11.207, f_oob_ghz=3, nf_db=5.6082
-  row gain, met on the schematic: 13.8987 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.60815 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -16.9299 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.60815 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -11.2068 dB (at most -3) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=1.0: gain_db=13.896, s11_db=-16.945, f0_ghz=2.439, s11_min_ghz=2.416, s11_lo_ghz=1.9135, s11_hi_ghz=3.218, gain_oob_db=-11.226, f_oob_ghz=3, nf_db=5.6019
+  row gain, met on the schematic: 13.8963 dB (at least 8) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.60188 dB (at most 7.5) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -16.9454 dB (at most -10) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.60188 dB (at most 5.5) at mim_wcs code=1.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -11.2255 dB (at most -3) at mim_wcs code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=2`
-  rf mim_wcs code=2.0: gain_db=12.842, s11_db=-14.684, f0_ghz=2.386, s11_min_ghz=2.363, s11_lo_ghz=1.8904, s11_hi_ghz=3.0739, gain_oob_db=-10.653, f_oob_ghz=2, nf_db=5.7413
-  row gain, met on the schematic: 12.8416 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 5.74132 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -14.6835 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 5.74132 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -10.6535 dB (at most -3) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=2.0: gain_db=12.819, s11_db=-14.673, f0_ghz=2.385, s11_min_ghz=2.362, s11_lo_ghz=1.8903, s11_hi_ghz=3.0746, gain_oob_db=-10.636, f_oob_ghz=2, nf_db=5.7359
+  row gain, met on the schematic: 12.8188 dB (at least 8) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 5.73585 dB (at most 7.5) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -14.6727 dB (at most -10) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 5.73585 dB (at most 5.5) at mim_wcs code=2.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -10.6355 dB (at most -3) at mim_wcs code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=3`
-  rf mim_wcs code=3.0: gain_db=11.135, s11_db=-13.169, f0_ghz=2.335, s11_min_ghz=2.312, s11_lo_ghz=1.8673, s11_hi_ghz=2.9429, gain_oob_db=-9.363, f_oob_ghz=2, nf_db=5.8825
-  row gain, met on the schematic: 11.1349 dB (at least 8) at mim_wcs code=3.0
-  row nf, met on the schematic: 5.88254 dB (at most 7.5) at mim_wcs code=3.0
-  row s11, met on the schematic: -13.1692 dB (at most -10) at mim_wcs code=3.0
-  row nf_typ, missed on the schematic: 5.88254 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -9.363 dB (at most -3) at mim_wcs code=3.0
+  rf mim_wcs code=3.0: gain_db=11.105, s11_db=-13.168, f0_ghz=2.334, s11_min_ghz=2.311, s11_lo_ghz=1.8672, s11_hi_ghz=2.9441, gain_oob_db=-9.3477, f_oob_ghz=2, nf_db=5.8766
+  row gain, met on the schematic: 11.1048 dB (at least 8) at mim_wcs code=3.0
+  row nf, met on the schematic: 5.87662 dB (at most 7.5) at mim_wcs code=3.0
+  row s11, met on the schematic: -13.1679 dB (at most -10) at mim_wcs code=3.0
+  row nf_typ, missed on the schematic: 5.87662 dB (at most 5.5) at mim_wcs code=3.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -9.34769 dB (at most -3) at mim_wcs code=3.0
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=4`
-  rf mim_wcs code=4.0: gain_db=9.3937, s11_db=-12.278, f0_ghz=2.287, s11_min_ghz=2.264, s11_lo_ghz=1.8462, s11_hi_ghz=2.834, gain_oob_db=-8.0635, f_oob_ghz=2, nf_db=6.0244
-  row gain, met on the schematic: 9.39371 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.02445 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -12.2781 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.02445 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -8.06347 dB (at most -3) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=4.0: gain_db=9.3639, s11_db=-12.283, f0_ghz=2.286, s11_min_ghz=2.263, s11_lo_ghz=1.8462, s11_hi_ghz=2.8355, gain_oob_db=-8.0435, f_oob_ghz=2, nf_db=6.018
+  row gain, met on the schematic: 9.36389 dB (at least 8) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.01804 dB (at most 7.5) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -12.2827 dB (at most -10) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.01804 dB (at most 5.5) at mim_wcs code=4.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -8.04353 dB (at most -3) at mim_wcs code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=5`
-  rf mim_wcs code=5.0: gain_db=7.9009, s11_db=-11.661, f0_ghz=2.244, s11_min_ghz=2.221, s11_lo_ghz=1.826, s11_hi_ghz=2.7357, gain_oob_db=-6.8061, f_oob_ghz=2, nf_db=6.1707
-  row gain, missed on the schematic: 7.90095 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.17069 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -11.6608 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.17069 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -6.80614 dB (at most -3) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=5.0: gain_db=7.8735, s11_db=-11.669, f0_ghz=2.243, s11_min_ghz=2.221, s11_lo_ghz=1.8261, s11_hi_ghz=2.7376, gain_oob_db=-6.7879, f_oob_ghz=2, nf_db=6.1637
+  row gain, missed on the schematic: 7.87346 dB (at least 8) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.16369 dB (at most 7.5) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -11.6688 dB (at most -10) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.16369 dB (at most 5.5) at mim_wcs code=5.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -6.78789 dB (at most -3) at mim_wcs code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=6`
-  rf mim_wcs code=6.0: gain_db=6.6961, s11_db=-11.21, f0_ghz=2.207, s11_min_ghz=2.185, s11_lo_ghz=1.8089, s11_hi_ghz=2.6572, gain_oob_db=-5.651, f_oob_ghz=2, nf_db=6.3088
-  row gain, missed on the schematic: 6.69612 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.30882 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -11.2096 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.30882 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -5.65097 dB (at most -3) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=6.0: gain_db=6.6721, s11_db=-11.212, f0_ghz=2.207, s11_min_ghz=2.184, s11_lo_ghz=1.8087, s11_hi_ghz=2.6577, gain_oob_db=-5.6296, f_oob_ghz=2, nf_db=6.3031
+  row gain, missed on the schematic: 6.67212 dB (at least 8) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.3031 dB (at most 7.5) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -11.2119 dB (at most -10) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.3031 dB (at most 5.5) at mim_wcs code=6.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -5.62958 dB (at most -3) at mim_wcs code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml rf --corner mim_wcs --at code=7`
-  rf mim_wcs code=7.0: gain_db=5.5196, s11_db=-10.759, f0_ghz=2.169, s11_min_ghz=2.146, s11_lo_ghz=1.7901, s11_hi_ghz=2.5758, gain_oob_db=-4.3729, f_oob_ghz=2, nf_db=6.4694
-  row gain, missed on the schematic: 5.51956 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf, met on the schematic: 6.46939 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row s11, met on the schematic: -10.7592 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
-  row nf_typ, missed on the schematic: 6.46939 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
-  row gain_oob, met on the schematic: -4.37292 dB (at most -3) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  rf mim_wcs code=7.0: gain_db=5.4979, s11_db=-10.764, f0_ghz=2.169, s11_min_ghz=2.146, s11_lo_ghz=1.7901, s11_hi_ghz=2.5767, gain_oob_db=-4.3515, f_oob_ghz=2, nf_db=6.4631
+  row gain, missed on the schematic: 5.4979 dB (at least 8) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf, met on the schematic: 6.46309 dB (at most 7.5) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row s11, met on the schematic: -10.7636 dB (at most -10) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
+  row nf_typ, missed on the schematic: 6.46309 dB (at most 5.5) at mim_wcs code=7.0 [stretch row: gates nothing]
+  row gain_oob, met on the schematic: -4.35148 dB (at most -3) at mim_wcs code=7.0 [away from the design code 3, at which the row holds: for information]
 
 ## 5. Power-down: EN low through the rails' ramp then cycled (the wake bench), and EN high before the rails
 
 - `signoff sim runs/crossings.toml wake --corner slow`
-  wake slow: standby_ua=0.0011707, standby_vddb_ua=0.00099622, standby_vddc_ua=0.00017453, wake_us=0.57104, wake_level_err_pct=2.9423e-07, ref_icore_ua=122.35, ref_settle_us=0.22977, wake_c1_us=0.57104, wake_c1_level_err_pct=2.9423e-07, wake_c2_us=0.56742, wake_c2_level_err_pct=2.4519e-07, wake_c3_us=0.56737, wake_c3_level_err_pct=2.8177e-07, standby_s1_ua=0.0004171, standby_s2_ua=0.0011707, standby_s3_ua=0.0011707, standby_s4_ua=0.0011707
-  row standby, met on the schematic: 0.00117075 uA (at most 1) at slow
-  row wake, met on the schematic: 0.571043 us (at most 2) at slow
-  row wake_level, met on the schematic: 2.9423e-07 % (at least -1, at most 1) at slow
+  wake slow: standby_ua=0.0013155, standby_vddb_ua=0.0010198, standby_vddc_ua=0.00029572, wake_us=0.55826, wake_level_err_pct=3.4947e-07, ref_icore_ua=122.36, ref_settle_us=0.23075, wake_c1_us=0.55826, wake_c1_level_err_pct=3.4947e-07, wake_c2_us=0.55608, wake_c2_level_err_pct=5.5263e-08, wake_c3_us=0.55607, wake_c3_level_err_pct=3.0433e-07, standby_s1_ua=0.00042333, standby_s2_ua=0.0013154, standby_s3_ua=0.0013154, standby_s4_ua=0.0013155
+  row standby, met on the schematic: 0.00131547 uA (at most 1) at slow
+  row wake, met on the schematic: 0.558256 us (at most 2) at slow
+  row wake_level, met on the schematic: 3.49475e-07 % (at least -1, at most 1) at slow
 - `signoff sim runs/crossings.toml wake --corner slow --at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`
-  wake slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.00062681, standby_vddb_ua=0.00055164, standby_vddc_ua=7.5173e-05, wake_us=0.57654, wake_level_err_pct=2.956e-07, ref_icore_ua=122.35, ref_settle_us=0.22014, wake_c1_us=0.22014, wake_c1_level_err_pct=2.8606e-07, wake_c2_us=0.57654, wake_c2_level_err_pct=2.956e-07, wake_c3_us=0.57654, wake_c3_level_err_pct=2.8331e-07, wake_c4_us=0.57654, wake_c4_level_err_pct=2.4848e-07, standby_s1_ua=0.00062676, standby_s2_ua=0.00062681, standby_s3_ua=0.00062676
-  row standby, met on the schematic: 0.000626809 uA (at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake, met on the schematic: 0.576543 us (at most 2) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake_level, met on the schematic: 2.95603e-07 % (at least -1, at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  wake slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.0006977, standby_vddb_ua=0.00056358, standby_vddc_ua=0.00013412, wake_us=0.56405, wake_level_err_pct=3.1597e-07, ref_icore_ua=122.36, ref_settle_us=0.22064, wake_c1_us=0.22064, wake_c1_level_err_pct=3.1597e-07, wake_c2_us=0.56385, wake_c2_level_err_pct=2.7381e-07, wake_c3_us=0.56405, wake_c3_level_err_pct=2.7512e-07, wake_c4_us=0.56391, wake_c4_level_err_pct=2.7132e-07, standby_s1_ua=0.0006973, standby_s2_ua=0.0006977, standby_s3_ua=0.0006973
+  row standby, met on the schematic: 0.0006977 uA (at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake, met on the schematic: 0.564053 us (at most 2) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake_level, met on the schematic: 3.15971e-07 % (at least -1, at most 1) at slow en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
 - `signoff sim runs/crossings.toml wake --corner fast`
-  wake fast: standby_ua=0.39805, standby_vddb_ua=0.077931, standby_vddc_ua=0.32012, wake_us=0.17714, wake_level_err_pct=2.4157e-08, ref_icore_ua=228.78, ref_settle_us=0.0016793, wake_c1_us=0.17713, wake_c1_level_err_pct=-1.9786e-08, wake_c2_us=0.17714, wake_c2_level_err_pct=2.4157e-08, wake_c3_us=0.17713, wake_c3_level_err_pct=-1.0526e-08, standby_s1_ua=0.39805, standby_s2_ua=0.39805, standby_s3_ua=0.39805, standby_s4_ua=0.39805
-  row standby, met on the schematic: 0.398055 uA (at most 1) at fast
-  row wake, met on the schematic: 0.177143 us (at most 2) at fast
-  row wake_level, met on the schematic: 2.41569e-08 % (at least -1, at most 1) at fast
+  wake fast: standby_ua=0.39987, standby_vddb_ua=0.080157, standby_vddc_ua=0.31972, wake_us=0.19362, wake_level_err_pct=8.3264e-08, ref_icore_ua=228.83, ref_settle_us=0.00034823, wake_c1_us=0.19348, wake_c1_level_err_pct=2.622e-08, wake_c2_us=0.19267, wake_c2_level_err_pct=4.0081e-08, wake_c3_us=0.19362, wake_c3_level_err_pct=8.3264e-08, standby_s1_ua=0.39987, standby_s2_ua=0.39987, standby_s3_ua=0.39987, standby_s4_ua=0.39987
+  row standby, met on the schematic: 0.399873 uA (at most 1) at fast
+  row wake, met on the schematic: 0.193623 us (at most 2) at fast
+  row wake_level, met on the schematic: 8.32643e-08 % (at least -1, at most 1) at fast
 - `signoff sim runs/crossings.toml wake --corner fast --at en_abs=1 --at en=1 --at en_on=0 --at tdb=5u --at tdc=5u`
-  wake fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.39805, standby_vddb_ua=0.077931, standby_vddc_ua=0.32012, wake_us=0.1774, wake_level_err_pct=1.3152e-08, ref_icore_ua=228.78, ref_settle_us=0.00050653, wake_c1_us=0.00050653, wake_c1_level_err_pct=1.3152e-08, wake_c2_us=0.1774, wake_c2_level_err_pct=-3.6566e-09, wake_c3_us=0.1774, wake_c3_level_err_pct=1.4451e-09, wake_c4_us=0.1774, wake_c4_level_err_pct=2.612e-09, standby_s1_ua=0.39805, standby_s2_ua=0.39805, standby_s3_ua=0.39805
-  row standby, met on the schematic: 0.398055 uA (at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake, met on the schematic: 0.177403 us (at most 2) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
-  row wake_level, met on the schematic: 1.31522e-08 % (at least -1, at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  wake fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u: standby_ua=0.39987, standby_vddb_ua=0.080157, standby_vddc_ua=0.31971, wake_us=0.19321, wake_level_err_pct=1.5442e-07, ref_icore_ua=228.83, ref_settle_us=0.0035342, wake_c1_us=0.0035342, wake_c1_level_err_pct=1.5442e-07, wake_c2_us=0.19321, wake_c2_level_err_pct=9.0326e-08, wake_c3_us=0.19319, wake_c3_level_err_pct=1.0927e-07, wake_c4_us=0.19318, wake_c4_level_err_pct=1.0398e-07, standby_s1_ua=0.39987, standby_s2_ua=0.39987, standby_s3_ua=0.39987
+  row standby, met on the schematic: 0.399872 uA (at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake, met on the schematic: 0.193208 us (at most 2) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
+  row wake_level, met on the schematic: 1.54422e-07 % (at least -1, at most 1) at fast en=1.0 en_abs=1.0 en_on=0.0 tdb=5u tdc=5u
 
 ## 6. Stability at every tuning code and at trim codes 0 and 15 (kmin and f_kmin_ghz, mu_min and f_mu_min_ghz; k_ge1_to_ghz: K >= 1 from 0.1 GHz up to there)
 
 - `signoff sim runs/crossings.toml stab --corner tt --at code=0`
-  stab tt code=0.0: mu_min=1.0026, delta_max=0.84623, kmin=1.197, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.197 (at least 1) at tt code=0.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=0.0: mu_min=1.0025, delta_max=0.84651, kmin=1.1921, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.19207 (at least 1) at tt code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=1`
-  stab tt code=1.0: mu_min=1.0084, delta_max=0.85142, kmin=1.7108, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.71083 (at least 1) at tt code=1.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=1.0: mu_min=1.0084, delta_max=0.85167, kmin=1.6985, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.69848 (at least 1) at tt code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=2`
-  stab tt code=2.0: mu_min=1.0135, delta_max=0.85447, kmin=2.2432, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.24324 (at least 1) at tt code=2.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=2.0: mu_min=1.0134, delta_max=0.8548, kmin=2.2233, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.22328 (at least 1) at tt code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=3`
-  stab tt code=3.0: mu_min=1.0172, delta_max=0.85793, kmin=2.7213, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.72134 (at least 1) at tt code=3.0
+  stab tt code=3.0: mu_min=1.0172, delta_max=0.85821, kmin=2.6946, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.69461 (at least 1) at tt code=3.0
 - `signoff sim runs/crossings.toml stab --corner tt --at code=4`
-  stab tt code=4.0: mu_min=1.0202, delta_max=0.86065, kmin=3.1858, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.18584 (at least 1) at tt code=4.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=4.0: mu_min=1.0201, delta_max=0.8609, kmin=3.1526, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.15256 (at least 1) at tt code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=5`
-  stab tt code=5.0: mu_min=1.0223, delta_max=0.86334, kmin=3.5795, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.57954 (at least 1) at tt code=5.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=5.0: mu_min=1.0222, delta_max=0.86357, kmin=3.541, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.54102 (at least 1) at tt code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=6`
-  stab tt code=6.0: mu_min=1.0239, delta_max=0.86526, kmin=3.939, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.93899 (at least 1) at tt code=6.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=6.0: mu_min=1.0238, delta_max=0.86553, kmin=3.8954, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.89537 (at least 1) at tt code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at code=7`
-  stab tt code=7.0: mu_min=1.0253, delta_max=0.86738, kmin=4.311, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.31104 (at least 1) at tt code=7.0 [away from the design code 3, at which the row holds: for information]
+  stab tt code=7.0: mu_min=1.0253, delta_max=0.86763, kmin=4.2627, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.26269 (at least 1) at tt code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner tt --at trim=0`
-  stab tt trim=0.0: mu_min=1.0172, delta_max=0.85608, kmin=2.7902, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.79024 (at least 1) at tt trim=0.0
+  stab tt trim=0.0: mu_min=1.0172, delta_max=0.85638, kmin=2.7622, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.76221 (at least 1) at tt trim=0.0
 - `signoff sim runs/crossings.toml stab --corner tt --at trim=15`
-  stab tt trim=15.0: mu_min=1.0172, delta_max=0.85981, kmin=2.657, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.65701 (at least 1) at tt trim=15.0
+  stab tt trim=15.0: mu_min=1.0172, delta_max=0.86008, kmin=2.6315, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.63149 (at least 1) at tt trim=15.0
 - `signoff sim runs/crossings.toml stab --corner slow --at code=0`
-  stab slow code=0.0: mu_min=1.0024, delta_max=0.86924, kmin=1.2121, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.21209 (at least 1) at slow code=0.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=0.0: mu_min=1.0023, delta_max=0.86948, kmin=1.2071, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.20713 (at least 1) at slow code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=1`
-  stab slow code=1.0: mu_min=1.0093, delta_max=0.87095, kmin=1.9269, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.92692 (at least 1) at slow code=1.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=1.0: mu_min=1.0093, delta_max=0.87117, kmin=1.9113, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.91127 (at least 1) at slow code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=2`
-  stab slow code=2.0: mu_min=1.0154, delta_max=0.87124, kmin=2.6713, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.67131 (at least 1) at slow code=2.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=2.0: mu_min=1.0153, delta_max=0.87151, kmin=2.6448, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.64481 (at least 1) at slow code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=3`
-  stab slow code=3.0: mu_min=1.0199, delta_max=0.87239, kmin=3.3543, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.35429 (at least 1) at slow code=3.0
+  stab slow code=3.0: mu_min=1.0198, delta_max=0.87263, kmin=3.3179, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.31787 (at least 1) at slow code=3.0
 - `signoff sim runs/crossings.toml stab --corner slow --at code=4`
-  stab slow code=4.0: mu_min=1.0234, delta_max=0.87332, kmin=4.0244, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.02445 (at least 1) at slow code=4.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=4.0: mu_min=1.0234, delta_max=0.87355, kmin=3.9783, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.97832 (at least 1) at slow code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=5`
-  stab slow code=5.0: mu_min=1.026, delta_max=0.87456, kmin=4.6058, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 4.6058 (at least 1) at slow code=5.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=5.0: mu_min=1.026, delta_max=0.87478, kmin=4.5516, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 4.55161 (at least 1) at slow code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=6`
-  stab slow code=6.0: mu_min=1.028, delta_max=0.8754, kmin=5.1422, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 5.14223 (at least 1) at slow code=6.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=6.0: mu_min=1.028, delta_max=0.87564, kmin=5.0805, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 5.08054 (at least 1) at slow code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at code=7`
-  stab slow code=7.0: mu_min=1.0297, delta_max=0.87649, kmin=5.7012, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 5.70122 (at least 1) at slow code=7.0 [away from the design code 3, at which the row holds: for information]
+  stab slow code=7.0: mu_min=1.0297, delta_max=0.87671, kmin=5.6321, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 5.63206 (at least 1) at slow code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner slow --at trim=0`
-  stab slow trim=0.0: mu_min=1.0199, delta_max=0.87068, kmin=3.4567, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.45668 (at least 1) at slow trim=0.0
+  stab slow trim=0.0: mu_min=1.0199, delta_max=0.87094, kmin=3.4182, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.41819 (at least 1) at slow trim=0.0
 - `signoff sim runs/crossings.toml stab --corner slow --at trim=15`
-  stab slow trim=15.0: mu_min=1.0198, delta_max=0.87416, kmin=3.2583, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.25829 (at least 1) at slow trim=15.0
+  stab slow trim=15.0: mu_min=1.0198, delta_max=0.8744, kmin=3.2238, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.22379 (at least 1) at slow trim=15.0
 - `signoff sim runs/crossings.toml stab --corner fast --at code=0`
-  stab fast code=0.0: mu_min=1.0028, delta_max=0.81922, kmin=1.1873, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.18731 (at least 1) at fast code=0.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=0.0: mu_min=1.0028, delta_max=0.81954, kmin=1.1811, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.18115 (at least 1) at fast code=0.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=1`
-  stab fast code=1.0: mu_min=1.0086, delta_max=0.82597, kmin=1.6215, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 1.62153 (at least 1) at fast code=1.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=1.0: mu_min=1.0086, delta_max=0.82624, kmin=1.6093, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 1.6093 (at least 1) at fast code=1.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=2`
-  stab fast code=2.0: mu_min=1.0137, delta_max=0.83032, kmin=2.0725, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.07254 (at least 1) at fast code=2.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=2.0: mu_min=1.0137, delta_max=0.8307, kmin=2.0541, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.05411 (at least 1) at fast code=2.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=3`
-  stab fast code=3.0: mu_min=1.0175, delta_max=0.83508, kmin=2.4736, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.47363 (at least 1) at fast code=3.0
+  stab fast code=3.0: mu_min=1.0174, delta_max=0.83541, kmin=2.4497, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.44968 (at least 1) at fast code=3.0
 - `signoff sim runs/crossings.toml stab --corner fast --at code=4`
-  stab fast code=4.0: mu_min=1.0205, delta_max=0.83888, kmin=2.8621, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.86212 (at least 1) at fast code=4.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=4.0: mu_min=1.0204, delta_max=0.83917, kmin=2.8328, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.83284 (at least 1) at fast code=4.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=5`
-  stab fast code=5.0: mu_min=1.0226, delta_max=0.84256, kmin=3.1852, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.18523 (at least 1) at fast code=5.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=5.0: mu_min=1.0225, delta_max=0.84283, kmin=3.1518, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.15183 (at least 1) at fast code=5.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=6`
-  stab fast code=6.0: mu_min=1.0242, delta_max=0.84523, kmin=3.477, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.47704 (at least 1) at fast code=6.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=6.0: mu_min=1.0241, delta_max=0.84554, kmin=3.4395, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.43951 (at least 1) at fast code=6.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at code=7`
-  stab fast code=7.0: mu_min=1.0256, delta_max=0.84815, kmin=3.7778, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 3.77779 (at least 1) at fast code=7.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=7.0: mu_min=1.0255, delta_max=0.84844, kmin=3.7366, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 3.73663 (at least 1) at fast code=7.0 [away from the design code 3, at which the row holds: for information]
 - `signoff sim runs/crossings.toml stab --corner fast --at trim=0`
-  stab fast trim=0.0: mu_min=1.0175, delta_max=0.83326, kmin=2.5255, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.52552 (at least 1) at fast trim=0.0
+  stab fast trim=0.0: mu_min=1.0174, delta_max=0.83361, kmin=2.5003, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.50034 (at least 1) at fast trim=0.0
 - `signoff sim runs/crossings.toml stab --corner fast --at trim=15`
-  stab fast trim=15.0: mu_min=1.0175, delta_max=0.83694, kmin=2.4251, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
-  row stability, met on the schematic: 2.42505 (at least 1) at fast trim=15.0
+  stab fast trim=15.0: mu_min=1.0175, delta_max=0.83725, kmin=2.4022, f_kmin_ghz=10, f_mu_min_ghz=10, k_ge1_to_ghz=10
+  row stability, met on the schematic: 2.40219 (at least 1) at fast trim=15.0
 - `signoff sim runs/crossings.toml stab --corner fast --at code=0 --at fstop=30e9`
-  stab fast code=0.0 fstop=30000000000.0: mu_min=1.0002, delta_max=0.99251, kmin=1.0044, f_kmin_ghz=17.49, f_mu_min_ghz=17.42, k_ge1_to_ghz=30
-  row stability, met on the schematic: 1.00443 (at least 1) at fast code=0.0 fstop=30000000000.0 [away from the design code 3, at which the row holds: for information]
+  stab fast code=0.0 fstop=30000000000.0: mu_min=1.0001, delta_max=0.99253, kmin=1.0036, f_kmin_ghz=17.27, f_mu_min_ghz=17.26, k_ge1_to_ghz=30
+  row stability, met on the schematic: 1.0036 (at least 1) at fast code=0.0 fstop=30000000000.0 [away from the design code 3, at which the row holds: for information]
 
 ## 7. The trim against the secondary's DC resistance (xfmr_rsec_scale x 17.1 ohm; trim_code from the search with that transformer, gm_untrimmed_ms at code 8)
 
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=0.5 --samples 0`
-  gm tt xfmr_rsec_scale=0.5: gm27_c0_ms=2.7753, gm27_c1_ms=2.8404, gm27_c2_ms=2.9115, gm27_c3_ms=2.984, gm27_c4_ms=3.0686, gm27_c5_ms=3.1502, gm27_c6_ms=3.2398, gm27_c7_ms=3.3322, gm27_c8_ms=3.4261, gm27_c9_ms=3.5065, gm27_c10_ms=3.5919, gm27_c11_ms=3.6814, gm27_c12_ms=3.7861, gm27_c13_ms=3.8872, gm27_c14_ms=3.9949, gm27_c15_ms=4.1094, trim_lo_pct=-18.996, trim_hi_pct=19.942, trim_step_max_pct=2.8657, trim_step_min_pct=2.3459, trim_code=7, gm_ms=3.3322, id_ua=165.25, gm_untrimmed_ms=3.4261
-  row gm, met on the schematic: 3.33216 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_lo, met on the schematic: -18.9964 % (at most -18) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_hi, met on the schematic: 19.9422 % (at least 18) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_step_max, met on the schematic: 2.86574 % (at most 3) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_step_min, met on the schematic: 2.34587 % (at least 1) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  gm tt xfmr_rsec_scale=0.5: gm27_c0_ms=2.7753, gm27_c1_ms=2.8404, gm27_c2_ms=2.9115, gm27_c3_ms=2.984, gm27_c4_ms=3.0686, gm27_c5_ms=3.1502, gm27_c6_ms=3.2399, gm27_c7_ms=3.3322, gm27_c8_ms=3.4262, gm27_c9_ms=3.5066, gm27_c10_ms=3.5919, gm27_c11_ms=3.6816, gm27_c12_ms=3.7862, gm27_c13_ms=3.8873, gm27_c14_ms=3.995, gm27_c15_ms=4.1095, trim_lo_pct=-18.998, trim_hi_pct=19.944, trim_step_max_pct=2.8657, trim_step_min_pct=2.3469, trim_code=7, gm_ms=3.3322, id_ua=165.26, gm_untrimmed_ms=3.4262
+  row gm, met on the schematic: 3.33221 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.9985 % (at most -18) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_hi, met on the schematic: 19.9442 % (at least 18) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_max, met on the schematic: 2.86573 % (at most 3) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_min, met on the schematic: 2.34691 % (at least 1) at tt xfmr_rsec_scale=0.5 [another secondary resistance than the bench transformer's: for information]
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=0.75 --samples 0`
-  gm tt xfmr_rsec_scale=0.75: gm27_c0_ms=2.7393, gm27_c1_ms=2.8029, gm27_c2_ms=2.8722, gm27_c3_ms=2.9429, gm27_c4_ms=3.0253, gm27_c5_ms=3.1048, gm27_c6_ms=3.192, gm27_c7_ms=3.2818, gm27_c8_ms=3.3731, gm27_c9_ms=3.4511, gm27_c10_ms=3.534, gm27_c11_ms=3.6209, gm27_c12_ms=3.7223, gm27_c13_ms=3.8203, gm27_c14_ms=3.9245, gm27_c15_ms=4.0352, trim_lo_pct=-18.788, trim_hi_pct=19.629, trim_step_max_pct=2.8213, trim_step_min_pct=2.3139, trim_code=8, gm_ms=3.3731, id_ua=168.56, gm_untrimmed_ms=3.3731
-  row gm, met on the schematic: 3.37307 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
-  row trim_lo, met on the schematic: -18.7885 % (at most -18) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
-  row trim_hi, met on the schematic: 19.6294 % (at least 18) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
-  row trim_step_max, met on the schematic: 2.82135 % (at most 3) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
-  row trim_step_min, met on the schematic: 2.31391 % (at least 1) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  gm tt xfmr_rsec_scale=0.75: gm27_c0_ms=2.7393, gm27_c1_ms=2.8029, gm27_c2_ms=2.8722, gm27_c3_ms=2.9429, gm27_c4_ms=3.0253, gm27_c5_ms=3.1048, gm27_c6_ms=3.192, gm27_c7_ms=3.2818, gm27_c8_ms=3.3731, gm27_c9_ms=3.4512, gm27_c10_ms=3.5341, gm27_c11_ms=3.621, gm27_c12_ms=3.7224, gm27_c13_ms=3.8204, gm27_c14_ms=3.9246, gm27_c15_ms=4.0353, trim_lo_pct=-18.791, trim_hi_pct=19.631, trim_step_max_pct=2.8213, trim_step_min_pct=2.315, trim_code=8, gm_ms=3.3731, id_ua=168.57, gm_untrimmed_ms=3.3731
+  row gm, met on the schematic: 3.37314 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.7905 % (at most -18) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  row trim_hi, met on the schematic: 19.6314 % (at least 18) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_max, met on the schematic: 2.82131 % (at most 3) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_min, met on the schematic: 2.31496 % (at least 1) at tt xfmr_rsec_scale=0.75 [another secondary resistance than the bench transformer's: for information]
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=1 --samples 0`
-  gm tt xfmr_rsec_scale=1.0: gm27_c0_ms=2.7046, gm27_c1_ms=2.7667, gm27_c2_ms=2.8343, gm27_c3_ms=2.9033, gm27_c4_ms=2.9837, gm27_c5_ms=3.0611, gm27_c6_ms=3.146, gm27_c7_ms=3.2334, gm27_c8_ms=3.3222, gm27_c9_ms=3.3981, gm27_c10_ms=3.4786, gm27_c11_ms=3.5629, gm27_c12_ms=3.6614, gm27_c13_ms=3.7564, gm27_c14_ms=3.8574, gm27_c15_ms=3.9646, trim_lo_pct=-18.59, trim_hi_pct=19.335, trim_step_max_pct=2.7797, trim_step_min_pct=2.2837, trim_code=8, gm_ms=3.3222, id_ua=165.76, gm_untrimmed_ms=3.3222
-  row gm, met on the schematic: 3.32221 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.0
-  row trim_lo, met on the schematic: -18.5903 % (at most -18) at tt xfmr_rsec_scale=1.0
-  row trim_hi, met on the schematic: 19.3355 % (at least 18) at tt xfmr_rsec_scale=1.0
-  row trim_step_max, met on the schematic: 2.77969 % (at most 3) at tt xfmr_rsec_scale=1.0
-  row trim_step_min, met on the schematic: 2.28369 % (at least 1) at tt xfmr_rsec_scale=1.0
+  gm tt xfmr_rsec_scale=1.0: gm27_c0_ms=2.7046, gm27_c1_ms=2.7667, gm27_c2_ms=2.8343, gm27_c3_ms=2.9033, gm27_c4_ms=2.9837, gm27_c5_ms=3.0611, gm27_c6_ms=3.146, gm27_c7_ms=3.2335, gm27_c8_ms=3.3223, gm27_c9_ms=3.3982, gm27_c10_ms=3.4787, gm27_c11_ms=3.5631, gm27_c12_ms=3.6615, gm27_c13_ms=3.7565, gm27_c14_ms=3.8575, gm27_c15_ms=3.9647, trim_lo_pct=-18.592, trim_hi_pct=19.337, trim_step_max_pct=2.7796, trim_step_min_pct=2.2847, trim_code=8, gm_ms=3.3223, id_ua=165.77, gm_untrimmed_ms=3.3223
+  row gm, met on the schematic: 3.32229 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.0
+  row trim_lo, met on the schematic: -18.5922 % (at most -18) at tt xfmr_rsec_scale=1.0
+  row trim_hi, met on the schematic: 19.3373 % (at least 18) at tt xfmr_rsec_scale=1.0
+  row trim_step_max, met on the schematic: 2.77963 % (at most 3) at tt xfmr_rsec_scale=1.0
+  row trim_step_min, met on the schematic: 2.28474 % (at least 1) at tt xfmr_rsec_scale=1.0
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=1.25 --samples 0`
-  gm tt xfmr_rsec_scale=1.25: gm27_c0_ms=2.6711, gm27_c1_ms=2.7317, gm27_c2_ms=2.7978, gm27_c3_ms=2.8651, gm27_c4_ms=2.9436, gm27_c5_ms=3.019, gm27_c6_ms=3.1018, gm27_c7_ms=3.1869, gm27_c8_ms=3.2734, gm27_c9_ms=3.3472, gm27_c10_ms=3.4255, gm27_c11_ms=3.5075, gm27_c12_ms=3.6031, gm27_c13_ms=3.6954, gm27_c14_ms=3.7933, gm27_c15_ms=3.8973, trim_lo_pct=-18.401, trim_hi_pct=19.059, trim_step_max_pct=2.7445, trim_step_min_pct=2.255, trim_code=9, gm_ms=3.3472, id_ua=168.04, gm_untrimmed_ms=3.2734
-  row gm, met on the schematic: 3.34723 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
-  row trim_lo, met on the schematic: -18.4011 % (at most -18) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
-  row trim_hi, met on the schematic: 19.0586 % (at least 18) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
-  row trim_step_max, met on the schematic: 2.74449 % (at most 3) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
-  row trim_step_min, met on the schematic: 2.25504 % (at least 1) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  gm tt xfmr_rsec_scale=1.25: gm27_c0_ms=2.6711, gm27_c1_ms=2.7317, gm27_c2_ms=2.7978, gm27_c3_ms=2.8651, gm27_c4_ms=2.9436, gm27_c5_ms=3.0191, gm27_c6_ms=3.1019, gm27_c7_ms=3.187, gm27_c8_ms=3.2735, gm27_c9_ms=3.3474, gm27_c10_ms=3.4256, gm27_c11_ms=3.5076, gm27_c12_ms=3.6033, gm27_c13_ms=3.6955, gm27_c14_ms=3.7935, gm27_c15_ms=3.8974, trim_lo_pct=-18.403, trim_hi_pct=19.06, trim_step_max_pct=2.7449, trim_step_min_pct=2.2561, trim_code=9, gm_ms=3.3474, id_ua=168.05, gm_untrimmed_ms=3.2735
+  row gm, met on the schematic: 3.34735 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.4029 % (at most -18) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  row trim_hi, met on the schematic: 19.0603 % (at least 18) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_max, met on the schematic: 2.74491 % (at most 3) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_min, met on the schematic: 2.2561 % (at least 1) at tt xfmr_rsec_scale=1.25 [another secondary resistance than the bench transformer's: for information]
 - `signoff sim runs/crossings.toml gm --corner tt --at xfmr_rsec_scale=1.5 --samples 0`
-  gm tt xfmr_rsec_scale=1.5: gm27_c0_ms=2.6386, gm27_c1_ms=2.6979, gm27_c2_ms=2.7625, gm27_c3_ms=2.8283, gm27_c4_ms=2.9049, gm27_c5_ms=2.9785, gm27_c6_ms=3.0593, gm27_c7_ms=3.1423, gm27_c8_ms=3.2265, gm27_c9_ms=3.2984, gm27_c10_ms=3.3746, gm27_c11_ms=3.4544, gm27_c12_ms=3.5474, gm27_c13_ms=3.637, gm27_c14_ms=3.7321, gm27_c15_ms=3.833, trim_lo_pct=-18.22, trim_hi_pct=18.797, trim_step_max_pct=2.7127, trim_step_min_pct=2.2278, trim_code=9, gm_ms=3.2984, id_ua=165.33, gm_untrimmed_ms=3.2265
-  row gm, met on the schematic: 3.29839 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_lo, met on the schematic: -18.2202 % (at most -18) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_hi, met on the schematic: 18.797 % (at least 18) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_step_max, met on the schematic: 2.71272 % (at most 3) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
-  row trim_step_min, met on the schematic: 2.22783 % (at least 1) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  gm tt xfmr_rsec_scale=1.5: gm27_c0_ms=2.6387, gm27_c1_ms=2.698, gm27_c2_ms=2.7625, gm27_c3_ms=2.8283, gm27_c4_ms=2.9049, gm27_c5_ms=2.9786, gm27_c6_ms=3.0593, gm27_c7_ms=3.1423, gm27_c8_ms=3.2266, gm27_c9_ms=3.2985, gm27_c10_ms=3.3747, gm27_c11_ms=3.4545, gm27_c12_ms=3.5475, gm27_c13_ms=3.6371, gm27_c14_ms=3.7323, gm27_c15_ms=3.8332, trim_lo_pct=-18.222, trim_hi_pct=18.799, trim_step_max_pct=2.7131, trim_step_min_pct=2.2289, trim_code=9, gm_ms=3.2985, id_ua=165.34, gm_untrimmed_ms=3.2266
+  row gm, met on the schematic: 3.29853 mS (at least 2.833, at most 3.829) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_lo, met on the schematic: -18.2219 % (at most -18) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_hi, met on the schematic: 18.7986 % (at least 18) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_max, met on the schematic: 2.71312 % (at most 3) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
+  row trim_step_min, met on the schematic: 2.22891 % (at least 1) at tt xfmr_rsec_scale=1.5 [another secondary resistance than the bench transformer's: for information]
 
 ## Missed rows inside their scope
 
