@@ -2,7 +2,7 @@
 
 Recorded runs outside CI, made by `make sweeps` (`tclsh runs/sweeps.tcl 3`: `signoff sim runs/sweeps.toml rf
 --corner C`, 3 runs at a time), on the cells as committed together with this file,
-2026-12-24, 24 s in all. The rf bench as CI runs it: 2.44 GHz, tuning code 3, trim
+2026-12-24, 22 s in all. The rf bench as CI runs it: 2.44 GHz, tuning code 3, trim
 code 8, the mixer load, 50 ohm source; NF referred to 290 K. Typical devices and passives; runs/sweeps.toml
 includes signoff/thaboost.toml whole, so lna_core is simulated extracted from its layout (capacitance only).
 signoff's own line for the first run: "Schematic of gate_feed, cgm_bias"; its row lines below say "on the schematic" because they name
@@ -14,84 +14,84 @@ gates nothing; the locked rows hold at tt, slow and fast only.
 
 | temp C | VDDB V | VDDC V | gain dB | NF dB | S11 dB |
 |---|---|---|---|---|---|
-| -20 | 1.20 | 0.300 | 13.41 | 5.36 | -15.45 |
-| 0 | 1.20 | 0.300 | 13.45 | 5.56 | -15.31 |
-| 27 | 1.20 | 0.300 | 13.48 | 5.84 | -15.17 |
-| 50 | 1.20 | 0.300 | 13.48 | 6.07 | -15.08 |
-| 85 | 1.20 | 0.300 | 13.45 | 6.42 | -14.96 |
+| -20 | 1.20 | 0.300 | 13.39 | 5.35 | -15.45 |
+| 0 | 1.20 | 0.300 | 13.44 | 5.56 | -15.31 |
+| 27 | 1.20 | 0.300 | 13.47 | 5.83 | -15.17 |
+| 50 | 1.20 | 0.300 | 13.47 | 6.07 | -15.08 |
+| 85 | 1.20 | 0.300 | 13.44 | 6.41 | -14.96 |
 
 ## Supply (tt, 27 C)
 
 | temp C | VDDB V | VDDC V | gain dB | NF dB | S11 dB |
 |---|---|---|---|---|---|
-| 27 | 1.08 | 0.270 | 13.33 | 5.89 | -15.25 |
-| 27 | 1.14 | 0.285 | 13.41 | 5.86 | -15.21 |
-| 27 | 1.20 | 0.300 | 13.48 | 5.84 | -15.17 |
-| 27 | 1.26 | 0.315 | 13.54 | 5.82 | -15.13 |
-| 27 | 1.32 | 0.330 | 13.59 | 5.80 | -15.09 |
+| 27 | 1.08 | 0.270 | 13.32 | 5.89 | -15.25 |
+| 27 | 1.14 | 0.285 | 13.40 | 5.86 | -15.21 |
+| 27 | 1.20 | 0.300 | 13.47 | 5.83 | -15.17 |
+| 27 | 1.26 | 0.315 | 13.53 | 5.81 | -15.13 |
+| 27 | 1.32 | 0.330 | 13.58 | 5.79 | -15.09 |
 
 ## Runs
 
-- `signoff sim runs/sweeps.toml rf --corner t_m20 --out build/sweeps/t_m20`: exit 0, 8 s
-  row gain, met on the schematic: 13.4053 dB (at least 8) at t_m20
-  row nf, met on the schematic: 5.3558 dB (at most 7.5) at t_m20
-  row s11, met on the schematic: -15.4496 dB (at most -10) at t_m20
-  row nf_typ, met on the schematic: 5.3558 dB (at most 5.5) at t_m20
-  row gain_oob, met on the schematic: -11.2495 dB (at most -3) at t_m20
-- `signoff sim runs/sweeps.toml rf --corner t_0 --out build/sweeps/t_0`: exit 0, 6 s
-  row gain, met on the schematic: 13.4482 dB (at least 8) at t_0
-  row nf, met on the schematic: 5.56306 dB (at most 7.5) at t_0
-  row s11, met on the schematic: -15.3145 dB (at most -10) at t_0
-  row nf_typ, missed on the schematic: 5.56306 dB (at most 5.5) at t_0
-  row gain_oob, met on the schematic: -11.222 dB (at most -3) at t_0
+- `signoff sim runs/sweeps.toml rf --corner t_m20 --out build/sweeps/t_m20`: exit 0, 6 s
+  row gain, met on the schematic: 13.3945 dB (at least 8) at t_m20
+  row nf, met on the schematic: 5.35048 dB (at most 7.5) at t_m20
+  row s11, met on the schematic: -15.4459 dB (at most -10) at t_m20
+  row nf_typ, met on the schematic: 5.35048 dB (at most 5.5) at t_m20
+  row gain_oob, met on the schematic: -11.2672 dB (at most -3) at t_m20
+- `signoff sim runs/sweeps.toml rf --corner t_0 --out build/sweeps/t_0`: exit 0, 5 s
+  row gain, met on the schematic: 13.4378 dB (at least 8) at t_0
+  row nf, met on the schematic: 5.55749 dB (at most 7.5) at t_0
+  row s11, met on the schematic: -15.3114 dB (at most -10) at t_0
+  row nf_typ, missed on the schematic: 5.55749 dB (at most 5.5) at t_0
+  row gain_oob, met on the schematic: -11.24 dB (at most -3) at t_0
 - `signoff sim runs/sweeps.toml rf --corner t_27 --out build/sweeps/t_27`: exit 0, 6 s
-  row gain, met on the schematic: 13.4754 dB (at least 8) at t_27
-  row nf, met on the schematic: 5.83961 dB (at most 7.5) at t_27
-  row s11, met on the schematic: -15.1733 dB (at most -10) at t_27
-  row nf_typ, missed on the schematic: 5.83961 dB (at most 5.5) at t_27
-  row gain_oob, met on the schematic: -11.1802 dB (at most -3) at t_27
-- `signoff sim runs/sweeps.toml rf --corner t_50 --out build/sweeps/t_50`: exit 0, 5 s
-  row gain, met on the schematic: 13.4768 dB (at least 8) at t_50
-  row nf, met on the schematic: 6.07225 dB (at most 7.5) at t_50
-  row s11, met on the schematic: -15.0804 dB (at most -10) at t_50
-  row nf_typ, missed on the schematic: 6.07225 dB (at most 5.5) at t_50
-  row gain_oob, met on the schematic: -11.1417 dB (at most -3) at t_50
-- `signoff sim runs/sweeps.toml rf --corner t_85 --out build/sweeps/t_85`: exit 0, 5 s
-  row gain, met on the schematic: 13.4522 dB (at least 8) at t_85
-  row nf, met on the schematic: 6.42048 dB (at most 7.5) at t_85
-  row s11, met on the schematic: -14.963 dB (at most -10) at t_85
-  row nf_typ, missed on the schematic: 6.42048 dB (at most 5.5) at t_85
-  row gain_oob, met on the schematic: -11.0798 dB (at most -3) at t_85
+  row gain, met on the schematic: 13.4654 dB (at least 8) at t_27
+  row nf, met on the schematic: 5.83373 dB (at most 7.5) at t_27
+  row s11, met on the schematic: -15.1708 dB (at most -10) at t_27
+  row nf_typ, missed on the schematic: 5.83373 dB (at most 5.5) at t_27
+  row gain_oob, met on the schematic: -11.1985 dB (at most -3) at t_27
+- `signoff sim runs/sweeps.toml rf --corner t_50 --out build/sweeps/t_50`: exit 0, 6 s
+  row gain, met on the schematic: 13.4672 dB (at least 8) at t_50
+  row nf, met on the schematic: 6.06609 dB (at most 7.5) at t_50
+  row s11, met on the schematic: -15.0784 dB (at most -10) at t_50
+  row nf_typ, missed on the schematic: 6.06609 dB (at most 5.5) at t_50
+  row gain_oob, met on the schematic: -11.1602 dB (at most -3) at t_50
+- `signoff sim runs/sweeps.toml rf --corner t_85 --out build/sweeps/t_85`: exit 0, 6 s
+  row gain, met on the schematic: 13.4432 dB (at least 8) at t_85
+  row nf, met on the schematic: 6.41394 dB (at most 7.5) at t_85
+  row s11, met on the schematic: -14.9616 dB (at most -10) at t_85
+  row nf_typ, missed on the schematic: 6.41394 dB (at most 5.5) at t_85
+  row gain_oob, met on the schematic: -11.0986 dB (at most -3) at t_85
 - `signoff sim runs/sweeps.toml rf --corner s_108 --out build/sweeps/s_108`: exit 0, 6 s
-  row gain, met on the schematic: 13.3278 dB (at least 8) at s_108
-  row nf, met on the schematic: 5.89479 dB (at most 7.5) at s_108
-  row s11, met on the schematic: -15.2546 dB (at most -10) at s_108
-  row nf_typ, missed on the schematic: 5.89479 dB (at most 5.5) at s_108
-  row gain_oob, met on the schematic: -11.0817 dB (at most -3) at s_108
-- `signoff sim runs/sweeps.toml rf --corner s_114 --out build/sweeps/s_114`: exit 0, 7 s
-  row gain, met on the schematic: 13.407 dB (at least 8) at s_114
-  row nf, met on the schematic: 5.86473 dB (at most 7.5) at s_114
-  row s11, met on the schematic: -15.2139 dB (at most -10) at s_114
-  row nf_typ, missed on the schematic: 5.86473 dB (at most 5.5) at s_114
-  row gain_oob, met on the schematic: -11.1352 dB (at most -3) at s_114
-- `signoff sim runs/sweeps.toml rf --corner s_120 --out build/sweeps/s_120`: exit 0, 6 s
-  row gain, met on the schematic: 13.4754 dB (at least 8) at s_120
-  row nf, met on the schematic: 5.83961 dB (at most 7.5) at s_120
-  row s11, met on the schematic: -15.1733 dB (at most -10) at s_120
-  row nf_typ, missed on the schematic: 5.83961 dB (at most 5.5) at s_120
-  row gain_oob, met on the schematic: -11.1802 dB (at most -3) at s_120
-- `signoff sim runs/sweeps.toml rf --corner s_126 --out build/sweeps/s_126`: exit 0, 6 s
-  row gain, met on the schematic: 13.5361 dB (at least 8) at s_126
-  row nf, met on the schematic: 5.81807 dB (at most 7.5) at s_126
-  row s11, met on the schematic: -15.1317 dB (at most -10) at s_126
-  row nf_typ, missed on the schematic: 5.81807 dB (at most 5.5) at s_126
-  row gain_oob, met on the schematic: -11.2189 dB (at most -3) at s_126
-- `signoff sim runs/sweeps.toml rf --corner s_132 --out build/sweeps/s_132`: exit 0, 7 s
-  row gain, met on the schematic: 13.5915 dB (at least 8) at s_132
-  row nf, met on the schematic: 5.79899 dB (at most 7.5) at s_132
-  row s11, met on the schematic: -15.0872 dB (at most -10) at s_132
-  row nf_typ, missed on the schematic: 5.79899 dB (at most 5.5) at s_132
-  row gain_oob, met on the schematic: -11.253 dB (at most -3) at s_132
+  row gain, met on the schematic: 13.3179 dB (at least 8) at s_108
+  row nf, met on the schematic: 5.88905 dB (at most 7.5) at s_108
+  row s11, met on the schematic: -15.2514 dB (at most -10) at s_108
+  row nf_typ, missed on the schematic: 5.88905 dB (at most 5.5) at s_108
+  row gain_oob, met on the schematic: -11.1 dB (at most -3) at s_108
+- `signoff sim runs/sweeps.toml rf --corner s_114 --out build/sweeps/s_114`: exit 0, 5 s
+  row gain, met on the schematic: 13.397 dB (at least 8) at s_114
+  row nf, met on the schematic: 5.85892 dB (at most 7.5) at s_114
+  row s11, met on the schematic: -15.211 dB (at most -10) at s_114
+  row nf_typ, missed on the schematic: 5.85892 dB (at most 5.5) at s_114
+  row gain_oob, met on the schematic: -11.1535 dB (at most -3) at s_114
+- `signoff sim runs/sweeps.toml rf --corner s_120 --out build/sweeps/s_120`: exit 0, 8 s
+  row gain, met on the schematic: 13.4654 dB (at least 8) at s_120
+  row nf, met on the schematic: 5.83373 dB (at most 7.5) at s_120
+  row s11, met on the schematic: -15.1708 dB (at most -10) at s_120
+  row nf_typ, missed on the schematic: 5.83373 dB (at most 5.5) at s_120
+  row gain_oob, met on the schematic: -11.1985 dB (at most -3) at s_120
+- `signoff sim runs/sweeps.toml rf --corner s_126 --out build/sweeps/s_126`: exit 0, 5 s
+  row gain, met on the schematic: 13.5262 dB (at least 8) at s_126
+  row nf, met on the schematic: 5.81209 dB (at most 7.5) at s_126
+  row s11, met on the schematic: -15.1297 dB (at most -10) at s_126
+  row nf_typ, missed on the schematic: 5.81209 dB (at most 5.5) at s_126
+  row gain_oob, met on the schematic: -11.2373 dB (at most -3) at s_126
+- `signoff sim runs/sweeps.toml rf --corner s_132 --out build/sweeps/s_132`: exit 0, 6 s
+  row gain, met on the schematic: 13.5818 dB (at least 8) at s_132
+  row nf, met on the schematic: 5.79287 dB (at most 7.5) at s_132
+  row s11, met on the schematic: -15.0859 dB (at most -10) at s_132
+  row nf_typ, missed on the schematic: 5.79287 dB (at most 5.5) at s_132
+  row gain_oob, met on the schematic: -11.2715 dB (at most -3) at s_132
 
 ## Failures
 
