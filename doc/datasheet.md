@@ -65,7 +65,7 @@ resistance moves the untrimmed gm, and the trim takes it out only if it is set w
 | 12.83 ohm (0.75 x) | 3.373 | 8 | 3.373 |
 | 17.1 ohm (1.0 x) | 3.322 | 8 | 3.322 |
 | 21.38 ohm (1.25 x) | 3.273 | 9 | 3.347 |
-| 25.65 ohm (1.5 x) | 3.227 | 9 | 3.298 |
+| 25.65 ohm (1.5 x) | 3.227 | 9 | 3.299 |
 
 (runs/crossings.md part 7: the gm bench at tt with the bench transformer's secondary resistance scaled, its
 search made with that transformer; recorded outside CI, lna_core extracted.)
