@@ -6,7 +6,7 @@ S {}
 E {}
 T {lna_core: the drawn core of the 2.44 GHz LNA
 Drawn by layout/lna_core.tcl (no wire loads here; the extraction brings them).
-M1 166 uA at tt through the load coil (50 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica 2 x 10 uA, MD 4 uA).
+M1 166 uA at tt through the load coil (50 uW); gm_mirror from VDDB (loop 2 x 8 uA, replica 4 x 10 uA, MD 4 uA).
 Extracted, supply leads on both rails, tt, code 3, trim 8 (signoff sim signoff/thaboost.toml rf, CI of cb66294):
 S11 -15.2 dB, gain 13.47 dB, NF 5.83 dB, gain peak 2.421 GHz; with wire resistance (-D parasitics=rc) 12.93 dB,
 NF 5.98 dB (runs/rc.md, doc/layout.md)} -600 -1000 0 0 0.25 0.25 {}
