@@ -11,11 +11,11 @@ T {MNC1/MNC2 level diodes that hold MN2's drain at NN (equal Vds in the pair, so
 T {Loop in weak inversion: I ~ Vt ln(8)/R_B (63 mV on R_B at tt, body effect included). MP3 copies 5x into the replica MR (4 x 5u/0.2u = M1/4),} -1000 -1280 0 0 0.22 0.22 {}
 T {cascoded by MC whose gate Y = VDDC + Vgs(MD): MR's drain X sits 20-60 mV under VDDC, as M1's drain sits at VDDC.} -1000 -1250 0 0 0.22 0.22 {}
 T {VG = MR's gate = MC's drain (cascoded diode, single stage, no amplifier). RD copies the secondary's DC drop.} -1000 -1220 0 0 0.22 0.22 {}
-T {Operating point at tt (1.20 V / 0.30 V, 27 C, schematic: the startup bench's deck at tramp 1 us, read at its end by hand):} -1000 -1190 0 0 0.22 0.22 {}
+T {Operating point at tt (1.20 V / 0.30 V, 27 C, schematic: the startup bench's deck at tramp 1 us, read at its end by hand, two replica instances; each carries the same current with four):} -1000 -1190 0 0 0.22 0.22 {}
 T {  VG 0.380 V  NN 0.213 V  PB 0.665 V  NR 0.063 V  N2 0.518 V  D2 0.287 V  X 0.271 V  Y 0.663 V  SR 2.75 mV} -1000 -1160 0 0 0.22 0.22 {}
 T {  loop 8.0 uA + 8.0 uA, MR 4 x 10.1 uA (MP3), MD 4.0 uA (MP4, returned into VDDC, so I(VDDC) = I(M1) - 4.0 uA);} -1000 -1130 0 0 0.22 0.22 {}
 T {  M1 (80u/0.2u, 4.67 ohm drain, 17.1 ohm source) then carries 168 uA, gm 3.298 mS at code 4 (gm bench, tt, schematic).} -1000 -1100 0 0 0.22 0.22 {}
-T {Current budget from VDDB: 62.2 uA at tt with cgm_bias (its 1.2 uA start-up sense included), 74.6 uW; total with the core 124.4 uW (startup bench, extracted core).} -1000 -1070 0 0 0.22 0.22 {}
+T {Current budget from VDDB: 62.2 uA at tt with cgm_bias (its 1.2 uA start-up sense included), 74.6 uW; total with the core 124.4 uW (startup bench at tt, extracted core, CI of cb66294).} -1000 -1070 0 0 0.22 0.22 {}
 T {Slow (ss, wcs, 1.08 V, -20 C, same hand read): PB 0.516 V, D2 0.337 V, NR 0.051 V: MNC2 Vds 0.18 V, MN2 Vds 0.29 V. Fast (1.32 / 0.33 V, 85 C): X 0.269 V, 61 mV under VDDC.} -1000 -1040 0 0 0.22 0.22 {}
 C {iopin.sym} -1100 -600 0 0 {name=p1 lab=VDDB}
 C {iopin.sym} -1100 -560 0 0 {name=p2 lab=VDDC}

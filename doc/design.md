@@ -62,7 +62,7 @@ read T 2.02, drive 2.60, Zin 39.5 + j5.2 ohm and 13.6 dB.
   MS2 holds a sense node low while the loop is off, MS3 then injects into NN; MS1 (a copy of the loop's mirror)
   turns it off.
 - **Power** (`signoff sim signoff/thaboost.toml startup --corner tt --at tramp=1u`, extracted core, supply
-  leads): 124.4 uW in all at tt (p_total_uw 124.352), of which the core from VDDC 49.7 uW (p_core_uw 49.717,
+  leads, commit 945c912; the same in the CI run of cb66294): 124.4 uW in all at tt (p_total_uw 124.352), of which the core from VDDC 49.7 uW (p_core_uw 49.717,
   165.8 uA; the stretch row allows 50 uW) and the bias from VDDB 74.6 uW. The two-instance replica read 98.9 uW
   (the same bench on the schematic, recorded with that replica), the eight-instance one 171.6 uW.
 
