@@ -1,5 +1,5 @@
 # lna_core: the drawn core, redrawn for wire resistance
-# Run by `make layout` from build/layout: magic -dnull -noconsole -rcfile ..ihp-sg13g2.magicrc ../../layout/lna_core.tcl
+# Run by `make layout` from build/layout/lna_core: magic -dnull -noconsole -rcfile ..ihp-sg13g2.magicrc ../../../layout/lna_core.tcl
 
 # Layer use
 #   Metal1/Metal2  inside the devices; Metal3 bands and straps along the rows; Metal4 trunks of the bias
