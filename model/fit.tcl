@@ -96,21 +96,21 @@ proc mfit::drive {vdd vcore} {
     return ".include [file join $root benches drive.spice]\n.param vdd=$vdd vcore=$vcore code=$code trim=$trim\n"
 }
 
-# the top's own wiring estimates (netlist/thaboost.spice: capacitors from a pin or bias line to VSS), for the nets
-# in map (the top's net name -> the deck's node), as deck lines; the input pin RFIN must have one
+# the chip's wiring between its cells (netlist/thaboost_ic.spice: capacitors from a pin or bias line to VSS), for
+# the nets in map (the chip's net name -> the deck's node), as deck lines; the input pin RFIN must have one
 proc mfit::wiring {map} {
     global root
-    set fh [open [file join $root netlist thaboost.spice] r]; set text [read $fh]; close $fh
+    set fh [open [file join $root netlist thaboost_ic.spice] r]; set text [read $fh]; close $fh
     set out {}; set in 0; set seen {}
     foreach line [split $text \n] {
-        if {[regexp {^\.subckt thaboost } $line]} { set in 1; continue }
+        if {[regexp {^\.subckt thaboost_ic } $line]} { set in 1; continue }
         if {[regexp -nocase {^\.ends} $line]} { set in 0 }
         if {$in && [regexp -nocase {^(c\S*)\s+(\S+)\s+VSS\s+(\S+)\s*$} $line -> name net val] && [dict exists $map $net]} {
             lappend out "$name [dict get $map $net] 0 $val"
             lappend seen $net
         }
     }
-    if {[dict exists $map RFIN] && "RFIN" ni $seen} { die "netlist/thaboost.spice: no capacitor from RFIN to VSS in the top" }
+    if {[dict exists $map RFIN] && "RFIN" ni $seen} { die "netlist/thaboost_ic.spice: no capacitor from RFIN to VSS in the chip" }
     join $out \n
 }
 
@@ -152,7 +152,7 @@ set wr_vecnames
 op
 let icore = -i(vvddc)
 let ibias = -i(vvddb)
-let vg = v(xdut.g)
+let vg = v(xdut.xic.g)
 let vs = v(xdut.s)
 let vd = v(out)
 let vc = v(vddc)

@@ -555,16 +555,16 @@ proc noise {corner} {
     # the sources of DR-8, by instance path (first match wins)
     set classes {
         "load coil R"               {^onoise_r\.xdut\.xll\.}
-        "M1"                        {^onoise_n\.xdut\.xcore\.xm1\.}
+        "M1"                        {^onoise_n\.xdut\.xic\.xcore\.xm1\.}
         "transformer primary R"     {^onoise_r\.xdut\.xtr\.rpri}
         "transformer secondary R"   {^onoise_r\.xdut\.xtr\.rsec}
         "mixer's 10 k"              {^onoise_r\.xmix\.}
-        "R_G (rhigh)"               {^onoise_n\.xdut\.xfeed\.xrg\.}
-        "C_C, C_M (MIM series R)"   {^onoise_r\.xdut\.xfeed\.}
-        "bank switches"             {^onoise_n\.xdut\.xcore\.xb[ls][^.]*\.xm}
-        "bank and C_LF MIMs (series R)" {^onoise_r\.xdut\.xcore\.(xb[ls]|xclf)}
-        "code-line caps CB2 CB1 CB0 (series R)" {^onoise_r\.xdut\.xcore\.xcb[0-2]\.}
-        "bias devices (cgm_bias, gm_mirror)" {^onoise_[nr]\.xdut\.(xbias|xcore\.xbias)\.}
+        "R_G (rhigh)"               {^onoise_n\.xdut\.xic\.xfeed\.xrg\.}
+        "C_C, C_M (MIM series R)"   {^onoise_r\.xdut\.xic\.xfeed\.}
+        "bank switches"             {^onoise_n\.xdut\.xic\.xcore\.xb[ls][^.]*\.xm}
+        "bank and C_LF MIMs (series R)" {^onoise_r\.xdut\.xic\.xcore\.(xb[ls]|xclf)}
+        "code-line caps CB2 CB1 CB0 (series R)" {^onoise_r\.xdut\.xic\.xcore\.xcb[0-2]\.}
+        "bias devices (cgm_bias, gm_mirror)" {^onoise_[nr]\.xdut\.xic\.(xbias|xcore\.xbias)\.}
         "code-line drivers 1 k (bench)" {^onoise_rb[0-2]$}
         "trim-line drivers 1 k (bench)" {^onoise_rt[0-3]$}
     }
@@ -582,9 +582,9 @@ proc noise {corner} {
         puts [format "%-38s %8.4f %6.1f %%" $name [expr {$fm1*$v/$sum}] [expr {100*$v/$sum}]]
     }
     # M1's own parts (channel idid, gate resistance, induced gate noise, junctions ...)
-    set m1 [dict get $parts onoise_n.xdut.xcore.xm1.nsg13_lv_nmos]
+    set m1 [dict get $parts onoise_n.xdut.xic.xcore.xm1.nsg13_lv_nmos]
     dict for {k v} $every {
-        if {[regexp {^onoise_n\.xdut\.xcore\.xm1\.nsg13_lv_nmos_(\S+)$} $k -> part] && $v*$v > 0.005*$m1} {
+        if {[regexp {^onoise_n\.xdut\.xic\.xcore\.xm1\.nsg13_lv_nmos_(\S+)$} $k -> part] && $v*$v > 0.005*$m1} {
             puts [format "  M1 %-12s %8.4f of F-1 (%5.1f %% of M1's)" $part [expr {$fm1*$v*$v/$sum}] [expr {100*$v*$v/$m1}]]
         }
     }

@@ -26,7 +26,7 @@ rs EMF RFIN 50
 .control
 op
 let id = -i(vvddc)
-let gm = @n.xdut.xcore.xm1.nsg13_lv_nmos[gm]
+let gm = @n.xdut.xic.xcore.xm1.nsg13_lv_nmos[gm]
 if id < 70e-6
   echo "technique: the bias is dead (I(VDDC) < 70 uA): no figures"
   quit 1
@@ -34,7 +34,7 @@ end
 ac lin 1 2.44e9 2.44e9
 let t = mag(v(xdut.s)/v(rfin))
 let tph = 180/pi*cph(v(xdut.s)/v(rfin))
-let drive = mag(v(xdut.g)-v(xdut.s))/mag(v(rfin))
+let drive = mag(v(xdut.xic.g)-v(xdut.s))/mag(v(rfin))
 let zin = v(rfin)/(-i(vs))
 let zeq = 1/(op1.gm*t*(1+t))
 let gmms = op1.gm*1e3
