@@ -12,7 +12,8 @@ thaboost wake: rails ramp with EN low, then three EN cycles (on, off); power-dow
 *                       end counts from that end) until I(VDDC) stays within 5 % of its final value, read 1 % of
 *                       the state's length before EN's falling edge (meas::settle, as the startup bench's settle_us)
 *   wake_level_err_pct  each on state's final I(VDDC) against run 2's final I(VDDC), the worst by magnitude, signed
-*   (an off state's standby is read from its part after the last ramp's end: EN low through a long ramp)
+*   (an off state's standby is read from its part after the last ramp's end: EN low through a long ramp; a low
+*   state that ends by then is EN following the ramping VDDB, --at en=1 --at en_on=0, and is not an off state)
 *   (+ wake_cN_us, wake_cN_level_err_pct per on state, standby_sN_ua per off state, standby_vddb_ua and
 *   standby_vddc_ua of the worst, ref_icore_ua, ref_settle_us)
 *   Nothing is printed for a dead bias (an on state or the reference under 70 uA at its end; the post exits 0,

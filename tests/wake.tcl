@@ -198,6 +198,24 @@ if {$rc == 0} { pass wake_en_first_rc } else { fail wake_en_first_rc "exit $rc" 
 wkv [file join $d wake_par.txt] tramp 1e-6 tend 1e-6
 lassign [runpost wake $d] rc f
 absent wake_en_first_wrong_tend $f standby_ua wake_us wake_level_err_pct
+# EN following VDDB from t = 0 (en = 1, en_on = 0): EN reads low until VDDB crosses half its final value (0.5 us
+# here), which is the ramp, not an off state; then on to 11 us (the start-up, counted from tend = 1 us, tau
+# 0.2 us), off 10 us and on 10 us three times; the three off states draw 20, 60 and 20 nA on VDDB
+set d [newdir wake_en_follows]
+wkv [file join $d wake_par.txt] tramp 1e-6 tend 1e-6
+set st [list [list 0.0 0.5e-6 0 1e-6] [list 0.5e-6 11e-6 1 2e-7 168e-6]]
+foreach k {0 1 2} ib {20e-9 60e-9 20e-9} {
+    set a [expr {11e-6 + 20e-6*$k}]
+    lappend st [list $a [expr {$a + 10e-6}] 0 $ib] [list [expr {$a + 10e-6}] [expr {$a + 20e-6}] 1 1e-7 168e-6]
+}
+wk_run [file join $d wake_tran.txt] $st 71e-6 0.0 {- 1e-6}
+wk_ref [file join $d wake_ref.txt] 168e-6
+lassign [runpost wake $d] rc f
+near wake_en_follows_us [fig $f wake_us] [expr {0.2*$ln20}] 0.005
+near wake_en_follows_c2 [fig $f wake_c2_us] [expr {0.1*$ln20}] 0.005
+near wake_en_follows_standby [fig $f standby_ua] 0.065 1e-5
+near wake_en_follows_s1 [fig $f standby_s1_ua] 0.025 1e-5
+if {$rc == 0} { pass wake_en_follows_rc } else { fail wake_en_follows_rc "exit $rc" }
 # a reference whose EN is low after the ramp (not tied high): nothing
 set d [newdir wake_ref_en_low]
 wk_fixture $d {1e-7 1e-7 1e-7} [list 168e-6 168e-6 168e-6] {20e-9 20e-9 20e-9 20e-9}

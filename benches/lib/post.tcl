@@ -428,6 +428,9 @@ proc post::wake_figures {} {
             lappend wakes [dict get $w wake]
             lappend errs [expr {100.0*($fin - $iref)/$iref}]
         } else {
+            # EN tied to VDDB reads low while VDDB is under half of its final value: a low state that ends by the
+            # last ramp's end is the ramp, not an off state of the schedule (EN following VDDB from t = 0)
+            if {$t2 <= $tend} { continue }
             # the part of the state after the last ramp's end (EN low through a long ramp)
             set s [meas::standby $t $ib $ic [expr {max($t1, $tend)}] $t2 0.2 1e-9]
             if {[dict get $s tr] < $tend} { error "the off state from [format %.4g $t1] s is read from [format %.4g [dict get $s tr]] s, before the rails are up ([format %.4g $tend] s)" }
