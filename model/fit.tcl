@@ -103,14 +103,14 @@ proc mfit::wiring {map} {
     set fh [open [file join $root netlist thaboost_ic.spice] r]; set text [read $fh]; close $fh
     set out {}; set in 0; set seen {}
     foreach line [split $text \n] {
-        if {[regexp {^\.subckt thaboost_ic } $line]} { set in 1; continue }
+        if {[regexp {^\.subckt thaboost_ic_wired } $line]} { set in 1; continue }
         if {[regexp -nocase {^\.ends} $line]} { set in 0 }
         if {$in && [regexp -nocase {^(c\S*)\s+(\S+)\s+VSS\s+(\S+)\s*$} $line -> name net val] && [dict exists $map $net]} {
             lappend out "$name [dict get $map $net] 0 $val"
             lappend seen $net
         }
     }
-    if {[dict exists $map RFIN] && "RFIN" ni $seen} { die "netlist/thaboost_ic.spice: no capacitor from RFIN to VSS in the chip" }
+    if {[dict exists $map RFIN] && "RFIN" ni $seen} { die "netlist/thaboost_ic.spice: no capacitor from RFIN to VSS in thaboost_ic_wired" }
     join $out \n
 }
 

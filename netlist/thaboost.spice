@@ -7,6 +7,6 @@
 xtr   RFIN S VSS xfmr lp=2.5n
 * load coil 3.5 nH, Q 11.5, from the core rail to the drain
 xll   VDDC OUT lcoil
-* the chip
-xic   RFIN OUT S VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS thaboost_ic
+* the chip, with the wiring between its cells
+xic   RFIN OUT S VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS thaboost_ic_wired
 .ends thaboost

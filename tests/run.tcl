@@ -1109,6 +1109,50 @@ source [file join $here twotone.tcl]
 # ============================================================================================ power-down
 source [file join $here wake.tcl]
 
+# ============================================================================================ the chip's netlist
+# netlist/thaboost_ic.spice holds the chip twice: thaboost_ic (the devices, which the assembly's LVS compares) and
+# thaboost_ic_wired (what the benches simulate). The two must hold the same ports and cell instances; the wired one
+# adds only capacitors from a net to VSS. ic_differences returns what differs ("" when they agree).
+proc ic_subckts {text} {
+    set subs [dict create]; set cur ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} continue
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt"} { set cur [lindex $w 1]; dict set subs $cur [dict create ports [lrange $w 2 end] x {} c {} other {}]; continue }
+        if {[string tolower [lindex $w 0]] eq ".ends"} { set cur ""; continue }
+        if {$cur eq ""} continue
+        switch -glob -- [string tolower [lindex $w 0]] {
+            x* { dict with subs $cur { lappend x [join $w " "] } }
+            c* { dict with subs $cur { lappend c [join $w " "] } }
+            default { dict with subs $cur { lappend other [join $w " "] } }
+        }
+    }
+    return $subs
+}
+proc ic_differences {text} {
+    set s [ic_subckts $text]
+    foreach n {thaboost_ic thaboost_ic_wired} { if {![dict exists $s $n]} { return "no .subckt $n" } }
+    set a [dict get $s thaboost_ic]; set b [dict get $s thaboost_ic_wired]
+    set out {}
+    if {[dict get $a ports] ne [dict get $b ports]} { lappend out "ports differ" }
+    if {[lsort [dict get $a x]] ne [lsort [dict get $b x]]} { lappend out "cell instances differ" }
+    if {[llength [dict get $a c]] || [llength [dict get $a other]]} { lappend out "thaboost_ic holds elements other than cells" }
+    if {[llength [dict get $b other]]} { lappend out "thaboost_ic_wired holds elements other than cells and capacitors" }
+    foreach c [dict get $b c] { if {[llength $c] != 4 || [lindex $c 2] ne "VSS"} { lappend out "'$c' is not a capacitor to VSS" } }
+    if {![llength [dict get $a x]]} { lappend out "no cells" }
+    join $out "; "
+}
+set fh [open [file join $root netlist thaboost_ic.spice] r]; set ictext [read $fh]; close $fh
+set r [ic_differences $ictext]
+if {$r eq ""} { pass ic_netlist_same_cells } else { fail ic_netlist_same_cells $r }
+# a slip in one of the two (G and VG swapped at the feed in the wired copy) and a resistor in the wired copy: caught
+set slip [regsub {(\.subckt thaboost_ic_wired[^\n]*\n)xfeed RFIN G VG VSS gate_feed} $ictext "\\1xfeed RFIN VG G VSS gate_feed"]
+if {$slip eq $ictext} { fail ic_netlist_slip "the test could not plant its slip" } elseif {[ic_differences $slip] ne ""} { pass ic_netlist_slip } else { fail ic_netlist_slip "not caught" }
+set slip [string map {"cw_nn NN VSS 5f" "rw_nn NN VSS 5"} $ictext]
+if {$slip eq $ictext} { fail ic_netlist_resistor "the test could not plant its slip" } elseif {[ic_differences $slip] ne ""} { pass ic_netlist_resistor } else { fail ic_netlist_resistor "not caught" }
+if {[ic_differences "* nothing\n"] ne ""} { pass ic_netlist_empty } else { fail ic_netlist_empty "an empty netlist agreed" }
+
 # ============================================================================================ benches (cells needed)
 # THABOOST_CONFIG names another configuration (e.g. one whose cells are stand-ins) for trying this part
 set config [expr {[info exists env(THABOOST_CONFIG)] ? $env(THABOOST_CONFIG) : "signoff/thaboost.toml"}]
