@@ -318,6 +318,26 @@ rf_fixture $d 5.0e-5 5.0
 lassign [runpost rf $d] rc f
 absent rf_dead_nothing $f gain_db s11_db nf_db f0_ghz s11_lo_ghz s11_hi_ghz gain_oob_db f_oob_ghz
 if {$rc != 0} { pass rf_dead_rc } else { fail rf_dead_rc "exit 0" }
+# the chip's own bench (post ic): the band's figures alone, from the same files without noise or out-of-band
+set d [newdir ic_live]
+rf_fixture $d 1.68e-4 5.0
+file delete [file join $d rf_noise.txt] [file join $d rf_oob.txt]
+lassign [runpost ic $d] rc f
+near ic_gain [fig $f gain_db] [expr {20*log10(5.0/(1 + (0.06/0.3)**2))}] 1e-4
+near ic_s11 [fig $f s11_db] [expr {20*log10(5.0/105)}] 1e-3
+absent ic_no_nf $f nf_db gain_oob_db
+if {$rc == 0} { pass ic_live_rc } else { fail ic_live_rc "exit $rc" }
+set d [newdir ic_dead]
+rf_fixture $d 5.0e-5 5.0
+lassign [runpost ic $d] rc f
+absent ic_dead_nothing $f gain_db s11_db f0_ghz
+if {$rc != 0} { pass ic_dead_rc } else { fail ic_dead_rc "exit 0" }
+set d [newdir ic_no_ac]
+rf_fixture $d 1.68e-4 5.0
+file delete [file join $d rf_ac.txt]
+lassign [runpost ic $d] rc f
+absent ic_no_ac_nothing $f gain_db s11_db
+if {$rc != 0} { pass ic_no_ac_rc } else { fail ic_no_ac_rc "exit 0" }
 # a garbled ac file: no gain or s11
 set d [newdir rf_garbled]
 rf_fixture $d 1.68e-4 5.0

@@ -6,6 +6,8 @@
 #   rf      gain_db, s11_db, nf_db at 2.44 GHz (nf_db at the noise sweep's 2.44 GHz point itself); f0_ghz (gain peak), s11_min_ghz (S11 minimum; neither when it
 #           sits at the sweep's edge), s11_lo_ghz, s11_hi_ghz; gain_oob_db (the highest gain over 0.1-2.0 and
 #           3.0-10 GHz less the highest over 2.0-3.0 GHz) and f_oob_ghz (where it sits); only with I(VDDC) >= 70 uA
+#   ic      the rf bench's gain_db, s11_db, f0_ghz, s11_min_ghz, s11_lo_ghz, s11_hi_ghz alone (benches/ic_rf.spice:
+#           the drawn chip as one extracted cell); only with I(VDDC) >= 70 uA
 #   stab    kmin, f_kmin_ghz only with max |Delta| < 1; mu_min, delta_max; all only with I(VDDC) >= 70 uA
 #   gm      trim_code 0..15 (nearest 3.33 mS at 27 C / 1.20 / 0.30 V), gm_ms and id_ua at the corner with that
 #           code, gm_untrimmed_ms (code 8 at the corner), gm27_cK_ms for K = 0..15 (the search's table), and the
@@ -61,9 +63,22 @@ proc post::alive {file} {
 }
 
 proc post::rf {} {
+    if {![rf_band]} return
+    rf_oob
+    rf_nf
+}
+
+# the drawn chip as one extracted cell (benches/ic_rf.spice): the rf bench's band figures alone
+proc post::ic {} {
+    rf_band
+}
+
+# gain, S11 and their curves over the band sweep (rf_op.txt, rf_ac.txt); returns 0 (and prints nothing) for a
+# dead bias, 1 otherwise
+proc post::rf_band {} {
     variable f0
     try_fig 1 { alive rf_op.txt }
-    if {$::post::failed} return
+    if {$::post::failed} { return 0 }
     try_fig 1 {
         set c [meas::table rf_ac.txt {frequency v(out) v(out) v(rfin) v(rfin) i(vs) i(vs)} 3]
         set f [dict get $c 0]
@@ -93,8 +108,7 @@ proc post::rf {} {
         if {$lo ne ""} { meas::emit s11_lo_ghz [expr {$lo/1e9}] } else { say "no lower -10 dB edge in the sweep" }
         if {$hi ne ""} { meas::emit s11_hi_ghz [expr {$hi/1e9}] } else { say "no upper -10 dB edge in the sweep" }
     }
-    rf_oob
-    rf_nf
+    return 1
 }
 
 # the gain out of band against the band's, from the sweep over 0.1-10 GHz (design review R-21)
@@ -462,7 +476,7 @@ if {$dir eq ""} {
     if {![info exists env(SIGNOFF_DIR)]} { puts stderr "usage: post.tcl BENCH \[DIR\] (or set SIGNOFF_DIR)"; exit 2 }
     set dir $env(SIGNOFF_DIR)
 }
-if {$bench ni {rf rf_nf stab gm startup tran twotone p1db wake}} { puts stderr "post.tcl: unknown bench '$bench'"; exit 2 }
+if {$bench ni {rf rf_nf ic stab gm startup tran twotone p1db wake}} { puts stderr "post.tcl: unknown bench '$bench'"; exit 2 }
 cd $dir
 post::$bench
 exit [expr {$post::failed ? 1 : 0}]
