@@ -1,8 +1,9 @@
 # thaboost tests of the project's own measurements: tclsh tests/run.tcl
-# Known answers fed to benches/lib/measure.tcl, benches/lib/post.tcl and benches/lib/core_f0.tcl: synthetic
-# signals, and small ngspice decks in tests/cases/ on known circuits (no kit needed). Then the rf and stab
-# benches through `signoff sim` at tt, with a live bias (must print) and a dead one (VDDB at 0: must print
-# nothing, and say why); these need the cells built (make netlist) and fail without them.
+# Known answers fed to benches/lib/measure.tcl, benches/lib/post.tcl, benches/lib/core_f0.tcl and
+# benches/lib/feed.tcl: synthetic signals, and small ngspice decks in tests/cases/ on known circuits (no kit
+# needed). Then the rf and stab benches through `signoff sim` at tt, with a live bias (must print) and a dead
+# one (VDDB at 0: must print nothing, and say why); these need the cells built (make netlist) and fail without
+# them.
 # Ends with one line "N passed, N failed"; exits 1 on a failure not listed in tests/misses.txt.
 
 set here [file dirname [file normalize [info script]]]
@@ -961,6 +962,59 @@ if {![catch {runcase f0_rlc $d} msg]} {
     lassign [runf0 $d] rc f
     near f0_rlc_ngspice [fig $f f0_ghz] [expr {1.0/(2*acos(-1)*sqrt(3.5e-9*1.2e-12))/1e9}] 1e-3
 } else { fail f0_rlc_ngspice $msg }
+
+# ============================================================================================ R_G at DC
+# benches/lib/feed.tcl: rg_kohm = dv / irg from feed_op.txt, both positive (VG held above G)
+set feedpost [file join $root benches lib feed.tcl]
+proc runfeed {dir} {
+    set rc 0
+    if {[catch {exec tclsh $::feedpost $dir 2>@1} out opts]} { set rc 1 }
+    set figs [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> k v]} { dict set figs $k $v }
+    }
+    list $rc $figs $out
+}
+# known answers: 20 mV over 37.5 k, and 20 mV over 18.75 k (a factor of 2 apart, 0.01 kohm tolerance)
+foreach {name r} {feed_37k5 37500.0 feed_18k75 18750.0} {
+    set d [newdir $name]
+    wkv [file join $d feed_op.txt] dv 0.02 irg [expr {0.02/$r}]
+    lassign [runfeed $d] rc f
+    near $name [fig $f rg_kohm] [expr {$r/1e3}] 0.01
+    if {$rc == 0} { pass ${name}_rc } else { fail ${name}_rc "exit $rc" }
+}
+# the current of the other sign (VG's source read in place of G's), or VG below G: no figure, non-zero exit
+foreach {name dv irg} {feed_irg_sign 0.02 -5.333e-7 feed_dv_sign -0.02 5.333e-7 feed_irg_zero 0.02 0} {
+    set d [newdir $name]
+    wkv [file join $d feed_op.txt] dv $dv irg $irg
+    lassign [runfeed $d] rc f
+    absent ${name}_nothing $f rg_kohm
+    if {$rc != 0} { pass ${name}_rc } else { fail ${name}_rc "exit 0" }
+}
+# missing file, a missing value, a garbled value, a garbled line, a value given twice
+set d [newdir feed_missing]
+lassign [runfeed $d] rc f
+absent feed_missing_nothing $f rg_kohm
+if {$rc != 0} { pass feed_missing_rc } else { fail feed_missing_rc "exit 0" }
+foreach {name body} {
+    feed_no_irg "dv 0.02"
+    feed_nan "dv 0.02\nirg nan"
+    feed_text "dv 0.02\nirg 5.333e-7 A"
+    feed_twice "dv 0.02\nirg 5.333e-7\nirg 5.333e-7"
+    feed_extra "dv 0.02\nirg 5.333e-7\nvg 0.39"
+} {
+    set d [newdir $name]
+    set fh [open [file join $d feed_op.txt] w]; puts $fh [subst -nocommands -novariables $body]; close $fh
+    lassign [runfeed $d] rc f
+    absent ${name}_nothing $f rg_kohm
+    if {$rc != 0} { pass ${name}_rc } else { fail ${name}_rc "exit 0" }
+}
+# the same through ngspice: the bench's sources and .control block on a 37.5 kohm resistor
+set d [newdir feed_r_deck]
+if {![catch {runcase feed_r $d} msg]} {
+    lassign [runfeed $d] rc f
+    near feed_r_ngspice [fig $f rg_kohm] 37.5 0.01
+} else { fail feed_r_ngspice $msg }
 
 # ============================================================================================ the model
 # the fit's arithmetic and the compiled model (needs make model): tests/model.tcl
