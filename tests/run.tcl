@@ -1109,6 +1109,9 @@ source [file join $here twotone.tcl]
 # ============================================================================================ power-down
 source [file join $here wake.tcl]
 
+# ============================================================================================ trim codes
+source [file join $here rb_codes.tcl]
+
 # ============================================================================================ benches (cells needed)
 # THABOOST_CONFIG names another configuration (e.g. one whose cells are stand-ins) for trying this part
 set config [expr {[info exists env(THABOOST_CONFIG)] ? $env(THABOOST_CONFIG) : "signoff/thaboost.toml"}]
