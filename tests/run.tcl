@@ -1227,6 +1227,9 @@ set slip [string map {"cw_nn NN VSS 5f" "rw_nn NN VSS 5"} $ictext]
 if {$slip eq $ictext} { fail ic_netlist_resistor "the test could not plant its slip" } elseif {[ic_differences $slip] ne ""} { pass ic_netlist_resistor } else { fail ic_netlist_resistor "not caught" }
 if {[ic_differences "* nothing\n"] ne ""} { pass ic_netlist_empty } else { fail ic_netlist_empty "an empty netlist agreed" }
 
+# ============================================================================================ trim codes
+source [file join $here rb_codes.tcl]
+
 # ============================================================================================ benches (cells needed)
 # THABOOST_CONFIG names another configuration (e.g. one whose cells are stand-ins) for trying this part
 set config [expr {[info exists env(THABOOST_CONFIG)] ? $env(THABOOST_CONFIG) : "signoff/thaboost.toml"}]
