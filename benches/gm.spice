@@ -1,10 +1,16 @@
 thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconductance at the corner, tuning code 3
-* Figures (benches/lib/post.tcl gm): trim_code, the code whose gm at 27 C and nominal rails is nearest 3.33 mS
-* (architecture section 5a: chosen once at production test, then held); gm_ms, gm at the corner's own
-* temperature and rails with that code; gm_untrimmed_ms, the same at code 8; id_ua, I(VDDC) at rest with the
-* chosen code; gm27_cK_ms, the search's gm at code K (K = 0..15); from that table the trim's reach: trim_lo_pct
-* (code 0 against code 8), trim_hi_pct (code 15 against code 8), trim_step_max_pct and trim_step_min_pct (the
-* largest and smallest step between adjacent codes, in percent of the lower code's gm).
+* What is picked (architecture section 5a, design review R-14): trim_code, the code whose I(VDDC) at rest at 27 C
+* and 1.20 / 0.30 V is nearest the target itrim below (a tie goes to the lower code). G, S and VG are inner nets
+* that no tester reaches; I(VDDC) is a pin quantity, and gm/Id at 27 C varies only about 20.0-20.6 /V over the
+* corners, so the current trims gm. Production test, once, at 27 C and 1.20 / 0.30 V with the real transformer
+* on RFIN (its secondary's DC resistance sets the bias, design review R-11): read the supply current of VDDC at
+* each of the 16 codes after it settles, keep the code nearest itrim, and hold it over temperature and supply.
+* Figures (benches/lib/post.tcl gm): trim_code; gm_ms, gm at the corner's own temperature and rails with that
+* code; gm_untrimmed_ms, the same at code 8; id_ua, I(VDDC) at rest with the chosen code at the corner;
+* id27_cK_ua, the search's current at code K (K = 0..15: the table picked from); trim_target_ua, itrim as read;
+* gm27_cK_ms, the search's gm at code K; from that table the trim's reach: trim_lo_pct (code 0 against code 8),
+* trim_hi_pct (code 15 against code 8), trim_step_max_pct and trim_step_min_pct (the largest and smallest step
+* between adjacent codes, in percent of the lower code's gm).
 * One ngspice run, so one mismatch sample (alterparam and reset keep it): two transients of the same shape.
 *   search: vdd = 1.20, vcore = 0.30 (alterparam), temperature 27 C (option temp, set after the reset);
 *   corner: the corner's own rails (saved before any alterparam) and temperature (the netlist's, restored by reset).
@@ -21,7 +27,9 @@ thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconducta
 * moves G by about +-3 to +-7 mV; the post script refuses a step outside +-1 to +-10 mV); gm = dI(VDDC) /
 * d(V(G) - V(S)), central difference (meas::gm_central, the last quarter of each level, a linear drift removed
 * between the rest levels before and after; the post refuses a bias that drifts by more than 2 % in a window).
-* The current is read at the VDDC source (the mixer is DC-blocked, so I(VDDC) is M1's, DR-6).
+* The current is read at the VDDC board source (the mixer is DC-blocked, so I(VDDC) is M1's, DR-6), as a tester
+* reads it: the search's I(VDDC) at rest is the mean over the last 0.12 us of each code's settling, before the
+* gate steps (meas::gm_central's i0).
 * The post script finds each code's window from the code read back on the pins (not from this schedule; a bit
 * reads 1 above half of VDDB, and every bit reads 0 while VDDB is under 0.1 V, so that a pin's leakage at the
 * ramp's start is not read as a code), and
@@ -29,9 +37,10 @@ thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconducta
 * the IP) that the search ran at 1.20 / 0.30 V and 27 C and the corner at its own rails and temperature.
 * Measuring every code at the corner (15 windows more than the chosen code alone) gives the same figure as a
 * run at the chosen code alone: the code is static and each window settles before it is read (the drift check).
-* Cost: two transients of 50 us; one run takes about 6 s on one core (signoff sim, lna_core extracted).
-* tests/run.tcl runs this deck (its .include lines left out) on the stand-in of tests/cases/gm_vccs.spice, a known
-* VCCS whose gm depends on the code, VDDB and the temperature.
+* Cost: two transients of 50 us; about 24 s a sample on one core (signoff sim gm --samples 30, lna_core extracted,
+* the RF card on M1: 12 min for 30 samples).
+* tests/run.tcl runs this deck (its .include lines left out, itrim replaced) on the stand-in of
+* tests/cases/gm_vccs.spice, a known VCCS whose gm and current depend on the code, VDDB and the temperature.
 .include ../netlist/thaboost.spice
 .include passives.spice
 
@@ -40,6 +49,11 @@ thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconducta
 .param tc0={11u - tset}
 .param tstop={tc0 + 16*tw}
 .csparam tstop_c={tstop}
+* the trim's target: the typical part's I(VDDC) at code 8, tt, 27 C, 1.20 / 0.30 V: 165.768 uA, the search's
+* id at code 8 of `signoff sim signoff/thaboost.toml gm --corner tt --samples 0` on commit 01fa223 (lna_core
+* extracted, capacitance only; cgm_bias and gate_feed schematic)
+.param itrim=165.77u
+.csparam itrim_c={itrim}
 * the corner's rails, copied before any alterparam (a .csparam is evaluated again at each reset)
 .csparam vdd_c={vdd}
 .csparam vcore_c={vcore}
@@ -75,6 +89,8 @@ let vdd_save = vdd_c
 let vcore_save = vcore_c
 echo "vdd $&vdd_save" > gm_par.txt
 echo "vcore $&vcore_save" >> gm_par.txt
+let itrim_save = itrim_c
+echo "itrim $&itrim_save" >> gm_par.txt
 save i(vvddc) i(vam) xdut.G xdut.S VDDB VDDC T3 T2 T1 T0 th
 * the trim search: production test at 27 C and nominal rails
 alterparam vdd=1.2

@@ -618,6 +618,30 @@ raises trim_pick_negative { meas::trim_pick [lreplace $t16 3 3 -2.90] 3.33 }
 raises trim_pick_short { meas::trim_pick [lrange $t16 0 14] 3.33 }
 raises trim_pick_eight { meas::trim_pick [lrange $t16 0 7] 3.33 }
 raises trim_pick_empty { meas::trim_pick {} 3.33 }
+# the pick on I(VDDC) (architecture section 5a): the search tables of the nominal gm runs at 01fa223 (uA, codes
+# 0..15, 27 C, 1.20 / 0.30 V) against 165.77 uA: tt code 8 (165.768), slow code 12 (166.937; code 11 160.836),
+# fast code 5 (167.683; code 4 162.115)
+set id_tt {126.337 130.130 134.307 138.615 143.689 148.642 154.138 159.869 165.768 170.874 176.334 182.139 188.987 195.685 202.904 210.665}
+set id_slow {111.442 114.785 118.491 122.283 126.818 131.178 136.052 141.091 146.353 150.866 155.710 160.836 166.937 172.850 179.253 186.098}
+set id_fast {142.770 147.008 151.660 156.495 162.115 167.683 173.821 180.289 186.840 192.541 198.641 205.148 212.776 220.296 228.376 237.121}
+foreach {name tab want} [list tt $id_tt 8 slow $id_slow 12 fast $id_fast 5] {
+    near trim_pick_id_$name [meas::trim_pick [lmap x $tab {expr {1e-6*$x}}] 165.77e-6] $want 0
+}
+# a tie in currents (5 uA either side of 185 uA) goes to the lower code, whether it sits below the target
+# (rising currents: codes 8 and 9) or above it (falling currents: codes 6 and 7)
+set idr {}; set idf {}
+for {set k 0} {$k < 16} {incr k} { lappend idr [expr {100e-6 + 10e-6*$k}]; lappend idf [expr {250e-6 - 10e-6*$k}] }
+near trim_pick_id_tie_rising [meas::trim_pick $idr 185e-6] 8 0
+near trim_pick_id_tie_falling [meas::trim_pick $idf 185e-6] 6 0
+# the target under every code's current and over every code's, with currents rising and falling
+near trim_pick_id_under_rising [meas::trim_pick $idr 50e-6] 0 0
+near trim_pick_id_over_rising [meas::trim_pick $idr 400e-6] 15 0
+near trim_pick_id_under_falling [meas::trim_pick $idf 50e-6] 15 0
+near trim_pick_id_over_falling [meas::trim_pick $idf 400e-6] 0 0
+# no target, or a target that is no current: no pick
+raises trim_pick_id_no_target { meas::trim_pick $idr {} }
+raises trim_pick_id_target_zero { meas::trim_pick $idr 0 }
+raises trim_pick_id_target_text { meas::trim_pick $idr 165u }
 # the trim's reach: gm 2.50 + 0.10 k mS (k = 0..15, code 8 3.30): code 0 -24.2424 %, code 15 +21.2121 %,
 # steps 0.1/gm(k): largest 4.0 % (0 -> 1, of the lower code's 2.50; of the upper's it would be 3.85 %),
 # smallest 2.5641 % (14 -> 15)
@@ -665,8 +689,9 @@ raises trim_fig_centre_text { meas::trim_figures $lin eight }
 
 # through post.tcl gm: a synthetic search and corner run in the bench's format (per code window: 1 us rest,
 # +5 mV, -5 mV, rest, 0.5 us a level; the windows in the bench's Gray order), I = i0 + gm dVgs with
-# i0 = 100 uA + 10 uA x code. gms: the gm of codes 0..15 in mS; skip: a code left out.
-proc gmfile {path gms tempc vddb vddc {skip -1}} {
+# i0 = 100 uA + 10 uA x code, or ids (uA, codes 0..15) when given. gms: the gm of codes 0..15 in mS; skip: a
+# code left out.
+proc gmfile {path gms tempc vddb vddc {skip -1} {ids {}}} {
     set rows {}
     set dt 10e-9
     set tt 0.0
@@ -674,7 +699,7 @@ proc gmfile {path gms tempc vddb vddc {skip -1}} {
         set k [expr {$w ^ ($w >> 1)}]
         if {$k == $skip} continue
         set g [expr {1e-3*[lindex $gms $k]}]
-        set i0 [expr {100e-6 + 10e-6*$k}]
+        set i0 [expr {$ids eq "" ? 100e-6 + 10e-6*$k : 1e-6*[lindex $ids $k]}]
         for {set n 0} {$n < 250} {incr n} {
             set u [expr {$n*$dt}]
             set lvl 0.0
@@ -686,12 +711,12 @@ proc gmfile {path gms tempc vddb vddc {skip -1}} {
     }
     wtable $path {time istim icore vgs code vddb vddc tempc} $rows
 }
-# search: nearest 3.33 mS is code 9 (3.34); code 0 against code 8 (3.26) -17.1779 %, code 15 +18.4049 %,
+# search: the target 190 uA is code 9's current; code 0 against code 8 (3.26) -17.1779 %, code 15 +18.4049 %,
 # steps from 2.2222 % (0 -> 1) to 2.5714 % (11 -> 12). Corner: 2.60 + 0.08 k mS (code 9 3.32, code 8 3.24).
 set gms27 $t16
 set gmsc {}
 for {set k 0} {$k < 16} {incr k} { lappend gmsc [expr {2.60 + 0.08*$k}] }
-proc gmcase {name {search {}} {corner {}} {par {vdd 1.08 vcore 0.27}}} {
+proc gmcase {name {search {}} {corner {}} {par {vdd 1.08 vcore 0.27 itrim 190e-6}}} {
     set d [newdir $name]
     wkv [file join $d gm_par.txt] {*}$par
     if {$search ne ""} { gmfile [file join $d gm_search.txt] {*}$search }
@@ -712,20 +737,48 @@ near gm_post_trim_lo [fig $f trim_lo_pct] -17.1779 1e-3
 near gm_post_trim_hi [fig $f trim_hi_pct] 18.4049 1e-3
 near gm_post_step_max [fig $f trim_step_max_pct] 2.5714 1e-3
 near gm_post_step_min [fig $f trim_step_min_pct] 2.2222 1e-3
+near gm_post_target [fig $f trim_target_ua] 190.0 1e-6
+near gm_post_id27_0 [fig $f id27_c0_ua] 100.0 1e-6
+near gm_post_id27_9 [fig $f id27_c9_ua] 190.0 1e-6
+near gm_post_id27_15 [fig $f id27_c15_ua] 250.0 1e-6
 if {$rc == 0} { pass gm_post_rc } else { fail gm_post_rc "exit $rc" }
-# the trim at either end: code 0 prints "trim_code = 0" (a true zero), code 15 its corner gm
-set d [gmcase gm_post_code0 [list $hi16 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
+# the pick reads the current, not gm: 150 uA is code 5's (gm 3.04 mS at 27 C; 3.33 mS would pick code 9), so
+# trim_code 5 and the corner's code 5, 3.00 mS and 150 uA
+set d [gmcase gm_post_by_current [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27] {vdd 1.08 vcore 0.27 itrim 150e-6}]
 lassign [runpost gm $d] rc f
-near gm_post_code0 [fig $f trim_code] 0 0
-near gm_post_code0_gm [fig $f gm_ms] 2.60 1e-6
-set d [gmcase gm_post_code15 [list $lo16 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
+near gm_post_by_current [fig $f trim_code] 5 0
+near gm_post_by_current_gm [fig $f gm_ms] 3.00 1e-6
+near gm_post_by_current_id [fig $f id_ua] 150.0 1e-6
+# a tie (185 uA, 5 uA from two codes) goes to the lower code: rising currents 8 (below the target) and 9,
+# falling currents (250 - 10 k uA) 6 (above the target) and 7
+set idf_ua {}
+for {set k 0} {$k < 16} {incr k} { lappend idf_ua [expr {250.0 - 10.0*$k}] }
+set d [gmcase gm_post_tie_rising [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27] {vdd 1.08 vcore 0.27 itrim 185e-6}]
 lassign [runpost gm $d] rc f
-near gm_post_code15 [fig $f trim_code] 15 0
-near gm_post_code15_gm [fig $f gm_ms] 3.80 1e-6
-near gm_post_code15_id [fig $f id_ua] 250.0 1e-6
+near gm_post_tie_rising [fig $f trim_code] 8 0
+near gm_post_tie_rising_gm [fig $f gm_ms] 3.24 1e-6
+set d [gmcase gm_post_tie_falling [list $gms27 27.0 1.2 0.3 -1 $idf_ua] [list $gmsc -20.0 1.08 0.27] {vdd 1.08 vcore 0.27 itrim 185e-6}]
+lassign [runpost gm $d] rc f
+near gm_post_tie_falling [fig $f trim_code] 6 0
+near gm_post_tie_falling_gm [fig $f gm_ms] 3.08 1e-6
+near gm_post_tie_falling_id27 [fig $f id27_c6_ua] 190.0 1e-6
+# the trim at either end: the target under every code's current (code 0 prints "trim_code = 0", a true zero),
+# then over every code's (code 15, its corner gm and current), each in both directions of the currents
+foreach {name ids itrim want gm id} [list \
+        gm_post_code0 {} 50e-6 0 2.60 100.0 \
+        gm_post_code15 {} 400e-6 15 3.80 250.0 \
+        gm_post_under_falling $idf_ua 50e-6 15 3.80 250.0 \
+        gm_post_over_falling $idf_ua 400e-6 0 2.60 100.0] {
+    set d [gmcase $name [list $gms27 27.0 1.2 0.3 -1 $ids] [list $gmsc -20.0 1.08 0.27] [list vdd 1.08 vcore 0.27 itrim $itrim]]
+    lassign [runpost gm $d] rc f
+    near $name [fig $f trim_code] $want 0
+    near ${name}_gm [fig $f gm_ms] $gm 1e-6
+    near ${name}_id [fig $f id_ua] $id 1e-6
+    if {$rc == 0} { pass ${name}_rc } else { fail ${name}_rc "exit $rc" }
+}
 # a search that can't decide prints no figure at all: a code missing (inside, or the last), the search at the
 # corner's temperature or rails, a garbled file, a code seen twice, no corner run, no SIGNOFF_TEMP
-set all {trim_code gm_ms gm_untrimmed_ms id_ua gm27_c0_ms gm27_c3_ms gm27_c15_ms trim_lo_pct trim_hi_pct trim_step_max_pct trim_step_min_pct}
+set all {trim_code gm_ms gm_untrimmed_ms id_ua gm27_c0_ms gm27_c3_ms gm27_c15_ms id27_c0_ua id27_c3_ua id27_c15_ua trim_target_ua trim_lo_pct trim_hi_pct trim_step_max_pct trim_step_min_pct}
 foreach {name search corner} [list \
         gm_post_code_missing [list $gms27 27.0 1.2 0.3 3] [list $gmsc -20.0 1.08 0.27] \
         gm_post_code15_missing [list $gms27 27.0 1.2 0.3 15] [list $gmsc -20.0 1.08 0.27] \
@@ -744,6 +797,27 @@ set d [gmcase gm_post_garbled [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 
 set fh [open [file join $d gm_search.txt] a]; puts $fh "1.6e-4 0 1e-4 0.37 4.5 1.2 0.3 27"; close $fh
 lassign [runpost gm $d] rc f
 absent gm_post_garbled $f {*}$all
+# the search's current column garbled on one row of code 8's window: refused
+set d [gmcase gm_post_current_garbled [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
+set fh [open [file join $d gm_search.txt] r]; set lines [split [string trim [read $fh]] \n]; close $fh
+set n [lsearch -regexp $lines {^\S+\s+\S+\s+\S+\s+\S+\s+8\.0+e\+00\s}]
+set l [lindex $lines $n]
+set lines [lreplace $lines $n $n [join [lreplace $l 2 2 1.8e-4u] "  "]]
+set fh [open [file join $d gm_search.txt] w]; puts $fh [join $lines \n]; close $fh
+lassign [runpost gm $d] rc f
+absent gm_post_current_garbled $f {*}$all
+if {$rc != 0 && $n > 0} { pass gm_post_current_garbled_rc } else { fail gm_post_current_garbled_rc "exit $rc, row $n" }
+# the target current missing, garbled, zero or negative in gm_par.txt: no pick, no figure
+foreach {name par} {
+        gm_post_no_target {vdd 1.08 vcore 0.27}
+        gm_post_target_text {vdd 1.08 vcore 0.27 itrim 1.66e-4x}
+        gm_post_target_zero {vdd 1.08 vcore 0.27 itrim 0}
+        gm_post_target_negative {vdd 1.08 vcore 0.27 itrim -1.66e-4}} {
+    set d [gmcase $name [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27] $par]
+    lassign [runpost gm $d] rc f
+    absent $name $f {*}$all
+    if {$rc != 0} { pass ${name}_rc } else { fail ${name}_rc "exit 0" }
+}
 # the search's last window read back again as code 2 (a code in passing, or a pin stuck): refused
 set d [gmcase gm_post_twice [list $gms27 27.0 1.2 0.3] [list $gmsc -20.0 1.08 0.27]]
 set fh [open [file join $d gm_search.txt] a]
@@ -799,13 +873,17 @@ foreach code {0 1 2 3 4 5 6 7} trim {15 9 6 0 10 5 3 12} {
 set d [newdir gm_vccs]
 set fh [open [file join $here cases gm_vccs.spice] r]; set head [read $fh]; close $fh
 set fh [open [file join $root benches gm.spice] r]; set bench [split [read $fh] \n]; close $fh
-# the netlist's and the passives' .include lines left out; the drive fixture (rails, trim code) kept, by its path
+# the netlist's and the passives' .include lines left out; the drive fixture (rails, trim code) kept, by its path;
+# the bench's target current replaced by the stand-in's 152 uA (the bench's line must be there)
 set body {}
+set ntarget 0
 foreach l [lrange $bench 1 end] {
     if {[string match ".include drive.spice*" $l]} { lappend body ".include [file join $root benches drive.spice]"; continue }
     if {[string match .include* $l]} continue
+    if {[regexp {^\.param itrim=\S+$} $l]} { lappend body ".param itrim=152u"; incr ntarget; continue }
     lappend body $l
 }
+if {$ntarget == 1} { pass gm_vccs_target_line } else { fail gm_vccs_target_line "benches/gm.spice holds $ntarget '.param itrim=' lines, not one" }
 set fh [open [file join $d gm_vccs.spice] w]; puts $fh $head; puts $fh [join $body \n]; close $fh
 set cwd [pwd]; cd $d
 set rc [catch {exec ngspice -b gm_vccs.spice > ng.log 2>@1} msg]
@@ -813,10 +891,13 @@ cd $cwd
 if {$rc} { fail gm_vccs "ngspice failed: $msg (see [file join $d ng.log])" } else {
     set env(SIGNOFF_TEMP) 85
     lassign [runpost gm $d] rc f
-    near gm_vccs_code [fig $f trim_code] 9 0
-    near gm_vccs_gm [fig $f gm_ms] 3.89873 0.005
+    near gm_vccs_code [fig $f trim_code] 6 0
+    near gm_vccs_gm [fig $f gm_ms] 3.72416 0.005
     near gm_vccs_untrimmed [fig $f gm_untrimmed_ms] 3.84054 0.005
-    near gm_vccs_id [fig $f id_ua] 140.62 0.05
+    near gm_vccs_id [fig $f id_ua] 175.06 0.05
+    near gm_vccs_target [fig $f trim_target_ua] 152.0 1e-6
+    near gm_vccs_id27_6 [fig $f id27_c6_ua] 151.70 0.05
+    near gm_vccs_id27_7 [fig $f id27_c7_ua] 153.94 0.05
     near gm_vccs_search0 [fig $f gm27_c0_ms] 2.90 0.005
     near gm_vccs_search9 [fig $f gm27_c9_ms] 3.35 0.005
     near gm_vccs_search15 [fig $f gm27_c15_ms] 3.65 0.005

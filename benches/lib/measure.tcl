@@ -465,17 +465,18 @@ proc meas::code_runs {code {ncodes 16}} {
     return $runs
 }
 
-# The trim pick of production test: the code whose gm is nearest the target (3.33 mS for thaboost).
-# gms: the gm of code 0, 1 .. ncodes-1 in code order (one entry a code, every code measured). Tie rule: two codes
-# whose distances to the target agree within 1e-9 of the target are a tie, and the lower code wins (the
+# The trim pick of production test: the code whose figure is nearest the target (for thaboost I(VDDC) at 27 C
+# and nominal rails against the typical part's at code 8, architecture section 5a).
+# gms: the figure of code 0, 1 .. ncodes-1 in code order (one entry a code, every code measured). Tie rule: two
+# codes whose distances to the target agree within 1e-9 of the target are a tie, and the lower code wins (the
 # larger R_B, the lower bias current). An empty list, or an entry that is not a positive finite number, is an
 # error, as is a table of another length: a search that can't weigh every code does not decide.
 proc meas::trim_pick {gms target {ncodes 16}} {
     if {![finite $target] || $target <= 0.0} { error "trim: target '$target' is not a positive number" }
-    if {[llength $gms] != $ncodes} { error "trim: [llength $gms] gm values for $ncodes codes" }
+    if {[llength $gms] != $ncodes} { error "trim: [llength $gms] values for $ncodes codes" }
     set k 0
     foreach g $gms {
-        if {![finite $g] || $g <= 0.0} { error "trim: gm of code $k is '$g', not a positive number" }
+        if {![finite $g] || $g <= 0.0} { error "trim: the figure of code $k is '$g', not a positive number" }
         incr k
     }
     set best 0

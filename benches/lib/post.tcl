@@ -7,12 +7,14 @@
 #           sits at the sweep's edge), s11_lo_ghz, s11_hi_ghz; gain_oob_db (the highest gain over 0.1-2.0 and
 #           3.0-10 GHz less the highest over 2.0-3.0 GHz) and f_oob_ghz (where it sits); only with I(VDDC) >= 70 uA
 #   stab    kmin, f_kmin_ghz only with max |Delta| < 1; mu_min, delta_max; all only with I(VDDC) >= 70 uA
-#   gm      trim_code 0..15 (nearest 3.33 mS at 27 C / 1.20 / 0.30 V), gm_ms and id_ua at the corner with that
-#           code, gm_untrimmed_ms (code 8 at the corner), gm27_cK_ms for K = 0..15 (the search's table), and the
-#           trim's reach from that table: trim_lo_pct (code 0 against code 8), trim_hi_pct (code 15 against
-#           code 8), trim_step_max_pct, trim_step_min_pct (adjacent codes, in percent of the lower code's gm);
-#           each gm by central difference, drift below 2 % of the bias current, step +-1-10 mV; nothing if the
-#           search can't decide
+#   gm      trim_code 0..15: the code whose I(VDDC) at rest at 27 C / 1.20 / 0.30 V is nearest the deck's
+#           target itrim (from gm_par.txt; a tie goes to the lower code), as a tester trims from the pins
+#           (architecture section 5a, design review R-14); gm_ms and id_ua at the corner with that code,
+#           gm_untrimmed_ms (code 8 at the corner), the search's tables id27_cK_ua (the current picked by)
+#           and gm27_cK_ms for K = 0..15, trim_target_ua, and the trim's reach from the gm table: trim_lo_pct
+#           (code 0 against code 8), trim_hi_pct (code 15 against code 8), trim_step_max_pct,
+#           trim_step_min_pct (adjacent codes, in percent of the lower code's gm); each gm by central
+#           difference, drift below 2 % of the bias current, step +-1-10 mV; nothing if the search can't decide
 #   startup settle_us (from tend, the last rail's ramp end), icore_ua, p_total_uw, p_core_uw, idrain_err_pct
 #   tran    gain_db (Fourier over the last 40 periods, within 0.2 dB of the 40 before)
 #   twotone pin_dbm, a1_mv, a2_mv, alo_uv, ahi_uv (v(OUT) at f1, f2, 2f1-f2, 2f2-f1), pfund_dbm (f1), pf2_dbm,
@@ -36,7 +38,6 @@ namespace eval post {
     variable oob_band  {2e9 3e9}
     variable oob_above {3e9 1e10}
     variable ialive 70e-6     ;# least VDDC current of a live bias (architecture, section 6)
-    variable gm_target 3.33e-3 ;# the trim's aim: gm of M1 for the match, S (architecture, section 5a)
     variable ncodes 16         ;# the four-bit trim T3..T0 (architecture, section 5a)
     variable untrimmed 8       ;# the code of the untrimmed centre
     variable failed 0
@@ -192,27 +193,34 @@ proc post::gm_conditions {what ph vddb vddc tempc} {
     if {abs([dict get $ph tempc] - $tempc) > 0.1} { error "$what ran at [format %.2f [dict get $ph tempc]] C, not $tempc C" }
 }
 
-# gm with the bias trim (architecture section 5a): search at 27 C / 1.20 / 0.30 V, the code nearest 3.33 mS,
+# gm with the bias trim (architecture section 5a): search at 27 C / 1.20 / 0.30 V, the code whose I(VDDC) at
+# rest is nearest the target current itrim (a pin quantity: G, S and VG are inner nets, design review R-14),
 # then gm at the corner with that code. A search that can't weigh every code prints no figure at all.
 proc post::gm {} {
     variable failed
-    variable gm_target
     variable ncodes
     variable untrimmed
     try_fig 1 {
         if {![info exists ::env(SIGNOFF_TEMP)] || ![meas::finite $::env(SIGNOFF_TEMP)]} { error "SIGNOFF_TEMP is not set: the corner's temperature can't be checked" }
-        set par [meas::keyval gm_par.txt {vdd vcore}]
+        set par [meas::keyval gm_par.txt {vdd vcore itrim}]
+        set itrim [dict get $par itrim]
+        if {$itrim <= 0.0} { error "gm_par.txt: the target current itrim is $itrim A, not a positive current" }
         set srch [gm_phase gm_search.txt]
         gm_conditions "the trim search" $srch 1.2 0.3 27.0
         set corn [gm_phase gm_corner.txt]
         gm_conditions "the corner run" $corn [dict get $par vdd] [dict get $par vcore] $::env(SIGNOFF_TEMP)
         dict for {k why} [dict get $srch err] { error "trim search: $why: no code chosen" }
-        set table {}
-        for {set k 0} {$k < $ncodes} {incr k} { lappend table [dict get $srch gm $k] }
-        set code [meas::trim_pick $table $gm_target $ncodes]
+        set table {}; set itable {}
+        for {set k 0} {$k < $ncodes} {incr k} {
+            lappend table [dict get $srch gm $k]
+            lappend itable [dict get $srch i0 $k]
+        }
+        set code [meas::trim_pick $itable $itrim $ncodes]
         set reach [meas::trim_figures $table $untrimmed]
     }
     if {$failed} return
+    meas::emit trim_target_ua [expr {1e6*$itrim}]
+    for {set k 0} {$k < $ncodes} {incr k} { meas::emit id27_c${k}_ua [expr {1e6*[lindex $itable $k]}] }
     for {set k 0} {$k < $ncodes} {incr k} { meas::emit gm27_c${k}_ms [expr {1e3*[lindex $table $k]}] }
     foreach name {lo_pct hi_pct step_max_pct step_min_pct} { meas::emit trim_$name [dict get $reach $name] }
     puts "trim_code = $code"
