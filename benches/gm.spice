@@ -75,7 +75,7 @@ rs RFIN 0 50
 * pulse trains of period tw: ideal current sources (no load on G at rest) and an ammeter that records their sum
 iinp 0 inj pulse(0 0.15u {tc0 + tset} 20n 20n {tlev - 20n} {tw})
 iinm 0 inj pulse(0 -0.15u {tc0 + tset + tlev} 20n 20n {tlev - 20n} {tw})
-vam inj xdut.G dc 0
+vam inj xdut.xic.G dc 0
 
 * bench thermometer (not part of the IP): 1 mA into 1 kohm with TC1 1e-3/K about tnom 27 C, so
 * V(th) = 1 V + 1 mV/K (T - 27 C)
@@ -91,7 +91,7 @@ echo "vdd $&vdd_save" > gm_par.txt
 echo "vcore $&vcore_save" >> gm_par.txt
 let itrim_save = itrim_c
 echo "itrim $&itrim_save" >> gm_par.txt
-save i(vvddc) i(vam) xdut.G xdut.S VDDB VDDC T3 T2 T1 T0 th
+save i(vvddc) i(vam) xdut.xic.G xdut.S VDDB VDDC T3 T2 T1 T0 th
 * the trim search: production test at 27 C and nominal rails
 alterparam vdd=1.2
 alterparam vcore=0.3
@@ -100,7 +100,7 @@ option temp=27
 tran 5n $&tstop_c 0 25n
 let istim = i(vam)
 let icore = -i(vvddc)
-let vgs = v(xdut.G) - v(xdut.S)
+let vgs = v(xdut.xic.G) - v(xdut.S)
 let code = (v(VDDB) gt 0.1)*(8*(v(T3) gt 0.5*v(VDDB)) + 4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB)))
 let vddb = v(VDDB)
 let vddc = v(VDDC)
@@ -113,7 +113,7 @@ reset
 tran 5n $&tstop_c 0 25n
 let istim = i(vam)
 let icore = -i(vvddc)
-let vgs = v(xdut.G) - v(xdut.S)
+let vgs = v(xdut.xic.G) - v(xdut.S)
 let code = (v(VDDB) gt 0.1)*(8*(v(T3) gt 0.5*v(VDDB)) + 4*(v(T2) gt 0.5*v(VDDB)) + 2*(v(T1) gt 0.5*v(VDDB)) + (v(T0) gt 0.5*v(VDDB)))
 let vddb = v(VDDB)
 let vddc = v(VDDC)

@@ -1,7 +1,7 @@
 gm bench on a known answer: a stand-in thaboost whose transconductance depends on the trim code, VDDB and temperature
 * tests/run.tcl appends benches/gm.spice itself (its schedule, sources and .control; its two .include lines
-* left out) to these lines, so the bench's own deck runs on a known circuit. The stand-in has the top's ports
-* and its nets G and S:
+* left out) to these lines, so the bench's own deck runs on a known circuit. The stand-in has the top's ports,
+* its net S and the chip's gate net G (xic.G, as in netlist/thaboost.spice):
 *   G fed from a 0.38 V line through R_G 20 kohm, S to ground through 17.1 ohm (the secondary's R); drain
 *   current I = gm (V(G) - V(S) - 0.33 V) from VDDC through 4.67 ohm (gm/Id 20 /V with S at ground), with
 *   gm = (2.9 mS + 0.05 mS code) (1 + 1e-3/K (T - 27 C)) V(VDDB) / 1.2 V, the code 0..15 read on T3 T2 T1 T0;
@@ -19,15 +19,18 @@ gm bench on a known answer: a stand-in thaboost whose transconductance depends o
 .param vdd=1.32
 .param vcore=0.33
 .subckt thaboost RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS
+rs S VSS 17.1
+rout OUT VSS 1k
+rin RFIN VSS 1k
+xic VDDC VDDB T3 T2 T1 T0 S VSS ic_standin
+.ends
+.subckt ic_standin VDDC VDDB T3 T2 T1 T0 S VSS
 vvg VG VSS dc 0.38
 rg VG G 20k
 cg G VSS 1p
-rs S VSS 17.1
 rd VDDC D 4.67
 bm D S i = (2.9m + 0.05m*((v(T3) > 0.5*v(VDDB) ? 8 : 0) + (v(T2) > 0.5*v(VDDB) ? 4 : 0) + (v(T1) > 0.5*v(VDDB) ? 2 : 0) + (v(T0) > 0.5*v(VDDB) ? 1 : 0)))
 + * (1 + 1e-3*(temper - 27)) * v(VDDB)/1.2 * (v(G,S) - 0.33)
-rout OUT VSS 1k
-rin RFIN VSS 1k
 .ends
 .subckt mixer IN G0
 rmix IN G0 10k
