@@ -245,17 +245,17 @@ $ctl.endc
         }
     }
 
-    # ---- 3. the gate feed alone (C_C, C_M, R_G) at 2.44 GHz at its pins RFIN, G and VG, with the top's wiring
-    # on the input pin
+    # ---- 3. the gate feed alone (C_C, C_M, R_G) at 2.44 GHz at its pins RFIN, G and VG, with the chip's straps
+    # on RFIN and G (netlist/thaboost_ic.spice)
     set ctl ""
     foreach k {p g v} {
         foreach j {p g v} { append ctl "alter @v${j}p\[acmag\] = [expr {$j eq $k ? 1 : 0}]\n" }
         append ctl "ac lin 1 $f0 $f0\nwrdata feed_$k.txt i(vpp) i(vgp) i(vvp)\n"
     }
-    write feed.spice "thaboost model fit 3: the gate feed alone at 2.44 GHz, and the top's wiring on RFIN
+    write feed.spice "thaboost model fit 3: the gate feed alone at 2.44 GHz, and the chip's straps on RFIN and G
 $common
 xfeed P G VG 0 gate_feed
-[wiring {RFIN P}]
+[wiring {RFIN P G G}]
 vvp VG 0 dc $vg ac 0
 vpp P 0 dc 0 ac 0
 vgp G 0 dc $vg ac 0

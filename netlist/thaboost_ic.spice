@@ -4,9 +4,9 @@
 *
 * thaboost_ic        the chip's devices: the three cells and their connections, which the assembly's LVS compares
 *                    (signoff/thaboost_ic.toml); a capacitor here would be an ideal element that no layout can match
-* thaboost_ic_wired  the chip as the benches simulate it: the same three cells with the wiring between them
-*                    (capacitance to VSS of the assembly's straps); tests/run.tcl holds its cells equal to
-*                    thaboost_ic's
+* thaboost_ic_wired  the chip as the benches simulate it: the same three cells (each extracted from its own
+*                    layout by signoff) with the straps between them as capacitance to VSS; tests/run.tcl holds
+*                    its cells equal to thaboost_ic's
 .subckt thaboost_ic RFIN OUT S VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS
 * C_C RFIN to gate, R_G bias line to gate, C_M input shunt
 xfeed RFIN G VG VSS gate_feed
@@ -20,13 +20,13 @@ xcore OUT G S VG VDDC VDDB NR PB NN B2 B1 B0 VSS lna_core
 xfeed RFIN G VG VSS gate_feed
 xbias VDDB VSS NR PB NN VG EN T3 T2 T1 T0 cgm_bias
 xcore OUT G S VG VDDC VDDB NR PB NN B2 B1 B0 VSS lna_core
-* estimated wires between the blocks (wire estimate: ~0.1 fF/um of metal 3-5, lengths from the floor plan)
-* RFIN pad to primary and C_C: 150 um
-cw_rfin RFIN VSS 15f
-* VG from the core's replica to R_G: 100 um, and on to cgm_bias's power-down pull-down: 50 um
-cw_vg VG VSS 15f
-* NR, PB, NN between the core's matched devices and cgm_bias: 50 um each
-cw_nr NR VSS 5f
-cw_pb PB VSS 5f
-cw_nn NN VSS 5f
+* the straps between the cells, as capacitance to VSS: Magic's extraction of the macro (layout/thaboost_ic.tcl)
+* less the cells' own on their ports, `make ic-wiring` at e2aa56e (runs/ic_wiring.md)
+cw_rfin RFIN VSS 3.61f
+cw_g G VSS 1.87f
+cw_vg VG VSS 8.54f
+cw_nr NR VSS 3.96f
+cw_pb PB VSS 6.03f
+cw_nn NN VSS 7.43f
+cw_vddb VDDB VSS 5.00f
 .ends thaboost_ic_wired

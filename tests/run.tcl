@@ -1304,7 +1304,7 @@ if {$r eq ""} { pass ic_netlist_same_cells } else { fail ic_netlist_same_cells $
 # a slip in one of the two (G and VG swapped at the feed in the wired copy) and a resistor in the wired copy: caught
 set slip [regsub {(\.subckt thaboost_ic_wired[^\n]*\n)xfeed RFIN G VG VSS gate_feed} $ictext "\\1xfeed RFIN VG G VSS gate_feed"]
 if {$slip eq $ictext} { fail ic_netlist_slip "the test could not plant its slip" } elseif {[ic_differences $slip] ne ""} { pass ic_netlist_slip } else { fail ic_netlist_slip "not caught" }
-set slip [string map {"cw_nn NN VSS 5f" "rw_nn NN VSS 5"} $ictext]
+set slip [regsub {\ncw_(\S+) (\S+) VSS \S+} $ictext "\nrw_\\1 \\2 VSS 5"]
 if {$slip eq $ictext} { fail ic_netlist_resistor "the test could not plant its slip" } elseif {[ic_differences $slip] ne ""} { pass ic_netlist_resistor } else { fail ic_netlist_resistor "not caught" }
 if {[ic_differences "* nothing\n"] ne ""} { pass ic_netlist_empty } else { fail ic_netlist_empty "an empty netlist agreed" }
 
