@@ -49,10 +49,11 @@ thaboost gm: bias trim search at 27 C and 1.20 / 0.30 V, then M1's transconducta
 .param tc0={11u - tset}
 .param tstop={tc0 + 16*tw}
 .csparam tstop_c={tstop}
-* the trim's target: the typical part's I(VDDC) at code 8, tt, 27 C, 1.20 / 0.30 V: 165.768 uA, the search's
-* id at code 8 of `signoff sim signoff/thaboost.toml gm --corner tt --samples 0` on commit 01fa223 (lna_core
-* extracted, capacitance only; cgm_bias and gate_feed schematic)
-.param itrim=165.77u
+* the trim's target: the typical part's I(VDDC) at code 8, tt, 27 C, 1.20 / 0.30 V: 164.99 uA, the search's
+* id at code 8 of `signoff sim signoff/thaboost.toml gm --corner tt --samples 0` on commit 4ebfa06 (every cell
+* drawn and extracted, capacitance only). With cgm_bias from its schematic it read 165.77 uA (commit 01fa223):
+* the drawn R_B is 0.46 % higher (its three-bar RBT's two more heads)
+.param itrim=164.99u
 .csparam itrim_c={itrim}
 * the corner's rails, copied before any alterparam (a .csparam is evaluated again at each reset)
 .csparam vdd_c={vdd}
