@@ -373,7 +373,7 @@ foreach c [ds::tables $cfg cell] { if {[dict exists $c parasitics]} { dict set p
 if {"lna_core" in $extracted} {
     set tmark extracted
     set par [expr {[dict exists $parasitics lna_core] && [dict get $parasitics lna_core] eq "c" ? "capacitance only" : "parasitics as in signoff/thaboost.toml"}]
-    set tnote "**extracted**: lna_core extracted from its layout ($par), [join $schematic {, }] schematic, inside the whole LNA (every transistor row of this run)"
+    set tnote "**extracted**: [join $extracted {, }] extracted from their layouts ($par)[expr {$schematic eq "" ? "" : ", [join $schematic {, }] schematic"}], inside the whole LNA (every transistor row of this run)"
 } else {
     set tmark schematic
     set tnote "**schematic**: [join [concat $extracted $schematic] {, }] from their schematics (no extracted core in this run)"
@@ -561,6 +561,9 @@ lappend plots [list ds_gm.png "gm of the input device against mismatch sample at
 set tnames [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { string cat gm27_c $k _ms }]
 set tl [ds::postlog [file join $run spec gm tt post.log] $tnames]
 set trimtab [lmap n $tnames { format %.3f [dict get $tl $n] }]
+# the trim's target and the tt search's currents at codes 0 and 15, from the same post.log
+set tl2 [ds::postlog [file join $run spec gm tt post.log] {trim_target_ua id27_c0_ua id27_c15_ua}]
+set itrim [dict get $tl2 trim_target_ua]; set id27lo [dict get $tl2 id27_c0_ua]; set id27hi [dict get $tl2 id27_c15_ua]
 
 # 4b. the power-down: I(VDDC) and EN against time on the wake bench at tt, slow and fast
 foreach c $ds::corners_order {
@@ -701,10 +704,14 @@ w "- **lna_core** (drawn): the input device M1 (sg13_lv_nmos 80u / 0.2u, 16 fing
 w "  loop's matched devices and the four-instance replica of M1 on M1's diffusion (gm_mirror), the load's four 3-bit"
 w "  cap_cmim banks and C_LF, the secondary's bank, CDEC (45.9 pF of cap_cmim from VDDC to VSS, the tank's RF"
 w "  return) and the code lines' decoupling caps."
-w "- **cgm_bias** (schematic): R_B of the constant-gm beta multiplier (rb_trim, an rppd chain trimmed by T3..T0),"
+w "- **cgm_bias** ([expr {"cgm_bias" in $extracted ? "drawn" : "schematic"}]): R_B of the constant-gm beta multiplier (rb_trim, an rppd chain trimmed by T3..T0),"
 w "  the start-up, and the power-down on EN."
-w "- **gate_feed** (schematic): R_G (rhigh) from the replica's gate line to M1's gate, C_C (cap_cmim) from RFIN to"
+w "- **gate_feed** ([expr {"gate_feed" in $extracted ? "drawn" : "schematic"}]): R_G (rhigh) from the replica's gate line to M1's gate, C_C (cap_cmim) from RFIN to"
 w "  the gate, C_M (cap_cmim) at RFIN."
+w "- **thaboost_ic**, the macro (layout/thaboost_ic.tcl, its LEF from Magic): the three drawn cells side by side,"
+w "  joined by straight straps; 397.6 x 160.8 um (63934 um^2), of which the core is 323.7 x 160.8 um (52051 um^2,"
+w "  most of it the 45.9 pF decap), cgm_bias 66.8 x 55.2 um and gate_feed 35.0 x 58.6 um (doc/layout.md). The"
+w "  straps' capacitance, from the macro's extraction, is in every simulated row (netlist/thaboost_ic.spice)."
 w "- Outside the IP, as bench models (benches/passives.spice): the transformer (Lp 2.5 nH, Ls 15.6 nH, Q 9 / 14),"
 w "  the load coil (3.5 nH, Q 11.5) and the mixer input (100 fF and 10 kohm behind a DC block)."
 w "- **Supply leads**: every figure here assumes each rail (VDDC and VDDB) reaches its pin from an ideal board rail"
@@ -718,6 +725,7 @@ w ""
 w "| pin | function | level |"
 w "|---|---|---|"
 w "| RFIN | input: transformer primary, hot end | 50 ohm source, DC at VSS through the primary |"
+w "| S | M1's source: transformer secondary, hot end (its cold end at VSS) | DC a few mV over VSS, the secondary's DC resistance |"
 w "| OUT | drain node: load coil and load banks, to the mixer | DC at VDDC through the load coil |"
 w "| VDDC | core rail: M1's current alone, through the load coil | 0.27 / 0.30 / 0.33 V |"
 w "| VDDB | bias rail: bias block, code logic level | 1.08 / 1.20 / 1.32 V |"
@@ -726,6 +734,10 @@ w "| T3 T2 T1 T0 | static bias trim code, sets R_B in cgm_bias | VDDB levels; co
 w "| EN | power-down: 1 = on, 0 = off (bias loop off, VG and M1 at no current) | VDDB level |"
 w "| VSS | ground | |"
 w ""
+w "The macro's pins (build/layout/thaboost_ic.lef): RFIN (TopMetal2), EN and T3..T0 (Metal4) on its right edge; B2..B0"
+w "(Metal4) on its lower edge; VDDB (Metal4) on its upper edge; OUT, VDDC and S (TopMetal2) and VSS (Metal5) over the"
+w "core's own pads inside the outline, where the load coil, the core rail and the transformer join on top metal."
+w ""
 w "**Tuning code B2..B0**: code 3 is the design code (the load tank at 2.44 GHz at tt); a higher code adds"
 w "capacitance and lowers both tanks, each step 1.9-2.5% of f0 (runs/crossings.md, code sweep). Codes 0-7 reach"
 w "2.36-2.48 GHz at both MIM extremes; a part is set to the code that brings its tank to the carrier."
@@ -733,13 +745,13 @@ w ""
 w "**Trim code T3..T0**: code 8 is the untrimmed centre; a higher code shorts more of R_B's rppd chain (two"
 w "slopes: codes 0-7 step by both chains, codes 8-15 by one), lowers R_B and raises gm. The gm bench's search"
 w "table of this run at tt (27 C, 1.20 / 0.30 V): [join $trimtab { }] mS at codes 0..15; the rows `trim_lo`,"
-w "`trim_hi`, `trim_step_max` and `trim_step_min` below give its range and steps. Production sets it once: at"
-w "test, at 27 C and 1.20 / 0.30 V, **with the real transformer attached**, gm is measured (dI(VDDC)/d(V(G) -"
-w "V(S)) for a small step on the gate line) at each code, the code nearest 3.33 mS is kept (ties to the lower"
-w "code) and held over temperature and supply. **Open:** G, S and VG are inner nets that no tester reaches, so"
-w "this pick cannot be made at the pins as written; it moves to the supply current of VDDC at each code against"
-w "a stated target (design review R-14, owed: signoff/pending `trim-at-pin`). The transformer matters: M1's source sits on the secondary's DC"
-w "resistance, which the replica copies (RD in gm_mirror) from the bench model's 17.1 ohm; a winding of another"
+w "`trim_hi`, `trim_step_max` and `trim_step_min` below give its range and steps. **Production sets it once, at the"
+w "pins**: at test, at 27 C and 1.20 / 0.30 V, **with the real transformer attached**, the supply current of VDDC is"
+w "read at each of the 16 codes after it settles; the code whose current is nearest [ds::fmt $itrim] uA is kept (a tie"
+w "to the lower code) and held over temperature and supply. [ds::fmt $itrim] uA is the typical part's I(VDDC) at code 8"
+w "(tt, 27 C, nominal rails, every cell drawn; benches/gm.spice names the run). gm/Id at 27 C is about 20.0-20.6 /V"
+w "over the corners and samples, so the current sets gm (design review R-14: G, S and VG are inner nets that no"
+w "tester reaches). The transformer matters: M1's source sits on the secondary's DC"
 w "resistance moves the untrimmed gm, and the trim takes it out only if it is set with that winding in place."
 if {$rstab ne ""} {
     w ""
@@ -758,7 +770,14 @@ w "**Power-down EN**: EN = 0 lifts the loop's pMOS gate line to VDDB, grounds it
 w "replica's gate line VG (so M1 carries no current through R_G), opens R_B, and holds the start-up off; EN's"
 w "complement is made inside from VDDB. EN = 1 re-arms the start-up, so each wake starts the loop as the supply"
 w "ramp does. Rows `standby`, `wake` and `wake_level` below (the wake bench: rails ramped with EN low, then"
-w "three EN cycles); the curve ds_wake.png. With EN tied to VDDB every other row is as before."
+w "three EN cycles); the curve ds_wake.png. With EN tied to VDDB every other row is as before. EN has no deglitch:"
+w "a low glitch turns the bias off (a 20 ns glitch at slow drops I(VDDC) to 1 uA, and the current is back 0.40 us"
+w "later; a hand run at the review of the fourth landing), so EN must be driven clean."
+w ""
+w "**Power and the trim code**: the power rows (`power`, `power_core`) are at trim code 8. A part trimmed at test"
+w "draws the trim's target current at 27 C and nominal rails, within half a step, whatever its code: [ds::fmt $itrim] uA,"
+w "[ds::fmt [expr {$itrim*0.30}]] uW on the core rail; the search table of the tt run spans [ds::fmt $id27lo] uA at code 0 to"
+w "[ds::fmt $id27hi] uA at code 15."
 w ""
 w "## Electrical characteristics"
 w ""

@@ -127,7 +127,12 @@ dB above them; input P1dB -6.61 dBm at tt), and were not rerun on this core.
 
 ## Pins and codes
 
-Ports of the top `thaboost` (netlist/thaboost.spice): RFIN OUT VDDC VDDB B2 B1 B0 T3 T2 T1 T0 EN VSS.
+Ports of the chip `thaboost_ic` (netlist/thaboost_ic.spice, the macro's pins): RFIN OUT S VDDC VDDB B2 B1 B0 T3
+T2 T1 T0 EN VSS, where S is M1's source, the transformer secondary's hot end. The bench's top `thaboost`
+(netlist/thaboost.spice) adds the transformer and the load coil and has the same ports less S. In the macro
+(build/layout/thaboost_ic.lef, doc/layout.md): RFIN (TopMetal2), EN and T3..T0 (Metal4) on the right edge, B2..B0
+(Metal4) on the lower edge, VDDB (Metal4) on the upper edge, and OUT, VDDC, S (TopMetal2) and VSS (Metal5) over the
+core's own pads inside the outline, where the coils and the supply join on top metal.
 
 - **Tuning code B2 B1 B0** (static, VDDB levels): sets the load's four banks and the secondary's bank together;
   code 3 is the design code at tt. Each code step moves the load tank by 1.9-2.5% (runs/crossings.md, code
@@ -141,27 +146,33 @@ Ports of the top `thaboost` (netlist/thaboost.spice): RFIN OUT VDDC VDDB B2 B1 B
   3.323 3.399 3.479 3.563 3.662 3.757 3.858 3.965 mS at codes 0..15, code 0
   -18.59 % and code 15 +19.34 % of code 8, steps 2.28 to 2.78 %, rising at every code
   (architecture 5a asks for at least -18 % / +18 % and steps of at most 3 %).
-- **How production sets the trim:** at test, at 27 C and 1.20 / 0.30 V, **with the real transformer attached**,
-  measure gm (dI(VDDC)/d(V(G) - V(S)) for a small step on the gate line) at each code and keep the code nearest
-  3.33 mS (ties to the lower code); hold it over temperature and supply. **Open:** G, S and VG are inner nets
-  that no tester reaches, so this pick cannot be made at the pins as written; it moves to the supply current of
-  VDDC at each code against a stated target (design review R-14, owed: signoff/pending `trim-at-pin`). M1's source sits on the secondary's DC
-  resistance, which the replica copies from the bench model (RD in gm_mirror): a winding of 0.5-1.5 times the
-  bench's 17.1 ohm moves the untrimmed gm by about 1.5 % per 4.3 ohm, and a trim made with that winding in place
-  takes it out (runs/crossings.md part 7; the datasheet's table). The `gm` bench does the search for every
-  corner and mismatch sample in one ngspice run and then measures gm at the corner's own rails and temperature
-  with that code; every other bench runs at code 8, the untrimmed part.
+- **How production sets the trim (at the pins):** at test, at 27 C and 1.20 / 0.30 V, **with the real transformer
+  attached**, read the supply current of VDDC at each of the 16 codes after it settles; keep the code whose current
+  is nearest **164.99 uA** (a tie to the lower code) and hold it over temperature and supply. 164.99 uA is the
+  typical part's I(VDDC) at code 8 (tt, 27 C, nominal rails, every cell drawn; the gm bench's search at tt, named
+  in benches/gm.spice). gm/Id at 27 C is about 20.0-20.6 /V over the corners, so the current sets gm; G, S and VG
+  are inner nets that no tester reaches (design review R-14). A trimmed part therefore draws about 165 uA from
+  VDDC at 27 C whatever its code (49.5 uW at 0.30 V). M1's source sits on the secondary's DC resistance, which the
+  replica copies from the bench model (RD in gm_mirror): a winding of 0.5-1.5 times the bench's 17.1 ohm moves
+  the untrimmed gm by about 1.5 % per 4.3 ohm, and a trim made with that winding in place takes it out
+  (runs/crossings.md part 7, recorded with the earlier pick by gm; the datasheet's table). The `gm` bench does the
+  search for every corner and mismatch sample in one ngspice run and then measures gm at the corner's own rails
+  and temperature with that code; every other bench runs at code 8, the untrimmed part.
 - **Power-down EN** (VDDB level, 1 = on): EN = 0 lifts the loop's pMOS gate line PB to VDDB, grounds its nMOS
   gate line NN and the replica's gate line VG (M1 and the replica carry no current), opens R_B from NR and holds
   the start-up off; the complement is made inside cgm_bias. EN = 1 re-arms the start-up, so each wake starts the
-  loop as the supply ramp does. Benches that do not test it tie EN to VDDB (benches/drive.spice).
+  loop as the supply ramp does. Benches that do not test it tie EN to VDDB (benches/drive.spice). EN has no
+  deglitch: a 20 ns low glitch at slow drops I(VDDC) to 1 uA and it is back 0.40 us later (a hand run at the
+  review of the fourth landing), so EN must be driven clean.
 
 ## Use
 
     make                            # netlist the cells, draw the core, every bench but tran at tt side by side (no samples; about a minute)
-    make typ-tran                   # the tran bench at tt (10.5 minutes on the extracted core in this landing's CI run)
+    make typ-tran                   # the tran bench at tt (a 0.2 us ramp, 0.6 us in all; about 8 minutes on a loaded machine)
     make sim BENCH=rf CORNER=tt     # one bench at one corner
-    make layout                     # draw lna_core: build/layout/lna_core.gds (Magic in batch)
+    make layout                     # draw the cells and the macro: build/layout/CELL.gds, thaboost_ic.gds and .lef (Magic in batch)
+    make layout-picture             # doc/layout.png (the core) and doc/layout_ic.png (the macro)
+    make ic-wiring                  # the straps' capacitance between the macro's cells (runs/ic_wiring.md)
     make model                      # compile the Verilog-A model (OpenVAF): build/model/thaboost_lna.osdi
     make sim BENCH=model CORNER=slow  # fit the model at a corner and run it (model/fit.tcl)
     make test                       # the project's own tests (the test command CI calls)
@@ -186,11 +197,11 @@ installs Debian's gnuplot-nox with apt-get where gnuplot is missing).
 | path | what |
 |---|---|
 | xschem/ | the cells, one block a file: lna_core (M1, gm_mirror, five tune_bank, C_LF, code-line caps), gm_mirror, tune_bank, cgm_bias (start-up, power-down, rb_trim), rb_trim (R_B, the four-bit trim), gate_feed |
-| layout/ | lna_core.tcl (the drawn core, one Magic script: the shared island of M1 and the replica, the RF nets and the tank's loop on top metal, CDEC), picture.py (doc/layout.png) |
-| netlist/thaboost.spice | the hand-written top: cells, bench passives, wire estimates between blocks |
-| benches/ | the bench models (passives.spice), the pins' drive (drive.spice: rails through their supply leads, tuning code, trim code, EN, included by every deck and the model's fit) and one deck per purpose: rf, stab, gm, startup, tran, wake, core_f0, twotone, p1db; benches/lib/ the measurement code |
+| layout/ | one Magic script a cell: lna_core.tcl (the drawn core: the shared island of M1 and the replica, the RF nets and the tank's loop on top metal, CDEC), cgm_bias.tcl (R_B's bars side by side, the switches, start-up and power-down), gate_feed.tcl (R_G, C_C, C_M, the RF path on top metal), thaboost_ic.tcl (the macro: the three cells, straight straps, pins, LEF); picture.py (doc/layout.png, doc/layout_ic.png) |
+| netlist/ | thaboost_ic.spice (the chip: thaboost_ic, its devices, which the macro's LVS compares; thaboost_ic_wired, the same with the straps' extracted capacitance, which the benches simulate), thaboost.spice (the bench's top: the chip with the bench transformer and load coil) |
+| benches/ | the bench models (passives.spice), the pins' drive (drive.spice: rails through their supply leads, tuning code, trim code, EN, included by every deck and the model's fit) and one deck per purpose: rf, stab, gm, startup, tran, wake, core_f0, twotone, p1db, ic_rf (the macro whole), rb_codes (cgm_bias alone), feed (gate_feed alone); benches/lib/ the measurement code |
 | model/ | thaboost_lna.va (the Verilog-A model), fit.tcl (the `model` bench: fit at a corner from the blocks, run the model), fitlib.tcl (the fit's arithmetic) |
-| signoff/ | thaboost.toml (every locked row, the core extracted), lna_core.toml (the drawn core: DRC, LVS, extraction, its own row, the layout fault), thaboost.limits.toml (the lock's copy), pending |
-| tests/ | the own tests: run.tcl with model.tcl, twotone.tcl and wake.tcl, cases/ (inputs written here), fixtures/ (inputs from elsewhere: none yet), faults/ (planted bugs), misses.txt (listed misses: none) |
-| doc/ | datasheet.md and ds_*.png (generated by datasheet.tcl from a signoff run), design.md (notes, contribution tables), layout.md and layout.png (the drawn core), failures.md, review.md (the review findings and their tests), design_review.rst |
-| runs/ | recorded runs outside CI: crossings (crossings.toml, crossings.tcl, crossings.md), contributions (contrib.tcl, contributions.txt), two tones (two-tone.toml, twotone.tcl, two-tone.md, two-tone.csv), sweeps (sweeps.toml, sweeps.tcl, sweeps.md, sweeps.csv), the RF spread (spread.tcl, spread.md, spread.csv), the core's RC extraction (rc.tcl, rc.csv, rc.md), jobs.tcl (their job runner), hand decks |
+| signoff/ | thaboost.toml (every locked row, every cell extracted), lna_core.toml, cgm_bias.toml, gate_feed.toml (each drawn cell: DRC, LVS, extraction, its own row, its layout fault), thaboost_ic.toml (the macro: DRC, LVS, LEF, ic_gain), thaboost.limits.toml (the lock's copy), pending |
+| tests/ | the own tests: run.tcl with model.tcl, twotone.tcl, wake.tcl and rb_codes.tcl, cases/ (inputs written here), fixtures/ (inputs from elsewhere: none yet), faults/ (planted bugs), misses.txt (listed misses: none) |
+| doc/ | datasheet.md and ds_*.png (generated by datasheet.tcl from a signoff run), design.md (notes, contribution tables), layout.md, layout.png and layout_ic.png (the drawn cells and the macro), failures.md, review.md (the review findings and their tests), design_review.rst |
+| runs/ | recorded runs outside CI: crossings (crossings.toml, crossings.tcl, crossings.md), contributions (contrib.tcl, contributions.txt), two tones (two-tone.toml, twotone.tcl, two-tone.md, two-tone.csv), sweeps (sweeps.toml, sweeps.tcl, sweeps.md, sweeps.csv), the RF spread (spread.tcl, spread.md, spread.csv), the RC extraction (rc.tcl, rc.csv, rc.md), the macro's straps (ic_wiring.tcl, ic_wiring.md), jobs.tcl (their job runner), hand decks |

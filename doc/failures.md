@@ -355,3 +355,38 @@ from the schematic (no layout exists yet) unless marked otherwise.
     part: rf and stab start with gmin stepping (`noopiter`), with which every CI deck converges; the recorded
     runs at other trim codes, codes and samples may still lose a run, which their records list
     (signoff/pending `rf-op-slow`).
+65. **Two planted faults stopped reaching the simulated circuit once cgm_bias was drawn.** `startup_cut` and
+    `wake_no_rearm` were patches to xschem/cgm_bias.sch; with cgm_bias's layout key in signoff/thaboost.toml the
+    benches simulate its extraction, so the patched schematic never reaches them (the case DR-10 names): on
+    patched copies the startup bench at slow settled in 0.232 us and the wake bench at tt read 0.319 us, both
+    passing. Fix: the same two slips as patches to layout/cgm_bias.tcl (tests/faults/cgm_startup_cut.patch,
+    tests/faults/cgm_wake_no_rearm.patch, `build = "make layout"`); hand runs on patched copies read 8.31 us at
+    slow (startup_budget, 2 us) and 13.66 us at tt (wake, 2 us), and at slow no wake within 20 us.
+66. **The trim picked by the supply current took one fast sample past gm_trimmed's top.** With the pick moved from
+    gm to I(VDDC) at 27 C and nominal rails (design review R-14) and the target the typical part's current at
+    code 8 with cgm_bias still from its schematic (165.77 uA, commit 01fa223), `signoff sim ... gm --corner fast
+    --samples 30` (lna_core extracted) read 3.5364 mS at sample 29 against the row's 3.53 mS. Cause: that sample's
+    target fell half a step between codes 8 and 9 (2.575 against 2.572 uA away), so the pick took code 9, +1.55 %
+    in gm at 27 C, and gm then rose 4.83 % from 27 C to 85 C at the fast rails (the fast samples' drift spans
+    +2.5 to +4.8 %; gm/Id of that sample was 20.04 /V, as at tt): 3.3223 mS x 1.0155 x 1.0483. The fast corner's
+    trimmed spread sits against the top of the 6 % window, slow's against the bottom (there one sample needs code
+    15, whose current is still 2.7 % under the target). Done: the target is the typical part's current at code 8
+    with every cell drawn (164.99 uA, the drawn R_B 0.46 % higher), and the cells' new instances draw every sample
+    anew; `signoff sim ... gm --samples 30` then read 3.360-3.504 mS at fast and 3.244-3.337 mS at slow, all
+    inside. Not fixed: the fast margin is 0.75 %, and a sample that lands half a step over its target with the
+    largest drift would miss again. A fifth trim bit (half the step) or less gm drift from 27 C to 85 C would
+    cure it; a target set under the typical part's current would only trade the fast margin for slow's.
+67. **Layout slips in cgm_bias's first drawing (DRC), each fixed in the script.** The kit's generator puts the
+    gate contact of a 0.15-0.3 um device too close to its source and drain contacts (M1.b, M2.b, V1.b) and their
+    Metal1 too small (M1.d): those six devices are drawn without the generator's gate contacts, poly run 0.55 um
+    past the diffusion to a contact of the script's own. The rppd bars' ends are off the 5 nm grid, so the
+    generator's poly runs a little long and an EXTBlock grown 0.18 um (lna_core's) enclosed it by 0.175 um
+    (Rppd.d): 0.19 um at the ends. A via stack painted as Magic's via area alone leaves Metal4 no end enclosure
+    (M4.c1): a Metal4 pad at each stack. The switch gates' per-finger Metal2 pads left notches under the gate
+    strap (M2.b): one Metal2 plate over them. The generator rounds bar lengths to 10 nm (0.85 for 0.845 um and so
+    on): within LVS's 1 %, and the extraction simulates the drawn lengths.
+68. **CI ran past its 30 minutes, set by the tran bench.** The tran bench ramped the rails in 1 us and ran to
+    2 us at a 4.1 ps step (488k steps, 10.5 minutes at tt in CI, more at slow); with three more configurations
+    CI would run longer still. Fix: the configurations and the tests run side by side in .ci/run, and the tran
+    bench ramps in 0.2 us and stops 0.4 us later (146k steps): 13.443 dB at tt against the old schedule's 13.445
+    dB, 13.508 dB at fast against 13.522 dB (hand runs, gate_feed drawn).
