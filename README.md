@@ -168,7 +168,7 @@ core's own pads inside the outline, where the coils and the supply join on top m
 ## Use
 
     make                            # netlist the cells, draw the core, every bench but tran at tt side by side (no samples; about a minute)
-    make typ-tran                   # the tran bench at tt (a 0.2 us ramp, 0.6 us in all; about 8 minutes on a loaded machine)
+    make typ-tran                   # the tran bench at tt (a 0.2 us ramp, 1.0 us in all)
     make sim BENCH=rf CORNER=tt     # one bench at one corner
     make layout                     # draw the cells and the macro: build/layout/CELL.gds, thaboost_ic.gds and .lef (Magic in batch)
     make layout-picture             # doc/layout.png (the core) and doc/layout_ic.png (the macro)

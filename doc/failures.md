@@ -388,5 +388,8 @@ from the schematic (no layout exists yet) unless marked otherwise.
 68. **CI ran past its 30 minutes, set by the tran bench.** The tran bench ramped the rails in 1 us and ran to
     2 us at a 4.1 ps step (488k steps, 10.5 minutes at tt in CI, more at slow); with three more configurations
     CI would run longer still. Fix: the configurations and the tests run side by side in .ci/run, and the tran
-    bench ramps in 0.2 us and stops 0.4 us later (146k steps): 13.443 dB at tt against the old schedule's 13.445
-    dB, 13.508 dB at fast against 13.522 dB (hand runs, gate_feed drawn).
+    bench ramps in 0.2 us and stops 0.8 us later (244k steps). A first cut stopped 0.4 us after the ramp (146k
+    steps): 13.443 dB at tt against the old schedule's 13.445 dB and 13.508 against 13.522 dB at fast, but 10.129
+    dB at slow against 10.311, where the bias was still settling (a hand run to 1.2 us: 10.299 dB over the window
+    ending at 0.8 us, 10.3068 at 1.0 us, 10.3072 at 1.2 us), which the bench's check of two adjacent windows (16 ns
+    apart) does not see; hence 1.0 us in all. (Hand runs, gate_feed drawn, cgm_bias from its schematic.)

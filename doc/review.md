@@ -21,7 +21,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | 7 | over-match, fast corner on the limit | `s11` and `nf` rows at all corners; match against the equation in doc/design.md section 1; the match/NF trade at fast in doc/design.md section 7 (recorded runs, C_C and C_M varied) | covered: S11 -14.04 dB at fast, -15.17 dB at tt, NF 6.12 dB at fast (extracted core, M1 on the RF card, supply leads, CI of cb66294); C_M 0.6 pF would add 1.2 dB of S11 at fast for nothing lost (section 7) |
 | 8 | NF at the hot corner | `nf` row at fast; noise contributions at tt and fast in doc/design.md section 5 | covered: 6.12 dB at fast (extracted core, M1 on the RF card, supply leads, CI of cb66294); the load coil is 69% of F-1 at both corners (schematic, three-bit record) |
 | 9 | model cannot fail IIP3 | the model's polynomial in vgs, vds and vsb with cross terms, fitted from the core device in place with the drain swept (model/fit.tcl, the `model` bench; doc/design_review.rst case 2); `iip3` row at tt, slow and fast; `make two-tone` on the extracted transistors at tt, slow and fast beside the model's figures (runs/two-tone.md) | covered: the model reads IIP3 -2.40 / -6.00 / +1.06 dBm at tt / slow / fast at -40 dBm per tone (`model` bench, extracted core, CI of cb66294); the transistors read -2.12 / -5.62 / +0.49 dBm on an earlier core, before the supply leads, CDEC and the RF card (runs/two-tone.md, not rerun on this core): then the model was 1.0-1.2 dB optimistic, slopes 2.9-3.0. The row (-18 dBm) holds 12 dB of margin at slow; the paper estimate of the plan (-10 to -14 dBm) was low because M1 sits in moderate inversion near the null of its third-order term (doc/design.md section 8) |
-| 10 | planted fault in a drawn cell escapes | [[fault]] startup_cut in cgm_bias (schematic; tests/faults/startup_cut.patch: the injector MS3 and the kick MS4 cut, caught at slow by the project's row `startup_budget`, the plan's 2 us start-up budget: doc/failures.md items 40 and 50); [[fault]] wake_no_rearm in cgm_bias (MS2's gate on VSS: the start-up not re-armed by EN, caught by `wake` at tt and slow: item 51); [[fault]] model_dot in the Verilog-A model (`make model`; caught by `model_gain`); [[fault]] replica_drain_on_out in signoff/lna_core.toml (a patch to layout/lna_core.tcl, caught by lvs). rg_strap (R_G as a strap in gate_feed) was taken out: with VG fitted the model follows the transistors (R-7, item 44) | covered: all four run in `signoff run`. The plan's model-moving example (R_B at a third of its width) does not fail `iip3` (-14.7 dBm at slow with the 70 uA floor lifted; the bias falls under it at tt and slow): doc/failures.md item 41, doc/design.md section 8 |
+| 10 | planted fault in a drawn cell escapes | every circuit slip in a drawn cell is planted in its layout script, since a schematic patch no longer reaches the extracted cell (doc/failures.md item 65): [[fault]] startup_cut (tests/faults/cgm_startup_cut.patch: the injector MS3 and the kick MS4 drawn between equal nets in layout/cgm_bias.tcl, caught at slow by the project's row `startup_budget`, the plan's 2 us start-up budget: items 40, 50, 65); [[fault]] wake_no_rearm (tests/faults/cgm_wake_no_rearm.patch: MS2's gate drawn to VSS, the start-up not re-armed by EN, caught by `wake` at tt and slow: items 51, 65); [[fault]] model_dot in the Verilog-A model (`make model`; caught by `model_gain`); the layout faults replica_drain_on_out (signoff/lna_core.toml), cgm_bias_switch_node (signoff/cgm_bias.toml), gate_feed_cm_floating (signoff/gate_feed.toml), each caught by lvs. rg_strap (R_G as a strap in gate_feed) was taken out: with VG fitted the model follows the transistors (R-7, item 44) | covered: all run in `signoff run` of their configurations. The plan's model-moving example (R_B at a third of its width) does not fail `iip3` (-14.7 dBm at slow with the 70 uA floor lifted; the bias falls under it at tt and slow): doc/failures.md item 41, doc/design.md section 8 |
 | 11 | crossings miss fast-hot-low-supply | runs/crossings.md (`make crossings`): rf, stab, gm and startup at ff / bcs / 85 C / 1.08 / 0.27 V, ss with bcs passives, ff with wcs passives, on the final cells with the core extracted | covered (recorded, 84d5ee1's cells): no locked row missed in scope; the worst figures there are NF 6.47 dB, gain 11.05 dB and S11 -13.38 dB (ff_wcs) |
 | 12 | banks cannot reach MBAN at bcs | recorded code sweep (runs/crossings.md part 4, extracted core): f0 of the load tank and the input's S11 minimum at codes 0-7, MIM bcs and wcs; the load_f0 row of signoff/lna_core.toml | covered: code 7 at bcs 2.355 GHz, code 0 at wcs 2.499 GHz (runs/crossings.md at 84d5ee1's cells; doc/layout.md) |
 
@@ -40,7 +40,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | R-11 | the trim depends on the bench transformer's DC resistance | the datasheet's trim paragraph (production trims with the real transformer attached) and its table; runs/crossings.md part 7: the gm bench at tt with the secondary's series R at 0.5-1.5 x 17.1 ohm (`xfmr_rsec_scale`, benches/passives.spice) | recorded: untrimmed gm 3.427 / 3.374 / 3.323 / 3.274 / 3.227 mS at 0.5 / 0.75 / 1 / 1.25 / 1.5 x, about 1.5 % per 4.3 ohm; trimmed with that transformer 3.333 / 3.374 / 3.323 / 3.348 / 3.299 mS (codes 7, 8, 8, 9, 9) |
 | R-12 | tune_bank's off-node note held for small signals only | xschem/tune_bank.sch's note: the off node self-biases under a large swing at OUT (hand runs at tt, schematic: +2 mV at 0.13 V peak to +0.47 V at 0.87 V peak) and recovers over about 100 us | mended (the note) |
 | R-13 | stability shown at the design code only | runs/crossings.md part 6: stab at tuning codes 0-7 at tt, slow and fast, trim codes 0 and 15, and fast at code 0 up to 30 GHz; the stab bench now prints f_mu_min_ghz and k_ge1_to_ghz (meas::k_holds_to, tests) | recorded (the record at 84d5ee1's cells: redrawn core, supply leads, RF card, four replica instances): least K at code 0: 1.192 / 1.207 / 1.181 at tt / slow / fast (mu 1.0023-1.0028), all at 10 GHz, the sweep's top; codes 1-7 read 1.61-5.63, trim codes 0 and 15 2.40-3.42. At code 0 every bank switch is off, so the load tank has no switch loss and OUT is nearly lossless at 10 GHz (abs(S22) near 1), and Cgd feeds it back to the driven gate: K falls towards 1 as the output's loss vanishes. At fast and code 0, K stays at 1 or more up to 30 GHz, its least 1.004 at 17.3 GHz (abs(Delta) 0.993), where the bench models' winding resonances (10 and 15 GHz) no longer stand for real coils; the first drawn core on ideal rails fell under 1 at 26.3 GHz (doc/design.md section 11) |
-| R-14 | the production trim cannot be done from the IP's pins | the pick by I(VDDC) at 27 C and nominal rails against a stated target (architecture 5a) | owed: milestone 7; `trim-at-pin` in signoff/pending |
+| R-14 | the production trim cannot be done from the IP's pins | the `gm` bench's search picks the code whose I(VDDC) at 27 C and 1.20 / 0.30 V is nearest 164.99 uA, the typical part's current at code 8 with every cell drawn (benches/gm.spice names the run); meas::trim_pick and post.tcl's gm branch tested on a known answer, ties in both orders, targets below and above every code, missing and garbled tables (tests/run.tcl); the README and datasheet give the target and the tester's procedure | covered: `gm_trimmed` (3.33 mS +-6 %) on 30 samples at every corner; hand runs `signoff sim ... gm --samples 30` with every cell drawn read 3.360-3.504 mS at fast and 3.244-3.337 mS at slow; the fast margin is thin (doc/failures.md item 66) |
 | R-15 | nothing in the IP decoupled VDDC, the tank's RF return | CDEC in lna_core (cap_cmim 25 um x 25 um, m 48, 45.9 pF, no series resistor), drawn beside C_LF with its bottom plates on one Metal5 plane; every bench feeds both rails through 1 nH and 0.5 ohm (benches/drive.spice), the model's deck too; the project's row `gain_oob` on the rf bench's 0.1-10 GHz sweep at every corner; the sizing table in doc/design.md section 14 | covered: `gain_oob` -11.2 / -9.4 / -9.8 dB at tt / slow / fast (CI of cb66294) |
 | R-16 | M1 was simulated on the DC card | M1 as sg13_lv_rf_nmos with rfmode=1 in xschem/lna_core.sch; signoff gives each of the 16 extracted fingers the card (runs/rc.md's run notes count them in each run's cells.spice) | covered: every row of signoff/thaboost.toml runs with the card |
 | R-17 | the drawn core lost 8.7 dB of gain to its wires | the core redrawn for resistance (doc/layout.md); `make rc` (runs/rc.tcl, runs/rc.md): rf and stab at tt, slow and fast with C only and with RC, today's core (3cc56dc) first | recorded: the redrawn core (84d5ee1) loses 0.37-0.54 dB of gain and 0.14-0.15 dB of NF to its wires, every locked RF row met on RC; the landed core lost 7.0-8.7 dB and 3.1-3.7 dB. CI keeps C only |
@@ -48,3 +48,12 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | R-19 | signoff simulates the RF card finger by finger | doc/design.md section 12: NF with the card on the schematic (one device, with the supply leads) beside the extracted core's, C and RC, at every corner | recorded: the NF budget holds the worse, 6.37 dB at fast (schematic), 1.13 dB under the 7.5 dB row |
 | R-20 | the resistance targets disagreed, and the slow corner's metal was not counted | one target (within 1 dB of gain and 0.5 dB of NF of C only, every locked RF row met on RC), runs/rc.md; the hand count of S, OUT, G and the tank's loop at nominal and at the kit's high-resistance values, each loop branch weighted by its share of the tank's current (doc/layout.md) | recorded: S 0.70 / 1.37, OUT 0.73 / 1.48, G 0.79 / 1.55 ohm and the loop 0.13 / 0.17 ohm weighted (nominal / high); Magic's RC run uses the nominal values only |
 | R-21 | `gain_oob` as first planned measured the tank's detuning | gain_oob_db = the highest gain from 0.1 to 2.0 GHz and from 3.0 to 10 GHz less the highest from 2.0 to 3.0 GHz (meas::gain_oob, benches/lib/post.tcl); tests/run.tcl: a known answer, bumps below and above in both orders, a tank detuned below the band (+2 dB), a missing file, a garbled row, a sweep that stops short; the code sweep of runs/crossings.md records it at every tuning code | covered (make test); recorded at every code at the MIM's two corners (runs/crossings.md part 4): at most -4.35 dB, at mim_wcs code 7 |
+
+Minor notes of the review of the fourth landing, for the docs of the next landing:
+
+| note | fix | status |
+|---|---|---|
+| EN has no deglitch (a 20 ns low glitch at slow drops I(VDDC) to 1 uA, back 0.40 us later) | the datasheet's and the README's EN paragraphs say so, with that figure from the review's hand run | mended (docs) |
+| the wake bench's post failed ('empty state') when EN follows VDDB from t = 0 | post.tcl's wake branch takes a low EN that ends by the last ramp's end as the ramp, not an off state; tests/wake.tcl `wake_en_follows_*` (a synthetic run of that case) | covered (make test); `signoff sim ... wake --corner tt --at en=1 --at en_on=0` reads standby 0.0072 uA and wake 0.31 us (hand run, gate_feed and cgm_bias from their schematics) |
+| power_core is met at code 8; a typical part trimmed to code 11 draws about 54.6 uW on the core rail | with the trim picked by I(VDDC), a trimmed part draws the target current at 27 C whatever its code (164.99 uA, 49.5 uW at 0.30 V); the datasheet says at which code the power rows are quoted | mended (docs) |
+| K at tuning code 0 judged a bench artefact | stays recorded (R-13, runs/crossings.md part 6) | recorded |
