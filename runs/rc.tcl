@@ -87,10 +87,10 @@ proc run_facts {id bench par} {
         rf $rf decap $decap wire_r $wire_r
 }
 
-# signoff's verdict on a locked row, from its line "row NAME, VERDICT on ...: VALUE (LIMIT) at CORNER"
+# signoff's verdict on a locked row, from its line "row NAME, VERDICT[ on ...]: VALUE (LIMIT) at CORNER"
 proc verdict {id row corner} {
     foreach line [split $::log($id) \n] {
-        if {[regexp "^row $row, (\\S+) \[^:\]*: \[^(\]*\\((\[^)\]*)\\) at $corner\$" $line -> v lim]} { return "$row $v ($lim)" }
+        if {[regexp "^row $row, (\[a-z\]+)\[^:\]*: \[^(\]*\\((\[^)\]*)\\) at $corner\$" $line -> v lim]} { return "$row $v ($lim)" }
     }
     return ""
 }
@@ -183,8 +183,8 @@ foreach k $commits {
     set decap [expr {$decap eq "0" ? "no VDDC decap in the core" : "VDDC decap in the core: $decap cap_cmim units"}]
     set wr [same [pick $rs parasitics rc] wire_r]
     lappend md "" "## $k" ""
-    lappend md "Commit $k (tree [same $rs tree]) on [same $rs date], by runs/rc.tcl: lna_core extracted from its layout by"
-    lappend md "Magic (RC: $wr wire resistors); the benches hold tuning code [same $rs code], trim code [same $rs trim], $leads,\
+    lappend md "Commit $k (tree [same $rs tree]) on [same $rs date], by runs/rc.tcl: the cells drawn at that commit extracted from"
+    lappend md "their layouts by Magic (RC: $wr wire resistors); the benches hold tuning code [same $rs code], trim code [same $rs trim], $leads,\
         $decap, and $card."
     lappend md "" "| corner | figure | C | RC | RC - C | target | locked row on RC |" "|---|---|---|---|---|---|---|"
     set unmet {}; set off {}
