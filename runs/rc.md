@@ -13,8 +13,8 @@ network from run to run (doc/design.md, section 13); the C-only extraction repea
 
 ## 3cc56dc
 
-Commit 3cc56dc (tree modified: signoff/thaboost.toml) on 2026-12-23, by runs/rc.tcl: lna_core extracted from its layout by
-Magic (RC: 1794 wire resistors); the benches hold tuning code 3, trim code 8, no supply leads, no VDDC decap in the core, and M1 on the DC card (no extracted finger with rfmode=1).
+Commit 3cc56dc (tree modified: signoff/thaboost.toml) on 2026-12-23, by runs/rc.tcl: the cells drawn at that commit extracted from
+their layouts by Magic (RC: 1794 wire resistors); the benches hold tuning code 3, trim code 8, no supply leads, no VDDC decap in the core, and M1 on the DC card (no extracted finger with rfmode=1).
 
 | corner | figure | C | RC | RC - C | target | locked row on RC |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ Outside the target: gain at tt, NF at tt, gain at slow, NF at slow, gain at fast
 
 ## 41ad4aa
 
-Commit 41ad4aa (tree clean) on 2026-12-24, by runs/rc.tcl: lna_core extracted from its layout by
-Magic (RC: 2178 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
+Commit 41ad4aa (tree clean) on 2026-12-24, by runs/rc.tcl: the cells drawn at that commit extracted from
+their layouts by Magic (RC: 2178 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
 
 | corner | figure | C | RC | RC - C | target | locked row on RC |
 |---|---|---|---|---|---|---|
@@ -69,8 +69,8 @@ Gain and NF on RC within the target at every corner. Every locked RF row met on 
 
 ## 84d5ee1
 
-Commit 84d5ee1 (tree clean) on 2026-12-24, by runs/rc.tcl: lna_core extracted from its layout by
-Magic (RC: 2336 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
+Commit 84d5ee1 (tree clean) on 2026-12-24, by runs/rc.tcl: the cells drawn at that commit extracted from
+their layouts by Magic (RC: 2336 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
 
 | corner | figure | C | RC | RC - C | target | locked row on RC |
 |---|---|---|---|---|---|---|
@@ -95,57 +95,30 @@ Magic (RC: 2336 wire resistors); the benches hold tuning code 3, trim code 8, th
 
 Gain and NF on RC within the target at every corner. Every locked RF row met on RC at every corner.
 
-## bd8dd64
+## f5cc4ab
 
-Commit bd8dd64 (tree clean) on 2026-12-24, by runs/rc.tcl: lna_core extracted from its layout by
-Magic (RC: 2336 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
+Commit f5cc4ab (tree clean) on 2026-12-24, by runs/rc.tcl: the cells drawn at that commit extracted from
+their layouts by Magic (RC: 2336 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
 
 | corner | figure | C | RC | RC - C | target | locked row on RC |
 |---|---|---|---|---|---|---|
-| tt | gain dB | 13.44 | 12.72 | -0.72 | within 1.0 dB | FAILED |
-| tt | NF dB | 5.84 | 6.06 | +0.21 | within 0.5 dB | FAILED |
-| tt | S11 dB | -15.25 | -15.82 | -0.57 |  | FAILED |
+| tt | gain dB | 13.44 | 12.72 | -0.72 | within 1.0 dB | gain met (at least 8) |
+| tt | NF dB | 5.84 | 6.06 | +0.21 | within 0.5 dB | nf met (at most 7.5) |
+| tt | S11 dB | -15.25 | -15.82 | -0.57 |  | s11 met (at most -10) |
 | tt | f0 GHz | 2.421 | 2.421 | +0.000 |  |  |
-| tt | K min | 2.71 | 4.10 | +1.39 |  | FAILED |
+| tt | K min | 2.71 | 4.10 | +1.39 |  | stability met (at least 1) |
 | tt | mu min | 1.02 | 1.03 | +0.01 |  |  |
-| slow | gain dB | 10.35 | 9.79 | -0.55 | within 1.0 dB | FAILED |
-| slow | NF dB | 5.67 | 5.88 | +0.21 | within 0.5 dB | FAILED |
-| slow | S11 dB | -14.22 | -15.42 | -1.20 |  | FAILED |
+| slow | gain dB | 10.35 | 9.79 | -0.55 | within 1.0 dB | gain met (at least 8) |
+| slow | NF dB | 5.67 | 5.88 | +0.21 | within 0.5 dB | nf met (at most 7.5) |
+| slow | S11 dB | -14.22 | -15.42 | -1.20 |  | s11 met (at most -10) |
 | slow | f0 GHz | 2.332 | 2.331 | -0.001 |  |  |
-| slow | K min | 3.34 | 4.97 | +1.63 |  | FAILED |
+| slow | K min | 3.34 | 4.98 | +1.64 |  | stability met (at least 1) |
 | slow | mu min | 1.02 | 1.03 | +0.01 |  |  |
-| fast | gain dB | 13.42 | 12.86 | -0.56 | within 1.0 dB | FAILED |
-| fast | NF dB | 6.13 | 6.33 | +0.20 | within 0.5 dB | FAILED |
-| fast | S11 dB | -14.17 | -13.91 | +0.27 |  | FAILED |
+| fast | gain dB | 13.42 | 12.86 | -0.56 | within 1.0 dB | gain met (at least 8) |
+| fast | NF dB | 6.13 | 6.33 | +0.20 | within 0.5 dB | nf met (at most 7.5) |
+| fast | S11 dB | -14.17 | -13.91 | +0.27 |  | s11 met (at most -10) |
 | fast | f0 GHz | 2.522 | 2.521 | -0.001 |  |  |
-| fast | K min | 2.46 | 3.64 | +1.17 |  | FAILED |
+| fast | K min | 2.46 | 3.64 | +1.18 |  | stability met (at least 1) |
 | fast | mu min | 1.02 | 1.03 | +0.01 |  |  |
 
-Gain and NF on RC within the target at every corner. Locked RF rows not met on RC: gain at tt (FAILED), nf at tt (FAILED), s11 at tt (FAILED), stability at tt (FAILED), gain at slow (FAILED), nf at slow (FAILED), s11 at slow (FAILED), stability at slow (FAILED), gain at fast (FAILED), nf at fast (FAILED), s11 at fast (FAILED), stability at fast (FAILED).
-
-Failed runs:
-
-- rf at tt, c: no verdict of row gain
-- rf at tt, c: no verdict of row nf
-- rf at tt, c: no verdict of row s11
-- stab at tt, c: no verdict of row stability
-- rf at tt, rc: no verdict of row gain
-- rf at tt, rc: no verdict of row nf
-- rf at tt, rc: no verdict of row s11
-- stab at tt, rc: no verdict of row stability
-- rf at slow, c: no verdict of row gain
-- rf at slow, c: no verdict of row nf
-- rf at slow, c: no verdict of row s11
-- stab at slow, c: no verdict of row stability
-- rf at slow, rc: no verdict of row gain
-- rf at slow, rc: no verdict of row nf
-- rf at slow, rc: no verdict of row s11
-- stab at slow, rc: no verdict of row stability
-- rf at fast, c: no verdict of row gain
-- rf at fast, c: no verdict of row nf
-- rf at fast, c: no verdict of row s11
-- stab at fast, c: no verdict of row stability
-- rf at fast, rc: no verdict of row gain
-- rf at fast, rc: no verdict of row nf
-- rf at fast, rc: no verdict of row s11
-- stab at fast, rc: no verdict of row stability
+Gain and NF on RC within the target at every corner. Every locked RF row met on RC at every corner.
