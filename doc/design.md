@@ -603,6 +603,18 @@ mS at tt, 3.163-3.310 mS at slow, 3.367-3.521 mS at fast; untrimmed (code 8) 2.9
 drift from the 27 C search to 85 C and 1.32 / 0.33 V (4.6 % for that sample, 3.2 % nominal), not the trim's
 step: a finer trim would not move it.
 
+**The pick at the pins (design review R-14).** G, S and VG are inner nets, so production cannot read gm: the `gm`
+bench's search now keeps the code whose I(VDDC) at 27 C and 1.20 / 0.30 V is nearest 164.99 uA, the typical
+part's current at code 8 with every cell drawn (benches/gm.spice names the run; it was 165.77 uA with cgm_bias
+from its schematic, whose R_B reads 0.46 % lower than the drawn one). gm/Id at the picked code, 27 C, was
+19.99-20.12 /V at tt, 20.34-20.65 at slow and 19.98-20.15 at fast over the 30 samples (schematic cgm_bias): the
+current carries gm to about 1.5 %, and slow's higher gm/Id makes the current pick one code higher than the gm pick
+in 22 of its 30 samples, which offsets slow's drift of -1.8 to -4.7 % down to -20 C. The first cut of the current
+pick took fast sample 29 to 3.536 mS, past the row's 3.53 (a half step up and the largest drift to 85 C,
+doc/failures.md item 66); with every cell drawn and the target from the drawn IP, `signoff sim ... gm --samples
+30` read 3.360-3.504 mS at fast and 3.244-3.337 mS at slow. The window is tight: a half step (up to 1.4 %) and the
+drift from 27 C (up to +4.8 % at fast, -4.7 % at slow) take 6.2 % of its 12 %.
+
 **The replica shrink (a goal, not a row: total at most 85 uW at tt).** Tried on a scratch copy of gm_mirror,
 schematic, not committed (the replica sits in the drawn core): one replica instance (M1/16), MP3 12.5u, MC
 10u ng 2, RD 272 ohm to keep the source drop. At slow over 30 samples the untrimmed gm spreads more (2.759-3.589
@@ -729,6 +741,21 @@ Every locked RF row (gain, NF, S11, K) is met on the RC extraction. The hand cou
 0.2 ohm in the tank's loop and 0.7-0.8 ohm on each of S, OUT and G at the kit's nominal values; the rest of the
 0.37-0.54 dB lies in what that count leaves out (the contacts and stripes inside M1, each bank unit's own
 wiring, the secondary bank's return). Magic's extraction here uses the nominal values only.
+
+With the whole IP drawn (commit f5cc4ab: cgm_bias and gate_feed extracted too, RC on all three cells), the
+record reads:
+
+| corner | gain C dB | gain RC dB | RC - C | NF C dB | NF RC dB | RC - C | S11 RC dB | K min RC |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13.44 | 12.72 | -0.72 | 5.84 | 6.06 | +0.21 | -15.82 | 4.10 |
+| slow | 10.35 | 9.79 | -0.55 | 5.67 | 5.88 | +0.21 | -15.42 | 4.98 |
+| fast | 13.42 | 12.86 | -0.56 | 6.13 | 6.33 | +0.20 | -14.17 | 3.64 |
+
+Still inside the target, every locked RF row met on RC; the wires now cost 0.17-0.18 dB more gain and 0.06 dB
+more NF at each corner than with the core alone on RC. The feed's own RF path is under 0.2 ohm (doc/layout.md)
+and cost 0.001 dB on its own (a hand run while drawing it, tt); the rest was not traced to a wire in this
+landing. The macro's straps are not in these runs: the benches simulate the three cells with the straps'
+capacitance only (netlist/thaboost_ic.spice).
 
 ## 14. The VDDC decoupling and the supply leads
 
