@@ -749,7 +749,7 @@ record reads:
 |---|---|---|---|---|---|---|---|---|
 | tt | 13.44 | 12.72 | -0.72 | 5.84 | 6.06 | +0.21 | -15.82 | 4.10 |
 | slow | 10.35 | 9.79 | -0.55 | 5.67 | 5.88 | +0.21 | -15.42 | 4.98 |
-| fast | 13.42 | 12.86 | -0.56 | 6.13 | 6.33 | +0.20 | -14.17 | 3.64 |
+| fast | 13.42 | 12.86 | -0.56 | 6.13 | 6.33 | +0.20 | -13.91 | 3.64 |
 
 Still inside the target, every locked RF row met on RC; the wires now cost 0.17-0.18 dB more gain and 0.06 dB
 more NF at each corner than with the core alone on RC. The feed's own RF path is under 0.2 ohm (doc/layout.md)
