@@ -41,12 +41,16 @@ proc via {v lo hi x y} {
 # horizontal and vertical straps of the strap width along a centre line
 proc hstrap {layer x0 x1 y} { set h [expr {$::SW/2.0}]; R $layer [expr {min($x0,$x1) - $h}] [expr {$y - $h}] [expr {max($x0,$x1) + $h}] [expr {$y + $h}] }
 proc vstrap {layer x y0 y1} { set h [expr {$::SW/2.0}]; R $layer [expr {$x - $h}] [expr {min($y0,$y1) - $h}] [expr {$x + $h}] [expr {max($y0,$y1) + $h}] }
-# a pin: top-cell metal over the pad and a port label on it
+# a pin: top-cell metal over the pad and a port label on it; the rails' pins marked as supplies for the LEF
 proc pin {net layer x0 y0 x1 y1} {
     R $layer $x0 $y0 $x1 $y1
     box values [g $x0] [g $y0] [g $x1] [g $y1]
     label $net c $layer
     port make
+    switch $net {
+        VDDC - VDDB { port use power }
+        VSS { port use ground }
+    }
 }
 # place a leaf with its bounding box's lower left at (x, y)
 proc leaf {name x y} {
