@@ -50,6 +50,9 @@ at the right edge; B2 B1 B0 (Metal4) at the lower edge; VDDB (Metal4) at the upp
 load coil, the core rail and the transformer's secondary, TopMetal2) and VSS (Metal5) over the core's own pads
 inside the outline, where the coils and the supply are joined on top metal.
 
+Its layout fault, `ic_bias_straps_crossed` (signoff/thaboost_ic.toml: the straps of NN and PB land on each
+other's pads on cgm_bias), is caught by LVS.
+
 The straps' capacitance (`make ic-wiring`, runs/ic_wiring.md: the macro's extraction less the cells' own on their
 ports) replaced the floor plan's estimates in netlist/thaboost_ic.spice: RFIN 3.61 fF, G 1.87 fF, VG 8.54 fF,
 NR 3.96 fF, PB 6.03 fF, NN 7.43 fF, VDDB 5.00 fF (the estimates were 15, none, 15, 5, 5 and 5 fF). The straps'

@@ -21,7 +21,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | 7 | over-match, fast corner on the limit | `s11` and `nf` rows at all corners; match against the equation in doc/design.md section 1; the match/NF trade at fast in doc/design.md section 7 (recorded runs, C_C and C_M varied) | covered: S11 -14.04 dB at fast, -15.17 dB at tt, NF 6.12 dB at fast (extracted core, M1 on the RF card, supply leads, CI of cb66294); C_M 0.6 pF would add 1.2 dB of S11 at fast for nothing lost (section 7) |
 | 8 | NF at the hot corner | `nf` row at fast; noise contributions at tt and fast in doc/design.md section 5 | covered: 6.12 dB at fast (extracted core, M1 on the RF card, supply leads, CI of cb66294); the load coil is 69% of F-1 at both corners (schematic, three-bit record) |
 | 9 | model cannot fail IIP3 | the model's polynomial in vgs, vds and vsb with cross terms, fitted from the core device in place with the drain swept (model/fit.tcl, the `model` bench; doc/design_review.rst case 2); `iip3` row at tt, slow and fast; `make two-tone` on the extracted transistors at tt, slow and fast beside the model's figures (runs/two-tone.md) | covered: the model reads IIP3 -2.40 / -6.00 / +1.06 dBm at tt / slow / fast at -40 dBm per tone (`model` bench, extracted core, CI of cb66294); the transistors read -2.12 / -5.62 / +0.49 dBm on an earlier core, before the supply leads, CDEC and the RF card (runs/two-tone.md, not rerun on this core): then the model was 1.0-1.2 dB optimistic, slopes 2.9-3.0. The row (-18 dBm) holds 12 dB of margin at slow; the paper estimate of the plan (-10 to -14 dBm) was low because M1 sits in moderate inversion near the null of its third-order term (doc/design.md section 8) |
-| 10 | planted fault in a drawn cell escapes | every circuit slip in a drawn cell is planted in its layout script, since a schematic patch no longer reaches the extracted cell (doc/failures.md item 65): [[fault]] startup_cut (tests/faults/cgm_startup_cut.patch: the injector MS3 and the kick MS4 drawn between equal nets in layout/cgm_bias.tcl, caught at slow by the project's row `startup_budget`, the plan's 2 us start-up budget: items 40, 50, 65); [[fault]] wake_no_rearm (tests/faults/cgm_wake_no_rearm.patch: MS2's gate drawn to VSS, the start-up not re-armed by EN, caught by `wake` at tt and slow: items 51, 65); [[fault]] model_dot in the Verilog-A model (`make model`; caught by `model_gain`); the layout faults replica_drain_on_out (signoff/lna_core.toml), cgm_bias_switch_node (signoff/cgm_bias.toml), gate_feed_cm_floating (signoff/gate_feed.toml), each caught by lvs. rg_strap (R_G as a strap in gate_feed) was taken out: with VG fitted the model follows the transistors (R-7, item 44) | covered: all run in `signoff run` of their configurations. The plan's model-moving example (R_B at a third of its width) does not fail `iip3` (-14.7 dBm at slow with the 70 uA floor lifted; the bias falls under it at tt and slow): doc/failures.md item 41, doc/design.md section 8 |
+| 10 | planted fault in a drawn cell escapes | every circuit slip in a drawn cell is planted in its layout script, since a schematic patch no longer reaches the extracted cell (doc/failures.md item 65): [[fault]] startup_cut (tests/faults/cgm_startup_cut.patch: the injector MS3 and the kick MS4 drawn between equal nets in layout/cgm_bias.tcl, caught at slow by the project's row `startup_budget`, the plan's 2 us start-up budget: items 40, 50, 65); [[fault]] wake_no_rearm (tests/faults/cgm_wake_no_rearm.patch: MS2's gate drawn to VSS, the start-up not re-armed by EN, caught by `wake` at tt and slow: items 51, 65); [[fault]] model_dot in the Verilog-A model (`make model`; caught by `model_gain`); the layout faults replica_drain_on_out (signoff/lna_core.toml), cgm_bias_switch_node (signoff/cgm_bias.toml), gate_feed_cm_floating (signoff/gate_feed.toml) and ic_bias_straps_crossed (signoff/thaboost_ic.toml), each caught by lvs. rg_strap (R_G as a strap in gate_feed) was taken out: with VG fitted the model follows the transistors (R-7, item 44) | covered: all run in `signoff run` of their configurations. The plan's model-moving example (R_B at a third of its width) does not fail `iip3` (-14.7 dBm at slow with the 70 uA floor lifted; the bias falls under it at tt and slow): doc/failures.md item 41, doc/design.md section 8 |
 | 11 | crossings miss fast-hot-low-supply | runs/crossings.md (`make crossings`): rf, stab, gm and startup at ff / bcs / 85 C / 1.08 / 0.27 V, ss with bcs passives, ff with wcs passives, on the final cells with the core extracted | covered (recorded, 84d5ee1's cells): no locked row missed in scope; the worst figures there are NF 6.47 dB, gain 11.05 dB and S11 -13.38 dB (ff_wcs) |
 | 12 | banks cannot reach MBAN at bcs | recorded code sweep (runs/crossings.md part 4, extracted core): f0 of the load tank and the input's S11 minimum at codes 0-7, MIM bcs and wcs; the load_f0 row of signoff/lna_core.toml | covered: code 7 at bcs 2.355 GHz, code 0 at wcs 2.499 GHz (runs/crossings.md at 84d5ee1's cells; doc/layout.md) |
 
