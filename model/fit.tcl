@@ -209,6 +209,11 @@ cva v1 0 1
 * the core's VDDC pin, held at its voltage in the LNA and driven by vca; the model's deck puts the supply lead
 * outside the model, so drive.spice's lead (its pin end VDDC) is left open here
 vca VDDCP 0 dc $vc ac 0
+* 1 Tohm from every node to ground (rshunt; 1 pA at 1 V, nothing against the uA and the fitted admittances):
+* with cgm_bias extracted, ngspice found no operating point for this deck at slow (gmin stepping, source stepping
+* and the transient start all failed at the first sweep point, 'trouble with node xbias.enb'; doc/failures.md
+* item 69), as M1's RF card does elsewhere (item 64); with it, every corner converges
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -393,3 +393,14 @@ from the schematic (no layout exists yet) unless marked otherwise.
     dB at slow against 10.311, where the bias was still settling (a hand run to 1.2 us: 10.299 dB over the window
     ending at 0.8 us, 10.3068 at 1.0 us, 10.3072 at 1.2 us), which the bench's check of two adjacent windows (16 ns
     apart) does not see; hence 1.0 us in all. (Hand runs, gate_feed drawn, cgm_bias from its schematic.)
+69. **The model's fit found no operating point at slow once cgm_bias was drawn.** The CI run of 8e2d6c0 (every cell
+    extracted) lost the `model` bench at slow: model/fit.tcl's second deck (M1 in place with the bias block, its
+    gate, source and drain held by sources) failed at the first point of its DC sweep, and its op before it, with
+    dynamic and true gmin stepping, source stepping and the transient start all failing ('trouble with node
+    xbias.enb', EN's complement in cgm_bias); the whole-LNA deck of the same fit converged. So `iip3` and
+    `model_gain` had no figure at slow, and the fault `model_dot` could catch nothing. Hand runs of that deck:
+    `noopiter`, a `.nodeset` of xbias.enb, an `op` first, trapezoidal integration and more iterations each still
+    failed; 1 Tohm from every node to ground (`.option rshunt=1e12`) converged, as it had on 44 of 45 decks of item
+    64. Fix: that deck carries `rshunt=1e12` (1 pA at 1 V, nothing against its uA and the fitted admittances);
+    the model bench then reads IIP3 -2.45 / -6.01 / +0.99 dBm and a gain error of 0.004 / 0.005 / 0.006 dB at tt /
+    slow / fast (`signoff sim`, hand runs).
