@@ -747,11 +747,12 @@ w "slopes: codes 0-7 step by both chains, codes 8-15 by one), lowers R_B and rai
 w "table of this run at tt (27 C, 1.20 / 0.30 V): [join $trimtab { }] mS at codes 0..15; the rows `trim_lo`,"
 w "`trim_hi`, `trim_step_max` and `trim_step_min` below give its range and steps. **Production sets it once, at the"
 w "pins**: at test, at 27 C and 1.20 / 0.30 V, **with the real transformer attached**, the supply current of VDDC is"
-w "read at each of the 16 codes after it settles; the code whose current is nearest [ds::fmt $itrim] uA is kept (a tie"
-w "to the lower code) and held over temperature and supply. [ds::fmt $itrim] uA is the typical part's I(VDDC) at code 8"
+w "read at each of the 16 codes after it settles; the code whose current is nearest [format %.2f $itrim] uA is kept (a tie"
+w "to the lower code) and held over temperature and supply. [format %.2f $itrim] uA is the typical part's I(VDDC) at code 8"
 w "(tt, 27 C, nominal rails, every cell drawn; benches/gm.spice names the run). gm/Id at 27 C is about 20.0-20.6 /V"
 w "over the corners and samples, so the current sets gm (design review R-14: G, S and VG are inner nets that no"
 w "tester reaches). The transformer matters: M1's source sits on the secondary's DC"
+w "resistance, which the replica copies (RD in gm_mirror) from the bench model's 17.1 ohm; a winding of another"
 w "resistance moves the untrimmed gm, and the trim takes it out only if it is set with that winding in place."
 if {$rstab ne ""} {
     w ""
@@ -760,7 +761,8 @@ if {$rstab ne ""} {
     foreach r $rstab { lassign $r x g8 k gt; w "| [ds::fmt [expr {$x*17.1}]] ohm ($x x) | [ds::fmt $g8] | [expr {int($k)}] | [ds::fmt $gt] |" }
     w ""
     w "(runs/crossings.md part 7: the gm bench at tt with the bench transformer's secondary resistance scaled, its"
-    w "search made with that transformer; recorded outside CI, lna_core extracted.)"
+    w "search made with that transformer and, as recorded, picking by gm, before the pick moved to I(VDDC); recorded"
+    w "outside CI, lna_core extracted, cgm_bias and gate_feed schematic.)"
 }
 w ""
 w "The `gm` bench does the same for every corner and mismatch sample; every other row of the table runs at"
@@ -775,7 +777,7 @@ w "a low glitch turns the bias off (a 20 ns glitch at slow drops I(VDDC) to 1 uA
 w "later; a hand run at the review of the fourth landing), so EN must be driven clean."
 w ""
 w "**Power and the trim code**: the power rows (`power`, `power_core`) are at trim code 8. A part trimmed at test"
-w "draws the trim's target current at 27 C and nominal rails, within half a step, whatever its code: [ds::fmt $itrim] uA,"
+w "draws the trim's target current at 27 C and nominal rails, within half a step, whatever its code: [format %.2f $itrim] uA,"
 w "[ds::fmt [expr {$itrim*0.30}]] uW on the core rail; the search table of the tt run spans [ds::fmt $id27lo] uA at code 0 to"
 w "[ds::fmt $id27hi] uA at code 15."
 w ""

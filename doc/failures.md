@@ -393,7 +393,7 @@ from the schematic (no layout exists yet) unless marked otherwise.
     dB at slow against 10.311, where the bias was still settling (a hand run to 1.2 us: 10.299 dB over the window
     ending at 0.8 us, 10.3068 at 1.0 us, 10.3072 at 1.2 us), which the bench's check of two adjacent windows (16 ns
     apart) does not see; hence 1.0 us in all. (Hand runs, gate_feed drawn, cgm_bias from its schematic.)
-69. **The model's fit found no operating point at slow once cgm_bias was drawn.** The CI run of 8e2d6c0 (every cell
+69. **The model's fit found no operating point at slow once cgm_bias was drawn.** The CI run of 4e94049 (every cell
     extracted) lost the `model` bench at slow: model/fit.tcl's second deck (M1 in place with the bias block, its
     gate, source and drain held by sources) failed at the first point of its DC sweep, and its op before it, with
     dynamic and true gmin stepping, source stepping and the transient start all failing ('trouble with node
