@@ -9,9 +9,12 @@ gm = 3.33 mS instead of 20 mS, and the whole amplifier draws at most 200 uW from
 of the input device holds gm over corners and mismatch; two matched 3-bit cap_cmim banks, set by one static
 pin code, tune the secondary and the load. The core (M1 on the kit's RF card, the bias loop's matched devices
 and the replica on M1's diffusion, both banks, C_LF and 45.9 pF of VDDC decoupling that closes the load tank's
-loop) is drawn in Magic from the kit's generators for wire resistance as well as capacitance, and every sign-off
-row simulates it extracted, with each rail fed through a 1 nH, 0.5 ohm supply lead. A power-down pin EN turns
-the bias off (standby under 1 uA at every corner) and each wake restarts it within 2 us.
+loop) is drawn in Magic from the kit's generators for wire resistance as well as capacitance; the bias block
+(cgm_bias) and the gate feed (gate_feed) are drawn too, and the three cells are assembled into one macro,
+thaboost_ic, 397.6 x 160.8 um with its LEF. Every sign-off row simulates the three cells extracted, with the
+straps' capacitance between them, and each rail fed through a 1 nH, 0.5 ohm supply lead. A power-down pin EN
+turns the bias off (standby under 1 uA at every corner) and each wake restarts it within 2 us; the bias trim is
+set at test from the supply current of VDDC, a pin quantity.
 
 ```
  VDDB ─┬──────────────────────────┐                        VDDC ── CDEC 45.9 pF to VSS
@@ -30,100 +33,105 @@ T3..T0 ┤ trimmed, start-up,       │ loop + replica MR       Lload 3.5 nH Q 1
 ## Results
 
 The table below is signoff's spec/table.md from `signoff run signoff/thaboost.toml` in the CI run of a clean
-clone of commit cb66294 (`.ci/run` with an empty HOME and the lock compared, 2026-12-24, 30 minutes on 8 cores;
-a later CI run re-makes it in build/signoff/thaboost/spec/). Every row simulates **lna_core extracted** from its
-layout (build/layout, Magic, capacitance only; the wires' resistance is in `make rc`, below) inside the whole
-LNA, with M1 on the kit's RF card and each rail behind a 1 nH, 0.5 ohm supply lead; cgm_bias and gate_feed are
-schematic, which is why signoff's status reads "on the schematic" (it names any schematic block in the bench).
-Corners: tt (1.20 / 0.30 V, 27 C), slow (ss, wcs passives, 1.08 / 0.27 V, -20 C), fast (ff, bcs passives, 1.32
-/ 0.33 V, 85 C). `gm`, `gm_mismatch` and `gm_trimmed` are gm with the trim code that the `gm` bench's search
-chose; every other row runs at trim code 8 (untrimmed), tuning code 3 and EN tied to VDDB, except the
-power-down rows. That run's verdict: **SIGNOFF PASS** (spec 23 of 23; faults 3 of 3: startup_cut by
-`startup_budget`, model_dot by `model_gain`, wake_no_rearm by `wake`; signoff/lna_core.toml SIGNOFF PASS with its
-layout fault caught by lvs); CI's last line "591 passed, 0 failed". Only SIGNOFF PASS is signed off. Rows of the
-project's own, after the specification's: `startup_budget` (the plan's 2 us start-up budget), `gain_oob` (the
-highest gain outside 2.0-3.0 GHz against the band's, design review R-21), `gm_trimmed` (3.33 mS +-6 % over 30
-samples a corner), the trim's reach (`trim_lo`, `trim_hi`, `trim_step_max`, `trim_step_min`, at tt) and the
-power-down (`standby`, `wake`, `wake_level`). `iip3` and `model_gain` judge the Verilog-A model
-(model/thaboost_lna.va) fitted at each corner from the blocks, the core extracted, by the `model` bench
-(doc/design.md section 8).
+clone of commit da554ab (`.ci/run` with an empty HOME and the lock compared, 2026-12-24, 20 minutes on 8 cores;
+a later CI run re-makes it in build/signoff/thaboost/spec/). Every row simulates **all three cells extracted**
+from their layouts (lna_core, cgm_bias and gate_feed, Magic, capacitance only; the wires' resistance is in `make
+rc`, below) inside the whole LNA, with the straps between the cells as the macro's extraction gives them
+(netlist/thaboost_ic.spice), M1 on the kit's RF card and each rail behind a 1 nH, 0.5 ohm supply lead; no row
+runs on a schematic. Corners: tt (1.20 / 0.30 V, 27 C), slow (ss, wcs passives, 1.08 / 0.27 V, -20 C), fast
+(ff, bcs passives, 1.32 / 0.33 V, 85 C). `gm`, `gm_mismatch` and `gm_trimmed` are gm with the trim code that
+the `gm` bench's search picked by I(VDDC); every other row runs at trim code 8 (untrimmed), tuning code 3 and EN
+tied to VDDB, except the power-down rows. That run's verdicts: **SIGNOFF PASS** on every configuration:
+signoff/thaboost.toml (spec 23 of 23; faults 3 of 3: startup_cut by `startup_budget`, model_dot by
+`model_gain`, wake_no_rearm by `wake`), signoff/lna_core.toml, signoff/cgm_bias.toml, signoff/gate_feed.toml and
+signoff/thaboost_ic.toml (each DRC 0, LVS match, its own rows met, its layout fault caught by lvs; the macro's LEF
+check passed); CI's last line "719 passed, 0 failed". Only SIGNOFF PASS is signed off. Rows of the project's
+own, after the specification's: `startup_budget` (the plan's 2 us start-up budget), `gain_oob` (the highest gain
+outside 2.0-3.0 GHz against the band's, design review R-21), `gm_trimmed` (3.33 mS +-6 % over 30 samples a
+corner), the trim's reach (`trim_lo`, `trim_hi`, `trim_step_max`, `trim_step_min`, at tt) and the power-down
+(`standby`, `wake`, `wake_level`). `iip3` and `model_gain` judge the Verilog-A model (model/thaboost_lna.va)
+fitted at each corner from the extracted blocks by the `model` bench (doc/design.md section 8).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| quiescent power of both rails after start-up, transistors | at most 200 | 124.35 | uW | tt tramp=1u | 124.35 | 124.35 | met on the schematic |
-| voltage gain from the input pin to the mixer load at 2.44 GHz, tuning code fixed | at least 8 | 10.374 | dB | slow | 10.374 | 13.465 | met on the schematic |
-| noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 7.5 | 6.1183 | dB | fast | 5.6583 | 6.1183 | met on the schematic |
-| input reflection at 2.44 GHz into 50 ohm, tuning code fixed | at most -10 | -14.037 | dB | fast | -15.171 | -14.037 | met on the schematic |
-| input-device transconductance: 3.33 mS within 15 percent | at least 2.833, at most 3.829 | 3.4628 | mS | fast | 3.2245 | 3.4628 | met on the schematic |
-| input-device transconductance over fixed-seed mismatch at every corner | at least 2.833, at most 3.829 | 3.1646 | mS | slow sample 6 | 3.1646 | 3.4883 | met on the schematic |
-| least Rollett K from 0.1 to 10 GHz; above 1 is unconditionally stable | at least 1 | 2.4497 |  | fast | 2.4497 | 3.3179 | met on the schematic |
-| from the end of the supply ramp until the core current stays within 5 percent of its final value | at most 10 | 0.23075 | us | slow tramp=1u | 0 | 0.23075 | met on the schematic |
-| core current at the end of the start-up run; no bias that holds gm can carry less | at least 70 | 122.36 | uA | slow tramp=1u | 122.36 | 228.83 | met on the schematic |
-| whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 13.445 | dB | tt | 13.445 | 13.445 | met on the schematic |
-| whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 10.311 | dB | slow | 10.311 | 13.522 | met on the schematic |
-| two tones 20 MHz apart around 2.44 GHz, on the Verilog-A model fitted at that corner | at least -18 | -5.9978 | dBm | slow | -5.9978 | 1.0556 | met on the schematic |
-| absolute difference of the model's and the transistors' voltage gain at 2.44 GHz | at most 1 | 0.006399 | dB | fast | 0.004033 | 0.006399 | met on the schematic |
-| noise figure at 2.44 GHz at the typical corner | at most 5.5 | 5.8337 | dB | tt | 5.8337 | 5.8337 | missed on the schematic (stretch) |
-| quiescent power of the core rail at the typical corner | at most 50 | 49.717 | uW | tt tramp=1u | 49.717 | 49.717 | met on the schematic (stretch) |
-| settling after a 1 us supply ramp, against the plan's 2 us budget (the specification's row allows 10 us) | at most 2 | 0.23075 | us | slow tramp=1u | 0.00034823 | 0.23075 | met on the schematic |
-| highest gain from 0.1 to 2.0 GHz and from 3.0 to 10 GHz less the highest from 2.0 to 3.0 GHz, both rails behind 1 nH and 0.5 ohm | at most -3 | -9.3799 | dB | slow | -11.198 | -9.3799 | met on the schematic |
-| input-device transconductance with the trim code chosen at 27 C and nominal rails: 3.33 mS within 6 percent | at least 3.13, at most 3.53 | 3.1646 | mS | slow sample 6 | 3.1646 | 3.4883 | met on the schematic |
-| gm at trim code 0 against code 8 (the untrimmed centre), trim search at 27 C and 1.20 / 0.30 V | at most -18 | -18.592 | % | tt | -18.592 | -18.592 | met on the schematic |
-| gm at trim code 15 against code 8 (the untrimmed centre), trim search at 27 C and 1.20 / 0.30 V | at least 18 | 19.337 | % | tt | 19.337 | 19.337 | met on the schematic |
-| largest gm step between adjacent trim codes, in percent of the lower code's gm (the trim's resolution) | at most 3 | 2.7796 | % | tt | 2.7796 | 2.7796 | met on the schematic |
-| smallest gm step between adjacent trim codes, in percent of the lower code's gm: gm rises with the code | at least 1 | 2.2847 | % | tt | 2.2847 | 2.2847 | met on the schematic |
-| standby current of both rails with EN = 0, read from the transient after each off state settles (goal 0.1 uA at tt) | at most 1 | 0.39987 | uA | fast | 0.0013155 | 0.39987 | met on the schematic |
-| from EN's rising edge until the core current stays within 5 percent of its final value, the worst of three wakes | at most 2 | 0.55826 | us | slow | 0.19362 | 0.55826 | met on the schematic |
-| each wake's core current against a start-up from the supply ramp with EN tied high, the worst of three | at least -1, at most 1 | -0.00011563 | % | tt | -0.00011563 | 3.4947e-07 | met on the schematic |
+| quiescent power of both rails after start-up, transistors | at most 200 | 123.77 | uW | tt tramp=1u | 123.77 | 123.77 | met |
+| voltage gain from the input pin to the mixer load at 2.44 GHz, tuning code fixed | at least 8 | 10.346 | dB | slow | 10.346 | 13.441 | met |
+| noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 7.5 | 6.1271 | dB | fast | 5.6703 | 6.1271 | met |
+| input reflection at 2.44 GHz into 50 ohm, tuning code fixed | at most -10 | -14.173 | dB | fast | -15.247 | -14.173 | met |
+| input-device transconductance: 3.33 mS within 15 percent | at least 2.833, at most 3.829 | 3.4521 | mS | fast | 3.3011 | 3.4521 | met |
+| input-device transconductance over fixed-seed mismatch at every corner | at least 2.833, at most 3.829 | 3.5035 | mS | fast sample 23 | 3.2439 | 3.5035 | met |
+| least Rollett K from 0.1 to 10 GHz; above 1 is unconditionally stable | at least 1 | 2.464 |  | fast | 2.464 | 3.3384 | met |
+| from the end of the supply ramp until the core current stays within 5 percent of its final value | at most 10 | 0.2361 | us | slow tramp=1u | 0 | 0.2361 | met |
+| core current at the end of the start-up run; no bias that holds gm can carry less | at least 70 | 121.81 | uA | slow tramp=1u | 121.81 | 227.77 | met |
+| whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 13.421 | dB | tt | 13.421 | 13.421 | met |
+| whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 10.283 | dB | slow | 10.283 | 13.494 | met |
+| two tones 20 MHz apart around 2.44 GHz, on the Verilog-A model fitted at that corner | at least -18 | -6.0076 | dBm | slow | -6.0076 | 0.98515 | met |
+| absolute difference of the model's and the transistors' voltage gain at 2.44 GHz | at most 1 | 0.0063449 | dB | fast | 0.0039336 | 0.0063449 | met |
+| noise figure at 2.44 GHz at the typical corner | at most 5.5 | 5.8444 | dB | tt | 5.8444 | 5.8444 | missed (stretch) |
+| quiescent power of the core rail at the typical corner | at most 50 | 49.483 | uW | tt tramp=1u | 49.483 | 49.483 | met (stretch) |
+| settling after a 1 us supply ramp, against the plan's 2 us budget (the specification's row allows 10 us) | at most 2 | 0.2361 | us | slow tramp=1u | 0.00045568 | 0.2361 | met |
+| highest gain from 0.1 to 2.0 GHz and from 3.0 to 10 GHz less the highest from 2.0 to 3.0 GHz, both rails behind 1 nH and 0.5 ohm | at most -3 | -9.3842 | dB | slow | -11.201 | -9.3842 | met |
+| input-device transconductance with the trim code chosen by the supply current of VDDC at 27 C and nominal rails: 3.33 mS within 6 percent | at least 3.13, at most 3.53 | 3.5035 | mS | fast sample 23 | 3.2439 | 3.5035 | met |
+| gm at trim code 0 against code 8 (the untrimmed centre), trim search at 27 C and 1.20 / 0.30 V | at most -18 | -18.535 | % | tt | -18.535 | -18.535 | met |
+| gm at trim code 15 against code 8 (the untrimmed centre), trim search at 27 C and 1.20 / 0.30 V | at least 18 | 19.238 | % | tt | 19.238 | 19.238 | met |
+| largest gm step between adjacent trim codes, in percent of the lower code's gm (the trim's resolution) | at most 3 | 2.7698 | % | tt | 2.7698 | 2.7698 | met |
+| smallest gm step between adjacent trim codes, in percent of the lower code's gm: gm rises with the code | at least 1 | 2.276 | % | tt | 2.276 | 2.276 | met |
+| standby current of both rails with EN = 0, read from the transient after each off state settles (goal 0.1 uA at tt) | at most 1 | 0.39984 | uA | fast | 0.0012038 | 0.39984 | met |
+| from EN's rising edge until the core current stays within 5 percent of its final value, the worst of three wakes | at most 2 | 0.57132 | us | slow | 0.19864 | 0.57132 | met |
+| each wake's core current against a start-up from the supply ramp with EN tied high, the worst of three | at least -1, at most 1 | -0.00011622 | % | tt | -0.00011622 | 3.2645e-07 | met |
 
-- **Typical corner** (same run): S11 -15.17 dB, voltage gain 13.47 dB, NF 5.83 dB, least Rollett K 2.69 from
-  0.1 to 10 GHz (mu at least 1.017), out-of-band gain 11.2 dB under the band's, gm 3.322 mS at trim code 8,
-  124.4 uW in all (49.7 uW on the core rail), standby 0.0074 uA with EN low, each wake settled 0.31 us after
-  EN's rise.
-- **The stretch row nf_typ (5.5 dB) is missed**: 5.83 dB at tt with M1 on the kit's RF card, which adds M1's
+- **Typical corner** (same run): S11 -15.25 dB, voltage gain 13.44 dB, NF 5.84 dB, least Rollett K 2.71 from
+  0.1 to 10 GHz (mu at least 1.017), out-of-band gain 11.2 dB under the band's, gm 3.311 mS at trim code 8,
+  123.8 uW in all (49.5 uW on the core rail, I(VDDC) 164.99 uA), standby 0.0074 uA with EN low, each wake
+  settled 0.32 us after EN's rise.
+- **The stretch row nf_typ (5.5 dB) is missed**: 5.84 dB at tt with M1 on the kit's RF card, which adds M1's
   gate and substrate resistance; the core before its redraw, on the DC card and without supply leads, read
-  5.45 dB (CI of commit c47b7aa). The RF card's
-  NF on the schematic beside the extracted core's is in doc/design.md section 12 (design review R-19).
-- **gm over 30 fixed-seed mismatch samples a corner**: trimmed 3.292-3.366 mS at tt, 3.165-3.294 mS at slow,
-  3.377-3.488 mS at fast, where the untrimmed part (code 8) read 2.991-3.511, 2.635-3.223 and 3.460-3.907 mS;
-  the search chose codes 6-12 at tt, 9-15 at slow and 2-8 at fast. One slow sample needs code 15: the
-  replica is four instances since a two-instance replica took one slow sample past the trim's top
-  (doc/failures.md item 63).
-- **Power-down**: standby 0.0074 / 0.0013 / 0.40 uA and the worst wake 0.31 / 0.56 / 0.19 us at tt / slow /
+  5.45 dB (CI of commit c47b7aa). The RF card's NF on the schematic beside the extracted core's is in
+  doc/design.md section 12 (design review R-19).
+- **gm over 30 fixed-seed mismatch samples a corner**, the trim code picked by the supply current (nearest
+  164.99 uA at 27 C and 1.20 / 0.30 V): trimmed 3.275-3.344 mS at tt, 3.244-3.337 mS at slow, 3.360-3.504 mS at
+  fast, where the untrimmed part (code 8) read 3.051-3.432, 2.706-3.131 and 3.504-3.830 mS; the search chose
+  codes 7-11 at tt, 10-15 at slow and 3-8 at fast. The fast edge keeps 0.75 % to the row's 3.53 mS: a half step
+  plus gm's rise from 27 C to 85 C; a first cut of the pick took one fast sample to 3.536 mS (doc/failures.md
+  item 66).
+- **Power-down**: standby 0.0074 / 0.0012 / 0.40 uA and the worst wake 0.32 / 0.57 / 0.20 us at tt / slow /
   fast (at fast the standby is M1's own leakage at 85 C; doc/design.md section 9).
-- **The drawn core alone** (`signoff run signoff/lna_core.toml`, same CI run): SIGNOFF PASS, zero DRC errors,
-  LVS match, 52051 um^2 (323.7 um x 160.8 um, most of it CDEC's 45.9 pF), the load tank at code 3 at 2.324 /
-  2.411 / 2.508 GHz at slow / tt / fast (its own row load_f0), the layout fault caught; doc/layout.md.
-- **signoff/pending** holds the parts of the specification not built yet (trim-at-pin, design review R-14;
-  cgm_bias-layout; gate_feed-layout; thaboost_ic) and `rf-op-slow`: with M1 on the RF card ngspice's operating
-  point can end in NaN; rf and stab start with gmin stepping, with which every CI deck converges, but recorded
-  runs at slow at high trim codes can still lose a run (doc/failures.md item 64).
+- **The drawn cells and the macro** (same CI run; doc/layout.md): lna_core 52051 um^2 (323.7 x 160.8 um, most
+  of it CDEC's 45.9 pF; load tank at code 3 at 2.324 / 2.411 / 2.508 GHz, its row load_f0); cgm_bias 3690 um^2
+  (66.8 x 55.2 um; the largest step of 1/R_B 3.656-3.722 % against 3.85 %, the smallest 2.902-2.957 % against
+  1.35 %); gate_feed 2051 um^2 (35.0 x 58.6 um; R_G 37.6 / 52.2 / 24.7 kohm at tt / slow / fast against 19-75
+  kohm); thaboost_ic 63934 um^2 (397.6 x 160.8 um; its own row ic_gain, the whole macro extracted at once,
+  13.44 / 10.35 / 13.42 dB at tt / slow / fast against 8 dB, the same as the rf bench on the three cells to 0.001 dB). Wiring capacitance from signoff's extraction: 808, 468, 34 and 1345 fF.
+- **signoff/pending** holds `rf-op-slow`: with M1 on the RF card ngspice's operating point can end in NaN; rf and
+  stab start with gmin stepping, with which every CI deck converges, but recorded runs at slow at high trim codes
+  can still lose a run (doc/failures.md item 64; the model's fit needed 1 Tohm shunts at slow once cgm_bias was
+  drawn, item 69). Every part of the specification is built.
 
 Recorded runs outside CI, each on the commit its file names: runs/crossings.md (`make crossings`, 84d5ee1's
-cells: 104 runs, none failed, no locked row missed in scope at the crossings, with either rail first, at trim
-codes 0 and 15; the code sweep, codes 0-7 reaching 2.355-2.499 GHz at the MIM's extremes with `gain_oob` at most
--4.35 dB; the power-down with EN low through the ramp and EN high before the rails; stability at every tuning
-code and trim codes 0 and 15, least K 1.18 at code 0 at fast; the trim against the secondary's DC
-resistance), runs/rc.md (`make rc`, below), runs/spread.md (`make spread`, 945c912: gain, NF and S11 over 30
-samples a corner at trim code 8 and at the searched code; two slow samples missing, item 64), runs/sweeps.md
-(`make sweeps`: NF 5.35 dB at -20 C to 6.41 dB at 85 C, tt), runs/two-tone.md (`make two-tone`, below);
-doc/design.md (contribution tables of the three-bit design, noise shares, the match against NF, the
-power-down, the four-bit trim, M1's RF card).
+cells, cgm_bias and gate_feed then schematic: 104 runs, none failed, no locked row missed in scope at the
+crossings, with either rail first, at trim codes 0 and 15; the code sweep, codes 0-7 reaching 2.355-2.499 GHz at
+the MIM's extremes with `gain_oob` at most -4.35 dB; the power-down with EN low through the ramp and EN high
+before the rails; stability at every tuning code and trim codes 0 and 15, least K 1.18 at code 0 at fast; the
+trim against the secondary's DC resistance, picked by gm then), runs/rc.md (`make rc`, below), runs/spread.md
+(`make spread`: gain, NF and S11 over 30 samples a corner at trim code 8 and at the searched code),
+runs/sweeps.md (`make sweeps`, 84d5ee1's cells: NF 5.35 dB at -20 C to 6.41 dB at 85 C, tt),
+runs/two-tone.md (`make two-tone`, below), runs/ic_wiring.md (`make ic-wiring`: the straps' capacitance);
+doc/design.md (contribution tables of the three-bit design, noise shares, the match against NF, the power-down,
+the four-bit trim and its pick at the pins, M1's RF card).
 
-**The wires' resistance** (`make rc`, runs/rc.md, commit 84d5ee1 with cb66294's cells; not in CI, which
-extracts capacitance only): lna_core on Magic's RC extraction reads gain 12.93 / 10.01 / 13.05 dB and NF 5.98 /
-5.80 / 6.25 dB at tt / slow / fast, 0.37-0.54 dB and 0.14-0.15 dB from the capacitance-only figures (targets 1
-dB and 0.5 dB), every locked RF row met; the core as first drawn (3cc56dc) lost 7.0-8.7 dB of gain there.
-Magic's extraction uses the kit's nominal sheet and via values; doc/layout.md counts the high values by hand.
+**The wires' resistance** (`make rc`, runs/rc.md, commit f5cc4ab, every cell drawn; not in CI, which extracts
+capacitance only): on Magic's RC extraction of all three cells the gain reads 12.72 / 9.79 / 12.86 dB and NF
+6.06 / 5.88 / 6.33 dB at tt / slow / fast, 0.55-0.72 dB and 0.20-0.21 dB from the capacitance-only figures
+(targets 1 dB and 0.5 dB), every locked RF row met; the core alone on RC (84d5ee1) lost 0.37-0.54 dB, the core
+as first drawn (3cc56dc) 7.0-8.7 dB. Magic's extraction uses the kit's nominal sheet and via values;
+doc/layout.md counts the high values by hand. The macro's straps enter as capacitance only.
 
 **The model** (`model` bench, same CI run) is fitted at 2.44 GHz from the blocks, so its gain agrees there by
 construction (0.004 / 0.005 / 0.006 dB at tt / slow / fast, VDDC a fitted port); the gate bias line VG is a
-fitted node, not an AC ground. It reads IIP3 -2.40 / -6.00 / +1.06 dBm at tt / slow / fast with two tones of
+fitted node, not an AC ground. It reads IIP3 -2.45 / -6.01 / +0.99 dBm at tt / slow / fast with two tones of
 -40 dBm each at 2.43 and 2.45 GHz; the `iip3` row (at least -18 dBm) keeps 12 dB of margin at slow. Its planted
 fault is a slip in the model itself: `model_dot`, the secondary's dot reversed in the Verilog-A, fails
-`model_gain` at every corner. The transistors' own two tones and compression (runs/two-tone.md) are of an
-earlier core, before the supply leads, CDEC and the RF card (IIP3 -2.12 / -5.62 / +0.49 dBm then, the model 1.0-1.2
-dB above them; input P1dB -6.61 dBm at tt), and were not rerun on this core.
+`model_gain` at every corner. The transistors' own two tones and compression are in runs/two-tone.md.
 
 ## Pins and codes
 
@@ -189,7 +197,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 run` on each configuration in signoff/. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
 that everything that failed stands in signoff/pending, the one list of unmet rows and unbuilt parts, which CI
 prints. It also needs xschem, Magic, ngspice 45, OpenVAF, tclsh with tcllib, make and the IHP SG13G2 kit under
-$PDK_ROOT; `make layout-picture` needs the klayout module of $PYTHON_EXE; `make datasheet` needs gnuplot (it
+$PDK_ROOT; `make layout` (gate_feed's nSD layer, added to Magic's GDS) and `make layout-picture` need the klayout module of $PYTHON_EXE (else python3); `make datasheet` needs gnuplot (it
 installs Debian's gnuplot-nox with apt-get where gnuplot is missing).
 
 ## Files

@@ -72,9 +72,8 @@ pads NR, VG, NN, PB, VDDB sit on the left edge (Metal3 and Metal4), facing the c
 
 Its own rows (signoff/cgm_bias.toml, bench rb_codes: the extracted cell alone, EN high, 8 uA into NR, R_B read
 at all 16 codes): the largest step of 1/R_B between adjacent codes at most 3.85 % and the smallest at least
-1.35 % (gm goes as R_B^-0.754 to -0.777, so these are the gm rows' 3 % and 1 %). Helper runs while drawing it
-(`signoff run signoff/cgm_bias.toml`): largest 3.678 / 3.656 / 3.722 %, smallest 2.957 / 2.940 / 2.902 % at tt /
-slow / fast; the largest keeps 0.13 % of margin at fast. Its layout fault, `cgm_bias_switch_node` (MB1's odd
+1.35 % (gm goes as R_B^-0.754 to -0.777, so these are the gm rows' 3 % and 1 %). The CI run of da554ab read
+the largest 3.656-3.722 % and the smallest 2.902-2.957 % over the three corners; the largest keeps 0.13 % of margin at fast. Its layout fault, `cgm_bias_switch_node` (MB1's odd
 stripes on NE instead of ND), is caught by LVS; `startup_cut` and `wake_no_rearm` (signoff/thaboost.toml) are
 slips in this script too (doc/failures.md item 65).
 
@@ -88,7 +87,7 @@ VSS; Magic's GDS lacks the resistor's EXTBlock (a mask hint in the script) and n
 KLayout's Python module). Resistance on Magic's RC extraction: about 0.13 ohm from the RFIN pad to C_C, 0.02 ohm
 from C_C to the G pad. Its own row (signoff/gate_feed.toml, bench feed): R_G at DC from VG to G, 19-75 kohm
 (the lower end keeps R_G's noise negligible, the upper keeps R_G C_C under 83 ns); 37.56 / 52.15 / 24.68 kohm at
-tt / slow / fast in the run made while drawing it. Its layout fault, `gate_feed_cm_floating` (C_M's strap to VSS
+tt / slow / fast (CI of da554ab). Its layout fault, `gate_feed_cm_floating` (C_M's strap to VSS
 drawn 0.5 um short), is caught by LVS.
 
 ## The drawn core (lna_core)
@@ -106,17 +105,18 @@ core proper is the right third.
 
 ## Sign-off
 
-`signoff run signoff/lna_core.toml` in the CI run of a clean clone of commit cb66294 (2026-12-24):
+`signoff run` of each drawn configuration in the CI run of a clean clone of commit da554ab (2026-12-24):
 
-| check | result |
-|---|---|
-| verdict | SIGNOFF PASS (lock, pex, lvs, spec, drc, faults passed; lef, rebuilt, goals not applicable) |
-| DRC (KLayout, the kit's deck; density and antenna rules not run) | 0 errors |
-| LVS (Netgen, against xschem/lna_core.sch) | match |
-| extraction (Magic, capacitance only) | 808 fF of wiring capacitance |
-| area | 52051 um^2 (323.7 um x 160.8 um) |
-| load_f0 (code 3, bench coil and mixer; 2.317-2.525 GHz) | 2.324 / 2.411 / 2.508 GHz at slow / tt / fast |
-| layout fault replica_drain_on_out | caught by lvs |
+| check | lna_core | cgm_bias | gate_feed | thaboost_ic |
+|---|---|---|---|---|
+| verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
+| DRC (KLayout, the kit's deck; density and antenna rules not run) | 0 errors | 0 errors | 0 errors | 0 errors |
+| LVS (Netgen) | match (xschem/lna_core.sch) | match (xschem/cgm_bias.sch) | match (xschem/gate_feed.sch) | match (netlist/thaboost_ic.spice) |
+| wiring capacitance (Magic, capacitance only) | 808 fF | 468 fF | 34 fF | 1345 fF |
+| area | 52051 um^2 | 3690 um^2 | 2051 um^2 | 63934 um^2 |
+| LEF | - | - | - | passed (size, pins on their own nets, all metal covered) |
+| own rows, slow / tt / fast | load_f0 2.324 / 2.411 / 2.508 GHz (2.317-2.525) | rb_step_max 3.656-3.722 % (at most 3.85); rb_step_min 2.902-2.957 % (at least 1.35) | rg_dc 52.15 / 37.56 / 24.68 kohm (19-75) | ic_gain 10.35 / 13.44 / 13.42 dB (at least 8) |
+| layout fault | replica_drain_on_out: caught by lvs | cgm_bias_switch_node: caught by lvs | gate_feed_cm_floating: caught by lvs | ic_bias_straps_crossed: caught by lvs |
 
 ## Floor plan
 

@@ -40,7 +40,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | R-11 | the trim depends on the bench transformer's DC resistance | the datasheet's trim paragraph (production trims with the real transformer attached) and its table; runs/crossings.md part 7: the gm bench at tt with the secondary's series R at 0.5-1.5 x 17.1 ohm (`xfmr_rsec_scale`, benches/passives.spice) | recorded: untrimmed gm 3.427 / 3.374 / 3.323 / 3.274 / 3.227 mS at 0.5 / 0.75 / 1 / 1.25 / 1.5 x, about 1.5 % per 4.3 ohm; trimmed with that transformer 3.333 / 3.374 / 3.323 / 3.348 / 3.299 mS (codes 7, 8, 8, 9, 9) |
 | R-12 | tune_bank's off-node note held for small signals only | xschem/tune_bank.sch's note: the off node self-biases under a large swing at OUT (hand runs at tt, schematic: +2 mV at 0.13 V peak to +0.47 V at 0.87 V peak) and recovers over about 100 us | mended (the note) |
 | R-13 | stability shown at the design code only | runs/crossings.md part 6: stab at tuning codes 0-7 at tt, slow and fast, trim codes 0 and 15, and fast at code 0 up to 30 GHz; the stab bench now prints f_mu_min_ghz and k_ge1_to_ghz (meas::k_holds_to, tests) | recorded (the record at 84d5ee1's cells: redrawn core, supply leads, RF card, four replica instances): least K at code 0: 1.192 / 1.207 / 1.181 at tt / slow / fast (mu 1.0023-1.0028), all at 10 GHz, the sweep's top; codes 1-7 read 1.61-5.63, trim codes 0 and 15 2.40-3.42. At code 0 every bank switch is off, so the load tank has no switch loss and OUT is nearly lossless at 10 GHz (abs(S22) near 1), and Cgd feeds it back to the driven gate: K falls towards 1 as the output's loss vanishes. At fast and code 0, K stays at 1 or more up to 30 GHz, its least 1.004 at 17.3 GHz (abs(Delta) 0.993), where the bench models' winding resonances (10 and 15 GHz) no longer stand for real coils; the first drawn core on ideal rails fell under 1 at 26.3 GHz (doc/design.md section 11) |
-| R-14 | the production trim cannot be done from the IP's pins | the `gm` bench's search picks the code whose I(VDDC) at 27 C and 1.20 / 0.30 V is nearest 164.99 uA, the typical part's current at code 8 with every cell drawn (benches/gm.spice names the run); meas::trim_pick and post.tcl's gm branch tested on a known answer, ties in both orders, targets below and above every code, missing and garbled tables (tests/run.tcl); the README and datasheet give the target and the tester's procedure | covered: `gm_trimmed` (3.33 mS +-6 %) on 30 samples at every corner; hand runs `signoff sim ... gm --samples 30` with every cell drawn read 3.360-3.504 mS at fast and 3.244-3.337 mS at slow; the fast margin is thin (doc/failures.md item 66) |
+| R-14 | the production trim cannot be done from the IP's pins | the `gm` bench's search picks the code whose I(VDDC) at 27 C and 1.20 / 0.30 V is nearest 164.99 uA, the typical part's current at code 8 with every cell drawn (benches/gm.spice names the run); meas::trim_pick and post.tcl's gm branch tested on a known answer, ties in both orders, targets below and above every code, missing and garbled tables (tests/run.tcl); the README and datasheet give the target and the tester's procedure | covered: `gm_trimmed` (3.33 mS +-6 %) on 30 samples at every corner, met in the CI run of da554ab (every cell drawn): 3.275-3.344 / 3.244-3.337 / 3.360-3.504 mS at tt / slow / fast; the fast margin is thin, 0.75 % (doc/failures.md item 66) |
 | R-15 | nothing in the IP decoupled VDDC, the tank's RF return | CDEC in lna_core (cap_cmim 25 um x 25 um, m 48, 45.9 pF, no series resistor), drawn beside C_LF with its bottom plates on one Metal5 plane; every bench feeds both rails through 1 nH and 0.5 ohm (benches/drive.spice), the model's deck too; the project's row `gain_oob` on the rf bench's 0.1-10 GHz sweep at every corner; the sizing table in doc/design.md section 14 | covered: `gain_oob` -11.2 / -9.4 / -9.8 dB at tt / slow / fast (CI of cb66294) |
 | R-16 | M1 was simulated on the DC card | M1 as sg13_lv_rf_nmos with rfmode=1 in xschem/lna_core.sch; signoff gives each of the 16 extracted fingers the card (runs/rc.md's run notes count them in each run's cells.spice) | covered: every row of signoff/thaboost.toml runs with the card |
 | R-17 | the drawn core lost 8.7 dB of gain to its wires | the core redrawn for resistance (doc/layout.md); `make rc` (runs/rc.tcl, runs/rc.md): rf and stab at tt, slow and fast with C only and with RC, today's core (3cc56dc) first | recorded: the redrawn core (84d5ee1) loses 0.37-0.54 dB of gain and 0.14-0.15 dB of NF to its wires, every locked RF row met on RC; the landed core lost 7.0-8.7 dB and 3.1-3.7 dB. CI keeps C only |
