@@ -404,3 +404,10 @@ from the schematic (no layout exists yet) unless marked otherwise.
     64. Fix: that deck carries `rshunt=1e12` (1 pA at 1 V, nothing against its uA and the fitted admittances);
     the model bench then reads IIP3 -2.45 / -6.01 / +0.99 dBm and a gain error of 0.004 / 0.005 / 0.006 dB at tt /
     slow / fast (`signoff sim`, hand runs).
+70. **Recorded runs at slow still lose samples to the operating point (item 64, open).** `make spread` with every
+    cell drawn lost one run each of slow samples 6, 8, 13 and 25 (at code 8 for samples 6 and 25, at the searched
+    code for 8 and 13): 'Transient op failed, timestep too small', as in item 64. Hand runs of the two code-8 decks:
+    `.option rshunt=1e12` without `noopiter` converged both (gain 10.33 and 10.60 dB, NF 5.67 and 5.58 dB), with
+    `noopiter` it did not (one failed, one ran past 600 s). Not adopted: the rf and stab decks start with gmin
+    stepping because the CI's stab deck at slow failed without it, and the setting has not been tried on every CI
+    and test deck; signoff/pending `rf-op-slow` stays.
