@@ -113,7 +113,7 @@ crossings, with either rail first, at trim codes 0 and 15; the code sweep, codes
 the MIM's extremes with `gain_oob` at most -4.35 dB; the power-down with EN low through the ramp and EN high
 before the rails; stability at every tuning code and trim codes 0 and 15, least K 1.18 at code 0 at fast; the
 trim against the secondary's DC resistance, picked by gm then), runs/rc.md (`make rc`, below), runs/spread.md
-(`make spread`, cc8599c's cells, every cell drawn: gain, NF and S11 over 30 samples a corner at trim code 8 and at
+(`make spread`, da554ab's cells, every cell drawn: gain, NF and S11 over 30 samples a corner at trim code 8 and at
 the searched code; gain 9.69-13.65 dB, NF 5.44-6.34 dB, S11 -16.44 to -13.05 dB over all, every locked RF row
 met; four slow samples (6, 8, 13, 25) lost a run to an operating point that ngspice did not find, item 64),
 runs/sweeps.md (`make sweeps`, 84d5ee1's cells: NF 5.35 dB at -20 C to 6.41 dB at 85 C, tt),
@@ -133,7 +133,7 @@ construction (0.004 / 0.005 / 0.006 dB at tt / slow / fast, VDDC a fitted port);
 fitted node, not an AC ground. It reads IIP3 -2.45 / -6.01 / +0.99 dBm at tt / slow / fast with two tones of
 -40 dBm each at 2.43 and 2.45 GHz; the `iip3` row (at least -18 dBm) keeps 12 dB of margin at slow. Its planted
 fault is a slip in the model itself: `model_dot`, the secondary's dot reversed in the Verilog-A, fails
-`model_gain` at every corner. The transistors' own two tones (runs/two-tone.md, `make two-tone` on cc8599c's
+`model_gain` at every corner. The transistors' own two tones (runs/two-tone.md, `make two-tone` on da554ab's
 cells, every cell drawn, 41 runs, none failed): IIP3 -3.45 / -6.76 / +0.12 dBm at tt / slow / fast at -40 dBm per
 tone, IM3 slopes 2.92-2.95 dB/dB, so the model reads 0.75-1.0 dB above the transistors; no input P1dB inside the
 devices' rating at tt and slow (the gain stays within 1 dB up to -6 and -4 dBm, where OUT's swing reaches the
