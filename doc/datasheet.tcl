@@ -206,7 +206,7 @@ proc ds::row_status {report name stretch} {
     set spec [dict get $report checks spec]
     if {$stretch} {
         foreach note [dict get $spec notes] {
-            if {[regexp "^stretch row $name, (\\S+)" $note -> word]} { return "stretch, $word" }
+            if {[regexp "^stretch row $name, (\[a-z\]+)" $note -> word]} { return "stretch, $word" }
         }
         error "report.json: no note on the stretch row $name"
     }
@@ -811,7 +811,7 @@ if {$sptab eq ""} {
     w "- Gain, NF and S11 over mismatch: not recorded on this commit (runs/spread.csv is not there)."
 } else {
     w "- Gain, NF and S11 at 2.44 GHz over 30 fixed-seed mismatch samples a corner (runs/spread.md, \`make spread\`;"
-    w "  lna_core extracted), least .. greatest over the samples, at trim code 8 and at each sample's own searched"
+    w "  the cells drawn at its commit extracted), least .. greatest over the samples, at trim code 8 and at each sample's own searched"
     w "  code; the typical figures are the table's:"
     w ""
     w "  | corner | gain dB, code 8 | gain dB, searched | NF dB, code 8 | NF dB, searched | S11 dB, code 8 | S11 dB, searched | samples |"

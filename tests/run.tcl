@@ -1220,6 +1220,12 @@ foreach {name row st want} {pass gain 0 met fail iip3 0 "failed: no bench" stret
 }
 raises ds_status_missing { ds::row_status $rep nf 0 }
 raises ds_status_stretch_missing { ds::row_status $rep power_core 1 }
+# the note as signoff writes it when every cell is extracted: "missed:" and "met:" with no "on the schematic"
+set rep2 [dict create checks [dict create spec [dict create items {} notes [list "stretch row nf_typ, missed: 5.84 dB (at most 5.5) at tt" "stretch row power_core, met: 49.5 uW (at most 50) at tt"]]]]
+foreach {name row want} {extracted_missed nf_typ "stretch, missed" extracted_met power_core "stretch, met"} {
+    set got [ds::row_status $rep2 $row 1]
+    if {$got eq $want} { pass ds_status_$name } else { fail ds_status_$name "got '$got'" }
+}
 # the recorded CSVs: absent is "", a wrong header or field count fails
 if {[ds::csv_read [file join $d none.csv] {a b}] eq ""} { pass ds_csv_absent } else { fail ds_csv_absent "not empty" }
 wfile [file join $d r.csv] "a,b\n1,2\n"
