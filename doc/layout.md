@@ -84,7 +84,7 @@ pad on the left edge; its Metal5 bottom plate (RFIN) drawn out below it as a str
 arrays to TopMetal2, which runs over C_M (18.2 um, top plate RFIN) to the RFIN pad at the right edge; C_M's
 bottom plate into the VSS strip. R_G is one rhigh bar (0.5 x 11.5 um, bar 0) right of C_C, its guard ring to
 VSS; Magic's GDS lacks the resistor's EXTBlock (a mask hint in the script) and nSD (added after `gds write` with
-KLayout's Python module). Resistance on Magic's RC extraction: about 0.13 ohm from the RFIN pad to C_C, 0.02 ohm
+KLayout's Python module). Resistance on Magic's RC extraction, read by hand while drawing it (not recorded in runs/): about 0.13 ohm from the RFIN pad to C_C, 0.02 ohm
 from C_C to the G pad. Its own row (signoff/gate_feed.toml, bench feed): R_G at DC from VG to G, 19-75 kohm
 (the lower end keeps R_G's noise negligible, the upper keeps R_G C_C under 83 ns); 37.56 / 52.15 / 24.68 kohm at
 tt / slow / fast (CI of da554ab). Its layout fault, `gate_feed_cm_floating` (C_M's strap to VSS
