@@ -149,8 +149,8 @@ T2 T1 T0 EN VSS, where S is M1's source, the transformer secondary's hot end. Th
 core's own pads inside the outline, where the coils and the supply join on top metal.
 
 - **Tuning code B2 B1 B0** (static, VDDB levels): sets the load's four banks and the secondary's bank together;
-  code 3 is the design code at tt. Each code step moves the load tank by 1.9-2.5% (runs/crossings.md, code
-  sweep).
+  code 3 is the design code at tt. Each code step lowers the load tank's f0 by 1.5-2.4 %, less at the higher
+  codes: 1.9-2.4 % from code 0 to 4, 1.5-1.9 % from 4 to 7 (runs/crossings.md, code sweep).
 - **Bias trim code T3 T2 T1 T0** (static, VDDB levels): R_B (xschem/rb_trim.sch inside cgm_bias) is a chain of
   eight rppd segments, all W 4u, shorted by seven nMOS switches: each of T2 T1 T0 drives two switches, one in
   each of two sub-chains, and T3's one switch shorts the second sub-chain with its fixed segment, so codes 0-7
