@@ -54,8 +54,9 @@ core's own pads inside the outline, where the load coil, the core rail and the t
 
 **Tuning code B2..B0**: code 3 is the design code (the load tank at 2.44 GHz at tt); a higher code adds
 capacitance and lowers both tanks, each step 1.5-2.4 % of f0, less at the higher codes: 1.9-2.4 % from code 0
-to 4, 1.5-1.9 % from 4 to 7 (runs/crossings.md, code sweep). Codes 0-7 reach 2.36-2.48 GHz at both MIM
-extremes; a part is set to the code that brings its tank to the carrier.
+to 4, 1.5-1.9 % from 4 to 7. Codes 0-7 reach 2.36-2.48 GHz at both MIM extremes (both from runs/crossings.md,
+code sweep, on 84d5ee1's cells: lna_core extracted with capacitance only, cgm_bias and gate_feed schematic). A
+part is set to the code that brings its tank to the carrier.
 
 **Trim code T3..T0**: code 8 is the untrimmed centre; a higher code shorts more of R_B's rppd chain (two
 slopes: codes 0-7 step by both chains, codes 8-15 by one), lowers R_B and raises gm. The gm bench's search
