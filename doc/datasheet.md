@@ -144,6 +144,7 @@ row's limit (negative: unmet). Run folders are under build/signoff/thaboost of a
 Open items of the project (signoff/pending), printed as they stand:
 
 - `rf-op-slow`: with M1 on the kit's RF card (pspnqs103va) ngspice's operating point can end in NaN: rf and stab now start with gmin stepping, with which every CI deck converges, but 3 of 45 test decks (slow, trim codes 8-15, mismatch samples) still fail, and runs/spread.md misses slow samples 6, 8, 13 and 25 (every cell drawn); 1 Tohm shunts without gmin stepping first converged two of them by hand, not yet tried on every deck; doc/failures.md items 64 and 70
+- `tran-time`: the tran bench (1.0 us at 4.1 ps, 244k steps) ran past signoff's 30-minute time-out at tt and slow in CI of b5a96ca on a slower machine, so function_tt and function were not measured there (fast met, 13.494 dB); on da554ab's CI machine both were met (13.421 dB at tt, 10.283 dB at slow); doc/failures.md item 71
 
 ## Recorded runs outside CI
 
