@@ -1,7 +1,7 @@
 # thaboost: build and check.
 #   make                  netlist the xschem cells, draw the core, run every bench but tran at the typical corner (side
 #                         by side, no mismatch samples) and print the tables
-#   make typ-tran         the tran bench at the typical corner (a 0.2 us ramp and 1.0 us in all at 1/100 of a period)
+#   make typ-tran         the tran bench at the typical corner (1.0 us of soft start, then the tone 60 ns at 1/100 of a period)
 #   make sim BENCH=rf CORNER=tt   one bench at one corner
 #   make test             the project's own tests (measurement code, dead-bias cases)
 #   make layout           draw the cells (layout/CELL.tcl, Magic in batch): build/layout/CELL.gds
@@ -29,7 +29,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS   := lna_core cgm_bias gate_feed
 BENCHES := rf stab gm startup tran model wake
 # `make` runs these (about a minute on 8 cores once the core is drawn); the tran bench, the whole LNA from the
-# supply ramp at 1/100 of a period (244k steps), the longest bench: `make typ-tran`
+# supply ramp and then 60 ns of tone at 1/100 of a period (15k steps, about 2.5 minutes), the longest: `make typ-tran`
 TYP_BENCHES := $(filter-out tran,$(BENCHES))
 CONFIG  := signoff/thaboost.toml
 BENCH   ?= rf

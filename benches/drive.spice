@@ -1,10 +1,21 @@
 * thaboost drive: the pins as on the board
 * (included after netlist/thaboost.spice by every deck and model/fit.tcl; a later .param of a name wins)
 * rails: ramp = 0 holds them at full, ramp = 1 ramps each from 0 in {tramp} after {tdb} / {tdc};
-* i(vvddb), i(vvddc) read at the board's source
-.param ramp=0 tramp=1u tdb=0 tdc=0
+* i(vvddb), i(vvddc) read at the board's source.
+* soft = 1 instead brings both up together from 0 as 1 - exp(-t/{tsoft}), a regulator's soft start: the rails
+* follow an RC at the board, so the ramp also runs in ngspice's transient operating point (optran), where a
+* PWL source holds its t = 0 value (the tran bench)
+.param ramp=0 tramp=1u tdb=0 tdc=0 soft=0 tsoft=50n
+.if (soft == 0)
 vvddb VDDB_BRD 0 pwl(0 {(1-ramp)*vdd} {tramp} {vdd}) td={tdb}
 vvddc VDDC_BRD 0 pwl(0 {(1-ramp)*vcore} {tramp} {vcore}) td={tdc}
+.else
+vsoft nsoft_s 0 dc 1
+rsoft nsoft_s nsoft {tsoft/1n}
+csoft nsoft 0 1n
+evddb VDDB_BRD 0 nsoft 0 {vdd}
+evddc VDDC_BRD 0 nsoft 0 {vcore}
+.endif
 * supply leads: the board's ideal rail to each pin through a bond wire and its pad, 1 nH and 0.5 ohm (design
 * review R-15: the tank's RF return through VDDC is the IP's own decoupling, not an ideal source); model/fit.tcl
 * feeds the model through leads of these values

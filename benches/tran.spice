@@ -1,15 +1,17 @@
 thaboost tran: the whole LNA from a supply ramp, a -40 dBm 2.44 GHz tone through 50 ohm, tuning code 3, trim code {trim} (8)
 * Figure (benches/lib/post.tcl tran): gain_db = 20 log of the 2.44 GHz Fourier amplitudes of v(OUT) over
 * v(RFIN) over the last 40 periods (16.4 ns), refused if it moves by more than 0.2 dB from the 40 before.
-* Rails ramp in 0.2 us; the run ends 0.8 us later. At slow the gain is still rising 0.4 us after the ramp (the
-* bias settling from the start-up, a time constant of about 60 ns): a hand run of this deck to 1.2 us read 10.129
-* dB over the window ending at 0.6 us, 10.299 at 0.8 us, 10.3068 at 1.0 us and 10.3072 at 1.2 us. A gain still
-* moving fast shows as a difference of the two windows and voids the figure; a slow drift does not. The step is held at 1/100 of a period: with the gear
-* integration the configuration sets, a 1/40 step read the gain 0.5 dB high on a stand-in of the core (1/80:
-* +0.1 dB, 1/160: -0.03 dB against the .ac gain plus the tone's +0.08 dB of expansion). The cost goes with the
-* number of steps: 244k here against 488k for the earlier schedule (a 1 us ramp, 2 us in all), which read
-* 13.445 / 10.311 / 13.522 dB at tt / slow / fast in the CI run of cb66294 (doc/failures.md item 68). Only the
-* last 85 periods are written.
+* Two parts, one run. The rails come up from 0 with a 50 ns soft start (benches/drive.spice, soft = 1) in
+* ngspice's transient operating point (optran: no Newton start, no gmin or source stepping), 1.0 us at up to
+* 1 ns a step; the tone then starts from the state the ramp left, and the transient runs 60 ns at 1/100 of a
+* period. At slow the bias settles with a time constant of about 60 ns: 0.6 us of ramp read 10.2495 dB there
+* against 10.2824 after 1.0 us. The step is held at 1/100 of a period: with the gear integration the
+* configuration sets, a 1/40 step read the gain 0.5 dB high on a stand-in of the core (1/80: +0.1 dB, 1/160:
+* -0.03 dB against the .ac gain plus the tone's +0.08 dB of expansion). 15k steps here against 244k for a
+* single transient of 1.0 us at that step with the tone from the start (doc/failures.md items 68, 71), which
+* read 13.421 / 10.283 / 13.494 dB at tt / slow / fast in CI of da554ab; this deck read 13.4202 / 10.2824 /
+* 13.4953 dB (`signoff sim` at each corner, three at a time, every cell extracted with capacitance only, 135-146 s
+* each). Only the last 85 periods are written.
 * tests/cases/fourier_rc.spice reads a known gain through the same measurement.
 .include ../netlist/thaboost.spice
 .include passives.spice
@@ -19,7 +21,7 @@ xmix OUT 0 mixer
 
 * rails, tuning code, trim code and EN (benches/drive.spice: code 3, trim code 8, EN tied to VDDB)
 .include drive.spice
-.param ramp=1 tramp=0.2u
+.param soft=1 tsoft=50n
 
 * -40 dBm available into 50 ohm: 6.3 mV EMF amplitude behind 50 ohm
 vs EMF 0 dc 0 sin(0 6.3m 2.44e9)
@@ -29,8 +31,10 @@ rs EMF RFIN 50
 set wr_singlescale
 set wr_vecnames
 save v(out) v(rfin)
-* 4.098 ps = 1/100 period; output from 1.0 us less 85 periods
-tran 4.098p 1.0u 0.965u 4.098p
+* the ramp: 1.0 us of transient operating point, steps up to 1 ns
+optran 0 0 0 1n 1u 0
+* the tone: 4.098 ps = 1/100 period; output from 60 ns less 85 periods
+tran 4.098p 60n 25.16n 4.098p
 wrdata tran_tran.txt v(out) v(rfin)
 .endc
 .end

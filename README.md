@@ -111,9 +111,7 @@ fitted at each corner from the extracted blocks by the `model` bench (doc/design
 - **signoff/pending** holds `rf-op-slow`: with M1 on the RF card ngspice's operating point can end in NaN; rf and
   stab start with gmin stepping, with which every CI deck converges, but recorded runs at slow at high trim codes
   can still lose a run (doc/failures.md item 64; the model's fit needed 1 Tohm shunts at slow once cgm_bias was
-  drawn, item 69). It holds `tran-time`: the tran bench's 244k steps sit near signoff's 30-minute time-out, and on
-  a slower machine CI left `function_tt` and `function` unmeasured (doc/failures.md item 71). Every part of the
-  specification is built.
+  drawn, item 69). Every part of the specification is built.
 
 Recorded runs outside CI, each on the commit its file names: runs/crossings.md (`make crossings`, 84d5ee1's
 cells, cgm_bias and gate_feed then schematic: 104 runs, none failed, no locked row missed in scope at the
@@ -190,7 +188,7 @@ core's own pads inside the outline, where the coils and the supply join on top m
 ## Use
 
     make                            # netlist the cells, draw the core, every bench but tran at tt side by side (no samples; about a minute)
-    make typ-tran                   # the tran bench at tt (a 0.2 us ramp, 1.0 us in all)
+    make typ-tran                   # the tran bench at tt (1.0 us of soft start, then 60 ns of tone)
     make sim BENCH=rf CORNER=tt     # one bench at one corner
     make layout                     # draw the cells and the macro: build/layout/CELL.gds, thaboost_ic.gds and .lef (Magic in batch)
     make layout-picture             # doc/layout.png (the core) and doc/layout_ic.png (the macro)

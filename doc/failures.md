@@ -411,13 +411,17 @@ from the schematic (no layout exists yet) unless marked otherwise.
     `noopiter` it did not (one failed, one ran past 600 s). Not adopted: the rf and stab decks start with gmin
     stepping because the CI's stab deck at slow failed without it, and the setting has not been tried on every CI
     and test deck; signoff/pending `rf-op-slow` stays.
-71. **On a slower machine CI's tran bench ran past signoff's 30 minutes (open).** Two CI runs on one machine, of
+71. **On a slower machine CI's tran bench ran past signoff's 30 minutes.** Two CI runs on one machine, of
     8d7b0d4 and of b5a96ca (cells and benches as at da554ab), left `function_tt` and `function` unmeasured:
     ngspice had not finished the tran bench (244k steps of 4.1 ps, item 68) after 30 minutes at tt and slow in
     the second run, and at all three corners in the first; fast finished in the second at 13.494 dB. There
     `signoff sim signoff/thaboost.toml tran` took 1517 s at tt alone (13.421 dB, met), 1749 s at fast beside one
-    other run (13.494 dB) and ran past 1800 s at slow beside it; the two-tone bench at fast took 228 s alone
-    against the 168 s of runs/two-tone.md, three at a time. The same cells' CI on the machine of da554ab
-    measured both rows in 20 minutes all told. Cause: the bench's length sits near the time-out, with no margin
-    for a slower machine. Not fixed: a shorter run reads slow's gain low while its bias settles (item 68), so
-    the fix is a bench change still to be made and checked at slow; signoff/pending `tran-time`.
+    other run (13.494 dB) and ran past 1800 s at slow beside it. The same cells' CI on the machine of da554ab
+    measured both rows in 20 minutes all told. Cause: one transient held every step of the 1.0 us at 1/100 of
+    a period, though only the last 85 periods need it; ngspice's maximum step is one for the whole run. Fix: the
+    ramp runs as ngspice's transient operating point (`optran`, 1.0 us at up to 1 ns a step), and the tone's
+    transient starts from the state it leaves and runs 60 ns at 1/100 of a period (15k steps). optran holds a
+    PWL source at its t = 0 value, so the rails come up by a 50 ns soft start from an RC at the board
+    (benches/drive.spice, soft = 1). `signoff sim` at tt / slow / fast, three at a time, every cell extracted:
+    13.4202 / 10.2824 / 13.4953 dB in 146 / 140 / 135 s; 0.6 us of ramp read slow 10.2495 dB (hand run), still
+    settling.
