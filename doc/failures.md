@@ -424,4 +424,5 @@ from the schematic (no layout exists yet) unless marked otherwise.
     PWL source at its t = 0 value, so the rails come up by a 50 ns soft start from an RC at the board
     (benches/drive.spice, soft = 1). `signoff sim` at tt / slow / fast, three at a time, every cell extracted:
     13.4202 / 10.2824 / 13.4953 dB in 146 / 140 / 135 s; 0.6 us of ramp read slow 10.2495 dB (hand run), still
-    settling.
+    settling. CI of 620c6c6 on the slower machine: the same three figures, every configuration signed off, 21
+    minutes in all.
