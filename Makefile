@@ -29,7 +29,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS   := lna_core cgm_bias gate_feed
 BENCHES := rf stab gm startup tran model wake
 # `make` runs these (about a minute on 8 cores once the core is drawn); the tran bench, the whole LNA from the
-# supply ramp and then 60 ns of tone at 1/100 of a period (15k steps, about 2.5 minutes), the longest: `make typ-tran`
+# supply ramp and then 60 ns of tone at 1/100 of a period (15k steps; 146 s at tt, 620c6c6), the longest: `make typ-tran`
 TYP_BENCHES := $(filter-out tran,$(BENCHES))
 CONFIG  := signoff/thaboost.toml
 BENCH   ?= rf

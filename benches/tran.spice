@@ -11,7 +11,8 @@ thaboost tran: the whole LNA from a supply ramp, a -40 dBm 2.44 GHz tone through
 * single transient of 1.0 us at that step with the tone from the start (doc/failures.md items 68, 71), which
 * read 13.421 / 10.283 / 13.494 dB at tt / slow / fast in CI of da554ab; this deck read 13.4202 / 10.2824 /
 * 13.4953 dB (`signoff sim` at each corner, three at a time, every cell extracted with capacitance only, 135-146 s
-* each). Only the last 85 periods are written.
+* each). With VDDB held at 0 (a dead bias) the tt deck read -20.54 dB (hand run), so no dead circuit meets the
+* row's 8 dB. Only the last 85 periods are written.
 * tests/cases/fourier_rc.spice reads a known gain through the same measurement.
 .include ../netlist/thaboost.spice
 .include passives.spice

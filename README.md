@@ -124,7 +124,7 @@ runs/two-tone.md (`make two-tone`, below), runs/ic_wiring.md (`make ic-wiring`: 
 doc/design.md (contribution tables of the three-bit design, noise shares, the match against NF, the power-down,
 the four-bit trim and its pick at the pins, M1's RF card).
 
-**The wires' resistance** (`make rc`, runs/rc.md, commit f5cc4ab, every cell drawn; not in CI, which extracts
+**The wires' resistance** (`make rc`, runs/rc.md, commits f5cc4ab and 91eeb2b alike, every cell drawn; not in CI, which extracts
 capacitance only): on Magic's RC extraction of all three cells the gain reads 12.72 / 9.79 / 12.86 dB and NF
 6.06 / 5.88 / 6.33 dB at tt / slow / fast, 0.55-0.72 dB and 0.20-0.21 dB from the capacitance-only figures
 (targets 1 dB and 0.5 dB), every locked RF row met; the core alone on RC (84d5ee1) lost 0.37-0.54 dB, the core

@@ -32,7 +32,7 @@ and what does not is said), *owed* (not built yet; it stands in signoff/pending 
 | R-3 | DR-6 listed as open although gm is unaffected | the DR-6 line above, with the figures at three corners | closed: the key is out of signoff/pending |
 | R-4 | start-up shown only with both rails ramping together | runs/crossings.md part 2: VDDB first and VDDC first (10 us apart, and 1 ms apart after a full 1 ms ramp), 1 us and 1 ms ramps, slow and fast, trim codes 0 and 15 (codes 0 and 7 of the three-bit trim before this landing) | covered (recorded): every case starts and settles within 0.24 us of its last ramp's end, 0 after 1 ms ramps; levels 93.2 / 155.5 uA at slow and 176.8 / 288.3 uA at fast at trim codes 0 / 15, as with the rails together (the record at 84d5ee1's cells) |
 | R-5 | IM3 does not grow at 3 dB/dB at usable levels | the model bench states its levels (-40 and -30 dBm per tone) and prints the IM3 slope; `make two-tone` records both levels, the slope and P1dB on the extracted transistors (runs/two-tone.md) | covered: slopes 2.92-2.94 on the transistors and 2.96-3.02 on the model between -40 and -30 dBm, so IIP3 is quoted at -40 dBm. The review's slope (14.7 dB for 6 dB from -30 to -24 dBm, schematic) was not rerun in its own conditions; with signoff's gear integration at a coarse step the same kind of run reads a false IM3 floor and a slope of 1.8 (doc/failures.md item 42), which may be what it saw |
-| R-6 | `make` took 5.5 minutes | `make` runs the typical benches side by side with `--samples 0` and leaves the tran bench (146 s at tt in a `signoff sim` run, every cell extracted, since its ramp runs as ngspice's transient operating point, doc/failures.md item 71) to `make typ-tran`; CI keeps the 30 samples a corner and the tran bench at every corner | mended: 57 s on a fresh clone on 8 cores, netlist, layout and model included (`time make` at the landing that mended it; not timed again since the redrawn core, the supply leads and the RF card), the wake bench in the table |
+| R-6 | `make` took 5.5 minutes | `make` runs the typical benches side by side with `--samples 0` and leaves the tran bench (146 s at tt in a `signoff sim` run of 620c6c6's deck, every cell extracted, since its ramp runs as ngspice's transient operating point, doc/failures.md item 71) to `make typ-tran`; CI keeps the 30 samples a corner and the tran bench at every corner | mended: 57 s on a fresh clone on 8 cores, netlist, layout and model included (`time make` at the landing that mended it; not timed again since the redrawn core, the supply leads and the RF card), the wake bench in the table |
 | R-7 | the model's gate bias line was an ideal AC ground, and the planted rg_strap was caught by that simplification | VG a fitted node of model/thaboost_lna.va (its admittance at 2.44 GHz fitted from VG's port in the core's and the feed's matrices, vg0 behind it); tests/model.tcl (a known five-node network recovered, wrong-sign and missing VG entries refused) and tests/cases/model_equiv.spice (the compiled model against its equations with VG's branches); rg_strap rerun and taken out; [[fault]] `model_dot` (the secondary's dot reversed in the Verilog-A, `make model`) for `model_gain` | covered: VG fits to 188-439 uS and 75-82 fF (about 0.8 kohm at 2.44 GHz); rg_strap on a patched copy now reads gain_err 0.004-0.010 dB, so the model follows the transistors (doc/failures.md item 44); model_dot is caught in CI by model_gain (6.47-6.59 dB); the agreement at 2.44 GHz holds by construction, and the band (gain_err_band_db 0.013-0.018 dB) and the IIP3 against `make two-tone` (runs/two-tone.md) are the model's test (doc/design.md section 8) |
 | R-8 | matched fingers sit at diffusion edges | row A of layout/lna_core.tcl: M1's 16 fingers and the replica's four (two pairs, each on one drain stripe) on one diffusion of 28 gates at one pitch, isolation fingers MI1-MI4 (gates on VSS) between M1's nets and the replica's, dummies MDL and MDR at the ends, all in gm_mirror's schematic so that LVS matches them (doc/layout.md, floor plan); the layout fault replica_drain_on_out now plants its slip on that island | mended in the layout; the kit's model has no sa/sb, so no simulation shows the offset avoided (doc/layout.md says so); `replica-diffusion` is out of signoff/pending |
 | R-9 | the plan's trim range was infeasible | the four-bit two-slope chain rb_trim (architecture 5a; doc/design.md section 10); the gm bench's search over 16 codes in Gray order with read-back; rows `trim_lo`, `trim_hi`, `trim_step_max`, `trim_step_min` (tt) and `gm_trimmed` (3.33 mS +-6 %, 30 samples at every corner); tests/run.tcl `trim_*` and `gm_vccs` (16 codes: known best, ties both orders, both ends, missing, garbled, out of range) | covered: see the README's table of this landing's CI run; `trim-range` is out of signoff/pending |

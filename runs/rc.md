@@ -122,3 +122,31 @@ their layouts by Magic (RC: 2336 wire resistors); the benches hold tuning code 3
 | fast | mu min | 1.02 | 1.03 | +0.01 |  |  |
 
 Gain and NF on RC within the target at every corner. Every locked RF row met on RC at every corner.
+
+## 91eeb2b
+
+Commit 91eeb2b (tree clean) on 2026-12-25, by runs/rc.tcl: the cells drawn at that commit extracted from
+their layouts by Magic (RC: 2336 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
+
+| corner | figure | C | RC | RC - C | target | locked row on RC |
+|---|---|---|---|---|---|---|
+| tt | gain dB | 13.44 | 12.72 | -0.72 | within 1.0 dB | gain met (at least 8) |
+| tt | NF dB | 5.84 | 6.06 | +0.21 | within 0.5 dB | nf met (at most 7.5) |
+| tt | S11 dB | -15.25 | -15.82 | -0.57 |  | s11 met (at most -10) |
+| tt | f0 GHz | 2.421 | 2.421 | +0.000 |  |  |
+| tt | K min | 2.71 | 4.10 | +1.39 |  | stability met (at least 1) |
+| tt | mu min | 1.02 | 1.03 | +0.01 |  |  |
+| slow | gain dB | 10.35 | 9.79 | -0.55 | within 1.0 dB | gain met (at least 8) |
+| slow | NF dB | 5.67 | 5.88 | +0.21 | within 0.5 dB | nf met (at most 7.5) |
+| slow | S11 dB | -14.22 | -15.42 | -1.20 |  | s11 met (at most -10) |
+| slow | f0 GHz | 2.332 | 2.331 | -0.001 |  |  |
+| slow | K min | 3.34 | 4.98 | +1.64 |  | stability met (at least 1) |
+| slow | mu min | 1.02 | 1.03 | +0.01 |  |  |
+| fast | gain dB | 13.42 | 12.86 | -0.56 | within 1.0 dB | gain met (at least 8) |
+| fast | NF dB | 6.13 | 6.33 | +0.20 | within 0.5 dB | nf met (at most 7.5) |
+| fast | S11 dB | -14.17 | -13.91 | +0.27 |  | s11 met (at most -10) |
+| fast | f0 GHz | 2.522 | 2.521 | -0.001 |  |  |
+| fast | K min | 2.46 | 3.64 | +1.17 |  | stability met (at least 1) |
+| fast | mu min | 1.02 | 1.03 | +0.01 |  |  |
+
+Gain and NF on RC within the target at every corner. Every locked RF row met on RC at every corner.
