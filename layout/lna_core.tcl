@@ -609,7 +609,7 @@ proc island {base} {
     }
     R m3 $xg0 $gt0 $gx1 $gs1
     set e4 [list $xg0]
-    foreach xs [lsort -real $xxs] { lappend e4 [expr {$xs - 0.41}] [expr {$xs + 0.41}] }
+    foreach xs [lsort -real $xxs] { lappend e4 [expr {$xs - 0.43}] [expr {$xs + 0.43}] }
     lappend e4 $gx0
     foreach {a b} $e4 {
         R m4 $a $gt0 $b $gs1
@@ -692,10 +692,11 @@ proc island {base} {
     return $yo1
 }
 
-# Gaps around the given x positions, half-width hw plus 0.41u for the bands' stripes (hw 0): a flat list of
+# Gaps around the given x positions, half-width hw, or 0.43u for the bands' stripes (hw 0: a replica patch
+# keeps 0.28u from the band, M3.e/M4.e, and the next stripe's Via2 0.055u inside it, M3.c1): a flat list of
 # edges, with gaps that overlap or leave less than minseg between them merged into one.
 proc merge_gaps {xs hw {minseg 0}} {
-    if {$hw == 0} { set hw 0.41 }
+    if {$hw == 0} { set hw 0.43 }
     set out {}
     foreach x [lsort -real $xs] {
         set a [expr {$x - $hw}]; set b [expr {$x + $hw}]
@@ -709,12 +710,13 @@ proc merge_gaps {xs hw {minseg 0}} {
 }
 
 # A replica stripe's way out of M1's bands: Via2 onto a Metal3 patch in the band's gap (b0..b1), Via3, and a
-# Metal4 riser to its strap (s0..s1, above or below the row), Via3 down onto the strap.
+# Metal4 riser to its strap (s0..s1, above or below the row), Via3 down onto the strap. Patch and riser 0.3u
+# wide: 0.055u around the cuts (M3.c1, M4.c1).
 proc replica_tap {xs b0 b1 s0 s1} {
     R via2 [expr {$xs - 0.1}] $b0 [expr {$xs + 0.1}] $b1
-    R m3 [expr {$xs - 0.2}] $b0 [expr {$xs + 0.2}] $b1
+    R m3 [expr {$xs - 0.15}] $b0 [expr {$xs + 0.15}] $b1
     R via3 [expr {$xs - 0.1}] [expr {$b0 + 0.1}] [expr {$xs + 0.1}] [expr {$b1 - 0.1}]
-    R m4 [expr {$xs - 0.2}] [expr {min($b0, $s0)}] [expr {$xs + 0.2}] [expr {max($b1, $s1)}]
+    R m4 [expr {$xs - 0.15}] [expr {min($b0, $s0)}] [expr {$xs + 0.15}] [expr {max($b1, $s1)}]
     R via3 [expr {$xs - 0.1}] [expr {$s0 + 0.05}] [expr {$xs + 0.1}] [expr {$s1 - 0.05}]
 }
 
@@ -771,11 +773,11 @@ proc decap_array {x1 y0} {
     # the right edge: a TopMetal1 lane outside the last column, for TopVia2 under the right stripe
     R m6 [expr {$x1 - 0.8}] $cy0 [expr {$x1 + 1.1}] $cy1
     R via6 [expr {$x1 - 0.8}] [expr {$cy0 + 0.2}] [expr {$x1 + 1.1}] [expr {$cy1 - 0.2}]
-    # TopMetal2 in stripes of at most 30u (Slt.c.TM2), 2u apart over the unit columns' middles, each over a
-    # lane's TopVia2 (the one right of the last column on the edge lane)
+    # TopMetal2 in stripes of at most 30u (Slt.c.TM2), 5u apart over the unit columns' middles (TM2.bR: they
+    # run 159u), each over a lane's TopVia2 (the one right of the last column on the edge lane)
     for {set i 0} {$i < $nx} {incr i} {
-        set a [expr {$x0 + 0.6 + $i*$pu + $u/2.0 + 1.0}]
-        set b [expr {$i < $nx - 1 ? $a + $pu - 2.0 : $x1 + 1.1}]
+        set a [expr {$x0 + 0.6 + $i*$pu + $u/2.0 + 2.5}]
+        set b [expr {$i < $nx - 1 ? $a + $pu - 5.0 : $x1 + 1.1}]
         R m7 $a [expr {$y0 + 0.6}] $b [expr {$y0 + $wy - 0.6}]
     }
     return [expr {$x1 + 1.1}]

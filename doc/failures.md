@@ -300,10 +300,10 @@ from the schematic (no layout exists yet) unless marked otherwise.
     stripe vias on the island; the script draws Via1 and Metal2 on every stripe alike, upper or lower by net.
 57. **CDEC's TopMetal2 plane and the column failed Slt.c.TM2 and TM2.bR.** One TopMetal2 plane over the 214 um x
     160 um array is wider than the 30 um allowed without slits, and the column's TopMetal2, 2 um from it over
-    more than 50 um, needed 5 um (both lines wider than 2.5 um). Fix: TopMetal2 in stripes of 24.8 um, one over
-    each lane's TopVia2, and the array 3 um further left. A first cut of the stripes left the outer ones with no
-    TopVia2 under them, and VDDC's label would have sat on a floating stripe. Fix: a TopMetal1 lane outside the
-    last column with TopVia2 on it, under the right stripe.
+    more than 50 um, needed 5 um. Fix: TopMetal2 in stripes of at most 30 um, one over each lane's TopVia2
+    (5 um apart since item 72), and the array 3 um further left. A first cut of the stripes left the outer ones
+    with no TopVia2 under them, and VDDC's label would have sat on a floating stripe. Fix: a TopMetal1 lane
+    outside the last column with TopVia2 on it, under the right stripe.
 58. **OUT's and S's Metal5 at M1 failed M5.f.** The two planes sat 0.46 um apart, but a line wider than 5 um
     needs 0.6 um over a parallel run of 10 um. Fix: each plane drawn 0.08 um back from its band.
 59. **MD's source lost its rail.** LVS found VDDC's port short of one source or drain: VDDC's Metal4 trunk
@@ -426,3 +426,12 @@ from the schematic (no layout exists yet) unless marked otherwise.
     13.4202 / 10.2824 / 13.4953 dB in 146 / 140 / 135 s; 0.6 us of ramp read slow 10.2495 dB (hand run), still
     settling. CI of 620c6c6 on the slower machine: the same three figures, every configuration signed off, 21
     minutes in all.
+72. **The core broke M3.e, M4.e and TM2.bR, and signoff's DRC passed it.** On the GDS of fefb6a6: 8 places on
+    Metal3 and 12 on Metal4 where a replica patch or riser (0.4 um) stood 0.21 um from M1's OUT or S band or
+    from G's Metal4 strap (0.24 um needed beside a line wider than 0.39 um over more than 1 um), and CDEC's
+    seven TopMetal2 gaps, 2 um over 159 um between stripes 24.8 um wide (5 um needed beside a line wider than
+    5 um over more than 50 um). Cause: the gaps were sized for Mn.b alone, and the kit's deck reported none of
+    these (signoff's DRC: 0 errors; run_drc.py of the kit with its default rules, run by hand on that GDS: 0).
+    Fix (layout/lna_core.tcl): band gaps 0.43 um each side of a replica stripe and patches and risers 0.3 um
+    wide (0.28 um apart; the next stripe's Via2 keeps 0.055 um of Metal3 beyond it, M3.c1), and CDEC's
+    TopMetal2 stripes 21.8 um wide, 5 um apart.

@@ -124,8 +124,8 @@ From left to right and bottom to top:
 
 - **CDEC** (8 x 6 cap_cmim units of 25 um, 45.9 pF): the bottom plates sit on one Metal5 plane (VSS) that spans
   the whole array. TopMetal1 fills every lane between the units, which joins their top plates (VDDC). TopVia2
-  strips in the lanes lift VDDC to TopMetal2 stripes of at most 30 um (Slt.c.TM2). A TopMetal1 lane outside the
-  last column carries the right stripe, where VDDC is labelled.
+  strips in the lanes lift VDDC to TopMetal2 stripes of at most 30 um (Slt.c.TM2), 5 um apart as they run 159 um
+  (TM2.bR). A TopMetal1 lane outside the last column carries the right stripe, where VDDC is labelled.
 - **The column** (x -7.2 to -2 um): OUT on TopMetal1 and TopMetal2 between CDEC and the banks. TopVia1 drops
   onto the two load rows' OUT strips; a TopMetal1 bridge reaches C_LF's top plate; TopMetal2 runs on up to M1's
   drain. OUT is labelled on it, 5 um from VDDC's label, and VSS on the Metal5 bridge under it. Those three labels
