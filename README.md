@@ -124,9 +124,9 @@ runs/two-tone.md (`make two-tone`, below), runs/ic_wiring.md (`make ic-wiring`: 
 doc/design.md (contribution tables of the three-bit design, noise shares, the match against NF, the power-down,
 the four-bit trim and its pick at the pins, M1's RF card).
 
-**The wires' resistance** (`make rc`, runs/rc.md, commits f5cc4ab and 91eeb2b alike, every cell drawn; not in CI, which extracts
-capacitance only): on Magic's RC extraction of all three cells the gain reads 12.72 / 9.79 / 12.86 dB and NF
-6.06 / 5.88 / 6.33 dB at tt / slow / fast, 0.55-0.72 dB and 0.20-0.21 dB from the capacitance-only figures
+**The wires' resistance** (`make rc`, runs/rc.md, commit 396aaa6, every cell drawn; not in CI, which extracts
+capacitance only): on Magic's RC extraction of all three cells the gain reads 12.73 / 9.81 / 12.84 dB and NF
+6.05 / 5.88 / 6.32 dB at tt / slow / fast, 0.56-0.73 dB and 0.20-0.21 dB from the capacitance-only figures
 (targets 1 dB and 0.5 dB), every locked RF row met; the core alone on RC (84d5ee1) lost 0.37-0.54 dB, the core
 as first drawn (3cc56dc) 7.0-8.7 dB. Magic's extraction uses the kit's nominal sheet and via values;
 doc/layout.md counts the high values by hand. The macro's straps enter as capacitance only.

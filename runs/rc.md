@@ -150,3 +150,31 @@ their layouts by Magic (RC: 2336 wire resistors); the benches hold tuning code 3
 | fast | mu min | 1.02 | 1.03 | +0.01 |  |  |
 
 Gain and NF on RC within the target at every corner. Every locked RF row met on RC at every corner.
+
+## 396aaa6
+
+Commit 396aaa6 (tree clean) on 2026-12-25, by runs/rc.tcl: the cells drawn at that commit extracted from
+their layouts by Magic (RC: 2336 wire resistors); the benches hold tuning code 3, trim code 8, the supply leads, VDDC decap in the core: 48 cap_cmim units, and M1 on the RF card (rfmode=1 on 16 extracted fingers).
+
+| corner | figure | C | RC | RC - C | target | locked row on RC |
+|---|---|---|---|---|---|---|
+| tt | gain dB | 13.45 | 12.73 | -0.73 | within 1.0 dB | gain met (at least 8) |
+| tt | NF dB | 5.84 | 6.05 | +0.21 | within 0.5 dB | nf met (at most 7.5) |
+| tt | S11 dB | -15.32 | -15.87 | -0.55 |  | s11 met (at most -10) |
+| tt | f0 GHz | 2.422 | 2.421 | -0.001 |  |  |
+| tt | K min | 2.72 | 4.11 | +1.39 |  | stability met (at least 1) |
+| tt | mu min | 1.02 | 1.03 | +0.01 |  |  |
+| slow | gain dB | 10.37 | 9.81 | -0.56 | within 1.0 dB | gain met (at least 8) |
+| slow | NF dB | 5.66 | 5.88 | +0.21 | within 0.5 dB | nf met (at most 7.5) |
+| slow | S11 dB | -14.28 | -15.48 | -1.20 |  | s11 met (at most -10) |
+| slow | f0 GHz | 2.333 | 2.332 | -0.001 |  |  |
+| slow | K min | 3.35 | 4.99 | +1.64 |  | stability met (at least 1) |
+| slow | mu min | 1.02 | 1.03 | +0.01 |  |  |
+| fast | gain dB | 13.40 | 12.84 | -0.56 | within 1.0 dB | gain met (at least 8) |
+| fast | NF dB | 6.12 | 6.32 | +0.20 | within 0.5 dB | nf met (at most 7.5) |
+| fast | S11 dB | -14.16 | -13.89 | +0.27 |  | s11 met (at most -10) |
+| fast | f0 GHz | 2.523 | 2.522 | -0.001 |  |  |
+| fast | K min | 2.47 | 3.64 | +1.18 |  | stability met (at least 1) |
+| fast | mu min | 1.02 | 1.03 | +0.01 |  |  |
+
+Gain and NF on RC within the target at every corner. Every locked RF row met on RC at every corner.
