@@ -33,7 +33,7 @@ T3..T0 ┤ trimmed, start-up,       │ loop + replica MR       Lload 3.5 nH Q 1
 ## Results
 
 The table below is signoff's spec/table.md from `signoff run signoff/thaboost.toml` in the CI run of a clean
-clone of commit 620c6c6 (`.ci/run` with an empty HOME and the lock compared, 2026-12-25, 21 minutes on 8 cores;
+clone of commit 4a624a0 (`.ci/run` with an empty HOME and the lock compared, 2026-12-25, 15 minutes on 8 cores;
 a later CI run re-makes it in build/signoff/thaboost/spec/). Every row simulates **all three cells extracted**
 from their layouts (lna_core, cgm_bias and gate_feed, Magic, capacitance only; the wires' resistance is in `make
 rc`, below) inside the whole LNA, with the straps between the cells as the macro's extraction gives them
@@ -58,32 +58,32 @@ fitted at each corner from the extracted blocks by the `model` bench (doc/design
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | quiescent power of both rails after start-up, transistors | at most 200 | 123.77 | uW | tt tramp=1u | 123.77 | 123.77 | met |
-| voltage gain from the input pin to the mixer load at 2.44 GHz, tuning code fixed | at least 8 | 10.346 | dB | slow | 10.346 | 13.441 | met |
-| noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 7.5 | 6.1271 | dB | fast | 5.6703 | 6.1271 | met |
-| input reflection at 2.44 GHz into 50 ohm, tuning code fixed | at most -10 | -14.173 | dB | fast | -15.247 | -14.173 | met |
+| voltage gain from the input pin to the mixer load at 2.44 GHz, tuning code fixed | at least 8 | 10.37 | dB | slow | 10.37 | 13.453 | met |
+| noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 7.5 | 6.1214 | dB | fast | 5.6631 | 6.1214 | met |
+| input reflection at 2.44 GHz into 50 ohm, tuning code fixed | at most -10 | -14.162 | dB | fast | -15.318 | -14.162 | met |
 | input-device transconductance: 3.33 mS within 15 percent | at least 2.833, at most 3.829 | 3.4521 | mS | fast | 3.3011 | 3.4521 | met |
 | input-device transconductance over fixed-seed mismatch at every corner | at least 2.833, at most 3.829 | 3.5035 | mS | fast sample 23 | 3.2439 | 3.5035 | met |
-| least Rollett K from 0.1 to 10 GHz; above 1 is unconditionally stable | at least 1 | 2.464 |  | fast | 2.464 | 3.3384 | met |
-| from the end of the supply ramp until the core current stays within 5 percent of its final value | at most 10 | 0.2361 | us | slow tramp=1u | 0 | 0.2361 | met |
+| least Rollett K from 0.1 to 10 GHz; above 1 is unconditionally stable | at least 1 | 2.4669 |  | fast | 2.4669 | 3.346 | met |
+| from the end of the supply ramp until the core current stays within 5 percent of its final value | at most 10 | 0.23595 | us | slow tramp=1u | 0 | 0.23595 | met |
 | core current at the end of the start-up run; no bias that holds gm can carry less | at least 70 | 121.81 | uA | slow tramp=1u | 121.81 | 227.77 | met |
-| whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 13.42 | dB | tt | 13.42 | 13.42 | met |
-| whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 10.282 | dB | slow | 10.282 | 13.495 | met |
-| two tones 20 MHz apart around 2.44 GHz, on the Verilog-A model fitted at that corner | at least -18 | -6.0076 | dBm | slow | -6.0076 | 0.98515 | met |
-| absolute difference of the model's and the transistors' voltage gain at 2.44 GHz | at most 1 | 0.0063449 | dB | fast | 0.0039336 | 0.0063449 | met |
-| noise figure at 2.44 GHz at the typical corner | at most 5.5 | 5.8444 | dB | tt | 5.8444 | 5.8444 | missed (stretch) |
+| whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 13.433 | dB | tt | 13.433 | 13.433 | met |
+| whole LNA in transient from a supply ramp: a -40 dBm 2.44 GHz tone through 50 ohm | at least 8 | 10.306 | dB | slow | 10.306 | 13.473 | met |
+| two tones 20 MHz apart around 2.44 GHz, on the Verilog-A model fitted at that corner | at least -18 | -6.0301 | dBm | slow | -6.0301 | 1.0281 | met |
+| absolute difference of the model's and the transistors' voltage gain at 2.44 GHz | at most 1 | 0.0064501 | dB | fast | 0.0030226 | 0.0064501 | met |
+| noise figure at 2.44 GHz at the typical corner | at most 5.5 | 5.8376 | dB | tt | 5.8376 | 5.8376 | missed (stretch) |
 | quiescent power of the core rail at the typical corner | at most 50 | 49.483 | uW | tt tramp=1u | 49.483 | 49.483 | met (stretch) |
-| settling after a 1 us supply ramp, against the plan's 2 us budget (the specification's row allows 10 us) | at most 2 | 0.2361 | us | slow tramp=1u | 0.00045568 | 0.2361 | met |
-| highest gain from 0.1 to 2.0 GHz and from 3.0 to 10 GHz less the highest from 2.0 to 3.0 GHz, both rails behind 1 nH and 0.5 ohm | at most -3 | -9.3842 | dB | slow | -11.201 | -9.3842 | met |
+| settling after a 1 us supply ramp, against the plan's 2 us budget (the specification's row allows 10 us) | at most 2 | 0.23595 | us | slow tramp=1u | 0.00040539 | 0.23595 | met |
+| highest gain from 0.1 to 2.0 GHz and from 3.0 to 10 GHz less the highest from 2.0 to 3.0 GHz, both rails behind 1 nH and 0.5 ohm | at most -3 | -9.4046 | dB | slow | -11.195 | -9.4046 | met |
 | input-device transconductance with the trim code chosen by the supply current of VDDC at 27 C and nominal rails: 3.33 mS within 6 percent | at least 3.13, at most 3.53 | 3.5035 | mS | fast sample 23 | 3.2439 | 3.5035 | met |
 | gm at trim code 0 against code 8 (the untrimmed centre), trim search at 27 C and 1.20 / 0.30 V | at most -18 | -18.535 | % | tt | -18.535 | -18.535 | met |
 | gm at trim code 15 against code 8 (the untrimmed centre), trim search at 27 C and 1.20 / 0.30 V | at least 18 | 19.238 | % | tt | 19.238 | 19.238 | met |
 | largest gm step between adjacent trim codes, in percent of the lower code's gm (the trim's resolution) | at most 3 | 2.7698 | % | tt | 2.7698 | 2.7698 | met |
 | smallest gm step between adjacent trim codes, in percent of the lower code's gm: gm rises with the code | at least 1 | 2.276 | % | tt | 2.276 | 2.276 | met |
-| standby current of both rails with EN = 0, read from the transient after each off state settles (goal 0.1 uA at tt) | at most 1 | 0.39984 | uA | fast | 0.0012038 | 0.39984 | met |
-| from EN's rising edge until the core current stays within 5 percent of its final value, the worst of three wakes | at most 2 | 0.57132 | us | slow | 0.19864 | 0.57132 | met |
-| each wake's core current against a start-up from the supply ramp with EN tied high, the worst of three | at least -1, at most 1 | -0.00011622 | % | tt | -0.00011622 | 3.2645e-07 | met |
+| standby current of both rails with EN = 0, read from the transient after each off state settles (goal 0.1 uA at tt) | at most 1 | 0.39984 | uA | fast | 0.0012044 | 0.39984 | met |
+| from EN's rising edge until the core current stays within 5 percent of its final value, the worst of three wakes | at most 2 | 0.57122 | us | slow | 0.19856 | 0.57122 | met |
+| each wake's core current against a start-up from the supply ramp with EN tied high, the worst of three | at least -1, at most 1 | -0.00011621 | % | tt | -0.00011621 | 3.0279e-07 | met |
 
-- **Typical corner** (same run): S11 -15.25 dB, voltage gain 13.44 dB, NF 5.84 dB, least Rollett K 2.71 from
+- **Typical corner** (same run): S11 -15.32 dB, voltage gain 13.45 dB, NF 5.84 dB, least Rollett K 2.72 from
   0.1 to 10 GHz (mu at least 1.017), out-of-band gain 11.2 dB under the band's, gm 3.311 mS at trim code 8,
   123.8 uW in all (49.5 uW on the core rail, I(VDDC) 164.99 uA), standby 0.0074 uA with EN low, each wake
   settled 0.32 us after EN's rise.
@@ -100,11 +100,16 @@ fitted at each corner from the extracted blocks by the `model` bench (doc/design
 - **Power-down**: standby 0.0074 / 0.0012 / 0.40 uA and the worst wake 0.32 / 0.57 / 0.20 us at tt / slow /
   fast (at fast the standby is M1's own leakage at 85 C; doc/design.md section 9).
 - **The drawn cells and the macro** (same CI run; doc/layout.md): lna_core 52051 um^2 (323.7 x 160.8 um, most
-  of it CDEC's 45.9 pF; load tank at code 3 at 2.324 / 2.411 / 2.508 GHz, its row load_f0); cgm_bias 3690 um^2
+  of it CDEC's 45.9 pF; load tank at code 3 at 2.325 / 2.412 / 2.509 GHz, its row load_f0); cgm_bias 3690 um^2
   (66.8 x 55.2 um; the largest step of 1/R_B 3.656-3.722 % against 3.85 %, the smallest 2.902-2.957 % against
   1.35 %); gate_feed 2051 um^2 (35.0 x 58.6 um; R_G 37.6 / 52.2 / 24.7 kohm at tt / slow / fast against 19-75
   kohm); thaboost_ic 63934 um^2 (397.6 x 160.8 um; its own row ic_gain, the whole macro extracted at once,
-  13.44 / 10.35 / 13.42 dB at tt / slow / fast against 8 dB, the same as the rf bench on the three cells to 0.001 dB). Wiring capacitance from signoff's extraction: 808, 468, 34 and 1345 fF.
+  13.45 / 10.37 / 13.40 dB at tt / slow / fast against 8 dB, the same as the rf bench on the three cells to 0.001 dB). Wiring capacitance from signoff's extraction: 815, 468, 34 and 1352 fF.
+  signoff's DRC missed the kit's spacing rules beside wide metal: 0 errors on fefb6a6's core, which broke M3.e,
+  M4.e and TM2.bR (doc/failures.md item 72). On the GDS that this CI run built, those rules were checked by hand
+  with a KLayout script of the three rules' text (0 places on each of the four cells; it found the 8, 12 and 7
+  on fefb6a6's) beside the kit's run_drc.py with its default rules, no density (0 errors; it passed fefb6a6's
+  too); not in CI.
 - **signoff/pending** holds `rf-op-slow`: with M1 on the RF card ngspice's operating point can end in NaN; rf and
   stab start with gmin stepping, with which every CI deck converges, but recorded runs at slow at high trim codes
   can still lose a run (doc/failures.md item 64; the model's fit needed 1 Tohm shunts at slow once cgm_bias was

@@ -434,4 +434,4 @@ from the schematic (no layout exists yet) unless marked otherwise.
     these (signoff's DRC: 0 errors; run_drc.py of the kit with its default rules, run by hand on that GDS: 0).
     Fix (layout/lna_core.tcl): band gaps 0.43 um each side of a replica stripe and patches and risers 0.3 um
     wide (0.28 um apart; the next stripe's Via2 keeps 0.055 um of Metal3 beyond it, M3.c1), and CDEC's
-    TopMetal2 stripes 21.8 um wide, 5 um apart.
+    TopMetal2 stripes 21.8 um wide, 5 um apart. CI of 4a624a0: every configuration signed off.

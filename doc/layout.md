@@ -105,18 +105,24 @@ core proper is the right third.
 
 ## Sign-off
 
-`signoff run` of each drawn configuration in the CI run of a clean clone of commit da554ab (2026-12-24):
+`signoff run` of each drawn configuration in the CI run of a clean clone of commit 4a624a0 (2026-12-25):
 
 | check | lna_core | cgm_bias | gate_feed | thaboost_ic |
 |---|---|---|---|---|
 | verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 | DRC (KLayout, the kit's deck; density and antenna rules not run) | 0 errors | 0 errors | 0 errors | 0 errors |
 | LVS (Netgen) | match (xschem/lna_core.sch) | match (xschem/cgm_bias.sch) | match (xschem/gate_feed.sch) | match (netlist/thaboost_ic.spice) |
-| wiring capacitance (Magic, capacitance only) | 808 fF | 468 fF | 34 fF | 1345 fF |
+| wiring capacitance (Magic, capacitance only) | 815 fF | 468 fF | 34 fF | 1352 fF |
 | area | 52051 um^2 | 3690 um^2 | 2051 um^2 | 63934 um^2 |
 | LEF | - | - | - | passed (size, pins on their own nets, all metal covered) |
-| own rows, slow / tt / fast | load_f0 2.324 / 2.411 / 2.508 GHz (2.317-2.525) | rb_step_max 3.656-3.722 % (at most 3.85); rb_step_min 2.902-2.957 % (at least 1.35) | rg_dc 52.15 / 37.56 / 24.68 kohm (19-75) | ic_gain 10.35 / 13.44 / 13.42 dB (at least 8) |
+| own rows, slow / tt / fast | load_f0 2.325 / 2.412 / 2.509 GHz (2.317-2.525) | rb_step_max 3.656-3.722 % (at most 3.85); rb_step_min 2.902-2.957 % (at least 1.35) | rg_dc 52.15 / 37.56 / 24.68 kohm (19-75) | ic_gain 10.37 / 13.45 / 13.40 dB (at least 8) |
 | layout fault | replica_drain_on_out: caught by lvs | cgm_bias_switch_node: caught by lvs | gate_feed_cm_floating: caught by lvs | ic_bias_straps_crossed: caught by lvs |
+
+signoff's DRC gave 0 errors on fefb6a6's core, which broke the kit's spacing rules beside wide metal (M3.e,
+M4.e, TM2.bR; doc/failures.md item 72). Those rules are not in CI: on the GDS of the run above they were checked
+by hand with a KLayout script of the rules' text (M1.e/f, M2-M5.e/f, TM2.bR: 0 places on each cell; on
+fefb6a6's core it found 8 on Metal3, 12 on Metal4 and 7 on TopMetal2) and with the kit's run_drc.py, default
+rules without density (0 errors; it passed fefb6a6's core too).
 
 ## Floor plan
 
