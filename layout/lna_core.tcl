@@ -608,9 +608,7 @@ proc island {base} {
         R via2 [expr {$a + 0.1}] [expr {$gt0 + 0.1}] [expr {$b - 0.1}] [expr {$gs1 - 0.1}]
     }
     R m3 $xg0 $gt0 $gx1 $gs1
-    set e4 [list $xg0]
-    foreach xs [lsort -real $xxs] { lappend e4 [expr {$xs - 0.43}] [expr {$xs + 0.43}] }
-    lappend e4 $gx0
+    set e4 [concat [list $xg0] [merge_gaps $xxs 0] [list $gx0]]
     foreach {a b} $e4 {
         R m4 $a $gt0 $b $gs1
         R via3 [expr {$a + 0.1}] [expr {$gt0 + 0.1}] [expr {$b - 0.1}] [expr {$gs1 - 0.1}]

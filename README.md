@@ -105,11 +105,8 @@ fitted at each corner from the extracted blocks by the `model` bench (doc/design
   1.35 %); gate_feed 2051 um^2 (35.0 x 58.6 um; R_G 37.6 / 52.2 / 24.7 kohm at tt / slow / fast against 19-75
   kohm); thaboost_ic 63934 um^2 (397.6 x 160.8 um; its own row ic_gain, the whole macro extracted at once,
   13.45 / 10.37 / 13.40 dB at tt / slow / fast against 8 dB, the same as the rf bench on the three cells to 0.001 dB). Wiring capacitance from signoff's extraction: 815, 468, 34 and 1352 fF.
-  signoff's DRC missed the kit's spacing rules beside wide metal: 0 errors on fefb6a6's core, which broke M3.e,
-  M4.e and TM2.bR (doc/failures.md item 72). On the GDS that this CI run built, those rules were checked by hand
-  with a KLayout script of the three rules' text (0 places on each of the four cells; it found the 8, 12 and 7
-  on fefb6a6's) beside the kit's run_drc.py with its default rules, no density (0 errors; it passed fefb6a6's
-  too); not in CI.
+  signoff's DRC missed the kit's spacing rules beside wide metal (M3.e, M4.e, TM2.bR) on fefb6a6's core
+  (doc/failures.md item 72): they were checked by hand on this run's GDS, not in CI (doc/layout.md, Sign-off).
 - **signoff/pending** holds `rf-op-slow`: with M1 on the RF card ngspice's operating point can end in NaN; rf and
   stab start with gmin stepping, with which every CI deck converges, but recorded runs at slow at high trim codes
   can still lose a run (doc/failures.md item 64; the model's fit needed 1 Tohm shunts at slow once cgm_bias was
